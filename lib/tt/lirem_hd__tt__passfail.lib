@@ -1,0 +1,205 @@
+/* lirem_hd__tt_025C_1v80__passfail: written by Lirem (lirem/liberty) from its own ngspice runs on the kit's plain netlists. */
+/* criterion: pass-fail; pushout fraction: not used (pass-fail) */
+/* Under pass-fail, recovery and removal are one boundary seen from its two sides: recovery = -removal, with no window. */
+library ("lirem_hd__tt_025C_1v80__passfail") {
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit(1, "pf");
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        process : 1;
+        temperature : 25;
+        voltage : 1.8;
+    }
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    nom_process : 1;
+    voltage_map("VGND", 0);
+    voltage_map("VNB", 0);
+    voltage_map("VPB", 1.8);
+    voltage_map("VPWR", 1.8);
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        area : 25.024;
+        ff ("IQ", "IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            capacitance : 0.0013295028;
+            clock : "true";
+            direction : "input";
+            fall_capacitance : 0.0013300167;
+            max_transition : 1.5;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0013289889;
+        }
+        pin ("D") {
+            capacitance : 0.0010887944;
+            direction : "input";
+            fall_capacitance : 0.0010861556;
+            max_transition : 1.5;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0010914333;
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.174876;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.181206667, 0.189431167, 0.204354417, 0.231562167, 0.286976667, 0.419726667, 0.763966667", \
+                        "0.185956167, 0.194190667, 0.209123917, 0.236331667, 0.291746167, 0.424596167, 0.768936167", \
+                        "0.19692175, 0.20514625, 0.2201095, 0.24749725, 0.30299175, 0.43574175, 0.78038175", \
+                        "0.216795, 0.2250295, 0.24001275, 0.2675105, 0.324065, 0.456915, 0.801955", \
+                        "0.2430425, 0.251287, 0.26627025, 0.293748, 0.3502925, 0.4832425, 0.8291825", \
+                        "0.271689167, 0.279973667, 0.294956917, 0.322354667, 0.378599167, 0.511749167, 0.859189167", \
+                        "0.284833333, 0.293017833, 0.308001083, 0.335398833, 0.391343333, 0.524593333, 0.873633333");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.162996, 0.172411, 0.192395, 0.237964, 0.353148, 0.65594, 1.45826", \
+                        "0.1676565, 0.1770735, 0.1970645, 0.2426265, 0.3578065, 0.6605945, 1.4629145", \
+                        "0.178262917, 0.187689917, 0.207728917, 0.253482917, 0.368634917, 0.671415917, 1.47372592", \
+                        "0.198673667, 0.208099667, 0.228136667, 0.273918667, 0.389994667, 0.692731667, 1.49502167", \
+                        "0.226726167, 0.236151167, 0.256178167, 0.301908167, 0.417614167, 0.720354167, 1.52265417", \
+                        "0.2589775, 0.2684075, 0.2884375, 0.3341575, 0.4499475, 0.7527075, 1.5549975", \
+                        "0.280293333, 0.289723333, 0.309753333, 0.355433333, 0.471073333, 0.773833333, 1.57614333");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.01849, 0.02323, 0.03309, 0.05635, 0.1166, 0.285, 0.7443", \
+                        "0.01849, 0.02325, 0.03315, 0.05639, 0.1166, 0.285, 0.7443", \
+                        "0.01849, 0.02324, 0.03316, 0.05662, 0.1167, 0.2851, 0.7443", \
+                        "0.0185, 0.02326, 0.03317, 0.05662, 0.1171, 0.2852, 0.7443", \
+                        "0.01851, 0.02326, 0.03316, 0.0566, 0.1171, 0.2851, 0.7444", \
+                        "0.0185, 0.0233, 0.0332, 0.0566, 0.1172, 0.2852, 0.7444", \
+                        "0.0186, 0.0233, 0.0332, 0.0566, 0.1171, 0.2851, 0.7444");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.019037, 0.027706, 0.049203, 0.107589, 0.268329, 0.698782, 1.84194", \
+                        "0.01905, 0.027719, 0.049236, 0.107592, 0.268331, 0.69878, 1.84194", \
+                        "0.019048, 0.027729, 0.04926, 0.107643, 0.268337, 0.698783, 1.84194", \
+                        "0.019045, 0.027733, 0.049262, 0.107636, 0.268414, 0.698816, 1.84195", \
+                        "0.019047, 0.027738, 0.049263, 0.10767, 0.268405, 0.69882, 1.84195", \
+                        "0.01908, 0.02774, 0.04928, 0.10766, 0.26842, 0.69881, 1.84196", \
+                        "0.01914, 0.0278, 0.04931, 0.10769, 0.26842, 0.69882, 1.84195");
+                }
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.104796667, 0.113810167, 0.130104917, 0.159633167, 0.213626667, 0.34652, 0.688366667", \
+                        "0.110287167, 0.119290667, 0.135555417, 0.165083667, 0.219097167, 0.3520625, 0.693987167", \
+                        "0.123749917, 0.132743417, 0.148998167, 0.178356417, 0.232479917, 0.365579583, 0.707769917", \
+                        "0.156151667, 0.165105167, 0.181299917, 0.210698167, 0.264841667, 0.398078333, 0.740811667", \
+                        "0.230744167, 0.239977667, 0.256292417, 0.285760667, 0.339964167, 0.473560833, 0.817670833", \
+                        "0.3630025, 0.375245, 0.396202417, 0.430100667, 0.4860175, 0.619715833, 0.966775833", \
+                        "0.579766667, 0.596310167, 0.624674917, 0.667080833, 0.728943333, 0.862043333, 1.21143333");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    index_2("0.0005, 0.00132718, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
+                    values("0.02034, 0.02566, 0.03659, 0.05849, 0.11995, 0.28732, 0.7427", \
+                        "0.02035, 0.02568, 0.03662, 0.05853, 0.11997, 0.28729, 0.7427", \
+                        "0.02034, 0.02568, 0.03664, 0.05875, 0.12005, 0.28723, 0.7427", \
+                        "0.02029, 0.02563, 0.03667, 0.05879, 0.12046, 0.28705, 0.74273", \
+                        "0.02215, 0.02711, 0.03755, 0.05909, 0.12051, 0.28617, 0.7428", \
+                        "0.0326, 0.0386, 0.0495, 0.06762, 0.12475, 0.28525, 0.7428", \
+                        "0.0496, 0.0573, 0.071, 0.08913, 0.13533, 0.286, 0.7433");
+                }
+                related_pin : "RESET_B";
+                timing_sense : "positive_unate";
+                timing_type : "clear";
+            }
+        }
+        pin ("RESET_B") {
+            capacitance : 0.0018567944;
+            direction : "input";
+            fall_capacitance : 0.0018592222;
+            max_transition : 1.5;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0018543667;
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.171204, -0.326966, -0.580579", \
+                        "-0.255189, -0.40636, -0.650598", \
+                        "-0.291811, -0.436439, -0.673548");
+                }
+                timing_type : "recovery_rising";
+            }
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.171265, 0.327026, 0.580737", \
+                        "0.255346, 0.40642, 0.650659", \
+                        "0.291967, 0.436498, 0.673706");
+                }
+                timing_type : "removal_rising";
+            }
+        }
+    }
+}

@@ -1,0 +1,143 @@
+"""Lirem command line"""
+
+import argparse
+import json
+import sys
+
+from . import kit, netlist, plan
+
+
+def stage_kit(arguments):
+    texts = {}
+    for kit_name in arguments.kits:
+        for corner in arguments.corners:
+            path = kit.liberty_path(kit_name, corner)
+            print(f"kit {kit_name} {corner}: reading {path}", flush=True)
+            header = kit.read_header(path)
+            target = plan.header_path(kit_name, corner)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(json.dumps(header, indent=1, sort_keys=True) + "\n")
+            texts[kit_name, corner] = kit.read_text(path)
+
+    # Pair twins over the whole cell list
+    corner = arguments.corners[0]
+    names = {kit_name: set(kit.cell_names(texts[kit_name, corner] if (kit_name, corner) in texts
+                                          else kit.read_text(kit.liberty_path(kit_name, corner)))) for kit_name in kit.KITS}
+    pairs, unpaired = kit.twins(names["hd"], names["hdll"])
+    for short, (hd_name, hdll_name) in pairs.items():
+        print(f"twin {short}: {hd_name} and {hdll_name}")
+    for short, owner in unpaired.items():
+        print(f"unpaired {short}: only {kit.LIBRARY[owner]} has it")
+
+    # Cells and netlists
+    for kit_name in arguments.kits:
+        source = kit.read_text(kit.netlist_source(kit_name))
+        for short in arguments.cells:
+            name = plan.full_name(kit_name, short)
+            if name not in names[kit_name]:
+                print(f"{kit_name} {short}: not in this kit, skipped as unpaired")
+                continue
+            path = netlist.write(kit_name, name, plan.BUILD / "netlists", source)
+            print(f"netlist {kit_name} {short}: {path}")
+            for corner in arguments.corners:
+                cell = kit.read_cell(texts[kit_name, corner], name)
+                cell["area"] = kit.lef_area(kit_name, name)
+                target = plan.kit_cell_path(kit_name, corner, name)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text(json.dumps(cell, indent=1) + "\n")
+
+
+def stage_measure(arguments):
+    from . import measure
+    criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
+    jobs = plan.jobs(arguments.kits, arguments.corners, arguments.cells, criteria)
+    if arguments.only:
+        jobs = [job for job in jobs if job.arc in arguments.only]
+    measure.run_all(jobs, arguments.jobs, arguments.verbose)
+
+
+def stage_model(arguments):
+    from .liberty import writer
+    criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
+    for kit_name in arguments.kits:
+        for corner in arguments.corners:
+            for short in arguments.cells:
+                for chosen in criteria:
+                    path = writer.write_cell(kit_name, corner, plan.full_name(kit_name, short), chosen)
+                    print(f"model {kit_name} {corner} {short} {chosen.name}: {path}")
+
+
+def stage_merge(arguments):
+    from .liberty import merge
+    criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
+    for kit_name in arguments.kits:
+        for corner in arguments.corners:
+            for chosen in criteria:
+                path = merge.merge(kit_name, corner, chosen, [plan.full_name(kit_name, short) for short in arguments.cells])
+                print(f"merge {kit_name} {corner} {chosen.name}: {path}")
+
+
+def stage_map(arguments):
+    from .liberty import merge
+    from .prove import mapping
+    criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
+    failures = []
+    for kit_name in arguments.kits:
+        for corner in arguments.corners:
+            for chosen in criteria:
+                library = merge.library_path(kit_name, corner, chosen)
+                for design in mapping.DESIGNS:
+                    folder = plan.BUILD / "map" / kit_name / corner / chosen.name
+                    try:
+                        flops = mapping.map_design(design, library, kit_name, corner, folder)
+                        print(f"map {design} on {library.name}: {flops} flops of the written library, no warning")
+                    except mapping.MappingError as error:
+                        print(f"map {design} on {library.name}: FAILED: {error}")
+                        failures.append(design)
+    if failures:
+        raise plan.PlanError(f"{len(failures)} mappings failed")
+
+
+def stage_read(arguments):
+    from pathlib import Path
+    from .prove import reading
+    paths = sorted(Path("lib").glob("*/*.lib")) + sorted((plan.BUILD / "lib").glob("*/*.lib"))
+    try:
+        for path, cells in reading.read(paths):
+            print(f"read {path}: {cells} cells, no warning")
+    except reading.ReadingError as error:
+        raise plan.PlanError(str(error)) from None
+
+
+def stage_report(arguments):
+    from .prove import report
+    report.write(arguments)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lirem")
+    parser.add_argument("-v", "--verbose", action="store_true")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function in (("kit", stage_kit), ("measure", stage_measure), ("model", stage_model),
+                           ("merge", stage_merge), ("map", stage_map), ("read", stage_read), ("report", stage_report)):
+        command = commands.add_parser(name)
+        command.set_defaults(function=function)
+        command.add_argument("--kits", nargs="+", default=list(kit.KITS), choices=kit.KITS)
+        command.add_argument("--corners", nargs="+", default=["tt"], choices=list(kit.CORNERS))
+        command.add_argument("--cells", nargs="+", default=["dfrtp_1"])
+        command.add_argument("--criteria", nargs="+", default=["passfail", "pushout"])
+        command.add_argument("--fraction", type=float, default=plan.DEFAULT_FRACTION)
+        command.add_argument("-j", "--jobs", type=int, default=None)
+        command.add_argument("--only", nargs="+", default=None)
+        command.add_argument("-v", "--verbose", action="store_true")
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.function(arguments)
+    except (kit.KitError, plan.PlanError, netlist.NetlistError) as error:
+        print(f"lirem: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+"""Per-cell Liberty from measured results"""
+
+import re
+
+from .. import kit, measure, plan
+
+INDENT = "    "
+
+
+def format_number(value):
+    return f"{value:.10f}".rstrip("0").rstrip(".") if abs(value) >= 1e-4 or value == 0 else f"{value:.6e}"
+
+
+def joined(values):
+    return ", ".join(format_number(value) for value in values)
+
+
+def table(name, template, index_1, index_2, values, depth):
+    pad = INDENT * depth
+    lines = [f'{pad}{name} ("{template}") {{', f'{pad}{INDENT}index_1("{joined(index_1)}");']
+    if index_2:
+        lines.append(f'{pad}{INDENT}index_2("{joined(index_2)}");')
+    rows = [f'"{joined(row)}"' for row in values]
+    if len(rows) == 1:
+        lines.append(f"{pad}{INDENT}values({rows[0]});")
+    else:
+        lines.append(f"{pad}{INDENT}values({rows[0]}, \\")
+        for row in rows[1:-1]:
+            lines.append(f"{pad}{INDENT * 2}{row}, \\")
+        lines.append(f"{pad}{INDENT * 2}{rows[-1]});")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def grid(rows, value):
+    """(index_1, index_2, values[i][j]) from result rows with index_1, index_2 and a value column."""
+    index_1 = sorted({float(row["index_1"]) for row in rows})
+    index_2 = sorted({float(row["index_2"]) for row in rows})
+    found = {(float(row["index_1"]), float(row["index_2"])): float(row[value]) for row in rows}
+    missing = [(a, b) for a in index_1 for b in index_2 if (a, b) not in found]
+    if missing:
+        raise plan.PlanError(f"the measured grid has holes at {missing[:3]}")
+    return index_1, index_2, [[found[a, b] for b in index_2] for a in index_1]
+
+
+def delay_template(index_1, index_2):
+    return f"del_1_{len(index_1)}_{len(index_2)}"
+
+
+def constraint_template(index_1, index_2):
+    return f"vio_{len(index_1)}_{len(index_2)}_1"
+
+
+def results(kit_name, corner, cell, chosen):
+    found = {}
+    for arc in plan.SHARED_ARCS:
+        found[arc] = measure.read_result(plan.Job(kit_name, corner, cell, arc).folder)
+    for arc in plan.CONSTRAINT_ARCS:
+        found[arc] = measure.read_result(plan.Job(kit_name, corner, cell, arc, chosen).folder)
+    return found
+
+
+def cell_group(kit_name, corner, cell_name, chosen, measured=None):
+    """The cell group of one cell and criterion, as lines."""
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    measured = measured or results(kit_name, corner, cell_name, chosen)
+    capacitance = {row["pin"]: row for row in measured["capacitance"]}
+    storage = cell["storage"]
+    stored_edge, forced_edge = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
+    delay_rows = measured["delay"]
+
+    lines = [f'{INDENT}cell ("{cell_name}") {{', f"{INDENT * 2}area : {format_number(cell['area'])};"]
+    names = ", ".join(f'"{name}"' for name in storage["names"])
+    lines.append(f"{INDENT * 2}{storage['kind']} ({names}) {{")
+    for key, value in storage["attributes"].items():
+        lines.append(f'{INDENT * 3}{key} : "{value}";')
+    lines.append(f"{INDENT * 2}}}")
+    for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+        lines.append(f'{INDENT * 2}pg_pin ("{pin}") {{')
+        lines.append(f'{INDENT * 3}pg_type : "{kind}";')
+        if bias:
+            lines.append(f'{INDENT * 3}related_bias_pin : "{bias}";')
+        else:
+            lines.append(f'{INDENT * 3}physical_connection : "device_layer";')
+        lines.append(f'{INDENT * 3}voltage_name : "{pin}";')
+        lines.append(f"{INDENT * 2}}}")
+
+    for pin in sorted(cell["pins"]):
+        details = cell["pins"][pin]
+        lines.append(f'{INDENT * 2}pin ("{pin}") {{')
+        if details["direction"] == "input":
+            if pin not in capacitance:
+                raise plan.PlanError(f"{cell_name}: no capacitance measured on {pin}")
+            row = capacitance[pin]
+            lines.append(f"{INDENT * 3}capacitance : {format_number(float(row['capacitance']))};")
+            if pin == role.clock:
+                lines.append(f'{INDENT * 3}clock : "true";')
+            lines.append(f'{INDENT * 3}direction : "input";')
+            lines.append(f"{INDENT * 3}fall_capacitance : {format_number(float(row['fall_capacitance']))};")
+            lines.append(f"{INDENT * 3}max_transition : {format_number(max(float(row['index_1']) for row in delay_rows))};")
+            lines.append(f'{INDENT * 3}related_ground_pin : "VGND";')
+            lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
+            lines.append(f"{INDENT * 3}rise_capacitance : {format_number(float(row['rise_capacitance']))};")
+            if pin == role.async_pin:
+                lines += constraint_groups(role, measured, chosen)
+        else:
+            lines.append(f'{INDENT * 3}direction : "output";')
+            lines.append(f'{INDENT * 3}function : "{details["function"]}";')
+            lines.append(f"{INDENT * 3}max_capacitance : {format_number(max(float(row['index_2']) for row in delay_rows))};")
+            lines.append(f'{INDENT * 3}related_ground_pin : "VGND";')
+            lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
+            lines += delay_groups(role, delay_rows, stored_edge, forced_edge)
+        lines.append(f"{INDENT * 2}}}")
+    lines.append(f"{INDENT}}}")
+    return lines
+
+
+def delay_groups(role, rows, stored_edge, forced_edge):
+    lines = [f"{INDENT * 3}timing () {{"]
+    tables = {}
+    for edge, column in ((stored_edge, "clock_stored"), (forced_edge, "clock_forced")):
+        tables[f"cell_{edge}"] = grid(rows, f"{column}_delay")
+        tables[f"{edge}_transition"] = grid(rows, f"{column}_transition")
+    for name in sorted(tables):
+        index_1, index_2, values = tables[name]
+        lines += table(name, delay_template(index_1, index_2), index_1, index_2, values, 4)
+    lines += [f'{INDENT * 4}related_pin : "{role.clock}";', f'{INDENT * 4}timing_sense : "non_unate";',
+              f'{INDENT * 4}timing_type : "{role.timing_suffix}_edge";', f"{INDENT * 3}}}"]
+
+    # The asynchronous arc: clear moves Q with the pin (positive_unate), preset against it (negative_unate)
+    sense = "positive_unate" if role.action == "clear" else "negative_unate"
+    lines.append(f"{INDENT * 3}timing () {{")
+    for name, column in ((f"cell_{forced_edge}", "async_delay"), (f"{forced_edge}_transition", "async_transition")):
+        index_1, index_2, values = grid(rows, column)
+        lines += table(name, delay_template(index_1, index_2), index_1, index_2, values, 4)
+    lines += [f'{INDENT * 4}related_pin : "{role.async_pin}";', f'{INDENT * 4}timing_sense : "{sense}";',
+              f'{INDENT * 4}timing_type : "{role.action}";', f"{INDENT * 3}}}"]
+    return lines
+
+
+def constraint_groups(role, measured, chosen):
+    lines = []
+    tables = {arc: grid(measured[arc], "value") for arc in plan.CONSTRAINT_ARCS}
+    for arc in plan.CONSTRAINT_ARCS:
+        index_1, index_2, values = tables[arc]
+        lines.append(f"{INDENT * 3}timing () {{")
+        lines.append(f'{INDENT * 4}related_pin : "{role.clock}";')
+        lines += table("rise_constraint", constraint_template(index_1, index_2), index_1, index_2, values, 4)
+        lines.append(f'{INDENT * 4}timing_type : "{arc}_{role.timing_suffix}";')
+        if chosen.kind == "pushout":
+            lines.append(f"{INDENT * 4}violation_delay_degrade_pct : {format_number(chosen.fraction * 100)};")
+        lines.append(f"{INDENT * 3}}}")
+    return lines
+
+
+def header_lines(kit_name, corner, chosen, templates, name=None):
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    values = header.values
+    conditions = values["operating_conditions"]
+    name = name or f"lirem_{kit_name}__{conditions['name']}__{chosen.name}"
+    scale, unit = values["capacitive_load_unit"]
+    lines = [
+        f"/* {name}: written by Lirem (lirem/liberty) from its own ngspice runs on the kit's plain netlists. */",
+        f"/* criterion: {chosen.describe()}; pushout fraction: "
+        + (f"{chosen.fraction:.2f}" if chosen.kind == "pushout" else "not used (pass-fail)") + " */",
+    ]
+    if chosen.kind == "passfail":
+        lines.append("/* Under pass-fail, recovery and removal are one boundary seen from its two sides: recovery = -removal, with no window. */")
+    lines += [f'library ("{name}") {{']
+    if chosen.kind == "pushout":
+        lines.append(f"{INDENT}define(violation_delay_degrade_pct,timing,float);")
+    lines += [
+        f'{INDENT}technology("cmos");',
+        f'{INDENT}delay_model : "table_lookup";',
+        f'{INDENT}time_unit : "{values["time_unit"]}";',
+        f'{INDENT}voltage_unit : "{values["voltage_unit"]}";',
+        f'{INDENT}capacitive_load_unit({format_number(scale)}, "{unit}");',
+        f'{INDENT}default_operating_conditions : "{conditions["name"]}";',
+        f'{INDENT}operating_conditions ("{conditions["name"]}") {{',
+        f"{INDENT * 2}process : {format_number(conditions['process'])};",
+        f"{INDENT * 2}temperature : {format_number(conditions['temperature'])};",
+        f"{INDENT * 2}voltage : {format_number(conditions['voltage'])};",
+        f"{INDENT}}}",
+    ]
+    for attribute in kit.HEADER_ATTRIBUTES:
+        lines.append(f"{INDENT}{attribute} : {format_number(values[attribute])};")
+    for pin, volts in (("VGND", 0.0), ("VNB", 0.0), ("VPB", conditions["voltage"]), ("VPWR", conditions["voltage"])):
+        lines.append(f'{INDENT}voltage_map("{pin}", {format_number(volts)});')
+    for template in sorted(templates):
+        kind, *counts = template.split("_")
+        if kind == "del":
+            variables, sizes = ["input_net_transition", "total_output_net_capacitance"], [int(count) for count in counts[1:]]
+        else:
+            variables, sizes = ["related_pin_transition", "constrained_pin_transition"], [int(count) for count in counts[:2]]
+        lines.append(f'{INDENT}lu_table_template ("{template}") {{')
+        for number, variable in enumerate(variables, start=1):
+            lines.append(f'{INDENT * 2}variable_{number} : "{variable}";')
+        for number, size in enumerate(sizes, start=1):
+            lines.append(f'{INDENT * 2}index_{number}("{", ".join(str(k) for k in range(1, size + 1))}");')
+        lines.append(f"{INDENT}}}")
+    return lines
+
+
+def templates_of(lines):
+    return {found[1] for line in lines for found in [re.search(r'^\s*\w+ \("((?:del|vio)_[\d_]+)"\) \{', line)] if found}
+
+
+def cell_path(kit_name, corner, chosen, cell_name):
+    return plan.BUILD / "cells" / kit_name / corner / chosen.name / f"{cell_name}.lib"
+
+
+def write_cell(kit_name, corner, cell_name, chosen):
+    group = cell_group(kit_name, corner, cell_name, chosen)
+    text = "\n".join(header_lines(kit_name, corner, chosen, templates_of(group)) + group + ["}", ""])
+    path = cell_path(kit_name, corner, chosen, cell_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    measure.write_atomic(path, text)
+    return path

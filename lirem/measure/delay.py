@@ -1,0 +1,255 @@
+"""Delay and output transition tables of the clock and asynchronous arcs"""
+
+import math
+from dataclasses import dataclass
+
+from .. import decks, kit, plan
+
+GAP_PS = 200.0              # after an edge that moves no output
+SETTLE_PS = 300.0           # after an edge that moves the output, plus the load's share below
+SETTLE_PS_PER_PF = 25000.0
+LEAD_PS = 200.0
+SETTLED_FRACTION = 0.05     # of the swing, at the start of the next edge
+
+# Largest time step: a twentieth of the faster of the input ramp and a rough output edge, from 1 to 10 ps.
+# The output edge is overestimated on purpose (8 ns/pF), so the step errs small.
+STEP_FLOOR_PS = 1.0
+STEP_CEILING_PS = 10.0
+OUTPUT_PS_PER_PF = 8000.0
+
+# Async assertion states: (clock active, data at the stored level)
+ASYNC_STATES = ((1, 1), (1, 0), (0, 1), (0, 0))
+
+
+@dataclass
+class Event:
+    pin: str
+    level: int              # logic level after the edge
+    measured: str = ""      # name of the figure this edge gives, or empty for a set-up edge
+    output: int = None      # output level after the edge, where it changes
+
+
+def schedule(role):
+    """The edges of one transient, starting from the asynchronous pin asserted and the clock inactive."""
+    if role.storage != "ff":
+        raise plan.PlanError("the delay schedule handles flip-flops only")
+    stored, forced = 1 - role.forced, role.forced
+    data = dict(role.data)
+    now = {"active": 0, "asserted": 1, "D": data["D"], "Q": forced}
+    events = []
+
+    def clock(active, measured="", output=None):
+        level = active if role.clock_edge == "rise" else 1 - active
+        events.append(Event(role.clock, int(level), measured, output))
+        now["active"] = active
+        if output is not None:
+            now["Q"] = output
+
+    def asynchronous(asserted, measured=""):
+        events.append(Event(role.async_pin, 0 if asserted else 1, measured, forced if asserted and now["Q"] != forced else None))
+        now["asserted"] = asserted
+        if asserted:
+            now["Q"] = forced
+
+    def d(level):
+        if now["D"] != level:
+            events.append(Event("D", level))
+            now["D"] = level
+
+    def store(active, level):
+        """Bring the output to the stored level with the clock and data as given."""
+        if now["Q"] == stored and now["active"] == active and now["D"] == level and not now["asserted"]:
+            return
+        if now["asserted"]:
+            asynchronous(False)
+        if now["active"]:
+            clock(False)
+        d(stored)
+        clock(True, output=stored)
+        if not active:
+            clock(False)
+        d(level)
+
+    # clock to output, towards the stored level
+    asynchronous(False)
+    clock(True, "clock_stored", stored)
+
+    # asynchronous assertion in each state of clock and data
+    for active, same in ASYNC_STATES:
+        store(active, stored if same else forced)
+        asynchronous(True, f"async_{active}{same}")
+
+    # clock to output, towards the forced level
+    store(0, forced)
+    clock(True, "clock_forced", forced)
+    return events, data
+
+
+def levels(role, data):
+    start = {role.clock: 0 if role.clock_edge == "rise" else 1, role.async_pin: 0}
+    start.update(data)
+    return start
+
+
+def timeline(role, events, data, ramps, load_pf):
+    """Start time (ps) of every event, and the PWL points of each pin; ramps gives each event's ramp (ps)."""
+    settle = SETTLE_PS + SETTLE_PS_PER_PF * load_pf
+    time, starts = LEAD_PS, []
+    for event, ramp in zip(events, ramps):
+        starts.append(time)
+        time += ramp + (settle if event.output is not None else GAP_PS)
+    stop = time
+    level = levels(role, data)
+    points = {pin: [(0.0, value)] for pin, value in level.items()}
+    for event, start, ramp in zip(events, starts, ramps):
+        if level[event.pin] == event.level:
+            raise plan.PlanError(f"schedule error: {event.pin} is already {event.level} at {start:.0f} ps")
+        points[event.pin] += [(start, level[event.pin]), (start + ramp, event.level)]
+        level[event.pin] = event.level
+    return starts, stop, points
+
+
+COLUMNS = ["index_1", "index_2", "clock_stored_delay", "clock_stored_transition", "clock_forced_delay", "clock_forced_transition",
+           "async_delay", "async_transition"] + [f"async_{active}{same}_delay" for active, same in ASYNC_STATES]
+
+MEASURES = r"[smlh]\d+"
+
+
+def grid(cell, role):
+    arcs = kit.find_arc(cell, role.output, role.clock, f"{role.timing_suffix}_edge")
+    table = arcs[0]["tables"].get("cell_rise") or arcs[0]["tables"].get("cell_fall")
+    return table["index_1"], table["index_2"]
+
+
+def settings(job):
+    return {"gap_ps": GAP_PS, "settle_ps": SETTLE_PS, "settle_ps_per_pf": SETTLE_PS_PER_PF, "lead_ps": LEAD_PS,
+            "settled_fraction": SETTLED_FRACTION, "step_floor_ps": STEP_FLOOR_PS, "step_ceiling_ps": STEP_CEILING_PS,
+            "output_ps_per_pf": OUTPUT_PS_PER_PF}
+
+
+def edge_name(level):
+    return "rise" if level else "fall"
+
+
+def step_ps(ramp_ps, load_pf):
+    edge = min(ramp_ps, OUTPUT_PS_PER_PF * load_pf + 15.0)
+    return min(STEP_CEILING_PS, max(STEP_FLOOR_PS, edge / 20.0))
+
+
+def event_ramps(header, events, slew, fast_ps):
+    """Each event's ramp (ps): the table's transition on measured edges, the kit's shortest on set-up edges."""
+    return [header.ramp(slew, edge_name(event.level)) / 1e-12 if event.measured else fast_ps for event in events]
+
+
+def render(job, header, cell, netlist_file, ports, points=None):
+    role = plan.role(cell)
+    events, data = schedule(role)
+    slews, loads = grid(cell, role)
+    if points is None:
+        points = [(i, j, slews[i], loads[j]) for i in range(len(slews)) for j in range(len(loads))]
+    vdd = header.vdd
+    fast_ps = header.ramp(min(slews), "rise") / 1e-12
+    sources, blocks = {}, []
+    for number, (i, j, slew, load) in enumerate(points):
+        load_pf = load * header.load_unit / 1e-12
+        ramps = event_ramps(header, events, slew, fast_ps)
+        starts, stop, pins = timeline(role, events, data, ramps, load_pf)
+        lines = [f"* point {i} {j}: transition {slew:g}, load {load:g}", "reset"]
+        for pin, pwl_points in pins.items():
+            body = decks.pwl([(time * 1e-12, level * vdd) for time, level in pwl_points])
+            if number == 0:
+                sources[pin] = body
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {body[4:-1]} ]")
+        lines.append(f"alter cload = {decks.number(load * header.load_unit)}")
+        step = step_ps(header.ramp(slew, "rise") / 1e-12, load_pf)
+        # End on a whole number of steps, so the last step is never a sliver.
+        end = decks.number(math.ceil((stop + 10) / step) * step * 1e-12)
+        short = decks.number(stop * 1e-12)
+        lines += [f"tran {decks.number(step * 1e-12)} {end} 0 {decks.number(step * 1e-12)}",
+                  "* rerun once at 0.9 of the step where ngspice stops on a too small step at a ramp corner;",
+                  "* a stop in the last 10 ps leaves the data whole, and the end line reports where it came",
+                  "let tlast = time[length(time)-1]",
+                  f"if tlast lt {short}",
+                  f"  echo \"lirem retry {i} {j} $&tlast\"",
+                  "  destroy all",
+                  f"  tran {decks.number(0.9 * step * 1e-12)} {end} 0 {decks.number(0.9 * step * 1e-12)}",
+                  "  let tlast = time[length(time)-1]",
+                  f"  if tlast lt {short}",
+                  f"    echo \"lirem fail {i} {j} the transient stopped short of {short} s\"",
+                  "    quit 1",
+                  "  end",
+                  "end",
+                  f"echo \"lirem end {i} {j} $&tlast\""]
+        names = []
+        for index, (event, start) in enumerate(zip(events, starts)):
+            following = starts[index + 1] if index + 1 < len(starts) else stop
+            names.append(f"s{index}")
+            lines.append(f"meas tran s{index} find v({role.output.lower()}) at={decks.number(following * 1e-12)}")
+            if not event.measured:
+                continue
+            direction = edge_name(event.output)
+            low = header.threshold("slew_lower", direction) * vdd
+            high = header.threshold("slew_upper", direction) * vdd
+            middle = header.threshold("output", direction) * vdd
+            for tag, volts in (("m", middle), ("l", low), ("h", high)):
+                lines.append(f"meas tran {tag}{index} when v({role.output.lower()})={volts:.6g} {direction}=1 td={decks.number(start * 1e-12)}")
+                names.append(f"{tag}{index}")
+        lines.append("echo \"lirem delay " + f"{i} {j} " + " ".join(f"$&{name}" for name in names) + "\"")
+        lines.append("destroy all")
+        blocks.append("\n".join(lines))
+    static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {sources[pin]}" for pin in sorted(sources))
+    text = decks.render(
+        "sequence", title=f"{job.short} {job.kit} {job.corner} delay and transition of {role.output}",
+        models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
+        vdd=f"{vdd:g}", sources=static, instance=decks.instance(cell["name"], ports), output_node=decks.node(role.output),
+        load=decks.number(points[0][3] * header.load_unit), body="\n\n".join(blocks))
+    return text, points, settings(job)
+
+
+def worst_of(states):
+    """The slowest delay and the longest transition over the side states, as (delay, transition) pairs."""
+    if not states:
+        raise plan.PlanError("no side state was measured")
+    return max(delay for delay, _ in states), max(transition for _, transition in states)
+
+
+def rows(job, header, output, points):
+    """result.csv rows: delays and transitions in library time units, worst of the asynchronous states."""
+    cell = plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))
+    role = plan.role(cell)
+    events, data = schedule(role)
+    slews = grid(cell, role)[0]
+    fast_ps = header.ramp(min(slews), "rise") / 1e-12
+    lines = output.of("delay")
+    if len(lines) != len(points):
+        raise plan.PlanError(f"{job.label()}: {len(lines)} delay lines for {len(points)} points")
+    unit = header.time_unit / 1e-12
+    rows = []
+    for fields, (i, j, slew, load) in zip(lines, points):
+        if (int(fields[0]), int(fields[1])) != (i, j):
+            raise plan.PlanError(f"{job.label()}: point {fields[0]} {fields[1]} out of order")
+        values = [float(value) for value in fields[2:]]
+        ramps = event_ramps(header, events, slew, fast_ps)
+        starts, stop, _ = timeline(role, events, data, ramps, load * header.load_unit / 1e-12)
+        found, position = {}, 0
+        level = levels(role, data)
+        output_level = role.forced
+        for index, (event, start, ramp) in enumerate(zip(events, starts, ramps)):
+            settled = values[position] / header.vdd
+            position += 1
+            if event.output is not None:
+                output_level = event.output
+            if abs(settled - output_level) > SETTLED_FRACTION:
+                raise plan.PlanError(f"{job.label()}: at point {i} {j} the output had not settled after edge {index} ({event.pin})")
+            if event.measured:
+                middle, low, high = (value / 1e-12 for value in values[position:position + 3])
+                position += 3
+                direction = edge_name(level[event.pin] == 0)
+                threshold = header.threshold("input", direction)
+                crossing = threshold if direction == "rise" else 1 - threshold
+                found[event.measured] = ((middle - (start + ramp * crossing)) / unit,
+                                         abs(high - low) / header["slew_derate_from_library"] / unit)
+            level[event.pin] = event.level
+        states = [found[f"async_{active}{same}"] for active, same in ASYNC_STATES]
+        rows.append([slew, load, *found["clock_stored"], *found["clock_forced"], *worst_of(states)] + [state[0] for state in states])
+    return rows

@@ -1,0 +1,174 @@
+"""Cells, criteria and jobs"""
+
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+BUILD = Path("build")
+
+DEFAULT_FRACTION = 0.10
+
+
+class PlanError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Criterion:
+    kind: str                  # passfail or pushout
+    fraction: float = DEFAULT_FRACTION
+
+    @property
+    def name(self):
+        if self.kind == "passfail":
+            return "passfail"
+        return f"pushout{round(self.fraction * 100):02d}"
+
+    def describe(self):
+        if self.kind == "passfail":
+            return "pass-fail"
+        return f"clock-to-Q pushout, fraction {self.fraction:.2f}"
+
+
+def criterion(name, fraction=DEFAULT_FRACTION):
+    if name == "passfail":
+        return Criterion("passfail")
+    found = re.fullmatch(r"pushout(\d+)?", name)
+    if not found:
+        raise PlanError(f"unknown criterion {name!r} (passfail or pushout)")
+    if found[1]:
+        fraction = int(found[1]) / 100
+    if not 0 < fraction < 1:
+        raise PlanError(f"pushout fraction {fraction} must lie between 0 and 1")
+    return Criterion("pushout", fraction)
+
+
+# Cell roles, read from the kit's ff or latch group
+
+@dataclass(frozen=True)
+class Role:
+    clock: str                 # CLK, CLK_N or GATE
+    clock_edge: str            # rise or fall: the edge the constraints are checked against
+    async_pin: str             # RESET_B or SET_B
+    action: str                # clear or preset
+    storage: str               # ff or latch
+    data: dict                 # static input levels (1 or 0) while the constraint is measured
+    output: str = "Q"
+
+    @property
+    def forced(self):
+        return 0 if self.action == "clear" else 1
+
+    @property
+    def timing_suffix(self):
+        return "rising" if self.clock_edge == "rise" else "falling"
+
+
+def role(cell):
+    storage = cell["storage"]
+    attributes = storage["attributes"]
+    if storage["kind"] == "ff":
+        clocked = attributes.get("clocked_on", "")
+        found = re.fullmatch(r"(!?)(\w+)", clocked.strip())
+        if not found:
+            raise PlanError(f"{cell['name']}: clocked_on {clocked!r} is not a single pin")
+        clock, edge = found[2], "fall" if found[1] else "rise"
+    else:
+        enable = attributes.get("enable", "")
+        found = re.fullmatch(r"(!?)(\w+)", enable.strip())
+        if not found:
+            raise PlanError(f"{cell['name']}: enable {enable!r} is not a single pin")
+        # The latch closes on the edge that ends its enable.
+        clock, edge = found[2], "rise" if found[1] else "fall"
+    actions = [(name, attributes[name]) for name in ("clear", "preset") if name in attributes]
+    if len(actions) != 1:
+        raise PlanError(f"{cell['name']}: expected exactly one of clear and preset")
+    action, condition = actions[0]
+    found = re.fullmatch(r"!(\w+)", condition.strip())
+    if not found:
+        raise PlanError(f"{cell['name']}: {action} {condition!r} is not an active-low pin")
+    async_pin = found[1]
+    stored = 1 if action == "clear" else 0
+    inputs = [name for name, pin in cell["pins"].items() if pin.get("direction") == "input" and name not in (clock, async_pin)]
+    data = {}
+    for name in inputs:
+        if name in ("D", "SCD"):
+            data[name] = stored
+        elif name == "SCE":
+            data[name] = 0
+        else:
+            raise PlanError(f"{cell['name']}: input {name} has no level for the constraint decks")
+    outputs = [name for name, pin in cell["pins"].items() if pin.get("direction") == "output"]
+    if outputs != ["Q"]:
+        raise PlanError(f"{cell['name']}: outputs {outputs} where Q alone was expected")
+    return Role(clock, edge, async_pin, action, storage["kind"], data)
+
+
+# Jobs
+
+CONSTRAINT_ARCS = ("recovery", "removal")
+SHARED_ARCS = ("delay", "capacitance")
+
+
+@dataclass(frozen=True)
+class Job:
+    kit: str
+    corner: str
+    cell: str
+    arc: str
+    criterion: Criterion = None
+
+    @property
+    def short(self):
+        return self.cell.split("__", 1)[1]
+
+    @property
+    def folder(self):
+        # Delay and capacitance do not depend on the criterion, so both criteria read one run of them.
+        middle = self.criterion.name if self.criterion else "any"
+        return BUILD / "runs" / self.kit / self.corner / middle / self.cell / self.arc
+
+    def label(self):
+        return " ".join(filter(None, (self.kit, self.corner, self.short, self.arc, self.criterion.name if self.criterion else "")))
+
+
+def full_name(kit_name, short):
+    return f"{kit.LIBRARY[kit_name]}__{short}"
+
+
+def jobs(kits, corners, shorts, criteria):
+    found = []
+    for kit_name in kits:
+        for corner in corners:
+            for short in shorts:
+                cell = full_name(kit_name, short)
+                for arc in SHARED_ARCS:
+                    found.append(Job(kit_name, corner, cell, arc))
+                for chosen in criteria:
+                    for arc in CONSTRAINT_ARCS:
+                        found.append(Job(kit_name, corner, cell, arc, chosen))
+    return found
+
+
+# Kit stage outputs
+
+def header_path(kit_name, corner):
+    return BUILD / "kit" / kit_name / corner / "header.json"
+
+
+def kit_cell_path(kit_name, corner, cell):
+    return BUILD / "kit" / kit_name / corner / "cells" / f"{cell}.json"
+
+
+def netlist_path(kit_name, cell):
+    return BUILD / "netlists" / kit_name / f"{cell}.spice"
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.exists():
+        raise PlanError(f"{path} is missing: run the kit stage first (make kit)")
+    return json.loads(path.read_text())

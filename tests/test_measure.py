@@ -1,0 +1,89 @@
+"""Run folders, digests and reuse of results"""
+
+import types
+
+import pytest
+
+from lirem import kit, measure, plan, session
+
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+
+
+def test_folders_keep_criteria_and_fractions_apart():
+    folders = {plan.Job("hd", "tt", CELL, "recovery", plan.criterion(name)).folder
+               for name in ("passfail", "pushout10", "pushout20")}
+    folders.add(plan.Job("hd", "tt", CELL, "recovery", plan.criterion("pushout", 0.05)).folder)
+    assert len(folders) == 4
+    assert all(CELL in str(folder) for folder in folders)
+    assert plan.Job("hd", "tt", CELL, "delay").folder.parts[-3] == "any"
+
+
+def test_digest_follows_every_input():
+    header = kit.Header({"a": 1})
+    base = measure.digest("netlist", "deck", header, {"fraction": 0.1})
+    changed = [measure.digest("netlist2", "deck", header, {"fraction": 0.1}),
+               measure.digest("netlist", "deck2", header, {"fraction": 0.1}),
+               measure.digest("netlist", "deck", kit.Header({"a": 2}), {"fraction": 0.1}),
+               measure.digest("netlist", "deck", header, {"fraction": 0.2})]
+    assert len({base, *changed}) == 5
+    assert measure.digest("netlist", "deck", header, {"fraction": 0.1}) == base
+
+
+def test_atomic_write_leaves_no_partial_file(tmp_path):
+    path = tmp_path / "result.csv"
+    measure.write_atomic(path, "a,b\n1,2\n")
+    assert path.read_text() == "a,b\n1,2\n"
+    assert not list(tmp_path.glob("*.tmp"))
+
+
+class FakeKind:
+    """A measurement whose session is replaced, to count runs."""
+    COLUMNS = ["index_1", "index_2", "value"]
+    MEASURES = "$^"
+    settings = {"fraction": 0.1}
+
+    @classmethod
+    def render(cls, job, header, cell, netlist_file, ports):
+        return "* deck\n", [(0, 0, 0.01, 0.01)], dict(cls.settings)
+
+    @staticmethod
+    def rows(job, header, output, points):
+        return [[0.01, 0.01, 0.123]]
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    runs = []
+    monkeypatch.setitem(measure.KINDS, "recovery", FakeKind)
+    monkeypatch.setattr(measure, "Context", lambda job: types.SimpleNamespace(
+        header=kit.Header({"a": 1}), cell={}, netlist=".subckt x a\n.ends\n", ports=["a"]))
+    monkeypatch.setattr(session, "run", lambda deck, folder, measures, progress=None: runs.append(folder) or session.Output())
+    return runs
+
+
+def test_result_is_reused_only_with_its_digest(fake):
+    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("pushout"))
+    measure.run(job)
+    measure.run(job)
+    assert len(fake) == 1
+    assert measure.read_result(job.folder)[0]["value"] == "0.123"
+    FakeKind.settings = {"fraction": 0.2}
+    try:
+        measure.run(job)
+    finally:
+        FakeKind.settings = {"fraction": 0.1}
+    assert len(fake) == 2
+
+
+def test_result_without_digest_is_measured_again(fake):
+    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("passfail"))
+    measure.run(job)
+    (job.folder / "digest").unlink()
+    measure.run(job)
+    assert len(fake) == 2
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(plan.PlanError, match="missing"):
+        measure.read_result(tmp_path)

@@ -1,0 +1,62 @@
+"""The search on the transistor netlists: criteria, methods and time step"""
+
+import pytest
+
+from lirem import kit, netlist, plan, session
+from lirem.measure import constraint
+
+POINT = [(0, 0, 0.01, 0.01)]
+
+
+@pytest.fixture(scope="module")
+def cells():
+    found = {}
+    for kit_name in kit.KITS:
+        name = plan.full_name(kit_name, "dfrtp_1")
+        header = kit.Header(kit.read_header(kit.liberty_path(kit_name, "tt")))
+        cell = kit.read_cell(kit.read_text(kit.liberty_path(kit_name, "tt")), name)
+        text = netlist.cell_netlist(kit_name, name)
+        found[kit_name] = (name, header, cell, text, netlist.ports(netlist.subckt_lines(text, name)))
+    return found
+
+
+@pytest.fixture(scope="module")
+def search(cells, tmp_path_factory):
+    """One point of one table, run once per set of arguments."""
+    done = {}
+
+    def run(kit_name, arc, criterion, method=None, step_ps=1.0):
+        key = (kit_name, arc, criterion, method, step_ps)
+        if key not in done:
+            name, header, cell, text, ports = cells[kit_name]
+            job = plan.Job(kit_name, "tt", name, arc, plan.criterion(criterion))
+            deck, points, _ = constraint.render(job, header, cell, "cell.spice", ports, points=POINT, method=method,
+                                                limits={"step_ps": step_ps})
+            folder = tmp_path_factory.mktemp("run")
+            (folder / "cell.spice").write_text(text)
+            output = session.run(deck, folder, constraint.MEASURES)
+            row = constraint.rows(job, header, output, points)[0]
+            print(f"{kit_name} {arc} {criterion} {method or 'default'} at {step_ps} ps: {row[2] * 1e3:.3f} ps, {row[6]} transients")
+            done[key] = row
+        return done[key]
+
+    return run
+
+
+def test_passfail_recovery_is_minus_removal(search):
+    recovery = search("hd", "recovery", "passfail")
+    removal = search("hd", "removal", "passfail")
+    assert abs(recovery[2] + removal[2]) * 1e3 <= 0.2
+
+
+def test_step_of_0p7_ps_agrees_with_1_ps(search):
+    coarse = search("hd", "recovery", "passfail", step_ps=1.0)
+    fine = search("hd", "recovery", "passfail", step_ps=0.7)
+    assert abs(coarse[2] - fine[2]) * 1e3 <= 0.2
+
+
+@pytest.mark.parametrize("kit_name", kit.KITS)
+def test_secant_and_bisection_agree(search, kit_name):
+    secant = search(kit_name, "recovery", "pushout", method="secant")
+    bisection = search(kit_name, "recovery", "pushout", method="bisection")
+    assert abs(secant[2] - bisection[2]) * 1e3 <= 0.1

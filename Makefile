@@ -13,7 +13,7 @@ FRACTION ?= 0.10
 JOBS ?=
 SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
 
-.PHONY: venv kit measure model merge lib map read test check signoff report clean
+.PHONY: venv kit measure model merge remodel lib publish sample map read replay omitted test check signoff report clean
 
 venv: $(VENV)/.installed
 
@@ -27,10 +27,10 @@ kit: venv
 	$(LIREM) kit $(SELECT)
 
 measure: kit
-	$(LIREM) measure $(SELECT)
+	$(LIREM) measure $(SELECT) $(if $(ONLY),--only $(ONLY)) $(if $(START),--start $(START))
 
 model: venv
-	$(LIREM) model $(SELECT)
+	$(LIREM) model $(SELECT) $(if $(FILL),--fill $(FILL))
 
 merge: model
 	$(LIREM) merge $(SELECT)
@@ -38,11 +38,31 @@ merge: model
 lib: measure
 	$(MAKE) merge
 
+# Model the committed libraries again from the measurements committed beside them
+remodel: kit
+	$(LIREM) remodel $(SELECT)
+
+# Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/, where they are committed
+publish: venv
+	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
+
+# CI's fixed sample, measured afresh: hdll under pass-fail. Every library is also modelled again from its
+# committed measurements, because the refined tables of all four do not fit CI's hour on 2 cores.
+sample:
+	$(MAKE) lib KITS=hdll CRITERIA=passfail
+	$(MAKE) remodel
+
 map: venv
 	$(LIREM) map $(SELECT)
 
 read: venv
 	$(LIREM) read
+
+replay: venv
+	$(LIREM) replay $(SELECT) $(if $(ONLY),--only $(ONLY))
+
+omitted: venv
+	$(LIREM) omitted
 
 report: venv
 	$(LIREM) report $(SELECT)
@@ -54,7 +74,7 @@ signoff:
 	signoff run signoff/lirem.toml -D criterion=passfail
 	signoff run signoff/lirem.toml -D criterion=pushout10
 
-check: test read map signoff
+check: test read map replay omitted signoff
 
 clean:
 	rm -rf build

@@ -53,17 +53,19 @@ def stage_measure(arguments):
     jobs = plan.jobs(arguments.kits, arguments.corners, arguments.cells, criteria)
     if arguments.only:
         jobs = [job for job in jobs if job.arc in arguments.only]
-    measure.run_all(jobs, arguments.jobs, arguments.verbose)
+    measure.run_all(jobs, arguments.jobs, arguments.verbose, arguments.start)
 
 
 def stage_model(arguments):
-    from .liberty import writer
+    from .liberty import merge, writer
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
     for kit_name in arguments.kits:
         for corner in arguments.corners:
             for short in arguments.cells:
                 for chosen in criteria:
-                    path = writer.write_cell(kit_name, corner, plan.full_name(kit_name, short), chosen)
+                    cell = plan.full_name(kit_name, short)
+                    fill = merge.committed_measurements(kit_name, corner, chosen).get(cell) if arguments.fill else None
+                    path = writer.write_cell(kit_name, corner, cell, chosen, fill=fill)
                     print(f"model {kit_name} {corner} {short} {chosen.name}: {path}")
 
 
@@ -77,6 +79,44 @@ def stage_merge(arguments):
                 print(f"merge {kit_name} {corner} {chosen.name}: {path}")
 
 
+def stage_publish(arguments):
+    from .liberty import merge
+    root = merge.REMODEL if arguments.source == "remodel" else plan.BUILD
+    for kit_name in arguments.kits:
+        for corner in arguments.corners:
+            for chosen in criteria_of(arguments):
+                print(f"publish {kit_name} {corner} {chosen.name}: {merge.publish(kit_name, corner, chosen, root)}")
+
+
+def stage_remodel(arguments):
+    from .liberty import merge
+    for kit_name in arguments.kits:
+        for corner in arguments.corners:
+            for chosen in criteria_of(arguments):
+                cells = [plan.full_name(kit_name, short) for short in arguments.cells]
+                print(f"remodel {kit_name} {corner} {chosen.name}: {merge.remodel(kit_name, corner, chosen, cells)}")
+
+
+def stage_replay(arguments):
+    from .prove import replay
+    try:
+        replay.run(arguments.kits, arguments.corners, arguments.cells, criteria_of(arguments), only=arguments.only)
+    except replay.ReplayError as error:
+        raise plan.PlanError(f"replay: {error}") from None
+
+
+def stage_omitted(arguments):
+    from .prove import omitted
+    try:
+        omitted.check()
+    except omitted.OmittedError as error:
+        raise plan.PlanError(str(error)) from None
+
+
+def criteria_of(arguments):
+    return [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
+
+
 def stage_map(arguments):
     from .liberty import merge
     from .prove import mapping
@@ -85,7 +125,7 @@ def stage_map(arguments):
     for kit_name in arguments.kits:
         for corner in arguments.corners:
             for chosen in criteria:
-                library = merge.library_path(kit_name, corner, chosen)
+                library = merge.committed_path(kit_name, corner, chosen)
                 for design in mapping.DESIGNS:
                     folder = plan.BUILD / "map" / kit_name / corner / chosen.name
                     try:
@@ -101,7 +141,8 @@ def stage_map(arguments):
 def stage_read(arguments):
     from pathlib import Path
     from .prove import reading
-    paths = sorted(Path("lib").glob("*/*.lib")) + sorted((plan.BUILD / "lib").glob("*/*.lib"))
+    paths = (sorted(Path("lib").glob("*/*.lib")) + sorted((plan.BUILD / "lib").glob("*/*.lib"))
+             + sorted((plan.BUILD / "remodel" / "lib").glob("*/*.lib")) + sorted((plan.BUILD / "cells").glob("*/*/*/*.lib")))
     try:
         for path, cells in reading.read(paths):
             print(f"read {path}: {cells} cells, no warning")
@@ -119,7 +160,8 @@ def main(argv=None):
     parser.add_argument("-v", "--verbose", action="store_true")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("kit", stage_kit), ("measure", stage_measure), ("model", stage_model),
-                           ("merge", stage_merge), ("map", stage_map), ("read", stage_read), ("report", stage_report)):
+                           ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map), ("read", stage_read),
+                           ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
         command.add_argument("--kits", nargs="+", default=list(kit.KITS), choices=kit.KITS)
@@ -129,6 +171,9 @@ def main(argv=None):
         command.add_argument("--fraction", type=float, default=plan.DEFAULT_FRACTION)
         command.add_argument("-j", "--jobs", type=int, default=None)
         command.add_argument("--only", nargs="+", default=None)
+        command.add_argument("--start", choices=["committed"], default=None)
+        command.add_argument("--source", choices=["build", "remodel"], default="build")
+        command.add_argument("--fill", choices=["committed"], default=None)
         command.add_argument("-v", "--verbose", action="store_true")
     arguments = parser.parse_args(argv)
     try:

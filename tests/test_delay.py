@@ -12,7 +12,7 @@ from lirem.liberty import table
 from lirem.measure import delay
 
 CASES = Path(__file__).parent / "cases"
-LIBRARY = Path("build/lib/tt/lirem_hd__tt__passfail.lib")
+LIBRARY = Path("lib/tt/lirem_hd__tt__pushout10.lib")
 
 
 def test_worst_of_takes_the_slowest_state_in_either_order():
@@ -43,7 +43,7 @@ def test_step_rule():
 
 def test_clock_to_q_entry_matches_a_second_deck(tmp_path):
     if not LIBRARY.exists():
-        pytest.fail(f"{LIBRARY} is missing: run make lib first")
+        pytest.fail(f"{LIBRARY} is missing: run make lib and make publish first")
     from liberty.parser import parse_liberty
     library = parse_liberty(LIBRARY.read_text())
     cell = library.get_group("cell", "sky130_fd_sc_hd__dfrtp_1")

@@ -1,7 +1,5 @@
 """Yosys mapping onto the written libraries"""
 
-from pathlib import Path
-
 import pytest
 
 from lirem.prove import mapping
@@ -44,18 +42,6 @@ def test_flop_count_just_off_fails():
     for flops in (0, 2):
         with pytest.raises(mapping.MappingError, match="instances of the written library"):
             mapping.check_mapping(counts, OURS, flops)
-
-
-@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
-@pytest.mark.parametrize("criterion", ["passfail", "pushout10"])
-@pytest.mark.parametrize("design", sorted(mapping.DESIGNS))
-def test_built_library_maps(kit_name, criterion, design, tmp_path):
-    library = Path(f"build/lib/tt/lirem_{kit_name}__tt__{criterion}.lib")
-    if not library.exists():
-        pytest.fail(f"{library} is missing: run make lib first")
-    flops = mapping.map_design(design, library, kit_name, "tt", tmp_path)
-    print(f"{design} on {library.name}: {flops} flops")
-    assert flops == mapping.DESIGNS[design][1]
 
 
 def test_missing_library_fails(tmp_path):

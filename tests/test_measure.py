@@ -87,3 +87,25 @@ def test_result_without_digest_is_measured_again(fake):
 def test_missing_result_fails(tmp_path):
     with pytest.raises(plan.PlanError, match="missing"):
         measure.read_result(tmp_path)
+
+
+def test_model_takes_missing_arcs_only_from_the_committed_measurements(monkeypatch, tmp_path, capsys):
+    from lirem.liberty import writer
+    monkeypatch.setattr(plan, "BUILD", tmp_path / "build")
+    chosen = plan.criterion("pushout")
+    committed = {"shared": {"delay": [{"index_1": "0.01"}], "capacitance": [{"pin": "CLK"}]},
+                 "constraints": {arc: {"rows": [], "summary": {"status": "agrees"}} for arc in plan.CONSTRAINT_ARCS}}
+    with pytest.raises(plan.PlanError, match="holds no result"):
+        writer.measured_runs("hd", "tt", CELL, chosen)
+
+    # a fresh removal wins over the committed one, and every other arc is filled and reported
+    job = plan.Job("hd", "tt", CELL, "removal", chosen)
+    job.folder.mkdir(parents=True)
+    (job.folder / "result.csv").write_text("index_1,index_2,value\n0.01,0.01,0.171\n")
+    (job.folder / "summary.json").write_text('{"status": "agrees"}')
+    found = writer.measured_runs("hd", "tt", CELL, chosen, fill=committed)
+    assert found["constraints"]["removal"]["rows"][0]["value"] == "0.171"
+    assert found["constraints"]["recovery"] is committed["constraints"]["recovery"]
+    assert found["shared"] == committed["shared"]
+    said = capsys.readouterr().out
+    assert "delay taken from the committed" in said and "removal taken" not in said

@@ -25,13 +25,16 @@ def search(cells, tmp_path_factory):
     """One point of one table, run once per set of arguments."""
     done = {}
 
-    def run(kit_name, arc, criterion, method=None, step_ps=1.0):
-        key = (kit_name, arc, criterion, method, step_ps)
+    def run(kit_name, arc, criterion, method=None, step_ps=1.0, window=None, point=None):
+        key = (kit_name, arc, criterion, method, step_ps, window, point)
         if key not in done:
             name, header, cell, text, ports = cells[kit_name]
             job = plan.Job(kit_name, "tt", name, arc, plan.criterion(criterion))
-            deck, points, _ = constraint.render(job, header, cell, "cell.spice", ports, points=POINT, method=method,
-                                                limits={"step_ps": step_ps})
+            limits = {"step_ps": step_ps}
+            if window:
+                limits.update(lead_ps=window[0], tail_ps=window[1])
+            deck, points, _ = constraint.render(job, header, cell, "cell.spice", ports, points=[point] if point else POINT,
+                                                method=method, limits=limits)
             folder = tmp_path_factory.mktemp("run")
             (folder / "cell.spice").write_text(text)
             output = session.run(deck, folder, constraint.MEASURES)
@@ -60,3 +63,18 @@ def test_secant_and_bisection_agree(search, kit_name):
     secant = search(kit_name, "recovery", "pushout", method="secant")
     bisection = search(kit_name, "recovery", "pushout", method="bisection")
     assert abs(secant[2] - bisection[2]) * 1e3 <= 0.1
+
+
+def test_short_window_agrees_with_a_long_one(search):
+    # the slowest point, where the pushout boundary is flattest
+    slow = (2, 2, 1.5, 1.5)
+    short = search("hd", "recovery", "pushout", point=slow)
+    long = search("hd", "recovery", "pushout", point=slow, window=(1000.0, 3000.0))
+    assert abs(short[2] - long[2]) * 1e3 <= 0.1
+
+
+def test_reference_follows_the_clock_ramp_alone(search):
+    fast_release = search("hd", "recovery", "pushout", point=(2, 0, 1.5, 0.01))
+    slow_release = search("hd", "recovery", "pushout", point=(2, 2, 1.5, 1.5))
+    print(f"references {fast_release[7]} and {slow_release[7]} ps")
+    assert fast_release[7] == slow_release[7]

@@ -150,3 +150,26 @@ def test_criterion_names_and_fraction():
     for wrong in ("pushout0", "pushout100", "setup"):
         with pytest.raises(plan.PlanError):
             plan.criterion(wrong)
+
+
+# Checks of a prediction
+
+def test_check_agrees_only_around_the_boundary(synthetic, kit_inputs, monkeypatch, tmp_path):
+    header, cell = kit_inputs
+    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("passfail"))
+    points = [(0, 0, 0.01, 0.01), (1, 0, 0.01, 0.01), (2, 0, 0.01, 0.01), (3, 0, 0.01, 0.01)]
+    # pass end skews: the boundary is at 171.3 ps, and a prediction within 0.6 ps of it must agree
+    seeds = {(0, 0): (BOUNDARY - 0.3, 0.6), (1, 0): (BOUNDARY + 0.5, 0.6), (2, 0): (BOUNDARY - 2.0, 0.6), (3, 0): (BOUNDARY + 2.0, 0.6)}
+    deck, rendered, _ = constraint.render(job, header, dict(cell, name="synthetic_flop"), str((CASES / "synthetic_flop.spice").resolve()),
+                                          PORTS, points=points, seeds=seeds, checks=set(seeds))
+    output = session.run(deck, tmp_path / "check", constraint.MEASURES)
+    found = constraint.verdicts(output)
+    print(found)
+    assert found == {(0, 0): True, (1, 0): True, (2, 0): False, (3, 0): False}
+    assert not output.of("point")
+
+
+def test_garbled_check_line_fails():
+    output = session.Output(lines=[("agree", ["0", "0", "1"]), ("done", ["2"])])
+    with pytest.raises(plan.PlanError, match="garbled agree"):
+        constraint.verdicts(output)

@@ -35,11 +35,11 @@ library ("lirem_hd__tt_025C_1v80__passfail") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_15_14_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     }
     cell ("sky130_fd_sc_hd__dfrtp_1") {
         area : 25.024;
@@ -180,23 +180,47 @@ library ("lirem_hd__tt_025C_1v80__passfail") {
             rise_capacitance : 0.0018543667;
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.171204, -0.326966, -0.580579", \
-                        "-0.255189, -0.40636, -0.650598", \
-                        "-0.291811, -0.436439, -0.673548");
+                rise_constraint ("vio_15_14_1") {
+                    index_1("0.01, 0.0385658345, 0.0769315608, 0.1203322578, 0.1707862251, 0.2303454192, 0.3029310182, 0.3916148368, 0.5, 0.6155712054, 0.746159532, 0.8950494202, 1.066120145, 1.2640892181, 1.5");
+                    index_2("0.01, 0.026070509, 0.0486003736, 0.0878527022, 0.1537810639, 0.2829968793, 0.3939300739, 0.5, 0.6173042904, 0.7551212796, 0.9128195406, 1.0892877401, 1.2835216197, 1.5");
+                    values("-0.171204, -0.1724667925, -0.1770497876, -0.1882305157, -0.2099344942, -0.2554208711, -0.2931736205, -0.326966, -0.3618247675, -0.400271131, -0.4417885785, -0.4857981273, -0.5318069417, -0.580579", \
+                        "-0.1810722598, -0.1823271356, -0.1869014011, -0.1980972205, -0.2198530774, -0.2652930643, -0.3029339491, -0.3366169666, -0.3713674599, -0.4097054357, -0.4511210492, -0.4950400072, -0.5409720503, -0.5896809011", \
+                        "-0.1930522857, -0.1943022785, -0.1988737407, -0.210076381, -0.2318354302, -0.2771441781, -0.314600637, -0.3480922432, -0.3826297596, -0.4207215466, -0.4618635441, -0.5054877596, -0.5511093076, -0.5994882936", \
+                        "-0.2043238275, -0.2055760303, -0.210156891, -0.2213755996, -0.2431224497, -0.28824526, -0.3254856261, -0.3587756252, -0.393107636, -0.4309768552, -0.4718826313, -0.5152603488, -0.5606277506, -0.6087405996", \
+                        "-0.2150655167, -0.2163221522, -0.2209129616, -0.232146467, -0.2538763563, -0.298796033, -0.3358120613, -0.3689025869, -0.4030411253, -0.440710291, -0.4814122413, -0.5245845429, -0.5697462229, -0.6176488186", \
+                        "-0.2253695201, -0.2266290849, -0.2312212893, -0.2424583314, -0.2641699087, -0.3088953176, -0.3456954749, -0.3785946926, -0.4125488329, -0.4500293356, -0.4905417982, -0.5335262779, -0.5785031469, -0.6262202346", \
+                        "-0.2355172201, -0.2367786454, -0.2413649856, -0.2525949567, -0.2742834463, -0.3188136244, -0.3553979225, -0.3881062412, -0.4218767621, -0.4591699517, -0.4994949909, -0.5422944902, -0.5870901714, -0.6346262381", \
+                        "-0.2454909416, -0.2467556154, -0.2513354478, -0.2625536806, -0.2842078316, -0.3285208653, -0.3648761755, -0.3973863571, -0.4309697654, -0.4680742009, -0.5082110198, -0.5508241967, -0.5954359526, -0.6427861948", \
+                        "-0.255248, -0.2565198089, -0.2610992299, -0.2723071095, -0.2939091318, -0.3379622126, -0.3740625221, -0.40636, -0.4397489183, -0.4766608187, -0.5166062405, -0.5590280493, -0.6034472412, -0.650598", \
+                        "-0.2636094353, -0.2648918065, -0.2694792541, -0.2806816996, -0.3022176698, -0.3459909238, -0.3818351424, -0.4139270534, -0.4471346481, -0.483870958, -0.5236424344, -0.5658881821, -0.6101261748, -0.6570839014", \
+                        "-0.2711306981, -0.2724239512, -0.2770210843, -0.2882149116, -0.3096664629, -0.3531257887, -0.3886959581, -0.4205732604, -0.4535959663, -0.4901563024, -0.5297546858, -0.5718247916, -0.6158803639, -0.6626413054", \
+                        "-0.2777858581, -0.2790869735, -0.2836887913, -0.2948630739, -0.3162094272, -0.3593195187, -0.3945944032, -0.4262435832, -0.4590721226, -0.4954498751, -0.5348704995, -0.5767614958, -0.6206317436, -0.6671930111", \
+                        "-0.283515667, -0.2848187924, -0.289414692, -0.300551803, -0.3217694644, -0.3644928534, -0.3994478972, -0.4308514175, -0.4634716287, -0.4996549857, -0.538888632, -0.5805938688, -0.624274519, -0.6706339302", \
+                        "-0.2882301736, -0.2895267616, -0.294100852, -0.3051766809, -0.3262390118, -0.3685352429, -0.4031423143, -0.4342786503, -0.4666717284, -0.5026440327, -0.5416772933, -0.5831872261, -0.626672788, -0.6728288452", \
+                        "-0.291869, -0.2931472011, -0.2976769922, -0.3086583389, -0.3295307882, -0.3713452975, -0.4055639914, -0.436401, -0.4685378696, -0.5042724624, -0.5430829925, -0.5843807467, -0.6276602935, -0.673608");
                 }
                 timing_type : "recovery_rising";
             }
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.171265, 0.327026, 0.580737", \
-                        "0.255346, 0.40642, 0.650659", \
-                        "0.291967, 0.436498, 0.673706");
+                rise_constraint ("vio_15_14_1") {
+                    index_1("0.01, 0.044729075, 0.0843503792, 0.1285826332, 0.1786444279, 0.2371041667, 0.3081019686, 0.3945664354, 0.5, 0.6156205827, 0.7462412727, 0.8951330001, 1.0661529618, 1.2640580898, 1.5");
+                    index_2("0.01, 0.025254258, 0.0486194287, 0.0893005532, 0.1563038949, 0.2824070255, 0.3897532332, 0.5, 0.6193943553, 0.7586862882, 0.9168672434, 1.0927869377, 1.2856038703, 1.5");
+                    values("0.171265, 0.1723614281, 0.1771683601, 0.1887567333, 0.2108716577, 0.2554741648, 0.29199091, 0.327026, 0.3624298612, 0.4012471924, 0.442876488, 0.4867490361, 0.5324284008, 0.580737", \
+                        "0.1833164452, 0.1843921214, 0.1891918734, 0.2007734936, 0.2228755033, 0.2674543525, 0.3038578399, 0.3387453888, 0.3740084145, 0.4126751964, 0.4541363359, 0.4978179196, 0.5432806797, 0.5913397876", \
+                        "0.1951610082, 0.1962588253, 0.2010519935, 0.2126348718, 0.2347374103, 0.279197904, 0.3154104218, 0.3500880053, 0.3851436259, 0.4235904474, 0.4648212612, 0.5082640252, 0.5534807515, 0.6012813834", \
+                        "0.2062426799, 0.2073716062, 0.2121590244, 0.2237446147, 0.2458501807, 0.29014602, 0.3261460629, 0.3606066339, 0.3954469362, 0.4336657931, 0.4746616334, 0.517866681, 0.5628456079, 0.6104042548", \
+                        "0.2166089012, 0.2177607944, 0.2225432258, 0.2341295981, 0.2562349981, 0.3003425645, 0.33613292, 0.3703925127, 0.4050344457, 0.4430432803, 0.4838230936, 0.5268103578, 0.5715723802, 0.6189114004", \
+                        "0.2264938626, 0.2276521363, 0.2324302046, 0.2440134131, 0.2661117694, 0.3100147599, 0.345606274, 0.3796885875, 0.4141578333, 0.4519837381, 0.4925743793, 0.5353692934, 0.579937719, 0.6270783993", \
+                        "0.2362474602, 0.2374011468, 0.2421751843, 0.2537503009, 0.2758309734, 0.3195072183, 0.3548996456, 0.388814478, 0.4231229864, 0.4607793675, 0.5011948705, 0.5438114454, 0.5881998296, 0.6351553073", \
+                        "0.2458612617, 0.247009939, 0.2517801003, 0.263341564, 0.2853899745, 0.3288151315, 0.3639982412, 0.3977406525, 0.4318853339, 0.4693709423, 0.5096126243, 0.5520551119, 0.5962707431, 0.6430515672", \
+                        "0.255309, 0.256463133, 0.2612293967, 0.2727709937, 0.294768494, 0.3379162999, 0.3728698756, 0.40642, 0.4403825218, 0.4776812813, 0.5177376495, 0.560000558, 0.6040445947, 0.650659", \
+                        "0.2636695926, 0.2648436436, 0.2696064687, 0.2811235847, 0.3030551512, 0.3459243198, 0.3806440051, 0.4139919911, 0.4477630036, 0.4848682151, 0.52473749, 0.566825332, 0.6107092027, 0.6571761976", \
+                        "0.2711936009, 0.2723915772, 0.2771523281, 0.2886377062, 0.3104859945, 0.3530536172, 0.3875237574, 0.4206557724, 0.454223716, 0.4911257289, 0.5308008671, 0.5727095287, 0.6164320976, 0.6627534988", \
+                        "0.2778519029, 0.27906715, 0.2838282096, 0.2952721348, 0.3170179062, 0.3592457435, 0.3934453716, 0.4263489127, 0.4597051651, 0.4963967974, 0.5358710625, 0.5775934319, 0.6211466296, 0.6673127965", \
+                        "0.2835829404, 0.2847998966, 0.2895645658, 0.3009549761, 0.3225767656, 0.3644128654, 0.3983160533, 0.4309793419, 0.464117449, 0.5005933638, 0.5398601248, 0.5813864958, 0.6247564228, 0.6707481504", \
+                        "0.2882964919, 0.2894912332, 0.2942637361, 0.3055860922, 0.3270597416, 0.3684383926, 0.4020140279, 0.4344255741, 0.4673408212, 0.5035971782, 0.5426497298, 0.583967843, 0.6271350581, 0.6729241361", \
+                        "0.291931, 0.2930694497, 0.2978553472, 0.309090358, 0.330384482, 0.3712130029, 0.4044162563, 0.436559, 0.4692435461, 0.5052732708, 0.5441000678, 0.585190172, 0.6281244785, 0.673668");
                 }
                 timing_type : "removal_rising";
             }

@@ -35,11 +35,11 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_15_14_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     }
     cell ("sky130_fd_sc_hd__dfrtp_1") {
         area : 25.024;
@@ -180,24 +180,24 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
             rise_capacitance : 0.0018543667;
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.0947176, 0.0609462, 0.423817", \
-                        "-0.191202, -0.059508, 0.241634", \
-                        "-0.22474, -0.101041, 0.180316");
-                }
-                timing_type : "recovery_rising";
-                violation_delay_degrade_pct : 10;
-            }
-            timing () {
-                related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.171265, 0.327026, 0.580737", \
-                        "0.255346, 0.40642, 0.650659", \
-                        "0.291967, 0.436498, 0.673706");
+                rise_constraint ("vio_15_14_1") {
+                    index_1("0.01, 0.044729075, 0.0843503792, 0.1285826332, 0.1786444279, 0.2371041667, 0.3081019686, 0.3945664354, 0.5, 0.6156205827, 0.7462412727, 0.8951330001, 1.0661529618, 1.2640580898, 1.5");
+                    index_2("0.01, 0.025254258, 0.0486194287, 0.0893005532, 0.1563038949, 0.2824070255, 0.3897532332, 0.5, 0.6193943553, 0.7586862882, 0.9168672434, 1.0927869377, 1.2856038703, 1.5");
+                    values("0.171265, 0.1723614281, 0.1771683601, 0.1887567333, 0.2108716577, 0.2554741648, 0.29199091, 0.327026, 0.3624298612, 0.4012471924, 0.442876488, 0.4867490361, 0.5324284008, 0.580737", \
+                        "0.1833164452, 0.1843921214, 0.1891918734, 0.2007734936, 0.2228755033, 0.2674543525, 0.3038578399, 0.3387453888, 0.3740084145, 0.4126751964, 0.4541363359, 0.4978179196, 0.5432806797, 0.5913397876", \
+                        "0.1951610082, 0.1962588253, 0.2010519935, 0.2126348718, 0.2347374103, 0.279197904, 0.3154104218, 0.3500880053, 0.3851436259, 0.4235904474, 0.4648212612, 0.5082640252, 0.5534807515, 0.6012813834", \
+                        "0.2062426799, 0.2073716062, 0.2121590244, 0.2237446147, 0.2458501807, 0.29014602, 0.3261460629, 0.3606066339, 0.3954469362, 0.4336657931, 0.4746616334, 0.517866681, 0.5628456079, 0.6104042548", \
+                        "0.2166089012, 0.2177607944, 0.2225432258, 0.2341295981, 0.2562349981, 0.3003425645, 0.33613292, 0.3703925127, 0.4050344457, 0.4430432803, 0.4838230936, 0.5268103578, 0.5715723802, 0.6189114004", \
+                        "0.2264938626, 0.2276521363, 0.2324302046, 0.2440134131, 0.2661117694, 0.3100147599, 0.345606274, 0.3796885875, 0.4141578333, 0.4519837381, 0.4925743793, 0.5353692934, 0.579937719, 0.6270783993", \
+                        "0.2362474602, 0.2374011468, 0.2421751843, 0.2537503009, 0.2758309734, 0.3195072183, 0.3548996456, 0.388814478, 0.4231229864, 0.4607793675, 0.5011948705, 0.5438114454, 0.5881998296, 0.6351553073", \
+                        "0.2458612617, 0.247009939, 0.2517801003, 0.263341564, 0.2853899745, 0.3288151315, 0.3639982412, 0.3977406525, 0.4318853339, 0.4693709423, 0.5096126243, 0.5520551119, 0.5962707431, 0.6430515672", \
+                        "0.255309, 0.256463133, 0.2612293967, 0.2727709937, 0.294768494, 0.3379162999, 0.3728698756, 0.40642, 0.4403825218, 0.4776812813, 0.5177376495, 0.560000558, 0.6040445947, 0.650659", \
+                        "0.2636695926, 0.2648436436, 0.2696064687, 0.2811235847, 0.3030551512, 0.3459243198, 0.3806440051, 0.4139919911, 0.4477630036, 0.4848682151, 0.52473749, 0.566825332, 0.6107092027, 0.6571761976", \
+                        "0.2711936009, 0.2723915772, 0.2771523281, 0.2886377062, 0.3104859945, 0.3530536172, 0.3875237574, 0.4206557724, 0.454223716, 0.4911257289, 0.5308008671, 0.5727095287, 0.6164320976, 0.6627534988", \
+                        "0.2778519029, 0.27906715, 0.2838282096, 0.2952721348, 0.3170179062, 0.3592457435, 0.3934453716, 0.4263489127, 0.4597051651, 0.4963967974, 0.5358710625, 0.5775934319, 0.6211466296, 0.6673127965", \
+                        "0.2835829404, 0.2847998966, 0.2895645658, 0.3009549761, 0.3225767656, 0.3644128654, 0.3983160533, 0.4309793419, 0.464117449, 0.5005933638, 0.5398601248, 0.5813864958, 0.6247564228, 0.6707481504", \
+                        "0.2882964919, 0.2894912332, 0.2942637361, 0.3055860922, 0.3270597416, 0.3684383926, 0.4020140279, 0.4344255741, 0.4673408212, 0.5035971782, 0.5426497298, 0.583967843, 0.6271350581, 0.6729241361", \
+                        "0.291931, 0.2930694497, 0.2978553472, 0.309090358, 0.330384482, 0.3712130029, 0.4044162563, 0.436559, 0.4692435461, 0.5052732708, 0.5441000678, 0.585190172, 0.6281244785, 0.673668");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10;

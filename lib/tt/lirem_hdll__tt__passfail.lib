@@ -35,11 +35,11 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_13_13_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     }
     cell ("sky130_fd_sc_hdll__dfrtp_1") {
         area : 26.2752;
@@ -180,23 +180,43 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
             rise_capacitance : 0.0020071833;
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.179627, -0.288904, -0.484607", \
-                        "-0.264488, -0.37152, -0.560486", \
-                        "-0.327769, -0.430894, -0.613707");
+                rise_constraint ("vio_13_13_1") {
+                    index_1("0.01, 0.0639030277, 0.1171956441, 0.171660125, 0.2323413006, 0.3055726197, 0.3939412786, 0.5, 0.6405614296, 0.8052026611, 0.9985983586, 1.2262791734, 1.5");
+                    index_2("0.01, 0.032599481, 0.0625779668, 0.1049800891, 0.1743728154, 0.3536904896, 0.5, 0.6346789827, 0.7819041091, 0.9408221916, 1.1121304951, 1.2965650969, 1.5");
+                    values("-0.179627, -0.1803495557, -0.1839800578, -0.1919237416, -0.2080606294, -0.2533667148, -0.288904, -0.319642665, -0.3513144135, -0.3835609548, -0.4163821365, -0.4497799147, -0.484607", \
+                        "-0.1939359414, -0.1946503329, -0.1982907438, -0.2062584803, -0.2224254154, -0.267710551, -0.303154992, -0.3337781797, -0.3653239062, -0.3974515804, -0.4301698432, -0.4634855091, -0.4982528841", \
+                        "-0.207158343, -0.2078623142, -0.2115083242, -0.219491122, -0.2356675234, -0.2808605364, -0.3161465207, -0.3465911404, -0.3779360948, -0.4098567755, -0.4423696769, -0.4754861964, -0.5100588226", \
+                        "-0.2188352432, -0.2195332834, -0.2231815965, -0.2311684677, -0.2473351215, -0.2924092848, -0.327537228, -0.3578140414, -0.3889728391, -0.4207009327, -0.4530204896, -0.4859462413, -0.5203281625", \
+                        "-0.229863511, -0.2305608595, -0.234208914, -0.2421897344, -0.2583287977, -0.3032613832, -0.3382353267, -0.3683588654, -0.3993517601, -0.4309098737, -0.4630591886, -0.4958166544, -0.5300295364", \
+                        "-0.2411273321, -0.2418291418, -0.2454749754, -0.2534405027, -0.2695343458, -0.314296213, -0.3491103849, -0.3790844088, -0.4099195037, -0.4413175189, -0.4733067865, -0.5059055905, -0.5399581263", \
+                        "-0.2526679435, -0.2533790693, -0.2570214319, -0.264964078, -0.2809975965, -0.3255620476, -0.3602092245, -0.3900344744, -0.4207154094, -0.4519575189, -0.4837901622, -0.5162321832, -0.5501242051", \
+                        "-0.264466, -0.2651909574, -0.2688292865, -0.2767431453, -0.2927039339, -0.3370475825, -0.37152, -0.4011950944, -0.431722047, -0.4628078334, -0.4944816506, -0.526762228, -0.560486", \
+                        "-0.277690818, -0.2784354452, -0.2820689591, -0.2899455045, -0.3058138134, -0.3498882795, -0.3841565506, -0.4136605802, -0.444013101, -0.4749208007, -0.5064116205, -0.5385035643, -0.5720277251", \
+                        "-0.2906313063, -0.2913976047, -0.2950245638, -0.3028576535, -0.3186208864, -0.36239697, -0.3964437968, -0.4257649215, -0.4559331438, -0.4866546236, -0.5179557672, -0.5498536478, -0.5831737671", \
+                        "-0.3032822838, -0.3040704083, -0.3076874456, -0.3154690181, -0.3311110755, -0.3745470364, -0.4083425075, -0.4374569447, -0.4674202186, -0.4979394522, -0.5290400163, -0.5607382268, -0.5938540731", \
+                        "-0.3156264678, -0.3164350862, -0.3200374621, -0.3277577684, -0.3432594534, -0.3863027661, -0.4198063406, -0.4486803279, -0.4784090206, -0.5087034137, -0.5395889769, -0.5710817508, -0.6039965582", \
+                        "-0.327846, -0.328672774, -0.3322540786, -0.3399003902, -0.3552364966, -0.3978160351, -0.430971, -0.4595563698, -0.4890076064, -0.519043925, -0.5496926366, -0.5809702736, -0.613687");
                 }
                 timing_type : "recovery_rising";
             }
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.179688, 0.289063, 0.484765", \
-                        "0.26455, 0.371581, 0.560546", \
-                        "0.327929, 0.431054, 0.613769");
+                rise_constraint ("vio_13_13_1") {
+                    index_1("0.01, 0.0640403548, 0.1176712668, 0.1722753718, 0.2330015773, 0.3061586377, 0.394279884, 0.5, 0.6404221569, 0.8049801524, 0.9983739828, 1.2261303214, 1.5");
+                    index_2("0.01, 0.032552449, 0.0624316939, 0.104572887, 0.1735504679, 0.3537855703, 0.5, 0.6339129662, 0.7805784853, 0.9395341798, 1.111149701, 1.2960434383, 1.5");
+                    values("0.179688, 0.1803793991, 0.1839906034, 0.1918969547, 0.2079696425, 0.253568935, 0.289063, 0.3195822179, 0.3510967503, 0.383337202, 0.4162325498, 0.4497618596, 0.484765", \
+                        "0.1940340216, 0.1947205214, 0.198327821, 0.2062286821, 0.2222877748, 0.2678264381, 0.3032560253, 0.3337096921, 0.3651450942, 0.3972919967, 0.4300792159, 0.4634859898, 0.4983489717", \
+                        "0.2073305151, 0.2080120157, 0.2116237024, 0.2195321083, 0.23558717, 0.2810170079, 0.3162936833, 0.3465827434, 0.3778306886, 0.4097771179, 0.442356365, 0.475550972, 0.5101944053", \
+                        "0.2190189075, 0.2196995673, 0.2233157922, 0.2312277062, 0.2472696272, 0.2925729024, 0.3276909025, 0.3578152051, 0.3888802462, 0.4206356362, 0.4530211383, 0.4860224312, 0.5204702355", \
+                        "0.2300357862, 0.2307202558, 0.2343396042, 0.2422476902, 0.2582629059, 0.3034208905, 0.3383818983, 0.3683514618, 0.3992496135, 0.4308344371, 0.4630501124, 0.4958847731, 0.5301666553", \
+                        "0.2412720542, 0.241964876, 0.2455857729, 0.2534821449, 0.2694552858, 0.3144410487, 0.3492382728, 0.3790546621, 0.4097918827, 0.4412148569, 0.4732711468, 0.5059506783, 0.5400790655", \
+                        "0.2527701221, 0.2534752009, 0.2570959834, 0.264973204, 0.2808899091, 0.3256779983, 0.3603044822, 0.389968178, 0.4205477494, 0.4518128809, 0.483713306, 0.5162400241, 0.550215582", \
+                        "0.264527, 0.2652476005, 0.2688665262, 0.2767176509, 0.29256471, 0.337131766, 0.371581, 0.4010920025, 0.4315152559, 0.4626227036, 0.4943648669, 0.5267330462, 0.560546", \
+                        "0.2777393955, 0.278480023, 0.2820946668, 0.2899093201, 0.305665034, 0.349961247, 0.3842054585, 0.413545217, 0.4437937224, 0.4747225894, 0.5062816782, 0.5384617873, 0.5720765232", \
+                        "0.2906754643, 0.2914372531, 0.2950447784, 0.3028155763, 0.318466074, 0.362461653, 0.3964850664, 0.4256437481, 0.4557093649, 0.4864523646, 0.5178213993, 0.5498064164, 0.5832154583", \
+                        "0.30332862, 0.3041116738, 0.3077086387, 0.3154274644, 0.3309566436, 0.3746097572, 0.4083828535, 0.4373372098, 0.4671996527, 0.4977408243, 0.5289086944, 0.560692531, 0.5938948627", \
+                        "0.3156784633, 0.3164820459, 0.3200644541, 0.32772246, 0.3431121583, 0.3863706267, 0.4198523775, 0.4485680194, 0.4781969475, 0.5085131554, 0.5394653297, 0.5710426544, 0.6040425695", \
+                        "0.327905, 0.32872796, 0.3322908959, 0.3398771415, 0.3551041598, 0.397897574, 0.43103, 0.4594571218, 0.4888080015, 0.5188649132, 0.549579499, 0.5809418488, 0.613745");
                 }
                 timing_type : "removal_rising";
             }

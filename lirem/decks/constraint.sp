@@ -8,7 +8,7 @@
 .param vdd=@vdd
 .param skew=0 rclk=@rclk0 rrel=@rrel0
 .param thc=@clock_threshold thr=@release_threshold
-.param t50={1000 + max(rclk*thc, rrel*thr - skew)}
+.param t50={@lead + max(rclk*thc, rrel*thr - skew)}
 .param tclk0={t50 - rclk*thc}
 .param trel0={t50 + skew - rrel*thr}
 
@@ -22,11 +22,18 @@ cload @output_node 0 @load
 .control
 set num_threads=1
 
-* table points in snake order, so each point follows a grid neighbour
+* table points; a point with no seed of its own starts from the one before it, so they come in neighbour order
 set ilist = ( @ilist )
 set jlist = ( @jlist )
 set rclist = ( @rclist )
 set rrlist = ( @rrlist )
+
+* seeds: a point with a half width above zero starts around its own centre, else around its neighbour's result
+set clist = ( @clist )
+set hlist = ( @hlist )
+
+* modes: 0 searches the point, 1 only checks that its two seed ends give opposite verdicts
+set mlist = ( @mlist )
 
 * settings: sense +1 recovery (passes at the lower skew), -1 removal
 setplot const
@@ -74,6 +81,7 @@ let defined = 0
 let margin = 0
 let check = 0
 let next = 0
+let mode = 0
 let hc = 0
 let hr = 0
 let ec = 0
@@ -92,11 +100,15 @@ while const.npt le const.npoints
   set i = $ilist[$kk]
   set j = $jlist[$kk]
   let const.rc = $rclist[$kk]
-  let const.rr = $rrlist[$kk]
 
   * start a point: bracket ends around the centre
   if const.start ne 0
     let const.start = 0
+    if $hlist[$kk] gt 0
+      let const.centre = $clist[$kk]
+      let const.half = $hlist[$kk]
+    end
+    let const.mode = $mlist[$kk]
     let const.pa = const.centre - const.sense*const.half
     let const.pb = const.centre + const.sense*const.half
     let const.ka = 0
@@ -111,10 +123,13 @@ while const.npt le const.npoints
     end
   end
 
-  * skew of this run
+  * skew of this run; the reference takes one release ramp for every point, so that it follows the clock ramp alone
+  set rrun = $rrlist[$kk]
   if const.role eq 0
     let const.x = -5000
+    set rrun = @reference_ramp
   end
+  let const.rr = $rrun
   if const.role eq 1
     let const.x = const.pa
   end
@@ -124,16 +139,16 @@ while const.npt le const.npoints
   set sk = "$&const.x"
   let const.x = $sk
   alterparam rclk = $rclist[$kk]
-  alterparam rrel = $rrlist[$kk]
+  alterparam rrel = $rrun
   alterparam skew = $sk
 
-  * window: 1 ns before the first edge to 3 ns after the later one
+  * window: @lead ps before the first edge to @tail ps after the later one
   let const.hc = const.rc*@clock_threshold
   let const.hr = const.rr*@release_threshold - const.x
-  let const.t50 = 1000 + (const.hc ge const.hr)*const.hc + (const.hc lt const.hr)*const.hr
+  let const.t50 = @lead + (const.hc ge const.hr)*const.hc + (const.hc lt const.hr)*const.hr
   let const.ec = const.t50 - const.hc + const.rc
   let const.er = const.t50 + const.x - const.rr*@release_threshold + const.rr
-  let const.need = ((const.ec ge const.er)*const.ec + (const.ec lt const.er)*const.er + 3000)*1e-12
+  let const.need = ((const.ec ge const.er)*const.ec + (const.ec lt const.er)*const.er + @tail)*1e-12
   let const.stop = ceil(const.need*1e12 + 10)*1e-12
   set tstop = "$&const.stop"
   let const.stop = $tstop
@@ -245,6 +260,18 @@ while const.npt le const.npoints
         let const.next = 1
       end
     end
+  end
+
+  * check: the seed ends agree with the prediction when they give opposite verdicts in the right order
+  if const.check*const.mode ne 0
+    if const.va*(1 - const.vb) ne 0
+      echo "lirem agree $i $j $&const.pa $&const.pb"
+    else
+      echo "lirem disagree $i $j $&const.va $&const.vb"
+    end
+    let const.check = 0
+    let const.npt = const.npt + 1
+    let const.start = 1
   end
 
   * bracket: opposite verdicts, or double towards the side that is missing

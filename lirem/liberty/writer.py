@@ -1,8 +1,10 @@
 """Per-cell Liberty from measured results"""
 
+import json
 import re
 
 from .. import kit, measure, plan
+from ..measure import grid as grids
 
 INDENT = "    "
 
@@ -51,20 +53,50 @@ def constraint_template(index_1, index_2):
     return f"vio_{len(index_1)}_{len(index_2)}_1"
 
 
-def results(kit_name, corner, cell, chosen):
-    found = {}
+def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
+    """The cell's measurements as the measure stage left them in build/runs, every row as csv reads it. With
+    fill, an arc that build/runs lacks is taken from those measurements (the committed ones), and said so."""
+
+    def missing(arc):
+        if fill is None:
+            raise plan.PlanError(f"{plan.Job(kit_name, corner, cell_name, arc, chosen).folder} holds no result: "
+                                 "run the measure stage first (make measure)")
+        print(f"model {kit_name} {corner} {cell_name} {chosen.name}: {arc} taken from the committed measurements")
+
+    found = {"shared": {}, "constraints": {}}
     for arc in plan.SHARED_ARCS:
-        found[arc] = measure.read_result(plan.Job(kit_name, corner, cell, arc).folder)
+        folder = plan.Job(kit_name, corner, cell_name, arc).folder
+        if (folder / "result.csv").exists():
+            found["shared"][arc] = measure.read_result(folder)
+        else:
+            missing(arc)
+            found["shared"][arc] = fill["shared"][arc]
     for arc in plan.CONSTRAINT_ARCS:
-        found[arc] = measure.read_result(plan.Job(kit_name, corner, cell, arc, chosen).folder)
+        folder = plan.Job(kit_name, corner, cell_name, arc, chosen).folder
+        if (folder / "summary.json").exists() and (folder / "result.csv").exists():
+            found["constraints"][arc] = {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
+        else:
+            missing(arc)
+            found["constraints"][arc] = fill["constraints"][arc]
     return found
 
 
-def cell_group(kit_name, corner, cell_name, chosen, measured=None):
-    """The cell group of one cell and criterion, as lines."""
+def constraint_tables(kit_name, corner, measured, role):
+    """{arc: table or None} and {timing type: record} of the cell's constraint arcs."""
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    tables, records = {}, {}
+    for arc in plan.CONSTRAINT_ARCS:
+        data = measured["constraints"][arc]
+        tables[arc], records[f"{arc}_{role.timing_suffix}"] = constraint_model(data["rows"], data["summary"], header.time_unit)
+    return tables, records
+
+
+def cell_group(kit_name, corner, cell_name, chosen, measured):
+    """(the cell group of one cell and criterion as lines, the records of its constraint arcs)."""
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
-    measured = measured or results(kit_name, corner, cell_name, chosen)
+    tables, records = constraint_tables(kit_name, corner, measured, role)
+    measured = measured["shared"]
     capacitance = {row["pin"]: row for row in measured["capacitance"]}
     storage = cell["storage"]
     stored_edge, forced_edge = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
@@ -103,7 +135,7 @@ def cell_group(kit_name, corner, cell_name, chosen, measured=None):
             lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
             lines.append(f"{INDENT * 3}rise_capacitance : {format_number(float(row['rise_capacitance']))};")
             if pin == role.async_pin:
-                lines += constraint_groups(role, measured, chosen)
+                lines += constraint_groups(role, tables, chosen)
         else:
             lines.append(f'{INDENT * 3}direction : "output";')
             lines.append(f'{INDENT * 3}function : "{details["function"]}";')
@@ -113,7 +145,7 @@ def cell_group(kit_name, corner, cell_name, chosen, measured=None):
             lines += delay_groups(role, delay_rows, stored_edge, forced_edge)
         lines.append(f"{INDENT * 2}}}")
     lines.append(f"{INDENT}}}")
-    return lines
+    return lines, records
 
 
 def delay_groups(role, rows, stored_edge, forced_edge):
@@ -139,10 +171,33 @@ def delay_groups(role, rows, stored_edge, forced_edge):
     return lines
 
 
-def constraint_groups(role, measured, chosen):
+def constraint_model(rows, summary, time_unit):
+    """(table or None, record) of one refined constraint arc: the written grid of the fit, or why it is left out."""
+    record = {"status": summary["status"], "measured_axes": summary["axes"], "worst_miss_ps": summary["worst_miss_ps"],
+              "rounds": len(summary["rounds"])}
+    if summary["status"] == "misses":
+        record["left_out"] = f"a midpoint misses its prediction by {summary['worst_miss_ps']:.1f} ps with the measured grid full"
+        return None, record
+    xs, ys = summary["axes"]
+    found = {grids.key(float(row["index_1"]), float(row["index_2"])): float(row["value"]) * time_unit / 1e-12
+             for row in rows if row["grid"] == "1"}
+    table_ps = [[found[grids.key(x, y)] for y in ys] for x in xs]
+    surface = grids.Surface(xs, ys, table_ps, grids.OFFSET_NS * 1e-9 / time_unit)
+    try:
+        written_xs, written_ys, error = grids.written_axes(xs, ys, surface, fixed=summary["kit_axes"])
+    except grids.GridError as problem:
+        record["left_out"] = str(problem)
+        return None, record
+    record.update({"written_axes": [written_xs, written_ys], "written_error_ps": error})
+    values = surface.lattice(written_xs, written_ys) * 1e-12 / time_unit
+    return (written_xs, written_ys, values.tolist()), record
+
+
+def constraint_groups(role, tables, chosen):
     lines = []
-    tables = {arc: grid(measured[arc], "value") for arc in plan.CONSTRAINT_ARCS}
     for arc in plan.CONSTRAINT_ARCS:
+        if tables.get(arc) is None:
+            continue
         index_1, index_2, values = tables[arc]
         lines.append(f"{INDENT * 3}timing () {{")
         lines.append(f'{INDENT * 4}related_pin : "{role.clock}";')
@@ -206,14 +261,21 @@ def templates_of(lines):
     return {found[1] for line in lines for found in [re.search(r'^\s*\w+ \("((?:del|vio)_[\d_]+)"\) \{', line)] if found}
 
 
-def cell_path(kit_name, corner, chosen, cell_name):
-    return plan.BUILD / "cells" / kit_name / corner / chosen.name / f"{cell_name}.lib"
+def cell_path(kit_name, corner, chosen, cell_name, root=plan.BUILD):
+    return root / "cells" / kit_name / corner / chosen.name / f"{cell_name}.lib"
 
 
-def write_cell(kit_name, corner, cell_name, chosen):
-    group = cell_group(kit_name, corner, cell_name, chosen)
+def write_cell(kit_name, corner, cell_name, chosen, measured=None, root=plan.BUILD, fill=None):
+    """The cell's Liberty, its constraint records (.json) and the measurements it was modelled from (.measured.json)."""
+    measured = measured or measured_runs(kit_name, corner, cell_name, chosen, fill)
+    group, records = cell_group(kit_name, corner, cell_name, chosen, measured)
     text = "\n".join(header_lines(kit_name, corner, chosen, templates_of(group)) + group + ["}", ""])
-    path = cell_path(kit_name, corner, chosen, cell_name)
+    path = cell_path(kit_name, corner, chosen, cell_name, root)
     path.parent.mkdir(parents=True, exist_ok=True)
     measure.write_atomic(path, text)
+    measure.write_atomic(path.with_suffix(".json"), json.dumps(records, indent=1) + "\n")
+    measure.write_atomic(path.with_suffix(".measured.json"), json.dumps(measured, sort_keys=True) + "\n")
+    for arc, record in records.items():
+        if "left_out" in record:
+            print(f"model {kit_name} {corner} {cell_name} {chosen.name}: {arc} left out: {record['left_out']}")
     return path

@@ -2,6 +2,7 @@
 
 import csv
 import hashlib
+import inspect
 import json
 import os
 import shutil
@@ -16,6 +17,9 @@ from . import capacitance, constraint, delay
 KINDS = {"recovery": constraint, "removal": constraint, "delay": delay, "capacitance": capacitance}
 
 PRINT_LOCK = threading.Lock()
+
+# One ngspice process per core, whatever the jobs and their sessions
+SESSIONS = threading.BoundedSemaphore(os.cpu_count() or 1)
 
 
 def say(text):
@@ -64,17 +68,48 @@ def read_result(folder):
         return list(csv.DictReader(stream))
 
 
+def method_source(module):
+    """The code that turns a job's sessions into its result, so that a changed method measures again."""
+    from . import grid
+    return "".join(inspect.getsource(part) for part in (module, grid, session))
+
+
 def prepared(job, **options):
     """(deck text, points, settings, digest) of a job."""
     context = Context(job)
     module = KINDS[job.arc]
     deck, points, settings = module.render(job, context.header, context.cell, "cell.spice", context.ports, **options)
-    return context, module, deck, points, settings, digest(context.netlist, deck, context.header, settings)
+    key = digest(context.netlist, deck + method_source(module), context.header, settings)
+    return context, module, deck, points, settings, key
 
 
-def run(job, verbose=False, force=False):
-    """Measure one job in its own folder unless a result with the same digest is there."""
+def guarded(deck, folder, measures, progress=None):
+    with SESSIONS:
+        return session.run(deck, folder, measures, progress)
+
+
+def start_axes(job, source):
+    """The measured grid of a constraint table in the committed library, to start its refinement from."""
+    from ..liberty import merge
+    path = merge.grids_path(merge.committed_path(job.kit, job.corner, job.criterion))
+    if not path.exists():
+        raise plan.PlanError(f"{path} is missing, so there is no committed grid to start from")
+    cell = plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))
+    timing_type = f"{job.arc}_{plan.role(cell).timing_suffix}"
+    found = json.loads(path.read_text()).get(job.cell, {}).get(timing_type)
+    if not found:
+        raise plan.PlanError(f"{path} holds no grid of {job.cell} {timing_type}")
+    return found["measured_axes"]
+
+
+def run(job, verbose=False, force=False, start=None):
+    """Measure one job in its own folder unless a result with the same digest is there. start = "committed"
+    begins a constraint table's refinement from the grid of the committed library."""
+    axes = start_axes(job, start) if start and job.arc in plan.CONSTRAINT_ARCS else None
     context, module, deck, points, settings, key = prepared(job)
+    if axes:
+        settings = dict(settings, start_axes=axes)
+        key = digest(context.netlist, deck + method_source(module), context.header, settings)
     folder = job.folder
     stamp = folder / "digest"
     if not force and (folder / "result.csv").exists() and stamp.exists() and stamp.read_text().strip() == key:
@@ -90,19 +125,30 @@ def run(job, verbose=False, force=False):
             say(f"{job.label()}: {kind} {' '.join(fields)}")
 
     say(f"{job.label()}: {len(points)} points")
-    output = session.run(deck, folder, module.MEASURES, progress)
-    rows = module.rows(job, context.header, output, points)
-    write_csv(folder / "result.csv", module.COLUMNS, rows)
+    if hasattr(module, "run_job"):
+        rows, summary = module.run_job(job, context, folder, progress, run_session=guarded, start=axes)
+        write_csv(folder / "result.csv", module.REFINED_COLUMNS, rows)
+        write_atomic(folder / "summary.json", json.dumps(summary, indent=1) + "\n")
+        outcome = ("every midpoint within 0.6 ps" if summary["status"] == "agrees"
+                   else f"a midpoint misses by {summary['worst_miss_ps']:.2f} ps with an axis full")
+        say(f"{job.label()}: {summary['status']}, axes of {len(summary['axes'][0])} by {len(summary['axes'][1])}, {outcome}")
+    else:
+        output = guarded(deck, folder, module.MEASURES, progress)
+        rows = module.rows(job, context.header, output, points)
+        write_csv(folder / "result.csv", module.COLUMNS, rows)
     write_atomic(stamp, key + "\n")
     (folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
     return folder
 
 
-def run_all(jobs, workers=None, verbose=False):
+def run_all(jobs, workers=None, verbose=False, start=None):
+    """Every job at once, with at most workers ngspice processes running; a table's rounds split over the workers."""
+    global SESSIONS
     workers = workers or os.cpu_count() or 1
+    SESSIONS = threading.BoundedSemaphore(workers)
     failures = []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job, verbose): job for job in jobs}
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = {pool.submit(run, job, verbose, False, start): job for job in jobs}
         for future in as_completed(futures):
             try:
                 future.result()

@@ -213,9 +213,9 @@ def worst_of(states):
     return max(delay for delay, _ in states), max(transition for _, transition in states)
 
 
-def rows(job, header, output, points):
+def rows(job, header, output, points, cell=None):
     """result.csv rows: delays and transitions in library time units, worst of the asynchronous states."""
-    cell = plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))
+    cell = cell or plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))
     role = plan.role(cell)
     events, data = schedule(role)
     slews = grid(cell, role)[0]

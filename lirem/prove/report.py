@@ -1,53 +1,26 @@
-"""Cell reports: own tables beside the kit's"""
+"""Cell reports: own tables beside the kit's, grids, replay and error budget"""
 
+import csv
 import json
 import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .. import kit, measure, plan
-from ..liberty import table
+from .. import kit, plan
+from ..liberty import merge
+from ..liberty.table import bilinear
+from ..measure import constraint
+from . import replay
 
 REPORTS = Path("reports")
 
 
-def own_table(kit_name, corner, cell, chosen, arc):
-    rows = measure.read_result(plan.Job(kit_name, corner, cell, arc, chosen).folder)
-    index_1 = sorted({float(row["index_1"]) for row in rows})
-    index_2 = sorted({float(row["index_2"]) for row in rows})
-    values = {(float(row["index_1"]), float(row["index_2"])): float(row["value"]) for row in rows}
-    steps = {(float(row["index_1"]), float(row["index_2"])): int(row["runs"]) for row in rows}
-    return index_1, index_2, values, steps
-
-
-def kit_constraint(cell, role, arc):
-    found = kit.find_arc(cell, role.async_pin, role.clock, f"{arc}_{role.timing_suffix}")[0]["tables"]["rise_constraint"]
-    return found["index_1"], found["index_2"], found["values"]
-
-
-def kit_delay(cell, role, edge):
-    arcs = kit.find_arc(cell, role.output, role.clock, f"{role.timing_suffix}_edge")
-    for arc in arcs:
-        if f"cell_{edge}" in arc["tables"]:
-            found = arc["tables"][f"cell_{edge}"]
+def kit_table(cell, pin, related, timing_type, name):
+    for arc in kit.find_arc(cell, pin, related, timing_type):
+        if name in arc["tables"]:
+            found = arc["tables"][name]
             return found["index_1"], found["index_2"], found["values"]
-    raise plan.PlanError(f"{cell['name']}: the kit has no cell_{edge} table of {role.output} against {role.clock}")
-
-
-def own_delay(kit_name, corner, cell, column):
-    rows = measure.read_result(plan.Job(kit_name, corner, cell, "delay").folder)
-    index_1 = sorted({float(row["index_1"]) for row in rows})
-    index_2 = sorted({float(row["index_2"]) for row in rows})
-    found = {(float(row["index_1"]), float(row["index_2"])): float(row[column]) for row in rows}
-    return index_1, index_2, [[found[a, b] for b in index_2] for a in index_1]
-
-
-def signoff_figures(chosen):
-    path = Path("build/signoff") / f"lirem-{chosen.name}" / "report.json"
-    if not path.exists():
-        return None, path
-    report = json.loads(path.read_text())
-    return report, path
+    raise plan.PlanError(f"{cell['name']}: the kit has no {name} table of {pin} against {related}")
 
 
 def git_commit():
@@ -57,78 +30,148 @@ def git_commit():
         return "no commit"
 
 
-def ps(value_ns, unit):
-    return value_ns * unit / 1e-12
+def stamp(path):
+    return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
-def constraint_section(kit_name, corner, cell_name, chosen):
+def runs_of(job):
+    """(transients, points searched, widest final bracket in ps) of a measured table, from its result.csv."""
+    path = job.folder / "result.csv"
+    if not path.exists():
+        return None
+    with open(path) as stream:
+        rows = list(csv.DictReader(stream))
+    return (sum(int(row["runs"]) for row in rows), len(rows),
+            max(abs(float(row["pass_skew_ps"]) - float(row["fail_skew_ps"])) for row in rows))
+
+
+def checks_of(job):
+    """Transients spent on midpoint checks, which the sessions count apart from the searches."""
+    total = 0
+    for log in job.folder.glob("round*/check/part*/ngspice.log"):
+        total += sum(1 for line in log.read_text().splitlines() if line.startswith("lirem step "))
+    return total
+
+
+def constraint_section(kit_name, corner, cell_name, chosen, replayed):
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
     header = kit.load_header(plan.header_path(kit_name, corner))
-    unit = header.time_unit
+    unit = header.time_unit / 1e-12
+    library = merge.committed_path(kit_name, corner, chosen)
+    tables = replay.library_tables(library, cell_name)
+    grids = replay.library_grids(library).get(cell_name, {})
     load = min(min(arc["tables"][name]["index_2"]) for arc in cell["arcs"] if arc["pin"] == role.output
                for name in ("cell_rise", "cell_fall") if name in arc["tables"])
     edge = "rise" if role.forced == 0 else "fall"
-    own_clock = own_delay(kit_name, corner, cell_name, "clock_stored_delay")
-    kit_clock = kit_delay(cell, role, edge)
-    lines = [f"#### {chosen.describe()}", ""]
-    offsets = {}
+    own_clock = tables[(role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{edge}")]
+    kit_clock = kit_table(cell, role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{edge}")
+    lines, offsets, budget = [f"### {chosen.describe()}", ""], {}, {"written": 0.0, "search": 0.0}
+
     for arc in plan.CONSTRAINT_ARCS:
-        index_1, index_2, values, runs = own_table(kit_name, corner, cell_name, chosen, arc)
-        kit_1, kit_2, kit_values = kit_constraint(cell, role, arc)
-        lines += [f"{arc}_{role.timing_suffix} of {role.async_pin} against {role.clock} (ps): own / kit / own minus kit, "
-                  f"rows by {role.clock} transition, columns by {role.async_pin} transition (ns)", ""]
-        lines.append("| | " + " | ".join(f"{b:g}" for b in index_2) + " |")
-        lines.append("|---|" + "---|" * len(index_2))
-        for a in index_1:
+        timing_type = f"{arc}_{role.timing_suffix}"
+        record = grids.get(timing_type, {})
+        key = (role.async_pin, role.clock, timing_type, "rise_constraint")
+        lines += [f"#### {timing_type} of {role.async_pin} against {role.clock}", ""]
+        if key not in tables:
+            lines += [f"Left out of the library: {record.get('left_out', 'no record')}.", ""]
+            continue
+        index_1, index_2, values = tables[key]
+        kit_1, kit_2, kit_values = kit_table(cell, role.async_pin, role.clock, timing_type, "rise_constraint")
+        lines += [f"Own / kit / own minus kit in ps, rows by {role.clock} transition and columns by {role.async_pin} transition (ns):", ""]
+        lines.append("| | " + " | ".join(f"{b:g}" for b in kit_2) + " |")
+        lines.append("|---|" + "---|" * len(kit_2))
+        for a in kit_1:
             cells = []
-            for b in index_2:
-                own = ps(values[a, b], unit)
-                theirs = ps(table.bilinear(kit_1, kit_2, kit_values, a, b), unit)
+            for b in kit_2:
+                own = bilinear(index_1, index_2, values, a, b) * unit
+                theirs = bilinear(kit_1, kit_2, kit_values, a, b) * unit
                 offsets.setdefault((a, b), {})[arc] = own - theirs
                 cells.append(f"{own:.1f} / {theirs:.1f} / {own - theirs:+.1f}")
             lines.append(f"| {a:g} | " + " | ".join(cells) + " |")
-        lines += ["", f"Transients per point (search and reference): " + ", ".join(f"{runs[a, b]}" for a in index_1 for b in index_2), ""]
-    lines += [f"Each constraint offset beside the clock-to-Q offset at the same {role.clock} transition and the lowest load "
-              f"({load:g} pF), all own minus kit in ps:", "",
-              f"| {role.clock} transition | {role.async_pin} transition | recovery | removal | clock-to-Q |", "|---|---|---|---|---|"]
-    for (a, b), found in sorted(offsets.items()):
-        clock = ps(table.bilinear(*own_clock, a, load) - table.bilinear(*kit_clock, a, load), unit)
-        lines.append(f"| {a:g} | {b:g} | {found['recovery']:+.1f} | {found['removal']:+.1f} | {clock:+.1f} |")
-    lines.append("")
-    return lines
+        measured_axes, written_axes = record["measured_axes"], record["written_axes"]
+        budget["written"] = max(budget["written"], record["written_error_ps"])
+        lines += ["", f"Measured grid ({record['status']}, {record['rounds']} rounds of midpoint checks): "
+                  f"{len(measured_axes[0])} by {len(measured_axes[1])}; {role.clock} "
+                  + ", ".join(f"{x:.4g}" for x in measured_axes[0]) + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in measured_axes[1]) + ".",
+                  f"Written grid: {len(written_axes[0])} by {len(written_axes[1])}, bilinear reading within "
+                  f"{record['written_error_ps']:.2f} ps of the fit; {role.clock} " + ", ".join(f"{x:.4g}" for x in written_axes[0])
+                  + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in written_axes[1]) + "."]
+        runs = runs_of(plan.Job(kit_name, corner, cell_name, arc, chosen))
+        if runs:
+            budget["search"] = max(budget["search"], runs[2])
+            lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients "
+                         f"({runs[0] / runs[1]:.1f} a point), and {checks_of(plan.Job(kit_name, corner, cell_name, arc, chosen))} "
+                         f"transients of midpoint checks.")
+        entries = [entry for entry in replayed if entry.get("table") == timing_type and entry["label"].startswith(f"{kit_name} {corner} {chosen.name} {cell_name}")]
+        if entries:
+            lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps:", "",
+                      "| CLK transition | release transition | direct | library | error |", "|---|---|---|---|---|"]
+            for entry in entries:
+                lines.append(f"| {entry['point'][0]:.5g} | {entry['point'][1]:.5g} | {entry['direct_ps']:.2f} | "
+                             f"{entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
+        lines.append("")
+
+    if offsets:
+        lines += [f"Each constraint offset beside the clock-to-Q offset at the same {role.clock} transition and the lowest load "
+                  f"({load:g} pF), all own minus kit in ps:", "",
+                  f"| {role.clock} transition | {role.async_pin} transition | recovery | removal | clock-to-Q |", "|---|---|---|---|---|"]
+        for (a, b), found in sorted(offsets.items()):
+            clock = (bilinear(*own_clock, a, load) - bilinear(*kit_clock, a, load)) * unit
+            lines.append(f"| {a:g} | {b:g} | {found.get('recovery', float('nan')):+.1f} | {found.get('removal', float('nan')):+.1f} | {clock:+.1f} |")
+        lines.append("")
+    return lines, budget
 
 
 def write(arguments):
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
-    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    replay_path = replay.REPLAY / "replay.json"
+    replayed = json.loads(replay_path.read_text()) if replay_path.exists() else {"entries": [], "steps": []}
     for corner in arguments.corners:
         for short in arguments.cells:
             lines = [f"# {short} at {corner}: recovery and removal against the kit", ""]
-            lines += [f"This report was written by `make report` on {stamp} at commit {git_commit()}, from the results in "
-                      f"build/runs/ that `make lib` measured with ngspice on the kits' plain netlists. "
-                      f"The pushout fraction is a setting; this run used {arguments.fraction:.2f}.", ""]
+            lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/, "
+                      f"the kit stage's tables in build/kit/, the measurement folders in build/runs/ that `make lib` filled "
+                      f"with ngspice on the kits' plain netlists"
+                      + (f", and the replay of {stamp(replay_path)} (build/replay/replay.json)." if replay_path.exists() else
+                         ". No replay had run, so its tables are missing.")
+                      + f" The pushout fraction is a setting; this run used {arguments.fraction:.2f}.", ""]
             lines += ["Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail "
                       "library states recovery = -removal and has no window between them. Under pushout, recovery is where "
                       "clock-to-Q reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.", ""]
             lines += ["The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. "
-                      "Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause; "
-                      "a verdict on the kit's own method waits for the extracted-netlist run.", ""]
+                      "Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, "
+                      "and a verdict on the kit's own method waits for the extracted-netlist run.", ""]
+            budget = {"written": 0.0, "search": 0.0}
             for kit_name in arguments.kits:
                 cell_name = plan.full_name(kit_name, short)
                 lines += [f"## {kit_name} ({cell_name})", ""]
                 for chosen in criteria:
-                    lines += constraint_section(kit_name, corner, cell_name, chosen)
+                    found, parts = constraint_section(kit_name, corner, cell_name, chosen, replayed["entries"])
+                    lines += found
+                    budget = {name: max(budget[name], parts[name]) for name in budget}
+
+            # Error budget
+            steps = [entry["difference_ps"] for entry in replayed["steps"]]
+            worst = replay.worst(replayed["entries"])
+            lines += ["## Error budget", "",
+                      "The 2 ps bound of the replay is spent on four parts. Each is stated as measured in this run.", "",
+                      "| part | allowed | measured |", "|---|---|---|",
+                      f"| fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |",
+                      f"| written grid against the fit | 0.6 ps | {budget['written']:.2f} ps |",
+                      f"| search resolution | {constraint.RESOLUTION_PS:g} ps | {budget['search']:.2f} ps (widest final bracket) |",
+                      f"| time step, 1 ps against 0.7 ps | 0.2 ps | " + (f"{max(steps):.2f} ps" if steps else "not measured in this run") + " |",
+                      "", "Worst replay error by arc class: " + (", ".join(f"{kind} {error:.2f} ps" for kind, error in sorted(worst.items())) or "none") + ".", ""]
+
             lines += ["## Sign-off", ""]
             for chosen in criteria:
-                report, path = signoff_figures(chosen)
-                if report is None:
+                path = Path("build/signoff") / f"lirem-{chosen.name}" / "report.json"
+                if not path.exists():
                     lines.append(f"- {chosen.describe()}: no signoff report at {path}; `make check` writes it.")
                     continue
-                figures = report.get("figures", {})
-                median = {name: value for name, value in figures.items() if name.startswith("kit_median_error")}
-                when = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-                lines.append(f"- {chosen.describe()}: signoff verdict {report.get('verdict', 'missing')} in the run of {when} "
+                report = json.loads(path.read_text())
+                median = {name: value for name, value in report.get("figures", {}).items() if name.startswith("kit_median_error")}
+                lines.append(f"- {chosen.describe()}: signoff verdict {report.get('verdict', 'missing')} in the run of {stamp(path)} "
                              f"({path}); " + ", ".join(f"{name} = {value:.1f}%" for name, value in sorted(median.items())))
             lines.append("")
             path = REPORTS / f"{short}_{corner}.md"

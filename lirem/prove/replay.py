@@ -1,0 +1,259 @@
+"""Replay of unseen slew points against direct runs"""
+
+import json
+import math
+import random
+from pathlib import Path
+
+from .. import kit, netlist, plan
+from ..liberty import merge
+from ..liberty.table import bilinear
+from ..measure import constraint, delay, grid
+
+POINTS_PER_TABLE = 4
+CONSTRAINT_BOUND_PS = 2.0
+DELAY_BOUND_PCT = 5.0
+DELAY_BOUND_PS = 2.0
+AWAY = 0.03                 # least distance in log slew from any grid line or midpoint
+
+REPLAY = Path("build/replay")
+
+
+class ReplayError(Exception):
+    pass
+
+
+# Reading the written library
+
+def library_tables(path, cell_name):
+    """{(pin, related_pin, timing_type, table name): (index_1, index_2, values)} of one cell of a written library."""
+    path = Path(path)
+    if not path.exists():
+        raise ReplayError(f"{path} is missing")
+    try:
+        cell = kit.read_cell(path.read_text(), cell_name)
+    except kit.KitError as error:
+        raise ReplayError(f"{path}: {error}") from None
+    return {(arc["pin"], arc["related_pin"], arc["timing_type"], name): (table["index_1"], table["index_2"], table["values"])
+            for arc in cell["arcs"] for name, table in arc["tables"].items()}
+
+
+# Drawing the points
+
+def away_from(value, lines):
+    return all(abs(math.log(value) - math.log(line)) >= AWAY for line in lines)
+
+
+def forbidden(axis):
+    """Grid lines and the midpoints of their intervals."""
+    return list(axis) + [grid.midpoint(low, high) for low, high in zip(axis, axis[1:])]
+
+
+def draw(seed, first, second, avoid_first, avoid_second, count=POINTS_PER_TABLE):
+    """count slew pairs inside the table, on no line of either avoid list: the first in the last interval of the
+    first axis, the second in the last interval of the second axis, the rest anywhere, all from a fixed seed."""
+    generator = random.Random(seed)
+    blocked_first, blocked_second = forbidden(avoid_first), forbidden(avoid_second)
+
+    def pick(low, high, blocked):
+        for _ in range(10000):
+            value = math.exp(generator.uniform(math.log(low), math.log(high)))
+            if away_from(value, blocked):
+                return value
+        raise ReplayError(f"no slew between {low:g} and {high:g} lies clear of the grid")
+
+    points = [(pick(first[-2], first[-1], blocked_first), pick(second[0], second[-1], blocked_second)),
+              (pick(first[0], first[-1], blocked_first), pick(second[-2], second[-1], blocked_second))]
+    while len(points) < count:
+        points.append((pick(first[0], first[-1], blocked_first), pick(second[0], second[-1], blocked_second)))
+    return points
+
+
+# Direct runs
+
+def direct_netlist(kit_name, cell_name, folder):
+    """The kit's own netlist file: hd's SPICE as it ships, hdll's CDL through the converter."""
+    if kit_name == "hd":
+        path = kit.netlist_source("hd")
+        text = kit.read_text(path)
+    else:
+        text = netlist.cell_netlist("hdll", cell_name)
+        path = Path(folder) / "cell.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return Path(path).resolve(), netlist.ports(netlist.subckt_lines(text, cell_name))
+
+
+def library_grids(library):
+    path = merge.grids_path(library)
+    if not path.exists():
+        raise ReplayError(f"{path} is missing: make merge writes it beside the library")
+    return json.loads(path.read_text())
+
+
+def line(verdict, label, point, direct, library, bound, unit="ps"):
+    return (f"replay {verdict}: {label} at ({point[0]:.5g}, {point[1]:.5g}): direct {direct:.3f} {unit}, "
+            f"library {library:.3f} {unit}, error {library - direct:+.3f} {unit} (bound {bound:.3g} {unit})")
+
+
+def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_session, step_ps=None, count=POINTS_PER_TABLE):
+    """Direct runs of one constraint arc at points that no grid holds, against the committed library."""
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    library_path = merge.committed_path(kit_name, corner, chosen)
+    tables = library_tables(library_path, cell_name)
+    grids = library_grids(library_path).get(cell_name, {})
+    timing_type = f"{arc}_{role.timing_suffix}"
+    label = f"{kit_name} {corner} {chosen.name} {cell_name} {timing_type}"
+    key = (role.async_pin, role.clock, timing_type, "rise_constraint")
+    if key not in tables:
+        print(f"replay omitted: {label} is left out of the written library")
+        return [{"label": label, "class": "constraint", "omitted": True}]
+    if timing_type not in grids:
+        raise ReplayError(f"{label}: the library's grids do not list this arc")
+
+    # points clear of the kit's, the measured and the written grid, with the library's reading
+    index_1, index_2, values = tables[key]
+    measured = grids[timing_type]["measured_axes"]
+    points = draw(label, index_1, index_2, index_1 + measured[0], index_2 + measured[1])[:count]
+    unit = header.time_unit / 1e-12
+    stated = [bilinear(index_1, index_2, values, x, y) * unit for x, y in points]
+
+    # direct search, seeded at the library's value
+    path, ports = direct_netlist(kit_name, cell_name, folder)
+    job = plan.Job(kit_name, corner, cell_name, arc, chosen)
+    seeds = {(k, 0): (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(stated)}
+    deck, rendered, _ = constraint.render(job, header, cell, str(path), ports, points=[(k, 0, x, y) for k, (x, y) in enumerate(points)],
+                                          seeds=seeds, limits={"step_ps": step_ps} if step_ps else None)
+    output = run_session(deck, Path(folder) / (arc + (f"_step{step_ps:g}" if step_ps else "")), constraint.MEASURES)
+
+    found = []
+    for row, point, library in zip(constraint.rows(job, header, output, rendered), points, stated):
+        direct = row[2] * unit
+        verdict = "ok" if abs(library - direct) <= CONSTRAINT_BOUND_PS else "miss"
+        print(line(verdict, label, point, direct, library, CONSTRAINT_BOUND_PS), flush=True)
+        found.append({"label": label, "class": "constraint", "table": timing_type, "point": point, "direct_ps": direct,
+                      "library_ps": library, "error_ps": library - direct, "bound_ps": CONSTRAINT_BOUND_PS, "pass": verdict == "ok",
+                      "step_ps": step_ps or constraint.STEP_PS})
+    return found
+
+
+STEP_CHECK_PS = 0.7
+
+
+def replay_step(kit_name, corner, chosen, cell_name, folder, run_session):
+    """The first replay point of recovery at 0.7 ps as well as 1 ps: the time step's share of the error budget."""
+    found = []
+    for step in (constraint.STEP_PS, STEP_CHECK_PS):
+        for entry in replay_constraint(kit_name, corner, chosen, cell_name, "recovery", Path(folder) / "step", run_session,
+                                       step_ps=step, count=1):
+            found.append(dict(entry, **{"class": "step"}))
+    if len(found) == 2 and not any(entry.get("omitted") for entry in found):
+        difference = abs(found[0]["direct_ps"] - found[1]["direct_ps"])
+        print(f"replay step: {found[0]['label']} moves by {difference:.3f} ps from 1 to 0.7 ps")
+        return [{"label": found[0]["label"], "class": "step", "difference_ps": difference, "points": found}]
+    return []
+
+
+DELAY_TABLES = (("clock_stored_delay", "cell"), ("clock_stored_transition", "transition"),
+                ("clock_forced_delay", "cell"), ("clock_forced_transition", "transition"),
+                ("async_delay", "cell"), ("async_transition", "transition"))
+
+
+def delay_keys(role):
+    stored, forced = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
+    clock = (role.output, role.clock, f"{role.timing_suffix}_edge")
+    asynchronous = (role.output, role.async_pin, role.action)
+    return {"clock_stored_delay": clock + (f"cell_{stored}",), "clock_stored_transition": clock + (f"{stored}_transition",),
+            "clock_forced_delay": clock + (f"cell_{forced}",), "clock_forced_transition": clock + (f"{forced}_transition",),
+            "async_delay": asynchronous + (f"cell_{forced}",), "async_transition": asynchronous + (f"{forced}_transition",)}
+
+
+def replay_delays(kit_name, corner, chosen, cell_name, folder, run_session):
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    tables = library_tables(merge.committed_path(kit_name, corner, chosen), cell_name)
+    path, ports = direct_netlist(kit_name, cell_name, folder)
+    keys = delay_keys(role)
+    index_1, index_2, _ = tables[keys["clock_stored_delay"]]
+    label = f"{kit_name} {corner} {cell_name} delay"
+    points = draw(label, index_1, index_2, index_1, index_2)
+    job = plan.Job(kit_name, corner, cell_name, "delay")
+    deck, rendered, _ = delay.render(job, header, cell, str(path), ports, points=[(k, 0, x, y) for k, (x, y) in enumerate(points)])
+    output = run_session(deck, Path(folder) / "delay", delay.MEASURES)
+    unit = header.time_unit / 1e-12
+    found = []
+    for row, point in zip(delay.rows(job, header, output, rendered, cell=cell), points):
+        measured = dict(zip(delay.COLUMNS, row))
+        for column, kind in DELAY_TABLES:
+            key = keys[column]
+            if key not in tables:
+                raise ReplayError(f"{label}: the written library has no {' '.join(key)} table")
+            library = bilinear(*tables[key], *point) * unit
+            direct = measured[column] * unit
+            bound = max(DELAY_BOUND_PCT / 100 * abs(direct), DELAY_BOUND_PS)
+            verdict = "ok" if abs(library - direct) <= bound else "miss"
+            name = f"{label} {' '.join(key[1:])}"
+            print(line(verdict, name, point, direct, library, bound), flush=True)
+            found.append({"label": name, "class": kind, "table": key[3], "point": point, "direct_ps": direct, "library_ps": library,
+                          "error_ps": library - direct, "bound_ps": bound, "pass": verdict == "ok"})
+    return found
+
+
+def worst(results):
+    """{class: worst |error| in ps} over the replayed points."""
+    found = {}
+    for result in results:
+        if result.get("omitted"):
+            continue
+        found[result["class"]] = max(found.get(result["class"], 0.0), abs(result["error_ps"]))
+    return found
+
+
+def run(kits, corners, cells, criteria, only=None, workers=None):
+    """Replay every committed library of the selection; only picks arcs (recovery, removal, delay)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .. import measure
+
+    only = set(only or ("recovery", "removal", "delay", "step"))
+    unknown = only - {"recovery", "removal", "delay", "step"}
+    if unknown:
+        raise ReplayError(f"unknown arcs to replay: {', '.join(sorted(unknown))}")
+    tasks = []
+    for kit_name in kits:
+        for corner in corners:
+            for short in cells:
+                cell_name = plan.full_name(kit_name, short)
+                for number, chosen in enumerate(criteria):
+                    folder = REPLAY / kit_name / corner / chosen.name / cell_name
+                    for arc in plan.CONSTRAINT_ARCS:
+                        if arc in only:
+                            tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.guarded)))
+                    # delay tables do not depend on the criterion, so one library of the cell serves
+                    if "delay" in only and number == 0:
+                        tasks.append((replay_delays, (kit_name, corner, chosen, cell_name, folder, measure.guarded)))
+                    if "step" in only and number == 0:
+                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.guarded)))
+    if not tasks:
+        raise ReplayError("nothing was selected to replay")
+    measure.SESSIONS = measure.threading.BoundedSemaphore(workers or measure.os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        done = list(pool.map(lambda task: task[0](*task[1]), tasks))
+    results = [entry for found in done for entry in found if entry["class"] != "step"]
+    steps = [entry for found in done for entry in found if entry["class"] == "step"]
+    REPLAY.mkdir(parents=True, exist_ok=True)
+    (REPLAY / "replay.json").write_text(json.dumps({"entries": results, "steps": steps}, indent=1) + "\n")
+    misses = [result for result in results if not result.get("omitted") and not result["pass"]]
+    for kind, error in sorted(worst(results).items()):
+        print(f"replay worst {kind}: {error:.3f} ps")
+    if not results or all(result.get("omitted") for result in results):
+        raise ReplayError("nothing was replayed: every selected arc is left out of its library")
+    if misses:
+        for result in misses:
+            print(f"replay miss: {result['label']}")
+        raise ReplayError(f"{len(misses)} of {len(results)} replayed entries miss their bound")
+    print(f"replay passed: {len(results)} entries within their bounds")
+    return results

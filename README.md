@@ -21,11 +21,13 @@ You need these tools on the machine:
 The Python packages (numpy, scipy, pandas, matplotlib, liberty-parser and pytest) are installed into `.venv` by
 the Makefile, so the two commands below are all you run:
 
-    make lib      # characterise the default cells at tt and write the libraries
-    make check    # tests, OpenSTA reading, Yosys mapping and signoff for both criteria
+    make lib      # characterise the default cells at tt and write the libraries into build/
+    make check    # tests, OpenSTA reading, Yosys mapping, the replay and signoff for both criteria
 
-`.ci/run` runs both on a fresh clone and
-prints signoff/pending and its own elapsed time.
+`make publish` copies the built libraries to lib/, where they are committed, with the grids of their constraint
+tables and the measurements they were modelled from. `make check` judges the committed libraries, so publish after
+a full `make lib` before you check. `.ci/run` builds the fixed sample (`make sample`) on a fresh clone, runs
+`make check`, and prints signoff/pending and its own elapsed time.
 
 ## How a run works
 
@@ -37,11 +39,16 @@ A run passes through five stages, and each reads what the one before it wrote, s
 | measure | `make measure` | build/runs/KIT/CORNER/CRITERION/CELL/ARC/ (deck, log, result.csv, digest) |
 | model | `make model` | build/cells/KIT/CORNER/CRITERION/CELL.lib |
 | merge | `make merge` | build/lib/CORNER/lirem_KIT__CORNER__CRITERION.lib |
-| prove | `make check`, `make report` | build/signoff/, build/map/, reports/ |
+| prove | `make check`, `make report` | build/signoff/, build/map/, build/replay/, reports/ |
+| publish | `make publish` | lib/CORNER/lirem_KIT__CORNER__CRITERION.lib, .grids.json and .measured.json |
+| remodel | `make remodel` | build/remodel/lib/CORNER/, modelled again from the committed measurements |
 
 You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1), `CRITERIA`
-(passfail pushout), `FRACTION` (0.10) and `JOBS` (the core count). For example,
-`make lib CELLS=dfrtp_1 CRITERIA=pushout FRACTION=0.20` measures the 20% pushout tables into their own folders.
+(passfail pushout), `FRACTION` (0.10), `JOBS` (the core count) and, for `make measure` and `make replay`, `ONLY`
+(recovery, removal, delay, capacitance). `START=committed` makes `make measure` begin each constraint table's
+refinement from the grid of the committed library instead of the kit's, which saves the early rounds after a
+netlist change and ends on the same rule. For example, `make lib CRITERIA=pushout FRACTION=0.20` measures the 20%
+pushout tables into their own folders.
 
 The kit stage reads each kit's Liberty header and stops with a message naming any attribute that is missing or
 does not parse. The hd netlists are taken from the kit's SPICE. hdll ships CDL only, so lirem/netlist.py converts it
@@ -50,10 +57,11 @@ and an nfet_01v8 narrower than 0.42 um becomes special_nfet_01v8, because the co
 The kit stage also pairs each hdll cell with its hd twin and prints the cells that have none (dfrtp_1, dfrtp_4,
 dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only).
 
-Each measurement job is one ngspice process that loads the models once and then loops over the whole table in its
-`.control` block, with `alterparam`, `reset` and `tran`. The deck and the cell's netlist are kept in the job's
-folder, so `ngspice -b deck.sp` there reproduces the run. A result is reused only when the digest of its netlist,
-deck, header values and settings matches.
+Each measurement job is one table, measured by ngspice processes that load the models once and then loop over
+their points in a `.control` block, with `alterparam`, `reset` and `tran`. The deck and the cell's netlist are
+kept in the job's folder, so `ngspice -b deck.sp` there reproduces the run. A result is reused only when the digest
+of its netlist, deck, header values and settings matches. Note that `make model` reads whatever build/runs holds,
+so run `make measure` for every arc you merge.
 
 ## Criteria
 
@@ -73,22 +81,37 @@ report, and is written as `violation_delay_degrade_pct` on each constraint arc.
 Note that under pass-fail recovery and removal are the same boundary seen from its two sides, so the pass-fail
 library has recovery = -removal and no window between them. Each table is still searched under its own criterion.
 
-The search starts the first point of a table at +-0.5 ns around the clock edge and each later point at +-50 ps
+The search starts the first point of a session at +-0.5 ns around the clock edge and each later point at +-50 ps
 around its neighbour's result, doubles the bracket at most 6 times until its ends disagree, and narrows it to
 0.1 ps in at most 24 steps. Pass-fail bisects; pushout uses an Illinois secant on the delay margin and bisects where
-a step does not store. The reported value is the passing end. The maximum time step is 1 ps. Where ngspice stops a
-transient with "timestep too small" at a ramp corner, the deck reruns it once at 0.9 of the step. A second stop,
-an unexpected output line or any ngspice error fails the job.
+a step does not store. The reported value is the passing end. Each transient starts 200 ps before the first edge and
+ends 1.5 ns after the later one, with a maximum step of 1 ps. The pushout reference is taken with the kit's shortest
+release ramp whatever the point's, so that it depends on the clock ramp alone. Where ngspice stops a transient with
+"timestep too small" at a ramp corner, the deck reruns it once at 0.9 of the step. A second stop, an unexpected
+output line or any ngspice error fails the job.
+
+## Grids
+
+The kit's 3 x 3 constraint grid is far too coarse to read between its points, so each table is refined. The fit
+is a not-a-knot cubic spline along each axis, with the slew read as log(slew + 0.1 ns), which is linear below the
+cells' switching time and logarithmic above it. In each round every geometric midpoint of an interval and every
+cell centre is checked: two runs at the fit's prediction +-0.6 ps must give opposite verdicts. A midpoint that fails
+the check joins the grid, and the grid's new points are searched in full. Rounds end when every midpoint agrees. A
+table whose grid would need more than 9 points on an axis is left out of the library, and `make check` fails until
+it stands in signoff/pending with its figure.
+
+The written table holds the kit's index values and points of the fit placed where it bends most, at most 17 per
+axis, so that bilinear reading, which is what OpenSTA does, stays within 0.6 ps of the fit. The measured and
+written grids of every table are in the .grids.json file beside each library and in the cell's report.
 
 ## What is written
 
 | cell | arcs |
 |---|---|
-| dfrtp_1, hd and hdll | recovery_rising and removal_rising of RESET_B against CLK on the kit's 3 x 3 grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B |
+| dfrtp_1, hd and hdll | recovery_rising and removal_rising of RESET_B against CLK on the refined grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B |
 
 The RESET_B to Q tables are the slowest of the four states of CLK and D, and its transition the longest. The
-libraries carry no setup or hold of D and no minimum pulse width yet. The committed copies are in lib/tt/, and
-signoff holds them to the ones that CI builds afresh.
+libraries carry no setup or hold of D and no minimum pulse width yet.
 
 ## Proof
 
@@ -96,19 +119,29 @@ signoff holds them to the ones that CI builds afresh.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest: kit reading, the converter, strict session parsing, the search on a behavioural flop and on the transistor netlists, table lookup, Yosys mapping, a second deck for one clock-to-Q entry |
+| `make test` | pytest: kit reading, the converter, strict session parsing, the search and the refinement on behavioural flops and on the transistor netlists, table lookup, the replay's arithmetic, Yosys mapping, a second deck for one clock-to-Q entry |
 | `make read` | OpenSTA reads every committed and every built library with no warning |
-| `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each written library, gates by `abc` on the kit's Liberty |
-| `make signoff` | `signoff run signoff/lirem.toml` once per criterion (`-D criterion=passfail`, `-D criterion=pushout10`) |
+| `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
+| `make replay` | four slew pairs per constraint table and per delay table, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) and read from the committed library; a constraint must agree within 2 ps, a delay or transition within 5% or 2 ps |
+| `make omitted` | every arc left out of a committed library has its row in signoff/pending |
+| `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries |
 
 signoff simulates the hd cells from the kit's SPICE and the hdll cells from the converted netlists, compares the
 delays and transitions with the kit's tables (median within 25% for plain netlists) and with its own ngspice runs
-(5% or 2 ps), works each constraint once, and plants the faults listed in signoff/lirem.toml. What signoff does
-not judge in detail, the constraints' own accuracy in particular, is the project's to prove.
+(5% or 2 ps), works each constraint once, holds the committed libraries of the CI sample to the ones just built,
+and plants the faults listed in signoff/lirem.toml. What signoff does not judge in detail, the constraints' own
+accuracy in particular, is the replay's to prove.
 
-reports/dfrtp_1_tt.md puts the measured tables beside the kit's. Note that the plain netlists have no wiring
-parasitics and are much faster than the kit's tables, so a constraint offset that follows the clock-to-Q offset
-says more about the netlist than about the kit.
+CI measures hdll dfrtp_1 under pass-fail afresh (`make sample`), and models every committed library again from
+the measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
+The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
+them before the libraries are committed. The planted netlist fault measures hd dfrtp_1's pushout removal again from
+its committed grid (`START=committed`) and takes the cell's other arcs from the committed measurements
+(`FILL=committed`, which `make model` reports arc by arc).
+
+reports/dfrtp_1_tt.md puts the measured tables beside the kit's and gives the grids, the replay and the error
+budget. Note that the plain netlists have no wiring parasitics and are much faster than the kit's tables, so a
+constraint offset that follows the clock-to-Q offset says more about the netlist than about the kit.
 
 ## Open items
 

@@ -1,6 +1,6 @@
 # dfrtp_1 at tt: recovery and removal against the kit
 
-Written by `make report` at commit 915b15a from the committed libraries in lib/tt/, the kit stage's tables in build/kit/, the measurement folders in build/runs/ that `make lib` filled with ngspice on the kits' plain netlists, and the replay of 2026-12-20 05:00 UTC (build/replay/replay.json). The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 6525004 from the committed libraries in lib/tt/, the kit stage's tables in build/kit/, the measurement folders in build/runs/ that `make lib` filled with ngspice on the kits' plain netlists, and the replay of 2026-12-20 05:00 UTC (build/replay/replay.json). The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -254,5 +254,5 @@ Worst replay error by arc class: cell 10.39 ps, constraint 0.62 ps, transition 2
 
 ## Sign-off
 
-- pass-fail: signoff verdict PASS in the run of 2026-12-20 02:40 UTC (build/signoff/lirem-passfail/report.json); kit_median_error_tt_constraints_pct = 33.2%, kit_median_error_tt_plain_pct = 22.9%
-- clock-to-Q pushout, fraction 0.10: signoff verdict PASS in the run of 2026-12-20 02:45 UTC (build/signoff/lirem-pushout10/report.json); kit_median_error_tt_constraints_pct = 45.4%, kit_median_error_tt_plain_pct = 22.9%
+- pass-fail: signoff verdict PASS in the run of 2026-12-20 05:25 UTC (build/signoff/lirem-passfail/report.json); kit_median_error_tt_constraints_pct = 32.4%, kit_median_error_tt_plain_pct = 22.9%
+- clock-to-Q pushout, fraction 0.10: signoff verdict PASS in the run of 2026-12-20 05:37 UTC (build/signoff/lirem-pushout10/report.json); kit_median_error_tt_constraints_pct = 37.6%, kit_median_error_tt_plain_pct = 22.9%

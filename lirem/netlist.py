@@ -9,8 +9,11 @@ from . import kit
 # The combined models start nfet_01v8 at this width (um); the kit's SPICE names narrower devices special_nfet_01v8.
 NARROW_NFET_UM = 0.42
 
-# CDL parameters that ngspice's model subcircuits do not take
-CDL_ONLY = ("topography", "area", "perim")
+# CDL parameters that the conversion drops. topography, area and perim are layout notes that the model
+# subcircuits do not take. Every device of both kits' CDL carries the same stress values (sa=0.265 sb=0.265
+# sd=0.28), which the kit's hd SPICE never carries; kept, they moved hd dfrtp_1's pass-fail boundary from
+# 171.2 to 161.5 ps against the hd SPICE, so they are dropped too.
+CDL_ONLY = ("topography", "area", "perim", "sa", "sb", "sd")
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.I)
 
@@ -71,15 +74,23 @@ def convert_device(line):
         float(parameters["l"])
     except ValueError:
         raise NetlistError(f"w or l is not a number in: {line}") from None
-    # Drop m=1 because the model subcircuits multiply by mult; any other m would be lost, so it stops here.
-    if parameters.pop("m", "1") not in ("1", "1.0"):
-        raise NetlistError(f"m other than 1 in: {line}")
+    # The model subcircuits scale nothing but mismatch by mult, so m parallel devices are written out one by
+    # one, as the kit's hd SPICE does, and a mult other than 1 stops the conversion.
+    try:
+        count = float(parameters.pop("m", "1"))
+    except ValueError:
+        raise NetlistError(f"m is not a number in: {line}") from None
+    if count < 1 or count != int(count):
+        raise NetlistError(f"m is not a whole number of devices in: {line}")
+    if parameters.pop("mult", "1") not in ("1", "1.0"):
+        raise NetlistError(f"mult other than 1 in: {line}")
     if model == "nfet_01v8" and width < NARROW_NFET_UM:
         model = "special_nfet_01v8"
     if not model.startswith("sky130_fd_pr__"):
         model = "sky130_fd_pr__" + model
     kept = " ".join(f"{key}={value}" for key, value in parameters.items() if key not in CDL_ONLY)
-    return f"X{name} {' '.join(nodes)} {model} {kept}"
+    names = [f"X{name}"] if count == 1 else [f"X{name}_{number}" for number in range(1, int(count) + 1)]
+    return "\n".join(f"{instance} {' '.join(nodes)} {model} {kept}" for instance in names)
 
 
 def convert_cdl(text, name):

@@ -178,8 +178,10 @@ while const.npt le const.npoints
   let const.glitch = vecmax(qn)
   let const.dly = -1
   if const.qend ge 0.9
+    * meas keeps tq to 7 digits, so a sample between the rounded and the true crossing would read as a fall
+    * back below half; samples within a millionth of tq are counted as before the crossing
     meas tran tq when qn=0.5 rise=1
-    let tail = qn + 2*(time lt tq)
+    let tail = qn + 2*(time lt tq*(1 + 1e-6))
     if vecmin(tail) ge 0.5
       let const.dly = tq*1e12 - const.t50
     end

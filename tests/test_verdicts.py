@@ -1,0 +1,99 @@
+"""Deck verdicts either side of each limit"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from lirem import kit, plan, session
+from lirem.measure import constraint
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q".split()
+POINT = (0, 0, 0.01, 0.01)
+
+
+def level(value):
+    return {"peak": value, "dip": value, "final": value}
+
+
+@pytest.fixture(scope="module")
+def kit_inputs():
+    header = kit.Header(kit.read_header(kit.liberty_path("hd", "tt")))
+    cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), CELL)
+    return header, cell
+
+
+@pytest.fixture
+def verdicts(monkeypatch, kit_inputs, tmp_path):
+    """Check one point on verdict_flop with the given shape; returns the OK field of each run but the reference."""
+    monkeypatch.setattr(kit, "MODELS", (CASES / "no_models.lib").resolve())
+    header, cell = kit_inputs
+
+    def run(arc, criterion, **shape):
+        # set the shape
+        text = (CASES / "verdict_flop.spice").read_text()
+        for name, value in shape.items():
+            text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+            assert count == 1, name
+        folder = tmp_path / str(len(list(tmp_path.iterdir())))
+        folder.mkdir()
+        (folder / "flop.spice").write_text(text)
+
+        # run both seed ends of a checked point, so that no search follows
+        job = plan.Job("hd", "tt", CELL, arc, plan.criterion(criterion))
+        deck, _, _ = constraint.render(job, header, dict(cell, name="verdict_flop"), str(folder / "flop.spice"), PORTS,
+                                       points=[POINT], seeds={POINT[:2]: (0.0, 100.0)}, checks={POINT[:2]})
+        output = session.run(deck, folder / "session", constraint.MEASURES)
+
+        # read the verdicts
+        steps = [fields for fields in output.of("step") if fields[2] != "0"]
+        reference = [fields[2] for fields in output.of("reference")]
+        found = [int(float(fields[4])) for fields in steps]
+        print(f"{arc} {criterion} {shape}: ok {found}, delay {steps[0][5]}, glitch {steps[0][6]}, reference {reference}")
+        return found
+
+    return run
+
+
+# Recovery pass-fail
+
+def test_recovery_end_level(verdicts):
+    assert verdicts("recovery", "passfail", **level(0.92)) == [1, 1]
+    assert verdicts("recovery", "passfail", **level(0.88)) == [0, 0]
+
+
+def test_recovery_fall_back_below_half(verdicts):
+    assert verdicts("recovery", "passfail", dip=0.52) == [1, 1]
+    assert verdicts("recovery", "passfail", dip=0.48) == [0, 0]
+
+
+def test_recovery_q_ahead_of_the_clock(verdicts):
+    assert verdicts("recovery", "passfail", delay=2) == [1, 1]
+    assert verdicts("recovery", "passfail", delay=-2) == [0, 0]
+
+
+# Recovery pushout
+
+def test_recovery_pushout_delay(verdicts):
+    assert verdicts("recovery", "pushout10", stretch=1.09) == [1, 1]
+    assert verdicts("recovery", "pushout10", stretch=1.11) == [0, 0]
+
+
+# Removal
+
+def test_removal_glitch(verdicts):
+    assert verdicts("removal", "passfail", peak=0.48, dip=0, final=0) == [1, 1]
+    assert verdicts("removal", "passfail", peak=0.52, dip=0, final=0) == [0, 0]
+
+
+def test_removal_pushout_glitch(verdicts):
+    assert verdicts("removal", "pushout10", peak=0.09, dip=0, final=0) == [1, 1]
+    assert verdicts("removal", "pushout10", peak=0.11, dip=0, final=0) == [0, 0]
+
+
+@pytest.mark.parametrize("criterion", ["passfail", "pushout10"])
+def test_removal_end_level(verdicts, criterion):
+    assert verdicts("removal", criterion, **level(0.08)) == [1, 1]
+    assert verdicts("removal", criterion, **level(0.12)) == [0, 0]

@@ -23,6 +23,9 @@ def u(slew):
 PLANE = lambda x, y: 100 + 30 * u(x) - 20 * u(y)                               # noqa: E731
 BEND = lambda x, y: 200 + 40 * math.tanh((u(x) - u(0.03)) / 0.4) + 10 * u(y)  # noqa: E731
 RESTLESS = lambda x, y: 100 + 3 * math.sin(60 * u(x)) + 3 * math.sin(60 * u(y))  # noqa: E731
+# A narrow bend along the release axis, as hd dfrtp_1 pushout recovery shows between 0.1 and 0.3 ns
+NARROW = lambda x, y: 20 * u(x) + 150 * y + 6 * math.tanh((u(y) - u(0.15)) / 0.08)  # noqa: E731
+NARROWER = lambda x, y: 20 * u(x) + 150 * y + 4 * math.tanh((u(y) - u(0.15)) / 0.06)  # noqa: E731
 
 
 @pytest.fixture(scope="module")
@@ -99,6 +102,20 @@ def test_restless_surface_reaches_the_cap_and_is_left_out(kit_inputs, tmp_path):
     table, record = writer.constraint_model([dict(zip(constraint.REFINED_COLUMNS, map(str, row))) for row in rows],
                                             summary, 1e-9)
     assert table is None and "misses its prediction" in record["left_out"]
+
+
+def test_narrow_bend_needs_more_than_nine_points_and_settles_within_the_cap(kit_inputs, tmp_path, monkeypatch):
+    rows, summary = refine(NARROW, kit_inputs, tmp_path / "cap")
+    assert summary["status"] == "agrees" and 9 < len(summary["axes"][1]) <= grid.MEASURED_CAP
+    monkeypatch.setattr(grid, "MEASURED_CAP", 9)
+    _, summary = refine(NARROW, kit_inputs, tmp_path / "nine")
+    assert summary["status"] == "misses" and summary["worst_miss_ps"] > grid.AGREE_PS
+
+
+def test_midpoint_measured_in_an_earlier_round_is_not_searched_again(kit_inputs, tmp_path):
+    # this surface checks a midpoint that a capped round has already measured, with nothing left to search
+    rows, summary = refine(NARROWER, kit_inputs, tmp_path)
+    assert summary["status"] == "agrees" and len(summary["axes"][1]) == grid.MEASURED_CAP
 
 
 def test_removal_is_refined_on_its_own_side(kit_inputs, tmp_path):

@@ -207,7 +207,10 @@ def run_job(job, context, folder, progress=None, run_session=None, start=None):
         return {point: row[2] * unit for point, row in measured.items()}
 
     def search(name, targets, half):
-        """Full searches of (x, y, predicted ps), seeded at the prediction."""
+        """Full searches of (x, y, predicted ps), seeded at the prediction. A midpoint that an earlier round measured
+        is not searched again, so there may be none."""
+        if not targets:
+            return
         points = [(next(counter), 0, x, y, predicted) for x, y, predicted in sorted(targets)]
         run_round(name, [point[:4] for point in points], {point[:2]: (skew(point[4]), half) for point in points})
 

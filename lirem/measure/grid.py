@@ -9,7 +9,9 @@ AGREE_PS = 0.6          # a midpoint within this of its prediction needs no more
 # The fit reads slew as log(slew + 0.1 ns): linear below the cells' own switching time and logarithmic above
 # it. In plain log slew the cubic bends hard at the smallest slews, where the constraints are flat.
 OFFSET_NS = 0.1
-MEASURED_CAP = 9        # measured points per axis
+# Measured points per axis. hd dfrtp_1 pushout recovery bends twice along the release transition between 0.1 and
+# 0.3 ns, and with 9 points, four of them needed above 0.5 ns, two midpoints there still missed by 0.61 ps.
+MEASURED_CAP = 12
 WRITTEN_CAP = 17        # written points per axis
 SAMPLES = 8             # sub-points per written interval at which bilinear reading is held to the fit
 

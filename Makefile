@@ -13,7 +13,13 @@ FRACTION ?= 0.10
 JOBS ?=
 SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
 
-.PHONY: venv kit measure model merge remodel lib publish sample map read replay omitted test check signoff report clean
+# CI's fixed sample, measured afresh on every landing
+SAMPLE_KITS := hdll
+SAMPLE_CRITERIA := passfail
+SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib
+
+.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
+        signoff report built clean
 
 venv: $(VENV)/.installed
 
@@ -42,24 +48,35 @@ lib: measure
 remodel: kit
 	$(LIREM) remodel $(SELECT)
 
-# Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/, where they are committed
+# Copy the built libraries to lib/, replay every table of them in full, leave out any table that misses, and
+# write the cell reports from the figures
 publish: venv
+	$(LIREM) publish $(SELECT)
+	$(LIREM) replay $(SELECT) --scope full --record
+	$(LIREM) report $(SELECT)
+
+# Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/ without a replay: the faults' builds
+copy: venv
 	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
 
-# CI's fixed sample, measured afresh: hdll under pass-fail. Every library is also modelled again from its
-# committed measurements, because the refined tables of all four do not fit CI's hour on 2 cores.
+# The refined tables of all four libraries do not fit CI's hour on 2 cores, so CI measures hdll under pass-fail
+# afresh and models every committed library again from its committed measurements.
 sample:
-	$(MAKE) lib KITS=hdll CRITERIA=passfail
+	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)"
 	$(MAKE) remodel
 
 map: venv
 	$(LIREM) map $(SELECT)
 
-read: venv
-	$(LIREM) read
-
 replay: venv
-	$(LIREM) replay $(SELECT) $(if $(ONLY),--only $(ONLY))
+	$(LIREM) replay $(SELECT) $(if $(ONLY),--only $(ONLY)) $(if $(SCOPE),--scope $(SCOPE))
+
+# CI replays the fresh sample in full and every committed table at one point in its last interval
+replay-sample: venv
+	$(LIREM) replay $(SELECT) --kits $(SAMPLE_KITS) --criteria $(SAMPLE_CRITERIA) --scope full
+
+replay-one: venv
+	$(LIREM) replay $(SELECT) --scope one
 
 omitted: venv
 	$(LIREM) omitted
@@ -74,7 +91,13 @@ signoff:
 	signoff run signoff/lirem.toml -D criterion=passfail
 	signoff run signoff/lirem.toml -D criterion=pushout10
 
-check: test read map replay omitted signoff
+# make check judges the committed libraries against a fresh build of the sample
+built:
+	@test -f $(SAMPLE) || { echo "make check: $(SAMPLE) is missing: run make lib first"; exit 1; }
+
+check: built
+	$(MAKE) remodel
+	$(MAKE) test map omitted replay-sample replay-one signoff
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ signoff/pending.
      - serious
      - An nfet_01v8 narrower than 0.42 um becomes special_nfet_01v8, as in the hd SPICE. signoff simulates the
        converted hdll netlists through its ``netlist`` key.
-     - tests/test_netlist.py (device sizes, a transient of each converted cell, hd CDL against hd SPICE within 3%)
+     - tests/test_netlist.py (device sizes, a transient of every converted cell of the plan)
    * - DR-2
      - hd dlrtp_1 has no output edge at its closing GATE edge, so a clock-to-Q pushout reference cannot be taken.
      - serious
@@ -82,17 +82,44 @@ signoff/pending.
      - ``make lib CORNERS="tt ss ff"`` writes every cell to lib/, while CI proves only the dfrtp_1 sample, so a
        committed library that misses a gate or draws an OpenSTA warning would ship.
      - serious
-     - CI judges every committed library, not only the sample it rebuilds: OpenSTA reads each with no warning
-       (``make read``), the replay measures unseen points of each, and signoff runs on the committed files. A corner
-       is added to signoff/lirem.toml when its libraries are committed.
-     - ``make read``, ``make replay``, ``make signoff``, tests/test_reading.py
+     - CI judges every committed library, not only the sample it rebuilds: signoff reads each with OpenSTA and
+       Yosys, because every file in lib/ must be named in signoff/lirem.toml; CI replays one unseen point of each
+       constraint table; and the arc records must account for every arc. ``make publish`` replays every table in
+       full before the libraries are committed and leaves out any that misses.
+     - tests/test_signoff_config.py (every committed library in the configuration), ``make replay-one``,
+       ``make omitted``, ``make signoff``
    * - SR-2
      - Minimum pulse width measured in one state: a RESET_B pulse on dfrtp_1 with CLK high must also flip the master,
-       and a clock pulse storing 0 over 1 is never measured.
+       and a clock pulse storing 0 over 1 is never measured. A probe held this (hd dfrtp_1, tt, 0.01 ns ramps,
+       0.5 fF, widths stepped by 5 ps, 2026-12-20): a RESET_B low pulse cleared Q at 105 ps with CLK low and only at
+       175 ps with CLK high, and a CLK high pulse stored a 1 at 60 ps and a 0 at 35 ps.
      - serious
      - Asserting pulses are to be measured at both clock levels (latch: GATE closed) and clock pulses with both data
        values, the larger width written, and every state replayed.
      - not built yet (release2:mpw:clock, release2:mpw:async)
+   * - SR-3
+     - At slow slews a minimum pulse is shorter than its own ramps, so the second ramp of one PWL source would start
+       before the first ends; ``alterparam`` changes the width after the deck generator has checked it, and ngspice
+       only warns and runs another waveform.
+     - serious
+     - A short pulse is to be two ramps that meet where they cross, its width taken at the input thresholds, with
+       the time order checked at every search step and ngspice's warning treated as a failure. The recovery and
+       removal decks drive each pin with a single ramp of its own source, so their PWL times cannot fall.
+     - not built yet (release2:mpw:clock, release2:mpw:async, release2:dependent:contour)
+   * - SR-4
+     - The dependent corner case run with the kit's tables would release reset past Lirem's removal limit, because
+       the kit's limits sit far from the plain netlist's, so it would fail even if the kit's tables were right.
+     - serious
+     - Each kit value is to be run alone first with the other edge relaxed; a joint failure is reported only where
+       both pass alone, and the cell is otherwise listed as undecided until the extracted netlist is run.
+     - not built yet (release2:dependent:corner)
+   * - SR-5
+     - On the dependent contour a runt Q pulse that crosses half the swing and is pulled back would count as stored,
+       and the releasing-level pulse width would pick exactly such points.
+     - serious
+     - The contour, the corner case and the releasing-level pulse width are to require Q within 10% of the stored
+       rail before the re-assertion turns it back, as the independent criteria already do.
+     - not built yet (release2:dependent:contour, release2:dependent:corner, release2:mpw:async)
    * - DR-11
      - The monotone cubic (PCHIP) in plain log slew, as planned, does not settle within 9 points on an axis. In
        development runs (2026-12-20) the 5-point fits missed the 9-point grids by 7 to 11 ps. Read as log(slew +
@@ -140,3 +167,64 @@ signoff/pending.
        takes those that miss most until it holds 9. The arc is left out only when an axis is full and a midpoint
        still misses.
      - tests/test_grid.py (trim in either order, the restless surface)
+   * - DR-17
+     - hd dfrtp_1 pushout recovery still ended with midpoints missing by 0.61 and 0.65 ps at axes of 8 and 9 points,
+       and was left out. Dense sweeps along the release transition (clock at 0.01, 0.07, 0.24, 0.5 and 1.5 ns,
+       2026-12-20) show no noise (1 ps and 0.5 ps steps agree within 0.02 ps, scatter within the 0.1 ps resolution)
+       but a surface that bends twice between release transitions of 0.1 and 0.3 ns at every clock transition: its
+       second derivative in log(slew + 0.1 ns) steps from about 35 to 160 and back to 95 there. With four of the
+       9 points of that axis needed above 0.5 ns, the midpoints at 0.115 and 0.24 ns could not join the grid.
+     - serious
+     - The measured cap rises from 9 to 12 points an axis, so the grid can take lines where the surface bends. The
+       0.6 ps acceptance and the 2 ps replay bound are unchanged.
+     - tests/test_grid.py (a surface with a narrow bend settles within the cap), ``make publish`` (replay of the arc)
+   * - DR-18
+     - The deck's fall-back check counted every sample after the rising crossing of half, but ``meas`` keeps the
+       crossing time to 7 digits, so a sample between the rounded and the true crossing read as a fall back. A clean
+       rise to the rail then failed (behavioural stand-ins, Q crossing half 2 ps after the clock, and a dip to 0.52).
+       In a pushout reference run the same false verdict stops the session.
+     - serious
+     - Samples within a millionth of the crossing time are counted as before it, which is 20 times the rounding.
+     - tests/test_verdicts.py (each limit of the deck, just short of it and just past it)
+   * - MR-1
+     - The hdll conversion kept the CDL's stress values (sa=0.265 sb=0.265 sd=0.28), which every device of both CDLs
+       carries and the hd SPICE never does. The hd CDL converted with them put the pass-fail boundary of dfrtp_1 at
+       161.5 ps against 171.2 ps for the hd SPICE, and the clock-to-Q test of 3% passed.
+     - serious
+     - The converter drops sa, sb and sd, and is held to the hd SPICE on recovery under both criteria within
+       0.2 ps and on clock-to-Q within 0.5%. Every hdll library was measured again.
+     - tests/test_netlist.py (hd CDL against hd SPICE), lib/tt/lirem_hdll__tt__*.lib
+   * - MR-2
+     - The output devices of hdll dfrtp_4 and dfstp_2 carry m=4 and m=2 in the CDL. The model subcircuits scale only
+       mismatch by mult, so keeping m as mult would build the drivers at a quarter and a half of their strength.
+     - serious
+     - Each of m parallel devices is written on a line of its own, as the hd SPICE does, and devices are counted as
+       the sum of m.
+     - tests/test_netlist.py (devices counted by m, clock-to-Q of dfrtp_4 and dfstp_2 at the largest load)
+   * - MR-3
+     - The corner case from the kit's tables on plain netlists: the kit's recovery alone already fails for the reset
+       flops (hd dfrtp_1 releases 228.7 ps after the clock, where the plain netlist stops storing at 171.2 ps).
+     - serious
+     - Such a cell reads undecided, with the offset of each value printed, until the extracted netlists are run.
+       The first deck uses Lirem's own pushout tables.
+     - not built yet (release2:dependent:corner)
+   * - MR-4
+     - Replaying every committed table at four points in CI would cost about 2,500 transients at tt once the
+       plan's cells are in, and three times that with ss and ff.
+     - serious
+     - CI replays the fresh sample in full and every other committed table at one point in the last interval of
+       both axes. ``make publish`` replays every table in full, writes the figures beside each library and into
+       the cell reports, and leaves out any table that misses.
+     - ``make replay-sample``, ``make replay-one``, ``make publish``
+   * - MR-5
+     - The netlist fault was said to show on recovery and removal, but the lengthened pull-down moves pushout
+       recovery by only 0.6 ps and removal by 18 to 23 ps.
+     - minor
+     - The fault is caught on removal, whose table its own build measures again from the committed grid.
+     - signoff's faults check (lengthened_master_pulldown)
+   * - MR-6
+     - A separate testbench run at the library's value +-1 ps could fail on a table that is 0.73 ps off and inside
+       the 2 ps gate.
+     - minor
+     - The testbench runs at the library's value +-2 ps, which still catches a factor of 2 or an exchanged edge.
+     - tests/test_bench.py

@@ -81,7 +81,7 @@ def stage_merge(arguments):
 
 def stage_publish(arguments):
     from .liberty import merge
-    root = merge.REMODEL if arguments.source == "remodel" else plan.BUILD
+    root = plan.REMODEL if arguments.source == "remodel" else plan.BUILD
     for kit_name in arguments.kits:
         for corner in arguments.corners:
             for chosen in criteria_of(arguments):
@@ -98,11 +98,23 @@ def stage_remodel(arguments):
 
 
 def stage_replay(arguments):
+    from .liberty import merge
     from .prove import replay
     try:
-        replay.run(arguments.kits, arguments.corners, arguments.cells, criteria_of(arguments), only=arguments.only)
+        misses = replay.run(arguments.kits, arguments.corners, arguments.cells, criteria_of(arguments), only=arguments.only,
+                            scope=arguments.scope, record=arguments.record)
     except replay.ReplayError as error:
         raise plan.PlanError(f"replay: {error}") from None
+    if not arguments.record:
+        return
+
+    # Leave the tables that missed out of the committed libraries
+    for kit_name, corner, name in sorted({(miss["kit"], miss["corner"], miss["criterion"]) for miss in misses}):
+        chosen = plan.criterion(name)
+        cells = sorted(merge.committed_measurements(kit_name, corner, chosen))
+        merge.remodel(kit_name, corner, chosen, cells)
+        print(f"publish {kit_name} {corner} {name}: {merge.publish(kit_name, corner, chosen, plan.REMODEL)}, "
+              "with the tables that missed left out")
 
 
 def stage_omitted(arguments):
@@ -125,7 +137,7 @@ def stage_map(arguments):
     for kit_name in arguments.kits:
         for corner in arguments.corners:
             for chosen in criteria:
-                library = merge.committed_path(kit_name, corner, chosen)
+                library = plan.committed_path(kit_name, corner, chosen)
                 for design in mapping.DESIGNS:
                     folder = plan.BUILD / "map" / kit_name / corner / chosen.name
                     try:
@@ -138,18 +150,6 @@ def stage_map(arguments):
         raise plan.PlanError(f"{len(failures)} mappings failed")
 
 
-def stage_read(arguments):
-    from pathlib import Path
-    from .prove import reading
-    paths = (sorted(Path("lib").glob("*/*.lib")) + sorted((plan.BUILD / "lib").glob("*/*.lib"))
-             + sorted((plan.BUILD / "remodel" / "lib").glob("*/*.lib")) + sorted((plan.BUILD / "cells").glob("*/*/*/*.lib")))
-    try:
-        for path, cells in reading.read(paths):
-            print(f"read {path}: {cells} cells, no warning")
-    except reading.ReadingError as error:
-        raise plan.PlanError(str(error)) from None
-
-
 def stage_report(arguments):
     from .prove import report
     report.write(arguments)
@@ -160,7 +160,7 @@ def main(argv=None):
     parser.add_argument("-v", "--verbose", action="store_true")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("kit", stage_kit), ("measure", stage_measure), ("model", stage_model),
-                           ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map), ("read", stage_read),
+                           ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map),
                            ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
@@ -174,6 +174,8 @@ def main(argv=None):
         command.add_argument("--start", choices=["committed"], default=None)
         command.add_argument("--source", choices=["build", "remodel"], default="build")
         command.add_argument("--fill", choices=["committed"], default=None)
+        command.add_argument("--scope", choices=["full", "one"], default="full")
+        command.add_argument("--record", action="store_true")
         command.add_argument("-v", "--verbose", action="store_true")
     arguments = parser.parse_args(argv)
     try:

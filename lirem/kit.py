@@ -22,7 +22,7 @@ LIBRARY = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
 # Corner names of the CLI and the Liberty file each one reads; both kits ship these three.
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v44", "ff": "ff_100C_1v95"}
 
-# The cells of the brief, by name after the library prefix
+# The cells of the specification, by name after the library prefix
 CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfrtn_1", "dlrtp_1", "sdfrtp_1")
 
 HEADER_ATTRIBUTES = (

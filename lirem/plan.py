@@ -167,6 +167,35 @@ def netlist_path(kit_name, cell):
     return BUILD / "netlists" / kit_name / f"{cell}.spice"
 
 
+# Libraries and what is committed beside them
+
+COMMITTED = Path("lib")
+REMODEL = BUILD / "remodel"
+
+
+def library_path(kit_name, corner, chosen, root=BUILD):
+    return root / "lib" / corner / f"lirem_{kit_name}__{corner}__{chosen.name}.lib"
+
+
+def committed_path(kit_name, corner, chosen):
+    return COMMITTED / corner / library_path(kit_name, corner, chosen).name
+
+
+def grids_path(library):
+    """The measured and written grids of a library's constraint tables, and the arcs it leaves out."""
+    return Path(library).with_suffix(".grids.json")
+
+
+def measured_path(library):
+    """The measurements that a library was modelled from, so that it can be modelled again without ngspice."""
+    return Path(library).with_suffix(".measured.json")
+
+
+def replayed_path(library):
+    """The full replay of a committed library's constraint tables, which publish writes beside it."""
+    return Path(library).with_suffix(".replay.json")
+
+
 def read_json(path):
     path = Path(path)
     if not path.exists():

@@ -1,13 +1,13 @@
 """Replay of unseen points against the committed libraries"""
 
+import json
 import math
 import re
+import shutil
 
 import pytest
 
-from lirem import plan, session
-from lirem.liberty import merge
-from lirem.measure import grid
+from lirem import kit, plan, session
 from lirem.prove import replay
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -39,8 +39,8 @@ def fake_session(shifts, runs, drop=False, garble=False):
 
 
 def committed():
-    library = merge.committed_path("hd", "tt", CHOSEN)
-    if not library.exists() or not merge.grids_path(library).exists():
+    library = plan.committed_path("hd", "tt", CHOSEN)
+    if not library.exists() or not plan.grids_path(library).exists():
         pytest.fail(f"{library} and its grids are missing: run make lib and make publish first")
     if not plan.header_path("hd", "tt").exists():
         pytest.fail("build/kit is missing: run make kit first")
@@ -114,3 +114,70 @@ def test_worst_takes_the_largest_error_in_either_order():
     assert replay.worst(entries) == {"constraint": 1.7, "cell": 0.4}
     assert replay.worst(entries[::-1]) == {"constraint": 1.7, "cell": 0.4}
     assert replay.worst([{"class": "constraint", "omitted": True}]) == {}
+
+
+def test_one_point_lies_in_the_last_interval_of_both_axes():
+    first = [0.01, 0.02, 0.07, 0.19, 0.5, 0.87, 1.5]
+    second = [0.01, 0.03, 0.5, 1.0, 1.5]
+    (x, y), = replay.draw_last("seed", first, second, first, second)
+    print(f"one point at ({x:.5g}, {y:.5g})")
+    assert first[-2] < x < first[-1] and second[-2] < y < second[-1]
+    assert replay.away_from(x, replay.forbidden(first)) and replay.away_from(y, replay.forbidden(second))
+
+
+def copy_committed(tmp_path, monkeypatch):
+    library = committed()
+    folder = tmp_path / "lib" / "tt"
+    folder.mkdir(parents=True)
+    for path in (library, plan.grids_path(library), plan.measured_path(library)):
+        shutil.copy(path, folder / path.name)
+    monkeypatch.setattr(plan, "COMMITTED", tmp_path / "lib")
+    return folder / library.name
+
+
+def delete_arc(library, timing_type):
+    text = library.read_text()
+    end = text.index(f'timing_type : "{timing_type}";')
+    start = text.rindex("timing () {", 0, end)
+    library.write_text(text[:start] + text[start + len(kit.group_text(text, start)):])
+
+
+def test_missing_arc_without_a_reason_fails(tmp_path, monkeypatch):
+    library = copy_committed(tmp_path, monkeypatch)
+    delete_arc(library, "recovery_rising")
+    with pytest.raises(replay.ReplayError, match="its record gives no reason"):
+        replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run", fake_session({}, []))
+
+
+def test_missing_arc_with_its_reason_is_passed_over(tmp_path, monkeypatch):
+    library = copy_committed(tmp_path, monkeypatch)
+    delete_arc(library, "recovery_rising")
+    grids = json.loads(plan.grids_path(library).read_text())
+    grids[CELL]["recovery_rising"]["left_out"] = "the replay misses by 2.3 ps at (0.03, 1.2) ns"
+    plan.grids_path(library).write_text(json.dumps(grids))
+    runs = []
+    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run", fake_session({}, runs))
+    assert found[0]["omitted"] and not runs
+
+
+def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(tmp_path, monkeypatch):
+    from lirem.liberty import writer
+    library = copy_committed(tmp_path, monkeypatch)
+    runs = []
+    entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run", fake_session({0: 2.3}, runs))
+    [path] = replay.write_records(entries, [], "full")
+    record = json.loads(path.read_text())["cells"][CELL]["tables"]["recovery_rising"]
+    print(f"recorded worst {record['worst_error_ps']:.2f} ps, pass {record['pass']}")
+    assert path == plan.replayed_path(library) and record["pass"] is False and record["worst_error_ps"] == pytest.approx(2.3)
+
+    measured = json.loads(plan.measured_path(library).read_text())[CELL]
+    role = plan.role(plan.read_json(plan.kit_cell_path("hd", "tt", CELL)))
+    judged = writer.replayed_tables("hd", "tt", CHOSEN, CELL)
+    tables, records = writer.constraint_tables("hd", "tt", measured, role, judged)
+    assert tables["recovery"] is None and records["recovery_rising"]["left_out"].startswith("the replay misses by 2.3 ps")
+    assert tables["removal"] is not None
+
+    # a measurement that the replay did not judge keeps its table
+    measured["constraints"]["recovery"]["rows"][0]["runs"] = "99"
+    tables, records = writer.constraint_tables("hd", "tt", measured, role, judged)
+    assert tables["recovery"] is not None and "left_out" not in records["recovery_rising"]

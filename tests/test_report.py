@@ -1,20 +1,22 @@
 """Figures of the cell report against their sources"""
 
+import json
 import re
+import shutil
+import types
 from pathlib import Path
 
 import pytest
 
 from lirem import kit, plan
-from lirem.liberty import merge
-from lirem.prove import replay
+from lirem.prove import replay, report
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 REPORT = Path("reports/dfrtp_1_tt.md")
 
 
 def test_one_offset_by_hand():
-    library = merge.committed_path("hd", "tt", plan.criterion("passfail"))
+    library = plan.committed_path("hd", "tt", plan.criterion("passfail"))
     if not REPORT.exists() or not library.exists():
         pytest.fail("the report or the committed library is missing: run make report")
     text = REPORT.read_text()
@@ -37,3 +39,51 @@ def test_one_offset_by_hand():
     kit_clock = [arc for arc in kit.find_arc(cell, "Q", "CLK", "rising_edge") if "cell_rise" in arc["tables"]][0]["tables"]["cell_rise"]
     by_hand = (own_clock[2][0][0] - kit_clock["values"][0][0]) * 1000
     assert reported[2] == pytest.approx(by_hand, abs=0.051)
+
+
+def committed_copy(tmp_path, name="lirem_hdll__tt__passfail"):
+    folder = tmp_path / "lib" / "tt"
+    folder.mkdir(parents=True)
+    for suffix in (".lib", ".grids.json", ".measured.json", ".replay.json"):
+        source = Path("lib/tt") / (name + suffix)
+        if not source.exists():
+            pytest.fail(f"{source} is missing: run make lib and make publish first")
+        shutil.copy(source, folder / source.name)
+    return folder
+
+
+def arguments():
+    return types.SimpleNamespace(kits=["hdll"], corners=["tt"], cells=["dfrtp_1"], criteria=["passfail"], fraction=0.10)
+
+
+def test_missing_replay_fails_with_its_name(tmp_path, monkeypatch):
+    folder = committed_copy(tmp_path)
+    (folder / "lirem_hdll__tt__passfail.replay.json").unlink()
+    monkeypatch.setattr(plan, "COMMITTED", tmp_path / "lib")
+    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
+    with pytest.raises(plan.PlanError, match=r"lirem_hdll__tt__passfail\.replay\.json is missing"):
+        report.write(arguments())
+
+
+def test_left_out_arc_reads_left_out(tmp_path, monkeypatch):
+    folder = committed_copy(tmp_path)
+    library = folder / "lirem_hdll__tt__passfail.lib"
+    text = library.read_text()
+    end = text.index('timing_type : "removal_rising";')
+    start = text.rindex("timing () {", 0, end)
+    library.write_text(text[:start] + text[start + len(kit.group_text(text, start)):])
+    grids = folder / "lirem_hdll__tt__passfail.grids.json"
+    records = json.loads(grids.read_text())
+    records["sky130_fd_sc_hdll__dfrtp_1"]["removal_rising"]["left_out"] = "the replay misses by 3.4 ps at (0.03, 1.2) ns"
+    grids.write_text(json.dumps(records))
+    monkeypatch.setattr(plan, "COMMITTED", tmp_path / "lib")
+    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(report, "checks_of", lambda job, rows: 0)
+    report.write(arguments())
+    written = (tmp_path / "reports" / "dfrtp_1_tt.md").read_text()
+    offsets = written[written.index("Each constraint offset"):].split("\n\n")[1]
+    rows = offsets.splitlines()[2:]
+    print("\n".join(rows[:3]))
+    assert "Left out of the library: the replay misses by 3.4 ps" in written
+    assert rows and all(" | left out | " in line for line in rows)
+    assert "nan" not in written

@@ -2,31 +2,9 @@
 
 import json
 import shutil
-from pathlib import Path
-
 from .. import kit, measure, plan
+from ..plan import REMODEL, committed_path, grids_path, library_path, measured_path
 from . import writer
-
-COMMITTED = Path("lib")
-REMODEL = plan.BUILD / "remodel"
-
-
-def library_path(kit_name, corner, chosen, root=plan.BUILD):
-    return root / "lib" / corner / f"lirem_{kit_name}__{corner}__{chosen.name}.lib"
-
-
-def committed_path(kit_name, corner, chosen):
-    return COMMITTED / corner / library_path(kit_name, corner, chosen).name
-
-
-def grids_path(library):
-    """The measured and written grids of a library's constraint tables, and the arcs it leaves out."""
-    return Path(library).with_suffix(".grids.json")
-
-
-def measured_path(library):
-    """The measurements that a library was modelled from, so that it can be modelled again without ngspice."""
-    return Path(library).with_suffix(".measured.json")
 
 
 def merge(kit_name, corner, chosen, cells, root=plan.BUILD):

@@ -1,5 +1,6 @@
 """Per-cell Liberty from measured results"""
 
+import hashlib
 import json
 import re
 
@@ -81,13 +82,34 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
     return found
 
 
-def constraint_tables(kit_name, corner, measured, role):
-    """{arc: table or None} and {timing type: record} of the cell's constraint arcs."""
+def fingerprint(data):
+    """A short digest of one measured constraint arc (rows and summary), which a replay record names."""
+    return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def replayed_tables(kit_name, corner, chosen, cell_name):
+    """{timing type: record} of the cell in the full replay committed beside the library, where there is one."""
+    path = plan.replayed_path(plan.committed_path(kit_name, corner, chosen))
+    if not path.exists():
+        return {}
+    return json.loads(path.read_text())["cells"].get(cell_name, {}).get("tables", {})
+
+
+def constraint_tables(kit_name, corner, measured, role, replayed=None):
+    """{arc: table or None} and {timing type: record} of the cell's constraint arcs. A table that the committed
+    replay found wrong is left out, as long as the replay judged this very measurement."""
     header = kit.load_header(plan.header_path(kit_name, corner))
     tables, records = {}, {}
     for arc in plan.CONSTRAINT_ARCS:
         data = measured["constraints"][arc]
-        tables[arc], records[f"{arc}_{role.timing_suffix}"] = constraint_model(data["rows"], data["summary"], header.time_unit)
+        timing_type = f"{arc}_{role.timing_suffix}"
+        tables[arc], records[timing_type] = constraint_model(data["rows"], data["summary"], header.time_unit)
+        judged = (replayed or {}).get(timing_type, {})
+        if tables[arc] is not None and judged.get("fingerprint") == fingerprint(data) and not judged["pass"]:
+            worst = max(judged["points"], key=lambda point: abs(point["error_ps"]))
+            records[timing_type]["left_out"] = (f"the replay misses by {abs(worst['error_ps']):.1f} ps at "
+                                                f"({worst['point'][0]:.4g}, {worst['point'][1]:.4g}) ns")
+            tables[arc] = None
     return tables, records
 
 
@@ -95,7 +117,7 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
     """(the cell group of one cell and criterion as lines, the records of its constraint arcs)."""
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
-    tables, records = constraint_tables(kit_name, corner, measured, role)
+    tables, records = constraint_tables(kit_name, corner, measured, role, replayed_tables(kit_name, corner, chosen, cell_name))
     measured = measured["shared"]
     capacitance = {row["pin"]: row for row in measured["capacitance"]}
     storage = cell["storage"]

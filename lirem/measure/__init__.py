@@ -6,7 +6,6 @@ import inspect
 import json
 import os
 import shutil
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -90,8 +89,7 @@ def guarded(deck, folder, measures, progress=None):
 
 def start_axes(job, source):
     """The measured grid of a constraint table in the committed library, to start its refinement from."""
-    from ..liberty import merge
-    path = merge.grids_path(merge.committed_path(job.kit, job.corner, job.criterion))
+    path = plan.grids_path(plan.committed_path(job.kit, job.corner, job.criterion))
     if not path.exists():
         raise plan.PlanError(f"{path} is missing, so there is no committed grid to start from")
     cell = plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))

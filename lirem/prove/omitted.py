@@ -1,8 +1,10 @@
-"""Every arc left out of a committed library stands on the pending list"""
+"""Every constraint arc is in its committed library, or left out with its reason and pending row"""
 
 import json
 import re
 from pathlib import Path
+
+from .. import kit, plan
 
 PENDING = Path("signoff/pending")
 LIBRARIES = Path("lib")
@@ -12,9 +14,20 @@ class OmittedError(Exception):
     pass
 
 
-def left_out(libraries=LIBRARIES):
-    """{key: reason} of every arc that a committed library leaves out, from the grids written beside it."""
+def library_arcs(path):
+    """{cell: set of constraint timing types} of a written library."""
+    text = Path(path).read_text()
     found = {}
+    for name in kit.cell_names(text):
+        cell = kit.read_cell(text, name)
+        found[name] = {arc["timing_type"] for arc in cell["arcs"] if "rise_constraint" in arc["tables"] or "fall_constraint" in arc["tables"]}
+    return found
+
+
+def left_out(libraries=LIBRARIES):
+    """{key: reason} of every arc that a committed library leaves out. Fails where a library lacks an arc that
+    the plan names and its record gives no reason, or holds an arc that its record says was left out."""
+    found, problems = {}, []
     paths = sorted(Path(libraries).glob("*/*.grids.json"))
     if not paths:
         raise OmittedError(f"no grids file under {libraries}/: make publish writes them beside the libraries")
@@ -23,10 +36,29 @@ def left_out(libraries=LIBRARIES):
         parts = re.fullmatch(r"lirem_(\w+?)__(\w+?)__(\w+)", library)
         if not parts:
             raise OmittedError(f"{path}: the name does not read as lirem_KIT__CORNER__CRITERION")
-        for cell, arcs in json.loads(path.read_text()).items():
-            for arc, record in arcs.items():
-                if "left_out" in record:
-                    found[f"left-out:{parts[2]}:{parts[1]}/{parts[3]}/{cell}/{arc}"] = record["left_out"]
+        liberty = path.with_name(library + ".lib")
+        if not liberty.exists():
+            raise OmittedError(f"{path}: {liberty} is missing")
+        written = library_arcs(liberty)
+        records = json.loads(path.read_text())
+        if set(written) != set(records):
+            problems.append(f"{liberty} holds cells {sorted(written)} and its grids {sorted(records)}")
+        for cell, arcs in sorted(records.items()):
+            for arc in plan.CONSTRAINT_ARCS:
+                named = [timing_type for timing_type in arcs if timing_type.startswith(arc + "_")]
+                if len(named) != 1:
+                    problems.append(f"{path}: {cell} has {len(named)} records of {arc}, where the plan names one")
+            for timing_type, record in sorted(arcs.items()):
+                present = timing_type in written.get(cell, set())
+                key = f"left-out:{parts[2]}:{parts[1]}/{parts[3]}/{cell}/{timing_type}"
+                if present and "left_out" in record:
+                    problems.append(f"{liberty} holds {cell} {timing_type}, which its record says was left out")
+                elif not present and "left_out" not in record:
+                    problems.append(f"{liberty} lacks {cell} {timing_type}, and its record gives no reason")
+                elif not present:
+                    found[key] = record["left_out"]
+    if problems:
+        raise OmittedError("; ".join(problems))
     return found
 
 
@@ -37,9 +69,13 @@ def rows(text):
 
 def check(libraries=LIBRARIES, pending=PENDING):
     """Fail unless each left-out arc has its row, whose reason carries the figure that left it out."""
-    listed = rows(Path(pending).read_text()) if Path(pending).exists() else {}
-    problems = []
-    for key, reason in left_out(libraries).items():
+    if not Path(pending).exists():
+        raise OmittedError(f"{pending} is missing")
+    listed = rows(Path(pending).read_text())
+    found = left_out(libraries)
+    problems = [f"{key} stands in {pending}, but the arc is written" for key in listed
+                if key.startswith("left-out:") and key not in found]
+    for key, reason in found.items():
         figures = re.findall(r"\d+\.\d+ ps", reason)
         if key not in listed:
             problems.append(f"{key} is left out ({reason}) and has no row in {pending}")
@@ -49,4 +85,4 @@ def check(libraries=LIBRARIES, pending=PENDING):
             print(f"left out and listed: {key}: {reason}")
     if problems:
         raise OmittedError("; ".join(problems))
-    print(f"every left-out arc stands in {pending}")
+    print(f"every constraint arc of {libraries}/ is written, or left out and listed in {pending}")

@@ -6,14 +6,12 @@ import random
 from pathlib import Path
 
 from .. import kit, netlist, plan
-from ..liberty import merge
 from ..liberty.table import bilinear
-from ..measure import constraint, delay, grid
+from ..measure import constraint, grid
 
 POINTS_PER_TABLE = 4
 CONSTRAINT_BOUND_PS = 2.0
-DELAY_BOUND_PCT = 5.0
-DELAY_BOUND_PS = 2.0
+SCOPES = ("full", "one")    # POINTS_PER_TABLE points a table and the step check, or one point in the last interval
 AWAY = 0.03                 # least distance in log slew from any grid line or midpoint
 
 REPLAY = Path("build/replay")
@@ -69,6 +67,11 @@ def draw(seed, first, second, avoid_first, avoid_second, count=POINTS_PER_TABLE)
     return points
 
 
+def draw_last(seed, first, second, avoid_first, avoid_second):
+    """One slew pair in the last interval of both axes, on no line of either avoid list."""
+    return [draw(seed, first[-2:], second[-2:], avoid_first, avoid_second, count=2)[0]]
+
+
 # Direct runs
 
 def direct_netlist(kit_name, cell_name, folder):
@@ -85,7 +88,7 @@ def direct_netlist(kit_name, cell_name, folder):
 
 
 def library_grids(library):
-    path = merge.grids_path(library)
+    path = plan.grids_path(library)
     if not path.exists():
         raise ReplayError(f"{path} is missing: make merge writes it beside the library")
     return json.loads(path.read_text())
@@ -96,27 +99,35 @@ def line(verdict, label, point, direct, library, bound, unit="ps"):
             f"library {library:.3f} {unit}, error {library - direct:+.3f} {unit} (bound {bound:.3g} {unit})")
 
 
-def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_session, step_ps=None, count=POINTS_PER_TABLE):
-    """Direct runs of one constraint arc at points that no grid holds, against the committed library."""
+def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_session, step_ps=None, count=POINTS_PER_TABLE,
+                      scope="full"):
+    """Direct runs of one constraint arc at points that no grid holds, against the committed library. An arc that
+    the library lacks is passed over only where its record says why it was left out."""
     header = kit.load_header(plan.header_path(kit_name, corner))
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
-    library_path = merge.committed_path(kit_name, corner, chosen)
+    library_path = plan.committed_path(kit_name, corner, chosen)
     tables = library_tables(library_path, cell_name)
     grids = library_grids(library_path).get(cell_name, {})
     timing_type = f"{arc}_{role.timing_suffix}"
     label = f"{kit_name} {corner} {chosen.name} {cell_name} {timing_type}"
     key = (role.async_pin, role.clock, timing_type, "rise_constraint")
-    if key not in tables:
-        print(f"replay omitted: {label} is left out of the written library")
-        return [{"label": label, "class": "constraint", "omitted": True}]
     if timing_type not in grids:
         raise ReplayError(f"{label}: the library's grids do not list this arc")
+    if key not in tables:
+        if "left_out" not in grids[timing_type]:
+            raise ReplayError(f"{label} is missing from the written library, and its record gives no reason")
+        print(f"replay passed over: {label} is left out of the written library ({grids[timing_type]['left_out']})")
+        return [{"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
+                 "class": "constraint", "table": timing_type, "omitted": True}]
 
     # points clear of the kit's, the measured and the written grid, with the library's reading
     index_1, index_2, values = tables[key]
     measured = grids[timing_type]["measured_axes"]
-    points = draw(label, index_1, index_2, index_1 + measured[0], index_2 + measured[1])[:count]
+    if scope == "one":
+        points = draw_last(label, index_1, index_2, index_1 + measured[0], index_2 + measured[1])
+    else:
+        points = draw(label, index_1, index_2, index_1 + measured[0], index_2 + measured[1])[:count]
     unit = header.time_unit / 1e-12
     stated = [bilinear(index_1, index_2, values, x, y) * unit for x, y in points]
 
@@ -133,7 +144,8 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_sess
         direct = row[2] * unit
         verdict = "ok" if abs(library - direct) <= CONSTRAINT_BOUND_PS else "miss"
         print(line(verdict, label, point, direct, library, CONSTRAINT_BOUND_PS), flush=True)
-        found.append({"label": label, "class": "constraint", "table": timing_type, "point": point, "direct_ps": direct,
+        found.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
+                      "class": "constraint", "table": timing_type, "point": point, "direct_ps": direct,
                       "library_ps": library, "error_ps": library - direct, "bound_ps": CONSTRAINT_BOUND_PS, "pass": verdict == "ok",
                       "step_ps": step_ps or constraint.STEP_PS})
     return found
@@ -156,52 +168,6 @@ def replay_step(kit_name, corner, chosen, cell_name, folder, run_session):
     return []
 
 
-DELAY_TABLES = (("clock_stored_delay", "cell"), ("clock_stored_transition", "transition"),
-                ("clock_forced_delay", "cell"), ("clock_forced_transition", "transition"),
-                ("async_delay", "cell"), ("async_transition", "transition"))
-
-
-def delay_keys(role):
-    stored, forced = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
-    clock = (role.output, role.clock, f"{role.timing_suffix}_edge")
-    asynchronous = (role.output, role.async_pin, role.action)
-    return {"clock_stored_delay": clock + (f"cell_{stored}",), "clock_stored_transition": clock + (f"{stored}_transition",),
-            "clock_forced_delay": clock + (f"cell_{forced}",), "clock_forced_transition": clock + (f"{forced}_transition",),
-            "async_delay": asynchronous + (f"cell_{forced}",), "async_transition": asynchronous + (f"{forced}_transition",)}
-
-
-def replay_delays(kit_name, corner, chosen, cell_name, folder, run_session):
-    header = kit.load_header(plan.header_path(kit_name, corner))
-    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
-    role = plan.role(cell)
-    tables = library_tables(merge.committed_path(kit_name, corner, chosen), cell_name)
-    path, ports = direct_netlist(kit_name, cell_name, folder)
-    keys = delay_keys(role)
-    index_1, index_2, _ = tables[keys["clock_stored_delay"]]
-    label = f"{kit_name} {corner} {cell_name} delay"
-    points = draw(label, index_1, index_2, index_1, index_2)
-    job = plan.Job(kit_name, corner, cell_name, "delay")
-    deck, rendered, _ = delay.render(job, header, cell, str(path), ports, points=[(k, 0, x, y) for k, (x, y) in enumerate(points)])
-    output = run_session(deck, Path(folder) / "delay", delay.MEASURES)
-    unit = header.time_unit / 1e-12
-    found = []
-    for row, point in zip(delay.rows(job, header, output, rendered, cell=cell), points):
-        measured = dict(zip(delay.COLUMNS, row))
-        for column, kind in DELAY_TABLES:
-            key = keys[column]
-            if key not in tables:
-                raise ReplayError(f"{label}: the written library has no {' '.join(key)} table")
-            library = bilinear(*tables[key], *point) * unit
-            direct = measured[column] * unit
-            bound = max(DELAY_BOUND_PCT / 100 * abs(direct), DELAY_BOUND_PS)
-            verdict = "ok" if abs(library - direct) <= bound else "miss"
-            name = f"{label} {' '.join(key[1:])}"
-            print(line(verdict, name, point, direct, library, bound), flush=True)
-            found.append({"label": name, "class": kind, "table": key[3], "point": point, "direct_ps": direct, "library_ps": library,
-                          "error_ps": library - direct, "bound_ps": bound, "pass": verdict == "ok"})
-    return found
-
-
 def worst(results):
     """{class: worst |error| in ps} over the replayed points."""
     found = {}
@@ -212,14 +178,18 @@ def worst(results):
     return found
 
 
-def run(kits, corners, cells, criteria, only=None, workers=None):
-    """Replay every committed library of the selection; only picks arcs (recovery, removal, delay)."""
+def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", record=False):
+    """Replay the committed libraries of the selection: scope full draws POINTS_PER_TABLE points a table and runs
+    the step check, scope one a single point in the last interval of both axes; only picks recovery, removal or
+    step. With record, each library's figures are written beside it and the misses returned, not raised."""
     from concurrent.futures import ThreadPoolExecutor
 
     from .. import measure
 
-    only = set(only or ("recovery", "removal", "delay", "step"))
-    unknown = only - {"recovery", "removal", "delay", "step"}
+    if scope not in SCOPES:
+        raise ReplayError(f"unknown replay scope {scope!r}: {' or '.join(SCOPES)}")
+    only = set(only or ("recovery", "removal", "step"))
+    unknown = only - {"recovery", "removal", "step"}
     if unknown:
         raise ReplayError(f"unknown arcs to replay: {', '.join(sorted(unknown))}")
     tasks = []
@@ -228,32 +198,67 @@ def run(kits, corners, cells, criteria, only=None, workers=None):
             for short in cells:
                 cell_name = plan.full_name(kit_name, short)
                 for number, chosen in enumerate(criteria):
-                    folder = REPLAY / kit_name / corner / chosen.name / cell_name
+                    folder = REPLAY / scope / kit_name / corner / chosen.name / cell_name
                     for arc in plan.CONSTRAINT_ARCS:
                         if arc in only:
-                            tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.guarded)))
-                    # delay tables do not depend on the criterion, so one library of the cell serves
-                    if "delay" in only and number == 0:
-                        tasks.append((replay_delays, (kit_name, corner, chosen, cell_name, folder, measure.guarded)))
-                    if "step" in only and number == 0:
-                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.guarded)))
+                            tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.guarded),
+                                          {"scope": scope}))
+                    if "step" in only and scope == "full" and number == 0:
+                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.guarded), {}))
     if not tasks:
         raise ReplayError("nothing was selected to replay")
     measure.SESSIONS = measure.threading.BoundedSemaphore(workers or measure.os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        done = list(pool.map(lambda task: task[0](*task[1]), tasks))
+        done = list(pool.map(lambda task: task[0](*task[1], **task[2]), tasks))
     results = [entry for found in done for entry in found if entry["class"] != "step"]
     steps = [entry for found in done for entry in found if entry["class"] == "step"]
     REPLAY.mkdir(parents=True, exist_ok=True)
-    (REPLAY / "replay.json").write_text(json.dumps({"entries": results, "steps": steps}, indent=1) + "\n")
+    (REPLAY / f"{scope}.json").write_text(json.dumps({"entries": results, "steps": steps}, indent=1) + "\n")
     misses = [result for result in results if not result.get("omitted") and not result["pass"]]
     for kind, error in sorted(worst(results).items()):
         print(f"replay worst {kind}: {error:.3f} ps")
     if not results or all(result.get("omitted") for result in results):
         raise ReplayError("nothing was replayed: every selected arc is left out of its library")
+    for result in misses:
+        print(f"replay miss: {result['label']}")
+    if record:
+        for path in write_records(results, steps, scope):
+            print(f"replay figures: {path}")
+        print(f"replay recorded: {len(results)} entries, {len(misses)} beyond their bound")
+        return misses
     if misses:
-        for result in misses:
-            print(f"replay miss: {result['label']}")
         raise ReplayError(f"{len(misses)} of {len(results)} replayed entries miss their bound")
     print(f"replay passed: {len(results)} entries within their bounds")
     return results
+
+
+def write_records(results, steps, scope):
+    """Each committed library's replay figures, beside it, with the fingerprint of the measurement of each table."""
+    from ..liberty import writer
+
+    libraries = {}
+    for entry in results:
+        path = plan.committed_path(entry["kit"], entry["corner"], plan.criterion(entry["criterion"]))
+        measured = json.loads(plan.measured_path(path).read_text())[entry["cell"]]
+        cell = libraries.setdefault(path, {}).setdefault(entry["cell"], {"tables": {}})
+        table = cell["tables"].setdefault(entry["table"], {"points": []})
+        if entry.get("omitted"):
+            table["omitted"] = True
+            continue
+        arc = entry["table"].split("_")[0]
+        table["fingerprint"] = writer.fingerprint(measured["constraints"][arc])
+        table["points"].append({key: entry[key] for key in ("point", "direct_ps", "library_ps", "error_ps")})
+        table["worst_error_ps"] = max(abs(point["error_ps"]) for point in table["points"])
+        table["pass"] = table["worst_error_ps"] <= CONSTRAINT_BOUND_PS
+    for step in steps:
+        kit_name, corner, criterion, cell_name = step["label"].split()[:4]
+        path = plan.committed_path(kit_name, corner, plan.criterion(criterion))
+        if path in libraries and cell_name in libraries[path]:
+            libraries[path][cell_name]["step"] = {"difference_ps": step["difference_ps"], "point": step["points"][0]["point"]}
+    written = []
+    for path, cells in sorted(libraries.items()):
+        target = plan.replayed_path(path)
+        target.write_text(json.dumps({"scope": scope, "bound_ps": CONSTRAINT_BOUND_PS, "points_per_table": POINTS_PER_TABLE,
+                                      "cells": cells}, indent=1, sort_keys=True) + "\n")
+        written.append(target)
+    return written

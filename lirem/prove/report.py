@@ -7,9 +7,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import kit, plan
-from ..liberty import merge
 from ..liberty.table import bilinear
-from ..measure import constraint
+from ..measure import constraint, grid
 from . import replay
 
 REPORTS = Path("reports")
@@ -34,39 +33,55 @@ def stamp(path):
     return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
-def runs_of(job):
-    """(transients, points searched, widest final bracket in ps) of a measured table, from its result.csv."""
-    path = job.folder / "result.csv"
-    if not path.exists():
-        return None
-    with open(path) as stream:
-        rows = list(csv.DictReader(stream))
+def runs_of(rows):
+    """(transients, points searched, widest final bracket in ps) of a measured table, from its committed rows."""
     return (sum(int(row["runs"]) for row in rows), len(rows),
             max(abs(float(row["pass_skew_ps"]) - float(row["fail_skew_ps"])) for row in rows))
 
 
-def checks_of(job):
-    """Transients spent on midpoint checks, which the sessions count apart from the searches."""
+def checks_of(job, rows):
+    """Transients spent on midpoint checks, which the sessions count apart from the searches, from the run folder
+    of the committed measurement."""
+    path = job.folder / "result.csv"
+    if not path.exists():
+        raise plan.PlanError(f"{path} is missing: the report counts the midpoint checks in the run folders that make lib fills")
+    with open(path) as stream:
+        found = [(row["index_1"], row["index_2"], row["value"]) for row in csv.DictReader(stream)]
+    if sorted(found) != sorted((row["index_1"], row["index_2"], row["value"]) for row in rows):
+        raise plan.PlanError(f"{job.folder} does not hold the measurement of the committed library: run make lib")
     total = 0
     for log in job.folder.glob("round*/check/part*/ngspice.log"):
         total += sum(1 for line in log.read_text().splitlines() if line.startswith("lirem step "))
     return total
 
 
-def constraint_section(kit_name, corner, cell_name, chosen, replayed):
+def replay_figures(library):
+    """The full replay committed beside a library."""
+    path = plan.replayed_path(library)
+    if not path.exists():
+        raise plan.PlanError(f"{path} is missing: make publish writes it")
+    found = json.loads(path.read_text())
+    if found.get("scope") != "full":
+        raise plan.PlanError(f"{path} holds a replay of scope {found.get('scope')}, where the report needs the full one")
+    return found
+
+
+def constraint_section(kit_name, corner, cell_name, chosen):
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
     header = kit.load_header(plan.header_path(kit_name, corner))
     unit = header.time_unit / 1e-12
-    library = merge.committed_path(kit_name, corner, chosen)
+    library = plan.committed_path(kit_name, corner, chosen)
     tables = replay.library_tables(library, cell_name)
     grids = replay.library_grids(library).get(cell_name, {})
+    measured = json.loads(plan.measured_path(library).read_text())[cell_name]["constraints"]
+    replayed = replay_figures(library)["cells"].get(cell_name, {})
     load = min(min(arc["tables"][name]["index_2"]) for arc in cell["arcs"] if arc["pin"] == role.output
                for name in ("cell_rise", "cell_fall") if name in arc["tables"])
     edge = "rise" if role.forced == 0 else "fall"
     own_clock = tables[(role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{edge}")]
     kit_clock = kit_table(cell, role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{edge}")
-    lines, offsets, budget = [f"### {chosen.describe()}", ""], {}, {"written": 0.0, "search": 0.0}
+    lines, offsets, budget = [f"### {chosen.describe()}", ""], {}, {"written": [], "search": [], "step": []}
 
     for arc in plan.CONSTRAINT_ARCS:
         timing_type = f"{arc}_{role.timing_suffix}"
@@ -74,7 +89,9 @@ def constraint_section(kit_name, corner, cell_name, chosen, replayed):
         key = (role.async_pin, role.clock, timing_type, "rise_constraint")
         lines += [f"#### {timing_type} of {role.async_pin} against {role.clock}", ""]
         if key not in tables:
-            lines += [f"Left out of the library: {record.get('left_out', 'no record')}.", ""]
+            if "left_out" not in record:
+                raise plan.PlanError(f"{library}: {cell_name} {timing_type} is missing and its record gives no reason")
+            lines += [f"Left out of the library: {record['left_out']}.", ""]
             continue
         index_1, index_2, values = tables[key]
         kit_1, kit_2, kit_values = kit_table(cell, role.async_pin, role.clock, timing_type, "rise_constraint")
@@ -90,27 +107,30 @@ def constraint_section(kit_name, corner, cell_name, chosen, replayed):
                 cells.append(f"{own:.1f} / {theirs:.1f} / {own - theirs:+.1f}")
             lines.append(f"| {a:g} | " + " | ".join(cells) + " |")
         measured_axes, written_axes = record["measured_axes"], record["written_axes"]
-        budget["written"] = max(budget["written"], record["written_error_ps"])
+        budget["written"].append(record["written_error_ps"])
         lines += ["", f"Measured grid ({record['status']}, {record['rounds']} rounds of midpoint checks): "
                   f"{len(measured_axes[0])} by {len(measured_axes[1])}; {role.clock} "
                   + ", ".join(f"{x:.4g}" for x in measured_axes[0]) + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in measured_axes[1]) + ".",
                   f"Written grid: {len(written_axes[0])} by {len(written_axes[1])}, bilinear reading within "
                   f"{record['written_error_ps']:.2f} ps of the fit; {role.clock} " + ", ".join(f"{x:.4g}" for x in written_axes[0])
                   + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in written_axes[1]) + "."]
-        runs = runs_of(plan.Job(kit_name, corner, cell_name, arc, chosen))
-        if runs:
-            budget["search"] = max(budget["search"], runs[2])
-            lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients "
-                         f"({runs[0] / runs[1]:.1f} a point), and {checks_of(plan.Job(kit_name, corner, cell_name, arc, chosen))} "
-                         f"transients of midpoint checks.")
-        entries = [entry for entry in replayed if entry.get("table") == timing_type and entry["label"].startswith(f"{kit_name} {corner} {chosen.name} {cell_name}")]
-        if entries:
-            lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps:", "",
-                      "| CLK transition | release transition | direct | library | error |", "|---|---|---|---|---|"]
-            for entry in entries:
-                lines.append(f"| {entry['point'][0]:.5g} | {entry['point'][1]:.5g} | {entry['direct_ps']:.2f} | "
-                             f"{entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
+        rows = measured[arc]["rows"]
+        runs = runs_of(rows)
+        budget["search"].append(runs[2])
+        lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients "
+                     f"({runs[0] / runs[1]:.1f} a point), and {checks_of(plan.Job(kit_name, corner, cell_name, arc, chosen), rows)} "
+                     f"transients of midpoint checks.")
+        entries = replayed.get("tables", {}).get(timing_type, {}).get("points")
+        if not entries:
+            raise plan.PlanError(f"{plan.replayed_path(library)} holds no replay of {cell_name} {timing_type}")
+        lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps:", "",
+                  f"| {role.clock} transition | {role.async_pin} transition | direct | library | error |", "|---|---|---|---|---|"]
+        for entry in entries:
+            lines.append(f"| {entry['point'][0]:.5g} | {entry['point'][1]:.5g} | {entry['direct_ps']:.2f} | "
+                         f"{entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
         lines.append("")
+    if "step" in replayed:
+        budget["step"].append(replayed["step"]["difference_ps"])
 
     if offsets:
         lines += [f"Each constraint offset beside the clock-to-Q offset at the same {role.clock} transition and the lowest load "
@@ -118,62 +138,65 @@ def constraint_section(kit_name, corner, cell_name, chosen, replayed):
                   f"| {role.clock} transition | {role.async_pin} transition | recovery | removal | clock-to-Q |", "|---|---|---|---|---|"]
         for (a, b), found in sorted(offsets.items()):
             clock = (bilinear(*own_clock, a, load) - bilinear(*kit_clock, a, load)) * unit
-            lines.append(f"| {a:g} | {b:g} | {found.get('recovery', float('nan')):+.1f} | {found.get('removal', float('nan')):+.1f} | {clock:+.1f} |")
+            shown = [f"{found[arc]:+.1f}" if arc in found else "left out" for arc in plan.CONSTRAINT_ARCS]
+            lines.append(f"| {a:g} | {b:g} | {' | '.join(shown)} | {clock:+.1f} |")
         lines.append("")
     return lines, budget
 
 
+def figure(values, empty="left out"):
+    return f"{max(values):.2f} ps" if values else empty
+
+
 def write(arguments):
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
-    replay_path = replay.REPLAY / "replay.json"
-    replayed = json.loads(replay_path.read_text()) if replay_path.exists() else {"entries": [], "steps": []}
     for corner in arguments.corners:
         for short in arguments.cells:
+            replays = sorted({stamp(plan.replayed_path(plan.committed_path(kit_name, corner, chosen)))
+                              for kit_name in arguments.kits for chosen in criteria
+                              if plan.replayed_path(plan.committed_path(kit_name, corner, chosen)).exists()})
             lines = [f"# {short} at {corner}: recovery and removal against the kit", ""]
-            lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/, "
-                      f"the kit stage's tables in build/kit/, the measurement folders in build/runs/ that `make lib` filled "
-                      f"with ngspice on the kits' plain netlists"
-                      + (f", and the replay of {stamp(replay_path)} (build/replay/replay.json)." if replay_path.exists() else
-                         ". No replay had run, so its tables are missing.")
-                      + f" The pushout fraction is a setting; this run used {arguments.fraction:.2f}.", ""]
+            lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/ with "
+                      f"the measurements and the full replay committed beside them (replay of {', '.join(replays) or 'none'}), "
+                      f"the kit stage's tables in build/kit/, and the midpoint checks counted in the run folders of build/runs/ "
+                      f"that `make lib` filled with ngspice on the kits' plain netlists. The pushout fraction is a setting; "
+                      f"this run used {arguments.fraction:.2f}.", ""]
             lines += ["Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail "
                       "library states recovery = -removal and has no window between them. Under pushout, recovery is where "
                       "clock-to-Q reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.", ""]
             lines += ["The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. "
                       "Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, "
                       "and a verdict on the kit's own method waits for the extracted-netlist run.", ""]
-            budget = {"written": 0.0, "search": 0.0}
+            budget = {"written": [], "search": [], "step": []}
+            worst = {}
             for kit_name in arguments.kits:
                 cell_name = plan.full_name(kit_name, short)
                 lines += [f"## {kit_name} ({cell_name})", ""]
                 for chosen in criteria:
-                    found, parts = constraint_section(kit_name, corner, cell_name, chosen, replayed["entries"])
+                    found, parts = constraint_section(kit_name, corner, cell_name, chosen)
                     lines += found
-                    budget = {name: max(budget[name], parts[name]) for name in budget}
+                    for name in budget:
+                        budget[name] += parts[name]
+                    for table in replay_figures(plan.committed_path(kit_name, corner, chosen))["cells"].get(cell_name, {}).get("tables", {}).values():
+                        for point in table.get("points", []):
+                            worst["constraint"] = max(worst.get("constraint", 0.0), abs(point["error_ps"]))
+            if not budget["step"]:
+                raise plan.PlanError(f"no replay of {short} at {corner} holds the step check: run make publish")
 
             # Error budget
-            steps = [entry["difference_ps"] for entry in replayed["steps"]]
-            worst = replay.worst(replayed["entries"])
             lines += ["## Error budget", "",
-                      "The 2 ps bound of the replay is spent on four parts. Each is stated as measured in this run.", "",
+                      "The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.", "",
                       "| part | allowed | measured |", "|---|---|---|",
-                      f"| fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |",
-                      f"| written grid against the fit | 0.6 ps | {budget['written']:.2f} ps |",
-                      f"| search resolution | {constraint.RESOLUTION_PS:g} ps | {budget['search']:.2f} ps (widest final bracket) |",
-                      f"| time step, 1 ps against 0.7 ps | 0.2 ps | " + (f"{max(steps):.2f} ps" if steps else "not measured in this run") + " |",
-                      "", "Worst replay error by arc class: " + (", ".join(f"{kind} {error:.2f} ps" for kind, error in sorted(worst.items())) or "none") + ".", ""]
-
-            lines += ["## Sign-off", ""]
-            for chosen in criteria:
-                path = Path("build/signoff") / f"lirem-{chosen.name}" / "report.json"
-                if not path.exists():
-                    lines.append(f"- {chosen.describe()}: no signoff report at {path}; `make check` writes it.")
-                    continue
-                report = json.loads(path.read_text())
-                median = {name: value for name, value in report.get("figures", {}).items() if name.startswith("kit_median_error")}
-                lines.append(f"- {chosen.describe()}: signoff verdict {report.get('verdict', 'missing')} in the run of {stamp(path)} "
-                             f"({path}); " + ", ".join(f"{name} = {value:.1f}%" for name, value in sorted(median.items())))
-            lines.append("")
+                      f"| fit between measured points | {grid.AGREE_PS:g} ps | every midpoint of the last grid agreed with the fit within "
+                      f"{grid.AGREE_PS:g} ps, checked by a run on each side |",
+                      f"| written grid against the fit | {grid.AGREE_PS:g} ps | {figure(budget['written'])} |",
+                      f"| search resolution | {constraint.RESOLUTION_PS:g} ps | {figure(budget['search'])} (widest final bracket) |",
+                      f"| time step, 1 ps against 0.7 ps | 0.2 ps | "
+                      + (figure(budget["step"]) if max(budget["step"]) >= constraint.RESOLUTION_PS else
+                         f"below the {constraint.RESOLUTION_PS:g} ps search resolution: both searches ended on the same bracket")
+                      + " |",
+                      "", "Worst replay error of the written constraint tables: "
+                      + (f"{worst['constraint']:.2f} ps." if worst else "none, every table is left out."), ""]
             path = REPORTS / f"{short}_{corner}.md"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text("\n".join(lines))

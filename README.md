@@ -13,20 +13,20 @@ You need these tools on the machine:
 | tool | used for |
 |---|---|
 | ngspice 45 | every measurement |
-| OpenSTA (`sta`) | reading every written library |
 | Yosys | mapping small designs onto the written flops |
-| `signoff` | the sign-off: its last line must read SIGNOFF PASS, and only that is signed off |
+| `signoff` | the sign-off, which also reads every committed library with OpenSTA (`sta`): its last line must read SIGNOFF PASS, and only that is signed off |
 | sky130A and sky130_fd_sc_hdll under `$PDK_ROOT` | netlists, Liberty headers and the combined device models |
 
 The Python packages (numpy, scipy, pandas, matplotlib, liberty-parser and pytest) are installed into `.venv` by
 the Makefile, so the two commands below are all you run:
 
     make lib      # characterise the default cells at tt and write the libraries into build/
-    make check    # tests, OpenSTA reading, Yosys mapping, the replay and signoff for both criteria
+    make check    # tests, Yosys mapping, the arc records, the replay and signoff for both criteria
 
-`make publish` copies the built libraries to lib/, where they are committed, with the grids of their constraint
-tables and the measurements they were modelled from. `make check` judges the committed libraries, so publish after
-a full `make lib` before you check. `.ci/run` builds the fixed sample (`make sample`) on a fresh clone, runs
+`make check` judges the libraries committed in lib/ against what `make lib` has just built, so it needs a build
+first. Run on a fresh clone, it stops at once with a line that names `make lib`. `make publish` copies the built
+libraries to lib/, where they are committed, replays every constraint table of them in full, leaves out any table
+that misses, and writes the cell reports. `.ci/run` builds a fixed sample (`make sample`) on a fresh clone, runs
 `make check`, and prints signoff/pending and its own elapsed time.
 
 ## How a run works
@@ -39,29 +39,50 @@ A run passes through five stages, and each reads what the one before it wrote, s
 | measure | `make measure` | build/runs/KIT/CORNER/CRITERION/CELL/ARC/ (deck, log, result.csv, digest) |
 | model | `make model` | build/cells/KIT/CORNER/CRITERION/CELL.lib |
 | merge | `make merge` | build/lib/CORNER/lirem_KIT__CORNER__CRITERION.lib |
-| prove | `make check`, `make report` | build/signoff/, build/map/, build/replay/, reports/ |
-| publish | `make publish` | lib/CORNER/lirem_KIT__CORNER__CRITERION.lib, .grids.json and .measured.json |
-| remodel | `make remodel` | build/remodel/lib/CORNER/, modelled again from the committed measurements |
+| publish | `make publish` | lib/CORNER/lirem_KIT__CORNER__CRITERION.lib with its .grids.json, .measured.json and .replay.json, reports/ |
+| prove | `make check` | build/remodel/, build/map/, build/replay/, build/signoff/ |
+
+`make remodel` models the committed libraries again from the measurements committed beside them, into
+build/remodel/, without ngspice. `make copy` copies built or (with `SOURCE=remodel`) remodelled libraries to lib/
+without a replay, which only the planted faults' builds use.
 
 You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1), `CRITERIA`
 (passfail pushout), `FRACTION` (0.10), `JOBS` (the core count) and, for `make measure` and `make replay`, `ONLY`
-(recovery, removal, delay, capacitance). `START=committed` makes `make measure` begin each constraint table's
-refinement from the grid of the committed library instead of the kit's, which saves the early rounds after a
-netlist change and ends on the same rule. For example, `make lib CRITERIA=pushout FRACTION=0.20` measures the 20%
-pushout tables into their own folders.
+(recovery, removal, delay, capacitance; for the replay recovery, removal, step). `START=committed` makes
+`make measure` begin each constraint table's refinement from the grid of the committed library instead of the
+kit's, which saves the early rounds after a netlist change and ends on the same rule. For example,
+`make lib CRITERIA=pushout FRACTION=0.20` measures the 20% pushout tables into their own folders.
 
 The kit stage reads each kit's Liberty header and stops with a message naming any attribute that is missing or
-does not parse. The hd netlists are taken from the kit's SPICE. hdll ships CDL only, so lirem/netlist.py converts it
-for ngspice: each M device becomes an X instance of its sky130_fd_pr model, the CDL-only parameters are dropped,
-and an nfet_01v8 narrower than 0.42 um becomes special_nfet_01v8, because the combined models have no bin for it.
-The kit stage also pairs each hdll cell with its hd twin and prints the cells that have none (dfrtp_1, dfrtp_4,
-dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only).
+does not parse. It also pairs each hdll cell with its hd twin and prints the cells that have none (dfrtp_1,
+dfrtp_4, dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only).
 
 Each measurement job is one table, measured by ngspice processes that load the models once and then loop over
 their points in a `.control` block, with `alterparam`, `reset` and `tran`. The deck and the cell's netlist are
 kept in the job's folder, so `ngspice -b deck.sp` there reproduces the run. A result is reused only when the digest
-of its netlist, deck, header values and settings matches. Note that `make model` reads whatever build/runs holds,
-so run `make measure` for every arc you merge.
+of its netlist, deck, header values, settings and measurement code matches. Note that `make model` reads whatever
+build/runs holds, so run `make measure` for every arc you merge.
+
+## Netlists
+
+The hd netlists are the kit's own SPICE (libs.ref/sky130_fd_sc_hd/spice). hdll ships CDL only, so
+lirem/netlist.py converts it for ngspice, by the rule that turns the hd CDL into the hd SPICE:
+
+| CDL | converted |
+|---|---|
+| M device of model nfet_01v8, pfet_01v8_hvt and the like | X instance of the sky130_fd_pr__ model subcircuit |
+| nfet_01v8 narrower than 0.42 um | sky130_fd_pr__special_nfet_01v8, because the combined models have no nfet_01v8 bin below that width |
+| m=N | N devices on lines of their own, because the model subcircuits scale only mismatch by mult; a mult other than 1, or an m that is not a whole number, stops the conversion |
+| sa, sb, sd | dropped |
+| topography, area, perim | dropped, because the model subcircuits do not take them |
+
+Every device of both kits' CDL carries the same stress values (sa=0.265 sb=0.265 sd=0.28), and the kit's hd SPICE,
+its own simulation netlist, carries none. The hd CDL of dfrtp_1 converted without them reproduces the hd SPICE
+exactly (pass-fail recovery -171.204 ps and 10% pushout recovery -94.718 ps at 0.01 ns), while keeping them moves
+the pass-fail boundary to -161.498 ps, so they are dropped. tests/test_netlist.py holds the converted hd CDL to the
+hd SPICE within 0.2 ps on both recoveries of dfrtp_1 and within 0.5% on clock-to-Q at the largest load of dfrtp_1,
+dfrtp_4 (m=4 on its output devices in the CDL) and dfstp_2. signoff simulates the hdll cells from the converted
+netlists too, through the `netlist` key of signoff/lirem.toml.
 
 ## Criteria
 
@@ -76,7 +97,8 @@ edge still stores the data, and removal the smallest lag at which it does not.
 
 The reference clock-to-Q is measured in the same session with the release 5 ns ahead of the clock. The fraction f
 is a setting (0.10 by default). It is part of every path (pushout10), is printed at the top of every library and
-report, and is written as `violation_delay_degrade_pct` on each constraint arc.
+report, and is written as `violation_delay_degrade_pct` on each constraint arc. tests/test_verdicts.py runs
+behavioural stand-ins just short of and just past each of these limits through the deck.
 
 Note that under pass-fail recovery and removal are the same boundary seen from its two sides, so the pass-fail
 library has recovery = -removal and no window between them. Each table is still searched under its own criterion.
@@ -97,7 +119,7 @@ is a not-a-knot cubic spline along each axis, with the slew read as log(slew + 0
 cells' switching time and logarithmic above it. In each round every geometric midpoint of an interval and every
 cell centre is checked: two runs at the fit's prediction +-0.6 ps must give opposite verdicts. A midpoint that fails
 the check joins the grid, and the grid's new points are searched in full. Rounds end when every midpoint agrees. A
-table whose grid would need more than 9 points on an axis is left out of the library, and `make check` fails until
+table whose grid would need more than 12 points on an axis is left out of the library, and `make check` fails until
 it stands in signoff/pending with its figure.
 
 The written table holds the kit's index values and points of the fit placed where it bends most, at most 17 per
@@ -119,24 +141,27 @@ libraries carry no setup or hold of D and no minimum pulse width yet.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest: kit reading, the converter, strict session parsing, the search and the refinement on behavioural flops and on the transistor netlists, table lookup, the replay's arithmetic, Yosys mapping, a second deck for one clock-to-Q entry |
-| `make read` | OpenSTA reads every committed and every built library with no warning |
+| `make test` | pytest: kit reading, the converter against the hd SPICE, strict session parsing, the deck's verdicts either side of each limit, the search and the refinement on behavioural flops and on the transistor netlists, a separately written testbench at the library's constraint values +-2 ps, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
-| `make replay` | four slew pairs per constraint table and per delay table, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) and read from the committed library; a constraint must agree within 2 ps, a delay or transition within 5% or 2 ps |
-| `make omitted` | every arc left out of a committed library has its row in signoff/pending |
+| `make omitted` | every constraint arc that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
+| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each, and every committed constraint table at one slew pair in the last interval of both axes, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) and read from the committed library by bilinear interpolation; each must agree within 2 ps |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries |
 
-signoff simulates the hd cells from the kit's SPICE and the hdll cells from the converted netlists, compares the
-delays and transitions with the kit's tables (median within 25% for plain netlists) and with its own ngspice runs
-(5% or 2 ps), works each constraint once, holds the committed libraries of the CI sample to the ones just built,
-and plants the faults listed in signoff/lirem.toml. What signoff does not judge in detail, the constraints' own
-accuracy in particular, is the replay's to prove.
+signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
+hdll cells from the converted netlists, compares the delays and transitions with the kit's tables (median within
+25% for plain netlists) and with its own ngspice runs on and between grid points (5% or 2 ps), works each
+constraint once, holds the committed libraries to the ones just built, and plants the faults listed in
+signoff/lirem.toml. Lirem does not repeat those checks. What signoff does not judge in detail, the constraints' own
+accuracy in particular, is the replay's to prove, and the testbench of tests/test_bench.py checks the replay's own
+deck from outside.
 
-CI measures hdll dfrtp_1 under pass-fail afresh (`make sample`), and models every committed library again from
-the measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
+CI measures hdll dfrtp_1 under pass-fail afresh (`make sample`), and models every committed library again from the
+measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. The planted netlist fault measures hd dfrtp_1's pushout removal again from
-its committed grid (`START=committed`) and takes the cell's other arcs from the committed measurements
+them before the libraries are committed. `make publish` replays every table of the published libraries at four
+points, writes the figures beside each library and into reports/, and leaves out of the library any table that
+misses, with its worst error in the arc's record. The planted netlist fault measures hd dfrtp_1's pushout removal
+again from its committed grid (`START=committed`) and takes the cell's other arcs from the committed measurements
 (`FILL=committed`, which `make model` reports arc by arc).
 
 reports/dfrtp_1_tt.md puts the measured tables beside the kit's and gives the grids, the replay and the error

@@ -41,6 +41,12 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     }
+    lu_table_template ("vio_16_9_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
     cell ("sky130_fd_sc_hd__dfrtp_1") {
         area : 25.024;
         ff ("IQ", "IQ_N") {
@@ -178,6 +184,31 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0018543667;
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("vio_16_9_1") {
+                    index_1("0.01, 0.0514870711, 0.08068649, 0.112923213, 0.1506002093, 0.1947950235, 0.2489812183, 0.3177495202, 0.4012417862, 0.5, 0.6095861391, 0.7359833258, 0.8826725403, 1.0540157061, 1.2556361805, 1.5");
+                    index_2("0.01, 0.0326821518, 0.0873001978, 0.1373586391, 0.1987819314, 0.297842726, 0.5, 0.8054381776, 1.5");
+                    values("-0.0947176, -0.088490795, -0.0765857108, -0.063188495, -0.0440945716, -0.0106700224, 0.0609444, 0.1713762317, 0.423811", \
+                        "-0.111647648, -0.1054105882, -0.0933857697, -0.0804686117, -0.0624077975, -0.0301320734, 0.0388265141, 0.145171425, 0.3886200433", \
+                        "-0.1223353742, -0.1160971418, -0.1040118927, -0.091352676, -0.0738696727, -0.0422705317, 0.0250994655, 0.1290903724, 0.3671171437", \
+                        "-0.1323446481, -0.1261077779, -0.1139732887, -0.1015372479, -0.084539939, -0.0535386607, 0.0124074347, 0.1142886423, 0.347546566", \
+                        "-0.1421831421, -0.1359538204, -0.1237794592, -0.1115411904, -0.0949710965, -0.0645273818, 8.221276e-05, 0.0999883612, 0.3288260996", \
+                        "-0.1517911328, -0.1455795341, -0.1333765159, -0.1213048848, -0.1051048048, -0.0751798277, -0.0118100856, 0.0862775331, 0.3110307915", \
+                        "-0.1614973964, -0.1553165963, -0.1430953554, -0.1311651859, -0.1152935511, -0.0858710696, -0.0236853423, 0.0726810315, 0.2935153179", \
+                        "-0.1716044962, -0.1654642409, -0.1532289657, -0.1414386482, -0.1258719934, -0.096960922, -0.0359468491, 0.0587071804, 0.2756239663", \
+                        "-0.1816287554, -0.1755309174, -0.163283557, -0.1516398212, -0.1363515196, -0.1079480789, -0.0480492403, 0.0449434256, 0.2580812985", \
+                        "-0.191192, -0.1851338032, -0.1728878458, -0.1613743651, -0.1463357796, -0.1184248968, -0.0595527, 0.0318897847, 0.24151", \
+                        "-0.1996570867, -0.1936318562, -0.1814084507, -0.1699871491, -0.1551614982, -0.1277007851, -0.069712182, 0.0203869677, 0.2269538735", \
+                        "-0.2072323117, -0.2012362439, -0.1890529628, -0.1777009157, -0.1630649992, -0.1360284262, -0.0788235202, 0.0100674536, 0.213900164", \
+                        "-0.2137413433, -0.207772363, -0.1956419777, -0.1843495918, -0.1698828374, -0.1432412272, -0.0867210395, 0.0010849385, 0.2024979481", \
+                        "-0.218987063, -0.2130446086, -0.2009758665, -0.1897454699, -0.175429025, -0.1491492823, -0.0932123815, -0.0063750462, 0.1929390575", \
+                        "-0.2227402181, -0.2168251702, -0.2048232014, -0.1936686932, -0.1794847782, -0.1535289932, -0.0980684374, -0.0120863585, 0.1854656691", \
+                        "-0.224741, -0.2188563321, -0.2069240783, -0.1958737979, -0.1818072148, -0.156136337, -0.101042, -0.0158143874, 0.180316");
+                }
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10;
+            }
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_15_14_1") {

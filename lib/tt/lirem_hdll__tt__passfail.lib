@@ -35,6 +35,12 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("vio_12_14_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+    }
     lu_table_template ("vio_13_13_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -69,23 +75,23 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0014462083;
+            capacitance : 0.0014268972;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0014427333;
+            fall_capacitance : 0.0014235944;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0014496833;
+            rise_capacitance : 0.0014302;
         }
         pin ("D") {
-            capacitance : 0.0011637667;
+            capacitance : 0.0011540361;
             direction : "input";
-            fall_capacitance : 0.0011591556;
+            fall_capacitance : 0.0011489556;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0011683778;
+            rise_capacitance : 0.0011591167;
         }
         pin ("Q") {
             direction : "output";
@@ -97,46 +103,46 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.19632, 0.2039825, 0.2176575, 0.2418475, 0.2881075, 0.3899575, 0.6368", \
-                        "0.199987125, 0.207649625, 0.221324625, 0.245514625, 0.291784625, 0.393634625, 0.640477125", \
-                        "0.208511312, 0.216183813, 0.229888813, 0.254178813, 0.300468813, 0.402318812, 0.649261312", \
-                        "0.22714125, 0.23481375, 0.24852875, 0.27288875, 0.31964875, 0.42149875, 0.66864125", \
-                        "0.256231875, 0.263904375, 0.277619375, 0.301979375, 0.348869375, 0.450819375, 0.698461875", \
-                        "0.294741875, 0.302494375, 0.316129375, 0.340509375, 0.387499375, 0.489549375, 0.737791875", \
-                        "0.3366, 0.3442525, 0.3579875, 0.3823675, 0.4291575, 0.5312075, 0.78005");
+                    values("0.20398, 0.2118525, 0.2256175, 0.2494975, 0.2943075, 0.3906575, 0.6202", \
+                        "0.207617125, 0.215489625, 0.229254625, 0.253144625, 0.297984625, 0.394334625, 0.623977125", \
+                        "0.215991312, 0.223873812, 0.237668813, 0.261658812, 0.306468813, 0.402818812, 0.632761312", \
+                        "0.23365125, 0.24153375, 0.25533875, 0.27938875, 0.32464875, 0.42109875, 0.65144125", \
+                        "0.259451875, 0.267334375, 0.281149375, 0.305179375, 0.350669375, 0.447219375, 0.678261875", \
+                        "0.290241875, 0.298094375, 0.311929375, 0.336009375, 0.381399375, 0.478249375, 0.710491875", \
+                        "0.3136, 0.3215525, 0.3352875, 0.3593675, 0.4046575, 0.5016075, 0.73515");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.175297, 0.184039, 0.201229, 0.236701, 0.31839, 0.518841, 1.01802", \
-                        "0.178880375, 0.187619375, 0.204808375, 0.240278375, 0.321965375, 0.522415375, 1.02159337", \
-                        "0.187165938, 0.195911937, 0.213115938, 0.248599938, 0.330265938, 0.530711938, 1.02988194", \
-                        "0.20545775, 0.21420675, 0.23142375, 0.26697075, 0.34868975, 0.54911375, 1.04827375", \
-                        "0.235331625, 0.244082625, 0.261305625, 0.296891625, 0.378941625, 0.579505625, 1.07866562", \
-                        "0.275605625, 0.284365625, 0.301585625, 0.337175625, 0.419315625, 0.619925625, 1.11907562", \
-                        "0.32157, 0.33033, 0.34756, 0.38313, 0.46518, 0.66575, 1.16491");
+                    values("0.180253, 0.189759, 0.20884, 0.249428, 0.344758, 0.579463, 1.16399", \
+                        "0.183757375, 0.193260375, 0.212339375, 0.252925375, 0.348254375, 0.582963375, 1.16749337", \
+                        "0.191771938, 0.201279938, 0.220369938, 0.260945938, 0.356261938, 0.590961938, 1.17549194", \
+                        "0.20898875, 0.21850175, 0.23761075, 0.27827475, 0.37370775, 0.60837375, 1.19289375", \
+                        "0.235549625, 0.245063625, 0.264177625, 0.304865625, 0.400529625, 0.635345625, 1.21986562", \
+                        "0.268095625, 0.277615625, 0.296725625, 0.337415625, 0.433205625, 0.668055625, 1.25256563", \
+                        "0.29547, 0.305, 0.32411, 0.36479, 0.46049, 0.69532, 1.27984");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.0245466667, 0.0306266667, 0.0428266667, 0.0697733333, 0.134266667, 0.301733333, 0.734933333", \
-                        "0.0245466667, 0.03064, 0.0428666667, 0.0698, 0.1344, 0.301733333, 0.734933333", \
-                        "0.0245466667, 0.03064, 0.0429333333, 0.0699733333, 0.1344, 0.301733333, 0.734933333", \
-                        "0.0245466667, 0.03064, 0.0428933333, 0.0700266667, 0.134666667, 0.301866667, 0.734933333", \
-                        "0.02456, 0.0306533333, 0.0429333333, 0.07, 0.134933333, 0.301866667, 0.735066667", \
-                        "0.0245333333, 0.0306666667, 0.0429333333, 0.07, 0.134933333, 0.301866667, 0.735066667", \
-                        "0.0245333333, 0.0306666667, 0.0429333333, 0.0701333333, 0.134933333, 0.301866667, 0.735066667");
+                    values("0.0257333333, 0.03164, 0.04332, 0.0689466667, 0.1296, 0.285866667, 0.692666667", \
+                        "0.0257466667, 0.0316533333, 0.0433466667, 0.0689733333, 0.1296, 0.285866667, 0.692533333", \
+                        "0.0257333333, 0.03168, 0.0433866667, 0.06916, 0.129733333, 0.285866667, 0.692533333", \
+                        "0.02576, 0.0316933333, 0.0434, 0.0692266667, 0.130133333, 0.286, 0.692533333", \
+                        "0.0257466667, 0.03168, 0.0434, 0.0692, 0.130266667, 0.286133333, 0.692533333", \
+                        "0.0258666667, 0.0317333333, 0.0433333333, 0.0692, 0.130133333, 0.286, 0.692533333", \
+                        "0.0257333333, 0.0316, 0.0434666667, 0.0693333333, 0.130266667, 0.286133333, 0.692533333");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.0256546667, 0.035792, 0.0587213333, 0.115666667, 0.263814667, 0.640658667, 1.58408", \
-                        "0.0256506667, 0.035816, 0.0587426667, 0.115676, 0.263817333, 0.640657333, 1.58407867", \
-                        "0.0256493333, 0.035816, 0.0587906667, 0.115734667, 0.263830667, 0.640661333, 1.58407333", \
-                        "0.0256493333, 0.0358133333, 0.058796, 0.11576, 0.263905333, 0.640710667, 1.58408", \
-                        "0.0256573333, 0.0358293333, 0.058804, 0.115752, 0.263914667, 0.64072, 1.58410667", \
-                        "0.0256666667, 0.03584, 0.0588133333, 0.11576, 0.263866667, 0.64072, 1.58412", \
-                        "0.0257066667, 0.03588, 0.0588533333, 0.115813333, 0.26392, 0.640706667, 1.58412");
+                    values("0.0270066667, 0.0383853333, 0.0646946667, 0.130985333, 0.302732, 0.73728, 1.82422933", \
+                        "0.0270053333, 0.038416, 0.0647133333, 0.130993333, 0.302733333, 0.737290667, 1.824228", \
+                        "0.0270146667, 0.0384026667, 0.0647386667, 0.131045333, 0.302741333, 0.7373, 1.82422667", \
+                        "0.027012, 0.0384173333, 0.0647373333, 0.131069333, 0.302788, 0.737336, 1.82422667", \
+                        "0.0270093333, 0.0384226667, 0.064756, 0.131072, 0.302849333, 0.737373333, 1.82425333", \
+                        "0.0270133333, 0.0384133333, 0.0647733333, 0.131053333, 0.302853333, 0.737373333, 1.82425333", \
+                        "0.02704, 0.0384666667, 0.0648, 0.13108, 0.302786667, 0.73736, 1.82424");
                 }
                 related_pin : "CLK";
                 timing_sense : "non_unate";
@@ -146,24 +152,24 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.10854, 0.1167775, 0.1315325, 0.1578625, 0.2039725, 0.3057825, 0.5507", \
-                        "0.112680375, 0.120907875, 0.135652875, 0.161982875, 0.208112875, 0.309959375, 0.554916875", \
-                        "0.122737437, 0.130964937, 0.145699938, 0.171929938, 0.218109938, 0.320022187, 0.565109687", \
-                        "0.14690375, 0.15511125, 0.16981625, 0.19603625, 0.24216625, 0.34415125, 0.58951875", \
-                        "0.203960625, 0.212078125, 0.226633125, 0.252823125, 0.299193125, 0.401340625, 0.647428125", \
-                        "0.317270625, 0.327058125, 0.343763125, 0.372023125, 0.418793125, 0.521054375, 0.768486875", \
-                        "0.4997, 0.5130075, 0.5353125, 0.5705525, 0.6191275, 0.7219375, 0.97071");
+                    values("0.11512, 0.1237675, 0.1388125, 0.1650325, 0.2095225, 0.3050925, 0.5319", \
+                        "0.119320375, 0.127947875, 0.142992875, 0.169222875, 0.213722875, 0.309379375, 0.536316875", \
+                        "0.129617437, 0.138244937, 0.153269938, 0.179389938, 0.223959937, 0.319772188, 0.546909687", \
+                        "0.15449375, 0.16311125, 0.17810625, 0.20421625, 0.24871625, 0.34482125, 0.57251875", \
+                        "0.213500625, 0.222038125, 0.236913125, 0.263003125, 0.307733125, 0.404410625, 0.633128125", \
+                        "0.336870625, 0.347028125, 0.363873125, 0.391823125, 0.436693125, 0.533784375, 0.764946875", \
+                        "0.545, 0.5591075, 0.5820125, 0.6176525, 0.6646225, 0.7632575, 0.9968");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.0264266667, 0.0332533333, 0.04672, 0.0737333333, 0.13684, 0.306186667, 0.73348", \
-                        "0.0264266667, 0.0332533333, 0.0467333333, 0.07376, 0.13688, 0.306146667, 0.733453333", \
-                        "0.02644, 0.0332533333, 0.0467866667, 0.0739066667, 0.137, 0.306106667, 0.733413333", \
-                        "0.0264, 0.0332266667, 0.0468, 0.074, 0.137826667, 0.30596, 0.733306667", \
-                        "0.0264, 0.03324, 0.04688, 0.0740533333, 0.139026667, 0.305373333, 0.732986667", \
-                        "0.0355866667, 0.0425066667, 0.05552, 0.0796933333, 0.143186667, 0.30444, 0.7328", \
-                        "0.0538666667, 0.0628, 0.0785333333, 0.0992933333, 0.153973333, 0.304666667, 0.733466667");
+                    values("0.0282933333, 0.035, 0.0477866667, 0.0732666667, 0.13144, 0.290853333, 0.692653333", \
+                        "0.0283066667, 0.0350133333, 0.0478133333, 0.0733066667, 0.131453333, 0.2908, 0.692546667", \
+                        "0.0283066667, 0.0350266667, 0.0478533333, 0.07348, 0.131506667, 0.290733333, 0.692413333", \
+                        "0.0282666667, 0.035, 0.04788, 0.0735466667, 0.132093333, 0.290586667, 0.692", \
+                        "0.0282133333, 0.0349466667, 0.0478933333, 0.0736266667, 0.133306667, 0.290093333, 0.691093333", \
+                        "0.0369466667, 0.04364, 0.05572, 0.0784266667, 0.137706667, 0.28928, 0.6904", \
+                        "0.0565333333, 0.0653333333, 0.08, 0.09816, 0.151306667, 0.290666667, 0.6908");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -171,52 +177,51 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0020010139;
+            capacitance : 0.0019833306;
             direction : "input";
-            fall_capacitance : 0.0019948444;
+            fall_capacitance : 0.0019773556;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0020071833;
+            rise_capacitance : 0.0019893056;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_13_13_1") {
-                    index_1("0.01, 0.0639030277, 0.1171956441, 0.171660125, 0.2323413006, 0.3055726197, 0.3939412786, 0.5, 0.6405614296, 0.8052026611, 0.9985983586, 1.2262791734, 1.5");
-                    index_2("0.01, 0.032599481, 0.0625779668, 0.1049800891, 0.1743728154, 0.3536904896, 0.5, 0.6346789827, 0.7819041091, 0.9408221916, 1.1121304951, 1.2965650969, 1.5");
-                    values("-0.179627, -0.1803495557, -0.1839800578, -0.1919237416, -0.2080606294, -0.2533667148, -0.288904, -0.319642665, -0.3513144135, -0.3835609548, -0.4163821365, -0.4497799147, -0.484607", \
-                        "-0.1939359414, -0.1946503329, -0.1982907438, -0.2062584803, -0.2224254154, -0.267710551, -0.303154992, -0.3337781797, -0.3653239062, -0.3974515804, -0.4301698432, -0.4634855091, -0.4982528841", \
-                        "-0.207158343, -0.2078623142, -0.2115083242, -0.219491122, -0.2356675234, -0.2808605364, -0.3161465207, -0.3465911404, -0.3779360948, -0.4098567755, -0.4423696769, -0.4754861964, -0.5100588226", \
-                        "-0.2188352432, -0.2195332834, -0.2231815965, -0.2311684677, -0.2473351215, -0.2924092848, -0.327537228, -0.3578140414, -0.3889728391, -0.4207009327, -0.4530204896, -0.4859462413, -0.5203281625", \
-                        "-0.229863511, -0.2305608595, -0.234208914, -0.2421897344, -0.2583287977, -0.3032613832, -0.3382353267, -0.3683588654, -0.3993517601, -0.4309098737, -0.4630591886, -0.4958166544, -0.5300295364", \
-                        "-0.2411273321, -0.2418291418, -0.2454749754, -0.2534405027, -0.2695343458, -0.314296213, -0.3491103849, -0.3790844088, -0.4099195037, -0.4413175189, -0.4733067865, -0.5059055905, -0.5399581263", \
-                        "-0.2526679435, -0.2533790693, -0.2570214319, -0.264964078, -0.2809975965, -0.3255620476, -0.3602092245, -0.3900344744, -0.4207154094, -0.4519575189, -0.4837901622, -0.5162321832, -0.5501242051", \
-                        "-0.264466, -0.2651909574, -0.2688292865, -0.2767431453, -0.2927039339, -0.3370475825, -0.37152, -0.4011950944, -0.431722047, -0.4628078334, -0.4944816506, -0.526762228, -0.560486", \
-                        "-0.277690818, -0.2784354452, -0.2820689591, -0.2899455045, -0.3058138134, -0.3498882795, -0.3841565506, -0.4136605802, -0.444013101, -0.4749208007, -0.5064116205, -0.5385035643, -0.5720277251", \
-                        "-0.2906313063, -0.2913976047, -0.2950245638, -0.3028576535, -0.3186208864, -0.36239697, -0.3964437968, -0.4257649215, -0.4559331438, -0.4866546236, -0.5179557672, -0.5498536478, -0.5831737671", \
-                        "-0.3032822838, -0.3040704083, -0.3076874456, -0.3154690181, -0.3311110755, -0.3745470364, -0.4083425075, -0.4374569447, -0.4674202186, -0.4979394522, -0.5290400163, -0.5607382268, -0.5938540731", \
-                        "-0.3156264678, -0.3164350862, -0.3200374621, -0.3277577684, -0.3432594534, -0.3863027661, -0.4198063406, -0.4486803279, -0.4784090206, -0.5087034137, -0.5395889769, -0.5710817508, -0.6039965582", \
-                        "-0.327846, -0.328672774, -0.3322540786, -0.3399003902, -0.3552364966, -0.3978160351, -0.430971, -0.4595563698, -0.4890076064, -0.519043925, -0.5496926366, -0.5809702736, -0.613687");
+                    index_1("0.01, 0.0632549072, 0.1152172943, 0.1697582762, 0.2309485453, 0.3045161776, 0.3932492234, 0.5, 0.6433173659, 0.8113368597, 1.0078929557, 1.2334491918, 1.5");
+                    index_2("0.01, 0.0322283541, 0.062118175, 0.1056061551, 0.1828190566, 0.317128572, 0.5, 0.6320751084, 0.7791224269, 0.9394290772, 1.112206425, 1.2973020988, 1.5");
+                    values("-0.19104, -0.1916306204, -0.1953993026, -0.2040045905, -0.2228312315, -0.2584537087, -0.308326, -0.3424134389, -0.3784439619, -0.4158155922, -0.4541947229, -0.4934150872, -0.5344", \
+                        "-0.20455763, -0.2051692716, -0.2089599127, -0.2175832361, -0.2364093028, -0.2719787158, -0.3217537727, -0.3557590017, -0.3916938658, -0.4289615003, -0.4672315907, -0.506339857, -0.5472079562", \
+                        "-0.2164763294, -0.2171037866, -0.22089447, -0.2295103029, -0.2483457344, -0.2839332154, -0.3335152752, -0.3673601332, -0.4031198284, -0.440199032, -0.4782686603, -0.5171653123, -0.5578056289", \
+                        "-0.2270651436, -0.227706068, -0.2314909486, -0.2400909353, -0.2589276017, -0.2945275457, -0.3438955255, -0.3775752456, -0.4131627241, -0.4500620835, -0.4879438697, -0.5266444341, -0.567075086", \
+                        "-0.2369180892, -0.237571443, -0.2413487542, -0.24992868, -0.2687545364, -0.3043428155, -0.3534854588, -0.3870062165, -0.422436833, -0.459179219, -0.4969021175, -0.5354405446, -0.5757006783", \
+                        "-0.2466768063, -0.2473414102, -0.2511115011, -0.2596706282, -0.2784758798, -0.314023612, -0.3629238695, -0.3962859076, -0.4315665292, -0.4681638805, -0.5057436669, -0.5441386797, -0.5842498871", \
+                        "-0.2563449084, -0.257017959, -0.2607836455, -0.2693267275, -0.2881071076, -0.3235851391, -0.3722316355, -0.4054351069, -0.4405680034, -0.4770233553, -0.5144629811, -0.5527169457, -0.5926807424", \
+                        "-0.265869, -0.2665461067, -0.2703125382, -0.2788495545, -0.2976060317, -0.3329850887, -0.381373, -0.4144188413, -0.4494028417, -0.4857117631, -0.523003058, -0.5611039354, -0.600904", \
+                        "-0.2761465676, -0.2768234878, -0.2805974231, -0.2891403366, -0.3078729985, -0.3431105134, -0.3912069856, -0.4240757824, -0.4588874005, -0.4950212542, -0.5321300479, -0.5700380917, -0.6096280128", \
+                        "-0.2855362971, -0.2862166267, -0.2899982261, -0.2985430834, -0.3172415366, -0.3523211229, -0.4001082504, -0.4327849187, -0.467409227, -0.5033565058, -0.5402763896, -0.5779910462, -0.6173766229", \
+                        "-0.2938966723, -0.2945914522, -0.2983747706, -0.3069022021, -0.3255434303, -0.3604581939, -0.4078922048, -0.4403446766, -0.4747563141, -0.5105031746, -0.5472338642, -0.5847689987, -0.6239790405", \
+                        "-0.3008717526, -0.3015867901, -0.3053686284, -0.3138681827, -0.3324392514, -0.3671718789, -0.4141891623, -0.4463987054, -0.4805926601, -0.5161383843, -0.552677537, -0.5900256901, -0.6290451374", \
+                        "-0.306397, -0.307129005, -0.3109123631, -0.3193906052, -0.3378936902, -0.3723988134, -0.418897, -0.450856959, -0.484848485, -0.5202003398, -0.5565299666, -0.5936386473, -0.632373");
                 }
                 timing_type : "recovery_rising";
             }
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_13_13_1") {
-                    index_1("0.01, 0.0640403548, 0.1176712668, 0.1722753718, 0.2330015773, 0.3061586377, 0.394279884, 0.5, 0.6404221569, 0.8049801524, 0.9983739828, 1.2261303214, 1.5");
-                    index_2("0.01, 0.032552449, 0.0624316939, 0.104572887, 0.1735504679, 0.3537855703, 0.5, 0.6339129662, 0.7805784853, 0.9395341798, 1.111149701, 1.2960434383, 1.5");
-                    values("0.179688, 0.1803793991, 0.1839906034, 0.1918969547, 0.2079696425, 0.253568935, 0.289063, 0.3195822179, 0.3510967503, 0.383337202, 0.4162325498, 0.4497618596, 0.484765", \
-                        "0.1940340216, 0.1947205214, 0.198327821, 0.2062286821, 0.2222877748, 0.2678264381, 0.3032560253, 0.3337096921, 0.3651450942, 0.3972919967, 0.4300792159, 0.4634859898, 0.4983489717", \
-                        "0.2073305151, 0.2080120157, 0.2116237024, 0.2195321083, 0.23558717, 0.2810170079, 0.3162936833, 0.3465827434, 0.3778306886, 0.4097771179, 0.442356365, 0.475550972, 0.5101944053", \
-                        "0.2190189075, 0.2196995673, 0.2233157922, 0.2312277062, 0.2472696272, 0.2925729024, 0.3276909025, 0.3578152051, 0.3888802462, 0.4206356362, 0.4530211383, 0.4860224312, 0.5204702355", \
-                        "0.2300357862, 0.2307202558, 0.2343396042, 0.2422476902, 0.2582629059, 0.3034208905, 0.3383818983, 0.3683514618, 0.3992496135, 0.4308344371, 0.4630501124, 0.4958847731, 0.5301666553", \
-                        "0.2412720542, 0.241964876, 0.2455857729, 0.2534821449, 0.2694552858, 0.3144410487, 0.3492382728, 0.3790546621, 0.4097918827, 0.4412148569, 0.4732711468, 0.5059506783, 0.5400790655", \
-                        "0.2527701221, 0.2534752009, 0.2570959834, 0.264973204, 0.2808899091, 0.3256779983, 0.3603044822, 0.389968178, 0.4205477494, 0.4518128809, 0.483713306, 0.5162400241, 0.550215582", \
-                        "0.264527, 0.2652476005, 0.2688665262, 0.2767176509, 0.29256471, 0.337131766, 0.371581, 0.4010920025, 0.4315152559, 0.4626227036, 0.4943648669, 0.5267330462, 0.560546", \
-                        "0.2777393955, 0.278480023, 0.2820946668, 0.2899093201, 0.305665034, 0.349961247, 0.3842054585, 0.413545217, 0.4437937224, 0.4747225894, 0.5062816782, 0.5384617873, 0.5720765232", \
-                        "0.2906754643, 0.2914372531, 0.2950447784, 0.3028155763, 0.318466074, 0.362461653, 0.3964850664, 0.4256437481, 0.4557093649, 0.4864523646, 0.5178213993, 0.5498064164, 0.5832154583", \
-                        "0.30332862, 0.3041116738, 0.3077086387, 0.3154274644, 0.3309566436, 0.3746097572, 0.4083828535, 0.4373372098, 0.4671996527, 0.4977408243, 0.5289086944, 0.560692531, 0.5938948627", \
-                        "0.3156784633, 0.3164820459, 0.3200644541, 0.32772246, 0.3431121583, 0.3863706267, 0.4198523775, 0.4485680194, 0.4781969475, 0.5085131554, 0.5394653297, 0.5710426544, 0.6040425695", \
-                        "0.327905, 0.32872796, 0.3322908959, 0.3398771415, 0.3551041598, 0.397897574, 0.43103, 0.4594571218, 0.4888080015, 0.5188649132, 0.549579499, 0.5809418488, 0.613745");
+                rise_constraint ("vio_12_14_1") {
+                    index_1("0.01, 0.0738460102, 0.1349232759, 0.2010406895, 0.2803356624, 0.3784534244, 0.5, 0.6426381556, 0.8086463925, 1.0027383071, 1.2288561514, 1.5");
+                    index_2("0.01, 0.0249284606, 0.0447241749, 0.0743627199, 0.1184034427, 0.1842346334, 0.3445112169, 0.5, 0.6463270523, 0.7991583333, 0.9592019606, 1.1277948389, 1.3060396585, 1.5");
+                    values("0.191101, 0.1908850732, 0.1927000193, 0.1976799122, 0.2071739852, 0.2235843278, 0.2668110259, 0.308385, 0.3458510156, 0.3831815977, 0.4204326299, 0.457821554, 0.4954951002, 0.534557", \
+                        "0.2071917866, 0.2070360676, 0.2088489495, 0.2137866755, 0.2232573269, 0.23967294, 0.282898123, 0.3243943245, 0.3617356062, 0.3989135246, 0.4359978094, 0.4732121564, 0.5107066551, 0.5495822346", \
+                        "0.2205852094, 0.2204261504, 0.222238934, 0.2271828283, 0.2366675672, 0.2530908813, 0.2962395269, 0.3375694549, 0.3747108044, 0.4116686187, 0.4485267759, 0.4855146227, 0.5227850309, 0.5614347127", \
+                        "0.2323979438, 0.2322297703, 0.2340426339, 0.2389956025, 0.2484924402, 0.2649147941, 0.307969262, 0.3491286815, 0.3860754524, 0.422825389, 0.4594751989, 0.4962590624, 0.5333320907, 0.571787246", \
+                        "0.243725196, 0.2435525379, 0.2453656643, 0.2503227573, 0.2598220203, 0.2762301891, 0.319172635, 0.3601599142, 0.3969193588, 0.4334741407, 0.4699321679, 0.506531583, 0.5434292117, 0.5817145809", \
+                        "0.2549076985, 0.2547354934, 0.256550121, 0.2615067943, 0.2709956672, 0.287369013, 0.3301666791, 0.3709737913, 0.4075516297, 0.4439212441, 0.4801974551, 0.5166204622, 0.5533478592, 0.5914652294", \
+                        "0.26593, 0.2657628685, 0.2675813323, 0.2725338888, 0.2819966148, 0.298307153, 0.3409139492, 0.38153, 0.4179347928, 0.4541312593, 0.4902338016, 0.5264815817, 0.5630315221, 0.600964", \
+                        "0.2761914534, 0.2760333445, 0.2778577752, 0.2828043517, 0.2922315869, 0.3084624056, 0.3508501835, 0.3912683507, 0.4275052043, 0.4635360202, 0.4994704141, 0.5355446534, 0.5719141155, 0.6096532507", \
+                        "0.2854831265, 0.2853375745, 0.2871675245, 0.2921093032, 0.3015144566, 0.3176902302, 0.3598857134, 0.4000847958, 0.4361100903, 0.4719327997, 0.5076701351, 0.5435602328, 0.5797589223, 0.6173366528", \
+                        "0.2937003571, 0.2935697407, 0.2954049556, 0.3003411371, 0.3097269831, 0.3258525222, 0.3678500184, 0.4078029284, 0.4435815393, 0.4791636153, 0.5146802903, 0.5503738491, 0.5864014538, 0.6238303457", \
+                        "0.3006843628, 0.3005697591, 0.3024109617, 0.3073377252, 0.3166885392, 0.3327344463, 0.3744773873, 0.4141570792, 0.44968033, 0.4850175826, 0.5203082733, 0.5557963055, 0.5916389301, 0.6288989349", \
+                        "0.306457, 0.3063589227, 0.3082078739, 0.3131183932, 0.3224010822, 0.3383053774, 0.3796840349, 0.419054, 0.4543273871, 0.4894319126, 0.5244996207, 0.5597693826, 0.5953954491, 0.632433");
                 }
                 timing_type : "removal_rising";
             }

@@ -35,16 +35,16 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_13_13_1") {
+    lu_table_template ("vio_12_14_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     }
-    lu_table_template ("vio_15_10_1") {
+    lu_table_template ("vio_16_10_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     }
     cell ("sky130_fd_sc_hdll__dfrtp_1") {
@@ -75,23 +75,23 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0014462083;
+            capacitance : 0.0014268972;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0014427333;
+            fall_capacitance : 0.0014235944;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0014496833;
+            rise_capacitance : 0.0014302;
         }
         pin ("D") {
-            capacitance : 0.0011637667;
+            capacitance : 0.0011540361;
             direction : "input";
-            fall_capacitance : 0.0011591556;
+            fall_capacitance : 0.0011489556;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0011683778;
+            rise_capacitance : 0.0011591167;
         }
         pin ("Q") {
             direction : "output";
@@ -103,46 +103,46 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.19632, 0.2039825, 0.2176575, 0.2418475, 0.2881075, 0.3899575, 0.6368", \
-                        "0.199987125, 0.207649625, 0.221324625, 0.245514625, 0.291784625, 0.393634625, 0.640477125", \
-                        "0.208511312, 0.216183813, 0.229888813, 0.254178813, 0.300468813, 0.402318812, 0.649261312", \
-                        "0.22714125, 0.23481375, 0.24852875, 0.27288875, 0.31964875, 0.42149875, 0.66864125", \
-                        "0.256231875, 0.263904375, 0.277619375, 0.301979375, 0.348869375, 0.450819375, 0.698461875", \
-                        "0.294741875, 0.302494375, 0.316129375, 0.340509375, 0.387499375, 0.489549375, 0.737791875", \
-                        "0.3366, 0.3442525, 0.3579875, 0.3823675, 0.4291575, 0.5312075, 0.78005");
+                    values("0.20398, 0.2118525, 0.2256175, 0.2494975, 0.2943075, 0.3906575, 0.6202", \
+                        "0.207617125, 0.215489625, 0.229254625, 0.253144625, 0.297984625, 0.394334625, 0.623977125", \
+                        "0.215991312, 0.223873812, 0.237668813, 0.261658812, 0.306468813, 0.402818812, 0.632761312", \
+                        "0.23365125, 0.24153375, 0.25533875, 0.27938875, 0.32464875, 0.42109875, 0.65144125", \
+                        "0.259451875, 0.267334375, 0.281149375, 0.305179375, 0.350669375, 0.447219375, 0.678261875", \
+                        "0.290241875, 0.298094375, 0.311929375, 0.336009375, 0.381399375, 0.478249375, 0.710491875", \
+                        "0.3136, 0.3215525, 0.3352875, 0.3593675, 0.4046575, 0.5016075, 0.73515");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.175297, 0.184039, 0.201229, 0.236701, 0.31839, 0.518841, 1.01802", \
-                        "0.178880375, 0.187619375, 0.204808375, 0.240278375, 0.321965375, 0.522415375, 1.02159337", \
-                        "0.187165938, 0.195911937, 0.213115938, 0.248599938, 0.330265938, 0.530711938, 1.02988194", \
-                        "0.20545775, 0.21420675, 0.23142375, 0.26697075, 0.34868975, 0.54911375, 1.04827375", \
-                        "0.235331625, 0.244082625, 0.261305625, 0.296891625, 0.378941625, 0.579505625, 1.07866562", \
-                        "0.275605625, 0.284365625, 0.301585625, 0.337175625, 0.419315625, 0.619925625, 1.11907562", \
-                        "0.32157, 0.33033, 0.34756, 0.38313, 0.46518, 0.66575, 1.16491");
+                    values("0.180253, 0.189759, 0.20884, 0.249428, 0.344758, 0.579463, 1.16399", \
+                        "0.183757375, 0.193260375, 0.212339375, 0.252925375, 0.348254375, 0.582963375, 1.16749337", \
+                        "0.191771938, 0.201279938, 0.220369938, 0.260945938, 0.356261938, 0.590961938, 1.17549194", \
+                        "0.20898875, 0.21850175, 0.23761075, 0.27827475, 0.37370775, 0.60837375, 1.19289375", \
+                        "0.235549625, 0.245063625, 0.264177625, 0.304865625, 0.400529625, 0.635345625, 1.21986562", \
+                        "0.268095625, 0.277615625, 0.296725625, 0.337415625, 0.433205625, 0.668055625, 1.25256563", \
+                        "0.29547, 0.305, 0.32411, 0.36479, 0.46049, 0.69532, 1.27984");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.0245466667, 0.0306266667, 0.0428266667, 0.0697733333, 0.134266667, 0.301733333, 0.734933333", \
-                        "0.0245466667, 0.03064, 0.0428666667, 0.0698, 0.1344, 0.301733333, 0.734933333", \
-                        "0.0245466667, 0.03064, 0.0429333333, 0.0699733333, 0.1344, 0.301733333, 0.734933333", \
-                        "0.0245466667, 0.03064, 0.0428933333, 0.0700266667, 0.134666667, 0.301866667, 0.734933333", \
-                        "0.02456, 0.0306533333, 0.0429333333, 0.07, 0.134933333, 0.301866667, 0.735066667", \
-                        "0.0245333333, 0.0306666667, 0.0429333333, 0.07, 0.134933333, 0.301866667, 0.735066667", \
-                        "0.0245333333, 0.0306666667, 0.0429333333, 0.0701333333, 0.134933333, 0.301866667, 0.735066667");
+                    values("0.0257333333, 0.03164, 0.04332, 0.0689466667, 0.1296, 0.285866667, 0.692666667", \
+                        "0.0257466667, 0.0316533333, 0.0433466667, 0.0689733333, 0.1296, 0.285866667, 0.692533333", \
+                        "0.0257333333, 0.03168, 0.0433866667, 0.06916, 0.129733333, 0.285866667, 0.692533333", \
+                        "0.02576, 0.0316933333, 0.0434, 0.0692266667, 0.130133333, 0.286, 0.692533333", \
+                        "0.0257466667, 0.03168, 0.0434, 0.0692, 0.130266667, 0.286133333, 0.692533333", \
+                        "0.0258666667, 0.0317333333, 0.0433333333, 0.0692, 0.130133333, 0.286, 0.692533333", \
+                        "0.0257333333, 0.0316, 0.0434666667, 0.0693333333, 0.130266667, 0.286133333, 0.692533333");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.0256546667, 0.035792, 0.0587213333, 0.115666667, 0.263814667, 0.640658667, 1.58408", \
-                        "0.0256506667, 0.035816, 0.0587426667, 0.115676, 0.263817333, 0.640657333, 1.58407867", \
-                        "0.0256493333, 0.035816, 0.0587906667, 0.115734667, 0.263830667, 0.640661333, 1.58407333", \
-                        "0.0256493333, 0.0358133333, 0.058796, 0.11576, 0.263905333, 0.640710667, 1.58408", \
-                        "0.0256573333, 0.0358293333, 0.058804, 0.115752, 0.263914667, 0.64072, 1.58410667", \
-                        "0.0256666667, 0.03584, 0.0588133333, 0.11576, 0.263866667, 0.64072, 1.58412", \
-                        "0.0257066667, 0.03588, 0.0588533333, 0.115813333, 0.26392, 0.640706667, 1.58412");
+                    values("0.0270066667, 0.0383853333, 0.0646946667, 0.130985333, 0.302732, 0.73728, 1.82422933", \
+                        "0.0270053333, 0.038416, 0.0647133333, 0.130993333, 0.302733333, 0.737290667, 1.824228", \
+                        "0.0270146667, 0.0384026667, 0.0647386667, 0.131045333, 0.302741333, 0.7373, 1.82422667", \
+                        "0.027012, 0.0384173333, 0.0647373333, 0.131069333, 0.302788, 0.737336, 1.82422667", \
+                        "0.0270093333, 0.0384226667, 0.064756, 0.131072, 0.302849333, 0.737373333, 1.82425333", \
+                        "0.0270133333, 0.0384133333, 0.0647733333, 0.131053333, 0.302853333, 0.737373333, 1.82425333", \
+                        "0.02704, 0.0384666667, 0.0648, 0.13108, 0.302786667, 0.73736, 1.82424");
                 }
                 related_pin : "CLK";
                 timing_sense : "non_unate";
@@ -152,24 +152,24 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.10854, 0.1167775, 0.1315325, 0.1578625, 0.2039725, 0.3057825, 0.5507", \
-                        "0.112680375, 0.120907875, 0.135652875, 0.161982875, 0.208112875, 0.309959375, 0.554916875", \
-                        "0.122737437, 0.130964937, 0.145699938, 0.171929938, 0.218109938, 0.320022187, 0.565109687", \
-                        "0.14690375, 0.15511125, 0.16981625, 0.19603625, 0.24216625, 0.34415125, 0.58951875", \
-                        "0.203960625, 0.212078125, 0.226633125, 0.252823125, 0.299193125, 0.401340625, 0.647428125", \
-                        "0.317270625, 0.327058125, 0.343763125, 0.372023125, 0.418793125, 0.521054375, 0.768486875", \
-                        "0.4997, 0.5130075, 0.5353125, 0.5705525, 0.6191275, 0.7219375, 0.97071");
+                    values("0.11512, 0.1237675, 0.1388125, 0.1650325, 0.2095225, 0.3050925, 0.5319", \
+                        "0.119320375, 0.127947875, 0.142992875, 0.169222875, 0.213722875, 0.309379375, 0.536316875", \
+                        "0.129617437, 0.138244937, 0.153269938, 0.179389938, 0.223959937, 0.319772188, 0.546909687", \
+                        "0.15449375, 0.16311125, 0.17810625, 0.20421625, 0.24871625, 0.34482125, 0.57251875", \
+                        "0.213500625, 0.222038125, 0.236913125, 0.263003125, 0.307733125, 0.404410625, 0.633128125", \
+                        "0.336870625, 0.347028125, 0.363873125, 0.391823125, 0.436693125, 0.533784375, 0.764946875", \
+                        "0.545, 0.5591075, 0.5820125, 0.6176525, 0.6646225, 0.7632575, 0.9968");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.0012491, 0.0031205, 0.0077957, 0.0194753, 0.0486533, 0.121546");
-                    values("0.0264266667, 0.0332533333, 0.04672, 0.0737333333, 0.13684, 0.306186667, 0.73348", \
-                        "0.0264266667, 0.0332533333, 0.0467333333, 0.07376, 0.13688, 0.306146667, 0.733453333", \
-                        "0.02644, 0.0332533333, 0.0467866667, 0.0739066667, 0.137, 0.306106667, 0.733413333", \
-                        "0.0264, 0.0332266667, 0.0468, 0.074, 0.137826667, 0.30596, 0.733306667", \
-                        "0.0264, 0.03324, 0.04688, 0.0740533333, 0.139026667, 0.305373333, 0.732986667", \
-                        "0.0355866667, 0.0425066667, 0.05552, 0.0796933333, 0.143186667, 0.30444, 0.7328", \
-                        "0.0538666667, 0.0628, 0.0785333333, 0.0992933333, 0.153973333, 0.304666667, 0.733466667");
+                    values("0.0282933333, 0.035, 0.0477866667, 0.0732666667, 0.13144, 0.290853333, 0.692653333", \
+                        "0.0283066667, 0.0350133333, 0.0478133333, 0.0733066667, 0.131453333, 0.2908, 0.692546667", \
+                        "0.0283066667, 0.0350266667, 0.0478533333, 0.07348, 0.131506667, 0.290733333, 0.692413333", \
+                        "0.0282666667, 0.035, 0.04788, 0.0735466667, 0.132093333, 0.290586667, 0.692", \
+                        "0.0282133333, 0.0349466667, 0.0478933333, 0.0736266667, 0.133306667, 0.290093333, 0.691093333", \
+                        "0.0369466667, 0.04364, 0.05572, 0.0784266667, 0.137706667, 0.28928, 0.6904", \
+                        "0.0565333333, 0.0653333333, 0.08, 0.09816, 0.151306667, 0.290666667, 0.6908");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -177,55 +177,55 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0020010139;
+            capacitance : 0.0019833306;
             direction : "input";
-            fall_capacitance : 0.0019948444;
+            fall_capacitance : 0.0019773556;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0020071833;
+            rise_capacitance : 0.0019893056;
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_15_10_1") {
-                    index_1("0.01, 0.0788253604, 0.1195083112, 0.159756729, 0.2060341099, 0.2609739707, 0.3267636912, 0.4055796269, 0.5, 0.6129969312, 0.7427291648, 0.8920883114, 1.0644234968, 1.2637622424, 1.5");
-                    index_2("0.01, 0.0346586073, 0.100167868, 0.1632657633, 0.2335527309, 0.3309314406, 0.5, 0.6916113542, 0.9954167373, 1.5");
-                    values("-0.101484, -0.0953805469, -0.0841416686, -0.0719674366, -0.0552683513, -0.0296212982, 0.0166557, 0.0709539348, 0.1584430673, 0.304389", \
-                        "-0.1230818701, -0.1170386616, -0.1054830609, -0.0934963949, -0.0776886091, -0.0534100412, -0.0088937683, 0.0432795916, 0.1272199162, 0.2673681284", \
-                        "-0.1351131262, -0.1290930699, -0.1173444209, -0.1054292585, -0.0900604559, -0.0664683527, -0.0228381404, 0.0282625722, 0.1104229138, 0.2476122728", \
-                        "-0.1454055659, -0.1394310028, -0.1275460744, -0.1156850867, -0.1006620973, -0.0776134215, -0.0346983015, 0.0155051045, 0.0961806651, 0.2309902734", \
-                        "-0.15559414, -0.1496733064, -0.1376734529, -0.1258635546, -0.1111584717, -0.0886089535, -0.0463616369, 0.0029798327, 0.0822437724, 0.2148221469", \
-                        "-0.1660016198, -0.1601315144, -0.1480246367, -0.1362648657, -0.1218619091, -0.0997853998, -0.0581791113, -0.0096822798, 0.0682168673, 0.198627022", \
-                        "-0.1767312329, -0.1709122583, -0.158703629, -0.1469910125, -0.1328770406, -0.1112540242, -0.0702713697, -0.0226100844, 0.0539564013, 0.1822318638", \
-                        "-0.187802894, -0.1820398747, -0.1697335009, -0.1580622367, -0.1442241237, -0.1230380582, -0.0826664092, -0.0358337087, 0.0394268834, 0.1655889422", \
-                        "-0.199235, -0.1935374717, -0.1811359614, -0.1694972589, -0.1559220206, -0.1351597213, -0.0953917, -0.0493829887, 0.0245924433, 0.148649", \
-                        "-0.2110050671, -0.2053849841, -0.1928917427, -0.1812757719, -0.1679495642, -0.1475993055, -0.1084324642, -0.0632433795, 0.0094634642, 0.1314157355", \
-                        "-0.2225244417, -0.2169833638, -0.2044141428, -0.1928176077, -0.1797138982, -0.1597437346, -0.121157457, -0.0767475376, -0.0052455056, 0.1146972245", \
-                        "-0.2337350415, -0.2282661602, -0.2156453455, -0.2040737411, -0.191165168, -0.1715416624, -0.1335245168, -0.0898549487, -0.0195053749, 0.0985209261", \
-                        "-0.2445736965, -0.239162818, -0.2265227224, -0.2149892053, -0.2022470552, -0.1829346372, -0.1454825193, -0.1025147004, -0.0332733442, 0.0829312235", \
-                        "-0.2549778388, -0.2496039332, -0.2369844923, -0.225509285, -0.2129031592, -0.19386376, -0.1569790494, -0.1146739277, -0.0465030681, 0.0679774438", \
-                        "-0.265076, -0.2597112475, -0.2471619969, -0.2357742074, -0.2232733814, -0.2044702171, -0.168173, -0.1265025465, -0.0593904003, 0.0534366");
+                rise_constraint ("vio_16_10_1") {
+                    index_1("0.01, 0.0744419667, 0.1147300312, 0.1537261008, 0.2006044839, 0.2566763547, 0.3236626233, 0.4038454709, 0.5, 0.5958248091, 0.7031147547, 0.8238505641, 0.9603413833, 1.1153263407, 1.2921341424, 1.5");
+                    index_2("0.01, 0.0342023324, 0.098556233, 0.1641542879, 0.2368290204, 0.3321800561, 0.5, 0.6901527102, 0.9729629698, 1.5");
+                    values("-0.106046, -0.100203953, -0.089903352, -0.0783066645, -0.0622858104, -0.0389680971, 0.00375307, 0.0540848505, 0.1303279029, 0.27307", \
+                        "-0.1255478184, -0.1198604167, -0.1092547979, -0.0977670497, -0.0825874249, -0.0604825447, -0.0193083454, 0.0290931971, 0.102366502, 0.2396821021", \
+                        "-0.1367571595, -0.1311518671, -0.1203985416, -0.1089761161, -0.09423833, -0.0727688854, -0.0324169898, 0.0149430022, 0.0865738052, 0.2209924953", \
+                        "-0.1460292445, -0.1404688089, -0.1295913173, -0.1182192975, -0.1038181414, -0.0828350063, -0.0431148134, 0.0034572365, 0.0738174755, 0.2059549092", \
+                        "-0.1554436045, -0.1499214495, -0.1389261511, -0.127603482, -0.1135204201, -0.0929952763, -0.0538767706, -0.00807018, 0.0610693804, 0.1909897741", \
+                        "-0.1648842813, -0.1594162656, -0.1483193784, -0.1370400976, -0.1232550642, -0.1031569851, -0.0646087694, -0.0195681099, 0.0483968815, 0.1761890465", \
+                        "-0.1743098228, -0.1689080596, -0.1577257259, -0.1464854792, -0.1329781051, -0.113276342, -0.0752673127, -0.0309850894, 0.0358521274, 0.1616091623", \
+                        "-0.1837134129, -0.1783830824, -0.1671298621, -0.1559268816, -0.1426774769, -0.1233430138, -0.085844192, -0.0423030496, 0.0234511116, 0.1472620212", \
+                        "-0.193085, -0.1878240424, -0.1765129016, -0.1653481013, -0.1523375578, -0.1333430035, -0.0963274, -0.0534994302, 0.0112146692, 0.133165", \
+                        "-0.2009136298, -0.1957048998, -0.1843541229, -0.173223886, -0.1603999003, -0.1416711317, -0.1050421907, -0.0627853189, 0.0010868791, 0.1215376982", \
+                        "-0.2082355483, -0.2030716773, -0.1916910403, -0.1805961465, -0.1679384513, -0.1494466736, -0.1131694902, -0.0714311732, -0.008331598, 0.1107495764", \
+                        "-0.2149828136, -0.209858484, -0.1984572316, -0.1873982705, -0.1748890821, -0.1566086881, -0.1206510491, -0.0793832006, -0.0169902882, 0.1008452978", \
+                        "-0.2210795901, -0.2159911098, -0.204578267, -0.1935556641, -0.1811788427, -0.1630862566, -0.1274173438, -0.0865743412, -0.0248230697, 0.0918895593", \
+                        "-0.2264398125, -0.2213848609, -0.2099694684, -0.1989834973, -0.1867239657, -0.1687968311, -0.1333862634, -0.0929234929, -0.0317479354, 0.0839663538", \
+                        "-0.2309653932, -0.2259428829, -0.2145341963, -0.2035849877, -0.191428316, -0.173644903, -0.1384619972, -0.0983347468, -0.0376665756, 0.0771787732", \
+                        "-0.234614, -0.2296247937, -0.2182329833, -0.2073213912, -0.1952553755, -0.1775966901, -0.142614, -0.1027827099, -0.0425590585, 0.0715388");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10;
             }
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_13_13_1") {
-                    index_1("0.01, 0.0639757256, 0.1174817009, 0.1722311718, 0.2331911731, 0.306455707, 0.394509684, 0.5, 0.6407005864, 0.8056035141, 0.9990769636, 1.2266287611, 1.5");
-                    index_2("0.01, 0.0325649523, 0.0625152507, 0.1047371361, 0.1738362062, 0.3534408, 0.5, 0.6338363581, 0.7805762662, 0.9395715902, 1.1111815281, 1.2960568961, 1.5");
-                    values("0.179831, 0.180455869, 0.1840205507, 0.1919000539, 0.2079718928, 0.2534079211, 0.289011, 0.3195377924, 0.351089191, 0.3833477378, 0.4162388837, 0.4497474579, 0.484715", \
-                        "0.1941351555, 0.1947771667, 0.198360903, 0.2062577523, 0.2223367213, 0.2677153005, 0.3032304741, 0.3336637164, 0.3651116703, 0.3972641515, 0.4300504505, 0.4634575418, 0.4983259185", \
-                        "0.2073845256, 0.2080282878, 0.2116195621, 0.2195238235, 0.2355958686, 0.2808651131, 0.3162350492, 0.346514663, 0.3777849573, 0.409742353, 0.4423199176, 0.475506992, 0.5101399364", \
-                        "0.21909948, 0.2197386398, 0.2233309411, 0.2312358412, 0.2472934821, 0.2924436663, 0.3276650175, 0.3577901547, 0.3888855234, 0.4206553627, 0.4530370164, 0.4860223673, 0.5204443173", \
-                        "0.2301595674, 0.2307905393, 0.2343793562, 0.2422794384, 0.2583160153, 0.3033388673, 0.3384103967, 0.3683831293, 0.399311532, 0.4309096046, 0.4631197759, 0.4959367589, 0.5301911866", \
-                        "0.2414164649, 0.2420399451, 0.2456227668, 0.2535119575, 0.2695165404, 0.3143903878, 0.3493019938, 0.3791177001, 0.4098792629, 0.4413112779, 0.473361496, 0.5060274599, 0.540138073", \
-                        "0.2529119247, 0.2535347409, 0.2571116925, 0.2649830654, 0.2809401079, 0.3256343734, 0.3603753737, 0.3900319986, 0.4206283857, 0.4518979263, 0.4837925821, 0.5163120349, 0.5502831104", \
-                        "0.264649, 0.2652836501, 0.2688573025, 0.2767031791, 0.292592981, 0.3370693372, 0.371629, 0.4011273266, 0.4315621171, 0.4626712946, 0.4944086602, 0.5267747001, 0.560593", \
-                        "0.2778847031, 0.2785501371, 0.2821245395, 0.2899328827, 0.3057228856, 0.3499077742, 0.384252477, 0.4135762552, 0.4438352351, 0.4747660567, 0.5063211211, 0.5384999109, 0.5721205515", \
-                        "0.2908308117, 0.2915357572, 0.2951120147, 0.3028757449, 0.3185485057, 0.3624043296, 0.3965178933, 0.4256602519, 0.4557387393, 0.4864861119, 0.5178518736, 0.5498336371, 0.5832431915", \
-                        "0.3034612766, 0.3042046138, 0.3077798852, 0.3154934562, 0.3310379814, 0.3745332205, 0.4083902538, 0.437329609, 0.4672079542, 0.4977560203, 0.5289212301, 0.560699678, 0.5938969835", \
-                        "0.3157653812, 0.3165381634, 0.3201064065, 0.3277653299, 0.3431754056, 0.3862823504, 0.4198493224, 0.4485517015, 0.4781977014, 0.5085214745, 0.5394710351, 0.5710422869, 0.6040356742", \
-                        "0.32793, 0.3287165773, 0.3322685657, 0.3398681123, 0.3551390516, 0.3978252766, 0.431055, 0.4594699853, 0.4888350145, 0.5188965366, 0.5496075787, 0.580966087, 0.613769");
+                rise_constraint ("vio_12_14_1") {
+                    index_1("0.01, 0.0738460102, 0.1349232759, 0.2010406895, 0.2803356624, 0.3784534244, 0.5, 0.6426381556, 0.8086463925, 1.0027383071, 1.2288561514, 1.5");
+                    index_2("0.01, 0.0249284606, 0.0447241749, 0.0743627199, 0.1184034427, 0.1842346334, 0.3445112169, 0.5, 0.6463270523, 0.7991583333, 0.9592019606, 1.1277948389, 1.3060396585, 1.5");
+                    values("0.191101, 0.1908850732, 0.1927000193, 0.1976799122, 0.2071739852, 0.2235843278, 0.2668110259, 0.308385, 0.3458510156, 0.3831815977, 0.4204326299, 0.457821554, 0.4954951002, 0.534557", \
+                        "0.2071917866, 0.2070360676, 0.2088489495, 0.2137866755, 0.2232573269, 0.23967294, 0.282898123, 0.3243943245, 0.3617356062, 0.3989135246, 0.4359978094, 0.4732121564, 0.5107066551, 0.5495822346", \
+                        "0.2205852094, 0.2204261504, 0.222238934, 0.2271828283, 0.2366675672, 0.2530908813, 0.2962395269, 0.3375694549, 0.3747108044, 0.4116686187, 0.4485267759, 0.4855146227, 0.5227850309, 0.5614347127", \
+                        "0.2323979438, 0.2322297703, 0.2340426339, 0.2389956025, 0.2484924402, 0.2649147941, 0.307969262, 0.3491286815, 0.3860754524, 0.422825389, 0.4594751989, 0.4962590624, 0.5333320907, 0.571787246", \
+                        "0.243725196, 0.2435525379, 0.2453656643, 0.2503227573, 0.2598220203, 0.2762301891, 0.319172635, 0.3601599142, 0.3969193588, 0.4334741407, 0.4699321679, 0.506531583, 0.5434292117, 0.5817145809", \
+                        "0.2549076985, 0.2547354934, 0.256550121, 0.2615067943, 0.2709956672, 0.287369013, 0.3301666791, 0.3709737913, 0.4075516297, 0.4439212441, 0.4801974551, 0.5166204622, 0.5533478592, 0.5914652294", \
+                        "0.26593, 0.2657628685, 0.2675813323, 0.2725338888, 0.2819966148, 0.298307153, 0.3409139492, 0.38153, 0.4179347928, 0.4541312593, 0.4902338016, 0.5264815817, 0.5630315221, 0.600964", \
+                        "0.2761914534, 0.2760333445, 0.2778577752, 0.2828043517, 0.2922315869, 0.3084624056, 0.3508501835, 0.3912683507, 0.4275052043, 0.4635360202, 0.4994704141, 0.5355446534, 0.5719141155, 0.6096532507", \
+                        "0.2854831265, 0.2853375745, 0.2871675245, 0.2921093032, 0.3015144566, 0.3176902302, 0.3598857134, 0.4000847958, 0.4361100903, 0.4719327997, 0.5076701351, 0.5435602328, 0.5797589223, 0.6173366528", \
+                        "0.2937003571, 0.2935697407, 0.2954049556, 0.3003411371, 0.3097269831, 0.3258525222, 0.3678500184, 0.4078029284, 0.4435815393, 0.4791636153, 0.5146802903, 0.5503738491, 0.5864014538, 0.6238303457", \
+                        "0.3006843628, 0.3005697591, 0.3024109617, 0.3073377252, 0.3166885392, 0.3327344463, 0.3744773873, 0.4141570792, 0.44968033, 0.4850175826, 0.5203082733, 0.5557963055, 0.5916389301, 0.6288989349", \
+                        "0.306457, 0.3063589227, 0.3082078739, 0.3131183932, 0.3224010822, 0.3383053774, 0.3796840349, 0.419054, 0.4543273871, 0.4894319126, 0.5244996207, 0.5597693826, 0.5953954491, 0.632433");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10;

@@ -1,6 +1,6 @@
 # dfrtp_1 at tt: recovery and removal against the kit
 
-Written by `make report` at commit 6525004 from the committed libraries in lib/tt/, the kit stage's tables in build/kit/, the measurement folders in build/runs/ that `make lib` filled with ngspice on the kits' plain netlists, and the replay of 2026-12-20 05:00 UTC (build/replay/replay.json). The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 1518992 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-20 17:46 UTC), the kit stage's tables in build/kit/, and the midpoint checks counted in the run folders of build/runs/ that `make lib` filled with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -26,7 +26,7 @@ Measurement: 49 points searched in 512 transients (10.4 a point), and 384 transi
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
 | 1.4511 | 0.078842 | -305.41 | -305.41 | -0.00 |
 | 0.0455 | 1.3368 | -554.97 | -554.78 | +0.19 |
@@ -49,7 +49,7 @@ Measurement: 54 points searched in 557 transients (10.3 a point), and 574 transi
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
 | 1.4394 | 0.011089 | 291.21 | 291.08 | -0.13 |
 | 0.053153 | 1.4401 | 580.30 | 580.05 | -0.25 |
@@ -74,7 +74,26 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 #### recovery_rising of RESET_B against CLK
 
-Left out of the library: a midpoint misses its prediction by 0.7 ps with the measured grid full.
+Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B transition (ns):
+
+| | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | -94.7 / -228.7 / +134.0 | 60.9 / -101.2 / +162.1 | 423.8 / 169.0 / +254.8 |
+| 0.5 | -191.2 / -378.2 / +187.0 | -59.6 / -260.5 / +200.9 | 241.5 / -24.4 / +266.0 |
+| 1.5 | -224.7 / -503.2 / +278.4 | -101.0 / -392.7 / +291.7 | 180.3 / -176.2 / +356.5 |
+
+Measured grid (agrees, 4 rounds of midpoint checks): 8 by 10; CLK 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
+Written grid: 16 by 9, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.05149, 0.08069, 0.1129, 0.1506, 0.1948, 0.249, 0.3177, 0.4012, 0.5, 0.6096, 0.736, 0.8827, 1.054, 1.256, 1.5; RESET_B 0.01, 0.03268, 0.0873, 0.1374, 0.1988, 0.2978, 0.5, 0.8054, 1.5.
+Measurement: 80 points searched in 481 transients (6.0 a point), and 878 transients of midpoint checks.
+
+Replay at unseen slews (CLK, RESET_B), ps:
+
+| CLK transition | RESET_B transition | direct | library | error |
+|---|---|---|---|---|
+| 1.3023 | 0.73012 | -34.56 | -33.96 | +0.59 |
+| 0.51924 | 1.4325 | 218.36 | 218.63 | +0.27 |
+| 0.019591 | 0.010314 | -98.50 | -98.55 | -0.05 |
+| 0.018183 | 0.095172 | -77.92 | -77.81 | +0.12 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -92,7 +111,7 @@ Measurement: 54 points searched in 557 transients (10.3 a point), and 574 transi
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
 | 1.4535 | 0.051421 | 297.99 | 297.92 | -0.06 |
 | 0.015857 | 1.4385 | 569.04 | 568.67 | -0.38 |
@@ -103,15 +122,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +nan | -129.8 | -117.7 |
-| 0.01 | 0.5 | +nan | -108.9 | -117.7 |
-| 0.01 | 1.5 | +nan | -122.2 | -117.7 |
-| 0.5 | 0.01 | +nan | -179.4 | -167.8 |
-| 0.5 | 0.5 | +nan | -162.0 | -167.8 |
-| 0.5 | 1.5 | +nan | -178.6 | -167.8 |
-| 1.5 | 0.01 | +nan | -262.8 | -254.2 |
-| 1.5 | 0.5 | +nan | -247.0 | -254.2 |
-| 1.5 | 1.5 | +nan | -263.4 | -254.2 |
+| 0.01 | 0.01 | +134.0 | -129.8 | -117.7 |
+| 0.01 | 0.5 | +162.1 | -108.9 | -117.7 |
+| 0.01 | 1.5 | +254.8 | -122.2 | -117.7 |
+| 0.5 | 0.01 | +187.0 | -179.4 | -167.8 |
+| 0.5 | 0.5 | +200.9 | -162.0 | -167.8 |
+| 0.5 | 1.5 | +266.0 | -178.6 | -167.8 |
+| 1.5 | 0.01 | +278.4 | -262.8 | -254.2 |
+| 1.5 | 0.5 | +291.7 | -247.0 | -254.2 |
+| 1.5 | 1.5 | +356.5 | -263.4 | -254.2 |
 
 ## hdll (sky130_fd_sc_hdll__dfrtp_1)
 
@@ -123,22 +142,22 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -179.6 / -245.8 / +66.2 | -288.9 / -150.4 / -138.5 | -484.6 / 41.2 / -525.8 |
-| 0.5 | -264.5 / -368.0 / +103.6 | -371.5 / -277.5 / -94.0 | -560.5 / -101.8 / -458.7 |
-| 1.5 | -327.8 / -481.5 / +153.7 | -431.0 / -395.9 / -35.0 | -613.7 / -232.4 / -381.3 |
+| 0.01 | -191.0 / -245.8 / +54.8 | -308.3 / -150.4 / -157.9 | -534.4 / 41.2 / -575.6 |
+| 0.5 | -265.9 / -368.0 / +102.2 | -381.4 / -277.5 / -103.8 | -600.9 / -101.8 / -499.1 |
+| 1.5 | -306.4 / -481.5 / +175.1 | -418.9 / -395.9 / -22.9 | -632.4 / -232.4 / -400.0 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 6 by 5; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.5, 0.866, 1.5.
-Written grid: 13 by 13, bilinear reading within 0.58 ps of the fit; CLK 0.01, 0.0639, 0.1172, 0.1717, 0.2323, 0.3056, 0.3939, 0.5, 0.6406, 0.8052, 0.9986, 1.226, 1.5; RESET_B 0.01, 0.0326, 0.06258, 0.105, 0.1744, 0.3537, 0.5, 0.6347, 0.7819, 0.9408, 1.112, 1.297, 1.5.
-Measurement: 30 points searched in 329 transients (11.0 a point), and 282 transients of midpoint checks.
+Measured grid (agrees, 4 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
+Written grid: 13 by 13, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.06325, 0.1152, 0.1698, 0.2309, 0.3045, 0.3932, 0.5, 0.6433, 0.8113, 1.008, 1.233, 1.5; RESET_B 0.01, 0.03223, 0.06212, 0.1056, 0.1828, 0.3171, 0.5, 0.6321, 0.7791, 0.9394, 1.112, 1.297, 1.5.
+Measurement: 49 points searched in 510 transients (10.4 a point), and 586 transients of midpoint checks.
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
-| 1.4065 | 0.010378 | -323.93 | -323.68 | +0.25 |
-| 0.050135 | 1.4385 | -484.62 | -484.25 | +0.38 |
-| 0.034626 | 0.11288 | -200.44 | -200.31 | +0.12 |
-| 0.010956 | 0.98146 | -391.66 | -391.59 | +0.06 |
+| 1.4091 | 0.010378 | -304.77 | -304.52 | +0.25 |
+| 0.050135 | 1.4387 | -532.12 | -531.69 | +0.44 |
+| 0.034626 | 0.010956 | -197.44 | -197.32 | +0.13 |
+| 0.017243 | 0.021383 | -192.68 | -193.18 | -0.50 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -146,36 +165,36 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | 179.7 / 321.8 / -142.1 | 289.1 / 416.9 / -127.8 | 484.8 / 647.6 / -162.8 |
-| 0.5 | 264.5 / 431.8 / -167.3 | 371.6 / 526.9 / -155.3 | 560.5 / 754.0 / -193.4 |
-| 1.5 | 327.9 / 536.8 / -208.9 | 431.0 / 630.7 / -199.6 | 613.7 / 852.8 / -239.1 |
+| 0.01 | 191.1 / 321.8 / -130.7 | 308.4 / 416.9 / -108.5 | 534.6 / 647.6 / -113.0 |
+| 0.5 | 265.9 / 431.8 / -165.9 | 381.5 / 526.9 / -145.4 | 601.0 / 754.0 / -153.0 |
+| 1.5 | 306.5 / 536.8 / -230.4 | 419.1 / 630.7 / -211.6 | 632.4 / 852.8 / -220.4 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 6 by 5; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.5, 0.866, 1.5.
-Written grid: 13 by 13, bilinear reading within 0.58 ps of the fit; CLK 0.01, 0.06404, 0.1177, 0.1723, 0.233, 0.3062, 0.3943, 0.5, 0.6404, 0.805, 0.9984, 1.226, 1.5; RESET_B 0.01, 0.03255, 0.06243, 0.1046, 0.1736, 0.3538, 0.5, 0.6339, 0.7806, 0.9395, 1.111, 1.296, 1.5.
-Measurement: 30 points searched in 329 transients (11.0 a point), and 282 transients of midpoint checks.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 6; CLK 0.01, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.5.
+Written grid: 12 by 14, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.07385, 0.1349, 0.201, 0.2803, 0.3785, 0.5, 0.6426, 0.8086, 1.003, 1.229, 1.5; RESET_B 0.01, 0.02493, 0.04472, 0.07436, 0.1184, 0.1842, 0.3445, 0.5, 0.6463, 0.7992, 0.9592, 1.128, 1.306, 1.5.
+Measurement: 42 points searched in 447 transients (10.6 a point), and 346 transients of midpoint checks.
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
-| 1.4154 | 0.017243 | 324.08 | 324.39 | +0.31 |
-| 0.10344 | 1.4553 | 499.69 | 499.44 | -0.25 |
-| 0.0138 | 0.033706 | 181.21 | 181.53 | +0.31 |
-| 0.54626 | 0.81819 | 443.41 | 442.91 | -0.50 |
+| 1.4163 | 0.017243 | 304.69 | 304.63 | -0.06 |
+| 0.10344 | 1.3506 | 525.66 | 525.47 | -0.19 |
+| 0.54626 | 0.047033 | 271.55 | 271.30 | -0.25 |
+| 0.93501 | 0.13747 | 311.66 | 311.54 | -0.12 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +66.2 | -142.1 | -125.8 |
-| 0.01 | 0.5 | -138.5 | -127.8 | -125.8 |
-| 0.01 | 1.5 | -525.8 | -162.8 | -125.8 |
-| 0.5 | 0.01 | +103.6 | -167.3 | -151.4 |
-| 0.5 | 0.5 | -94.0 | -155.3 | -151.4 |
-| 0.5 | 1.5 | -458.7 | -193.4 | -151.4 |
-| 1.5 | 0.01 | +153.7 | -208.9 | -197.3 |
-| 1.5 | 0.5 | -35.0 | -199.6 | -197.3 |
-| 1.5 | 1.5 | -381.3 | -239.1 | -197.3 |
+| 0.01 | 0.01 | +54.8 | -130.7 | -120.9 |
+| 0.01 | 0.5 | -157.9 | -108.5 | -120.9 |
+| 0.01 | 1.5 | -575.6 | -113.0 | -120.9 |
+| 0.5 | 0.01 | +102.2 | -165.9 | -155.7 |
+| 0.5 | 0.5 | -103.8 | -145.4 | -155.7 |
+| 0.5 | 1.5 | -499.1 | -153.0 | -155.7 |
+| 1.5 | 0.01 | +175.1 | -230.4 | -223.4 |
+| 1.5 | 0.5 | -22.9 | -211.6 | -223.4 |
+| 1.5 | 1.5 | -400.0 | -220.4 | -223.4 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -185,22 +204,22 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -101.5 / -245.8 / +144.3 | 16.7 / -150.4 / +167.1 | 304.4 / 41.2 / +263.2 |
-| 0.5 | -199.2 / -368.0 / +168.8 | -95.4 / -277.5 / +182.1 | 148.6 / -101.8 / +250.4 |
-| 1.5 | -265.1 / -481.5 / +216.5 | -168.2 / -395.9 / +227.8 | 53.4 / -232.4 / +285.8 |
+| 0.01 | -106.0 / -245.8 / +139.8 | 3.8 / -150.4 / +154.2 | 273.1 / 41.2 / +231.9 |
+| 0.5 | -193.1 / -368.0 / +174.9 | -96.3 / -277.5 / +181.2 | 133.2 / -101.8 / +234.9 |
+| 1.5 | -234.6 / -481.5 / +246.9 | -142.6 / -395.9 / +253.3 | 71.5 / -232.4 / +303.9 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
-Written grid: 15 by 10, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.07883, 0.1195, 0.1598, 0.206, 0.261, 0.3268, 0.4056, 0.5, 0.613, 0.7427, 0.8921, 1.064, 1.264, 1.5; RESET_B 0.01, 0.03466, 0.1002, 0.1633, 0.2336, 0.3309, 0.5, 0.6916, 0.9954, 1.5.
-Measurement: 64 points searched in 399 transients (6.2 a point), and 680 transients of midpoint checks.
+Measured grid (agrees, 5 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
+Written grid: 16 by 10, bilinear reading within 0.55 ps of the fit; CLK 0.01, 0.07444, 0.1147, 0.1537, 0.2006, 0.2567, 0.3237, 0.4038, 0.5, 0.5958, 0.7031, 0.8239, 0.9603, 1.115, 1.292, 1.5; RESET_B 0.01, 0.0342, 0.09856, 0.1642, 0.2368, 0.3322, 0.5, 0.6902, 0.973, 1.5.
+Measurement: 64 points searched in 398 transients (6.2 a point), and 972 transients of midpoint checks.
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
-| 1.3063 | 0.18021 | -224.67 | -224.32 | +0.35 |
-| 0.02408 | 1.3982 | 267.39 | 267.62 | +0.23 |
-| 0.030085 | 0.10326 | -89.82 | -89.77 | +0.05 |
-| 0.24348 | 0.51923 | -49.74 | -49.52 | +0.22 |
+| 1.3352 | 0.10326 | -215.09 | -214.52 | +0.57 |
+| 0.24348 | 1.3862 | 151.60 | 151.98 | +0.38 |
+| 0.51923 | 0.48113 | -102.31 | -102.23 | +0.08 |
+| 0.012127 | 0.46822 | -5.28 | -5.09 | +0.19 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -208,51 +227,46 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | 179.8 / 321.8 / -142.0 | 289.0 / 416.9 / -127.9 | 484.7 / 647.6 / -162.9 |
-| 0.5 | 264.6 / 431.8 / -167.2 | 371.6 / 526.9 / -155.3 | 560.6 / 754.0 / -193.4 |
-| 1.5 | 327.9 / 536.8 / -208.9 | 431.1 / 630.7 / -199.6 | 613.8 / 852.8 / -239.1 |
+| 0.01 | 191.1 / 321.8 / -130.7 | 308.4 / 416.9 / -108.5 | 534.6 / 647.6 / -113.0 |
+| 0.5 | 265.9 / 431.8 / -165.9 | 381.5 / 526.9 / -145.4 | 601.0 / 754.0 / -153.0 |
+| 1.5 | 306.5 / 536.8 / -230.4 | 419.1 / 630.7 / -211.6 | 632.4 / 852.8 / -220.4 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 6 by 5; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.5, 0.866, 1.5.
-Written grid: 13 by 13, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.06398, 0.1175, 0.1722, 0.2332, 0.3065, 0.3945, 0.5, 0.6407, 0.8056, 0.9991, 1.227, 1.5; RESET_B 0.01, 0.03256, 0.06252, 0.1047, 0.1738, 0.3534, 0.5, 0.6338, 0.7806, 0.9396, 1.111, 1.296, 1.5.
-Measurement: 30 points searched in 329 transients (11.0 a point), and 282 transients of midpoint checks.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 6; CLK 0.01, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.5.
+Written grid: 12 by 14, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.07385, 0.1349, 0.201, 0.2803, 0.3785, 0.5, 0.6426, 0.8086, 1.003, 1.229, 1.5; RESET_B 0.01, 0.02493, 0.04472, 0.07436, 0.1184, 0.1842, 0.3445, 0.5, 0.6463, 0.7992, 0.9592, 1.128, 1.306, 1.5.
+Measurement: 42 points searched in 447 transients (10.6 a point), and 346 transients of midpoint checks.
 
 Replay at unseen slews (CLK, RESET_B), ps:
 
-| CLK transition | release transition | direct | library | error |
+| CLK transition | RESET_B transition | direct | library | error |
 |---|---|---|---|---|
-| 1.4507 | 0.013576 | 325.67 | 325.86 | +0.19 |
-| 0.013627 | 1.3495 | 459.96 | 459.83 | -0.13 |
-| 0.093586 | 0.025735 | 201.48 | 201.92 | +0.44 |
-| 0.017575 | 0.02084 | 181.52 | 182.14 | +0.62 |
+| 1.4511 | 0.013576 | 305.39 | 305.39 | +0.00 |
+| 0.013627 | 1.357 | 506.62 | 506.62 | -0.00 |
+| 0.093586 | 0.025735 | 211.75 | 211.44 | -0.31 |
+| 0.017575 | 0.02084 | 192.80 | 192.86 | +0.06 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +144.3 | -142.0 | -125.8 |
-| 0.01 | 0.5 | +167.1 | -127.9 | -125.8 |
-| 0.01 | 1.5 | +263.2 | -162.9 | -125.8 |
-| 0.5 | 0.01 | +168.8 | -167.2 | -151.4 |
-| 0.5 | 0.5 | +182.1 | -155.3 | -151.4 |
-| 0.5 | 1.5 | +250.4 | -193.4 | -151.4 |
-| 1.5 | 0.01 | +216.5 | -208.9 | -197.3 |
-| 1.5 | 0.5 | +227.8 | -199.6 | -197.3 |
-| 1.5 | 1.5 | +285.8 | -239.1 | -197.3 |
+| 0.01 | 0.01 | +139.8 | -130.7 | -120.9 |
+| 0.01 | 0.5 | +154.2 | -108.5 | -120.9 |
+| 0.01 | 1.5 | +231.9 | -113.0 | -120.9 |
+| 0.5 | 0.01 | +174.9 | -165.9 | -155.7 |
+| 0.5 | 0.5 | +181.2 | -145.4 | -155.7 |
+| 0.5 | 1.5 | +234.9 | -153.0 | -155.7 |
+| 1.5 | 0.01 | +246.9 | -230.4 | -223.4 |
+| 1.5 | 0.5 | +253.3 | -211.6 | -223.4 |
+| 1.5 | 1.5 | +303.9 | -220.4 | -223.4 |
 
 ## Error budget
 
-The 2 ps bound of the replay is spent on four parts. Each is stated as measured in this run.
+The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.
 
 | part | allowed | measured |
 |---|---|---|
 | fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |
 | written grid against the fit | 0.6 ps | 0.60 ps |
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
-| time step, 1 ps against 0.7 ps | 0.2 ps | 0.00 ps |
+| time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
-Worst replay error by arc class: cell 10.39 ps, constraint 0.62 ps, transition 2.15 ps.
-
-## Sign-off
-
-- pass-fail: signoff verdict PASS in the run of 2026-12-20 05:25 UTC (build/signoff/lirem-passfail/report.json); kit_median_error_tt_constraints_pct = 32.4%, kit_median_error_tt_plain_pct = 22.9%
-- clock-to-Q pushout, fraction 0.10: signoff verdict PASS in the run of 2026-12-20 05:37 UTC (build/signoff/lirem-pushout10/report.json); kit_median_error_tt_constraints_pct = 37.6%, kit_median_error_tt_plain_pct = 22.9%
+Worst replay error of the written constraint tables: 0.59 ps.

@@ -28,13 +28,6 @@ NARROW = lambda x, y: 20 * u(x) + 150 * y + 6 * math.tanh((u(y) - u(0.15)) / 0.0
 NARROWER = lambda x, y: 20 * u(x) + 150 * y + 4 * math.tanh((u(y) - u(0.15)) / 0.06)  # noqa: E731
 
 
-@pytest.fixture(scope="module")
-def kit_inputs():
-    header = kit.Header(kit.read_header(kit.liberty_path("hd", "tt")))
-    cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), CELL)
-    return header, cell
-
-
 def listed(deck, name, kind=float):
     return [kind(value) for value in re.search(rf"^set {name} = \( (.*) \)$", deck, re.M)[1].split()]
 

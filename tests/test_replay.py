@@ -177,6 +177,14 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
     assert tables["recovery"] is None and records["recovery_rising"]["left_out"].startswith("the replay misses by 2.3 ps")
     assert tables["removal"] is not None
 
+    # a replay within its bound keeps the table
+    entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "within", fake_session({0: 1.9}, runs))
+    replay.write_records(entries, [], "full")
+    within = writer.replayed_tables("hd", "tt", CHOSEN, CELL)
+    assert within["recovery_rising"]["pass"] is True and within["recovery_rising"]["worst_error_ps"] == pytest.approx(1.9)
+    tables, records = writer.constraint_tables("hd", "tt", measured, role, within)
+    assert tables["recovery"] is not None and "left_out" not in records["recovery_rising"]
+
     # a measurement that the replay did not judge keeps its table
     measured["constraints"]["recovery"]["rows"][0]["runs"] = "99"
     tables, records = writer.constraint_tables("hd", "tt", measured, role, judged)

@@ -17,13 +17,6 @@ BOUNDARY, DELAY0, SLOPE, GLITCH_PEAK, GLITCH_SPAN = 171.3, 160.0, 0.8, 0.3, 20.0
 RAMP_HALF = 2.5  # half of the stand-in's 5 ps output ramp
 
 
-@pytest.fixture(scope="module")
-def kit_inputs():
-    header = kit.Header(kit.read_header(kit.liberty_path("hd", "tt")))
-    cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), CELL)
-    return header, cell
-
-
 @pytest.fixture
 def synthetic(monkeypatch, kit_inputs, tmp_path):
     """Run the search deck on the behavioural flop, with no transistor models to load."""

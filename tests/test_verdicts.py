@@ -18,13 +18,6 @@ def level(value):
     return {"peak": value, "dip": value, "final": value}
 
 
-@pytest.fixture(scope="module")
-def kit_inputs():
-    header = kit.Header(kit.read_header(kit.liberty_path("hd", "tt")))
-    cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), CELL)
-    return header, cell
-
-
 @pytest.fixture
 def verdicts(monkeypatch, kit_inputs, tmp_path):
     """Check one point on verdict_flop with the given shape; returns the OK field of each run but the reference."""

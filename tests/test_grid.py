@@ -7,7 +7,7 @@ import types
 import numpy as np
 import pytest
 
-from lirem import kit, plan, session
+from lirem import plan, session
 from lirem.liberty import writer
 from lirem.measure import constraint, grid
 

@@ -2,6 +2,7 @@
 
 import json
 import shutil
+
 from .. import kit, measure, plan
 from ..plan import REMODEL, committed_path, grids_path, library_path, measured_path
 from . import writer

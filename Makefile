@@ -13,10 +13,11 @@ FRACTION ?= 0.10
 JOBS ?=
 SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
 
-# CI's fixed sample, measured afresh on every landing
+# CI's fixed sample, measured afresh on every landing: hdll under both criteria, because the constraint tables of a
+# cell share their runs and the committed ones were measured together
 SAMPLE_KITS := hdll
-SAMPLE_CRITERIA := passfail
-SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib
+SAMPLE_CRITERIA := passfail pushout
+SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
 .PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
         signoff report built clean
@@ -59,8 +60,8 @@ publish: venv
 copy: venv
 	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
 
-# The refined tables of all four libraries do not fit CI's hour on 2 cores, so CI measures hdll under pass-fail
-# afresh and models every committed library again from its committed measurements.
+# The refined tables of all four libraries do not fit CI's hour on 2 cores, so CI measures hdll afresh and models
+# every committed library again from its committed measurements.
 sample:
 	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)"
 	$(MAKE) remodel
@@ -93,7 +94,7 @@ signoff:
 
 # make check judges the committed libraries against a fresh build of the sample
 built:
-	@test -f $(SAMPLE) || { echo "make check: $(SAMPLE) is missing: run make lib first"; exit 1; }
+	@for library in $(SAMPLE); do test -f $$library || { echo "make check: $$library is missing: run make lib first"; exit 1; }; done
 
 check: built
 	$(MAKE) remodel

@@ -186,6 +186,29 @@ signoff/pending.
      - serious
      - Samples within a millionth of the crossing time are counted as before it, which is 20 times the rounding.
      - tests/test_verdicts.py (each limit of the deck, just short of it and just past it)
+   * - DR-19
+     - The search cost a cell pair about 81 CPU-minutes at tt. The eight constraint tables of dfrtp_1 in the
+       measurement that commit 6aaa88b holds took 8,569 transients (reports/search_cost_before.json), because each
+       table was searched alone, although pass-fail recovery and removal are one boundary and pushout removal lay on
+       it; each grid point past the first started from +-50 ps around its neighbour, every midpoint check took two
+       runs of its own, and the 16 midpoints of the kit's grid were checked although every table missed them all.
+     - serious
+     - The four tables of a cell are measured together. Each transient is judged under every verdict and narrows
+       every bracket that it falls in; each table keeps its own verdicts, grid and refinement. Four brackets a point
+       do not fit the control language's scalar variables, so the search moved from the deck's ``.control`` loop to
+       Python, which drives one pipe-mode ngspice session a core and reads each run's end level, peak and delay.
+       Points past the kit's first row and column start at +-1 ps around a prediction, a check runs at +-0.3 ps
+       before +-0.6 ps so that the bracket it leaves decides later checks of the point, the refinement starts from
+       the kit's axes with their midpoints, and KLU solves the circuit (0.74 s against 0.85 s for a 4.5 ns
+       transient). The measurement of this commit took 3,399 transients for the eight tables, and ``make lib`` of
+       dfrtp_1 took the time that the README's budget gives. At the points that both measurements share, every value
+       lies within 0.1 ps of 6aaa88b's. The grids of hd pushout recovery (9 by 10 against 8 by 10) and hdll removal
+       (8 by 8 against 7 by 6) came out larger, because checks within the resolution of their 0.6 ps limit fell the
+       other way, and their written tables lie up to 0.55 and 0.76 ps from the old ones at a written point. Direct
+       runs at those two points (2026-12-20, seeded at the new value +-2 ps) put the new tables 0.14 and 0.06 ps off
+       and the old ones 0.69 and 0.82 ps off, so the difference is the old grids' error.
+     - tests/test_shared.py (shared brackets, a known gap between recovery and removal, checks of one boundary under
+       three criteria in two runs, transients a point), tests/test_search.py, tests/test_grid.py, ``make lib``
    * - MR-1
      - The hdll conversion kept the CDL's stress values (sa=0.265 sb=0.265 sd=0.28), which every device of both CDLs
        carries and the hd SPICE never does. The hd CDL converted with them put the pass-fail boundary of dfrtp_1 at

@@ -1,5 +1,6 @@
 """One ngspice session and its output"""
 
+import contextlib
 import os
 import re
 import shutil
@@ -23,6 +24,10 @@ CHATTER = [re.compile(pattern) for pattern in (
     r"^ngspice-\d+ done$",
     r"^option SCALE: Scale is set to 1e-06 for instance and model parameters$",
 )]
+
+# What ngspice adds in pipe mode: the prompt before each command it reads
+PROMPT = re.compile(r"^ngspice \d+ -> .*$")
+READY = "lirem ready"
 
 NUMBER = r"[-+]?[\d.]+(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+from=\s+{NUMBER}\s+to=\s+{NUMBER})?$")
@@ -148,3 +153,89 @@ def run(deck_text, folder, measures="$^", progress=None):
         raise SessionError(f"{folder}: ngspice exited with {code}" + (f": {failures[0]}" if failures else ""))
     check(output)
     return output
+
+
+class Simulator:
+    """One ngspice process in pipe mode: the deck's circuit is loaded once, and each call of command sends
+    control lines and returns their output. stderr is checked after every call."""
+
+    def __init__(self, deck_text, folder, gate=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "deck.sp").write_text(deck_text)
+        self.log = open(self.folder / "ngspice.log", "w")
+        # ngspice writes through its own handle, so that reading never moves its offset
+        self.errors = open(self.folder / "ngspice.err", "w")
+        self.reader = open(self.folder / "ngspice.err")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with gate or contextlib.nullcontext():
+            self.process = subprocess.Popen([ngspice(), "-p", "deck.sp"], cwd=self.folder, env=environment, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.errors, bufsize=1)
+            self.command(["set num_threads=1"])
+
+    def command(self, lines, gate=None, measures="$^"):
+        """Send lines and read up to the ready line; returns an Output of the deck's own lines and measures."""
+        if gate is None:
+            return self.exchange(lines, measures)
+        with gate:
+            return self.exchange(lines, measures)
+
+    def exchange(self, lines, measures):
+        output = Output()
+        sent = {line.strip() for line in lines}
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {READY}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SessionError(f"{self.folder}: ngspice no longer reads its input: {error}") from None
+        for raw in self.process.stdout:
+            self.log.write(raw)
+            line = raw.strip()
+            if line == READY:
+                break
+            # pipe mode echoes each command, after a prompt except at the start
+            if PROMPT.match(line) or line in sent:
+                continue
+            try:
+                classify(line, measures, output)
+            except SessionError as error:
+                raise SessionError(f"{self.folder}: {error}") from None
+        else:
+            raise SessionError(f"{self.folder}: ngspice ended with {self.process.wait()} before it was ready")
+        self.check_errors(output)
+        for fields in output.of("fail"):
+            raise SessionError(f"{self.folder}: " + " ".join(fields))
+        return output
+
+    def check_errors(self, output):
+        text = self.reader.read()
+        try:
+            check_stderr(text, output)
+        except SessionError as error:
+            raise SessionError(f"{self.folder}: {error}") from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except OSError:
+                pass
+        code = self.process.wait()
+        self.log.close()
+        self.errors.close()
+        try:
+            self.check_errors(Output())
+        finally:
+            self.reader.close()
+        if code != 0:
+            raise SessionError(f"{self.folder}: ngspice exited with {code}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+        self.errors.close()
+        self.reader.close()

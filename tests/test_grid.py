@@ -1,15 +1,15 @@
 """Refinement of the measured grid and the written grid"""
 
 import math
-import re
 import types
 
 import numpy as np
 import pytest
 
-from lirem import plan, session
+from lirem import plan
 from lirem.liberty import writer
 from lirem.measure import constraint, grid
+from standin import StandIn
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q".split()
@@ -28,59 +28,38 @@ NARROW = lambda x, y: 20 * u(x) + 150 * y + 6 * math.tanh((u(y) - u(0.15)) / 0.0
 NARROWER = lambda x, y: 20 * u(x) + 150 * y + 4 * math.tanh((u(y) - u(0.15)) / 0.06)  # noqa: E731
 
 
-def listed(deck, name, kind=float):
-    return [kind(value) for value in re.search(rf"^set {name} = \( (.*) \)$", deck, re.M)[1].split()]
+def stand_in(surface, cell, arc):
+    """A flop whose recovery (or removal) in ps is the surface at each slew pair."""
+    return StandIn(cell, (lambda x, y: -surface(x, y)) if arc == "recovery" else surface)
 
 
-def fake_session(surface, header, arc, runs):
-    """Stands in for ngspice: answers each point of a search deck from a surface of recovery or removal in ps."""
-    sense = 1 if arc == "recovery" else -1
-    per_ns = header.ramp(1.0, "rise") / 1e-12
-
-    def run(deck, folder, measures, progress=None):
-        points = zip(listed(deck, "ilist", int), listed(deck, "jlist", int), listed(deck, "rclist"), listed(deck, "rrlist"),
-                     listed(deck, "clist"), listed(deck, "hlist"), listed(deck, "mlist", int))
-        lines = []
-        for i, j, clock, release, centre, half, mode in points:
-            value = surface(clock / per_ns, release / per_ns)
-            passing = -value if arc == "recovery" else value
-            runs.append(mode)
-            if mode:
-                # the pass end lies on the pass side of the boundary exactly when the prediction is within half
-                verdict = "agree" if abs(passing - centre) <= half else "disagree"
-                lines.append((verdict, [str(i), str(j), "1", "0"]))
-            else:
-                lines.append(("point", [str(i), str(j), f"{passing:.6f}", f"{passing + sense * 0.05:.6f}", "8", "10", "-1"]))
-        lines.append(("done", ["0"]))
-        return session.Output(lines=lines)
-
-    return run
-
-
-def refine(surface, kit_inputs, tmp_path, arc="recovery"):
+def refine(surface, kit_inputs, tmp_path, arc="recovery", start=None):
     header, cell = kit_inputs
     job = plan.Job("hd", "tt", CELL, arc, plan.criterion("passfail"))
     context = types.SimpleNamespace(header=header, cell=cell, ports=PORTS, netlist="")
-    runs = []
-    rows, summary = constraint.run_job(job, context, tmp_path, run_session=fake_session(surface, header, arc, runs))
+    bench = stand_in(surface, cell, arc)
+    found = constraint.run_group([job], context, tmp_path, make_bench=lambda *arguments, **options: bench,
+                                 start={job: start} if start else None)
+    rows, summary = found[job]
     print(f"{summary['status']}: axes of {len(summary['axes'][0])} by {len(summary['axes'][1])}, "
-          f"{runs.count(0)} searches and {runs.count(1)} checks")
+          f"{summary['transients']} transients")
     return rows, summary
 
 
 def test_plane_gains_no_points(kit_inputs, tmp_path):
     rows, summary = refine(PLANE, kit_inputs, tmp_path)
     assert summary["status"] == "agrees"
-    assert summary["axes"] == [[0.01, 0.5, 1.5], [0.01, 0.5, 1.5]]
-    assert len(rows) == 9
+    # the kit's axes with their midpoints, which the refinement starts from
+    assert summary["axes"] == [constraint.halved([0.01, 0.5, 1.5])] * 2
+    assert len(rows) == 25
 
 
 def test_bend_gains_points_along_its_own_axis_only(kit_inputs, tmp_path):
     rows, summary = refine(BEND, kit_inputs, tmp_path)
     xs, ys = summary["axes"]
     assert summary["status"] == "agrees"
-    assert ys == [0.01, 0.5, 1.5]
-    added = [x for x in xs if x not in (0.01, 0.5, 1.5)]
+    assert ys == constraint.halved([0.01, 0.5, 1.5])
+    added = [x for x in xs if x not in constraint.halved([0.01, 0.5, 1.5])]
     near = [x for x in added if x < 0.2]
     assert len(near) >= 2 and len(near) > len(added) - len(near)
     on_grid = [row for row in rows if row[-1] == 1]
@@ -114,7 +93,7 @@ def test_midpoint_measured_in_an_earlier_round_is_not_searched_again(kit_inputs,
 def test_removal_is_refined_on_its_own_side(kit_inputs, tmp_path):
     rows, summary = refine(lambda x, y: -PLANE(x, y), kit_inputs, tmp_path, arc="removal")
     assert summary["status"] == "agrees"
-    assert rows[0][2] == pytest.approx(-PLANE(0.01, 0.01) * 1e-3, abs=1e-6)
+    assert rows[0][2] == pytest.approx(-PLANE(0.01, 0.01) * 1e-3, abs=constraint.RESOLUTION_PS * 1e-3)
 
 
 # Written grid
@@ -157,15 +136,12 @@ def test_candidates_are_geometric_midpoints_and_centres():
 
 
 def test_refinement_from_a_start_grid_keeps_it(kit_inputs, tmp_path):
-    header, cell = kit_inputs
-    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("passfail"))
-    context = types.SimpleNamespace(header=header, cell=cell, ports=PORTS, netlist="")
     start = [[0.01, 0.1, 0.5, 1.5], [0.01, 0.5, 0.9, 1.5]]
-    rows, summary = constraint.run_job(job, context, tmp_path, run_session=fake_session(PLANE, header, "recovery", []), start=start)
+    rows, summary = refine(PLANE, kit_inputs, tmp_path / "start", start=start)
     assert summary["start_axes"] == start and summary["kit_axes"] == [[0.01, 0.5, 1.5]] * 2
     assert summary["status"] == "agrees" and summary["axes"] == start
     with pytest.raises(plan.PlanError, match="must hold the kit's index values"):
-        constraint.run_job(job, context, tmp_path, run_session=fake_session(PLANE, header, "recovery", []), start=[[0.01, 1.5], [0.01, 1.5]])
+        refine(PLANE, kit_inputs, tmp_path / "short", start=[[0.01, 1.5], [0.01, 1.5]])
 
 
 def test_trim_keeps_the_midpoints_that_miss_most_in_either_order():

@@ -55,7 +55,7 @@ class FakeKind:
 def fake(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     runs = []
-    monkeypatch.setitem(measure.KINDS, "recovery", FakeKind)
+    monkeypatch.setitem(measure.KINDS, "delay", FakeKind)
     monkeypatch.setattr(measure, "Context", lambda job: types.SimpleNamespace(
         header=kit.Header({"a": 1}), cell={}, netlist=".subckt x a\n.ends\n", ports=["a"]))
     monkeypatch.setattr(session, "run", lambda deck, folder, measures, progress=None: runs.append(folder) or session.Output())
@@ -63,7 +63,7 @@ def fake(monkeypatch, tmp_path):
 
 
 def test_result_is_reused_only_with_its_digest(fake):
-    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("pushout"))
+    job = plan.Job("hd", "tt", CELL, "delay")
     measure.run(job)
     measure.run(job)
     assert len(fake) == 1
@@ -77,11 +77,37 @@ def test_result_is_reused_only_with_its_digest(fake):
 
 
 def test_result_without_digest_is_measured_again(fake):
-    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("passfail"))
+    job = plan.Job("hd", "tt", CELL, "delay")
     measure.run(job)
     (job.folder / "digest").unlink()
     measure.run(job)
     assert len(fake) == 2
+
+
+def test_constraint_tables_of_a_cell_are_reused_only_together(monkeypatch, tmp_path, kit_inputs):
+    from lirem.measure import constraint
+    monkeypatch.chdir(tmp_path)
+    header, cell = kit_inputs
+    monkeypatch.setattr(measure, "Context", lambda job: types.SimpleNamespace(
+        header=header, cell=cell, netlist=".subckt x a\n.ends\n", ports="CLK D RESET_B VGND VNB VPB VPWR Q".split()))
+    groups = []
+
+    def run_group(jobs, context, folder, **options):
+        groups.append(sorted(job.label() for job in jobs))
+        return {job: ([[0.01, 0.01, 0.1, 100.0, 100.05, 5, 7, -1.0, "round0", 1]],
+                      {"status": "agrees", "axes": [[0.01], [0.01]], "worst_miss_ps": 0.0, "transients": 7}) for job in jobs}
+
+    monkeypatch.setattr(constraint, "run_group", run_group)
+    jobs = [plan.Job("hd", "tt", CELL, arc, plan.criterion(name)) for arc in plan.CONSTRAINT_ARCS for name in ("passfail", "pushout")]
+    measure.run_constraints(jobs)
+    measure.run_constraints(jobs)
+    assert len(groups) == 1 and len(groups[0]) == 4
+    (jobs[1].folder / "digest").unlink()
+    measure.run_constraints(jobs)
+    assert len(groups) == 2
+    # a table measured alone shares no runs, so the group's results do not stand for it
+    measure.run_constraints(jobs[:1])
+    assert len(groups) == 3 and groups[-1] == [jobs[0].label()]
 
 
 def test_missing_result_fails(tmp_path):

@@ -2,10 +2,10 @@
 
 import pytest
 
-from lirem import kit, netlist, plan, session
+from lirem import kit, netlist, plan
 from lirem.measure import constraint
 
-POINT = [(0, 0, 0.01, 0.01)]
+POINT = (0.01, 0.01)
 
 
 @pytest.fixture(scope="module")
@@ -33,14 +33,13 @@ def search(cells, tmp_path_factory):
             limits = {"step_ps": step_ps}
             if window:
                 limits.update(lead_ps=window[0], tail_ps=window[1])
-            deck, points, _ = constraint.render(job, header, cell, "cell.spice", ports, points=[point] if point else POINT,
-                                                method=method, limits=limits)
             folder = tmp_path_factory.mktemp("run")
             (folder / "cell.spice").write_text(text)
-            output = session.run(deck, folder, constraint.MEASURES)
-            row = constraint.rows(job, header, output, points)[0]
-            print(f"{kit_name} {arc} {criterion} {method or 'default'} at {step_ps} ps: {row[2] * 1e3:.3f} ps, {row[6]} transients")
-            done[key] = row
+            (request,) = constraint.search_points(job, header, cell, "cell.spice", ports, [point or POINT], folder, method=method,
+                                                  limits=limits)
+            value = constraint.value_of(job, header, request)
+            print(f"{kit_name} {arc} {criterion} {method or 'default'} at {step_ps} ps: {value * 1e3:.3f} ps, {request.runs} transients")
+            done[key] = (value, request.reference)
         return done[key]
 
     return run
@@ -49,32 +48,32 @@ def search(cells, tmp_path_factory):
 def test_passfail_recovery_is_minus_removal(search):
     recovery = search("hd", "recovery", "passfail")
     removal = search("hd", "removal", "passfail")
-    assert abs(recovery[2] + removal[2]) * 1e3 <= 0.2
+    assert abs(recovery[0] + removal[0]) * 1e3 <= 0.2
 
 
 def test_step_of_0p7_ps_agrees_with_1_ps(search):
     coarse = search("hd", "recovery", "passfail", step_ps=1.0)
     fine = search("hd", "recovery", "passfail", step_ps=0.7)
-    assert abs(coarse[2] - fine[2]) * 1e3 <= 0.2
+    assert abs(coarse[0] - fine[0]) * 1e3 <= 0.2
 
 
 @pytest.mark.parametrize("kit_name", kit.KITS)
 def test_secant_and_bisection_agree(search, kit_name):
     secant = search(kit_name, "recovery", "pushout", method="secant")
     bisection = search(kit_name, "recovery", "pushout", method="bisection")
-    assert abs(secant[2] - bisection[2]) * 1e3 <= 0.1
+    assert abs(secant[0] - bisection[0]) * 1e3 <= 0.1
 
 
 def test_short_window_agrees_with_a_long_one(search):
     # the slowest point, where the pushout boundary is flattest
-    slow = (2, 2, 1.5, 1.5)
+    slow = (1.5, 1.5)
     short = search("hd", "recovery", "pushout", point=slow)
     long = search("hd", "recovery", "pushout", point=slow, window=(1000.0, 3000.0))
-    assert abs(short[2] - long[2]) * 1e3 <= 0.1
+    assert abs(short[0] - long[0]) * 1e3 <= 0.1
 
 
 def test_reference_follows_the_clock_ramp_alone(search):
-    fast_release = search("hd", "recovery", "pushout", point=(2, 0, 1.5, 0.01))
-    slow_release = search("hd", "recovery", "pushout", point=(2, 2, 1.5, 1.5))
-    print(f"references {fast_release[7]} and {slow_release[7]} ps")
-    assert fast_release[7] == slow_release[7]
+    fast_release = search("hd", "recovery", "pushout", point=(1.5, 0.01))
+    slow_release = search("hd", "recovery", "pushout", point=(1.5, 1.5))
+    print(f"references {fast_release[1]} and {slow_release[1]} ps")
+    assert fast_release[1] == slow_release[1]

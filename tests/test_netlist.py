@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from lirem import kit, netlist, plan, session
+from lirem import kit, netlist, plan
 from lirem.measure import constraint
 
 CASES = Path(__file__).parent / "cases"
@@ -153,9 +153,8 @@ def test_converted_hd_cdl_gives_the_spice_recovery(tmp_path):
         (folder / "cell.spice").write_text(texts[label])
         job = plan.Job("hd", "tt", HD_CELL, "recovery", plan.criterion(criterion))
         ports = netlist.ports(netlist.subckt_lines(texts[label], HD_CELL))
-        deck, points, _ = constraint.render(job, header, cell, "cell.spice", ports, points=[(0, 0, 0.01, 0.01)])
-        row = constraint.rows(job, header, session.run(deck, folder, constraint.MEASURES), points)[0]
-        return row[2] * header.time_unit / 1e-12
+        (request,) = constraint.search_points(job, header, cell, "cell.spice", ports, [(0.01, 0.01)], folder)
+        return constraint.value_of(job, header, request) * header.time_unit / 1e-12
 
     tasks = [(label, criterion) for criterion in ("passfail", "pushout") for label in texts]
     with ThreadPoolExecutor(2) as pool:

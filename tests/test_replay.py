@@ -2,40 +2,36 @@
 
 import json
 import math
-import re
 import shutil
 
 import pytest
 
-from lirem import kit, plan, session
+from lirem import kit, plan
+from lirem.measure import constraint, search
 from lirem.prove import replay
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 CHOSEN = plan.criterion("passfail")
 
 
-def listed(deck, name, kind=float):
-    return [kind(value) for value in re.search(rf"^set {name} = \( (.*) \)$", deck, re.M)[1].split()]
+def fake_search(shifts, runs, drop=False):
+    """Stands in for the direct search: each point's result lies its shift (ps of the constraint) off the seed,
+    which is the library's reading, so the replay's error is minus the shift."""
 
-
-def fake_session(shifts, runs, drop=False, garble=False):
-    """Stands in for ngspice: each point's result lies its shift (ps of the constraint) off the seed, which is
-    the library's reading, so the replay's error is minus the shift."""
-
-    def run(deck, folder, measures, progress=None):
-        lines = []
-        for number, (i, j, centre) in enumerate(zip(listed(deck, "ilist", int), listed(deck, "jlist", int), listed(deck, "clist"))):
-            runs.append((i, j))
+    def measure_points(job, header, cell, netlist_file, ports, points, folder, seeds=None, **options):
+        found = []
+        for number, point in enumerate(points):
+            runs.append(number)
             if drop and number == 0:
                 continue
             # recovery: the pass end skew is minus the constraint
-            passing = centre - shifts.get(i, 0.0)
-            text = f"{passing:.6f}" if not garble else "1.2.3"
-            lines.append(("point", [str(i), str(j), text, f"{passing + 0.05:.6f}", "6", "8", "200"]))
-        lines.append(("done", ["0"]))
-        return session.Output(lines=lines)
+            passing = seeds[number][0] - shifts.get(number, 0.0)
+            request = search.Request(constraint.verdict_of(job), "search", *seeds[number])
+            request.outcome = (passing, passing + 0.05)
+            found.append(request)
+        return found
 
-    return run
+    return measure_points
 
 
 def committed():
@@ -50,7 +46,7 @@ def committed():
 def replay_with(shifts, tmp_path, **options):
     committed()
     runs = []
-    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path, fake_session(shifts, runs, **options))
+    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path, measure_points=fake_search(shifts, runs, **options))
     return found, runs
 
 
@@ -63,13 +59,8 @@ def test_library_moved_by_2p1_ps_fails_and_by_1p9_ps_passes(tmp_path):
 
 
 def test_missing_direct_run_fails(tmp_path):
-    with pytest.raises(plan.PlanError, match="missing from the session"):
+    with pytest.raises(replay.ReplayError, match="3 results for 4 points"):
         replay_with({}, tmp_path, drop=True)
-
-
-def test_garbled_direct_result_fails(tmp_path):
-    with pytest.raises(ValueError):
-        replay_with({}, tmp_path, garble=True)
 
 
 def test_points_lie_off_every_grid_line_and_in_the_last_intervals():
@@ -146,7 +137,8 @@ def test_missing_arc_without_a_reason_fails(tmp_path, monkeypatch):
     library = copy_committed(tmp_path, monkeypatch)
     delete_arc(library, "recovery_rising")
     with pytest.raises(replay.ReplayError, match="its record gives no reason"):
-        replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run", fake_session({}, []))
+        replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
+                                      measure_points=fake_search({}, []))
 
 
 def test_missing_arc_with_its_reason_is_passed_over(tmp_path, monkeypatch):
@@ -156,7 +148,8 @@ def test_missing_arc_with_its_reason_is_passed_over(tmp_path, monkeypatch):
     grids[CELL]["recovery_rising"]["left_out"] = "the replay misses by 2.3 ps at (0.03, 1.2) ns"
     plan.grids_path(library).write_text(json.dumps(grids))
     runs = []
-    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run", fake_session({}, runs))
+    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
+                                      measure_points=fake_search({}, runs))
     assert found[0]["omitted"] and not runs
 
 
@@ -164,7 +157,8 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
     from lirem.liberty import writer
     library = copy_committed(tmp_path, monkeypatch)
     runs = []
-    entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run", fake_session({0: 2.3}, runs))
+    entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
+                                      measure_points=fake_search({0: 2.3}, runs))
     [path] = replay.write_records(entries, [], "full")
     record = json.loads(path.read_text())["cells"][CELL]["tables"]["recovery_rising"]
     print(f"recorded worst {record['worst_error_ps']:.2f} ps, pass {record['pass']}")
@@ -178,7 +172,8 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
     assert tables["removal"] is not None
 
     # a replay within its bound keeps the table
-    entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "within", fake_session({0: 1.9}, runs))
+    entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "within",
+                                      measure_points=fake_search({0: 1.9}, runs))
     replay.write_records(entries, [], "full")
     within = writer.replayed_tables("hd", "tt", CHOSEN, CELL)
     assert within["recovery_rising"]["pass"] is True and within["recovery_rising"]["worst_error_ps"] == pytest.approx(1.9)

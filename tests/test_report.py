@@ -78,7 +78,6 @@ def test_left_out_arc_reads_left_out(tmp_path, monkeypatch):
     grids.write_text(json.dumps(records))
     monkeypatch.setattr(plan, "COMMITTED", tmp_path / "lib")
     monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
-    monkeypatch.setattr(report, "checks_of", lambda job, rows: 0)
     report.write(arguments())
     written = (tmp_path / "reports" / "dfrtp_1_tt.md").read_text()
     offsets = written[written.index("Each constraint offset"):].split("\n\n")[1]

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from lirem import kit, plan, session
-from lirem.measure import constraint
+from lirem import kit, plan
+from lirem.measure import constraint, search
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q".split()
-POINT = (0, 0, 0.01, 0.01)
+POINT = (0.01, 0.01)
 
 
 def level(value):
@@ -34,17 +34,19 @@ def verdicts(monkeypatch, kit_inputs, tmp_path):
         folder.mkdir()
         (folder / "flop.spice").write_text(text)
 
-        # run both seed ends of a checked point, so that no search follows
+        # run both ends of a bracket around the output's fixed edge, and the reference
         job = plan.Job("hd", "tt", CELL, arc, plan.criterion(criterion))
-        deck, _, _ = constraint.render(job, header, dict(cell, name="verdict_flop"), str(folder / "flop.spice"), PORTS,
-                                       points=[POINT], seeds={POINT[:2]: (0.0, 100.0)}, checks={POINT[:2]})
-        output = session.run(deck, folder / "session", constraint.MEASURES)
+        bench = constraint.Bench(header, dict(cell, name="verdict_flop"), str(folder / "flop.spice"), PORTS)
+        verdict = constraint.verdict_of(job)
+        simulator = bench.start(folder / "session")
+        clock_ramp, release_ramp = bench.ramps(*POINT)
+        runs = [bench.run(simulator, clock_ramp, release_ramp, skew) for skew in (-100.0, 100.0)]
+        reference = bench.reference(simulator, clock_ramp) if verdict.uses_reference else None
+        simulator.close()
 
         # read the verdicts
-        steps = [fields for fields in output.of("step") if fields[2] != "0"]
-        reference = [fields[2] for fields in output.of("reference")]
-        found = [int(float(fields[4])) for fields in steps]
-        print(f"{arc} {criterion} {shape}: ok {found}, delay {steps[0][5]}, glitch {steps[0][6]}, reference {reference}")
+        found = [int(search.judge(verdict, run, reference)[0]) for run in runs]
+        print(f"{arc} {criterion} {shape}: ok {found}, delay {runs[0].delay}, glitch {runs[0].peak}, reference {reference}")
         return found
 
     return run

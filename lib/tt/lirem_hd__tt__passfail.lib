@@ -181,46 +181,46 @@ library ("lirem_hd__tt_025C_1v80__passfail") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_15_14_1") {
-                    index_1("0.01, 0.0385658345, 0.0769315608, 0.1203322578, 0.1707862251, 0.2303454192, 0.3029310182, 0.3916148368, 0.5, 0.6155712054, 0.746159532, 0.8950494202, 1.066120145, 1.2640892181, 1.5");
-                    index_2("0.01, 0.026070509, 0.0486003736, 0.0878527022, 0.1537810639, 0.2829968793, 0.3939300739, 0.5, 0.6173042904, 0.7551212796, 0.9128195406, 1.0892877401, 1.2835216197, 1.5");
-                    values("-0.171204, -0.1724667925, -0.1770497876, -0.1882305157, -0.2099344942, -0.2554208711, -0.2931736205, -0.326966, -0.3618247675, -0.400271131, -0.4417885785, -0.4857981273, -0.5318069417, -0.580579", \
-                        "-0.1810722598, -0.1823271356, -0.1869014011, -0.1980972205, -0.2198530774, -0.2652930643, -0.3029339491, -0.3366169666, -0.3713674599, -0.4097054357, -0.4511210492, -0.4950400072, -0.5409720503, -0.5896809011", \
-                        "-0.1930522857, -0.1943022785, -0.1988737407, -0.210076381, -0.2318354302, -0.2771441781, -0.314600637, -0.3480922432, -0.3826297596, -0.4207215466, -0.4618635441, -0.5054877596, -0.5511093076, -0.5994882936", \
-                        "-0.2043238275, -0.2055760303, -0.210156891, -0.2213755996, -0.2431224497, -0.28824526, -0.3254856261, -0.3587756252, -0.393107636, -0.4309768552, -0.4718826313, -0.5152603488, -0.5606277506, -0.6087405996", \
-                        "-0.2150655167, -0.2163221522, -0.2209129616, -0.232146467, -0.2538763563, -0.298796033, -0.3358120613, -0.3689025869, -0.4030411253, -0.440710291, -0.4814122413, -0.5245845429, -0.5697462229, -0.6176488186", \
-                        "-0.2253695201, -0.2266290849, -0.2312212893, -0.2424583314, -0.2641699087, -0.3088953176, -0.3456954749, -0.3785946926, -0.4125488329, -0.4500293356, -0.4905417982, -0.5335262779, -0.5785031469, -0.6262202346", \
-                        "-0.2355172201, -0.2367786454, -0.2413649856, -0.2525949567, -0.2742834463, -0.3188136244, -0.3553979225, -0.3881062412, -0.4218767621, -0.4591699517, -0.4994949909, -0.5422944902, -0.5870901714, -0.6346262381", \
-                        "-0.2454909416, -0.2467556154, -0.2513354478, -0.2625536806, -0.2842078316, -0.3285208653, -0.3648761755, -0.3973863571, -0.4309697654, -0.4680742009, -0.5082110198, -0.5508241967, -0.5954359526, -0.6427861948", \
-                        "-0.255248, -0.2565198089, -0.2610992299, -0.2723071095, -0.2939091318, -0.3379622126, -0.3740625221, -0.40636, -0.4397489183, -0.4766608187, -0.5166062405, -0.5590280493, -0.6034472412, -0.650598", \
-                        "-0.2636094353, -0.2648918065, -0.2694792541, -0.2806816996, -0.3022176698, -0.3459909238, -0.3818351424, -0.4139270534, -0.4471346481, -0.483870958, -0.5236424344, -0.5658881821, -0.6101261748, -0.6570839014", \
-                        "-0.2711306981, -0.2724239512, -0.2770210843, -0.2882149116, -0.3096664629, -0.3531257887, -0.3886959581, -0.4205732604, -0.4535959663, -0.4901563024, -0.5297546858, -0.5718247916, -0.6158803639, -0.6626413054", \
-                        "-0.2777858581, -0.2790869735, -0.2836887913, -0.2948630739, -0.3162094272, -0.3593195187, -0.3945944032, -0.4262435832, -0.4590721226, -0.4954498751, -0.5348704995, -0.5767614958, -0.6206317436, -0.6671930111", \
-                        "-0.283515667, -0.2848187924, -0.289414692, -0.300551803, -0.3217694644, -0.3644928534, -0.3994478972, -0.4308514175, -0.4634716287, -0.4996549857, -0.538888632, -0.5805938688, -0.624274519, -0.6706339302", \
-                        "-0.2882301736, -0.2895267616, -0.294100852, -0.3051766809, -0.3262390118, -0.3685352429, -0.4031423143, -0.4342786503, -0.4666717284, -0.5026440327, -0.5416772933, -0.5831872261, -0.626672788, -0.6728288452", \
-                        "-0.291869, -0.2931472011, -0.2976769922, -0.3086583389, -0.3295307882, -0.3713452975, -0.4055639914, -0.436401, -0.4685378696, -0.5042724624, -0.5430829925, -0.5843807467, -0.6276602935, -0.673608");
+                    index_1("0.01, 0.0396579531, 0.0782253544, 0.1218020806, 0.1721650115, 0.2314914535, 0.3037279577, 0.3919847422, 0.5, 0.615517387, 0.7460219508, 0.8948172721, 1.0658342085, 1.263853982, 1.5");
+                    index_2("0.01, 0.0259441345, 0.0483868809, 0.0874959548, 0.1539176536, 0.2828015528, 0.3938875519, 0.5, 0.6173606997, 0.7552328249, 0.9129721987, 1.0894376158, 1.2836182011, 1.5");
+                    values("-0.171203614, -0.1724324244, -0.1770014056, -0.1881622985, -0.2100241027, -0.2553711296, -0.2931659229, -0.326965333, -0.3618361538, -0.4002944129, -0.4418204896, -0.4858285701, -0.5318256208, -0.580578614", \
+                        "-0.181437457, -0.1826732089, -0.1872371754, -0.1983957727, -0.2202717061, -0.2655665165, -0.3032739617, -0.3369862577, -0.371765552, -0.4101235964, -0.4515436127, -0.4954423523, -0.5413286444, -0.589968058", \
+                        "-0.1933975346, -0.1946299512, -0.1991950774, -0.2103643469, -0.2322415033, -0.2773988623, -0.3149152853, -0.3484282683, -0.3829851585, -0.4210903709, -0.4622381089, -0.5058550305, -0.5514572737, -0.5998086405", \
+                        "-0.2046489294, -0.2058928824, -0.2104549067, -0.2216275745, -0.2435165368, -0.2884976608, -0.3257818551, -0.3590813356, -0.3934273172, -0.4313089987, -0.4722216818, -0.5155933949, -0.560941391, -0.6090240213", \
+                        "-0.2153195571, -0.2165805303, -0.2211389724, -0.2323105741, -0.2542069168, -0.2989992139, -0.3360474371, -0.3691402495, -0.4032923824, -0.4409765645, -0.4816862989, -0.5248482271, -0.5699785456, -0.6178294676", \
+                        "-0.225534478, -0.2268094451, -0.2313674107, -0.2425367655, -0.2644226114, -0.3090281367, -0.3458592074, -0.3787606339, -0.4127302916, -0.4502283133, -0.4907498093, -0.5337225472, -0.5786632003, -0.6263195576", \
+                        "-0.2355887548, -0.2368754837, -0.2414357776, -0.2526003914, -0.2744553333, -0.3188672582, -0.3554904225, -0.3882063827, -0.421994779, -0.4593063839, -0.4996415354, -0.5424318867, -0.5871963339, -0.6346797572", \
+                        "-0.2454811012, -0.246782057, -0.2513453431, -0.2624991904, -0.2843055543, -0.3285035867, -0.3649110448, -0.397436352, -0.431038625, -0.4681595974, -0.5083057676, -0.5509133005, -0.5955036374, -0.6428190001", \
+                        "-0.255187989, -0.2565104421, -0.2610751906, -0.2722086076, -0.2939514966, -0.3379018457, -0.3740687354, -0.406387208, -0.4397926664, -0.4767151603, -0.5166655197, -0.5590828512, -0.6034899998, -0.650625489", \
+                        "-0.263544897, -0.2648939975, -0.2694571532, -0.2805623877, -0.302237465, -0.3459296037, -0.3818507111, -0.4139648734, -0.4471830465, -0.483920746, -0.5236892943, -0.5659276393, -0.6101579366, -0.657113713", \
+                        "-0.2710679015, -0.272441428, -0.2769999234, -0.2880713031, -0.3096664505, -0.3530692809, -0.388723182, -0.4206213184, -0.4536473364, -0.4901992051, -0.5297860164, -0.5718442741, -0.6158938257, -0.6626619597", \
+                        "-0.2777276433, -0.2791151683, -0.2836658802, -0.2947003591, -0.3161977469, -0.3592714233, -0.3946328882, -0.4262998712, -0.4591248275, -0.495485638, -0.5348873647, -0.5767624602, -0.6206272518, -0.6672018145", \
+                        "-0.2834623077, -0.2848463152, -0.2893859527, -0.3003825111, -0.3217589996, -0.3644551219, -0.3994949499, -0.430912381, -0.4635238267, -0.4996848287, -0.5388952973, -0.5805825154, -0.6242583605, -0.6706348987", \
+                        "-0.2881781075, -0.2895342066, -0.2940592161, -0.3050186032, -0.3262456194, -0.3685067619, -0.4031914265, -0.4343375445, -0.4667196265, -0.5026688112, -0.5416792914, -0.5831724519, -0.6266550069, -0.6728303526", \
+                        "-0.291809083, -0.2931040278, -0.297610072, -0.308534063, -0.3295728824, -0.3713203808, -0.4056028624, -0.436445802, -0.4685737532, -0.5042909453, -0.5430856758, -0.584372914, -0.627653557, -0.673621583");
                 }
                 timing_type : "recovery_rising";
             }
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_15_14_1") {
-                    index_1("0.01, 0.044729075, 0.0843503792, 0.1285826332, 0.1786444279, 0.2371041667, 0.3081019686, 0.3945664354, 0.5, 0.6156205827, 0.7462412727, 0.8951330001, 1.0661529618, 1.2640580898, 1.5");
-                    index_2("0.01, 0.025254258, 0.0486194287, 0.0893005532, 0.1563038949, 0.2824070255, 0.3897532332, 0.5, 0.6193943553, 0.7586862882, 0.9168672434, 1.0927869377, 1.2856038703, 1.5");
-                    values("0.171265, 0.1723614281, 0.1771683601, 0.1887567333, 0.2108716577, 0.2554741648, 0.29199091, 0.327026, 0.3624298612, 0.4012471924, 0.442876488, 0.4867490361, 0.5324284008, 0.580737", \
-                        "0.1833164452, 0.1843921214, 0.1891918734, 0.2007734936, 0.2228755033, 0.2674543525, 0.3038578399, 0.3387453888, 0.3740084145, 0.4126751964, 0.4541363359, 0.4978179196, 0.5432806797, 0.5913397876", \
-                        "0.1951610082, 0.1962588253, 0.2010519935, 0.2126348718, 0.2347374103, 0.279197904, 0.3154104218, 0.3500880053, 0.3851436259, 0.4235904474, 0.4648212612, 0.5082640252, 0.5534807515, 0.6012813834", \
-                        "0.2062426799, 0.2073716062, 0.2121590244, 0.2237446147, 0.2458501807, 0.29014602, 0.3261460629, 0.3606066339, 0.3954469362, 0.4336657931, 0.4746616334, 0.517866681, 0.5628456079, 0.6104042548", \
-                        "0.2166089012, 0.2177607944, 0.2225432258, 0.2341295981, 0.2562349981, 0.3003425645, 0.33613292, 0.3703925127, 0.4050344457, 0.4430432803, 0.4838230936, 0.5268103578, 0.5715723802, 0.6189114004", \
-                        "0.2264938626, 0.2276521363, 0.2324302046, 0.2440134131, 0.2661117694, 0.3100147599, 0.345606274, 0.3796885875, 0.4141578333, 0.4519837381, 0.4925743793, 0.5353692934, 0.579937719, 0.6270783993", \
-                        "0.2362474602, 0.2374011468, 0.2421751843, 0.2537503009, 0.2758309734, 0.3195072183, 0.3548996456, 0.388814478, 0.4231229864, 0.4607793675, 0.5011948705, 0.5438114454, 0.5881998296, 0.6351553073", \
-                        "0.2458612617, 0.247009939, 0.2517801003, 0.263341564, 0.2853899745, 0.3288151315, 0.3639982412, 0.3977406525, 0.4318853339, 0.4693709423, 0.5096126243, 0.5520551119, 0.5962707431, 0.6430515672", \
-                        "0.255309, 0.256463133, 0.2612293967, 0.2727709937, 0.294768494, 0.3379162999, 0.3728698756, 0.40642, 0.4403825218, 0.4776812813, 0.5177376495, 0.560000558, 0.6040445947, 0.650659", \
-                        "0.2636695926, 0.2648436436, 0.2696064687, 0.2811235847, 0.3030551512, 0.3459243198, 0.3806440051, 0.4139919911, 0.4477630036, 0.4848682151, 0.52473749, 0.566825332, 0.6107092027, 0.6571761976", \
-                        "0.2711936009, 0.2723915772, 0.2771523281, 0.2886377062, 0.3104859945, 0.3530536172, 0.3875237574, 0.4206557724, 0.454223716, 0.4911257289, 0.5308008671, 0.5727095287, 0.6164320976, 0.6627534988", \
-                        "0.2778519029, 0.27906715, 0.2838282096, 0.2952721348, 0.3170179062, 0.3592457435, 0.3934453716, 0.4263489127, 0.4597051651, 0.4963967974, 0.5358710625, 0.5775934319, 0.6211466296, 0.6673127965", \
-                        "0.2835829404, 0.2847998966, 0.2895645658, 0.3009549761, 0.3225767656, 0.3644128654, 0.3983160533, 0.4309793419, 0.464117449, 0.5005933638, 0.5398601248, 0.5813864958, 0.6247564228, 0.6707481504", \
-                        "0.2882964919, 0.2894912332, 0.2942637361, 0.3055860922, 0.3270597416, 0.3684383926, 0.4020140279, 0.4344255741, 0.4673408212, 0.5035971782, 0.5426497298, 0.583967843, 0.6271350581, 0.6729241361", \
-                        "0.291931, 0.2930694497, 0.2978553472, 0.309090358, 0.330384482, 0.3712130029, 0.4044162563, 0.436559, 0.4692435461, 0.5052732708, 0.5441000678, 0.585190172, 0.6281244785, 0.673668");
+                    index_1("0.01, 0.0441489602, 0.0837545254, 0.1279986158, 0.1781824153, 0.2367511817, 0.3079405306, 0.3945962531, 0.5, 0.6156258085, 0.7463971395, 0.8954104522, 1.0665025805, 1.2643648276, 1.5");
+                    index_2("0.01, 0.0252823771, 0.0482766539, 0.0882027276, 0.1543574485, 0.2808776373, 0.3890723158, 0.5, 0.6189029688, 0.7577661018, 0.9157655272, 1.0918073791, 1.2850113658, 1.5");
+                    values("0.171264649, 0.1723936648, 0.1770549061, 0.1884759184, 0.2102504874, 0.2549113797, 0.2917611015, 0.327062989, 0.3623478262, 0.4010596749, 0.4426417884, 0.4865314336, 0.5322753359, 0.58067627", \
+                        "0.1831452867, 0.1842284255, 0.1889617358, 0.2002411883, 0.2220326813, 0.2667445955, 0.3034657877, 0.3385924443, 0.3737171852, 0.4122699452, 0.453689869, 0.4974109081, 0.5429774228, 0.5911861057", \
+                        "0.1950087832, 0.1961027042, 0.2008349902, 0.2121021975, 0.2339001342, 0.2785201553, 0.3150370922, 0.3499362224, 0.3848542015, 0.4231983186, 0.4644024581, 0.5078965474, 0.5532222298, 0.6011683224", \
+                        "0.206107125, 0.2072295835, 0.2119394348, 0.2232372984, 0.2450350565, 0.2894936873, 0.325789452, 0.3604623821, 0.3951711025, 0.4333003828, 0.474281883, 0.5175439121, 0.5626270231, 0.6103132518", \
+                        "0.2165070259, 0.2176548199, 0.2223491074, 0.233672519, 0.2554659728, 0.2997315802, 0.3358135846, 0.3702818009, 0.4047947438, 0.4427185712, 0.4834877164, 0.5265327284, 0.5713956098, 0.6188539313", \
+                        "0.2264166408, 0.227575954, 0.2322760619, 0.2435947951, 0.2653804493, 0.3094372559, 0.3453217216, 0.3796136345, 0.4139492592, 0.4516816934, 0.4922542134, 0.5351042569, 0.5797783096, 0.6270523547", \
+                        "0.2362008778, 0.2373623736, 0.2420822654, 0.2533730582, 0.2751432146, 0.3189685235, 0.354658726, 0.3887878436, 0.4229536275, 0.460499377, 0.5008815395, 0.5435477186, 0.5880509898, 0.6351676477", \
+                        "0.2458380412, 0.247001873, 0.2517396469, 0.2629979765, 0.2847389783, 0.3283044692, 0.3637914809, 0.3977560048, 0.4317504384, 0.4691083294, 0.5093003573, 0.5517850172, 0.596122378, 0.6430894307", \
+                        "0.255285645, 0.2564616893, 0.2611991467, 0.272439776, 0.2941319366, 0.3374040892, 0.3726669115, 0.406449708, 0.440262435, 0.4774256604, 0.5174219804, 0.5597188686, 0.6038820315, 0.650687989", \
+                        "0.2636502268, 0.2648510139, 0.269562975, 0.2808107707, 0.3024366864, 0.3454077637, 0.3804382489, 0.4140289574, 0.4476603715, 0.4846360289, 0.5244449872, 0.5665593617, 0.6105475534, 0.6571835311", \
+                        "0.2711851446, 0.2724134553, 0.2770879836, 0.2883492967, 0.3098907406, 0.3525397496, 0.3873173737, 0.4206972714, 0.4541391976, 0.490925333, 0.5305469126, 0.5724772026, 0.6162848622, 0.6627394514", \
+                        "0.2778483185, 0.2790967593, 0.2837352007, 0.2949979247, 0.3164364893, 0.3587362607, 0.3932346359, 0.4263823962, 0.4596237303, 0.496215326, 0.535647258, 0.5773911257, 0.6210138083, 0.6672788928", \
+                        "0.2835784356, 0.2848311187, 0.2894456033, 0.3006822486, 0.3219986557, 0.3639158274, 0.3981026974, 0.4309939761, 0.4640207197, 0.5004099773, 0.5396479708, 0.5812022591, 0.6246361504, 0.6707058726", \
+                        "0.2882850488, 0.2895181021, 0.2941306139, 0.3052992946, 0.3264728682, 0.3679676641, 0.4018046446, 0.4344117141, 0.467206948, 0.5033834666, 0.5424214136, 0.5837822348, 0.6270240297, 0.6728943895", \
+                        "0.291906739, 0.2930866186, 0.2977300532, 0.3087708716, 0.3297753507, 0.3707907168, 0.404223963, 0.436508302, 0.4690465354, 0.5049924611, 0.5438180963, 0.5849767319, 0.6280195531, 0.673684083");
                 }
                 timing_type : "removal_rising";
             }

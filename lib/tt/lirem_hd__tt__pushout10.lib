@@ -41,11 +41,11 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
     }
-    lu_table_template ("vio_16_9_1") {
+    lu_table_template ("vio_17_11_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
     cell ("sky130_fd_sc_hd__dfrtp_1") {
         area : 25.024;
@@ -186,25 +186,26 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
             rise_capacitance : 0.0018543667;
             timing () {
                 related_pin : "CLK";
-                rise_constraint ("vio_16_9_1") {
-                    index_1("0.01, 0.0514870711, 0.08068649, 0.112923213, 0.1506002093, 0.1947950235, 0.2489812183, 0.3177495202, 0.4012417862, 0.5, 0.6095861391, 0.7359833258, 0.8826725403, 1.0540157061, 1.2556361805, 1.5");
-                    index_2("0.01, 0.0326821518, 0.0873001978, 0.1373586391, 0.1987819314, 0.297842726, 0.5, 0.8054381776, 1.5");
-                    values("-0.0947176, -0.088490795, -0.0765857108, -0.063188495, -0.0440945716, -0.0106700224, 0.0609444, 0.1713762317, 0.423811", \
-                        "-0.111647648, -0.1054105882, -0.0933857697, -0.0804686117, -0.0624077975, -0.0301320734, 0.0388265141, 0.145171425, 0.3886200433", \
-                        "-0.1223353742, -0.1160971418, -0.1040118927, -0.091352676, -0.0738696727, -0.0422705317, 0.0250994655, 0.1290903724, 0.3671171437", \
-                        "-0.1323446481, -0.1261077779, -0.1139732887, -0.1015372479, -0.084539939, -0.0535386607, 0.0124074347, 0.1142886423, 0.347546566", \
-                        "-0.1421831421, -0.1359538204, -0.1237794592, -0.1115411904, -0.0949710965, -0.0645273818, 8.221276e-05, 0.0999883612, 0.3288260996", \
-                        "-0.1517911328, -0.1455795341, -0.1333765159, -0.1213048848, -0.1051048048, -0.0751798277, -0.0118100856, 0.0862775331, 0.3110307915", \
-                        "-0.1614973964, -0.1553165963, -0.1430953554, -0.1311651859, -0.1152935511, -0.0858710696, -0.0236853423, 0.0726810315, 0.2935153179", \
-                        "-0.1716044962, -0.1654642409, -0.1532289657, -0.1414386482, -0.1258719934, -0.096960922, -0.0359468491, 0.0587071804, 0.2756239663", \
-                        "-0.1816287554, -0.1755309174, -0.163283557, -0.1516398212, -0.1363515196, -0.1079480789, -0.0480492403, 0.0449434256, 0.2580812985", \
-                        "-0.191192, -0.1851338032, -0.1728878458, -0.1613743651, -0.1463357796, -0.1184248968, -0.0595527, 0.0318897847, 0.24151", \
-                        "-0.1996570867, -0.1936318562, -0.1814084507, -0.1699871491, -0.1551614982, -0.1277007851, -0.069712182, 0.0203869677, 0.2269538735", \
-                        "-0.2072323117, -0.2012362439, -0.1890529628, -0.1777009157, -0.1630649992, -0.1360284262, -0.0788235202, 0.0100674536, 0.213900164", \
-                        "-0.2137413433, -0.207772363, -0.1956419777, -0.1843495918, -0.1698828374, -0.1432412272, -0.0867210395, 0.0010849385, 0.2024979481", \
-                        "-0.218987063, -0.2130446086, -0.2009758665, -0.1897454699, -0.175429025, -0.1491492823, -0.0932123815, -0.0063750462, 0.1929390575", \
-                        "-0.2227402181, -0.2168251702, -0.2048232014, -0.1936686932, -0.1794847782, -0.1535289932, -0.0980684374, -0.0120863585, 0.1854656691", \
-                        "-0.224741, -0.2188563321, -0.2069240783, -0.1958737979, -0.1818072148, -0.156136337, -0.101042, -0.0158143874, 0.180316");
+                rise_constraint ("vio_17_11_1") {
+                    index_1("0.01, 0.0484284005, 0.0749198444, 0.1029211426, 0.1351020465, 0.1721677683, 0.2154399449, 0.2684018638, 0.3338287998, 0.4106780133, 0.5, 0.6108173243, 0.7399684278, 0.8912509933, 1.065243353, 1.2645234271, 1.5");
+                    index_2("0.01, 0.0284999743, 0.07425085, 0.1151494085, 0.1644463851, 0.2186580715, 0.3192385983, 0.5, 0.6650579374, 1.0106380211, 1.5");
+                    values("-0.0947016247, -0.089469295, -0.0796120257, -0.0694752157, -0.055030975, -0.0375857422, -0.0032306969, 0.0609407046, 0.1203983703, 0.2458252206, 0.423816625", \
+                        "-0.1104483675, -0.1051863267, -0.0952223259, -0.0852160117, -0.0715209599, -0.0548357042, -0.0215550258, 0.0403877865, 0.0978104556, 0.2190442049, 0.3910703904", \
+                        "-0.1203567152, -0.1151061457, -0.1050801461, -0.0951508521, -0.0818675624, -0.0656126432, -0.0329792777, 0.0276277116, 0.0838538559, 0.2025843485, 0.3710588399", \
+                        "-0.129406266, -0.1241593579, -0.1140865455, -0.1042379878, -0.0912981832, -0.0753984113, -0.0433211926, 0.0161066673, 0.0713011796, 0.1878532674, 0.3532332161", \
+                        "-0.138326675, -0.1330820755, -0.1229720111, -0.1132000651, -0.1005692605, -0.0849909928, -0.0534335975, 0.0048759627, 0.0591042838, 0.1736106784, 0.3360819996", \
+                        "-0.1470741508, -0.1418386359, -0.1316998513, -0.1219845813, -0.1096282604, -0.0943456182, -0.0632766006, -0.00601388, 0.0473087348, 0.159907661, 0.319666348", \
+                        "-0.1556952794, -0.1504831275, -0.1403227642, -0.1306311342, -0.1185167835, -0.1035132415, -0.0729102401, -0.0166227184, 0.0358416791, 0.1466589971, 0.3038854948", \
+                        "-0.1645536306, -0.1593771995, -0.1491959833, -0.1395161307, -0.1276199331, -0.1128861614, -0.0827502823, -0.0274111972, 0.0242002182, 0.1332769366, 0.2880310363", \
+                        "-0.1737145605, -0.1685733152, -0.1583613747, -0.1487363346, -0.1370333759, -0.1225460731, -0.0928846372, -0.0384889181, 0.0122621003, 0.1196048476, 0.2718956128", \
+                        "-0.1826677551, -0.1775530663, -0.167304116, -0.1577863863, -0.1462446607, -0.1319682101, -0.1027690724, -0.0492694151, 0.0006588864, 0.1063459902, 0.2562874549", \
+                        "-0.191217732, -0.1861273451, -0.1758560697, -0.1664397702, -0.1550344202, -0.1409552124, -0.1122070613, -0.0595343764, -0.010368357, 0.0937592899, 0.24150081", \
+                        "-0.1997332308, -0.1946721132, -0.1844106069, -0.1750471925, -0.1637683685, -0.1499046459, -0.1216263607, -0.0697453766, -0.0213122704, 0.0812679501, 0.2268495753", \
+                        "-0.2074142136, -0.2023833857, -0.1921614317, -0.1828127389, -0.1716454381, -0.1579969156, -0.1301671963, -0.078983185, -0.0312066054, 0.0699635209, 0.2135994422", \
+                        "-0.214093039, -0.2090895435, -0.1989277651, -0.1895887786, -0.1785220525, -0.165078808, -0.1376674215, -0.0870910705, -0.0399089758, 0.0599985623, 0.2019120223", \
+                        "-0.2194203863, -0.2144386726, -0.2043451755, -0.1950357542, -0.1840601771, -0.1707995968, -0.1437583513, -0.0936905546, -0.0470331412, 0.0517932043, 0.1922478249", \
+                        "-0.2230712319, -0.2181078739, -0.2080737344, -0.1988228017, -0.1879317555, -0.1748245801, -0.1480941009, -0.098432702, -0.0522129285, 0.0457173221, 0.1849730446", \
+                        "-0.224774174, -0.2198287874, -0.2098300105, -0.2006760199, -0.189867989, -0.1768829318, -0.1504010746, -0.101049478, -0.0551721453, 0.0420277711, 0.18031076");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10;
@@ -212,23 +213,23 @@ library ("lirem_hd__tt_025C_1v80__pushout10") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_15_14_1") {
-                    index_1("0.01, 0.044729075, 0.0843503792, 0.1285826332, 0.1786444279, 0.2371041667, 0.3081019686, 0.3945664354, 0.5, 0.6156205827, 0.7462412727, 0.8951330001, 1.0661529618, 1.2640580898, 1.5");
-                    index_2("0.01, 0.025254258, 0.0486194287, 0.0893005532, 0.1563038949, 0.2824070255, 0.3897532332, 0.5, 0.6193943553, 0.7586862882, 0.9168672434, 1.0927869377, 1.2856038703, 1.5");
-                    values("0.171265, 0.1723614281, 0.1771683601, 0.1887567333, 0.2108716577, 0.2554741648, 0.29199091, 0.327026, 0.3624298612, 0.4012471924, 0.442876488, 0.4867490361, 0.5324284008, 0.580737", \
-                        "0.1833164452, 0.1843921214, 0.1891918734, 0.2007734936, 0.2228755033, 0.2674543525, 0.3038578399, 0.3387453888, 0.3740084145, 0.4126751964, 0.4541363359, 0.4978179196, 0.5432806797, 0.5913397876", \
-                        "0.1951610082, 0.1962588253, 0.2010519935, 0.2126348718, 0.2347374103, 0.279197904, 0.3154104218, 0.3500880053, 0.3851436259, 0.4235904474, 0.4648212612, 0.5082640252, 0.5534807515, 0.6012813834", \
-                        "0.2062426799, 0.2073716062, 0.2121590244, 0.2237446147, 0.2458501807, 0.29014602, 0.3261460629, 0.3606066339, 0.3954469362, 0.4336657931, 0.4746616334, 0.517866681, 0.5628456079, 0.6104042548", \
-                        "0.2166089012, 0.2177607944, 0.2225432258, 0.2341295981, 0.2562349981, 0.3003425645, 0.33613292, 0.3703925127, 0.4050344457, 0.4430432803, 0.4838230936, 0.5268103578, 0.5715723802, 0.6189114004", \
-                        "0.2264938626, 0.2276521363, 0.2324302046, 0.2440134131, 0.2661117694, 0.3100147599, 0.345606274, 0.3796885875, 0.4141578333, 0.4519837381, 0.4925743793, 0.5353692934, 0.579937719, 0.6270783993", \
-                        "0.2362474602, 0.2374011468, 0.2421751843, 0.2537503009, 0.2758309734, 0.3195072183, 0.3548996456, 0.388814478, 0.4231229864, 0.4607793675, 0.5011948705, 0.5438114454, 0.5881998296, 0.6351553073", \
-                        "0.2458612617, 0.247009939, 0.2517801003, 0.263341564, 0.2853899745, 0.3288151315, 0.3639982412, 0.3977406525, 0.4318853339, 0.4693709423, 0.5096126243, 0.5520551119, 0.5962707431, 0.6430515672", \
-                        "0.255309, 0.256463133, 0.2612293967, 0.2727709937, 0.294768494, 0.3379162999, 0.3728698756, 0.40642, 0.4403825218, 0.4776812813, 0.5177376495, 0.560000558, 0.6040445947, 0.650659", \
-                        "0.2636695926, 0.2648436436, 0.2696064687, 0.2811235847, 0.3030551512, 0.3459243198, 0.3806440051, 0.4139919911, 0.4477630036, 0.4848682151, 0.52473749, 0.566825332, 0.6107092027, 0.6571761976", \
-                        "0.2711936009, 0.2723915772, 0.2771523281, 0.2886377062, 0.3104859945, 0.3530536172, 0.3875237574, 0.4206557724, 0.454223716, 0.4911257289, 0.5308008671, 0.5727095287, 0.6164320976, 0.6627534988", \
-                        "0.2778519029, 0.27906715, 0.2838282096, 0.2952721348, 0.3170179062, 0.3592457435, 0.3934453716, 0.4263489127, 0.4597051651, 0.4963967974, 0.5358710625, 0.5775934319, 0.6211466296, 0.6673127965", \
-                        "0.2835829404, 0.2847998966, 0.2895645658, 0.3009549761, 0.3225767656, 0.3644128654, 0.3983160533, 0.4309793419, 0.464117449, 0.5005933638, 0.5398601248, 0.5813864958, 0.6247564228, 0.6707481504", \
-                        "0.2882964919, 0.2894912332, 0.2942637361, 0.3055860922, 0.3270597416, 0.3684383926, 0.4020140279, 0.4344255741, 0.4673408212, 0.5035971782, 0.5426497298, 0.583967843, 0.6271350581, 0.6729241361", \
-                        "0.291931, 0.2930694497, 0.2978553472, 0.309090358, 0.330384482, 0.3712130029, 0.4044162563, 0.436559, 0.4692435461, 0.5052732708, 0.5441000678, 0.585190172, 0.6281244785, 0.673668");
+                    index_1("0.01, 0.0441489602, 0.0837545254, 0.1279986158, 0.1781824153, 0.2367511817, 0.3079405306, 0.3945962531, 0.5, 0.6156258085, 0.7463971395, 0.8954104522, 1.0665025805, 1.2643648276, 1.5");
+                    index_2("0.01, 0.0252823771, 0.0482766539, 0.0882027276, 0.1543574485, 0.2808776373, 0.3890723158, 0.5, 0.6189029688, 0.7577661018, 0.9157655272, 1.0918073791, 1.2850113658, 1.5");
+                    values("0.171264649, 0.1723936648, 0.1770549061, 0.1884759184, 0.2102504874, 0.2549113797, 0.2917611015, 0.327062989, 0.3623478262, 0.4010596749, 0.4426417884, 0.4865314336, 0.5322753359, 0.58067627", \
+                        "0.1831452867, 0.1842284255, 0.1889617358, 0.2002411883, 0.2220326813, 0.2667445955, 0.3034657877, 0.3385924443, 0.3737171852, 0.4122699452, 0.453689869, 0.4974109081, 0.5429774228, 0.5911861057", \
+                        "0.1950087832, 0.1961027042, 0.2008349902, 0.2121021975, 0.2339001342, 0.2785201553, 0.3150370922, 0.3499362224, 0.3848542015, 0.4231983186, 0.4644024581, 0.5078965474, 0.5532222298, 0.6011683224", \
+                        "0.206107125, 0.2072295835, 0.2119394348, 0.2232372984, 0.2450350565, 0.2894936873, 0.325789452, 0.3604623821, 0.3951711025, 0.4333003828, 0.474281883, 0.5175439121, 0.5626270231, 0.6103132518", \
+                        "0.2165070259, 0.2176548199, 0.2223491074, 0.233672519, 0.2554659728, 0.2997315802, 0.3358135846, 0.3702818009, 0.4047947438, 0.4427185712, 0.4834877164, 0.5265327284, 0.5713956098, 0.6188539313", \
+                        "0.2264166408, 0.227575954, 0.2322760619, 0.2435947951, 0.2653804493, 0.3094372559, 0.3453217216, 0.3796136345, 0.4139492592, 0.4516816934, 0.4922542134, 0.5351042569, 0.5797783096, 0.6270523547", \
+                        "0.2362008778, 0.2373623736, 0.2420822654, 0.2533730582, 0.2751432146, 0.3189685235, 0.354658726, 0.3887878436, 0.4229536275, 0.460499377, 0.5008815395, 0.5435477186, 0.5880509898, 0.6351676477", \
+                        "0.2458380412, 0.247001873, 0.2517396469, 0.2629979765, 0.2847389783, 0.3283044692, 0.3637914809, 0.3977560048, 0.4317504384, 0.4691083294, 0.5093003573, 0.5517850172, 0.596122378, 0.6430894307", \
+                        "0.255285645, 0.2564616893, 0.2611991467, 0.272439776, 0.2941319366, 0.3374040892, 0.3726669115, 0.406449708, 0.440262435, 0.4774256604, 0.5174219804, 0.5597188686, 0.6038820315, 0.650687989", \
+                        "0.2636502268, 0.2648510139, 0.269562975, 0.2808107707, 0.3024366864, 0.3454077637, 0.3804382489, 0.4140289574, 0.4476603715, 0.4846360289, 0.5244449872, 0.5665593617, 0.6105475534, 0.6571835311", \
+                        "0.2711851446, 0.2724134553, 0.2770879836, 0.2883492967, 0.3098907406, 0.3525397496, 0.3873173737, 0.4206972714, 0.4541391976, 0.490925333, 0.5305469126, 0.5724772026, 0.6162848622, 0.6627394514", \
+                        "0.2778483185, 0.2790967593, 0.2837352007, 0.2949979247, 0.3164364893, 0.3587362607, 0.3932346359, 0.4263823962, 0.4596237303, 0.496215326, 0.535647258, 0.5773911257, 0.6210138083, 0.6672788928", \
+                        "0.2835784356, 0.2848311187, 0.2894456033, 0.3006822486, 0.3219986557, 0.3639158274, 0.3981026974, 0.4309939761, 0.4640207197, 0.5004099773, 0.5396479708, 0.5812022591, 0.6246361504, 0.6707058726", \
+                        "0.2882850488, 0.2895181021, 0.2941306139, 0.3052992946, 0.3264728682, 0.3679676641, 0.4018046446, 0.4344117141, 0.467206948, 0.5033834666, 0.5424214136, 0.5837822348, 0.6270240297, 0.6728943895", \
+                        "0.291906739, 0.2930866186, 0.2977300532, 0.3087708716, 0.3297753507, 0.3707907168, 0.404223963, 0.436508302, 0.4690465354, 0.5049924611, 0.5438180963, 0.5849767319, 0.6280195531, 0.673684083");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10;

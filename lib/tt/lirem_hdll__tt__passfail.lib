@@ -187,41 +187,41 @@ library ("lirem_hdll__tt_025C_1v80__passfail") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_13_13_1") {
-                    index_1("0.01, 0.0632549072, 0.1152172943, 0.1697582762, 0.2309485453, 0.3045161776, 0.3932492234, 0.5, 0.6433173659, 0.8113368597, 1.0078929557, 1.2334491918, 1.5");
-                    index_2("0.01, 0.0322283541, 0.062118175, 0.1056061551, 0.1828190566, 0.317128572, 0.5, 0.6320751084, 0.7791224269, 0.9394290772, 1.112206425, 1.2973020988, 1.5");
-                    values("-0.19104, -0.1916306204, -0.1953993026, -0.2040045905, -0.2228312315, -0.2584537087, -0.308326, -0.3424134389, -0.3784439619, -0.4158155922, -0.4541947229, -0.4934150872, -0.5344", \
-                        "-0.20455763, -0.2051692716, -0.2089599127, -0.2175832361, -0.2364093028, -0.2719787158, -0.3217537727, -0.3557590017, -0.3916938658, -0.4289615003, -0.4672315907, -0.506339857, -0.5472079562", \
-                        "-0.2164763294, -0.2171037866, -0.22089447, -0.2295103029, -0.2483457344, -0.2839332154, -0.3335152752, -0.3673601332, -0.4031198284, -0.440199032, -0.4782686603, -0.5171653123, -0.5578056289", \
-                        "-0.2270651436, -0.227706068, -0.2314909486, -0.2400909353, -0.2589276017, -0.2945275457, -0.3438955255, -0.3775752456, -0.4131627241, -0.4500620835, -0.4879438697, -0.5266444341, -0.567075086", \
-                        "-0.2369180892, -0.237571443, -0.2413487542, -0.24992868, -0.2687545364, -0.3043428155, -0.3534854588, -0.3870062165, -0.422436833, -0.459179219, -0.4969021175, -0.5354405446, -0.5757006783", \
-                        "-0.2466768063, -0.2473414102, -0.2511115011, -0.2596706282, -0.2784758798, -0.314023612, -0.3629238695, -0.3962859076, -0.4315665292, -0.4681638805, -0.5057436669, -0.5441386797, -0.5842498871", \
-                        "-0.2563449084, -0.257017959, -0.2607836455, -0.2693267275, -0.2881071076, -0.3235851391, -0.3722316355, -0.4054351069, -0.4405680034, -0.4770233553, -0.5144629811, -0.5527169457, -0.5926807424", \
-                        "-0.265869, -0.2665461067, -0.2703125382, -0.2788495545, -0.2976060317, -0.3329850887, -0.381373, -0.4144188413, -0.4494028417, -0.4857117631, -0.523003058, -0.5611039354, -0.600904", \
-                        "-0.2761465676, -0.2768234878, -0.2805974231, -0.2891403366, -0.3078729985, -0.3431105134, -0.3912069856, -0.4240757824, -0.4588874005, -0.4950212542, -0.5321300479, -0.5700380917, -0.6096280128", \
-                        "-0.2855362971, -0.2862166267, -0.2899982261, -0.2985430834, -0.3172415366, -0.3523211229, -0.4001082504, -0.4327849187, -0.467409227, -0.5033565058, -0.5402763896, -0.5779910462, -0.6173766229", \
-                        "-0.2938966723, -0.2945914522, -0.2983747706, -0.3069022021, -0.3255434303, -0.3604581939, -0.4078922048, -0.4403446766, -0.4747563141, -0.5105031746, -0.5472338642, -0.5847689987, -0.6239790405", \
-                        "-0.3008717526, -0.3015867901, -0.3053686284, -0.3138681827, -0.3324392514, -0.3671718789, -0.4141891623, -0.4463987054, -0.4805926601, -0.5161383843, -0.552677537, -0.5900256901, -0.6290451374", \
-                        "-0.306397, -0.307129005, -0.3109123631, -0.3193906052, -0.3378936902, -0.3723988134, -0.418897, -0.450856959, -0.484848485, -0.5202003398, -0.5565299666, -0.5936386473, -0.632373");
+                    index_1("0.01, 0.0626525297, 0.1145447587, 0.1690619545, 0.2301946868, 0.3037525373, 0.392634935, 0.5, 0.643959803, 0.8122839452, 1.0092694106, 1.235019375, 1.5");
+                    index_2("0.01, 0.0322957008, 0.0621722713, 0.1054496306, 0.183222645, 0.3185543359, 0.5, 0.6318547405, 0.7793155973, 0.9397646474, 1.1125098459, 1.2974756445, 1.5");
+                    values("-0.191040039, -0.191662446, -0.1954309103, -0.2039683604, -0.2229166557, -0.2588632313, -0.308325195, -0.3423596301, -0.3785037412, -0.4159163766, -0.4542883177, -0.4934712675, -0.534399414", \
+                        "-0.2044037971, -0.205067343, -0.2088521821, -0.2173851313, -0.2363176569, -0.2722587761, -0.3216471017, -0.3555763691, -0.3915926715, -0.428878312, -0.4671370225, -0.5062273754, -0.5470856788", \
+                        "-0.2163383226, -0.2170088723, -0.2208025421, -0.2293464594, -0.2482935314, -0.2842128216, -0.3334198341, -0.367181543, -0.4030060174, -0.4400886876, -0.4781404122, -0.5170237723, -0.5576722515", \
+                        "-0.2269496804, -0.2276192514, -0.2314168964, -0.2399691483, -0.2589277598, -0.2948136254, -0.3438235831, -0.3774196146, -0.4130608544, -0.4499517625, -0.4878077593, -0.5264939235, -0.566940184", \
+                        "-0.2368078325, -0.2374754456, -0.241273296, -0.2498271275, -0.2687864696, -0.3046274241, -0.3534390316, -0.3868799105, -0.4223562815, -0.4590794904, -0.4967679802, -0.5352882756, -0.575566904", \
+                        "-0.2465705247, -0.247237221, -0.2510322374, -0.2595806696, -0.2785296767, -0.3143123656, -0.3629108157, -0.3961999316, -0.4315228459, -0.4680939354, -0.5056321577, -0.5440039446, -0.58413188", \
+                        "-0.256258723, -0.2569264471, -0.2607163225, -0.269253281, -0.2881830472, -0.3238948028, -0.372255595, -0.4053949996, -0.4405752426, -0.477006001, -0.5144021438, -0.5526274415, -0.5925988945", \
+                        "-0.265844726, -0.2665162759, -0.2702993762, -0.2788196057, -0.2977232242, -0.3333521563, -0.381442382, -0.4144335717, -0.4494821375, -0.4857815905, -0.5230360877, -0.5611031761, -0.600891601", \
+                        "-0.276181373, -0.2768599238, -0.2806356629, -0.2891348579, -0.3080039426, -0.3435239911, -0.3912757923, -0.4240993486, -0.4590067935, -0.4951625773, -0.5322525771, -0.5701240265, -0.6096737185", \
+                        "-0.2855853575, -0.2862679546, -0.2900429281, -0.2985315857, -0.3173640028, -0.3527414873, -0.4001507419, -0.432783253, -0.4675181696, -0.503504846, -0.5404185511, -0.5781001394, -0.6174372323", \
+                        "-0.2939265011, -0.2946070394, -0.2983919544, -0.3068880846, -0.3256813969, -0.3608670672, -0.4079437053, -0.4403399705, -0.4748380818, -0.5106047464, -0.5473225561, -0.5848352235, -0.6240279177", \
+                        "-0.3008665205, -0.3015578421, -0.3053520145, -0.3138430943, -0.3325765564, -0.3675495182, -0.414248632, -0.4463928812, -0.4806464938, -0.5161882226, -0.552704556, -0.5900400362, -0.6290758358", \
+                        "-0.30637207, -0.307113965, -0.3109003753, -0.3193300511, -0.3379557531, -0.3727283262, -0.418907226, -0.4508188539, -0.4848963988, -0.5202682602, -0.5565890373, -0.5936849848, -0.632418945");
                 }
                 timing_type : "recovery_rising";
             }
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_12_14_1") {
-                    index_1("0.01, 0.0738460102, 0.1349232759, 0.2010406895, 0.2803356624, 0.3784534244, 0.5, 0.6426381556, 0.8086463925, 1.0027383071, 1.2288561514, 1.5");
-                    index_2("0.01, 0.0249284606, 0.0447241749, 0.0743627199, 0.1184034427, 0.1842346334, 0.3445112169, 0.5, 0.6463270523, 0.7991583333, 0.9592019606, 1.1277948389, 1.3060396585, 1.5");
-                    values("0.191101, 0.1908850732, 0.1927000193, 0.1976799122, 0.2071739852, 0.2235843278, 0.2668110259, 0.308385, 0.3458510156, 0.3831815977, 0.4204326299, 0.457821554, 0.4954951002, 0.534557", \
-                        "0.2071917866, 0.2070360676, 0.2088489495, 0.2137866755, 0.2232573269, 0.23967294, 0.282898123, 0.3243943245, 0.3617356062, 0.3989135246, 0.4359978094, 0.4732121564, 0.5107066551, 0.5495822346", \
-                        "0.2205852094, 0.2204261504, 0.222238934, 0.2271828283, 0.2366675672, 0.2530908813, 0.2962395269, 0.3375694549, 0.3747108044, 0.4116686187, 0.4485267759, 0.4855146227, 0.5227850309, 0.5614347127", \
-                        "0.2323979438, 0.2322297703, 0.2340426339, 0.2389956025, 0.2484924402, 0.2649147941, 0.307969262, 0.3491286815, 0.3860754524, 0.422825389, 0.4594751989, 0.4962590624, 0.5333320907, 0.571787246", \
-                        "0.243725196, 0.2435525379, 0.2453656643, 0.2503227573, 0.2598220203, 0.2762301891, 0.319172635, 0.3601599142, 0.3969193588, 0.4334741407, 0.4699321679, 0.506531583, 0.5434292117, 0.5817145809", \
-                        "0.2549076985, 0.2547354934, 0.256550121, 0.2615067943, 0.2709956672, 0.287369013, 0.3301666791, 0.3709737913, 0.4075516297, 0.4439212441, 0.4801974551, 0.5166204622, 0.5533478592, 0.5914652294", \
-                        "0.26593, 0.2657628685, 0.2675813323, 0.2725338888, 0.2819966148, 0.298307153, 0.3409139492, 0.38153, 0.4179347928, 0.4541312593, 0.4902338016, 0.5264815817, 0.5630315221, 0.600964", \
-                        "0.2761914534, 0.2760333445, 0.2778577752, 0.2828043517, 0.2922315869, 0.3084624056, 0.3508501835, 0.3912683507, 0.4275052043, 0.4635360202, 0.4994704141, 0.5355446534, 0.5719141155, 0.6096532507", \
-                        "0.2854831265, 0.2853375745, 0.2871675245, 0.2921093032, 0.3015144566, 0.3176902302, 0.3598857134, 0.4000847958, 0.4361100903, 0.4719327997, 0.5076701351, 0.5435602328, 0.5797589223, 0.6173366528", \
-                        "0.2937003571, 0.2935697407, 0.2954049556, 0.3003411371, 0.3097269831, 0.3258525222, 0.3678500184, 0.4078029284, 0.4435815393, 0.4791636153, 0.5146802903, 0.5503738491, 0.5864014538, 0.6238303457", \
-                        "0.3006843628, 0.3005697591, 0.3024109617, 0.3073377252, 0.3166885392, 0.3327344463, 0.3744773873, 0.4141570792, 0.44968033, 0.4850175826, 0.5203082733, 0.5557963055, 0.5916389301, 0.6288989349", \
-                        "0.306457, 0.3063589227, 0.3082078739, 0.3131183932, 0.3224010822, 0.3383053774, 0.3796840349, 0.419054, 0.4543273871, 0.4894319126, 0.5244996207, 0.5597693826, 0.5953954491, 0.632433");
+                    index_1("0.01, 0.0716681047, 0.1328746264, 0.1988326563, 0.2783202186, 0.3772005715, 0.5, 0.6438207652, 0.8120967204, 1.0094213831, 1.2362945164, 1.5");
+                    index_2("0.01, 0.0256889315, 0.0468744993, 0.0796883701, 0.1302543549, 0.2170048863, 0.3463018379, 0.5, 0.6308083069, 0.7780148014, 0.9385493469, 1.1115709383, 1.2969554286, 1.5");
+                    values("0.191101074, 0.1909434326, 0.1930200236, 0.1987361858, 0.2099055192, 0.2316935038, 0.2665610228, 0.308422851, 0.3422008301, 0.3782938091, 0.4157346879, 0.4541752828, 0.4934545637, 0.53449707", \
+                        "0.2067005883, 0.2065285752, 0.2086046065, 0.2143297791, 0.2255075533, 0.2473050807, 0.2821450214, 0.3238861495, 0.3575262956, 0.3934616829, 0.4307457944, 0.4690414203, 0.5081932056, 0.5491261075", \
+                        "0.2201861506, 0.2200604493, 0.222152814, 0.2278818889, 0.2390774346, 0.2608724144, 0.2956340165, 0.3372165784, 0.3706654642, 0.4063661706, 0.443399385, 0.4814434601, 0.5203518012, 0.5610487252", \
+                        "0.2320426821, 0.2319422344, 0.2340367222, 0.2397566289, 0.2509548979, 0.2727570013, 0.3074459751, 0.3488298334, 0.3820954851, 0.4175945652, 0.4544177903, 0.4922483382, 0.5309421509, 0.5714195853", \
+                        "0.2434766056, 0.2433710655, 0.2454518147, 0.2511515417, 0.262335994, 0.2841533479, 0.3187736923, 0.3599101825, 0.3929968689, 0.4283264934, 0.4649820813, 0.5026403821, 0.5411532622, 0.5814336735", \
+                        "0.2548010072, 0.254677874, 0.2567440409, 0.26242717, 0.2735919026, 0.2954105459, 0.329941704, 0.3708095137, 0.4037179657, 0.4388886187, 0.4753903598, 0.5128894344, 0.551231252, 0.5913200591", \
+                        "0.265942383, 0.2658086187, 0.2678755443, 0.2735612814, 0.2847119159, 0.3064943674, 0.3408917292, 0.381504882, 0.4142370084, 0.4492410098, 0.4855771296, 0.5229046908, 0.5610647934, 0.600954101", \
+                        "0.2762564828, 0.2761194944, 0.2782026151, 0.2839097717, 0.2950520446, 0.3167679696, 0.3509968038, 0.3913704881, 0.4239328741, 0.4587688609, 0.4949326369, 0.5320785713, 0.5700447746, 0.6097208589", \
+                        "0.28567216, 0.2855062578, 0.2875869908, 0.2932972996, 0.3044133168, 0.3260948823, 0.3601723645, 0.400214151, 0.4325883822, 0.467272519, 0.5032892317, 0.540271896, 0.5780463646, 0.6174891764", \
+                        "0.2940194829, 0.2938778909, 0.2959606003, 0.3016605751, 0.3127670829, 0.3343902076, 0.3682685975, 0.408011699, 0.4401541207, 0.474611796, 0.5104183288, 0.5472103727, 0.5848143437, 0.624102765", \
+                        "0.300969932, 0.3008772121, 0.3029709834, 0.3086589399, 0.3197494827, 0.3412796583, 0.3749175674, 0.4143589492, 0.4462511778, 0.4804548087, 0.5160250778, 0.5526080544, 0.5900339989, 0.6291733926", \
+                        "0.306469726, 0.3063599289, 0.3084605284, 0.3141407515, 0.3251523379, 0.3465831399, 0.3799875871, 0.418969726, 0.4506289697, 0.4846627516, 0.5200708939, 0.5564635314, 0.5936501869, 0.632481445");
                 }
                 timing_type : "removal_rising";
             }

@@ -187,24 +187,24 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_16_10_1") {
-                    index_1("0.01, 0.0744419667, 0.1147300312, 0.1537261008, 0.2006044839, 0.2566763547, 0.3236626233, 0.4038454709, 0.5, 0.5958248091, 0.7031147547, 0.8238505641, 0.9603413833, 1.1153263407, 1.2921341424, 1.5");
-                    index_2("0.01, 0.0342023324, 0.098556233, 0.1641542879, 0.2368290204, 0.3321800561, 0.5, 0.6901527102, 0.9729629698, 1.5");
-                    values("-0.106046, -0.100203953, -0.089903352, -0.0783066645, -0.0622858104, -0.0389680971, 0.00375307, 0.0540848505, 0.1303279029, 0.27307", \
-                        "-0.1255478184, -0.1198604167, -0.1092547979, -0.0977670497, -0.0825874249, -0.0604825447, -0.0193083454, 0.0290931971, 0.102366502, 0.2396821021", \
-                        "-0.1367571595, -0.1311518671, -0.1203985416, -0.1089761161, -0.09423833, -0.0727688854, -0.0324169898, 0.0149430022, 0.0865738052, 0.2209924953", \
-                        "-0.1460292445, -0.1404688089, -0.1295913173, -0.1182192975, -0.1038181414, -0.0828350063, -0.0431148134, 0.0034572365, 0.0738174755, 0.2059549092", \
-                        "-0.1554436045, -0.1499214495, -0.1389261511, -0.127603482, -0.1135204201, -0.0929952763, -0.0538767706, -0.00807018, 0.0610693804, 0.1909897741", \
-                        "-0.1648842813, -0.1594162656, -0.1483193784, -0.1370400976, -0.1232550642, -0.1031569851, -0.0646087694, -0.0195681099, 0.0483968815, 0.1761890465", \
-                        "-0.1743098228, -0.1689080596, -0.1577257259, -0.1464854792, -0.1329781051, -0.113276342, -0.0752673127, -0.0309850894, 0.0358521274, 0.1616091623", \
-                        "-0.1837134129, -0.1783830824, -0.1671298621, -0.1559268816, -0.1426774769, -0.1233430138, -0.085844192, -0.0423030496, 0.0234511116, 0.1472620212", \
-                        "-0.193085, -0.1878240424, -0.1765129016, -0.1653481013, -0.1523375578, -0.1333430035, -0.0963274, -0.0534994302, 0.0112146692, 0.133165", \
-                        "-0.2009136298, -0.1957048998, -0.1843541229, -0.173223886, -0.1603999003, -0.1416711317, -0.1050421907, -0.0627853189, 0.0010868791, 0.1215376982", \
-                        "-0.2082355483, -0.2030716773, -0.1916910403, -0.1805961465, -0.1679384513, -0.1494466736, -0.1131694902, -0.0714311732, -0.008331598, 0.1107495764", \
-                        "-0.2149828136, -0.209858484, -0.1984572316, -0.1873982705, -0.1748890821, -0.1566086881, -0.1206510491, -0.0793832006, -0.0169902882, 0.1008452978", \
-                        "-0.2210795901, -0.2159911098, -0.204578267, -0.1935556641, -0.1811788427, -0.1630862566, -0.1274173438, -0.0865743412, -0.0248230697, 0.0918895593", \
-                        "-0.2264398125, -0.2213848609, -0.2099694684, -0.1989834973, -0.1867239657, -0.1687968311, -0.1333862634, -0.0929234929, -0.0317479354, 0.0839663538", \
-                        "-0.2309653932, -0.2259428829, -0.2145341963, -0.2035849877, -0.191428316, -0.173644903, -0.1384619972, -0.0983347468, -0.0376665756, 0.0771787732", \
-                        "-0.234614, -0.2296247937, -0.2182329833, -0.2073213912, -0.1952553755, -0.1775966901, -0.142614, -0.1027827099, -0.0425590585, 0.0715388");
+                    index_1("0.01, 0.0737687315, 0.1145151297, 0.1532876772, 0.2002194345, 0.256444464, 0.3235606116, 0.4038281902, 0.5, 0.5954955397, 0.702551846, 0.8231452907, 0.9596015983, 1.1146717851, 1.291712691, 1.5");
+                    index_2("0.01, 0.0345782891, 0.0998503463, 0.1651181205, 0.2385403467, 0.3333610931, 0.5, 0.6945349927, 0.9792137888, 1.5");
+                    values("-0.106055951, -0.1002218938, -0.0897682136, -0.07812496, -0.0618786297, -0.0386886518, 0.0037382, 0.0552690129, 0.131978856, 0.273099557", \
+                        "-0.1253563481, -0.1195802069, -0.1087948445, -0.0973137806, -0.0819510712, -0.0599694082, -0.0190834777, 0.0304658419, 0.1042543246, 0.2400616489", \
+                        "-0.1367380989, -0.1310350856, -0.1201338628, -0.1087447575, -0.0938207178, -0.0724407829, -0.0323571482, 0.0161086693, 0.0882457023, 0.2210869266", \
+                        "-0.1459524877, -0.1403059459, -0.1292933681, -0.117961932, -0.1033792781, -0.0824712504, -0.0429952447, 0.004665423, 0.0755151824, 0.2061048469", \
+                        "-0.1553635513, -0.1497686386, -0.1386349576, -0.1273526828, -0.1131021934, -0.0926557927, -0.053773941, -0.00690358, 0.0626953828, 0.1911065481", \
+                        "-0.1648335123, -0.1592864981, -0.1480483977, -0.1368161868, -0.1228722133, -0.1028524207, -0.0645446717, -0.0184640555, 0.0499483898, 0.1762496753", \
+                        "-0.1742938822, -0.1687946353, -0.1574692908, -0.1462867189, -0.1326236214, -0.1129947575, -0.0752343589, -0.0299334075, 0.0373548202, 0.1616287538", \
+                        "-0.1837296277, -0.1782822658, -0.1668835288, -0.1557476832, -0.1423434411, -0.1230743271, -0.0858304558, -0.0412901556, 0.0249244772, 0.1472598295", \
+                        "-0.193122863, -0.187735905, -0.176274246, -0.1651796173, -0.1520158273, -0.1330797617, -0.0963171585, -0.0525090039, 0.012670978, 0.133163725", \
+                        "-0.2009363792, -0.1956088157, -0.1841007009, -0.1730352661, -0.1600611963, -0.1413867425, -0.1049984304, -0.061775967, 0.0025598296, 0.1215859861", \
+                        "-0.2082506832, -0.2029845257, -0.1914391164, -0.180399397, -0.167596399, -0.1491572618, -0.1131046396, -0.0704156808, -0.0068626402, 0.1108302737", \
+                        "-0.2149946327, -0.2097877556, -0.198215779, -0.1872017065, -0.1745521539, -0.1563241248, -0.1205759912, -0.0783717366, -0.0155387651, 0.1009433292", \
+                        "-0.2210905102, -0.2159371154, -0.2043509318, -0.1933653999, -0.1808520855, -0.162812127, -0.1273428851, -0.0855761642, -0.0233977558, 0.0919897352", \
+                        "-0.2264500418, -0.2213408326, -0.2097545767, -0.1988032287, -0.1864088723, -0.1685344018, -0.1333228457, -0.0919466973, -0.0303529898, 0.0840536115", \
+                        "-0.2309734852, -0.2258956552, -0.2143254433, -0.2034166382, -0.1911235079, -0.1733918711, -0.1384204624, -0.0973870754, -0.0363025334, 0.077237067", \
+                        "-0.234616506, -0.2295536628, -0.2180189391, -0.2071652833, -0.1949565269, -0.1773470244, -0.142606564, -0.1018725076, -0.0412233432, 0.071549645");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10;
@@ -212,20 +212,20 @@ library ("lirem_hdll__tt_025C_1v80__pushout10") {
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_12_14_1") {
-                    index_1("0.01, 0.0738460102, 0.1349232759, 0.2010406895, 0.2803356624, 0.3784534244, 0.5, 0.6426381556, 0.8086463925, 1.0027383071, 1.2288561514, 1.5");
-                    index_2("0.01, 0.0249284606, 0.0447241749, 0.0743627199, 0.1184034427, 0.1842346334, 0.3445112169, 0.5, 0.6463270523, 0.7991583333, 0.9592019606, 1.1277948389, 1.3060396585, 1.5");
-                    values("0.191101, 0.1908850732, 0.1927000193, 0.1976799122, 0.2071739852, 0.2235843278, 0.2668110259, 0.308385, 0.3458510156, 0.3831815977, 0.4204326299, 0.457821554, 0.4954951002, 0.534557", \
-                        "0.2071917866, 0.2070360676, 0.2088489495, 0.2137866755, 0.2232573269, 0.23967294, 0.282898123, 0.3243943245, 0.3617356062, 0.3989135246, 0.4359978094, 0.4732121564, 0.5107066551, 0.5495822346", \
-                        "0.2205852094, 0.2204261504, 0.222238934, 0.2271828283, 0.2366675672, 0.2530908813, 0.2962395269, 0.3375694549, 0.3747108044, 0.4116686187, 0.4485267759, 0.4855146227, 0.5227850309, 0.5614347127", \
-                        "0.2323979438, 0.2322297703, 0.2340426339, 0.2389956025, 0.2484924402, 0.2649147941, 0.307969262, 0.3491286815, 0.3860754524, 0.422825389, 0.4594751989, 0.4962590624, 0.5333320907, 0.571787246", \
-                        "0.243725196, 0.2435525379, 0.2453656643, 0.2503227573, 0.2598220203, 0.2762301891, 0.319172635, 0.3601599142, 0.3969193588, 0.4334741407, 0.4699321679, 0.506531583, 0.5434292117, 0.5817145809", \
-                        "0.2549076985, 0.2547354934, 0.256550121, 0.2615067943, 0.2709956672, 0.287369013, 0.3301666791, 0.3709737913, 0.4075516297, 0.4439212441, 0.4801974551, 0.5166204622, 0.5533478592, 0.5914652294", \
-                        "0.26593, 0.2657628685, 0.2675813323, 0.2725338888, 0.2819966148, 0.298307153, 0.3409139492, 0.38153, 0.4179347928, 0.4541312593, 0.4902338016, 0.5264815817, 0.5630315221, 0.600964", \
-                        "0.2761914534, 0.2760333445, 0.2778577752, 0.2828043517, 0.2922315869, 0.3084624056, 0.3508501835, 0.3912683507, 0.4275052043, 0.4635360202, 0.4994704141, 0.5355446534, 0.5719141155, 0.6096532507", \
-                        "0.2854831265, 0.2853375745, 0.2871675245, 0.2921093032, 0.3015144566, 0.3176902302, 0.3598857134, 0.4000847958, 0.4361100903, 0.4719327997, 0.5076701351, 0.5435602328, 0.5797589223, 0.6173366528", \
-                        "0.2937003571, 0.2935697407, 0.2954049556, 0.3003411371, 0.3097269831, 0.3258525222, 0.3678500184, 0.4078029284, 0.4435815393, 0.4791636153, 0.5146802903, 0.5503738491, 0.5864014538, 0.6238303457", \
-                        "0.3006843628, 0.3005697591, 0.3024109617, 0.3073377252, 0.3166885392, 0.3327344463, 0.3744773873, 0.4141570792, 0.44968033, 0.4850175826, 0.5203082733, 0.5557963055, 0.5916389301, 0.6288989349", \
-                        "0.306457, 0.3063589227, 0.3082078739, 0.3131183932, 0.3224010822, 0.3383053774, 0.3796840349, 0.419054, 0.4543273871, 0.4894319126, 0.5244996207, 0.5597693826, 0.5953954491, 0.632433");
+                    index_1("0.01, 0.0716681047, 0.1328746264, 0.1988326563, 0.2783202186, 0.3772005715, 0.5, 0.6438207652, 0.8120967204, 1.0094213831, 1.2362945164, 1.5");
+                    index_2("0.01, 0.0256889315, 0.0468744993, 0.0796883701, 0.1302543549, 0.2170048863, 0.3463018379, 0.5, 0.6308083069, 0.7780148014, 0.9385493469, 1.1115709383, 1.2969554286, 1.5");
+                    values("0.191101074, 0.1909434326, 0.1930200236, 0.1987361858, 0.2099055192, 0.2316935038, 0.2665610228, 0.308422851, 0.3422008301, 0.3782938091, 0.4157346879, 0.4541752828, 0.4934545637, 0.53449707", \
+                        "0.2067005883, 0.2065285752, 0.2086046065, 0.2143297791, 0.2255075533, 0.2473050807, 0.2821450214, 0.3238861495, 0.3575262956, 0.3934616829, 0.4307457944, 0.4690414203, 0.5081932056, 0.5491261075", \
+                        "0.2201861506, 0.2200604493, 0.222152814, 0.2278818889, 0.2390774346, 0.2608724144, 0.2956340165, 0.3372165784, 0.3706654642, 0.4063661706, 0.443399385, 0.4814434601, 0.5203518012, 0.5610487252", \
+                        "0.2320426821, 0.2319422344, 0.2340367222, 0.2397566289, 0.2509548979, 0.2727570013, 0.3074459751, 0.3488298334, 0.3820954851, 0.4175945652, 0.4544177903, 0.4922483382, 0.5309421509, 0.5714195853", \
+                        "0.2434766056, 0.2433710655, 0.2454518147, 0.2511515417, 0.262335994, 0.2841533479, 0.3187736923, 0.3599101825, 0.3929968689, 0.4283264934, 0.4649820813, 0.5026403821, 0.5411532622, 0.5814336735", \
+                        "0.2548010072, 0.254677874, 0.2567440409, 0.26242717, 0.2735919026, 0.2954105459, 0.329941704, 0.3708095137, 0.4037179657, 0.4388886187, 0.4753903598, 0.5128894344, 0.551231252, 0.5913200591", \
+                        "0.265942383, 0.2658086187, 0.2678755443, 0.2735612814, 0.2847119159, 0.3064943674, 0.3408917292, 0.381504882, 0.4142370084, 0.4492410098, 0.4855771296, 0.5229046908, 0.5610647934, 0.600954101", \
+                        "0.2762564828, 0.2761194944, 0.2782026151, 0.2839097717, 0.2950520446, 0.3167679696, 0.3509968038, 0.3913704881, 0.4239328741, 0.4587688609, 0.4949326369, 0.5320785713, 0.5700447746, 0.6097208589", \
+                        "0.28567216, 0.2855062578, 0.2875869908, 0.2932972996, 0.3044133168, 0.3260948823, 0.3601723645, 0.400214151, 0.4325883822, 0.467272519, 0.5032892317, 0.540271896, 0.5780463646, 0.6174891764", \
+                        "0.2940194829, 0.2938778909, 0.2959606003, 0.3016605751, 0.3127670829, 0.3343902076, 0.3682685975, 0.408011699, 0.4401541207, 0.474611796, 0.5104183288, 0.5472103727, 0.5848143437, 0.624102765", \
+                        "0.300969932, 0.3008772121, 0.3029709834, 0.3086589399, 0.3197494827, 0.3412796583, 0.3749175674, 0.4143589492, 0.4462511778, 0.4804548087, 0.5160250778, 0.5526080544, 0.5900339989, 0.6291733926", \
+                        "0.306469726, 0.3063599289, 0.3084605284, 0.3141407515, 0.3251523379, 0.3465831399, 0.3799875871, 0.418969726, 0.4506289697, 0.4846627516, 0.5200708939, 0.5564635314, 0.5936501869, 0.632481445");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10;

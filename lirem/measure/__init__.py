@@ -13,12 +13,20 @@ from pathlib import Path
 from .. import kit, plan, session
 from . import capacitance, constraint, delay
 
-KINDS = {"recovery": constraint, "removal": constraint, "delay": delay, "capacitance": capacitance}
+KINDS = {"delay": delay, "capacitance": capacitance}
 
 PRINT_LOCK = threading.Lock()
 
+def cores():
+    """The cores this process may run on, which a CPU affinity (taskset, a container) may limit below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 # One ngspice process per core, whatever the jobs and their sessions
-SESSIONS = threading.BoundedSemaphore(os.cpu_count() or 1)
+SESSIONS = threading.BoundedSemaphore(cores())
 
 
 def say(text):
@@ -69,12 +77,13 @@ def read_result(folder):
 
 def method_source(module):
     """The code that turns a job's sessions into its result, so that a changed method measures again."""
-    from . import grid
-    return "".join(inspect.getsource(part) for part in (module, grid, session))
+    from . import grid, search
+    parts = (module, grid, session) + ((search,) if module is constraint else ())
+    return "".join(inspect.getsource(part) for part in parts)
 
 
 def prepared(job, **options):
-    """(deck text, points, settings, digest) of a job."""
+    """(deck text, points, settings, digest) of a delay or capacitance job."""
     context = Context(job)
     module = KINDS[job.arc]
     deck, points, settings = module.render(job, context.header, context.cell, "cell.spice", context.ports, **options)
@@ -85,6 +94,17 @@ def prepared(job, **options):
 def guarded(deck, folder, measures, progress=None):
     with SESSIONS:
         return session.run(deck, folder, measures, progress)
+
+
+class Gate:
+    """The shared count of running ngspice processes, read when entered, so that run_all may set it."""
+
+    def __enter__(self):
+        self.held = SESSIONS
+        self.held.acquire()
+
+    def __exit__(self, *exception):
+        self.held.release()
 
 
 def start_axes(job, source):
@@ -100,59 +120,106 @@ def start_axes(job, source):
     return found["measured_axes"]
 
 
-def run(job, verbose=False, force=False, start=None):
-    """Measure one job in its own folder unless a result with the same digest is there. start = "committed"
-    begins a constraint table's refinement from the grid of the committed library."""
-    axes = start_axes(job, start) if start and job.arc in plan.CONSTRAINT_ARCS else None
-    context, module, deck, points, settings, key = prepared(job)
-    if axes:
-        settings = dict(settings, start_axes=axes)
-        key = digest(context.netlist, deck + method_source(module), context.header, settings)
-    folder = job.folder
+def reused(folder, key):
     stamp = folder / "digest"
-    if not force and (folder / "result.csv").exists() and stamp.exists() and stamp.read_text().strip() == key:
-        say(f"{job.label()}: reused ({key[:12]})")
-        return folder
+    return (folder / "result.csv").exists() and stamp.exists() and stamp.read_text().strip() == key
+
+
+def fresh(folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+
+
+def run(job, verbose=False, force=False):
+    """Measure one delay or capacitance job in its own folder unless a result with the same digest is there."""
+    context, module, deck, points, settings, key = prepared(job)
+    folder = job.folder
+    if not force and reused(folder, key):
+        say(f"{job.label()}: reused ({key[:12]})")
+        return folder
+    fresh(folder)
     (folder / "cell.spice").write_text(context.netlist)
 
     def progress(kind, fields):
-        if kind in ("point", "reference", "fail") or verbose:
+        if kind in ("point", "fail") or verbose:
             say(f"{job.label()}: {kind} {' '.join(fields)}")
 
     say(f"{job.label()}: {len(points)} points")
-    if hasattr(module, "run_job"):
-        rows, summary = module.run_job(job, context, folder, progress, run_session=guarded, start=axes)
-        write_csv(folder / "result.csv", module.REFINED_COLUMNS, rows)
-        write_atomic(folder / "summary.json", json.dumps(summary, indent=1) + "\n")
-        outcome = ("every midpoint within 0.6 ps" if summary["status"] == "agrees"
-                   else f"a midpoint misses by {summary['worst_miss_ps']:.2f} ps with an axis full")
-        say(f"{job.label()}: {summary['status']}, axes of {len(summary['axes'][0])} by {len(summary['axes'][1])}, {outcome}")
-    else:
-        output = guarded(deck, folder, module.MEASURES, progress)
-        rows = module.rows(job, context.header, output, points)
-        write_csv(folder / "result.csv", module.COLUMNS, rows)
-    write_atomic(stamp, key + "\n")
+    output = guarded(deck, folder, module.MEASURES, progress)
+    rows = module.rows(job, context.header, output, points)
+    write_csv(folder / "result.csv", module.COLUMNS, rows)
+    write_atomic(folder / "digest", key + "\n")
     (folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
     return folder
 
 
+def group_folder(job):
+    return plan.BUILD / "runs" / job.kit / job.corner / "constraints" / job.cell
+
+
+def constraint_settings(jobs, bench, start):
+    """What the tables of one cell are measured with: the tables themselves, since they share runs, the search
+    limits and methods, the refinement and any start grids."""
+    return {"limits": bench.limits,
+            "tables": [[job.arc, job.criterion.name, job.criterion.fraction, constraint.verdict_of(job).method]
+                       for job in sorted(jobs, key=lambda job: constraint.verdict_of(job).rank)],
+            "refinement": {"max_rounds": constraint.MAX_ROUNDS, "seed_half_ps": constraint.SEED_HALF_PS,
+                           "agree_ps": grid.AGREE_PS, "measured_cap": grid.MEASURED_CAP, "offset_ns": grid.OFFSET_NS},
+            "start_axes": {f"{job.arc} {job.criterion.name}": start[job] for job in jobs if job in start}}
+
+
+def run_constraints(jobs, workers=1, force=False, start=None):
+    """Measure the recovery and removal tables of one cell together, unless every one has a result with the
+    group's digest."""
+    context = Context(jobs[0])
+    bench = constraint.Bench(context.header, context.cell, "cell.spice", context.ports)
+    axes = {job: start_axes(job, start) for job in jobs} if start else {}
+    settings = constraint_settings(jobs, bench, axes)
+    key = digest(context.netlist, bench.deck + method_source(constraint), context.header, settings)
+    label = f"{jobs[0].kit} {jobs[0].corner} {jobs[0].short}"
+    if not force and all(reused(job.folder, key) for job in jobs):
+        say(f"{label} constraints: reused ({key[:12]})")
+        return
+    folder = group_folder(jobs[0])
+    fresh(folder)
+    (folder / "cell.spice").write_text(context.netlist)
+    say(f"{label}: {len(jobs)} constraint tables measured together: "
+        + ", ".join(f"{job.criterion.name} {job.arc}" for job in jobs))
+    found = constraint.run_group(jobs, context, folder, say=say, gate=Gate(), workers=workers, start=axes)
+    for job, (rows, summary) in found.items():
+        fresh(job.folder)
+        write_csv(job.folder / "result.csv", constraint.REFINED_COLUMNS, rows)
+        write_atomic(job.folder / "summary.json", json.dumps(summary, indent=1) + "\n")
+        outcome = ("every midpoint within 0.6 ps" if summary["status"] == "agrees"
+                   else f"a midpoint misses by {summary['worst_miss_ps']:.2f} ps with an axis full")
+        say(f"{job.label()}: {summary['status']}, axes of {len(summary['axes'][0])} by {len(summary['axes'][1])}, "
+            f"{outcome}, {summary['transients']} transients")
+        write_atomic(job.folder / "digest", key + "\n")
+        (job.folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
+
+
 def run_all(jobs, workers=None, verbose=False, start=None):
-    """Every job at once, with at most workers ngspice processes running; a table's rounds split over the workers."""
+    """Every job at once, with at most workers ngspice processes running a transient or a batch deck. The
+    constraint tables of one cell run as one group."""
     global SESSIONS
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     SESSIONS = threading.BoundedSemaphore(workers)
+    groups = {}
+    for job in jobs:
+        if job.arc in plan.CONSTRAINT_ARCS:
+            groups.setdefault((job.kit, job.corner, job.cell), []).append(job)
+    tasks = [(f"{job.label()}", run, (job, verbose)) for job in jobs if job.arc not in plan.CONSTRAINT_ARCS]
+    tasks += [(f"{' '.join(name)} constraints", run_constraints, (group, workers, False, start)) for name, group in groups.items()]
     failures = []
-    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
-        futures = {pool.submit(run, job, verbose, False, start): job for job in jobs}
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        futures = {pool.submit(function, *arguments): label for label, function, arguments in tasks}
         for future in as_completed(futures):
             try:
                 future.result()
             except Exception as error:
                 failures.append((futures[future], error))
-                say(f"{futures[future].label()}: FAILED: {error}")
+                say(f"{futures[future]}: FAILED: {error}")
     if failures:
-        raise SystemExit(f"{len(failures)} of {len(jobs)} jobs failed")
-    say(f"{len(jobs)} jobs measured or reused")
+        raise SystemExit(f"{len(failures)} of {len(tasks)} measurements failed")
+    say(f"{len(jobs)} tables measured or reused")

@@ -1,18 +1,22 @@
-"""Recovery and removal by search in one ngspice session"""
+"""Recovery and removal: the constraint bench, shared runs and the refinement of every table of a cell"""
 
+import math
 import os
+import queue
+import threading
 
-from .. import decks, kit, plan
-from . import grid
+from .. import decks, kit, plan, session
+from . import grid, search
 
-RESOLUTION_PS = 0.1
-MAX_STEPS = 24
-MAX_GROW = 6
+RESOLUTION_PS = search.RESOLUTION_PS
+MAX_STEPS = search.MAX_STEPS
+MAX_GROW = search.MAX_GROW
 FIRST_HALF_PS = 500.0
 NEXT_HALF_PS = 50.0
 STEP_PS = 1.0
 LEAD_PS = 200.0             # before the first edge
 TAIL_PS = 1500.0            # after the later edge ends, many times the flop's resolution time
+REFERENCE_SKEW_PS = -5000.0
 
 LIMITS = {"resolution_ps": RESOLUTION_PS, "max_steps": MAX_STEPS, "max_grow": MAX_GROW, "first_centre_ps": 0.0,
           "first_half_ps": FIRST_HALF_PS, "next_half_ps": NEXT_HALF_PS, "step_ps": STEP_PS, "lead_ps": LEAD_PS,
@@ -20,14 +24,10 @@ LIMITS = {"resolution_ps": RESOLUTION_PS, "max_steps": MAX_STEPS, "max_grow": MA
 
 COLUMNS = ["index_1", "index_2", "value", "pass_skew_ps", "fail_skew_ps", "steps", "runs", "reference_ps"]
 
-
-def snake(rows, columns):
-    """Grid points row by row, every other row reversed, so each point follows a neighbour."""
-    order = []
-    for i in range(rows):
-        span = range(columns) if i % 2 == 0 else reversed(range(columns))
-        order.extend((i, j) for j in span)
-    return order
+# Refinement of the measured grid
+MAX_ROUNDS = 12            # each round adds a point to an axis or ends, so the caps bound it first
+SEED_HALF_PS = 1.0          # half the seed bracket around a prediction
+REFINED_COLUMNS = COLUMNS + ["round", "grid"]
 
 
 def constraint_table(cell, role, arc_name):
@@ -47,233 +47,512 @@ def lowest_load(cell, role):
     return min(min(index) for index in loads)
 
 
-def render(job, header, cell, netlist_file, ports, points=None, method=None, limits=None, seeds=None, checks=()):
-    """The search deck of one table; points overrides the kit's grid as [(i, j, related, constrained)], and
-    seeds gives some points a bracket of their own as {(i, j): (centre ps, half width ps)}. Points in checks
-    are not searched: the session only says whether their seed ends give opposite verdicts."""
+def checked_limits(limits):
     unknown = set(limits or {}) - set(LIMITS)
     if unknown:
         raise plan.PlanError(f"unknown search limits: {', '.join(sorted(unknown))}")
-    limits = {**LIMITS, **(limits or {})}
-    role = plan.role(cell)
-    timing_type, table = constraint_table(cell, role, job.arc)
-    if method is None:
-        method = "secant" if job.criterion.kind == "pushout" else "bisection"
-    if points is None:
-        points = [(i, j, table["index_1"][i], table["index_2"][j]) for i, j in snake(len(table["index_1"]), len(table["index_2"]))]
-    clock_ramps = [header.ramp(related, role.clock_edge) / 1e-12 for _, _, related, _ in points]
-    release_ramps = [header.ramp(constrained, "rise") / 1e-12 for _, _, _, constrained in points]
-    if min(clock_ramps + release_ramps) <= 0:
-        raise decks.DeckError("every ramp must be longer than zero")
-    vdd = header.vdd
-    if role.clock_edge == "rise":
-        clock_from, clock_to, clock_threshold = "0", "{vdd}", header.threshold("input", "rise")
-    else:
-        clock_from, clock_to, clock_threshold = "{vdd}", "0", 1 - header.threshold("input", "fall")
-    stored = f"v({role.output.lower()})/{vdd:g}" if role.forced == 0 else f"1 - v({role.output.lower()})/{vdd:g}"
-    static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {{vdd}}" if level else f"v{pin.lower()} {decks.node(pin)} 0 0"
-                       for pin, level in sorted(role.data.items()))
-    load = lowest_load(cell, role) * header.load_unit
-    text = decks.render(
-        "constraint",
-        title=f"{job.short} {job.kit} {job.corner} {timing_type} of {role.async_pin} against {role.clock}, {job.criterion.describe()}",
-        models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
-        vdd=f"{vdd:g}", rclk0=decks.number(clock_ramps[0]), rrel0=decks.number(release_ramps[0]),
-        clock_threshold=decks.number(clock_threshold), release_threshold=decks.number(header.threshold("input", "rise")),
-        clock_node=decks.node(role.clock), release_node=decks.node(role.async_pin),
-        clock_from=clock_from, clock_to=clock_to, static_sources=static,
-        instance=decks.instance(cell["name"], ports), output_node=decks.node(role.output), load=decks.number(load),
-        ilist=" ".join(str(i) for i, _, _, _ in points), jlist=" ".join(str(j) for _, j, _, _ in points),
-        rclist=decks.spice_list(clock_ramps), rrlist=decks.spice_list(release_ramps), npoints=len(points),
-        clist=decks.spice_list([(seeds or {}).get((i, j), (0.0, 0.0))[0] for i, j, _, _ in points]),
-        hlist=decks.spice_list([(seeds or {}).get((i, j), (0.0, 0.0))[1] for i, j, _, _ in points]),
-        mlist=" ".join("1" if (i, j) in checks else "0" for i, j, _, _ in points),
-        sense=1 if job.arc == "recovery" else -1, pushout=int(job.criterion.kind == "pushout"),
-        fraction=decks.number(job.criterion.fraction if job.criterion.kind == "pushout" else 0),
-        secant=int(method == "secant"), resolution=decks.number(limits["resolution_ps"]), max_steps=int(limits["max_steps"]),
-        max_grow=int(limits["max_grow"]), first_centre=decks.number(limits["first_centre_ps"]),
-        first_half=decks.number(limits["first_half_ps"]), next_half=decks.number(limits["next_half_ps"]),
-        step=decks.number(limits["step_ps"] * 1e-12), retry_step=decks.number(0.9 * limits["step_ps"] * 1e-12),
-        lead=decks.number(limits["lead_ps"]), tail=decks.number(limits["tail_ps"]),
-        reference_ramp=decks.number(header.ramp(min(table["index_2"]), "rise") / 1e-12),
-        stored_level=stored)
-    settings = {**limits, "method": method, "criterion": job.criterion.name, "fraction": job.criterion.fraction,
-                "refinement": {"max_rounds": MAX_ROUNDS, "seed_half_ps": SEED_HALF_PS, "parts": PARTS,
-                               "agree_ps": grid.AGREE_PS, "measured_cap": grid.MEASURED_CAP, "offset_ns": grid.OFFSET_NS}}
-    return text, points, settings
+    return {**LIMITS, **(limits or {})}
 
 
-MEASURES = "tq"
+def verdict_of(job, method=None):
+    kind = job.criterion.kind
+    return search.Verdict(job.arc, kind, job.criterion.fraction if kind == "pushout" else 0.0,
+                          method or ("secant" if kind == "pushout" else "bisection"))
 
 
-def verdicts(output):
-    """{(i, j): True where a checked point's seed ends bracket the boundary, False where they do not}."""
-    found = {}
-    for kind in ("agree", "disagree"):
-        for fields in output.of(kind):
-            if len(fields) != 4:
-                raise plan.PlanError(f"garbled {kind} line: {' '.join(fields)}")
-            found[int(fields[0]), int(fields[1])] = kind == "agree"
-    return found
+class Bench:
+    """The constraint deck of one cell, run one transient at a time in a pipe-mode session. Every arc and
+    criterion of the cell shares it, because a run's verdicts differ only in how its output is read."""
+
+    def __init__(self, header, cell, netlist_file, ports, limits=None, title=""):
+        self.limits = checked_limits(limits)
+        self.header = header
+        self.role = role = plan.role(cell)
+        _, table = constraint_table(cell, role, "recovery")
+        vdd = header.vdd
+        if role.clock_edge == "rise":
+            clock_from, clock_to, self.clock_threshold = "0", "{vdd}", header.threshold("input", "rise")
+        else:
+            clock_from, clock_to, self.clock_threshold = "{vdd}", "0", 1 - header.threshold("input", "fall")
+        self.release_threshold = header.threshold("input", "rise")
+        self.stored = f"v({role.output.lower()})/{vdd:g}" if role.forced == 0 else f"1 - v({role.output.lower()})/{vdd:g}"
+        self.reference_ramp = self.ramp(min(table["index_2"]), "rise")
+        static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {{vdd}}" if level else f"v{pin.lower()} {decks.node(pin)} 0 0"
+                           for pin, level in sorted(role.data.items()))
+        load = lowest_load(cell, role) * header.load_unit
+        self.deck = decks.render(
+            "constraint", title=title or f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}",
+            models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
+            vdd=f"{vdd:g}", rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
+            clock_threshold=decks.number(self.clock_threshold), release_threshold=decks.number(self.release_threshold),
+            clock_node=decks.node(role.clock), release_node=decks.node(role.async_pin), clock_from=clock_from,
+            clock_to=clock_to, static_sources=static, instance=decks.instance(cell["name"], ports),
+            output_node=decks.node(role.output), load=decks.number(load), lead=decks.number(self.limits["lead_ps"]))
+
+    def ramp(self, transition, edge):
+        """Ramp length in ps, rounded as the deck receives it."""
+        found = self.header.ramp(transition, edge) / 1e-12
+        if found <= 0:
+            raise decks.DeckError("every ramp must be longer than zero")
+        return float(decks.number(found))
+
+    def ramps(self, x, y):
+        return self.ramp(x, self.role.clock_edge), self.ramp(y, "rise")
+
+    def window(self, clock_ramp, release_ramp, skew):
+        """(clock threshold time, time the run must reach, stop time), in ps: the lead before the first edge and the
+        tail after the later one ends."""
+        clock_half = clock_ramp * self.clock_threshold
+        release_half = release_ramp * self.release_threshold - skew
+        t50 = self.limits["lead_ps"] + max(clock_half, release_half)
+        clock_end = t50 - clock_half + clock_ramp
+        release_end = t50 + skew - release_ramp * self.release_threshold + release_ramp
+        need = max(clock_end, release_end) + self.limits["tail_ps"]
+        return t50, need, math.ceil(need + 10)
+
+    def start(self, folder, gate=None):
+        return session.Simulator(self.deck, folder, gate)
+
+    def run(self, simulator, clock_ramp, release_ramp, skew, gate=None):
+        """One transient and the figures that every verdict reads."""
+        if gate is None:
+            return self.transient(simulator, clock_ramp, release_ramp, skew)
+        with gate:
+            return self.transient(simulator, clock_ramp, release_ramp, skew)
+
+    def transient(self, simulator, clock_ramp, release_ramp, skew):
+        skew = float(decks.number(skew))
+        t50, need, stop = self.window(clock_ramp, release_ramp, skew)
+        step = self.limits["step_ps"] * 1e-12
+        ending = ["let lirem_last = time[length(time)-1]", "echo lirem end $&lirem_last"]
+        output = simulator.command([f"alterparam rclk={decks.number(clock_ramp)}", f"alterparam rrel={decks.number(release_ramp)}",
+                                    f"alterparam skew={decks.number(skew)}", "reset",
+                                    f"tran {decks.number(step)} {stop}e-12 0 {decks.number(step)}"] + ending)
+
+        # ngspice can stop with "timestep too small" where a step lands a hair before a ramp corner, so run that
+        # skew once more at 0.9 of the step (DR-10 holds 1 and 0.7 ps to 0.2 ps); a second stop fails
+        if ended(output) < need * 1e-12:
+            retry = decks.number(0.9 * step)
+            output = simulator.command(["destroy all", f"tran {retry} {stop}e-12 0 {retry}"] + ending)
+            if ended(output) < need * 1e-12:
+                raise search.SearchError(f"the transient at skew {skew:.6g} ps stopped at {ended(output):g} s, "
+                                         f"short of {need * 1e-12:g} s")
+
+        # levels on the normalised output: 0 forced, 1 stored
+        output = simulator.command([f"let qn = {self.stored}", "let lirem_final = qn[length(qn)-1]",
+                                    "let lirem_peak = vecmax(qn)", "echo lirem levels $&lirem_final $&lirem_peak"])
+        final, peak = figures(output, "levels", 2)
+        delay = -1.0
+        if final >= search.STORED_LEVEL:
+            # meas keeps tq to 7 digits, so a sample between the rounded and the true crossing would read as a fall
+            # back below half; samples within a millionth of tq are counted as before the crossing
+            output = simulator.command(["meas tran tq when qn=0.5 rise=1", "let tail = qn + 2*(time lt tq*(1 + 1e-6))",
+                                        "let lirem_low = vecmin(tail)", "echo lirem crossing $&lirem_low"], measures="tq")
+            (low,) = figures(output, "crossing", 1)
+            found = [value for name, value in output.measures if name == "tq"]
+            if len(found) != 1:
+                raise search.SearchError(f"the run at skew {skew:.6g} ps stored the data but gave no crossing time")
+            if low >= search.HALF_SWING:
+                delay = found[0] * 1e12 - t50
+        simulator.command(["destroy all"])
+        return search.Run(skew, final, peak, delay)
+
+    def reference(self, simulator, clock_ramp, gate=None):
+        """Clock to Q with the release far ahead, for every pushout verdict at this clock ramp."""
+        run = self.run(simulator, clock_ramp, self.reference_ramp, REFERENCE_SKEW_PS, gate)
+        if run.delay < 0:
+            raise search.SearchError(f"the reference run at clock ramp {clock_ramp:g} ps did not store the data")
+        return run.delay
 
 
-def rows(job, header, output, points):
-    """result.csv rows from the session's point lines, in library time units."""
-    found = {}
-    for fields in output.of("point"):
-        if len(fields) != 7:
-            raise plan.PlanError(f"garbled point line: {' '.join(fields)}")
-        i, j = int(fields[0]), int(fields[1])
-        passing, failing, steps, runs, reference = (float(value) for value in fields[2:])
-        found[i, j] = (passing, failing, int(steps), int(runs), reference)
-    rows = []
-    for i, j, related, constrained in points:
-        if (i, j) not in found:
-            raise plan.PlanError(f"{job.label()}: point {i} {j} is missing from the session's output")
-        passing, failing, steps, runs, reference = found[i, j]
-        value_ps = -passing if job.arc == "recovery" else passing
-        rows.append([related, constrained, value_ps * 1e-12 / header.time_unit, passing, failing, steps, runs, reference])
-    return rows
+def ended(output):
+    (last,) = figures(output, "end", 1)
+    return last
 
 
-# Refinement of the measured grid
-
-MAX_ROUNDS = 12            # each round adds a point to an axis or ends, so the caps bound it first
-SEED_HALF_PS = 2.0
-# Each round runs as this many sessions side by side. It is fixed, not the core count, because the split
-# decides where a search starts, and the tables must come out the same on every machine.
-PARTS = 2
-
-REFINED_COLUMNS = COLUMNS + ["round", "grid"]
-
-
-def chunks(points, count):
-    """points cut into count runs of neighbours, none empty."""
-    count = max(1, min(count, len(points)))
-    size, extra = divmod(len(points), count)
-    found, start = [], 0
-    for number in range(count):
-        end = start + size + (number < extra)
-        found.append(points[start:end])
-        start = end
-    return found
+def figures(output, kind, count):
+    found = output.of(kind)
+    if len(found) != 1 or len(found[0]) != count:
+        raise search.SearchError(f"expected one '{kind}' line of {count} figures from ngspice, got {found}")
+    try:
+        return [float(value) for value in found[0]]
+    except ValueError:
+        raise search.SearchError(f"garbled '{kind}' line: {' '.join(found[0])}") from None
 
 
-def run_job(job, context, folder, progress=None, run_session=None, start=None):
-    """Measure the kit's grid, or a start grid that holds it, then rounds of midpoint checks, until every
-    midpoint agrees with the fit through the grid or an axis would pass its cap. A midpoint is checked by two
-    runs at its prediction +-0.6 ps, and measured in full only where it misses or joins the grid. Each round
-    runs as PARTS sessions. Returns (rows, summary)."""
-    from concurrent.futures import ThreadPoolExecutor
+class Task:
+    """One table point and the requests of every table at it."""
 
-    from .. import session
+    def __init__(self, x, y, ramps):
+        self.x, self.y = x, y
+        self.clock_ramp, self.release_ramp = ramps
+        self.requests = []
 
-    run_session = run_session or session.run
-    role = plan.role(context.cell)
-    timing_type, table = constraint_table(context.cell, role, job.arc)
-    xs, ys = list(table["index_1"]), list(table["index_2"])
-    kit_axes = [list(xs), list(ys)]
-    if start:
-        if not (set(xs) <= set(start[0]) and set(ys) <= set(start[1])):
-            raise plan.PlanError(f"{job.label()}: a start grid must hold the kit's index values")
-        xs, ys = sorted(start[0]), sorted(start[1])
-    offset = grid.OFFSET_NS * 1e-9 / context.header.time_unit
-    unit = context.header.time_unit / 1e-12
-    measured, counter = {}, iter(range(1_000_000))
 
-    def run_part(name, points, seeds, checks):
-        netlist = os.path.relpath(folder / "cell.spice", folder / name)
-        deck, points, _ = render(job, context.header, context.cell, netlist, context.ports, points=points, seeds=seeds, checks=checks)
-        output = run_session(deck, folder / name, MEASURES, progress)
-        searched = [point for point in points if (point[0], point[1]) not in checks]
-        return searched, rows(job, context.header, output, searched), verdicts(output)
+class Runs:
+    """The runs of one bench, kept by table point, and the sessions that make them. A point's runs stay for every
+    later request at it, and a request reads all of them, so a point's results do not depend on which session
+    ran it or on how many sessions there are."""
 
-    def run_round(name, points, seeds=None, checks=()):
-        """Search or check points in PARTS sessions; returns the checks' verdicts by point."""
-        parts = chunks(points, PARTS)
-        with ThreadPoolExecutor(len(parts)) as pool:
-            done = list(pool.map(lambda number: run_part(f"{name}/part{number}", parts[number], seeds, checks), range(len(parts))))
-        found = {}
-        for searched, results, checked in done:
-            for row, (_, _, x, y) in zip(results, searched):
-                measured[grid.key(x, y)] = row + [name]
-            found.update(checked)
-        return found
+    def __init__(self, bench, folder, workers=1, gate=None, say=None, label=""):
+        self.bench, self.folder, self.workers, self.gate = bench, folder, max(1, workers), gate
+        self.say, self.label = say or (lambda text: None), label
+        self.by_point, self.references = {}, {}
+        self.idle, self.started = [], 0
+        self.lock = threading.Lock()
+        self.reference_locks = {}
+        self.transients = 0
 
-    def skew(value_ps):
-        return -value_ps if job.arc == "recovery" else value_ps
+    def simulator(self):
+        with self.lock:
+            if self.idle:
+                return self.idle.pop()
+            self.started += 1
+            number = self.started
+        return self.bench.start(self.folder / f"session{number}", self.gate)
 
-    def values():
-        return {point: row[2] * unit for point, row in measured.items()}
+    def reference(self, simulator, clock_ramp):
+        with self.lock:
+            guard = self.reference_locks.setdefault(clock_ramp, threading.Lock())
+        with guard:
+            if clock_ramp not in self.references:
+                self.references[clock_ramp] = self.bench.reference(simulator, clock_ramp, self.gate)
+                self.count(1)
+            return self.references[clock_ramp]
 
-    def search(name, targets, half):
-        """Full searches of (x, y, predicted ps), seeded at the prediction. A midpoint that an earlier round measured
-        is not searched again, so there may be none."""
-        if not targets:
+    def count(self, number):
+        with self.lock:
+            self.transients += number
+
+    def settle(self, simulator, task):
+        runs = self.by_point.setdefault(grid.key(task.x, task.y), [])
+
+        def simulate(skew):
+            self.count(1)
+            return self.bench.run(simulator, task.clock_ramp, task.release_ramp, skew, self.gate)
+
+        try:
+            search.settle(task.requests, runs, simulate, lambda: self.reference(simulator, task.clock_ramp), self.bench.limits)
+        except search.SearchError as error:
+            raise search.SearchError(f"{self.label} at ({task.x:.6g}, {task.y:.6g}): {error}") from None
+        for request in task.requests:
+            if request.verdict.uses_reference:
+                request.reference = self.references[task.clock_ramp]
+
+    def stage(self, name, tasks, tables=""):
+        """Settle every task, in as many sessions as there are workers; each session stays for later stages."""
+        if not tasks:
             return
-        points = [(next(counter), 0, x, y, predicted) for x, y, predicted in sorted(targets)]
-        run_round(name, [point[:4] for point in points], {point[:2]: (skew(point[4]), half) for point in points})
+        work = queue.Queue()
+        for task in tasks:
+            work.put(task)
+        total, failures, done = len(tasks), [], [0]
+        every = max(1, total // 4)
+        self.say(f"{self.label}: {name}: {total} points for {tables}")
 
-    # kit grid, then rounds of midpoints
-    run_round("round0", [(i, j, xs[i], ys[j]) for i, j in snake(len(xs), len(ys))])
-    summary = {"timing_type": timing_type, "kit_axes": kit_axes, "start_axes": [xs, ys], "rounds": []}
-    status, full = "misses", False
-    for number in range(1, MAX_ROUNDS + 1):
-        known = values()
-        table_ps = [[known[grid.key(x, y)] for y in ys] for x in xs]
-        checks = grid.candidates(xs, ys)
-        predicted = {grid.key(x, y): grid.predict(xs, ys, table_ps, x, y, kind, offset) for x, y, kind in checks}
+        def worker():
+            simulator = self.simulator()
+            try:
+                while not failures:
+                    try:
+                        task = work.get_nowait()
+                    except queue.Empty:
+                        break
+                    self.settle(simulator, task)
+                    with self.lock:
+                        done[0] += 1
+                        left = total - done[0]
+                    if left and left % every == 0:
+                        self.say(f"{self.label}: {name}: {left} of {total} points left, {self.transients} transients so far")
+            except Exception as error:
+                failures.append(error)
+                simulator.kill()
+                return
+            with self.lock:
+                self.idle.append(simulator)
 
-        # check the midpoints that no earlier round measured
-        agree = {point: abs(known[point] - predicted[point]) <= grid.AGREE_PS for point in predicted if point in known}
-        # sorted by clock slew, so that a session takes each pushout reference once
-        unknown = [(next(counter), 0, x, y) for x, y, _ in sorted(checks) if grid.key(x, y) not in known]
-        if unknown:
-            seeds = {(i, j): (skew(predicted[grid.key(x, y)]), grid.AGREE_PS) for i, j, x, y in unknown}
-            found = run_round(f"round{number}/check", unknown, seeds, {(i, j) for i, j, _, _ in unknown})
-            for i, j, x, y in unknown:
-                if (i, j) not in found:
-                    raise plan.PlanError(f"{job.label()}: the check of ({x:.6g}, {y:.6g}) is missing from the session")
-                agree[grid.key(x, y)] = found[i, j]
-        missing = [(x, y, kind) for x, y, kind in checks if not agree[grid.key(x, y)]]
-        record = {"axes": [xs, ys], "checks": len(checks), "checked": len(unknown), "missing": len(missing)}
-        summary["rounds"].append(record)
-        if not missing:
-            status = "agrees"
-            break
+        threads = [threading.Thread(target=worker) for _ in range(min(self.workers, total))]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if failures:
+            raise failures[0]
 
-        # the grid grows by every missing midpoint; where an axis would pass its cap, the missing midpoints are
-        # measured first and the axis takes those that miss most until it is full
-        new_xs, new_ys = grid.grown(xs, ys, missing)
-        if len(new_xs) > grid.MEASURED_CAP or len(new_ys) > grid.MEASURED_CAP:
-            search(f"round{number}/missing", [(x, y, predicted[grid.key(x, y)]) for x, y, _ in missing
-                                              if grid.key(x, y) not in measured], 2 * SEED_HALF_PS)
-            known = values()
-            misses = {grid.key(x, y): abs(known[grid.key(x, y)] - predicted[grid.key(x, y)]) for x, y, _ in missing}
-            record["worst_miss_ps"] = max(misses.values())
-            full = (len(xs) >= grid.MEASURED_CAP and len(new_xs) > len(xs)) or (len(ys) >= grid.MEASURED_CAP and len(new_ys) > len(ys))
-            if full:
+    def close(self):
+        found = None
+        for simulator in self.idle:
+            try:
+                simulator.close()
+            except session.SessionError as error:
+                found = found or error
+        self.idle = []
+        if found:
+            raise found
+
+
+def halved(axis):
+    """An axis with the geometric midpoint of each interval. Every table of dfrtp_1 missed all such midpoints of the
+    kit's 3-point axes, so the refinement starts from them instead of checking them first (DR-19)."""
+    return sorted(set(axis) | {grid.midpoint(low, high) for low, high in zip(axis, axis[1:])})
+
+
+class Table:
+    """The refinement of one table: its measured axes, its values and the record of its rounds."""
+
+    def __init__(self, job, verdict, kit_axes, start, unit, offset):
+        self.job, self.verdict, self.unit, self.offset = job, verdict, unit, offset
+        self.kit_axes = [list(axis) for axis in kit_axes]
+        xs, ys = halved(self.kit_axes[0]), halved(self.kit_axes[1])
+        if start:
+            if not (set(self.kit_axes[0]) <= set(start[0]) and set(self.kit_axes[1]) <= set(start[1])):
+                raise plan.PlanError(f"{job.label()}: a start grid must hold the kit's index values")
+            xs, ys = sorted(start[0]), sorted(start[1])
+        self.xs, self.ys = list(xs), list(ys)
+        self.measured = {}
+        self.summary = {"kit_axes": self.kit_axes, "start_axes": [self.xs, self.ys], "rounds": []}
+        self.status, self.full, self.done = "misses", False, False
+        self.requests = {}
+
+    def skew(self, value_ps):
+        return -value_ps if self.verdict.sense > 0 else value_ps
+
+    def values(self):
+        return {point: row[2] * self.unit for point, row in self.measured.items()}
+
+    def ask(self, x, y, mode, centre, half):
+        request = search.Request(self.verdict, mode, centre, half)
+        self.requests[grid.key(x, y)] = request
+        return x, y, request
+
+    def searched(self, name):
+        """Take the results of this table's search requests of a stage."""
+        for point, request in self.requests.items():
+            if request.mode != "search":
+                continue
+            passing, failing = request.outcome
+            value_ps = self.skew(passing)
+            row = [point[0], point[1], value_ps / self.unit, passing, failing, request.steps, request.runs, request.reference, name]
+            self.measured[point] = row
+        self.spent()
+
+    def spent(self):
+        self.summary["transients"] = self.summary.get("transients", 0) + sum(request.runs for request in self.requests.values())
+        self.requests = {}
+
+    def result(self):
+        on_grid = {grid.key(x, y) for x in self.xs for y in self.ys}
+        missing = [point for point in on_grid if point not in self.measured]
+        if missing:
+            raise plan.PlanError(f"{self.job.label()}: grid points {missing[:3]} were never measured")
+        self.summary.update({"status": self.status, "axes": [self.xs, self.ys],
+                             "worst_miss_ps": max([record.get("worst_miss_ps", 0.0) for record in self.summary["rounds"][-1:]])})
+        return [row + [int(point in on_grid)] for point, row in sorted(self.measured.items())], self.summary
+
+
+def run_group(jobs, context, folder, say=None, gate=None, workers=1, start=None, make_bench=None):
+    """Measure the recovery and removal tables of one cell together: every run narrows the bracket of each table
+    that it falls in, and each table keeps its own verdicts and refinement. start maps a job to a start grid that
+    holds the kit's. Returns {job: (rows, summary)}."""
+    say = say or (lambda text: None)
+    bench = (make_bench or Bench)(context.header, context.cell, os.path.relpath(folder / "cell.spice", folder / "session1"),
+                                  context.ports)
+    label = " ".join(filter(None, (jobs[0].kit, jobs[0].corner, jobs[0].short)))
+    runs = Runs(bench, folder, workers, gate, say, label)
+    unit = context.header.time_unit / 1e-12
+    offset = grid.OFFSET_NS * 1e-9 / context.header.time_unit
+    tables = []
+    for job in sorted(jobs, key=lambda job: verdict_of(job).rank):
+        timing_type, kit_table = constraint_table(context.cell, bench.role, job.arc)
+        table = Table(job, verdict_of(job), [kit_table["index_1"], kit_table["index_2"]], (start or {}).get(job), unit, offset)
+        table.summary["timing_type"] = timing_type
+        tables.append(table)
+    limits = bench.limits
+
+    def stage(name, asked):
+        """asked: (table, [(x, y, request)]) pairs; one task per point holds every table's request at it."""
+        tasks = {}
+        for _, requests in asked:
+            for x, y, request in requests:
+                point = grid.key(x, y)
+                if point not in tasks:
+                    tasks[point] = Task(x, y, bench.ramps(x, y))
+                tasks[point].requests.append(request)
+        names = ", ".join(table.verdict.describe() for table, requests in asked if requests)
+        runs.stage(name, [tasks[point] for point in sorted(tasks)], names or "no table")
+
+    try:
+        # the kit's grid: its first point from a wide bracket, then its first row and column around that value,
+        # then the rest around the sum of their row's and column's change
+        stage("round 0, first point", [(table, [table.ask(table.xs[0], table.ys[0], "search", limits["first_centre_ps"],
+                                                          limits["first_half_ps"])]) for table in tables])
+        for table in tables:
+            table.searched("round0")
+        asked = []
+        for table in tables:
+            first = table.values()[grid.key(table.xs[0], table.ys[0])]
+            edge = [(x, table.ys[0]) for x in table.xs[1:]] + [(table.xs[0], y) for y in table.ys[1:]]
+            asked.append((table, [table.ask(x, y, "search", table.skew(first), limits["next_half_ps"]) for x, y in edge]))
+        stage("round 0, first row and column", asked)
+        for table in tables:
+            table.searched("round0")
+        asked = []
+        for table in tables:
+            known = table.values()
+            corner = known[grid.key(table.xs[0], table.ys[0])]
+            inner = [(x, y) for x in table.xs[1:] for y in table.ys[1:]]
+            asked.append((table, [table.ask(x, y, "search", table.skew(known[grid.key(x, table.ys[0])] + known[grid.key(table.xs[0], y)]
+                                                                        - corner), SEED_HALF_PS) for x, y in inner]))
+        stage("round 0, the rest", asked)
+        for table in tables:
+            table.searched("round0")
+
+        for number in range(1, MAX_ROUNDS + 1):
+            active = [table for table in tables if not table.done]
+            if not active:
                 break
-            new_xs, new_ys = grid.trimmed(xs, ys, missing, misses, grid.MEASURED_CAP)
-            record["trimmed_to_cap"] = True
-        targets = [(x, y) for x in new_xs for y in new_ys if grid.key(x, y) not in measured]
-        search(f"round{number}/measure", [(x, y, predicted.get(grid.key(x, y), nearest(xs, ys, table_ps, x, y, offset)))
-                                          for x, y in targets], 2 * SEED_HALF_PS)
-        known = values()
-        misses = [abs(known[grid.key(x, y)] - predicted[grid.key(x, y)]) for x, y, _ in missing if grid.key(x, y) in known]
-        record["worst_miss_ps"] = max(misses, default=0.0)
-        xs, ys = new_xs, new_ys
-    summary["stopped"] = {"agrees": "every midpoint agrees"}.get(status, "an axis would pass its cap" if full else "rounds")
-    summary.update({"status": status, "axes": [xs, ys],
-                    "worst_miss_ps": max([record.get("worst_miss_ps", 0.0) for record in summary["rounds"][-1:]])})
-    on_grid = {grid.key(x, y) for x in xs for y in ys}
-    missing = [point for point in on_grid if point not in measured]
-    if missing:
-        raise plan.PlanError(f"{job.label()}: grid points {missing[:3]} were never measured")
-    result = [row + [int(point in on_grid)] for point, row in sorted(measured.items())]
-    return result, summary
+            say(f"{label}: round {number} of at most {MAX_ROUNDS}: {len(active)} of {len(tables)} tables refining")
+            stage(f"round {number} checks", [(table, check_requests(table)) for table in active])
+            missing_stage = [(table, after_checks(table, number)) for table in active]
+            stage(f"round {number} midpoints", [(table, requests) for table, requests in missing_stage if requests])
+            for table, requests in missing_stage:
+                if requests:
+                    table.searched(f"round{number}/missing")
+                    after_missing(table)
+            growing = [table for table in active if not table.done]
+            asked = [(table, measure_requests(table)) for table in growing]
+            stage(f"round {number} new grid points", asked)
+            for table in growing:
+                table.searched(f"round{number}/measure")
+                after_measure(table)
+        runs.close()
+    except Exception:
+        for simulator in runs.idle:
+            simulator.kill()
+        runs.idle = []
+        raise
+
+    found = {}
+    for table in tables:
+        table.summary["stopped"] = ({"agrees": "every midpoint agrees"}.get(table.status, "an axis would pass its cap" if table.full
+                                    else "rounds"))
+        table.summary["shared_with"] = [other.job.criterion.name + " " + other.job.arc for other in tables if other is not table]
+        if table.verdict.uses_reference:
+            table.summary["references"] = len(runs.references)
+            table.summary["transients"] += len(runs.references)
+        found[table.job] = table.result()
+    say(f"{label}: {runs.transients} transients for {len(tables)} tables")
+    return found
 
 
-def nearest(xs, ys, table_ps, x, y, offset):
-    """The fit's value at a point of the grown grid that was no midpoint of the last one."""
-    return grid.fit(xs, ys, table_ps, offset)(x, y)
+# One round of a table
+
+def check_requests(table):
+    """Check the midpoints of the grid that the table has not measured, against the fit's prediction."""
+    known = table.values()
+    table_ps = [[known[grid.key(x, y)] for y in table.ys] for x in table.xs]
+    table.checks = grid.candidates(table.xs, table.ys)
+    table.predicted = {grid.key(x, y): grid.predict(table.xs, table.ys, table_ps, x, y, kind, table.offset)
+                       for x, y, kind in table.checks}
+    table.table_ps = table_ps
+    return [table.ask(x, y, "check", table.skew(table.predicted[grid.key(x, y)]), grid.AGREE_PS)
+            for x, y, _ in table.checks if grid.key(x, y) not in known]
+
+
+def after_checks(table, number):
+    """Record the checks; a table whose midpoints all agree is done. Returns the searches of the missing midpoints
+    where the grid would pass its cap."""
+    known = table.values()
+    agree = {point: abs(known[point] - table.predicted[point]) <= grid.AGREE_PS for point in table.predicted if point in known}
+    for point, request in table.requests.items():
+        agree[point] = request.outcome[0]
+    checked = len(table.requests)
+    table.spent()
+    table.missing = [(x, y, kind) for x, y, kind in table.checks if not agree[grid.key(x, y)]]
+    table.record = {"axes": [table.xs, table.ys], "checks": len(table.checks), "checked": checked, "missing": len(table.missing)}
+    table.summary["rounds"].append(table.record)
+    if not table.missing:
+        table.status, table.done = "agrees", True
+        return []
+
+    # the grid grows by every missing midpoint; where an axis would pass its cap, the missing midpoints are
+    # measured first and the axis takes those that miss most until it is full
+    table.new_xs, table.new_ys = grid.grown(table.xs, table.ys, table.missing)
+    table.capped = len(table.new_xs) > grid.MEASURED_CAP or len(table.new_ys) > grid.MEASURED_CAP
+    if not table.capped:
+        return []
+    return [table.ask(x, y, "search", table.skew(table.predicted[grid.key(x, y)]), SEED_HALF_PS)
+            for x, y, _ in table.missing if grid.key(x, y) not in table.measured]
+
+
+def after_missing(table):
+    known = table.values()
+    misses = {grid.key(x, y): abs(known[grid.key(x, y)] - table.predicted[grid.key(x, y)]) for x, y, _ in table.missing}
+    table.record["worst_miss_ps"] = max(misses.values())
+    xs, ys, new_xs, new_ys = table.xs, table.ys, table.new_xs, table.new_ys
+    table.full = (len(xs) >= grid.MEASURED_CAP and len(new_xs) > len(xs)) or (len(ys) >= grid.MEASURED_CAP and len(new_ys) > len(ys))
+    if table.full:
+        table.done = True
+        return
+    table.new_xs, table.new_ys = grid.trimmed(xs, ys, table.missing, misses, grid.MEASURED_CAP)
+    table.record["trimmed_to_cap"] = True
+
+
+def measure_requests(table):
+    targets = [(x, y) for x in table.new_xs for y in table.new_ys if grid.key(x, y) not in table.measured]
+    fit = grid.fit(table.xs, table.ys, table.table_ps, table.offset)
+    return [table.ask(x, y, "search", table.skew(table.predicted.get(grid.key(x, y), fit(x, y))), SEED_HALF_PS)
+            for x, y in targets]
+
+
+def after_measure(table):
+    known = table.values()
+    misses = [abs(known[grid.key(x, y)] - table.predicted[grid.key(x, y)]) for x, y, _ in table.missing if grid.key(x, y) in known]
+    table.record["worst_miss_ps"] = max(misses, default=0.0)
+    table.xs, table.ys = table.new_xs, table.new_ys
+
+
+# Direct searches at given points, for the replay and the tests
+
+def search_points(job, header, cell, netlist_file, ports, points, folder, seeds=None, checks=(), method=None, limits=None,
+                  gate=None, make_bench=None):
+    """Search or check one table at points [(x, y)] in one session. seeds maps a point's index to (centre, half)
+    in ps of skew, else the first point starts wide and each later one around its predecessor's result; a point in
+    checks is only checked against its seed. Returns one Request a point, with its outcome, steps and runs."""
+    bench = (make_bench or Bench)(header, cell, netlist_file, ports, limits)
+    verdict = verdict_of(job, method)
+    simulator = bench.start(folder, gate)
+    found, references = [], {}
+    try:
+        centre, half = bench.limits["first_centre_ps"], bench.limits["first_half_ps"]
+        for number, (x, y) in enumerate(points):
+            if seeds and number in seeds:
+                centre, half = seeds[number]
+            request = search.Request(verdict, "check" if number in checks else "search", centre, half)
+            clock_ramp, release_ramp = bench.ramps(x, y)
+
+            def reference():
+                if clock_ramp not in references:
+                    references[clock_ramp] = bench.reference(simulator, clock_ramp, gate)
+                return references[clock_ramp]
+
+            runs = []
+            search.settle([request], runs, lambda skew: bench.run(simulator, clock_ramp, release_ramp, skew, gate), reference,
+                          bench.limits)
+            request.point, request.history = (x, y), runs
+            if verdict.uses_reference:
+                request.reference = references[clock_ramp]
+            found.append(request)
+            if request.mode == "search":
+                centre, half = request.outcome[0], bench.limits["next_half_ps"]
+    except Exception:
+        simulator.kill()
+        raise
+    simulator.close()
+    return found
+
+
+def value_of(job, header, request):
+    """A searched request's constraint in library time units."""
+    passing = request.outcome[0]
+    return (-passing if job.arc == "recovery" else passing) * 1e-12 / header.time_unit

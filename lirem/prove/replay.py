@@ -99,8 +99,8 @@ def line(verdict, label, point, direct, library, bound, unit="ps"):
             f"library {library:.3f} {unit}, error {library - direct:+.3f} {unit} (bound {bound:.3g} {unit})")
 
 
-def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_session, step_ps=None, count=POINTS_PER_TABLE,
-                      scope="full"):
+def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=None, step_ps=None, count=POINTS_PER_TABLE,
+                      scope="full", measure_points=None):
     """Direct runs of one constraint arc at points that no grid holds, against the committed library. An arc that
     the library lacks is passed over only where its record says why it was left out."""
     header = kit.load_header(plan.header_path(kit_name, corner))
@@ -134,14 +134,16 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_sess
     # direct search, seeded at the library's value
     path, ports = direct_netlist(kit_name, cell_name, folder)
     job = plan.Job(kit_name, corner, cell_name, arc, chosen)
-    seeds = {(k, 0): (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(stated)}
-    deck, rendered, _ = constraint.render(job, header, cell, str(path), ports, points=[(k, 0, x, y) for k, (x, y) in enumerate(points)],
-                                          seeds=seeds, limits={"step_ps": step_ps} if step_ps else None)
-    output = run_session(deck, Path(folder) / (arc + (f"_step{step_ps:g}" if step_ps else "")), constraint.MEASURES)
+    seeds = {k: (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(stated)}
+    requests = (measure_points or constraint.search_points)(
+        job, header, cell, str(path), ports, points, Path(folder) / (arc + (f"_step{step_ps:g}" if step_ps else "")), seeds=seeds,
+        limits={"step_ps": step_ps} if step_ps else None, gate=gate)
+    if len(requests) != len(points) or any(request.outcome is None for request in requests):
+        raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(points)} points")
 
     found = []
-    for row, point, library in zip(constraint.rows(job, header, output, rendered), points, stated):
-        direct = row[2] * unit
+    for request, point, library in zip(requests, points, stated):
+        direct = constraint.value_of(job, header, request) * unit
         verdict = "ok" if abs(library - direct) <= CONSTRAINT_BOUND_PS else "miss"
         print(line(verdict, label, point, direct, library, CONSTRAINT_BOUND_PS), flush=True)
         found.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
@@ -154,11 +156,11 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, run_sess
 STEP_CHECK_PS = 0.7
 
 
-def replay_step(kit_name, corner, chosen, cell_name, folder, run_session):
+def replay_step(kit_name, corner, chosen, cell_name, folder, gate=None):
     """The first replay point of recovery at 0.7 ps as well as 1 ps: the time step's share of the error budget."""
     found = []
     for step in (constraint.STEP_PS, STEP_CHECK_PS):
-        for entry in replay_constraint(kit_name, corner, chosen, cell_name, "recovery", Path(folder) / "step", run_session,
+        for entry in replay_constraint(kit_name, corner, chosen, cell_name, "recovery", Path(folder) / "step", gate,
                                        step_ps=step, count=1):
             found.append(dict(entry, **{"class": "step"}))
     if len(found) == 2 and not any(entry.get("omitted") for entry in found):
@@ -201,13 +203,13 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
                     folder = REPLAY / scope / kit_name / corner / chosen.name / cell_name
                     for arc in plan.CONSTRAINT_ARCS:
                         if arc in only:
-                            tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.guarded),
+                            tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.Gate()),
                                           {"scope": scope}))
                     if "step" in only and scope == "full" and number == 0:
-                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.guarded), {}))
+                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.Gate()), {}))
     if not tasks:
         raise ReplayError("nothing was selected to replay")
-    measure.SESSIONS = measure.threading.BoundedSemaphore(workers or measure.os.cpu_count() or 1)
+    measure.SESSIONS = measure.threading.BoundedSemaphore(workers or measure.cores())
     with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
         done = list(pool.map(lambda task: task[0](*task[1], **task[2]), tasks))
     results = [entry for found in done for entry in found if entry["class"] != "step"]

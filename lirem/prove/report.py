@@ -1,6 +1,5 @@
 """Cell reports: own tables beside the kit's, grids, replay and error budget"""
 
-import csv
 import json
 import subprocess
 from datetime import datetime, timezone
@@ -12,6 +11,7 @@ from ..measure import constraint, grid
 from . import replay
 
 REPORTS = Path("reports")
+BEFORE = Path("reports/search_cost_before.json")
 
 
 def kit_table(cell, pin, related, timing_type, name):
@@ -39,20 +39,11 @@ def runs_of(rows):
             max(abs(float(row["pass_skew_ps"]) - float(row["fail_skew_ps"])) for row in rows))
 
 
-def checks_of(job, rows):
-    """Transients spent on midpoint checks, which the sessions count apart from the searches, from the run folder
-    of the committed measurement."""
-    path = job.folder / "result.csv"
-    if not path.exists():
-        raise plan.PlanError(f"{path} is missing: the report counts the midpoint checks in the run folders that make lib fills")
-    with open(path) as stream:
-        found = [(row["index_1"], row["index_2"], row["value"]) for row in csv.DictReader(stream)]
-    if sorted(found) != sorted((row["index_1"], row["index_2"], row["value"]) for row in rows):
-        raise plan.PlanError(f"{job.folder} does not hold the measurement of the committed library: run make lib")
-    total = 0
-    for log in job.folder.glob("round*/check/part*/ngspice.log"):
-        total += sum(1 for line in log.read_text().splitlines() if line.startswith("lirem step "))
-    return total
+def before_counts():
+    """Transients of each table in the measurement that the shared search replaced, as committed in reports/."""
+    if not BEFORE.exists():
+        raise plan.PlanError(f"{BEFORE} is missing")
+    return json.loads(BEFORE.read_text())["tables"]
 
 
 def replay_figures(library):
@@ -114,12 +105,16 @@ def constraint_section(kit_name, corner, cell_name, chosen):
                   f"Written grid: {len(written_axes[0])} by {len(written_axes[1])}, bilinear reading within "
                   f"{record['written_error_ps']:.2f} ps of the fit; {role.clock} " + ", ".join(f"{x:.4g}" for x in written_axes[0])
                   + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in written_axes[1]) + "."]
-        rows = measured[arc]["rows"]
+        rows, summary = measured[arc]["rows"], measured[arc]["summary"]
         runs = runs_of(rows)
         budget["search"].append(runs[2])
-        lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients "
-                     f"({runs[0] / runs[1]:.1f} a point), and {checks_of(plan.Job(kit_name, corner, cell_name, arc, chosen), rows)} "
-                     f"transients of midpoint checks.")
+        if "transients" not in summary:
+            raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} does not count its transients")
+        before = before_counts().get(f"{kit_name} {chosen.name} {arc}")
+        lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients ({runs[0] / runs[1]:.1f} a point), "
+                     f"and {summary['transients']} transients chosen for this table in all, midpoint checks and references included"
+                     + (f" (before the shared search: {before['searched'] + before['checks']})" if before else "")
+                     + (f". Its runs also served {', '.join(summary['shared_with'])}, and theirs served it." if summary.get("shared_with") else "."))
         entries = replayed.get("tables", {}).get(timing_type, {}).get("points")
         if not entries:
             raise plan.PlanError(f"{plan.replayed_path(library)} holds no replay of {cell_name} {timing_type}")
@@ -158,8 +153,8 @@ def write(arguments):
             lines = [f"# {short} at {corner}: recovery and removal against the kit", ""]
             lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/ with "
                       f"the measurements and the full replay committed beside them (replay of {', '.join(replays) or 'none'}), "
-                      f"the kit stage's tables in build/kit/, and the midpoint checks counted in the run folders of build/runs/ "
-                      f"that `make lib` filled with ngspice on the kits' plain netlists. The pushout fraction is a setting; "
+                      f"and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists; "
+                      f"the transients before the shared search come from reports/search_cost_before.json. The pushout fraction is a setting; "
                       f"this run used {arguments.fraction:.2f}.", ""]
             lines += ["Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail "
                       "library states recovery = -removal and has no window between them. Under pushout, recovery is where "

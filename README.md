@@ -36,7 +36,7 @@ A run passes through five stages, and each reads what the one before it wrote, s
 | stage | make target | writes |
 |---|---|---|
 | kit | `make kit` | build/kit/KIT/CORNER/header.json and cells/CELL.json, build/netlists/KIT/CELL.spice |
-| measure | `make measure` | build/runs/KIT/CORNER/CRITERION/CELL/ARC/ (deck, log, result.csv, digest) |
+| measure | `make measure` | build/runs/KIT/CORNER/CRITERION/CELL/ARC/ (result.csv, summary.json, digest), with the sessions of a cell's constraint tables in build/runs/KIT/CORNER/constraints/CELL/ |
 | model | `make model` | build/cells/KIT/CORNER/CRITERION/CELL.lib |
 | merge | `make merge` | build/lib/CORNER/lirem_KIT__CORNER__CRITERION.lib |
 | publish | `make publish` | lib/CORNER/lirem_KIT__CORNER__CRITERION.lib with its .grids.json, .measured.json and .replay.json, reports/ |
@@ -57,11 +57,14 @@ The kit stage reads each kit's Liberty header and stops with a message naming an
 does not parse. It also pairs each hdll cell with its hd twin and prints the cells that have none (dfrtp_1,
 dfrtp_4, dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only).
 
-Each measurement job is one table, measured by ngspice processes that load the models once and then loop over
-their points in a `.control` block, with `alterparam`, `reset` and `tran`. The deck and the cell's netlist are
-kept in the job's folder, so `ngspice -b deck.sp` there reproduces the run. A result is reused only when the digest
-of its netlist, deck, header values, settings and measurement code matches. Note that `make model` reads whatever
-build/runs holds, so run `make measure` for every arc you merge.
+The delay and capacitance tables are measured by one ngspice process each, which loads the models once and loops
+over the points in a `.control` block, with `alterparam`, `reset` and `tran`. The four recovery and removal tables
+of a cell are measured together, by ngspice processes in pipe mode (`ngspice -p`), one for each core, which load the
+models once and take each transient from lirem/measure/constraint.py. The deck, the cell's netlist and each
+session's log are kept in the run folder. A result is reused only when the digest of its netlist, deck, header
+values, settings and measurement code matches; for the constraint tables the settings include the tables measured
+together, because they share their runs. Note that `make model` reads whatever build/runs holds, so run
+`make measure` for every arc you merge.
 
 ## Netlists
 
@@ -101,26 +104,42 @@ report, and is written as `violation_delay_degrade_pct` on each constraint arc. 
 behavioural stand-ins just short of and just past each of these limits through the deck.
 
 Note that under pass-fail recovery and removal are the same boundary seen from its two sides, so the pass-fail
-library has recovery = -removal and no window between them. Each table is still searched under its own criterion.
+library has recovery = -removal and no window between them.
 
-The search starts the first point of a session at +-0.5 ns around the clock edge and each later point at +-50 ps
-around its neighbour's result, doubles the bracket at most 6 times until its ends disagree, and narrows it to
-0.1 ps in at most 24 steps. Pass-fail bisects; pushout uses an Illinois secant on the delay margin and bisects where
-a step does not store. The reported value is the passing end. Each transient starts 200 ps before the first edge and
-ends 1.5 ns after the later one, with a maximum step of 1 ps. The pushout reference is taken with the kit's shortest
-release ramp whatever the point's, so that it depends on the clock ramp alone. Where ngspice stops a transient with
-"timestep too small" at a ramp corner, the deck reruns it once at 0.9 of the step. A second stop, an unexpected
-output line or any ngspice error fails the job.
+Every transient of a cell is judged under each of the four verdicts, and narrows the bracket of every table whose
+bracket it falls in; a run outside a bracket leaves it as it is. Each table keeps its own verdicts, grid and
+refinement, and only the runs are shared, so pass-fail recovery and removal come from one search and pushout
+removal mostly from the same runs. At a point, the requests are settled in a fixed order: pass-fail recovery,
+pass-fail removal, pushout removal, pushout recovery. A skew is never run twice at a point, and verdicts out of
+order in skew fail the job.
+
+The first point of a table starts at +-0.5 ns around the clock edge, and the rest of the kit's first row and column
+at +-50 ps around its value. Every other point starts at +-1 ps around a prediction: the sum of its row's and its
+column's change for the kit's grid, the fit for the refinement. Where both ends give one verdict, the bracket is
+widened on the side that lacks the other, to 3, 7, 15 and so on times the half width, at most 6 times. It is then
+narrowed to 0.1 ps in at most 24 steps. Pass-fail bisects; pushout uses an Illinois secant on the delay margin and
+bisects where a step does not store. The reported value is the passing end. Each transient starts 200 ps before
+the first edge and ends 1.5 ns after the later one, with a maximum step of 1 ps, and ngspice solves it with KLU.
+The pushout reference is taken with the kit's shortest release ramp whatever the point's, once for each clock ramp.
+Where ngspice stops a transient with "timestep too small" at a ramp corner, it is run once more at 0.9 of the step.
+A second stop, an unexpected output line or any ngspice error fails the job.
+
+`make measure` prints the progress of each cell as what is left: the round out of at most 12, the tables still
+refining, and the points of the running stage with the transients so far.
 
 ## Grids
 
-The kit's 3 x 3 constraint grid is far too coarse to read between its points, so each table is refined. The fit
-is a not-a-knot cubic spline along each axis, with the slew read as log(slew + 0.1 ns), which is linear below the
-cells' switching time and logarithmic above it. In each round every geometric midpoint of an interval and every
-cell centre is checked: two runs at the fit's prediction +-0.6 ps must give opposite verdicts. A midpoint that fails
-the check joins the grid, and the grid's new points are searched in full. Rounds end when every midpoint agrees. A
-table whose grid would need more than 12 points on an axis is left out of the library, and `make check` fails until
-it stands in signoff/pending with its figure.
+The kit's 3 x 3 constraint grid is far too coarse to read between its points, so each table is refined. It starts
+from the kit's axes with the geometric midpoint of each interval, 5 x 5 points, because every table of dfrtp_1 missed
+all such midpoints of the kit's grid, by up to 36 ps, in the measurement that commit 6aaa88b holds. The fit is a not-a-knot cubic spline along each axis, with the slew read as
+log(slew + 0.1 ns), which is linear below the cells' switching time and logarithmic above it. In each round every
+geometric midpoint of an interval and every cell centre is checked: the boundary must lie within 0.6 ps of the
+fit's prediction, shown by a run on each side of it. The check runs at +-0.3 ps first and goes out to +-0.6 ps only
+where one of those lands on the wrong side, so that the bracket it leaves often decides the same midpoint in the
+next round, and the checks of the other criteria, with no run. A midpoint that fails the check joins the grid, and
+the grid's new points are searched in full. Rounds end when every midpoint agrees. A table whose grid would need
+more than 12 points on an axis is left out of the library, and `make check` fails until it stands in
+signoff/pending with its figure.
 
 The written table holds the kit's index values and points of the fit placed where it bends most, at most 17 per
 axis, so that bilinear reading, which is what OpenSTA does, stays within 0.6 ps of the fit. The measured and
@@ -141,7 +160,7 @@ libraries carry no setup or hold of D and no minimum pulse width yet.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest: kit reading, the converter against the hd SPICE, strict session parsing, the deck's verdicts either side of each limit, the search and the refinement on behavioural flops and on the transistor netlists, a separately written testbench at the library's constraint values +-2 ps, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
+| `make test` | pytest: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, a separately written testbench at the library's constraint values +-2 ps, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each, and every committed constraint table at one slew pair in the last interval of both axes, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) and read from the committed library by bilinear interpolation; each must agree within 2 ps |
@@ -155,7 +174,8 @@ signoff/lirem.toml. Lirem does not repeat those checks. What signoff does not ju
 accuracy in particular, is the replay's to prove, and the testbench of tests/test_bench.py checks the replay's own
 deck from outside.
 
-CI measures hdll dfrtp_1 under pass-fail afresh (`make sample`), and models every committed library again from the
+CI measures hdll dfrtp_1 under both criteria afresh (`make sample`), because a cell's constraint tables share their
+runs and the committed ones were measured together, and models every committed library again from the
 measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
 them before the libraries are committed. `make publish` replays every table of the published libraries at four

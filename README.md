@@ -125,7 +125,9 @@ Where ngspice stops a transient with "timestep too small" at a ramp corner, it i
 A second stop, an unexpected output line or any ngspice error fails the job.
 
 `make measure` prints the progress of each cell as what is left: the round out of at most 12, the tables still
-refining, and the points of the running stage with the transients so far.
+refining, and the points of the running stage with the transients so far. In a fresh clone of commit 0e4ecae on 4
+cores (`taskset -c 0-3`, 2026-12-20), `make lib` of dfrtp_1 took 8 min 46 s, and its eight constraint tables took
+3,399 transients together, against 8,569 with each table searched alone (reports/search_cost_before.json).
 
 ## Grids
 

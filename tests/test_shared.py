@@ -172,3 +172,17 @@ def test_checks_of_one_boundary_under_three_criteria_take_two_runs(kit_inputs):
     # one check alone runs its own inner ends
     alone = search.Request(REMOVAL, "check", 171.5, 0.6)
     assert [run.skew for run in settle_one(stand, [alone])] == [171.8, 171.2] and alone.outcome == (True,)
+
+
+def test_session_that_cannot_start_fails_the_stage(kit_inputs, tmp_path):
+    header, cell = kit_inputs
+    stand = StandIn(cell, SURFACE)
+
+    def broken(folder, gate=None):
+        raise RuntimeError("ngspice could not load its models")
+
+    stand.start = broken
+    context = types.SimpleNamespace(header=header, cell=cell, ports=[], netlist="")
+    job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("passfail"))
+    with pytest.raises(RuntimeError, match="could not load"):
+        constraint.run_group([job], context, tmp_path, make_bench=lambda *arguments, **options: stand)

@@ -251,8 +251,9 @@ class Runs:
         self.say(f"{self.label}: {name}: {total} points for {tables}")
 
         def worker():
-            simulator = self.simulator()
+            simulator = None
             try:
+                simulator = self.simulator()
                 while not failures:
                     try:
                         task = work.get_nowait()
@@ -266,7 +267,8 @@ class Runs:
                         self.say(f"{self.label}: {name}: {left} of {total} points left, {self.transients} transients so far")
             except Exception as error:
                 failures.append(error)
-                simulator.kill()
+                if simulator:
+                    simulator.kill()
                 return
             with self.lock:
                 self.idle.append(simulator)

@@ -186,3 +186,16 @@ def test_session_that_cannot_start_fails_the_stage(kit_inputs, tmp_path):
     job = plan.Job("hd", "tt", CELL, "recovery", plan.criterion("passfail"))
     with pytest.raises(RuntimeError, match="could not load"):
         constraint.run_group([job], context, tmp_path, make_bench=lambda *arguments, **options: stand)
+
+
+def test_bracket_grows_up_to_its_limit_and_no_further(kit_inputs):
+    _, cell = kit_inputs
+    # from +-1 ps around 0, the fail side probes lie at 1, 3, 7, ..., 127 ps: the sixth doubling reaches 100 ps
+    stand = StandIn(cell, lambda x, y: 100.0)
+    request = search.Request(RECOVERY, "search", 0.0, 1.0)
+    runs = []
+    search.settle([request], runs, lambda skew: stand.run(None, 10.0, 10.0, skew), None, dict(LIMITS, max_grow=6))
+    assert request.grow == 6 and request.outcome[0] < 100.0 <= request.outcome[1]
+    with pytest.raises(search.SearchError, match="after 5 doublings: both ends give 1"):
+        search.settle([search.Request(RECOVERY, "search", 0.0, 1.0)], [], lambda skew: stand.run(None, 10.0, 10.0, skew),
+                      None, dict(LIMITS, max_grow=5))

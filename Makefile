@@ -7,20 +7,25 @@ LIREM := $(PY) -m lirem.cli
 
 KITS ?= hd hdll
 CORNERS ?= tt
-CELLS ?= dfrtp_1
+ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1
+CELLS ?= $(ALL_CELLS)
 CRITERIA ?= passfail pushout
 FRACTION ?= 0.10
 JOBS ?=
 SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
+# With FILL=committed the library holds every cell, those not measured taken from the committed measurements
+MERGED = $(if $(FILL),$(ALL_CELLS),$(CELLS))
+MERGE_SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(MERGED) --criteria $(CRITERIA) --fraction $(FRACTION)
 
 # CI's fixed sample, measured afresh on every landing: hdll under both criteria, because the constraint tables of a
 # cell share their runs and the committed ones were measured together
 SAMPLE_KITS := hdll
 SAMPLE_CRITERIA := passfail pushout
+SAMPLE_CELLS := dfrtp_1
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
 .PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
-        signoff report built clean
+        signoff signoff-report report compare built clean
 
 venv: $(VENV)/.installed
 
@@ -31,16 +36,16 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 kit: venv
-	$(LIREM) kit $(SELECT)
+	$(LIREM) kit $(MERGE_SELECT)
 
 measure: kit
 	$(LIREM) measure $(SELECT) $(if $(ONLY),--only $(ONLY)) $(if $(START),--start $(START))
 
 model: venv
-	$(LIREM) model $(SELECT) $(if $(FILL),--fill $(FILL))
+	$(LIREM) model $(MERGE_SELECT) $(if $(FILL),--fill $(FILL))
 
 merge: model
-	$(LIREM) merge $(SELECT)
+	$(LIREM) merge $(MERGE_SELECT)
 
 lib: measure
 	$(MAKE) merge
@@ -55,15 +60,16 @@ publish: venv
 	$(LIREM) publish $(SELECT)
 	$(LIREM) replay $(SELECT) --scope full --record
 	$(LIREM) report $(SELECT)
+	$(LIREM) compare $(SELECT)
 
 # Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/ without a replay: the faults' builds
 copy: venv
 	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
 
-# The refined tables of all four libraries do not fit CI's hour on 2 cores, so CI measures hdll afresh and models
-# every committed library again from its committed measurements.
+# The refined tables of every cell do not fit CI's hour on 2 cores, so CI measures hdll dfrtp_1 afresh, merges it
+# with the other cells modelled from their committed measurements, and models every committed library again.
 sample:
-	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)"
+	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" FILL=committed
 	$(MAKE) remodel
 
 map: venv
@@ -85,12 +91,20 @@ omitted: venv
 report: venv
 	$(LIREM) report $(SELECT)
 
+# reports/kit_comparison.md: own minus kit at the kit's grid points, with histograms of each arc type by kit
+compare: venv
+	$(LIREM) compare $(SELECT)
+
 test: venv
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/lirem.toml -D criterion=passfail
 	signoff run signoff/lirem.toml -D criterion=pushout10
+
+# reports/signoff_tt.md from a whole signoff run of the committed libraries
+signoff-report: signoff
+	$(LIREM) signoff-report $(SELECT)
 
 # make check judges the committed libraries against a fresh build of the sample
 built:

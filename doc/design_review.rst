@@ -209,6 +209,14 @@ signoff/pending.
        and the old ones 0.69 and 0.82 ps off, so the difference is the old grids' error.
      - tests/test_shared.py (shared brackets, a known gap between recovery and removal, checks of one boundary under
        three criteria in two runs, transients a point), tests/test_search.py, tests/test_grid.py, ``make lib``
+   * - DR-20
+     - The delay deck left 300 ps after each edge that moves the output. hdll dfrtp_4 and dfstp_2 take about 330 ps
+       from the clock to Q at the kit's smallest slew and load, so the crossing of 20% came after the next edge's
+       window and ngspice's measure failed (development run, 2026-12-20).
+     - serious
+     - The deck leaves 600 ps, plus the load's share, after every such edge, and a failed measure still fails the
+       job.
+     - ``make lib`` (every cell's delay tables), tests/test_delay.py
    * - MR-1
      - The hdll conversion kept the CDL's stress values (sa=0.265 sb=0.265 sd=0.28), which every device of both CDLs
        carries and the hd SPICE never does. The hd CDL converted with them put the pass-fail boundary of dfrtp_1 at

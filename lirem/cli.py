@@ -28,6 +28,8 @@ def stage_kit(arguments):
         print(f"twin {short}: {hd_name} and {hdll_name}")
     for short, owner in unpaired.items():
         print(f"unpaired {short}: only {kit.LIBRARY[owner]} has it")
+    plan.twins_path().parent.mkdir(parents=True, exist_ok=True)
+    plan.twins_path().write_text(json.dumps({"pairs": pairs, "unpaired": unpaired}, indent=1, sort_keys=True) + "\n")
 
     # Cells and netlists
     for kit_name in arguments.kits:
@@ -61,7 +63,7 @@ def stage_model(arguments):
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
     for kit_name in arguments.kits:
         for corner in arguments.corners:
-            for short in arguments.cells:
+            for short in plan.cells_in(kit_name, arguments.cells):
                 for chosen in criteria:
                     cell = plan.full_name(kit_name, short)
                     fill = merge.committed_measurements(kit_name, corner, chosen).get(cell) if arguments.fill else None
@@ -75,7 +77,8 @@ def stage_merge(arguments):
     for kit_name in arguments.kits:
         for corner in arguments.corners:
             for chosen in criteria:
-                path = merge.merge(kit_name, corner, chosen, [plan.full_name(kit_name, short) for short in arguments.cells])
+                path = merge.merge(kit_name, corner, chosen, [plan.full_name(kit_name, short)
+                                                              for short in plan.cells_in(kit_name, arguments.cells)])
                 print(f"merge {kit_name} {corner} {chosen.name}: {path}")
 
 
@@ -93,7 +96,7 @@ def stage_remodel(arguments):
     for kit_name in arguments.kits:
         for corner in arguments.corners:
             for chosen in criteria_of(arguments):
-                cells = [plan.full_name(kit_name, short) for short in arguments.cells]
+                cells = [plan.full_name(kit_name, short) for short in plan.cells_in(kit_name, arguments.cells)]
                 print(f"remodel {kit_name} {corner} {chosen.name}: {merge.remodel(kit_name, corner, chosen, cells)}")
 
 
@@ -155,13 +158,24 @@ def stage_report(arguments):
     report.write(arguments)
 
 
+def stage_compare(arguments):
+    from .prove import compare
+    compare.write(arguments)
+
+
+def stage_signed(arguments):
+    from .prove import signed
+    signed.write(criteria_of(arguments))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lirem")
     parser.add_argument("-v", "--verbose", action="store_true")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("kit", stage_kit), ("measure", stage_measure), ("model", stage_model),
                            ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map),
-                           ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report)):
+                           ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report),
+                           ("compare", stage_compare), ("signoff-report", stage_signed)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
         command.add_argument("--kits", nargs="+", default=list(kit.KITS), choices=kit.KITS)

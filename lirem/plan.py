@@ -139,11 +139,24 @@ def full_name(kit_name, short):
     return f"{kit.LIBRARY[kit_name]}__{short}"
 
 
+def twins_path():
+    return BUILD / "kit" / "twins.json"
+
+
+def cells_in(kit_name, shorts):
+    """The cells of shorts that the kit has, as the kit stage paired them: a cell with no twin is only in one kit."""
+    path = twins_path()
+    if not path.exists():
+        raise PlanError(f"{path} is missing: run the kit stage first (make kit)")
+    unpaired = json.loads(path.read_text())["unpaired"]
+    return [short for short in shorts if unpaired.get(short, kit_name) == kit_name]
+
+
 def jobs(kits, corners, shorts, criteria):
     found = []
     for kit_name in kits:
         for corner in corners:
-            for short in shorts:
+            for short in cells_in(kit_name, shorts):
                 cell = full_name(kit_name, short)
                 for arc in SHARED_ARCS:
                     found.append(Job(kit_name, corner, cell, arc))

@@ -6,7 +6,9 @@ from dataclasses import dataclass
 from .. import decks, kit, plan
 
 GAP_PS = 200.0              # after an edge that moves no output
-SETTLE_PS = 300.0           # after an edge that moves the output, plus the load's share below
+# After an edge that moves the output, plus the load's share below. hdll dfrtp_4 and dfstp_2 take about 330 ps from
+# the clock to Q at the smallest load and slew, past the 300 ps first chosen.
+SETTLE_PS = 600.0
 SETTLE_PS_PER_PF = 25000.0
 LEAD_PS = 200.0
 SETTLED_FRACTION = 0.05     # of the swing, at the start of the next edge

@@ -197,7 +197,7 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
     tasks = []
     for kit_name in kits:
         for corner in corners:
-            for short in cells:
+            for short in plan.cells_in(kit_name, cells):
                 cell_name = plan.full_name(kit_name, short)
                 for number, chosen in enumerate(criteria):
                     folder = REPLAY / scope / kit_name / corner / chosen.name / cell_name

@@ -110,7 +110,7 @@ def constraint_section(kit_name, corner, cell_name, chosen):
         budget["search"].append(runs[2])
         if "transients" not in summary:
             raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} does not count its transients")
-        before = before_counts().get(f"{kit_name} {chosen.name} {arc}")
+        before = before_counts().get(f"{kit_name} {cell_name.split('__', 1)[1]} {chosen.name} {arc}")
         lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients ({runs[0] / runs[1]:.1f} a point), "
                      f"and {summary['transients']} transients chosen for this table in all, midpoint checks and references included"
                      + (f" (before the shared search: {before['searched'] + before['checks']})" if before else "")
@@ -153,8 +153,9 @@ def write(arguments):
             lines = [f"# {short} at {corner}: recovery and removal against the kit", ""]
             lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/ with "
                       f"the measurements and the full replay committed beside them (replay of {', '.join(replays) or 'none'}), "
-                      f"and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists; "
-                      f"the transients before the shared search come from reports/search_cost_before.json. The pushout fraction is a setting; "
+                      f"and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists"
+                      + ("; the transients before the shared search come from reports/search_cost_before.json" if any(key.split()[1] == short for key in before_counts()) else "")
+                      + f". The pushout fraction is a setting; "
                       f"this run used {arguments.fraction:.2f}.", ""]
             lines += ["Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail "
                       "library states recovery = -removal and has no window between them. Under pushout, recovery is where "
@@ -164,7 +165,7 @@ def write(arguments):
                       "and a verdict on the kit's own method waits for the extracted-netlist run.", ""]
             budget = {"written": [], "search": [], "step": []}
             worst = {}
-            for kit_name in arguments.kits:
+            for kit_name in [name for name in arguments.kits if plan.cells_in(name, [short])]:
                 cell_name = plan.full_name(kit_name, short)
                 lines += [f"## {kit_name} ({cell_name})", ""]
                 for chosen in criteria:

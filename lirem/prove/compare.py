@@ -1,0 +1,188 @@
+"""Own tables against the kit's, twin by twin"""
+
+import csv
+import math
+import subprocess
+from pathlib import Path
+
+from .. import kit, plan
+from ..liberty.table import bilinear
+from . import replay
+
+REPORTS = Path("reports")
+CSV = REPORTS / "kit_comparison.csv"
+BIN_PS = 20.0
+COLUMNS = ["kit", "cell", "criterion", "arc", "index_1", "index_2", "own_ps", "kit_ps", "offset_ps"]
+
+
+def arcs_of(role):
+    """(name, pin, related pin, timing type, table) of every arc compared: the constraints, clock-to-Q towards the
+    stored level, and the clear or preset arc."""
+    stored_edge, forced_edge = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
+    found = [(arc, role.async_pin, role.clock, f"{arc}_{role.timing_suffix}", "rise_constraint") for arc in plan.CONSTRAINT_ARCS]
+    found.append(("clock_to_q", role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{stored_edge}"))
+    found.append((role.action, role.output, role.async_pin, role.action, f"cell_{forced_edge}"))
+    return found
+
+
+def kit_table(cell, pin, related, timing_type, name):
+    for arc in kit.find_arc(cell, pin, related, timing_type):
+        if name in arc["tables"]:
+            return arc["tables"][name]
+    raise plan.PlanError(f"{cell['name']}: the kit has no {name} of {pin} against {related}")
+
+
+def rows_of(kit_name, corner, cell_name, chosen, delays=True):
+    """Rows at the kit's own grid points, own minus kit in ps. Delays do not depend on the criterion, so they are
+    taken once. An arc that the library leaves out has no rows."""
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    unit = kit.load_header(plan.header_path(kit_name, corner)).time_unit / 1e-12
+    tables = replay.library_tables(plan.committed_path(kit_name, corner, chosen), cell_name)
+    found = []
+    for name, pin, related, timing_type, table_name in arcs_of(role):
+        if name not in plan.CONSTRAINT_ARCS and not delays:
+            continue
+        key = (pin, related, timing_type, table_name)
+        if key not in tables:
+            continue
+        theirs = kit_table(cell, pin, related, timing_type, table_name)
+        for first in theirs["index_1"]:
+            for second in theirs["index_2"]:
+                own = bilinear(*tables[key], first, second) * unit
+                other = bilinear(theirs["index_1"], theirs["index_2"], theirs["values"], first, second) * unit
+                found.append([kit_name, cell_name, chosen.name, name, first, second, own, other, own - other])
+    return found
+
+
+def clock_offsets(kit_name, corner, cell_name, chosen, slews):
+    """{clock transition: own minus kit clock-to-Q in ps, towards the stored level, at the kit's smallest load}."""
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    unit = kit.load_header(plan.header_path(kit_name, corner)).time_unit / 1e-12
+    tables = replay.library_tables(plan.committed_path(kit_name, corner, chosen), cell_name)
+    _, pin, related, timing_type, table_name = arcs_of(role)[2]
+    theirs = kit_table(cell, pin, related, timing_type, table_name)
+    load = min(theirs["index_2"])
+    own = tables[(pin, related, timing_type, table_name)]
+    return {slew: (bilinear(*own, slew, load) - bilinear(theirs["index_1"], theirs["index_2"], theirs["values"], slew, load)) * unit
+            for slew in slews}
+
+
+def bins(offsets):
+    """{bin start in ps: count} in BIN_PS wide bins, each holding [start, start + BIN_PS)."""
+    counts = {}
+    for offset in offsets:
+        start = math.floor(offset / BIN_PS) * BIN_PS
+        counts[start] = counts.get(start, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def median(values):
+    ordered = sorted(values)
+    if not ordered:
+        raise plan.PlanError("a median of no values")
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def follows(pairs):
+    """Whether constraint offsets follow the clock-to-Q offsets: the same sign at every point."""
+    return bool(pairs) and all(constraint * clock > 0 for constraint, clock in pairs)
+
+
+def plot(rows, kit_name, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    names = [name for name in ("recovery", "removal", "clock_to_q", "clear", "preset") if any(row[3] == name for row in rows)]
+    figure, axes = pyplot.subplots(1, len(names), figsize=(2.4 * len(names), 2.3), squeeze=False)
+    for axis, name in zip(axes[0], names):
+        offsets = [row[8] for row in rows if row[3] == name]
+        low = math.floor(min(offsets) / BIN_PS) * BIN_PS
+        high = math.floor(max(offsets) / BIN_PS) * BIN_PS + BIN_PS
+        axis.hist(offsets, bins=[low + BIN_PS * k for k in range(int(round((high - low) / BIN_PS)) + 1)], color="0.4")
+        axis.set_title(name.replace("_", " "), fontsize=8)
+        axis.set_xlabel("own - kit (ps)", fontsize=7)
+        axis.tick_params(labelsize=7)
+    figure.suptitle(f"{kit_name}: own minus kit at the kit's grid points", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=72, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def git_commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+
+
+def write(arguments):
+    criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
+    corner = arguments.corners[0]
+    rows = []
+    for kit_name in arguments.kits:
+        for short in plan.cells_in(kit_name, arguments.cells):
+            for number, chosen in enumerate(criteria):
+                rows += rows_of(kit_name, corner, plan.full_name(kit_name, short), chosen, delays=number == 0)
+    if not rows:
+        raise plan.PlanError("nothing to compare: no committed library holds the selected cells")
+    REPORTS.mkdir(exist_ok=True)
+    with open(CSV, "w", newline="") as stream:
+        out = csv.writer(stream)
+        out.writerow(COLUMNS)
+        out.writerows([row[:4] + [f"{row[4]:g}", f"{row[5]:g}", f"{row[6]:.3f}", f"{row[7]:.3f}", f"{row[8]:.3f}"] for row in rows])
+
+    lines = ["# Own tables against the kit's", "",
+             f"Written by `make compare` at commit {git_commit()} from the committed libraries in lib/{corner}/ and the kits' "
+             f"Liberty, for {', '.join(arguments.cells)} at {corner}. `make lib` measured the libraries with ngspice on the "
+             f"kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points "
+             f"of every written table. The criteria are " + " and ".join(chosen.describe() for chosen in criteria)
+             + f", with a pushout fraction of {arguments.fraction:.2f}; delays do not depend on the criterion and are counted "
+             f"once. The rows are in {CSV.name}.", "",
+             "The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's "
+             "recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the "
+             "plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.", ""]
+    for kit_name in arguments.kits:
+        mine = [row for row in rows if row[0] == kit_name]
+        if not mine:
+            continue
+        picture = REPORTS / f"kit_comparison_{kit_name}.png"
+        plot(mine, kit_name, picture)
+        lines += [f"## {kit_name}", "", f"![{kit_name} histograms]({picture.name})", "",
+                  f"| arc | criterion | points | median | worst | bins of {BIN_PS:g} ps (start: count) |", "|---|---|---|---|---|---|"]
+        for name in ("recovery", "removal", "clock_to_q", "clear", "preset"):
+            for chosen in sorted({row[2] for row in mine if row[3] == name}):
+                offsets = [row[8] for row in mine if row[3] == name and row[2] == chosen]
+                worst = max(offsets, key=abs)
+                label = chosen if name in plan.CONSTRAINT_ARCS else "any"
+                lines.append(f"| {name.replace('_', ' ')} | {label} | {len(offsets)} | {median(offsets):+.1f} | {worst:+.1f} | "
+                             + ", ".join(f"{start:+g}: {count}" for start, count in bins(offsets).items()) + " |")
+        lines += ["", "Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and "
+                  "the kit's smallest load, in ps:", "",
+                  "| cell | criterion | clock transition | release transition | recovery | removal | clock-to-Q |", "|---|---|---|---|---|---|---|"]
+        causes = []
+        for cell_name in sorted({row[1] for row in mine}):
+            for chosen in sorted({row[2] for row in mine if row[1] == cell_name and row[3] in plan.CONSTRAINT_ARCS}):
+                constraints = {}
+                for row in mine:
+                    if row[1] == cell_name and row[2] == chosen and row[3] in plan.CONSTRAINT_ARCS:
+                        constraints.setdefault((row[4], row[5]), {})[row[3]] = row[8]
+                clock = clock_offsets(kit_name, corner, cell_name, plan.criterion(chosen), sorted({first for first, _ in constraints}))
+                pairs = {arc: [] for arc in plan.CONSTRAINT_ARCS}
+                for (first, second), found in sorted(constraints.items()):
+                    shown = [f"{found[arc]:+.1f}" if arc in found else "left out" for arc in plan.CONSTRAINT_ARCS]
+                    lines.append(f"| {cell_name.split('__')[1]} | {chosen} | {first:g} | {second:g} | {' | '.join(shown)} | {clock[first]:+.1f} |")
+                    for arc in found:
+                        pairs[arc].append((found[arc], clock[first]))
+                for arc in plan.CONSTRAINT_ARCS:
+                    if pairs[arc]:
+                        causes.append(f"{cell_name.split('__')[1]} {chosen} {arc}: "
+                                      + ("follows the clock-to-Q offset, so the plain netlist is the first cause" if follows(pairs[arc])
+                                         else "does not follow the clock-to-Q offset at every point"))
+        lines += ["", *[f"- {cause}" for cause in causes], ""]
+    path = REPORTS / "kit_comparison.md"
+    path.write_text("\n".join(lines))
+    print(f"compare: {path}, {CSV}, {len(rows)} rows")

@@ -46,7 +46,7 @@ A run passes through five stages, and each reads what the one before it wrote, s
 build/remodel/, without ngspice. `make copy` copies built or (with `SOURCE=remodel`) remodelled libraries to lib/
 without a replay, which only the planted faults' builds use.
 
-You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1), `CRITERIA`
+You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1), `CRITERIA`
 (passfail pushout), `FRACTION` (0.10), `JOBS` (the core count) and, for `make measure` and `make replay`, `ONLY`
 (recovery, removal, delay, capacitance; for the replay recovery, removal, step). `START=committed` makes
 `make measure` begin each constraint table's refinement from the grid of the committed library instead of the
@@ -55,7 +55,8 @@ kit's, which saves the early rounds after a netlist change and ends on the same 
 
 The kit stage reads each kit's Liberty header and stops with a message naming any attribute that is missing or
 does not parse. It also pairs each hdll cell with its hd twin and prints the cells that have none (dfrtp_1,
-dfrtp_4, dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only).
+dfrtp_4, dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only). A cell that a kit lacks is passed over in
+that kit by every later stage.
 
 The delay and capacitance tables are measured by one ngspice process each, which loads the models once and loops
 over the points in a `.control` block, with `alterparam`, `reset` and `tran`. The four recovery and removal tables
@@ -127,7 +128,10 @@ A second stop, an unexpected output line or any ngspice error fails the job.
 `make measure` prints the progress of each cell as what is left: the round out of at most 12, the tables still
 refining, and the points of the running stage with the transients so far. In a fresh clone of commit 0e4ecae on 4
 cores (`taskset -c 0-3`, 2026-12-20), `make lib` of dfrtp_1 took 8 min 46 s, and its eight constraint tables took
-3,399 transients together, against 8,569 with each table searched alone (reports/search_cost_before.json).
+3,399 transients together, against 8,569 with each table searched alone (reports/search_cost_before.json). The
+constraint tables of all four cells, seven in the two kits together, took 10,281 transients and 17 min 46 s on 6
+cores, and their delay and capacitance tables 3 min 33 s (development run of 2026-12-20, with two more cores busy),
+so allow about half an hour for `make lib` on 4 cores.
 
 ## Grids
 
@@ -149,12 +153,17 @@ written grids of every table are in the .grids.json file beside each library and
 
 ## What is written
 
-| cell | arcs |
-|---|---|
-| dfrtp_1, hd and hdll | recovery_rising and removal_rising of RESET_B against CLK on the refined grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B |
+One library is written for each kit, corner and criterion, with every cell that passed.
 
-The RESET_B to Q tables are the slowest of the four states of CLK and D, and its transition the longest. The
-libraries carry no setup or hold of D and no minimum pulse width yet.
+| cell | kits | arcs |
+|---|---|---|
+| dfrtp_1, dfrtp_4 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK on the refined grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B |
+| dfstp_2 | hd, hdll | recovery_rising and removal_rising of SET_B against CLK; CLK to Q (rising_edge) and SET_B to Q (preset, negative_unate); capacitance of CLK, D and SET_B |
+| dfrtn_1 | hd | recovery_falling and removal_falling of RESET_B against CLK_N; CLK_N to Q (falling_edge) and RESET_B to Q (clear); capacitance of CLK_N, D and RESET_B |
+
+The data input carries the value opposite the forced state: D = 1 for the clear flops, D = 0 for dfstp_2. The
+asynchronous arc's tables are the slowest of the four states of the clock and D, and its transition the longest.
+The libraries carry no setup or hold of D and no minimum pulse width yet.
 
 ## Proof
 
@@ -177,8 +186,9 @@ accuracy in particular, is the replay's to prove, and the testbench of tests/tes
 deck from outside.
 
 CI measures hdll dfrtp_1 under both criteria afresh (`make sample`), because a cell's constraint tables share their
-runs and the committed ones were measured together, and models every committed library again from the
-measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
+runs and the committed ones were measured together, merges it with hdll's other cells modelled from their committed
+measurements, and models every committed library again from the measurements committed beside it
+(`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
 them before the libraries are committed. `make publish` replays every table of the published libraries at four
 points, writes the figures beside each library and into reports/, and leaves out of the library any table that
@@ -186,9 +196,13 @@ misses, with its worst error in the arc's record. The planted netlist fault meas
 again from its committed grid (`START=committed`) and takes the cell's other arcs from the committed measurements
 (`FILL=committed`, which `make model` reports arc by arc).
 
-reports/dfrtp_1_tt.md puts the measured tables beside the kit's and gives the grids, the replay and the error
-budget. Note that the plain netlists have no wiring parasitics and are much faster than the kit's tables, so a
-constraint offset that follows the clock-to-Q offset says more about the netlist than about the kit.
+reports/CELL_tt.md puts each cell's measured tables beside the kit's and gives the grids, the replay and the error
+budget. reports/kit_comparison.md (`make compare`, which `make publish` runs) gives own minus kit at the kit's grid
+points for recovery, removal, clock-to-Q and the clear or preset arc of every cell, with histograms for hd and
+hdll, and each cell's constraint offsets beside its clock-to-Q offset. reports/signoff_tt.md
+(`make signoff-report`) keeps the verdicts of the last whole signoff run of the committed libraries. Note
+that the plain netlists have no wiring parasitics and are much faster than the kit's tables, so a constraint offset
+that follows the clock-to-Q offset says more about the netlist than about the kit.
 
 ## Open items
 

@@ -1,0 +1,199 @@
+# Own tables against the kit's
+
+Written by `make compare` at commit a6c497c from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+
+The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
+
+## hd
+
+![hd histograms](kit_comparison_hd.png)
+
+| arc | criterion | points | median | worst | bins of 20 ps (start: count) |
+|---|---|---|---|---|---|
+| recovery | passfail | 36 | -13.6 | -945.0 | -960: 1, -820: 1, -760: 1, -740: 1, -680: 1, -640: 2, -520: 1, -500: 1, -280: 1, -240: 1, -220: 1, -200: 1, -160: 2, -100: 1, -80: 1, -60: 1, +0: 1, +40: 3, +60: 3, +80: 1, +100: 1, +120: 3, +140: 1, +180: 1, +200: 4 |
+| recovery | pushout10 | 36 | +195.2 | +356.5 | +20: 1, +40: 1, +80: 2, +100: 2, +120: 2, +140: 1, +160: 4, +180: 7, +200: 2, +220: 3, +240: 3, +260: 4, +280: 2, +320: 1, +340: 1 |
+| removal | passfail | 36 | -178.5 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 1 |
+| removal | pushout10 | 36 | -178.5 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 1 |
+| clock to q | any | 196 | -141.1 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 7, -200: 15, -180: 13, -160: 44, -140: 48, -120: 16, -100: 6, -80: 4, -60: 2, -40: 4, -20: 1, +0: 1, +60: 2, +80: 5, +100: 1, +120: 4 |
+| clear | any | 147 | -71.5 | -162.6 | -180: 1, -160: 2, -140: 13, -120: 19, -100: 14, -80: 55, -60: 43 |
+| preset | any | 49 | -92.5 | -144.2 | -160: 4, -140: 1, -120: 6, -100: 24, -80: 3, -60: 4, -40: 1, -20: 1, +0: 5 |
+
+Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
+
+| cell | criterion | clock transition | release transition | recovery | removal | clock-to-Q |
+|---|---|---|---|---|---|---|
+| dfrtn_1 | passfail | 0.01 | 0.01 | +73.9 | -179.1 | -151.8 |
+| dfrtn_1 | passfail | 0.01 | 0.5 | -209.5 | -156.9 | -151.8 |
+| dfrtn_1 | passfail | 0.01 | 1.5 | -723.3 | -168.0 | -151.8 |
+| dfrtn_1 | passfail | 0.5 | 0.01 | +124.3 | -203.9 | -175.6 |
+| dfrtn_1 | passfail | 0.5 | 0.5 | -149.9 | -182.4 | -175.6 |
+| dfrtn_1 | passfail | 0.5 | 1.5 | -625.1 | -195.4 | -175.6 |
+| dfrtn_1 | passfail | 1.5 | 0.01 | +200.3 | -248.2 | -227.5 |
+| dfrtn_1 | passfail | 1.5 | 0.5 | -63.4 | -227.4 | -227.5 |
+| dfrtn_1 | passfail | 1.5 | 1.5 | -502.5 | -238.8 | -227.5 |
+| dfrtn_1 | pushout10 | 0.01 | 0.01 | +172.8 | -179.1 | -151.8 |
+| dfrtn_1 | pushout10 | 0.01 | 0.5 | +193.3 | -156.9 | -151.8 |
+| dfrtn_1 | pushout10 | 0.01 | 1.5 | +276.3 | -168.0 | -151.8 |
+| dfrtn_1 | pushout10 | 0.5 | 0.01 | +196.2 | -203.9 | -175.6 |
+| dfrtn_1 | pushout10 | 0.5 | 0.5 | +195.2 | -182.4 | -175.6 |
+| dfrtn_1 | pushout10 | 0.5 | 1.5 | +227.3 | -195.4 | -175.6 |
+| dfrtn_1 | pushout10 | 1.5 | 0.01 | +246.1 | -248.2 | -227.5 |
+| dfrtn_1 | pushout10 | 1.5 | 0.5 | +238.1 | -227.4 | -227.5 |
+| dfrtn_1 | pushout10 | 1.5 | 1.5 | +249.1 | -238.8 | -227.5 |
+| dfrtp_1 | passfail | 0.01 | 0.01 | +57.5 | -129.8 | -117.7 |
+| dfrtp_1 | passfail | 0.01 | 0.5 | -225.8 | -108.9 | -117.7 |
+| dfrtp_1 | passfail | 0.01 | 1.5 | -749.6 | -122.2 | -117.7 |
+| dfrtp_1 | passfail | 0.5 | 0.01 | +123.1 | -179.4 | -167.8 |
+| dfrtp_1 | passfail | 0.5 | 0.5 | -145.9 | -162.0 | -167.8 |
+| dfrtp_1 | passfail | 0.5 | 1.5 | -626.2 | -178.5 | -167.8 |
+| dfrtp_1 | passfail | 1.5 | 0.01 | +211.4 | -262.9 | -254.2 |
+| dfrtp_1 | passfail | 1.5 | 0.5 | -43.8 | -247.1 | -254.2 |
+| dfrtp_1 | passfail | 1.5 | 1.5 | -497.4 | -263.4 | -254.2 |
+| dfrtp_1 | pushout10 | 0.01 | 0.01 | +134.0 | -129.8 | -117.7 |
+| dfrtp_1 | pushout10 | 0.01 | 0.5 | +162.1 | -108.9 | -117.7 |
+| dfrtp_1 | pushout10 | 0.01 | 1.5 | +254.8 | -122.2 | -117.7 |
+| dfrtp_1 | pushout10 | 0.5 | 0.01 | +187.0 | -179.4 | -167.8 |
+| dfrtp_1 | pushout10 | 0.5 | 0.5 | +200.9 | -162.0 | -167.8 |
+| dfrtp_1 | pushout10 | 0.5 | 1.5 | +265.9 | -178.5 | -167.8 |
+| dfrtp_1 | pushout10 | 1.5 | 0.01 | +278.4 | -262.9 | -254.2 |
+| dfrtp_1 | pushout10 | 1.5 | 0.5 | +291.6 | -247.1 | -254.2 |
+| dfrtp_1 | pushout10 | 1.5 | 1.5 | +356.5 | -263.4 | -254.2 |
+| dfrtp_4 | passfail | 0.01 | 0.01 | +46.4 | -129.7 | -134.3 |
+| dfrtp_4 | passfail | 0.01 | 0.5 | -268.6 | -108.9 | -134.3 |
+| dfrtp_4 | passfail | 0.01 | 1.5 | -945.0 | -122.1 | -134.3 |
+| dfrtp_4 | passfail | 0.5 | 0.01 | +113.2 | -180.5 | -184.6 |
+| dfrtp_4 | passfail | 0.5 | 0.5 | -186.3 | -161.9 | -184.6 |
+| dfrtp_4 | passfail | 0.5 | 1.5 | -814.2 | -178.5 | -184.6 |
+| dfrtp_4 | passfail | 1.5 | 0.01 | +202.7 | -262.7 | -270.9 |
+| dfrtp_4 | passfail | 1.5 | 0.5 | -81.7 | -247.0 | -270.9 |
+| dfrtp_4 | passfail | 1.5 | 1.5 | -675.7 | -263.3 | -270.9 |
+| dfrtp_4 | pushout10 | 0.01 | 0.01 | +117.3 | -129.7 | -134.3 |
+| dfrtp_4 | pushout10 | 0.01 | 0.5 | +141.5 | -108.9 | -134.3 |
+| dfrtp_4 | pushout10 | 0.01 | 1.5 | +185.5 | -122.1 | -134.3 |
+| dfrtp_4 | pushout10 | 0.5 | 0.01 | +172.4 | -180.5 | -184.6 |
+| dfrtp_4 | pushout10 | 0.5 | 0.5 | +188.5 | -161.9 | -184.6 |
+| dfrtp_4 | pushout10 | 0.5 | 1.5 | +221.5 | -178.5 | -184.6 |
+| dfrtp_4 | pushout10 | 1.5 | 0.01 | +264.5 | -262.7 | -270.9 |
+| dfrtp_4 | pushout10 | 1.5 | 0.5 | +282.7 | -247.0 | -270.9 |
+| dfrtp_4 | pushout10 | 1.5 | 1.5 | +327.2 | -263.3 | -270.9 |
+| dfstp_2 | passfail | 0.01 | 0.01 | +65.0 | -84.8 | -127.8 |
+| dfstp_2 | passfail | 0.01 | 0.5 | +41.6 | -66.3 | -127.8 |
+| dfstp_2 | passfail | 0.01 | 1.5 | +16.5 | -47.3 | -127.8 |
+| dfstp_2 | passfail | 0.5 | 0.01 | +120.9 | -137.1 | -178.7 |
+| dfstp_2 | passfail | 0.5 | 0.5 | +95.5 | -116.5 | -178.7 |
+| dfstp_2 | passfail | 0.5 | 1.5 | +70.3 | -96.2 | -178.7 |
+| dfstp_2 | passfail | 1.5 | 0.01 | +205.3 | -220.2 | -264.4 |
+| dfstp_2 | passfail | 1.5 | 0.5 | +181.4 | -200.0 | -264.4 |
+| dfstp_2 | passfail | 1.5 | 1.5 | +152.8 | -176.3 | -264.4 |
+| dfstp_2 | pushout10 | 0.01 | 0.01 | +80.2 | -84.8 | -127.8 |
+| dfstp_2 | pushout10 | 0.01 | 0.5 | +59.8 | -66.3 | -127.8 |
+| dfstp_2 | pushout10 | 0.01 | 1.5 | +38.3 | -47.3 | -127.8 |
+| dfstp_2 | pushout10 | 0.5 | 0.01 | +131.4 | -137.1 | -178.7 |
+| dfstp_2 | pushout10 | 0.5 | 0.5 | +109.7 | -116.5 | -178.7 |
+| dfstp_2 | pushout10 | 0.5 | 1.5 | +87.5 | -96.2 | -178.7 |
+| dfstp_2 | pushout10 | 1.5 | 0.01 | +215.0 | -220.2 | -264.4 |
+| dfstp_2 | pushout10 | 1.5 | 0.5 | +195.2 | -200.0 | -264.4 |
+| dfstp_2 | pushout10 | 1.5 | 1.5 | +169.5 | -176.3 | -264.4 |
+
+- dfrtn_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfrtn_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtn_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfrtn_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_4 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_4 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_4 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_4 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfstp_2 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfstp_2 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfstp_2 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfstp_2 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+
+## hdll
+
+![hdll histograms](kit_comparison_hdll.png)
+
+| arc | criterion | points | median | worst | bins of 20 ps (start: count) |
+|---|---|---|---|---|---|
+| recovery | passfail | 27 | +46.1 | -705.1 | -720: 1, -640: 1, -580: 1, -520: 1, -500: 1, -420: 1, -180: 1, -160: 1, -140: 1, -120: 1, -60: 1, -40: 1, +20: 1, +40: 3, +60: 2, +80: 2, +100: 2, +120: 1, +140: 1, +160: 3 |
+| recovery | pushout10 | 27 | +173.9 | +303.9 | +40: 1, +60: 2, +80: 2, +100: 1, +120: 2, +140: 3, +160: 4, +180: 3, +200: 1, +220: 3, +240: 3, +280: 1, +300: 1 |
+| removal | passfail | 27 | -147.8 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 1 |
+| removal | pushout10 | 27 | -147.8 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 1 |
+| clock to q | any | 147 | -141.2 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 8, -180: 16, -160: 38, -140: 37, -120: 12, -100: 5, -80: 1, -60: 4, -40: 1, +20: 1, +40: 1, +60: 4 |
+| clear | any | 98 | -64.1 | -117.2 | -120: 9, -100: 17, -80: 39, -60: 33 |
+| preset | any | 49 | -29.7 | -57.2 | -60: 5, -40: 31, -20: 6, +0: 1, +20: 6 |
+
+Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
+
+| cell | criterion | clock transition | release transition | recovery | removal | clock-to-Q |
+|---|---|---|---|---|---|---|
+| dfrtp_1 | passfail | 0.01 | 0.01 | +54.8 | -130.7 | -120.9 |
+| dfrtp_1 | passfail | 0.01 | 0.5 | -157.9 | -108.5 | -120.9 |
+| dfrtp_1 | passfail | 0.01 | 1.5 | -575.6 | -113.1 | -120.9 |
+| dfrtp_1 | passfail | 0.5 | 0.01 | +102.2 | -165.9 | -155.7 |
+| dfrtp_1 | passfail | 0.5 | 0.5 | -103.9 | -145.4 | -155.7 |
+| dfrtp_1 | passfail | 0.5 | 1.5 | -499.1 | -153.0 | -155.7 |
+| dfrtp_1 | passfail | 1.5 | 0.01 | +175.2 | -230.3 | -223.4 |
+| dfrtp_1 | passfail | 1.5 | 0.5 | -23.0 | -211.7 | -223.4 |
+| dfrtp_1 | passfail | 1.5 | 1.5 | -400.0 | -220.3 | -223.4 |
+| dfrtp_1 | pushout10 | 0.01 | 0.01 | +139.7 | -130.7 | -120.9 |
+| dfrtp_1 | pushout10 | 0.01 | 0.5 | +154.2 | -108.5 | -120.9 |
+| dfrtp_1 | pushout10 | 0.01 | 1.5 | +231.9 | -113.1 | -120.9 |
+| dfrtp_1 | pushout10 | 0.5 | 0.01 | +174.9 | -165.9 | -155.7 |
+| dfrtp_1 | pushout10 | 0.5 | 0.5 | +181.2 | -145.4 | -155.7 |
+| dfrtp_1 | pushout10 | 0.5 | 1.5 | +234.9 | -153.0 | -155.7 |
+| dfrtp_1 | pushout10 | 1.5 | 0.01 | +246.9 | -230.3 | -223.4 |
+| dfrtp_1 | pushout10 | 1.5 | 0.5 | +253.3 | -211.7 | -223.4 |
+| dfrtp_1 | pushout10 | 1.5 | 1.5 | +303.9 | -220.3 | -223.4 |
+| dfrtp_4 | passfail | 0.01 | 0.01 | +46.1 | -133.0 | -141.2 |
+| dfrtp_4 | passfail | 0.01 | 0.5 | -177.4 | -110.9 | -141.2 |
+| dfrtp_4 | passfail | 0.01 | 1.5 | -705.1 | -116.6 | -141.2 |
+| dfrtp_4 | passfail | 0.5 | 0.01 | +95.9 | -169.4 | -177.0 |
+| dfrtp_4 | passfail | 0.5 | 0.5 | -122.3 | -147.8 | -177.0 |
+| dfrtp_4 | passfail | 0.5 | 1.5 | -620.0 | -156.6 | -177.0 |
+| dfrtp_4 | passfail | 1.5 | 0.01 | +170.2 | -236.3 | -245.9 |
+| dfrtp_4 | passfail | 1.5 | 0.5 | -40.1 | -216.5 | -245.9 |
+| dfrtp_4 | passfail | 1.5 | 1.5 | -514.8 | -226.4 | -245.9 |
+| dfrtp_4 | pushout10 | 0.01 | 0.01 | +125.0 | -133.0 | -141.2 |
+| dfrtp_4 | pushout10 | 0.01 | 0.5 | +141.7 | -110.9 | -141.2 |
+| dfrtp_4 | pushout10 | 0.01 | 1.5 | +184.8 | -116.6 | -141.2 |
+| dfrtp_4 | pushout10 | 0.5 | 0.01 | +163.5 | -169.4 | -177.0 |
+| dfrtp_4 | pushout10 | 0.5 | 0.5 | +173.9 | -147.8 | -177.0 |
+| dfrtp_4 | pushout10 | 0.5 | 1.5 | +207.9 | -156.6 | -177.0 |
+| dfrtp_4 | pushout10 | 1.5 | 0.01 | +236.6 | -236.3 | -245.9 |
+| dfrtp_4 | pushout10 | 1.5 | 0.5 | +248.2 | -216.5 | -245.9 |
+| dfrtp_4 | pushout10 | 1.5 | 1.5 | +286.3 | -226.4 | -245.9 |
+| dfstp_2 | passfail | 0.01 | 0.01 | +65.6 | -86.6 | -130.2 |
+| dfstp_2 | passfail | 0.01 | 0.5 | +46.1 | -70.7 | -130.2 |
+| dfstp_2 | passfail | 0.01 | 1.5 | +21.5 | -53.5 | -130.2 |
+| dfstp_2 | passfail | 0.5 | 0.01 | +105.2 | -122.5 | -164.7 |
+| dfstp_2 | passfail | 0.5 | 0.5 | +83.4 | -105.7 | -164.7 |
+| dfstp_2 | passfail | 0.5 | 1.5 | +60.3 | -87.4 | -164.7 |
+| dfstp_2 | passfail | 1.5 | 0.01 | +172.4 | -187.3 | -230.6 |
+| dfstp_2 | passfail | 1.5 | 0.5 | +150.7 | -170.5 | -230.6 |
+| dfstp_2 | passfail | 1.5 | 1.5 | +124.2 | -148.9 | -230.6 |
+| dfstp_2 | pushout10 | 0.01 | 0.01 | +81.3 | -86.6 | -130.2 |
+| dfstp_2 | pushout10 | 0.01 | 0.5 | +64.2 | -70.7 | -130.2 |
+| dfstp_2 | pushout10 | 0.01 | 1.5 | +43.4 | -53.5 | -130.2 |
+| dfstp_2 | pushout10 | 0.5 | 0.01 | +116.5 | -122.5 | -164.7 |
+| dfstp_2 | pushout10 | 0.5 | 0.5 | +97.9 | -105.7 | -164.7 |
+| dfstp_2 | pushout10 | 0.5 | 1.5 | +78.0 | -87.4 | -164.7 |
+| dfstp_2 | pushout10 | 1.5 | 0.01 | +182.3 | -187.3 | -230.6 |
+| dfstp_2 | pushout10 | 1.5 | 0.5 | +164.3 | -170.5 | -230.6 |
+| dfstp_2 | pushout10 | 1.5 | 1.5 | +141.0 | -148.9 | -230.6 |
+
+- dfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_4 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_4 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfrtp_4 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfrtp_4 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfstp_2 passfail recovery: does not follow the clock-to-Q offset at every point
+- dfstp_2 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dfstp_2 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dfstp_2 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause

@@ -7,7 +7,7 @@ LIREM := $(PY) -m lirem.cli
 
 KITS ?= hd hdll
 CORNERS ?= tt
-ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1
+ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1
 CELLS ?= $(ALL_CELLS)
 CRITERIA ?= passfail pushout
 FRACTION ?= 0.10
@@ -80,7 +80,7 @@ replay: venv
 
 # CI replays the fresh sample in full and every committed table at one point in its last interval
 replay-sample: venv
-	$(LIREM) replay $(SELECT) --kits $(SAMPLE_KITS) --criteria $(SAMPLE_CRITERIA) --scope full
+	$(LIREM) replay $(SELECT) --kits $(SAMPLE_KITS) --cells $(SAMPLE_CELLS) --criteria $(SAMPLE_CRITERIA) --scope full
 
 replay-one: venv
 	$(LIREM) replay $(SELECT) --scope one
@@ -102,8 +102,8 @@ signoff:
 	signoff run signoff/lirem.toml -D criterion=passfail
 	signoff run signoff/lirem.toml -D criterion=pushout10
 
-# reports/signoff_tt.md from a whole signoff run of the committed libraries
-signoff-report: signoff
+# reports/signoff_tt.md from the last whole signoff run of the committed libraries (make signoff or make check)
+signoff-report: venv
 	$(LIREM) signoff-report $(SELECT)
 
 # make check judges the committed libraries against a fresh build of the sample

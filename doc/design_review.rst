@@ -27,7 +27,7 @@ signoff/pending.
      - hd dlrtp_1 has no output edge at its closing GATE edge, so a clock-to-Q pushout reference cannot be taken.
      - serious
      - The latch's pushout is taken on release-to-Q with GATE open.
-     - not built yet (release1:cells:dlrtp_1)
+     - tests/test_latch.py, lib/tt/ (dlrtp_1)
    * - DR-3
      - Under pass-fail, recovery and removal are one boundary (hd dfrtp_1 at 0.01 ns: 171.26 ps), so a corner case
        built from them is a 0.1 ps pulse with overlapping ramps.
@@ -217,6 +217,15 @@ signoff/pending.
      - The deck leaves 600 ps, plus the load's share, after every such edge, and a failed measure still fails the
        job.
      - ``make lib`` (every cell's delay tables), tests/test_delay.py
+   * - DR-21
+     - The pushout reference of the flops is taken with the kit's shortest release ramp, because their delay runs
+       from the clock. The latch's delay runs from the release, and a slow release ramp lengthens it (hd dlrtp_1 at a
+       GATE transition of 0.01 ns: 63.9 ps at a release transition of 0.01 ns, 130.8 ps at 0.5 ns), so with the
+       shortest ramp as its reference every point of a slow release would fail.
+     - serious
+     - The latch's reference is taken with the point's own release ramp and keyed by both ramps. It equals the
+       release-to-Q delay of a separately written deck within 10%.
+     - tests/test_latch.py
    * - MR-1
      - The hdll conversion kept the CDL's stress values (sa=0.265 sb=0.265 sd=0.28), which every device of both CDLs
        carries and the hd SPICE never does. The hd CDL converted with them put the pass-fail boundary of dfrtp_1 at

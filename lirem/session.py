@@ -202,7 +202,9 @@ class Simulator:
             except SessionError as error:
                 raise SessionError(f"{self.folder}: {error}") from None
         else:
-            raise SessionError(f"{self.folder}: ngspice ended with {self.process.wait()} before it was ready")
+            code = self.process.wait()
+            said = self.reader.read().strip().splitlines()
+            raise SessionError(f"{self.folder}: ngspice ended with {code} before it was ready" + (f": {said[0]}" if said else ""))
         self.check_errors(output)
         for fields in output.of("fail"):
             raise SessionError(f"{self.folder}: " + " ".join(fields))

@@ -41,6 +41,9 @@ class StandIn:
         peak = 0.7 if skew < boundary + self.gap else self.glitch_peak
         return search.Run(skew, 0.0, peak, -1.0)
 
-    def reference(self, simulator, clock_ramp, gate=None):
-        self.transients.append((clock_ramp, None, constraint.REFERENCE_SKEW_PS))
+    def reference_ramps(self, clock_ramp, release_ramp):
+        return clock_ramp, 10.0
+
+    def reference(self, simulator, ramps, gate=None):
+        self.transients.append((*ramps, constraint.REFERENCE_SKEW_PS))
         return self.delay

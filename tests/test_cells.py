@@ -5,8 +5,8 @@ import pytest
 from lirem import decks, kit, netlist, plan
 from lirem.measure import constraint
 
-# One cell of each kind that dfrtp_1 does not stand for: the preset flop and the falling-edge flop
-KINDS = [("hd", "dfstp_2"), ("hd", "dfrtn_1"), ("hdll", "dfstp_2")]
+# One cell of each kind that dfrtp_1 does not stand for: the preset flop, the falling-edge flop and the latch
+KINDS = [("hd", "dfstp_2"), ("hd", "dfrtn_1"), ("hdll", "dfstp_2"), ("hd", "dlrtp_1"), ("hdll", "dlrtp_1")]
 
 
 def raw_output(bench, simulator, skew):

@@ -19,11 +19,24 @@ def test_schedule_stores_the_level_opposite_the_forced_state():
     cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), "sky130_fd_sc_hd__dfrtp_1")
     role = plan.role(cell)
     events, data = delay.schedule(role)
-    measured = {event.measured: event for event in events if event.measured}
-    assert data["D"] == 1 and role.forced == 0
-    assert measured["clock_stored"].output == 1 and measured["clock_forced"].output == 0
-    assert sorted(name for name in measured if name.startswith("async")) == ["async_00", "async_01", "async_10", "async_11"]
-    assert all(measured[name].output == 0 for name in measured if name.startswith("async"))
+    measured = [event for event in events if event.measured]
+    assert role.forced == 0
+    assert [event.output for event in measured if event.measured == "clock_stored"] == [1]
+    assert [event.output for event in measured if event.measured == "clock_forced"] == [0]
+    # the asynchronous pin asserts in each of the four states of the clock and the data
+    assert [event.output for event in measured if event.measured == "async"] == [0, 0, 0, 0]
+
+
+def test_latch_schedule_opens_onto_both_levels_and_passes_data_both_ways():
+    cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), "sky130_fd_sc_hd__dlrtp_1")
+    role = plan.role(cell)
+    events, data = delay.schedule(role)
+    measured = [(event.pin, event.measured, event.output) for event in events if event.measured]
+    print(measured)
+    assert ("GATE", "gate_stored", 1) in measured and ("GATE", "gate_forced", 0) in measured
+    assert ("D", "data_fall", 0) in measured and ("D", "data_rise", 1) in measured
+    assert [output for pin, name, output in measured if name == "async"] == [0, 0, 0]
+    assert [timing.timing_type for timing in delay.arcs(role)] == ["rising_edge", "combinational", "clear"]
 
 
 def test_step_rule():

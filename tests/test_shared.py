@@ -28,7 +28,7 @@ def kept(skew, peak=0.02):
 
 def settle_one(stand, requests):
     runs = []
-    search.settle(requests, runs, lambda skew: stand.run(None, 10.0, 10.0, skew), lambda: stand.reference(None, 10.0), LIMITS)
+    search.settle(requests, runs, lambda skew: stand.run(None, 10.0, 10.0, skew), lambda: stand.reference(None, (10.0, 10.0)), LIMITS)
     return runs
 
 

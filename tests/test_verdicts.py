@@ -41,7 +41,7 @@ def verdicts(monkeypatch, kit_inputs, tmp_path):
         simulator = bench.start(folder / "session")
         clock_ramp, release_ramp = bench.ramps(*POINT)
         runs = [bench.run(simulator, clock_ramp, release_ramp, skew) for skew in (-100.0, 100.0)]
-        reference = bench.reference(simulator, clock_ramp) if verdict.uses_reference else None
+        reference = bench.reference(simulator, bench.reference_ramps(clock_ramp, release_ramp)) if verdict.uses_reference else None
         simulator.close()
 
         # read the verdicts

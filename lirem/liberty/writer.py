@@ -5,6 +5,7 @@ import json
 import re
 
 from .. import kit, measure, plan
+from ..measure import delay
 from ..measure import grid as grids
 
 INDENT = "    "
@@ -121,7 +122,6 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
     measured = measured["shared"]
     capacitance = {row["pin"]: row for row in measured["capacitance"]}
     storage = cell["storage"]
-    stored_edge, forced_edge = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
     delay_rows = measured["delay"]
 
     lines = [f'{INDENT}cell ("{cell_name}") {{', f"{INDENT * 2}area : {format_number(cell['area'])};"]
@@ -164,32 +164,22 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
             lines.append(f"{INDENT * 3}max_capacitance : {format_number(max(float(row['index_2']) for row in delay_rows))};")
             lines.append(f'{INDENT * 3}related_ground_pin : "VGND";')
             lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
-            lines += delay_groups(role, delay_rows, stored_edge, forced_edge)
+            lines += delay_groups(role, delay_rows)
         lines.append(f"{INDENT * 2}}}")
     lines.append(f"{INDENT}}}")
     return lines, records
 
 
-def delay_groups(role, rows, stored_edge, forced_edge):
-    lines = [f"{INDENT * 3}timing () {{"]
-    tables = {}
-    for edge, column in ((stored_edge, "clock_stored"), (forced_edge, "clock_forced")):
-        tables[f"cell_{edge}"] = grid(rows, f"{column}_delay")
-        tables[f"{edge}_transition"] = grid(rows, f"{column}_transition")
-    for name in sorted(tables):
-        index_1, index_2, values = tables[name]
-        lines += table(name, delay_template(index_1, index_2), index_1, index_2, values, 4)
-    lines += [f'{INDENT * 4}related_pin : "{role.clock}";', f'{INDENT * 4}timing_sense : "non_unate";',
-              f'{INDENT * 4}timing_type : "{role.timing_suffix}_edge";', f"{INDENT * 3}}}"]
-
-    # The asynchronous arc: clear moves Q with the pin (positive_unate), preset against it (negative_unate)
-    sense = "positive_unate" if role.action == "clear" else "negative_unate"
-    lines.append(f"{INDENT * 3}timing () {{")
-    for name, column in ((f"cell_{forced_edge}", "async_delay"), (f"{forced_edge}_transition", "async_transition")):
-        index_1, index_2, values = grid(rows, column)
-        lines += table(name, delay_template(index_1, index_2), index_1, index_2, values, 4)
-    lines += [f'{INDENT * 4}related_pin : "{role.async_pin}";', f'{INDENT * 4}timing_sense : "{sense}";',
-              f'{INDENT * 4}timing_type : "{role.action}";', f"{INDENT * 3}}}"]
+def delay_groups(role, rows):
+    """The output's timing groups, one for each of the cell kind's arcs."""
+    lines = []
+    for timing in delay.arcs(role):
+        lines.append(f"{INDENT * 3}timing () {{")
+        for name in sorted(timing.tables):
+            index_1, index_2, values = grid(rows, timing.tables[name])
+            lines += table(name, delay_template(index_1, index_2), index_1, index_2, values, 4)
+        lines += [f'{INDENT * 4}related_pin : "{timing.related}";', f'{INDENT * 4}timing_sense : "{timing.timing_sense}";',
+                  f'{INDENT * 4}timing_type : "{timing.timing_type}";', f"{INDENT * 3}}}"]
     return lines
 
 

@@ -148,7 +148,8 @@ def run(job, verbose=False, force=False):
     say(f"{job.label()}: {len(points)} points")
     output = guarded(deck, folder, module.MEASURES, progress)
     rows = module.rows(job, context.header, output, points)
-    write_csv(folder / "result.csv", module.COLUMNS, rows)
+    columns = module.columns_for(context.cell) if hasattr(module, "columns_for") else module.COLUMNS
+    write_csv(folder / "result.csv", columns, rows)
     write_atomic(folder / "digest", key + "\n")
     (folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
     return folder

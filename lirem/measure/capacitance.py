@@ -10,14 +10,19 @@ MEASURES = r"q\d+"
 
 
 def schedule(role):
-    """(pin, level) edges that leave the output at its forced level throughout."""
+    """(pin, level) edges that leave the output at its forced level throughout. A latch's data moves while it is
+    closed, so that the output stays quiet."""
     forced = role.forced
     active = 1 if role.clock_edge == "rise" else 0
     data = {pin: (forced if pin == "D" else level) for pin, level in role.data.items()}
     start = {role.clock: 1 - active, role.async_pin: 0, **data}
     events = [(role.async_pin, 1), (role.clock, active), (role.clock, 1 - active)]
+    if role.storage == "latch":
+        events = [(role.async_pin, 1), (role.clock, active)]
     for pin, level in sorted(data.items()):
         events += [(pin, 1 - level), (pin, level)]
+    if role.storage == "latch":
+        events += [(role.clock, 1 - active)]
     events += [(role.async_pin, 0), (role.async_pin, 1)]
     return start, events
 

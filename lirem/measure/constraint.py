@@ -153,15 +153,24 @@ class Bench:
             if len(found) != 1:
                 raise search.SearchError(f"the run at skew {skew:.6g} ps stored the data but gave no crossing time")
             if low >= search.HALF_SWING:
-                delay = found[0] * 1e12 - t50
+                # a latch's output follows the release while it is open and has no edge at its closing, so its delay
+                # runs from the release
+                origin = t50 + skew if self.role.storage == "latch" else t50
+                delay = found[0] * 1e12 - origin
         simulator.command(["destroy all"])
         return search.Run(skew, final, peak, delay)
 
-    def reference(self, simulator, clock_ramp, gate=None):
-        """Clock to Q with the release far ahead, for every pushout verdict at this clock ramp."""
-        run = self.run(simulator, clock_ramp, self.reference_ramp, REFERENCE_SKEW_PS, gate)
+    def reference_ramps(self, clock_ramp, release_ramp):
+        """The ramps of a point's pushout reference, which also key it. A flop's delay runs from the clock, so its
+        reference takes the shortest release ramp whatever the point's. A latch's runs from the release, whose ramp
+        lengthens it, so the latch takes the point's own."""
+        return clock_ramp, release_ramp if self.role.storage == "latch" else self.reference_ramp
+
+    def reference(self, simulator, ramps, gate=None):
+        """The delay to Q with the release far ahead of the clock, for every pushout verdict at these ramps."""
+        run = self.run(simulator, *ramps, REFERENCE_SKEW_PS, gate)
         if run.delay < 0:
-            raise search.SearchError(f"the reference run at clock ramp {clock_ramp:g} ps did not store the data")
+            raise search.SearchError(f"the reference run at ramps {ramps[0]:g} and {ramps[1]:g} ps did not store the data")
         return run.delay
 
 
@@ -211,14 +220,14 @@ class Runs:
             number = self.started
         return self.bench.start(self.folder / f"session{number}", self.gate)
 
-    def reference(self, simulator, clock_ramp):
+    def reference(self, simulator, ramps):
         with self.lock:
-            guard = self.reference_locks.setdefault(clock_ramp, threading.Lock())
+            guard = self.reference_locks.setdefault(ramps, threading.Lock())
         with guard:
-            if clock_ramp not in self.references:
-                self.references[clock_ramp] = self.bench.reference(simulator, clock_ramp, self.gate)
+            if ramps not in self.references:
+                self.references[ramps] = self.bench.reference(simulator, ramps, self.gate)
                 self.count(1)
-            return self.references[clock_ramp]
+            return self.references[ramps]
 
     def count(self, number):
         with self.lock:
@@ -226,18 +235,19 @@ class Runs:
 
     def settle(self, simulator, task):
         runs = self.by_point.setdefault(grid.key(task.x, task.y), [])
+        ramps = self.bench.reference_ramps(task.clock_ramp, task.release_ramp)
 
         def simulate(skew):
             self.count(1)
             return self.bench.run(simulator, task.clock_ramp, task.release_ramp, skew, self.gate)
 
         try:
-            search.settle(task.requests, runs, simulate, lambda: self.reference(simulator, task.clock_ramp), self.bench.limits)
+            search.settle(task.requests, runs, simulate, lambda: self.reference(simulator, ramps), self.bench.limits)
         except search.SearchError as error:
             raise search.SearchError(f"{self.label} at ({task.x:.6g}, {task.y:.6g}): {error}") from None
         for request in task.requests:
             if request.verdict.uses_reference:
-                request.reference = self.references[task.clock_ramp]
+                request.reference = self.references[ramps]
 
     def stage(self, name, tasks, tables=""):
         """Settle every task, in as many sessions as there are workers; each session stays for later stages."""
@@ -533,17 +543,19 @@ def search_points(job, header, cell, netlist_file, ports, points, folder, seeds=
             request = search.Request(verdict, "check" if number in checks else "search", centre, half)
             clock_ramp, release_ramp = bench.ramps(x, y)
 
+            ramps = bench.reference_ramps(clock_ramp, release_ramp)
+
             def reference():
-                if clock_ramp not in references:
-                    references[clock_ramp] = bench.reference(simulator, clock_ramp, gate)
-                return references[clock_ramp]
+                if ramps not in references:
+                    references[ramps] = bench.reference(simulator, ramps, gate)
+                return references[ramps]
 
             runs = []
             search.settle([request], runs, lambda skew: bench.run(simulator, clock_ramp, release_ramp, skew, gate), reference,
                           bench.limits)
             request.point, request.history = (x, y), runs
             if verdict.uses_reference:
-                request.reference = references[clock_ramp]
+                request.reference = references[ramps]
             found.append(request)
             if request.mode == "search":
                 centre, half = request.outcome[0], bench.limits["next_half_ps"]

@@ -19,29 +19,73 @@ STEP_FLOOR_PS = 1.0
 STEP_CEILING_PS = 10.0
 OUTPUT_PS_PER_PF = 8000.0
 
-# Async assertion states: (clock active, data at the stored level)
-ASYNC_STATES = ((1, 1), (1, 0), (0, 1), (0, 0))
-
-
 @dataclass
 class Event:
     pin: str
     level: int              # logic level after the edge
-    measured: str = ""      # name of the figure this edge gives, or empty for a set-up edge
+    measured: str = ""      # the figure this edge gives (the worst of its events is written), or empty for a set-up edge
     output: int = None      # output level after the edge, where it changes
 
 
+@dataclass
+class Timing:
+    """One Liberty timing group of the output and the result columns of its tables."""
+    related: str
+    timing_type: str
+    timing_sense: str
+    tables: dict            # {table name: result column}
+
+
+def edges(role):
+    """(stored edge, forced edge) of the output."""
+    return ("rise", "fall") if role.forced == 0 else ("fall", "rise")
+
+
+def arcs(role):
+    stored, forced = edges(role)
+    sense = "positive_unate" if role.action == "clear" else "negative_unate"
+    asynchronous = Timing(role.async_pin, role.action, sense, {f"cell_{forced}": "async_delay", f"{forced}_transition": "async_transition"})
+    if role.storage == "latch":
+        # The latch opens on the edge opposite its closing one.
+        opening = "rising_edge" if role.clock_edge == "fall" else "falling_edge"
+        return [Timing(role.clock, opening, "non_unate", {f"cell_{stored}": "gate_stored_delay", f"{stored}_transition": "gate_stored_transition",
+                                                           f"cell_{forced}": "gate_forced_delay", f"{forced}_transition": "gate_forced_transition"}),
+                Timing("D", "combinational", "positive_unate", {"cell_rise": "data_rise_delay", "rise_transition": "data_rise_transition",
+                                                                "cell_fall": "data_fall_delay", "fall_transition": "data_fall_transition"}),
+                asynchronous]
+    return [Timing(role.clock, f"{role.timing_suffix}_edge", "non_unate", {f"cell_{stored}": "clock_stored_delay", f"{stored}_transition": "clock_stored_transition",
+                                                                            f"cell_{forced}": "clock_forced_delay", f"{forced}_transition": "clock_forced_transition"}),
+            asynchronous]
+
+
+def figures(role):
+    return sorted({column.rsplit("_", 1)[0] for timing in arcs(role) for column in timing.tables.values()})
+
+
+def columns(role):
+    return ["index_1", "index_2"] + [f"{figure}_{kind}" for figure in figures(role) for kind in ("delay", "transition")]
+
+
+def selections(role, level):
+    """Data levels under which the active clock edge stores level."""
+    if set(role.data) != {"D"}:
+        raise plan.PlanError(f"no data selections for the inputs {sorted(role.data)}")
+    return [{"D": level}]
+
+
 def schedule(role):
-    """The edges of one transient, starting from the asynchronous pin asserted and the clock inactive."""
-    if role.storage != "ff":
-        raise plan.PlanError("the delay schedule handles flip-flops only")
+    """The edges of one transient from the asynchronous pin asserted and the clock inactive, and the start levels."""
+    if role.storage == "latch":
+        return latch_schedule(role)
     stored, forced = 1 - role.forced, role.forced
     data = dict(role.data)
-    now = {"active": 0, "asserted": 1, "D": data["D"], "Q": forced}
+    now = {"active": 0, "asserted": 1, "Q": forced, **data}
     events = []
 
     def clock(active, measured="", output=None):
         level = active if role.clock_edge == "rise" else 1 - active
+        if output is not None and now["Q"] == output:
+            output = None
         events.append(Event(role.clock, int(level), measured, output))
         now["active"] = active
         if output is not None:
@@ -53,42 +97,128 @@ def schedule(role):
         if asserted:
             now["Q"] = forced
 
-    def d(level):
-        if now["D"] != level:
-            events.append(Event("D", level))
-            now["D"] = level
+    def set_data(setting):
+        for pin, level in setting.items():
+            if now[pin] != level:
+                events.append(Event(pin, level))
+                now[pin] = level
 
-    def store(active, level):
-        """Bring the output to the stored level with the clock and data as given."""
-        if now["Q"] == stored and now["active"] == active and now["D"] == level and not now["asserted"]:
+    def store(active, setting, level=stored):
+        """Bring the output to level, then leave the clock and data as given."""
+        if now["Q"] == level and now["active"] == active and all(now[pin] == value for pin, value in setting.items()) and not now["asserted"]:
             return
         if now["asserted"]:
             asynchronous(False)
         if now["active"]:
             clock(False)
-        d(stored)
-        clock(True, output=stored)
+        set_data(selections(role, level)[0])
+        clock(True, output=level)
         if not active:
             clock(False)
+        set_data(setting)
+
+    def measure_clock(level, name):
+        for setting in selections(role, level):
+            store(0, setting, 1 - level)
+            clock(True, name, level)
+
+    # clock to output towards the stored level, asynchronous assertion in each state of clock and data,
+    # then clock to output towards the forced level
+    asynchronous(False)
+    measure_clock(stored, "clock_stored")
+    for active in (1, 0):
+        for setting in async_settings(role, stored, forced):
+            store(active, setting)
+            asynchronous(True, "async")
+    measure_clock(forced, "clock_forced")
+    return events, data
+
+
+def async_settings(role, stored, forced):
+    """Data levels to hold while the asynchronous pin asserts, with the output at the stored level."""
+    pins = sorted(role.data)
+    found = [{}]
+    for pin in pins:
+        choices = (stored, forced) if pin == "D" else (0, 1)
+        found = [dict(setting, **{pin: choice}) for setting in found for choice in choices]
+    return found
+
+
+def latch_schedule(role):
+    """The latch: the enable opening onto each data level, data through the open latch both ways, and the
+    asynchronous pin asserting with the latch open and closed."""
+    stored, forced = 1 - role.forced, role.forced
+    opened = 1 if role.clock_edge == "fall" else 0
+    data = {"D": forced}
+    now = {"gate": 1 - opened, "asserted": 1, "Q": forced, "D": forced}
+    events = []
+
+    def gate(level, measured=""):
+        output = now["D"] if level == opened and not now["asserted"] and now["Q"] != now["D"] else None
+        events.append(Event(role.clock, level, measured, output))
+        now["gate"] = level
+        if output is not None:
+            now["Q"] = output
+
+    def d(level, measured=""):
+        if now["D"] == level:
+            return
+        output = level if now["gate"] == opened and not now["asserted"] and now["Q"] != level else None
+        events.append(Event("D", level, measured, output))
+        now["D"] = level
+        if output is not None:
+            now["Q"] = output
+
+    def asynchronous(asserted, measured=""):
+        output = forced if asserted and now["Q"] != forced else None
+        if not asserted and now["gate"] == opened and now["D"] != now["Q"]:
+            output = now["D"]
+        events.append(Event(role.async_pin, 0 if asserted else 1, measured, output))
+        now["asserted"] = asserted
+        if output is not None:
+            now["Q"] = output
+
+    def hold(open_gate, level):
+        """Output at the stored level, the latch open or closed, data as given."""
+        if now["asserted"]:
+            asynchronous(False)
+        if now["Q"] != stored:
+            if now["gate"] == opened:
+                gate(1 - opened)
+            d(stored)
+            gate(opened)
+        if not open_gate and now["gate"] == opened:
+            gate(1 - opened)
+        if open_gate and now["gate"] != opened:
+            d(stored)
+            gate(opened)
         d(level)
 
-    # clock to output, towards the stored level
+    # enable opening onto the stored level, data both ways through the open latch
     asynchronous(False)
-    clock(True, "clock_stored", stored)
+    d(stored)
+    gate(opened, "gate_stored")
+    d(forced, "data_fall" if stored == 1 else "data_rise")
+    d(stored, "data_rise" if stored == 1 else "data_fall")
 
-    # asynchronous assertion in each state of clock and data
-    for active, same in ASYNC_STATES:
-        store(active, stored if same else forced)
-        asynchronous(True, f"async_{active}{same}")
+    # asynchronous assertion, the latch open (data stored) and closed (either data)
+    for open_gate, level in ((1, stored), (0, stored), (0, forced)):
+        hold(open_gate, level)
+        asynchronous(True, "async")
 
-    # clock to output, towards the forced level
-    store(0, forced)
-    clock(True, "clock_forced", forced)
+    # enable opening onto the forced level
+    hold(0, forced)
+    gate(opened, "gate_forced")
     return events, data
 
 
 def levels(role, data):
-    start = {role.clock: 0 if role.clock_edge == "rise" else 1, role.async_pin: 0}
+    """Pin levels at the start: the asynchronous pin asserted, the clock inactive (a latch closed)."""
+    if role.storage == "latch":
+        closed = 0 if role.clock_edge == "fall" else 1
+        start = {role.clock: closed, role.async_pin: 0}
+    else:
+        start = {role.clock: 0 if role.clock_edge == "rise" else 1, role.async_pin: 0}
     start.update(data)
     return start
 
@@ -111,15 +241,14 @@ def timeline(role, events, data, ramps, load_pf):
     return starts, stop, points
 
 
-COLUMNS = ["index_1", "index_2", "clock_stored_delay", "clock_stored_transition", "clock_forced_delay", "clock_forced_transition",
-           "async_delay", "async_transition"] + [f"async_{active}{same}_delay" for active, same in ASYNC_STATES]
-
 MEASURES = r"[smlh]\d+"
 
 
 def grid(cell, role):
-    arcs = kit.find_arc(cell, role.output, role.clock, f"{role.timing_suffix}_edge")
-    table = arcs[0]["tables"].get("cell_rise") or arcs[0]["tables"].get("cell_fall")
+    """The kit's index of the output's delay tables against the clock."""
+    first = arcs(role)[0]
+    found = kit.find_arc(cell, role.output, first.related, first.timing_type)
+    table = found[0]["tables"].get("cell_rise") or found[0]["tables"].get("cell_fall")
     return table["index_1"], table["index_2"]
 
 
@@ -216,7 +345,7 @@ def worst_of(states):
 
 
 def rows(job, header, output, points, cell=None):
-    """result.csv rows: delays and transitions in library time units, worst of the asynchronous states."""
+    """result.csv rows: each figure's delay and transition in library time units, the worst of its side states."""
     cell = cell or plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))
     role = plan.role(cell)
     events, data = schedule(role)
@@ -249,9 +378,17 @@ def rows(job, header, output, points, cell=None):
                 direction = edge_name(level[event.pin] == 0)
                 threshold = header.threshold("input", direction)
                 crossing = threshold if direction == "rise" else 1 - threshold
-                found[event.measured] = ((middle - (start + ramp * crossing)) / unit,
-                                         abs(high - low) / header["slew_derate_from_library"] / unit)
+                found.setdefault(event.measured, []).append(((middle - (start + ramp * crossing)) / unit,
+                                                             abs(high - low) / header["slew_derate_from_library"] / unit))
             level[event.pin] = event.level
-        states = [found[f"async_{active}{same}"] for active, same in ASYNC_STATES]
-        rows.append([slew, load, *found["clock_stored"], *found["clock_forced"], *worst_of(states)] + [state[0] for state in states])
+        row = [slew, load]
+        for figure in figures(role):
+            if figure not in found:
+                raise plan.PlanError(f"{job.label()}: the schedule measured no {figure}")
+            row += worst_of(found[figure])
+        rows.append(row)
     return rows
+
+
+def columns_for(cell):
+    return columns(plan.role(cell))

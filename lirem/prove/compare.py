@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import kit, plan
 from ..liberty.table import bilinear
+from ..measure import delay
 from . import replay
 
 REPORTS = Path("reports")
@@ -20,7 +21,8 @@ def arcs_of(role):
     stored level, and the clear or preset arc."""
     stored_edge, forced_edge = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
     found = [(arc, role.async_pin, role.clock, f"{arc}_{role.timing_suffix}", "rise_constraint") for arc in plan.CONSTRAINT_ARCS]
-    found.append(("clock_to_q", role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{stored_edge}"))
+    # clock to Q, for a latch GATE opening to Q
+    found.append(("clock_to_q", role.output, role.clock, delay.arcs(role)[0].timing_type, f"cell_{stored_edge}"))
     found.append((role.action, role.output, role.async_pin, role.action, f"cell_{forced_edge}"))
     return found
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import kit, plan
 from ..liberty.table import bilinear
-from ..measure import constraint, grid
+from ..measure import constraint, delay, grid
 from . import replay
 
 REPORTS = Path("reports")
@@ -70,8 +70,10 @@ def constraint_section(kit_name, corner, cell_name, chosen):
     load = min(min(arc["tables"][name]["index_2"]) for arc in cell["arcs"] if arc["pin"] == role.output
                for name in ("cell_rise", "cell_fall") if name in arc["tables"])
     edge = "rise" if role.forced == 0 else "fall"
-    own_clock = tables[(role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{edge}")]
-    kit_clock = kit_table(cell, role.output, role.clock, f"{role.timing_suffix}_edge", f"cell_{edge}")
+    # the first delay arc: clock to Q, for a latch GATE opening to Q
+    clock_type = delay.arcs(role)[0].timing_type
+    own_clock = tables[(role.output, role.clock, clock_type, f"cell_{edge}")]
+    kit_clock = kit_table(cell, role.output, role.clock, clock_type, f"cell_{edge}")
     lines, offsets, budget = [f"### {chosen.describe()}", ""], {}, {"written": [], "search": [], "step": []}
 
     for arc in plan.CONSTRAINT_ARCS:
@@ -159,7 +161,7 @@ def write(arguments):
                       f"this run used {arguments.fraction:.2f}.", ""]
             lines += ["Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail "
                       "library states recovery = -removal and has no window between them. Under pushout, recovery is where "
-                      "clock-to-Q reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.", ""]
+                      "clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.", ""]
             lines += ["The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. "
                       "Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, "
                       "and a verdict on the kit's own method waits for the extracted-netlist run.", ""]

@@ -1,6 +1,6 @@
 # Own tables against the kit's
 
-Written by `make compare` at commit 404070b from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+Written by `make compare` at commit dc8eaa1 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
 
 The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -10,12 +10,12 @@ The plain netlists carry no wiring parasitics, so their clock-to-Q lies well bel
 
 | arc | criterion | points | median | worst | bins of 20 ps (start: count) |
 |---|---|---|---|---|---|
-| recovery | passfail | 36 | -13.6 | -945.0 | -960: 1, -820: 1, -760: 1, -740: 1, -680: 1, -640: 2, -520: 1, -500: 1, -280: 1, -240: 1, -220: 1, -200: 1, -160: 2, -100: 1, -80: 1, -60: 1, +0: 1, +40: 3, +60: 3, +80: 1, +100: 1, +120: 3, +140: 1, +180: 1, +200: 4 |
-| recovery | pushout10 | 36 | +195.2 | +356.5 | +20: 1, +40: 1, +80: 2, +100: 2, +120: 2, +140: 1, +160: 4, +180: 7, +200: 2, +220: 3, +240: 3, +260: 4, +280: 2, +320: 1, +340: 1 |
-| removal | passfail | 36 | -178.5 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 1 |
-| removal | pushout10 | 36 | -178.5 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 1 |
-| clock to q | any | 196 | -141.1 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 7, -200: 15, -180: 13, -160: 44, -140: 48, -120: 16, -100: 6, -80: 4, -60: 2, -40: 4, -20: 1, +0: 1, +60: 2, +80: 5, +100: 1, +120: 4 |
-| clear | any | 147 | -71.5 | -162.6 | -180: 1, -160: 2, -140: 13, -120: 19, -100: 14, -80: 55, -60: 43 |
+| recovery | passfail | 45 | +5.4 | -945.0 | -960: 1, -820: 1, -760: 1, -740: 1, -680: 1, -640: 2, -520: 1, -500: 1, -280: 1, -240: 1, -220: 1, -200: 1, -160: 2, -100: 1, -80: 1, -60: 1, -20: 4, +0: 5, +20: 1, +40: 3, +60: 3, +80: 1, +100: 1, +120: 3, +140: 1, +180: 1, +200: 4 |
+| recovery | pushout10 | 45 | +185.5 | +356.5 | -20: 1, +0: 3, +20: 4, +40: 3, +80: 2, +100: 2, +120: 2, +140: 1, +160: 4, +180: 7, +200: 2, +220: 3, +240: 3, +260: 4, +280: 2, +320: 1, +340: 1 |
+| removal | passfail | 45 | -161.9 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
+| removal | pushout10 | 45 | -161.9 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
+| clock to q | any | 245 | -134.6 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 7, -200: 19, -180: 14, -160: 45, -140: 53, -120: 19, -100: 14, -80: 21, -60: 3, -40: 7, -20: 2, +0: 2, +20: 2, +40: 2, +60: 2, +80: 5, +100: 1, +120: 4 |
+| clear | any | 196 | -63.2 | -162.6 | -180: 1, -160: 2, -140: 13, -120: 19, -100: 16, -80: 61, -60: 55, -40: 29 |
 | preset | any | 49 | -92.5 | -144.2 | -160: 4, -140: 1, -120: 6, -100: 24, -80: 3, -60: 4, -40: 1, -20: 1, +0: 5 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
@@ -94,6 +94,24 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfstp_2 | pushout10 | 1.5 | 0.01 | +215.0 | -220.2 | -264.4 |
 | dfstp_2 | pushout10 | 1.5 | 0.5 | +195.2 | -200.0 | -264.4 |
 | dfstp_2 | pushout10 | 1.5 | 1.5 | +169.5 | -176.3 | -264.4 |
+| dlrtp_1 | passfail | 0.01 | 0.01 | +11.1 | -24.8 | -78.6 |
+| dlrtp_1 | passfail | 0.01 | 0.5 | -2.5 | -12.4 | -78.6 |
+| dlrtp_1 | passfail | 0.01 | 1.5 | -14.3 | +0.6 | -78.6 |
+| dlrtp_1 | passfail | 0.5 | 0.01 | +20.7 | -39.2 | -123.2 |
+| dlrtp_1 | passfail | 0.5 | 0.5 | +7.2 | -24.5 | -123.2 |
+| dlrtp_1 | passfail | 0.5 | 1.5 | -4.4 | -11.8 | -123.2 |
+| dlrtp_1 | passfail | 1.5 | 0.01 | +16.4 | -45.9 | -192.1 |
+| dlrtp_1 | passfail | 1.5 | 0.5 | +5.4 | -30.1 | -192.1 |
+| dlrtp_1 | passfail | 1.5 | 1.5 | -2.6 | -17.2 | -192.1 |
+| dlrtp_1 | pushout10 | 0.01 | 0.01 | +20.6 | -24.5 | -78.6 |
+| dlrtp_1 | pushout10 | 0.01 | 0.5 | +7.1 | -11.9 | -78.6 |
+| dlrtp_1 | pushout10 | 0.01 | 1.5 | -4.3 | +1.6 | -78.6 |
+| dlrtp_1 | pushout10 | 0.5 | 0.01 | +40.9 | -38.8 | -123.2 |
+| dlrtp_1 | pushout10 | 0.5 | 0.5 | +20.0 | -23.8 | -123.2 |
+| dlrtp_1 | pushout10 | 0.5 | 1.5 | +8.0 | -10.6 | -123.2 |
+| dlrtp_1 | pushout10 | 1.5 | 0.01 | +54.5 | -45.4 | -192.1 |
+| dlrtp_1 | pushout10 | 1.5 | 0.5 | +23.6 | -29.3 | -192.1 |
+| dlrtp_1 | pushout10 | 1.5 | 1.5 | +14.1 | -15.9 | -192.1 |
 
 - dfrtn_1 passfail recovery: does not follow the clock-to-Q offset at every point
 - dfrtn_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
@@ -111,6 +129,10 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 - dfstp_2 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
 - dfstp_2 pushout10 recovery: does not follow the clock-to-Q offset at every point
 - dfstp_2 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dlrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- dlrtp_1 passfail removal: does not follow the clock-to-Q offset at every point
+- dlrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dlrtp_1 pushout10 removal: does not follow the clock-to-Q offset at every point
 
 ## hdll
 
@@ -118,12 +140,12 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 
 | arc | criterion | points | median | worst | bins of 20 ps (start: count) |
 |---|---|---|---|---|---|
-| recovery | passfail | 27 | +46.1 | -705.1 | -720: 1, -640: 1, -580: 1, -520: 1, -500: 1, -420: 1, -180: 1, -160: 1, -140: 1, -120: 1, -60: 1, -40: 1, +20: 1, +40: 3, +60: 2, +80: 2, +100: 2, +120: 1, +140: 1, +160: 3 |
-| recovery | pushout10 | 27 | +173.9 | +303.9 | +40: 1, +60: 2, +80: 2, +100: 1, +120: 2, +140: 3, +160: 4, +180: 3, +200: 1, +220: 3, +240: 3, +280: 1, +300: 1 |
-| removal | passfail | 27 | -147.8 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 1 |
-| removal | pushout10 | 27 | -147.8 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 1 |
-| clock to q | any | 147 | -141.2 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 8, -180: 16, -160: 38, -140: 37, -120: 12, -100: 5, -80: 1, -60: 4, -40: 1, +20: 1, +40: 1, +60: 4 |
-| clear | any | 98 | -64.1 | -117.2 | -120: 9, -100: 17, -80: 39, -60: 33 |
+| recovery | passfail | 36 | +11.7 | -705.1 | -720: 1, -640: 1, -580: 1, -520: 1, -500: 1, -420: 1, -180: 1, -160: 1, -140: 1, -120: 1, -60: 1, -40: 1, -20: 2, +0: 6, +20: 2, +40: 3, +60: 2, +80: 2, +100: 2, +120: 1, +140: 1, +160: 3 |
+| recovery | pushout10 | 36 | +141.3 | +303.9 | +0: 3, +20: 4, +40: 3, +60: 2, +80: 2, +100: 1, +120: 2, +140: 3, +160: 4, +180: 3, +200: 1, +220: 3, +240: 3, +280: 1, +300: 1 |
+| removal | passfail | 36 | -119.6 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 2, -40: 5, -20: 3 |
+| removal | pushout10 | 36 | -119.6 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 2, -40: 5, -20: 3 |
+| clock to q | any | 196 | -132.0 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 8, -180: 20, -160: 39, -140: 39, -120: 16, -100: 13, -80: 18, -60: 8, -40: 5, -20: 1, +0: 4, +20: 1, +40: 1, +60: 4 |
+| clear | any | 147 | -59.0 | -117.2 | -120: 9, -100: 17, -80: 46, -60: 47, -40: 28 |
 | preset | any | 49 | -29.7 | -57.2 | -60: 5, -40: 31, -20: 6, +0: 1, +20: 6 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
@@ -184,6 +206,24 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfstp_2 | pushout10 | 1.5 | 0.01 | +182.3 | -187.3 | -230.6 |
 | dfstp_2 | pushout10 | 1.5 | 0.5 | +164.3 | -170.5 | -230.6 |
 | dfstp_2 | pushout10 | 1.5 | 1.5 | +141.0 | -148.9 | -230.6 |
+| dlrtp_1 | passfail | 0.01 | 0.01 | +16.4 | -30.1 | -69.7 |
+| dlrtp_1 | passfail | 0.01 | 0.75 | +3.5 | -18.4 | -69.7 |
+| dlrtp_1 | passfail | 0.01 | 1.5 | -3.5 | -10.1 | -69.7 |
+| dlrtp_1 | passfail | 0.75 | 0.01 | +25.7 | -45.3 | -125.6 |
+| dlrtp_1 | passfail | 0.75 | 0.75 | +11.8 | -31.6 | -125.6 |
+| dlrtp_1 | passfail | 0.75 | 1.5 | +6.1 | -24.7 | -125.6 |
+| dlrtp_1 | passfail | 1.5 | 0.01 | +11.6 | -39.9 | -166.6 |
+| dlrtp_1 | passfail | 1.5 | 0.75 | +0.9 | -24.4 | -166.6 |
+| dlrtp_1 | passfail | 1.5 | 1.5 | -5.7 | -16.7 | -166.6 |
+| dlrtp_1 | pushout10 | 0.01 | 0.01 | +27.5 | -30.0 | -69.7 |
+| dlrtp_1 | pushout10 | 0.01 | 0.75 | +15.2 | -18.2 | -69.7 |
+| dlrtp_1 | pushout10 | 0.01 | 1.5 | +8.0 | -9.7 | -69.7 |
+| dlrtp_1 | pushout10 | 0.75 | 0.01 | +47.9 | -45.1 | -125.6 |
+| dlrtp_1 | pushout10 | 0.75 | 0.75 | +27.3 | -31.3 | -125.6 |
+| dlrtp_1 | pushout10 | 0.75 | 1.5 | +20.7 | -24.3 | -125.6 |
+| dlrtp_1 | pushout10 | 1.5 | 0.01 | +45.2 | -39.7 | -166.6 |
+| dlrtp_1 | pushout10 | 1.5 | 0.75 | +20.2 | -24.1 | -166.6 |
+| dlrtp_1 | pushout10 | 1.5 | 1.5 | +12.1 | -16.2 | -166.6 |
 
 - dfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
 - dfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
@@ -197,3 +237,7 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 - dfstp_2 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
 - dfstp_2 pushout10 recovery: does not follow the clock-to-Q offset at every point
 - dfstp_2 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dlrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- dlrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- dlrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- dlrtp_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause

@@ -2,13 +2,12 @@
 
 import csv
 import math
-import subprocess
 from pathlib import Path
 
 from .. import kit, plan
 from ..liberty.table import bilinear
 from ..measure import delay
-from . import replay
+from . import replay, report
 
 REPORTS = Path("reports")
 CSV = REPORTS / "kit_comparison.csv"
@@ -114,12 +113,6 @@ def plot(rows, kit_name, path):
     pyplot.close(figure)
 
 
-def git_commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
-
 
 def write(arguments):
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
@@ -138,7 +131,7 @@ def write(arguments):
         out.writerows([row[:4] + [f"{row[4]:g}", f"{row[5]:g}", f"{row[6]:.3f}", f"{row[7]:.3f}", f"{row[8]:.3f}"] for row in rows])
 
     lines = ["# Own tables against the kit's", "",
-             f"Written by `make compare` at commit {git_commit()} from the committed libraries in lib/{corner}/ and the kits' "
+             f"Written by `make compare` at commit {report.git_commit()} from the committed libraries in lib/{corner}/ and the kits' "
              f"Liberty, for {', '.join(arguments.cells)} at {corner}. `make lib` measured the libraries with ngspice on the "
              f"kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points "
              f"of every written table. The criteria are " + " and ".join(chosen.describe() for chosen in criteria)

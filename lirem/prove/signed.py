@@ -1,21 +1,15 @@
 """The verdicts of the last signoff runs, as a short report"""
 
 import json
-import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import plan
+from . import report
 
 RUNS = Path("build/signoff")
 REPORT = Path("reports/signoff_tt.md")
 
-
-def git_commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
 
 
 def read(name):
@@ -30,7 +24,7 @@ def read(name):
 
 def write(criteria):
     lines = ["# Sign-off of the committed libraries at tt", "",
-             f"Written by `make signoff-report` at commit {git_commit()} from the reports that `signoff run signoff/lirem.toml` "
+             f"Written by `make signoff-report` at commit {report.git_commit()} from the reports that `signoff run signoff/lirem.toml` "
              f"left in {RUNS}/, one run for each criterion, on the libraries committed in lib/tt/. Only SIGNOFF PASS is signed off.", ""]
     for chosen in criteria:
         name = f"lirem-{chosen.name}"

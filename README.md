@@ -127,7 +127,7 @@ A second stop, an unexpected output line or any ngspice error fails the job.
 
 `make measure` prints the progress of each cell as what is left: the round out of at most 12, the tables still
 refining, and the points of the running stage with the transients so far. In a fresh clone of commit 0e4ecae on 4
-cores (`taskset -c 0-3`, 2026-12-20), `make lib` of dfrtp_1 took 8 min 46 s, and its eight constraint tables took
+cores (`taskset -c 0-3`, 2026-12-20), `make lib CELLS=dfrtp_1` took 8 min 46 s, and the eight constraint tables took
 3,399 transients together, against 8,569 with each table searched alone (reports/search_cost_before.json). The
 constraint tables of the four flops, seven in the two kits together, took 10,281 transients and 17 min 46 s on 6
 cores, those of the latch in both kits 2,968 transients and 6 min 51 s on 4 cores with its delay tables, and the

@@ -7,13 +7,13 @@ LIREM := $(PY) -m lirem.cli
 
 KITS ?= hd hdll
 CORNERS ?= tt
-ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1
+ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1
 CELLS ?= $(ALL_CELLS)
 CRITERIA ?= passfail pushout
 FRACTION ?= 0.10
 JOBS ?=
 SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
-# With FILL=committed the library holds every cell, those not measured taken from the committed measurements
+# With FILL=committed the library holds every cell, those not in CELLS taken whole from the committed measurements
 MERGED = $(if $(FILL),$(ALL_CELLS),$(CELLS))
 MERGE_SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(MERGED) --criteria $(CRITERIA) --fraction $(FRACTION)
 
@@ -42,7 +42,7 @@ measure: kit
 	$(LIREM) measure $(SELECT) $(if $(ONLY),--only $(ONLY)) $(if $(START),--start $(START))
 
 model: venv
-	$(LIREM) model $(MERGE_SELECT) $(if $(FILL),--fill $(FILL))
+	$(LIREM) model $(MERGE_SELECT) $(if $(FILL),--fill $(FILL) --measured $(CELLS))
 
 merge: model
 	$(LIREM) merge $(MERGE_SELECT)

@@ -226,6 +226,25 @@ signoff/pending.
      - The latch's reference is taken with the point's own release ramp and keyed by both ramps. It equals the
        release-to-Q delay of a separately written deck within 10%.
      - tests/test_latch.py
+   * - DR-22
+     - The delay deck left 200 ps after an edge that moves no output. The kit's setup of SCE against CLK reaches
+       0.41 ns at tt (hdll sdfrtp_1), and with 200 ps after SCE rose hdll sdfrtp_1 did not store a 0 through SCD at
+       any point of its delay table, so the measure of that edge failed (development run, 2026-12-21).
+     - serious
+     - The delay deck leaves 1 ns after every edge of SCE or SCD. A failed measure still fails the job.
+     - ``make lib`` (sdfrtp_1's delay tables in both kits)
+   * - DR-23
+     - A scan flop's recovery and removal depend on which input carries the data: with SCE = 1 the path runs through
+       the scan mux from SCD, with SCE = 0 from D. Measured with one setting, the library would state the other's
+       limit wherever the two differ.
+     - serious
+     - Each SCE level is measured as its own set of tables, the selected input holding the value to be stored and
+       the other its opposite, and the written table is the larger of the two fits at every point on a grid that
+       holds that larger surface within 0.6 ps. The replay searches both levels and takes the larger. The two
+       levels of sdfrtp_1 differ by at most 2 ps at the kit's grid points (SCE = 1 the larger on removal), in the
+       run that made the committed libraries.
+     - tests/test_scan.py (the larger in either order), tests/test_cells.py (both levels through ngspice),
+       ``make replay-one``
    * - MR-1
      - The hdll conversion kept the CDL's stress values (sa=0.265 sb=0.265 sd=0.28), which every device of both CDLs
        carries and the hd SPICE never does. The hd CDL converted with them put the pass-fail boundary of dfrtp_1 at

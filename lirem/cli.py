@@ -67,7 +67,13 @@ def stage_model(arguments):
                 for chosen in criteria:
                     cell = plan.full_name(kit_name, short)
                     fill = merge.committed_measurements(kit_name, corner, chosen).get(cell) if arguments.fill else None
-                    path = writer.write_cell(kit_name, corner, cell, chosen, fill=fill)
+                    if fill is not None and arguments.measured is not None and short not in arguments.measured:
+                        # a cell that this build did not measure takes every arc from the committed measurements,
+                        # whatever an earlier build left in build/runs
+                        print(f"model {kit_name} {corner} {short} {chosen.name}: every arc taken from the committed measurements")
+                        path = writer.write_cell(kit_name, corner, cell, chosen, measured=fill)
+                    else:
+                        path = writer.write_cell(kit_name, corner, cell, chosen, fill=fill)
                     print(f"model {kit_name} {corner} {short} {chosen.name}: {path}")
 
 
@@ -188,6 +194,7 @@ def main(argv=None):
         command.add_argument("--start", choices=["committed"], default=None)
         command.add_argument("--source", choices=["build", "remodel"], default="build")
         command.add_argument("--fill", choices=["committed"], default=None)
+        command.add_argument("--measured", nargs="+", default=None)
         command.add_argument("--scope", choices=["full", "one"], default="full")
         command.add_argument("--record", action="store_true")
         command.add_argument("-v", "--verbose", action="store_true")

@@ -120,6 +120,7 @@ class Job:
     cell: str
     arc: str
     criterion: Criterion = None
+    variant: str = None        # sce0 or sce1: a scan flop's constraint measured with SCE low or high
 
     @property
     def short(self):
@@ -129,10 +130,11 @@ class Job:
     def folder(self):
         # Delay and capacitance do not depend on the criterion, so both criteria read one run of them.
         middle = self.criterion.name if self.criterion else "any"
-        return BUILD / "runs" / self.kit / self.corner / middle / self.cell / self.arc
+        return BUILD / "runs" / self.kit / self.corner / middle / self.cell / (self.arc + (f"-{self.variant}" if self.variant else ""))
 
     def label(self):
-        return " ".join(filter(None, (self.kit, self.corner, self.short, self.arc, self.criterion.name if self.criterion else "")))
+        return " ".join(filter(None, (self.kit, self.corner, self.short, self.arc, self.criterion.name if self.criterion else "",
+                                      self.variant)))
 
 
 def full_name(kit_name, short):
@@ -152,17 +154,42 @@ def cells_in(kit_name, shorts):
     return [short for short in shorts if unpaired.get(short, kit_name) == kit_name]
 
 
+VARIANTS = {"sce0": 0, "sce1": 1}
+
+
+def variants(role):
+    """A scan flop's constraints are measured with SCE low, D carrying the value, and with SCE high, SCD carrying it;
+    the library takes the larger of the two. Any other cell has one setting of its data."""
+    return sorted(VARIANTS) if "SCE" in role.data else [None]
+
+
+def constraint_data(role, variant):
+    """The static data levels of a constraint deck: the selected input holds the value to be stored and the other
+    one its opposite, so that a wrong selection shows as a failure to store."""
+    if variant is None:
+        if "SCE" in role.data:
+            raise PlanError("a scan flop's constraint needs SCE = 0 or SCE = 1 (variant sce0 or sce1)")
+        return dict(role.data)
+    if variant not in VARIANTS or "SCE" not in role.data:
+        raise PlanError(f"variant {variant!r} applies only to a scan flop, as sce0 or sce1")
+    stored, other = role.data["D"], 1 - role.data["D"]
+    if VARIANTS[variant]:
+        return {"SCE": 1, "SCD": stored, "D": other}
+    return {"SCE": 0, "D": stored, "SCD": other}
+
+
 def jobs(kits, corners, shorts, criteria):
     found = []
     for kit_name in kits:
         for corner in corners:
             for short in cells_in(kit_name, shorts):
                 cell = full_name(kit_name, short)
+                kinds = variants(role(read_json(kit_cell_path(kit_name, corner, cell))))
                 for arc in SHARED_ARCS:
                     found.append(Job(kit_name, corner, cell, arc))
                 for chosen in criteria:
                     for arc in CONSTRAINT_ARCS:
-                        found.append(Job(kit_name, corner, cell, arc, chosen))
+                        found += [Job(kit_name, corner, cell, arc, chosen, variant) for variant in kinds]
     return found
 
 

@@ -71,8 +71,8 @@ def test_restless_surface_reaches_the_cap_and_is_left_out(kit_inputs, tmp_path):
     assert summary["status"] == "misses"
     assert summary["stopped"] == "an axis would pass its cap"
     assert summary["worst_miss_ps"] > grid.AGREE_PS
-    table, record = writer.constraint_model([dict(zip(constraint.REFINED_COLUMNS, map(str, row))) for row in rows],
-                                            summary, 1e-9)
+    table, record = writer.constraint_model({"rows": [dict(zip(constraint.REFINED_COLUMNS, map(str, row))) for row in rows],
+                                             "summary": summary}, 1e-9)
     assert table is None and "misses its prediction" in record["left_out"]
 
 

@@ -1,5 +1,6 @@
 """Run folders, digests and reuse of results"""
 
+import json
 import types
 
 import pytest
@@ -117,7 +118,10 @@ def test_missing_result_fails(tmp_path):
 
 def test_model_takes_missing_arcs_only_from_the_committed_measurements(monkeypatch, tmp_path, capsys):
     from lirem.liberty import writer
+    cell = plan.read_json(plan.kit_cell_path("hd", "tt", CELL))
     monkeypatch.setattr(plan, "BUILD", tmp_path / "build")
+    plan.kit_cell_path("hd", "tt", CELL).parent.mkdir(parents=True)
+    plan.kit_cell_path("hd", "tt", CELL).write_text(json.dumps(cell))
     chosen = plan.criterion("pushout")
     committed = {"shared": {"delay": [{"index_1": "0.01"}], "capacitance": [{"pin": "CLK"}]},
                  "constraints": {arc: {"rows": [], "summary": {"status": "agrees"}} for arc in plan.CONSTRAINT_ARCS}}
@@ -135,3 +139,19 @@ def test_model_takes_missing_arcs_only_from_the_committed_measurements(monkeypat
     assert found["shared"] == committed["shared"]
     said = capsys.readouterr().out
     assert "delay taken from the committed" in said and "removal taken" not in said
+
+
+def test_model_with_fill_takes_a_cell_it_did_not_measure_whole_from_the_committed_measurements(monkeypatch, capsys):
+    from lirem import cli
+    from lirem.liberty import merge, writer
+    committed = {f"sky130_fd_sc_hd__{short}": {"committed": short} for short in ("dfrtp_1", "dfrtp_4")}
+    calls = []
+    monkeypatch.setattr(merge, "committed_measurements", lambda *arguments: committed)
+    monkeypatch.setattr(writer, "write_cell", lambda kit_name, corner, cell, chosen, measured=None, fill=None:
+                        calls.append((cell, measured, fill)) or cell)
+    assert cli.main(["model", "--kits", "hd", "--cells", "dfrtp_1", "dfrtp_4", "--criteria", "passfail", "--fill", "committed",
+                     "--measured", "dfrtp_4"]) == 0
+    # dfrtp_1 was not measured: build/runs may hold an earlier build's result of it, which must not be read
+    assert calls == [("sky130_fd_sc_hd__dfrtp_1", {"committed": "dfrtp_1"}, None),
+                     ("sky130_fd_sc_hd__dfrtp_4", None, {"committed": "dfrtp_4"})]
+    assert "dfrtp_1 passfail: every arc taken from the committed measurements" in capsys.readouterr().out

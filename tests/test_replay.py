@@ -3,6 +3,7 @@
 import json
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -156,6 +157,8 @@ def test_missing_arc_with_its_reason_is_passed_over(tmp_path, monkeypatch):
 def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(tmp_path, monkeypatch):
     from lirem.liberty import writer
     library = copy_committed(tmp_path, monkeypatch)
+    shutil.copy(Path("lib/tt") / plan.replayed_path(library).name, plan.replayed_path(library))
+    before = json.loads(plan.replayed_path(library).read_text())["cells"]
     runs = []
     entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
                                       measure_points=fake_search({0: 2.3}, runs))
@@ -179,6 +182,12 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
     assert within["recovery_rising"]["pass"] is True and within["recovery_rising"]["worst_error_ps"] == pytest.approx(1.9)
     tables, records = writer.constraint_tables("hd", "tt", measured, role, within)
     assert tables["recovery"] is not None and "left_out" not in records["recovery_rising"]
+
+    # a replay of one table keeps the recorded figures of every other table and cell of the library
+    after = json.loads(plan.replayed_path(library).read_text())["cells"]
+    assert set(after) == set(before) and len(before) > 1
+    assert all(after[name] == before[name] for name in before if name != CELL)
+    assert after[CELL]["tables"]["removal_rising"] == before[CELL]["tables"]["removal_rising"]
 
     # a measurement that the replay did not judge keeps its table
     measured["constraints"]["recovery"]["rows"][0]["runs"] = "99"

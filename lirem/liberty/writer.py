@@ -66,6 +66,7 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
         print(f"model {kit_name} {corner} {cell_name} {chosen.name}: {arc} taken from the committed measurements")
 
     found = {"shared": {}, "constraints": {}}
+    kinds = plan.variants(plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))))
     for arc in plan.SHARED_ARCS:
         folder = plan.Job(kit_name, corner, cell_name, arc).folder
         if (folder / "result.csv").exists():
@@ -74,13 +75,20 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
             missing(arc)
             found["shared"][arc] = fill["shared"][arc]
     for arc in plan.CONSTRAINT_ARCS:
-        folder = plan.Job(kit_name, corner, cell_name, arc, chosen).folder
-        if (folder / "summary.json").exists() and (folder / "result.csv").exists():
-            found["constraints"][arc] = {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
+        folders = {variant: plan.Job(kit_name, corner, cell_name, arc, chosen, variant).folder for variant in kinds}
+        if all((folder / "summary.json").exists() and (folder / "result.csv").exists() for folder in folders.values()):
+            parts = {variant: {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
+                     for variant, folder in folders.items()}
+            found["constraints"][arc] = parts[None] if None in parts else {"variants": parts}
         else:
             missing(arc)
             found["constraints"][arc] = fill["constraints"][arc]
     return found
+
+
+def variant_parts(data):
+    """{variant: {rows, summary}} of one measured constraint arc: a scan flop's two SCE levels, or None alone."""
+    return data["variants"] if "variants" in data else {None: data}
 
 
 def fingerprint(data):
@@ -104,7 +112,7 @@ def constraint_tables(kit_name, corner, measured, role, replayed=None):
     for arc in plan.CONSTRAINT_ARCS:
         data = measured["constraints"][arc]
         timing_type = f"{arc}_{role.timing_suffix}"
-        tables[arc], records[timing_type] = constraint_model(data["rows"], data["summary"], header.time_unit)
+        tables[arc], records[timing_type] = constraint_model(data, header.time_unit)
         judged = (replayed or {}).get(timing_type, {})
         if tables[arc] is not None and judged.get("fingerprint") == fingerprint(data) and not judged["pass"]:
             worst = max(judged["points"], key=lambda point: abs(point["error_ps"]))
@@ -183,20 +191,53 @@ def delay_groups(role, rows):
     return lines
 
 
-def constraint_model(rows, summary, time_unit):
-    """(table or None, record) of one refined constraint arc: the written grid of the fit, or why it is left out."""
-    record = {"status": summary["status"], "measured_axes": summary["axes"], "worst_miss_ps": summary["worst_miss_ps"],
-              "rounds": len(summary["rounds"])}
-    if summary["status"] == "misses":
-        record["left_out"] = f"a midpoint misses its prediction by {summary['worst_miss_ps']:.1f} ps with the measured grid full"
+def fits(data, time_unit):
+    """{variant: the fit in ps of its measured grid} of one measured constraint arc."""
+    found = {}
+    for variant, part in variant_parts(data).items():
+        xs, ys = part["summary"]["axes"]
+        values = {grids.key(float(row["index_1"]), float(row["index_2"])): float(row["value"]) * time_unit / 1e-12
+                  for row in part["rows"] if row["grid"] == "1"}
+        table_ps = [[values[grids.key(x, y)] for y in ys] for x in xs]
+        found[variant] = grids.Surface(xs, ys, table_ps, grids.OFFSET_NS * 1e-9 / time_unit)
+    return found
+
+
+def part_record(summary):
+    return {"status": summary["status"], "measured_axes": summary["axes"], "worst_miss_ps": summary["worst_miss_ps"],
+            "rounds": len(summary["rounds"])}
+
+
+def constraint_model(data, time_unit):
+    """(table or None, record) of one refined constraint arc: the written grid of the fit, or why it is left out.
+    A scan flop's arc is the larger of its SCE = 0 and SCE = 1 fits at every point, and it is left out where
+    either misses."""
+    parts = variant_parts(data)
+    records = {variant: part_record(part["summary"]) for variant, part in parts.items()}
+    if None in records:
+        record = records[None]
+    else:
+        every = list(records.values())
+        record = {"status": "misses" if any(part["status"] == "misses" for part in every) else "agrees",
+                  "measured_axes": [sorted({x for part in every for x in part["measured_axes"][0]}),
+                                    sorted({y for part in every for y in part["measured_axes"][1]})],
+                  "worst_miss_ps": max(part["worst_miss_ps"] for part in every),
+                  "rounds": max(part["rounds"] for part in every), "variants": records}
+    missed = [(variant, records[variant]) for variant in sorted(parts, key=str) if records[variant]["status"] == "misses"]
+    if missed:
+        variant, worst = max(missed, key=lambda found: found[1]["worst_miss_ps"])
+        record["left_out"] = (f"a midpoint misses its prediction by {worst['worst_miss_ps']:.1f} ps with the measured grid full"
+                              + (f" ({variant})" if variant else ""))
         return None, record
-    xs, ys = summary["axes"]
-    found = {grids.key(float(row["index_1"]), float(row["index_2"])): float(row["value"]) * time_unit / 1e-12
-             for row in rows if row["grid"] == "1"}
-    table_ps = [[found[grids.key(x, y)] for y in ys] for x in xs]
-    surface = grids.Surface(xs, ys, table_ps, grids.OFFSET_NS * 1e-9 / time_unit)
+    kit_axes = [part["summary"]["kit_axes"] for part in parts.values()]
+    if any(axes != kit_axes[0] for axes in kit_axes):
+        raise plan.PlanError("the two SCE levels of a scan flop were measured on different kit grids")
+    kit_axes = kit_axes[0]
+    surfaces = list(fits(data, time_unit).values())
+    surface = surfaces[0] if len(surfaces) == 1 else grids.Largest(surfaces)
+    xs, ys = record["measured_axes"]
     try:
-        written_xs, written_ys, error = grids.written_axes(xs, ys, surface, fixed=summary["kit_axes"])
+        written_xs, written_ys, error = grids.written_axes(xs, ys, surface, fixed=kit_axes)
     except grids.GridError as problem:
         record["left_out"] = str(problem)
         return None, record

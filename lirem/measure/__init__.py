@@ -115,8 +115,10 @@ def start_axes(job, source):
     cell = plan.read_json(plan.kit_cell_path(job.kit, job.corner, job.cell))
     timing_type = f"{job.arc}_{plan.role(cell).timing_suffix}"
     found = json.loads(path.read_text()).get(job.cell, {}).get(timing_type)
+    if found and job.variant:
+        found = found.get("variants", {}).get(job.variant)
     if not found:
-        raise plan.PlanError(f"{path} holds no grid of {job.cell} {timing_type}")
+        raise plan.PlanError(f"{path} holds no grid of {job.cell} {timing_type}" + (f" {job.variant}" if job.variant else ""))
     return found["measured_axes"]
 
 
@@ -156,7 +158,7 @@ def run(job, verbose=False, force=False):
 
 
 def group_folder(job):
-    return plan.BUILD / "runs" / job.kit / job.corner / "constraints" / job.cell
+    return plan.BUILD / "runs" / job.kit / job.corner / "constraints" / (job.cell + (f"-{job.variant}" if job.variant else ""))
 
 
 def constraint_settings(jobs, bench, start):
@@ -174,11 +176,11 @@ def run_constraints(jobs, workers=1, force=False, start=None):
     """Measure the recovery and removal tables of one cell together, unless every one has a result with the
     group's digest."""
     context = Context(jobs[0])
-    bench = constraint.Bench(context.header, context.cell, "cell.spice", context.ports)
+    bench = constraint.Bench(context.header, context.cell, "cell.spice", context.ports, variant=jobs[0].variant)
     axes = {job: start_axes(job, start) for job in jobs} if start else {}
     settings = constraint_settings(jobs, bench, axes)
     key = digest(context.netlist, bench.deck + method_source(constraint), context.header, settings)
-    label = f"{jobs[0].kit} {jobs[0].corner} {jobs[0].short}"
+    label = " ".join(filter(None, (jobs[0].kit, jobs[0].corner, jobs[0].short, jobs[0].variant)))
     if not force and all(reused(job.folder, key) for job in jobs):
         say(f"{label} constraints: reused ({key[:12]})")
         return
@@ -202,16 +204,16 @@ def run_constraints(jobs, workers=1, force=False, start=None):
 
 def run_all(jobs, workers=None, verbose=False, start=None):
     """Every job at once, with at most workers ngspice processes running a transient or a batch deck. The
-    constraint tables of one cell run as one group."""
+    constraint tables of one cell (of a scan flop, of one SCE level) run as one group."""
     global SESSIONS
     workers = workers or cores()
     SESSIONS = threading.BoundedSemaphore(workers)
     groups = {}
     for job in jobs:
         if job.arc in plan.CONSTRAINT_ARCS:
-            groups.setdefault((job.kit, job.corner, job.cell), []).append(job)
+            groups.setdefault((job.kit, job.corner, job.cell, job.variant or ""), []).append(job)
     tasks = [(f"{job.label()}", run, (job, verbose)) for job in jobs if job.arc not in plan.CONSTRAINT_ARCS]
-    tasks += [(f"{' '.join(name)} constraints", run_constraints, (group, workers, False, start)) for name, group in groups.items()]
+    tasks += [(f"{' '.join(filter(None, name))} constraints", run_constraints, (group, workers, False, start)) for name, group in groups.items()]
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
         futures = {pool.submit(function, *arguments): label for label, function, arguments in tasks}

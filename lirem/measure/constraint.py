@@ -64,10 +64,11 @@ class Bench:
     """The constraint deck of one cell, run one transient at a time in a pipe-mode session. Every arc and
     criterion of the cell shares it, because a run's verdicts differ only in how its output is read."""
 
-    def __init__(self, header, cell, netlist_file, ports, limits=None, title=""):
+    def __init__(self, header, cell, netlist_file, ports, limits=None, title="", variant=None):
         self.limits = checked_limits(limits)
         self.header = header
         self.role = role = plan.role(cell)
+        self.data = plan.constraint_data(role, variant)
         _, table = constraint_table(cell, role, "recovery")
         vdd = header.vdd
         if role.clock_edge == "rise":
@@ -78,10 +79,11 @@ class Bench:
         self.stored = f"v({role.output.lower()})/{vdd:g}" if role.forced == 0 else f"1 - v({role.output.lower()})/{vdd:g}"
         self.reference_ramp = self.ramp(min(table["index_2"]), "rise")
         static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {{vdd}}" if level else f"v{pin.lower()} {decks.node(pin)} 0 0"
-                           for pin, level in sorted(role.data.items()))
+                           for pin, level in sorted(self.data.items()))
         load = lowest_load(cell, role) * header.load_unit
         self.deck = decks.render(
-            "constraint", title=title or f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}",
+            "constraint", title=title or (f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}"
+                                          + (f", {variant}" if variant else "")),
             models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
             vdd=f"{vdd:g}", rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
             clock_threshold=decks.number(self.clock_threshold), release_threshold=decks.number(self.release_threshold),
@@ -367,9 +369,12 @@ def run_group(jobs, context, folder, say=None, gate=None, workers=1, start=None,
     that it falls in, and each table keeps its own verdicts and refinement. start maps a job to a start grid that
     holds the kit's. Returns {job: (rows, summary)}."""
     say = say or (lambda text: None)
+    variant = jobs[0].variant
+    if any(job.variant != variant for job in jobs):
+        raise plan.PlanError("the tables of one group share a bench, so they must share its data levels")
     bench = (make_bench or Bench)(context.header, context.cell, os.path.relpath(folder / "cell.spice", folder / "session1"),
-                                  context.ports)
-    label = " ".join(filter(None, (jobs[0].kit, jobs[0].corner, jobs[0].short)))
+                                  context.ports, variant=variant)
+    label = " ".join(filter(None, (jobs[0].kit, jobs[0].corner, jobs[0].short, variant)))
     runs = Runs(bench, folder, workers, gate, say, label)
     unit = context.header.time_unit / 1e-12
     offset = grid.OFFSET_NS * 1e-9 / context.header.time_unit
@@ -531,7 +536,7 @@ def search_points(job, header, cell, netlist_file, ports, points, folder, seeds=
     """Search or check one table at points [(x, y)] in one session. seeds maps a point's index to (centre, half)
     in ps of skew, else the first point starts wide and each later one around its predecessor's result; a point in
     checks is only checked against its seed. Returns one Request a point, with its outcome, steps and runs."""
-    bench = (make_bench or Bench)(header, cell, netlist_file, ports, limits)
+    bench = (make_bench or Bench)(header, cell, netlist_file, ports, limits, variant=job.variant)
     verdict = verdict_of(job, method)
     simulator = bench.start(folder, gate)
     found, references = [], {}

@@ -6,6 +6,10 @@ from dataclasses import dataclass
 from .. import decks, kit, plan
 
 GAP_PS = 200.0              # after an edge that moves no output
+# After an edge of a scan flop's SCE or SCD, which pass the scan mux before the master: the kit's setup of SCE
+# reaches 0.41 ns at tt (hdll sdfrtp_1), and with 200 ps hdll sdfrtp_1 stored no 0 through SCD.
+SCAN_GAP_PS = 1000.0
+SCAN_PINS = ("SCD", "SCE")
 # After an edge that moves the output, plus the load's share below. hdll dfrtp_4 and dfstp_2 take about 330 ps from
 # the clock to Q at the smallest load and slew, past the 300 ps first chosen.
 SETTLE_PS = 600.0
@@ -67,10 +71,13 @@ def columns(role):
 
 
 def selections(role, level):
-    """Data levels under which the active clock edge stores level."""
-    if set(role.data) != {"D"}:
-        raise plan.PlanError(f"no data selections for the inputs {sorted(role.data)}")
-    return [{"D": level}]
+    """Data levels under which the active clock edge stores level: a scan flop's through D with SCE low and through
+    SCD with SCE high, the other input at the opposite level; the worst of them is written."""
+    if set(role.data) == {"D"}:
+        return [{"D": level}]
+    if set(role.data) == {"D", "SCD", "SCE"}:
+        return [{"SCE": 0, "D": level, "SCD": 1 - level}, {"SCE": 1, "SCD": level, "D": 1 - level}]
+    raise plan.PlanError(f"no data selections for the inputs {sorted(role.data)}")
 
 
 def schedule(role):
@@ -229,7 +236,7 @@ def timeline(role, events, data, ramps, load_pf):
     time, starts = LEAD_PS, []
     for event, ramp in zip(events, ramps):
         starts.append(time)
-        time += ramp + (settle if event.output is not None else GAP_PS)
+        time += ramp + (settle if event.output is not None else SCAN_GAP_PS if event.pin in SCAN_PINS else GAP_PS)
     stop = time
     level = levels(role, data)
     points = {pin: [(0.0, value)] for pin, value in level.items()}
@@ -253,7 +260,7 @@ def grid(cell, role):
 
 
 def settings(job):
-    return {"gap_ps": GAP_PS, "settle_ps": SETTLE_PS, "settle_ps_per_pf": SETTLE_PS_PER_PF, "lead_ps": LEAD_PS,
+    return {"gap_ps": GAP_PS, "scan_gap_ps": SCAN_GAP_PS, "settle_ps": SETTLE_PS, "settle_ps_per_pf": SETTLE_PS_PER_PF, "lead_ps": LEAD_PS,
             "settled_fraction": SETTLED_FRACTION, "step_floor_ps": STEP_FLOOR_PS, "step_ceiling_ps": STEP_CEILING_PS,
             "output_ps_per_pf": OUTPUT_PS_PER_PF}
 

@@ -64,6 +64,22 @@ class Surface:
         return float(self.lattice([x], [y])[0, 0])
 
 
+class Largest:
+    """The largest of several fits at every point: a scan flop's table takes the larger of its SCE = 0 and SCE = 1
+    constraints."""
+
+    def __init__(self, surfaces):
+        if not surfaces:
+            raise GridError("no fit to take the largest of")
+        self.surfaces = list(surfaces)
+
+    def lattice(self, x_values, y_values):
+        return np.maximum.reduce([surface.lattice(x_values, y_values) for surface in self.surfaces])
+
+    def __call__(self, x, y):
+        return float(self.lattice([x], [y])[0, 0])
+
+
 def fit(xs, ys, table, offset):
     return Surface(xs, ys, table, offset)
 

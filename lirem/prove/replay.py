@@ -131,26 +131,49 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
     unit = header.time_unit / 1e-12
     stated = [bilinear(index_1, index_2, values, x, y) * unit for x, y in points]
 
-    # direct search, seeded at the library's value
+    # direct search, seeded at the library's value; a scan flop is searched at each SCE level, seeded at that
+    # level's own fit, and the larger value is the direct one
     path, ports = direct_netlist(kit_name, cell_name, folder)
-    job = plan.Job(kit_name, corner, cell_name, arc, chosen)
-    seeds = {k: (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(stated)}
-    requests = (measure_points or constraint.search_points)(
-        job, header, cell, str(path), ports, points, Path(folder) / (arc + (f"_step{step_ps:g}" if step_ps else "")), seeds=seeds,
-        limits={"step_ps": step_ps} if step_ps else None, gate=gate)
-    if len(requests) != len(points) or any(request.outcome is None for request in requests):
-        raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(points)} points")
+    kinds = plan.variants(role)
+    if kinds != [None]:
+        from ..liberty import writer
+        measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["constraints"][arc]
+        fitted = writer.fits(measured, header.time_unit)
+    values = {}
+    for variant in kinds:
+        job = plan.Job(kit_name, corner, cell_name, arc, chosen, variant)
+        seeded = stated if variant is None else [fitted[variant](x, y) for x, y in points]
+        seeds = {k: (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(seeded)}
+        requests = (measure_points or constraint.search_points)(
+            job, header, cell, str(path), ports, points,
+            Path(folder) / (arc + (f"_step{step_ps:g}" if step_ps else "") + (f"_{variant}" if variant else "")), seeds=seeds,
+            limits={"step_ps": step_ps} if step_ps else None, gate=gate)
+        if len(requests) != len(points) or any(request.outcome is None for request in requests):
+            raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(points)} points")
+        values[variant] = [constraint.value_of(job, header, request) * unit for request in requests]
+        if variant:
+            for point, value in zip(points, values[variant]):
+                print(f"replay {label} {variant} at ({point[0]:.5g}, {point[1]:.5g}): direct {value:.3f} ps", flush=True)
 
     found = []
-    for request, point, library in zip(requests, points, stated):
-        direct = constraint.value_of(job, header, request) * unit
+    for number, (direct, point, library) in enumerate(zip(largest(values), points, stated)):
         verdict = "ok" if abs(library - direct) <= CONSTRAINT_BOUND_PS else "miss"
         print(line(verdict, label, point, direct, library, CONSTRAINT_BOUND_PS), flush=True)
         found.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
                       "class": "constraint", "table": timing_type, "point": point, "direct_ps": direct,
                       "library_ps": library, "error_ps": library - direct, "bound_ps": CONSTRAINT_BOUND_PS, "pass": verdict == "ok",
                       "step_ps": step_ps or constraint.STEP_PS})
+        if kinds != [None]:
+            found[-1]["levels_ps"] = {variant: values[variant][number] for variant in kinds}
     return found
+
+
+def largest(values):
+    """The larger constraint at each point over a scan flop's SCE levels ({variant: [value a point]}), or the one
+    level's values."""
+    if not values or len({len(found) for found in values.values()}) != 1:
+        raise ReplayError("the SCE levels were replayed at different numbers of points")
+    return [max(found) for found in zip(*values.values())]
 
 
 STEP_CHECK_PS = 0.7
@@ -249,7 +272,7 @@ def write_records(results, steps, scope):
             continue
         arc = entry["table"].split("_")[0]
         table["fingerprint"] = writer.fingerprint(measured["constraints"][arc])
-        table["points"].append({key: entry[key] for key in ("point", "direct_ps", "library_ps", "error_ps")})
+        table["points"].append({key: entry[key] for key in ("point", "direct_ps", "library_ps", "error_ps", "levels_ps") if key in entry})
         table["worst_error_ps"] = max(abs(point["error_ps"]) for point in table["points"])
         table["pass"] = table["worst_error_ps"] <= CONSTRAINT_BOUND_PS
     for step in steps:
@@ -260,6 +283,16 @@ def write_records(results, steps, scope):
     written = []
     for path, cells in sorted(libraries.items()):
         target = plan.replayed_path(path)
+        # the cells and tables that this run did not replay keep their figures, each tied to its measurement by
+        # fingerprint
+        if target.exists():
+            earlier = json.loads(target.read_text())
+            if earlier.get("scope") == scope:
+                kept = earlier["cells"]
+                for name, cell in cells.items():
+                    kept[name] = {**kept.get(name, {}), **{key: value for key, value in cell.items() if key != "tables"},
+                                  "tables": {**kept.get(name, {}).get("tables", {}), **cell["tables"]}}
+                cells = kept
         target.write_text(json.dumps({"scope": scope, "bound_ps": CONSTRAINT_BOUND_PS, "points_per_table": POINTS_PER_TABLE,
                                       "cells": cells}, indent=1, sort_keys=True) + "\n")
         written.append(target)

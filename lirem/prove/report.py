@@ -6,11 +6,13 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import kit, plan
+from ..liberty import writer
 from ..liberty.table import bilinear
 from ..measure import constraint, delay, grid
 from . import replay
 
 REPORTS = Path("reports")
+SCE_LEVELS = {"sce0": "SCE = 0", "sce1": "SCE = 1"}
 BEFORE = Path("reports/search_cost_before.json")
 
 
@@ -107,24 +109,38 @@ def constraint_section(kit_name, corner, cell_name, chosen):
                   f"Written grid: {len(written_axes[0])} by {len(written_axes[1])}, bilinear reading within "
                   f"{record['written_error_ps']:.2f} ps of the fit; {role.clock} " + ", ".join(f"{x:.4g}" for x in written_axes[0])
                   + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in written_axes[1]) + "."]
-        rows, summary = measured[arc]["rows"], measured[arc]["summary"]
-        runs = runs_of(rows)
-        budget["search"].append(runs[2])
-        if "transients" not in summary:
-            raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} does not count its transients")
-        before = before_counts().get(f"{kit_name} {cell_name.split('__', 1)[1]} {chosen.name} {arc}")
-        lines.append(f"Measurement: {runs[1]} points searched in {runs[0]} transients ({runs[0] / runs[1]:.1f} a point), "
-                     f"and {summary['transients']} transients chosen for this table in all, midpoint checks and references included"
-                     + (f" (before the shared search: {before['searched'] + before['checks']})" if before else "")
-                     + (f". Its runs also served {', '.join(summary['shared_with'])}, and theirs served it." if summary.get("shared_with") else "."))
+        parts = writer.variant_parts(measured[arc])
+        if None not in parts:
+            lines.append("The written table is the larger of the " + " and ".join(SCE_LEVELS[variant] for variant in parts)
+                         + " fits at every point; each level was measured and refined on its own.")
+        for variant, part in parts.items():
+            rows, summary = part["rows"], part["summary"]
+            runs = runs_of(rows)
+            budget["search"].append(runs[2])
+            if "transients" not in summary:
+                raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} does not count its transients")
+            before = before_counts().get(f"{kit_name} {cell_name.split('__', 1)[1]} {chosen.name} {arc}")
+            lines.append(("Measurement" if variant is None else f"Measurement with {SCE_LEVELS[variant]} "
+                          f"({len(summary['axes'][0])} by {len(summary['axes'][1])}, {summary['status']})")
+                         + f": {runs[1]} points searched in {runs[0]} transients ({runs[0] / runs[1]:.1f} a point), "
+                         f"and {summary['transients']} transients chosen for this table in all, midpoint checks and references included"
+                         + (f" (before the shared search: {before['searched'] + before['checks']})" if before else "")
+                         + (f". Its runs also served {', '.join(summary['shared_with'])}, and theirs served it." if summary.get("shared_with") else "."))
         entries = replayed.get("tables", {}).get(timing_type, {}).get("points")
         if not entries:
             raise plan.PlanError(f"{plan.replayed_path(library)} holds no replay of {cell_name} {timing_type}")
-        lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps:", "",
-                  f"| {role.clock} transition | {role.async_pin} transition | direct | library | error |", "|---|---|---|---|---|"]
+        levels = [variant for variant in parts if variant]
+        lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps"
+                  + (", the direct value the larger of the two SCE levels" if levels else "") + ":", "",
+                  f"| {role.clock} transition | {role.async_pin} transition | "
+                  + "".join(f"{SCE_LEVELS[variant]} | " for variant in levels) + "direct | library | error |",
+                  "|---|---|" + "---|" * len(levels) + "---|---|---|"]
         for entry in entries:
-            lines.append(f"| {entry['point'][0]:.5g} | {entry['point'][1]:.5g} | {entry['direct_ps']:.2f} | "
-                         f"{entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
+            if levels and "levels_ps" not in entry:
+                raise plan.PlanError(f"{plan.replayed_path(library)}: a replay point of {cell_name} {timing_type} gives no SCE levels")
+            lines.append(f"| {entry['point'][0]:.5g} | {entry['point'][1]:.5g} | "
+                         + "".join(f"{entry['levels_ps'][variant]:.2f} | " for variant in levels)
+                         + f"{entry['direct_ps']:.2f} | {entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
         lines.append("")
     if "step" in replayed:
         budget["step"].append(replayed["step"]["difference_ps"])

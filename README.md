@@ -46,7 +46,7 @@ A run passes through five stages, and each reads what the one before it wrote, s
 build/remodel/, without ngspice. `make copy` copies built or (with `SOURCE=remodel`) remodelled libraries to lib/
 without a replay, which only the planted faults' builds use.
 
-You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1), `CRITERIA`
+You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1), `CRITERIA`
 (passfail pushout), `FRACTION` (0.10), `JOBS` (the core count) and, for `make measure` and `make replay`, `ONLY`
 (recovery, removal, delay, capacitance; for the replay recovery, removal, step). `START=committed` makes
 `make measure` begin each constraint table's refinement from the grid of the committed library instead of the
@@ -132,7 +132,10 @@ cores (`taskset -c 0-3`, 2026-12-20), `make lib CELLS=dfrtp_1` took 8 min 46 s, 
 constraint tables of the four flops, seven in the two kits together, took 10,281 transients and 17 min 46 s on 6
 cores, those of the latch in both kits 2,968 transients and 6 min 51 s on 4 cores with its delay tables, and the
 delay and capacitance tables of all nine 7 min 3 s on 4 cores (development runs of 2026-12-20, with other jobs on
-the remaining cores), so allow about 40 minutes for `make lib` on 4 cores.
+the remaining cores). The scan flop's constraint tables, four for each SCE level in each kit, took 6,534 transients and
+15 min 1 s on 7 cores, and its delay tables, with their sixteen states of the asynchronous arc and 1 ns after every
+scan input's edge, 12 min 42 s on 5 cores (development runs of 2026-12-21). Allow about an hour for `make lib` on 4
+cores.
 
 ## Grids
 
@@ -162,10 +165,15 @@ One library is written for each kit, corner and criterion, with every cell that 
 | dfstp_2 | hd, hdll | recovery_rising and removal_rising of SET_B against CLK; CLK to Q (rising_edge) and SET_B to Q (preset, negative_unate); capacitance of CLK, D and SET_B |
 | dfrtn_1 | hd | recovery_falling and removal_falling of RESET_B against CLK_N; CLK_N to Q (falling_edge) and RESET_B to Q (clear); capacitance of CLK_N, D and RESET_B |
 | dlrtp_1 | hd, hdll | recovery_falling and removal_falling of RESET_B against the closing edge of GATE; GATE to Q (rising_edge, non_unate), D to Q (combinational, positive_unate) and RESET_B to Q (clear); capacitance of D, GATE and RESET_B |
+| sdfrtp_1 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK, the larger of SCE = 0 and SCE = 1 at every point; CLK to Q (rising_edge) and RESET_B to Q (clear); capacitance of CLK, D, RESET_B, SCD and SCE |
 
 The data input carries the value opposite the forced state: D = 1 for the clear cells, D = 0 for dfstp_2. The
-asynchronous arc's tables are the slowest of the four states of the clock and D (for the latch, of GATE open and
-closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
+scan flop's recovery and removal are measured twice, each a refined table of its own: with SCE = 0, D holding that
+value and SCD its opposite, and with SCE = 1, SCD holding it and D its opposite, so that a wrong selection shows as
+a failure to store. The written table is the larger of the two fits at every point, on a grid that holds that
+larger surface within 0.6 ps, and the replay searches both levels directly and takes the larger. Its clock-to-Q
+is the slower of storing through D and through SCD. The asynchronous arc's tables are the slowest of the states of
+the clock and the data inputs (for the latch, of GATE open and closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
 edge at its closing, so its pushout delay runs from the release to Q, and its reference is that delay with the
 release 5 ns before GATE closes, taken with the point's own release ramp, because a slow release lengthens it.
 The libraries carry no setup or hold of D and no minimum pulse width yet.

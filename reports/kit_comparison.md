@@ -1,6 +1,6 @@
 # Own tables against the kit's
 
-Written by `make compare` at commit 48fc8f4 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+Written by `make compare` at commit 0050042 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
 
 The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -10,12 +10,12 @@ The plain netlists carry no wiring parasitics, so their clock-to-Q lies well bel
 
 | arc | criterion | points | median | worst | bins of 20 ps (start: count) |
 |---|---|---|---|---|---|
-| recovery | passfail | 45 | +5.4 | -945.0 | -960: 1, -820: 1, -760: 1, -740: 1, -680: 1, -640: 2, -520: 1, -500: 1, -280: 1, -240: 1, -220: 1, -200: 1, -160: 2, -100: 1, -80: 1, -60: 1, -20: 4, +0: 5, +20: 1, +40: 3, +60: 3, +80: 1, +100: 1, +120: 3, +140: 1, +180: 1, +200: 4 |
-| recovery | pushout10 | 45 | +185.5 | +356.5 | -20: 1, +0: 3, +20: 4, +40: 3, +80: 2, +100: 2, +120: 2, +140: 1, +160: 4, +180: 7, +200: 2, +220: 3, +240: 3, +260: 4, +280: 2, +320: 1, +340: 1 |
-| removal | passfail | 45 | -161.9 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
-| removal | pushout10 | 45 | -161.9 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 1, -200: 4, -180: 8, -160: 1, -140: 5, -120: 3, -100: 2, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
-| clock to q | any | 245 | -134.6 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 7, -200: 19, -180: 14, -160: 45, -140: 53, -120: 19, -100: 14, -80: 21, -60: 3, -40: 7, -20: 2, +0: 2, +20: 2, +40: 2, +60: 2, +80: 5, +100: 1, +120: 4 |
-| clear | any | 196 | -63.2 | -162.6 | -180: 1, -160: 2, -140: 13, -120: 19, -100: 16, -80: 61, -60: 55, -40: 29 |
+| recovery | passfail | 54 | -2.5 | -945.0 | -960: 1, -820: 1, -800: 1, -760: 1, -740: 1, -700: 1, -680: 1, -640: 2, -600: 1, -520: 1, -500: 1, -280: 1, -260: 1, -240: 1, -220: 1, -200: 2, -160: 2, -120: 1, -100: 1, -80: 1, -60: 1, -20: 4, +0: 5, +20: 2, +40: 3, +60: 3, +80: 2, +100: 1, +120: 3, +140: 2, +180: 1, +200: 4 |
+| recovery | pushout10 | 54 | +186.3 | +356.5 | -20: 1, +0: 3, +20: 4, +40: 3, +80: 2, +100: 3, +120: 2, +140: 3, +160: 5, +180: 7, +200: 2, +220: 7, +240: 3, +260: 4, +280: 2, +300: 1, +320: 1, +340: 1 |
+| removal | passfail | 54 | -152.6 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 3, -200: 5, -180: 8, -160: 3, -140: 6, -120: 5, -100: 3, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
+| removal | pushout10 | 54 | -152.6 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 3, -200: 5, -180: 8, -160: 3, -140: 6, -120: 5, -100: 3, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
+| clock to q | any | 294 | -130.7 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 9, -200: 21, -180: 15, -160: 48, -140: 56, -120: 28, -100: 26, -80: 25, -60: 3, -40: 8, -20: 3, +0: 6, +20: 2, +40: 2, +60: 2, +80: 5, +100: 2, +120: 4, +140: 1, +180: 2, +200: 3 |
+| clear | any | 245 | -63.5 | -168.0 | -180: 2, -160: 2, -140: 16, -120: 28, -100: 23, -80: 70, -60: 75, -40: 29 |
 | preset | any | 49 | -92.5 | -144.2 | -160: 4, -140: 1, -120: 6, -100: 24, -80: 3, -60: 4, -40: 1, -20: 1, +0: 5 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
@@ -112,6 +112,24 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dlrtp_1 | pushout10 | 1.5 | 0.01 | +54.5 | -45.4 | -192.1 |
 | dlrtp_1 | pushout10 | 1.5 | 0.5 | +23.6 | -29.3 | -192.1 |
 | dlrtp_1 | pushout10 | 1.5 | 1.5 | +14.1 | -15.9 | -192.1 |
+| sdfrtp_1 | passfail | 0.01 | 0.01 | +37.2 | -110.4 | -100.7 |
+| sdfrtp_1 | passfail | 0.01 | 0.5 | -249.6 | -91.0 | -100.7 |
+| sdfrtp_1 | passfail | 0.01 | 1.5 | -784.2 | -104.2 | -100.7 |
+| sdfrtp_1 | passfail | 0.5 | 0.01 | +89.5 | -148.3 | -139.3 |
+| sdfrtp_1 | passfail | 0.5 | 0.5 | -184.0 | -132.1 | -139.3 |
+| sdfrtp_1 | passfail | 0.5 | 1.5 | -681.5 | -147.6 | -139.3 |
+| sdfrtp_1 | passfail | 1.5 | 0.01 | +153.9 | -208.2 | -203.0 |
+| sdfrtp_1 | passfail | 1.5 | 0.5 | -107.3 | -193.4 | -203.0 |
+| sdfrtp_1 | passfail | 1.5 | 1.5 | -580.2 | -209.4 | -203.0 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.01 | +116.6 | -110.4 | -100.7 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.5 | +144.2 | -91.0 | -100.7 |
+| sdfrtp_1 | pushout10 | 0.01 | 1.5 | +233.5 | -104.2 | -100.7 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.01 | +156.3 | -148.3 | -139.3 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.5 | +170.0 | -132.1 | -139.3 |
+| sdfrtp_1 | pushout10 | 0.5 | 1.5 | +229.1 | -147.6 | -139.3 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.01 | +224.2 | -208.2 | -203.0 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.5 | +238.2 | -193.4 | -203.0 |
+| sdfrtp_1 | pushout10 | 1.5 | 1.5 | +302.4 | -209.4 | -203.0 |
 
 - dfrtn_1 passfail recovery: does not follow the clock-to-Q offset at every point
 - dfrtn_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
@@ -133,6 +151,10 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 - dlrtp_1 passfail removal: does not follow the clock-to-Q offset at every point
 - dlrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
 - dlrtp_1 pushout10 removal: does not follow the clock-to-Q offset at every point
+- sdfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- sdfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- sdfrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- sdfrtp_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
 
 ## hdll
 
@@ -140,12 +162,12 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 
 | arc | criterion | points | median | worst | bins of 20 ps (start: count) |
 |---|---|---|---|---|---|
-| recovery | passfail | 36 | +11.7 | -705.1 | -720: 1, -640: 1, -580: 1, -520: 1, -500: 1, -420: 1, -180: 1, -160: 1, -140: 1, -120: 1, -60: 1, -40: 1, -20: 2, +0: 6, +20: 2, +40: 3, +60: 2, +80: 2, +100: 2, +120: 1, +140: 1, +160: 3 |
-| recovery | pushout10 | 36 | +141.3 | +303.9 | +0: 3, +20: 4, +40: 3, +60: 2, +80: 2, +100: 1, +120: 2, +140: 3, +160: 4, +180: 3, +200: 1, +220: 3, +240: 3, +280: 1, +300: 1 |
-| removal | passfail | 36 | -119.6 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 2, -40: 5, -20: 3 |
-| removal | pushout10 | 36 | -119.6 | -236.3 | -240: 4, -220: 2, -200: 1, -180: 3, -160: 5, -140: 3, -120: 5, -100: 2, -80: 1, -60: 2, -40: 5, -20: 3 |
-| clock to q | any | 196 | -132.0 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 8, -180: 20, -160: 39, -140: 39, -120: 16, -100: 13, -80: 18, -60: 8, -40: 5, -20: 1, +0: 4, +20: 1, +40: 1, +60: 4 |
-| clear | any | 147 | -59.0 | -117.2 | -120: 9, -100: 17, -80: 46, -60: 47, -40: 28 |
+| recovery | passfail | 45 | +6.1 | -705.1 | -720: 1, -640: 1, -620: 1, -580: 1, -540: 1, -520: 1, -500: 1, -480: 1, -420: 1, -180: 2, -160: 1, -140: 2, -120: 1, -80: 1, -60: 1, -40: 1, -20: 2, +0: 6, +20: 3, +40: 3, +60: 3, +80: 2, +100: 2, +120: 2, +140: 1, +160: 3 |
+| recovery | pushout10 | 45 | +154.2 | +303.9 | +0: 3, +20: 4, +40: 3, +60: 2, +80: 2, +100: 1, +120: 4, +140: 5, +160: 4, +180: 3, +200: 5, +220: 3, +240: 4, +280: 1, +300: 1 |
+| removal | passfail | 45 | -122.5 | -236.3 | -240: 4, -220: 2, -200: 2, -180: 5, -160: 5, -140: 5, -120: 7, -100: 4, -80: 1, -60: 2, -40: 5, -20: 3 |
+| removal | pushout10 | 45 | -122.5 | -236.3 | -240: 4, -220: 2, -200: 2, -180: 5, -160: 5, -140: 5, -120: 7, -100: 4, -80: 1, -60: 2, -40: 5, -20: 3 |
+| clock to q | any | 245 | -129.9 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 10, -180: 22, -160: 42, -140: 42, -120: 33, -100: 19, -80: 22, -60: 8, -40: 10, -20: 1, +0: 4, +20: 2, +40: 1, +60: 5, +80: 3, +100: 2 |
+| clear | any | 196 | -60.9 | -123.4 | -140: 1, -120: 11, -100: 27, -80: 65, -60: 64, -40: 28 |
 | preset | any | 49 | -29.7 | -57.2 | -60: 5, -40: 31, -20: 6, +0: 1, +20: 6 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
@@ -224,6 +246,24 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dlrtp_1 | pushout10 | 1.5 | 0.01 | +45.2 | -39.7 | -166.6 |
 | dlrtp_1 | pushout10 | 1.5 | 0.75 | +20.2 | -24.1 | -166.6 |
 | dlrtp_1 | pushout10 | 1.5 | 1.5 | +12.1 | -16.2 | -166.6 |
+| sdfrtp_1 | passfail | 0.01 | 0.01 | +37.0 | -112.6 | -108.3 |
+| sdfrtp_1 | passfail | 0.01 | 0.5 | -177.4 | -91.1 | -108.3 |
+| sdfrtp_1 | passfail | 0.01 | 1.5 | -604.5 | -97.2 | -108.3 |
+| sdfrtp_1 | passfail | 0.5 | 0.01 | +76.4 | -139.8 | -134.4 |
+| sdfrtp_1 | passfail | 0.5 | 0.5 | -132.6 | -119.9 | -134.4 |
+| sdfrtp_1 | passfail | 0.5 | 1.5 | -537.8 | -127.8 | -134.4 |
+| sdfrtp_1 | passfail | 1.5 | 0.01 | +128.1 | -183.3 | -182.2 |
+| sdfrtp_1 | passfail | 1.5 | 0.5 | -73.4 | -166.1 | -182.2 |
+| sdfrtp_1 | passfail | 1.5 | 1.5 | -462.6 | -174.3 | -182.2 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.01 | +125.4 | -112.6 | -108.3 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.5 | +139.6 | -91.1 | -108.3 |
+| sdfrtp_1 | pushout10 | 0.01 | 1.5 | +213.6 | -97.2 | -108.3 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.01 | +152.2 | -139.8 | -134.4 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.5 | +157.8 | -119.9 | -134.4 |
+| sdfrtp_1 | pushout10 | 0.5 | 1.5 | +209.2 | -127.8 | -134.4 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.01 | +202.7 | -183.3 | -182.2 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.5 | +209.0 | -166.1 | -182.2 |
+| sdfrtp_1 | pushout10 | 1.5 | 1.5 | +258.1 | -174.3 | -182.2 |
 
 - dfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
 - dfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
@@ -241,3 +281,7 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 - dlrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
 - dlrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
 - dlrtp_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- sdfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
+- sdfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
+- sdfrtp_1 pushout10 recovery: does not follow the clock-to-Q offset at every point
+- sdfrtp_1 pushout10 removal: follows the clock-to-Q offset, so the plain netlist is the first cause

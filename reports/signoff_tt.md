@@ -1,6 +1,6 @@
 # Sign-off of the committed libraries at tt
 
-Written by `make signoff-report` at commit 0050042 from the reports that `signoff run signoff/lirem.toml` left in build/signoff/, one run for each criterion, on the libraries committed in lib/tt/. Only SIGNOFF PASS is signed off.
+Written by `make signoff-report` at commit e88a40d from the reports that `signoff run signoff/lirem.toml` left in build/signoff/, one run for each criterion, on the libraries committed in lib/tt/. Only SIGNOFF PASS is signed off.
 
 ## pass-fail
 

@@ -66,10 +66,12 @@ publish: venv
 copy: venv
 	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
 
-# The refined tables of every cell do not fit CI's hour on 2 cores, so CI measures hdll dfrtp_1 afresh, merges it
-# with the other cells modelled from their committed measurements, and models every committed library again.
+# The refined tables of every cell do not fit CI's hour on 2 cores, so CI measures hdll dfrtp_1's constraint, delay
+# and capacitance tables afresh, takes its pulse widths and the other cells from their committed measurements, and
+# models every committed library again. The replay measures the pulse widths afresh.
+SAMPLE_ONLY := recovery removal delay capacitance
 sample:
-	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" FILL=committed
+	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" ONLY="$(SAMPLE_ONLY)" FILL=committed
 	$(MAKE) remodel
 
 map: venv

@@ -94,18 +94,20 @@ signoff/pending.
        0.5 fF, widths stepped by 5 ps, 2026-12-20): a RESET_B low pulse cleared Q at 105 ps with CLK low and only at
        175 ps with CLK high, and a CLK high pulse stored a 1 at 60 ps and a 0 at 35 ps.
      - serious
-     - Asserting pulses are to be measured at both clock levels (latch: GATE closed) and clock pulses with both data
-       values, the larger width written, and every state replayed.
-     - not built yet (release2:mpw:clock, release2:mpw:async)
+     - Asserting pulses are measured at both clock levels (latch: GATE closed and open) and clock pulses storing both
+       data values (the scan flop also through SCD), each state in its own deck; the largest width is written, and
+       the replay measures every state and takes the largest.
+     - tests/test_pulse.py (the states of each cell kind, the largest in either order), ``make replay-one``
    * - SR-3
      - At slow slews a minimum pulse is shorter than its own ramps, so the second ramp of one PWL source would start
        before the first ends; ``alterparam`` changes the width after the deck generator has checked it, and ngspice
        only warns and runs another waveform.
      - serious
-     - A short pulse is to be two ramps that meet where they cross, its width taken at the input thresholds, with
-       the time order checked at every search step and ngspice's warning treated as a failure. The recovery and
-       removal decks drive each pin with a single ramp of its own source, so their PWL times cannot fall.
-     - not built yet (release2:mpw:clock, release2:mpw:async, release2:dependent:contour)
+     - A short pulse is two ramps that meet where they cross, its width taken at the input thresholds; the session
+       computes the source's points for every run and fails one whose times would not increase, and ngspice's
+       warning about a source, like any stderr line, fails the session. The recovery and removal decks drive each
+       pin with a single ramp of its own source, so their PWL times cannot fall.
+     - tests/test_pulse.py (a pulse shorter than its ramps, reversed and repeated times, the warning)
    * - SR-4
      - The dependent corner case run with the kit's tables would release reset past Lirem's removal limit, because
        the kit's limits sit far from the plain netlist's, so it would fail even if the kit's tables were right.
@@ -118,8 +120,11 @@ signoff/pending.
        and the releasing-level pulse width would pick exactly such points.
      - serious
      - The contour, the corner case and the releasing-level pulse width are to require Q within 10% of the stored
-       rail before the re-assertion turns it back, as the independent criteria already do.
-     - not built yet (release2:dependent:contour, release2:dependent:corner, release2:mpw:async)
+       rail before the re-assertion turns it back, as the independent criteria already do. The asserting pulse of
+       an open latch, after which Q follows D again, already passes only when Q comes within 10% of the forced rail
+       (DR-24).
+     - not built yet (release2:dependent:contour, release2:dependent:corner, release2:mpw:releasing);
+       tests/test_pulse.py for the open latch
    * - DR-11
      - The monotone cubic (PCHIP) in plain log slew, as planned, does not settle within 9 points on an axis. In
        development runs (2026-12-20) the 5-point fits missed the 9-point grids by 7 to 11 ps. Read as log(slew +
@@ -245,6 +250,37 @@ signoff/pending.
        run that made the committed libraries.
      - tests/test_scan.py (the larger in either order), tests/test_cells.py (both levels through ngspice),
        ``make replay-one``
+   * - DR-24
+     - An open latch follows D again once an asserting pulse on RESET_B ends, so with D at the stored value Q can
+       never stay at the forced level, and a verdict that asks it to would find no width at all.
+     - serious
+     - In that state the pulse passes when Q comes within 10% of the forced rail (the rule of SR-5), and under
+       pushout when its delay also stays within (1 + f) of the reference. The latch's GATE carries only its open
+       pulse, as the kit's, because a closed pulse stores nothing.
+     - tests/test_pulse.py (the open latch either side of 10%)
+   * - DR-25
+     - A pulse-width state name holding a comma ("CLK high, D=1") split its row of result.csv, and the model would
+       have read shifted columns.
+     - minor
+     - State names hold no comma, and writing a result whose text field holds a comma or a line break fails.
+     - tests/test_measure.py
+   * - DR-26
+     - The pass-fail verdict of a pulse need not be monotone in its width. hd dfrtp_4's RESET_B low pulse with CLK
+       high at a 0.027 ns transition passes at 195.85 to 205 ps, fails at 212.363 ps, where the release meets Q
+       mid-edge and Q falls back to 0.486 of the swing, and passes from 220 ps on (development run, 2026-12-21).
+       The search stopped on the inverted bracket.
+     - serious
+     - The bracket of a pulse lies above the widest failing width seen, so the written width holds for every wider
+       pulse that was run, and the widths that passed below a failure are kept in the state's record. An island
+       that no run lands in stays unseen; the replay and the separately written testbench run other widths.
+     - tests/test_pulse.py (the bracket above an island, in either order)
+   * - DR-27
+     - ngspice stopped the 1525 ps reference RESET_B pulse of hdll dfrtp_1, dfrtp_4, dlrtp_1 and dfstp_2 (SET_B) at
+       0.01 ns with "timestep too small" at the corner where its second ramp starts, and the pulse-width job failed.
+     - serious
+     - A pulse run that stops more than 1 ps short of its end is run once more at 0.9 of the step, as the
+       constraint deck does (DR-10); a second stop fails.
+     - tests/test_pulse.py (that reference run of hdll dfrtp_4)
    * - MR-1
      - The hdll conversion kept the CDL's stress values (sa=0.265 sb=0.265 sd=0.28), which every device of both CDLs
        carries and the hd SPICE never does. The hd CDL converted with them put the pass-fail boundary of dfrtp_1 at

@@ -110,6 +110,7 @@ def role(cell):
 # Jobs
 
 CONSTRAINT_ARCS = ("recovery", "removal")
+PULSE_ARC = "pulse"             # every min_pulse_width table of a cell, under one criterion
 SHARED_ARCS = ("delay", "capacitance")
 
 
@@ -190,6 +191,7 @@ def jobs(kits, corners, shorts, criteria):
                 for chosen in criteria:
                     for arc in CONSTRAINT_ARCS:
                         found += [Job(kit_name, corner, cell, arc, chosen, variant) for variant in kinds]
+                    found.append(Job(kit_name, corner, cell, PULSE_ARC, chosen))
     return found
 
 

@@ -124,7 +124,8 @@ def test_model_takes_missing_arcs_only_from_the_committed_measurements(monkeypat
     plan.kit_cell_path("hd", "tt", CELL).write_text(json.dumps(cell))
     chosen = plan.criterion("pushout")
     committed = {"shared": {"delay": [{"index_1": "0.01"}], "capacitance": [{"pin": "CLK"}]},
-                 "constraints": {arc: {"rows": [], "summary": {"status": "agrees"}} for arc in plan.CONSTRAINT_ARCS}}
+                 "constraints": {arc: {"rows": [], "summary": {"status": "agrees"}} for arc in plan.CONSTRAINT_ARCS},
+                 "pulses": {"rows": [], "summary": {"tables": []}}}
     with pytest.raises(plan.PlanError, match="holds no result"):
         writer.measured_runs("hd", "tt", CELL, chosen)
 
@@ -136,7 +137,7 @@ def test_model_takes_missing_arcs_only_from_the_committed_measurements(monkeypat
     found = writer.measured_runs("hd", "tt", CELL, chosen, fill=committed)
     assert found["constraints"]["removal"]["rows"][0]["value"] == "0.171"
     assert found["constraints"]["recovery"] is committed["constraints"]["recovery"]
-    assert found["shared"] == committed["shared"]
+    assert found["shared"] == committed["shared"] and found["pulses"] is committed["pulses"]
     said = capsys.readouterr().out
     assert "delay taken from the committed" in said and "removal taken" not in said
 
@@ -155,3 +156,10 @@ def test_model_with_fill_takes_a_cell_it_did_not_measure_whole_from_the_committe
     assert calls == [("sky130_fd_sc_hd__dfrtp_1", {"committed": "dfrtp_1"}, None),
                      ("sky130_fd_sc_hd__dfrtp_4", None, {"committed": "dfrtp_4"})]
     assert "dfrtp_1 passfail: every arc taken from the committed measurements" in capsys.readouterr().out
+
+
+def test_a_text_field_that_would_break_its_csv_row_fails(tmp_path):
+    with pytest.raises(plan.PlanError, match="break its csv row"):
+        measure.write_csv(tmp_path / "result.csv", ["state", "value"], [["CLK high, D=1", 1.0]])
+    measure.write_csv(tmp_path / "result.csv", ["state", "value"], [["CLK high D=1", 1.0]])
+    assert measure.read_result(tmp_path)[0]["state"] == "CLK high D=1"

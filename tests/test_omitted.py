@@ -1,4 +1,4 @@
-"""Constraint arcs of the committed libraries: written, or left out and listed"""
+"""Constraint arcs and pulse-width tables of the committed libraries: written, or left out and listed"""
 
 import json
 import shutil
@@ -45,8 +45,10 @@ def leave_out(libraries, reason):
 
 
 def pending(tmp_path, text):
+    """A pending list with the given rows and the committed list's rows of the arcs that this library leaves out."""
+    committed = [line for line in Path("signoff/pending").read_text().splitlines() if line.startswith("left-out:tt:hdll/passfail/")]
     path = tmp_path / "pending"
-    path.write_text(text)
+    path.write_text("\n".join(committed + [text]))
     return path
 
 

@@ -7,6 +7,8 @@ import re
 from .. import kit, measure, plan
 from ..measure import delay
 from ..measure import grid as grids
+from ..measure import pulse
+from . import axis
 
 INDENT = "    "
 
@@ -83,6 +85,15 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
         else:
             missing(arc)
             found["constraints"][arc] = fill["constraints"][arc]
+    folder = plan.Job(kit_name, corner, cell_name, plan.PULSE_ARC, chosen).folder
+    if (folder / "summary.json").exists() and (folder / "result.csv").exists():
+        found["pulses"] = {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
+    else:
+        missing(plan.PULSE_ARC)
+        if "pulses" not in fill:
+            raise plan.PlanError(f"{folder} holds no result, and the committed measurements of {cell_name} hold no pulse widths: "
+                                 "run make measure")
+        found["pulses"] = fill["pulses"]
     return found
 
 
@@ -127,6 +138,8 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
     tables, records = constraint_tables(kit_name, corner, measured, role, replayed_tables(kit_name, corner, chosen, cell_name))
+    pulses, pulse_records = pulse_tables(kit_name, corner, measured, chosen, replayed_tables(kit_name, corner, chosen, cell_name))
+    records.update(pulse_records)
     measured = measured["shared"]
     capacitance = {row["pin"]: row for row in measured["capacitance"]}
     storage = cell["storage"]
@@ -166,6 +179,7 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
             lines.append(f"{INDENT * 3}rise_capacitance : {format_number(float(row['rise_capacitance']))};")
             if pin == role.async_pin:
                 lines += constraint_groups(role, tables, chosen)
+            lines += pulse_group(pin, pulses, chosen)
         else:
             lines.append(f'{INDENT * 3}direction : "output";')
             lines.append(f'{INDENT * 3}function : "{details["function"]}";')
@@ -246,6 +260,96 @@ def constraint_model(data, time_unit):
     return (written_xs, written_ys, values.tolist()), record
 
 
+# Minimum pulse width
+
+def pulse_key(pin, high):
+    """The record of a pin's pulse-width table of one level, as the grids file and the omitted check name it."""
+    return f"min_pulse_width:{pin}:{'rise' if high else 'fall'}_constraint"
+
+
+def state_curves(rows, summary, chosen):
+    """{(pin, high): [(state, axis, values in ps, status)]} of one criterion's measured pulse widths."""
+    found = {}
+    for table in summary["tables"]:
+        key = (table["pin"], bool(table["high"]))
+        for state in table["states"]:
+            # result.csv keeps nine significant digits, and so does the axis as read here
+            axis = [float(f"{x:.9g}") for x in state["axis"]]
+            values = {float(row["index_1"]): float(row["pass_ps"]) for row in rows
+                      if row["state"] == state["state"] and row["criterion"] == chosen.name and row["grid"] == "1"}
+            missing = [x for x in axis if x not in values]
+            if missing:
+                raise plan.PlanError(f"{state['state']}: no {chosen.name} width at {missing[:3]} ns of its axis")
+            found.setdefault(key, []).append((state["state"], axis, [values[x] for x in axis], state["status"],
+                                              state["kit_axis"], state["rounds"]))
+    if not found:
+        raise plan.PlanError(f"the measured pulse widths hold no table under {chosen.name}")
+    return found
+
+
+def pulse_model(curves, time_unit):
+    """(table or None, record) of one pin and level: the largest of its states at every transition, written on the
+    kit's index with points added until linear reading stays within 0.6 ps of it."""
+    record = {"states": {name: {"axis": axis, "status": status, "values_ps": values} for name, axis, values, status, _, _ in curves}}
+    missed = [(name, rounds[-1].get("worst_miss_ps") if rounds else None) for name, _, _, status, _, rounds in curves
+              if status != "agrees"]
+    if missed:
+        record["left_out"] = "; ".join(f"{name}: a midpoint misses its prediction" + (f" by {worst:.1f} ps" if worst is not None else "")
+                                       + " with the measured axis full" for name, worst in missed)
+        return None, record
+    low = max(axis[0] for _, axis, _, _, _, _ in curves)
+    high = min(axis[-1] for _, axis, _, _, _, _ in curves)
+    fitted = [axis.curve(points, values) for _, points, values, _, _, _ in curves]
+    truth = axis.largest(fitted)
+    fixed = sorted({x for _, _, _, _, kit_axis, _ in curves for x in kit_axis})
+    try:
+        written, error = axis.written_axis(fixed, low, high, fitted)
+    except grids.GridError as problem:
+        record["left_out"] = str(problem)
+        return None, record
+    record.update({"written_axis": written, "written_error_ps": error})
+    return (written, (truth(written) * 1e-12 / time_unit).tolist()), record
+
+
+def pulse_tables(kit_name, corner, measured, chosen, replayed=None):
+    """{(pin, high): table or None} and {record key: record} of a cell's pulse widths under one criterion. A table
+    that the committed replay found wrong is left out, as long as the replay judged this very measurement."""
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    data = measured["pulses"]
+    tables, records = {}, {}
+    for key, curves in state_curves(data["rows"], data["summary"], chosen).items():
+        name = pulse_key(*key)
+        tables[key], records[name] = pulse_model(curves, header.time_unit)
+        judged = (replayed or {}).get(name, {})
+        if tables[key] is not None and judged.get("fingerprint") == fingerprint(data) and not judged["pass"]:
+            worst = max(judged["points"], key=lambda point: abs(point["error_ps"]))
+            records[name]["left_out"] = f"the replay misses by {abs(worst['error_ps']):.1f} ps at {worst['point'][0]:.4g} ns"
+            tables[key] = None
+    return tables, records
+
+
+def pulse_group(pin, tables, chosen):
+    """The min_pulse_width timing group of a pin: rise_constraint for the high pulse, fall_constraint for the low."""
+    found = {high: tables.get((pin, high)) for high in (True, False)}
+    if all(table is None for table in found.values()):
+        return []
+    lines = [f"{INDENT * 3}timing () {{"]
+    for high, name in ((False, "fall_constraint"), (True, "rise_constraint")):
+        if found[high] is not None:
+            index, values = found[high]
+            lines += table(name, pulse_template(index), index, None, [values], 4)
+    lines.append(f'{INDENT * 4}related_pin : "{pin}";')
+    lines.append(f'{INDENT * 4}timing_type : "min_pulse_width";')
+    if chosen.kind == "pushout":
+        lines.append(f"{INDENT * 4}violation_delay_degrade_pct : {format_number(chosen.fraction * 100)};")
+    lines.append(f"{INDENT * 3}}}")
+    return lines
+
+
+def pulse_template(index):
+    return f"mpw_{len(index)}"
+
+
 def constraint_groups(role, tables, chosen):
     lines = []
     for arc in plan.CONSTRAINT_ARCS:
@@ -299,6 +403,8 @@ def header_lines(kit_name, corner, chosen, templates, name=None):
         kind, *counts = template.split("_")
         if kind == "del":
             variables, sizes = ["input_net_transition", "total_output_net_capacitance"], [int(count) for count in counts[1:]]
+        elif kind == "mpw":
+            variables, sizes = ["related_pin_transition"], [int(counts[0])]
         else:
             variables, sizes = ["related_pin_transition", "constrained_pin_transition"], [int(count) for count in counts[:2]]
         lines.append(f'{INDENT}lu_table_template ("{template}") {{')
@@ -311,7 +417,7 @@ def header_lines(kit_name, corner, chosen, templates, name=None):
 
 
 def templates_of(lines):
-    return {found[1] for line in lines for found in [re.search(r'^\s*\w+ \("((?:del|vio)_[\d_]+)"\) \{', line)] if found}
+    return {found[1] for line in lines for found in [re.search(r'^\s*\w+ \("((?:del|vio|mpw)_[\d_]+)"\) \{', line)] if found}
 
 
 def cell_path(kit_name, corner, chosen, cell_name, root=plan.BUILD):

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import kit, plan, session
-from . import capacitance, constraint, delay
+from . import capacitance, constraint, delay, pulse
 
 KINDS = {"delay": delay, "capacitance": capacitance}
 
@@ -63,6 +63,9 @@ def write_atomic(path, text):
 
 
 def write_csv(path, columns, rows):
+    garbled = [value for row in rows for value in row if isinstance(value, str) and ("," in value or "\n" in value)]
+    if garbled:
+        raise plan.PlanError(f"{path}: the field {garbled[0]!r} would break its csv row")
     lines = [",".join(columns)] + [",".join(f"{value:.9g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
     write_atomic(path, "\n".join(lines) + "\n")
 
@@ -78,7 +81,7 @@ def read_result(folder):
 def method_source(module):
     """The code that turns a job's sessions into its result, so that a changed method measures again."""
     from . import grid, search
-    parts = (module, grid, session) + ((search,) if module is constraint else ())
+    parts = (module, grid, session) + ((search,) if module in (constraint, pulse) else ())
     return "".join(inspect.getsource(part) for part in parts)
 
 
@@ -202,18 +205,55 @@ def run_constraints(jobs, workers=1, force=False, start=None):
         (job.folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
 
 
+def pulse_settings(jobs, limits):
+    return {"criteria": sorted([job.criterion.name, job.criterion.fraction] for job in jobs), "limits": limits}
+
+
+def run_pulses(jobs, workers=1, force=False):
+    """Measure the pulse-width tables of one cell under every criterion asked, from shared runs, each state in its
+    own session, unless every criterion has a result with the group's digest."""
+    context = Context(jobs[0])
+    role = plan.role(context.cell)
+    decks_text = "".join(pulse.Bench(context.header, context.cell, "cell.spice", context.ports, state).deck
+                         for found in pulse.states(role).values() for state in found)
+    settings = pulse_settings(jobs, pulse.LIMITS)
+    key = digest(context.netlist, decks_text + method_source(pulse), context.header, settings)
+    label = f"{jobs[0].kit} {jobs[0].corner} {jobs[0].short}"
+    if not force and all(reused(job.folder, key) for job in jobs):
+        say(f"{label} pulse widths: reused ({key[:12]})")
+        return
+    folder = plan.BUILD / "runs" / jobs[0].kit / jobs[0].corner / "pulses" / jobs[0].cell
+    fresh(folder)
+    (folder / "cell.spice").write_text(context.netlist)
+    criteria = [job.criterion for job in jobs]
+    tables = pulse.run_cell(criteria, context, folder, label, say=say, gate=Gate(), workers=workers)
+    for job in jobs:
+        rows = [row for found in tables.values() for table in found for row in table.result() if row[3] == job.criterion.name]
+        summary = {"tables": [{"pin": pin, "high": high, "states": [table.summary for table in found]}
+                              for (pin, high), found in tables.items()]}
+        fresh(job.folder)
+        write_csv(job.folder / "result.csv", pulse.COLUMNS, rows)
+        write_atomic(job.folder / "summary.json", json.dumps(summary, indent=1) + "\n")
+        write_atomic(job.folder / "digest", key + "\n")
+        (job.folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
+    say(f"{label}: pulse widths: {sum(table.transients for found in tables.values() for table in found)} transients")
+
+
 def run_all(jobs, workers=None, verbose=False, start=None):
     """Every job at once, with at most workers ngspice processes running a transient or a batch deck. The
     constraint tables of one cell (of a scan flop, of one SCE level) run as one group."""
     global SESSIONS
     workers = workers or cores()
     SESSIONS = threading.BoundedSemaphore(workers)
-    groups = {}
+    groups, pulses = {}, {}
     for job in jobs:
         if job.arc in plan.CONSTRAINT_ARCS:
             groups.setdefault((job.kit, job.corner, job.cell, job.variant or ""), []).append(job)
-    tasks = [(f"{job.label()}", run, (job, verbose)) for job in jobs if job.arc not in plan.CONSTRAINT_ARCS]
+        elif job.arc == plan.PULSE_ARC:
+            pulses.setdefault((job.kit, job.corner, job.cell), []).append(job)
+    tasks = [(f"{job.label()}", run, (job, verbose)) for job in jobs if job.arc in plan.SHARED_ARCS]
     tasks += [(f"{' '.join(filter(None, name))} constraints", run_constraints, (group, workers, False, start)) for name, group in groups.items()]
+    tasks += [(f"{' '.join(name)} pulse widths", run_pulses, (group, workers)) for name, group in pulses.items()]
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
         futures = {pool.submit(function, *arguments): label for label, function, arguments in tasks}

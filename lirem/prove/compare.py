@@ -53,6 +53,29 @@ def rows_of(kit_name, corner, cell_name, chosen, delays=True):
                 own = bilinear(*tables[key], first, second) * unit
                 other = bilinear(theirs["index_1"], theirs["index_2"], theirs["values"], first, second) * unit
                 found.append([kit_name, cell_name, chosen.name, name, first, second, own, other, own - other])
+    return found + pulse_rows(kit_name, cell_name, cell, role, chosen, tables, unit)
+
+
+PULSES = ("mpw_clock_high", "mpw_clock_low", "mpw_async")
+NAMES = ("recovery", "removal", "clock_to_q", "clear", "preset") + PULSES
+
+
+def pulse_rows(kit_name, cell_name, cell, role, chosen, tables, unit):
+    """Rows of the min_pulse_width tables at the kit's index values: the clock pin's high and low pulses and the
+    asynchronous pin's asserting pulse. A table that the library or the kit lacks has no rows."""
+    import numpy as np
+
+    found = []
+    for pin, name in ((role.clock, "rise_constraint"), (role.clock, "fall_constraint"), (role.async_pin, "fall_constraint")):
+        key = (pin, pin, "min_pulse_width", name)
+        theirs = [arc["tables"][name] for arc in kit.find_arc(cell, pin, pin, "min_pulse_width") if name in arc["tables"]]
+        if key not in tables or not theirs:
+            continue
+        label = "mpw_async" if pin == role.async_pin else f"mpw_clock_{'high' if name == 'rise_constraint' else 'low'}"
+        index, _, values = tables[key]
+        for first, other in zip(theirs[0]["index_1"], theirs[0]["values"][0]):
+            own = float(np.interp(first, index, values[0])) * unit
+            found.append([kit_name, cell_name, chosen.name, label, first, 0.0, own, other * unit, own - other * unit])
     return found
 
 
@@ -97,7 +120,7 @@ def plot(rows, kit_name, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    names = [name for name in ("recovery", "removal", "clock_to_q", "clear", "preset") if any(row[3] == name for row in rows)]
+    names = [name for name in NAMES if any(row[3] == name for row in rows)]
     figure, axes = pyplot.subplots(1, len(names), figsize=(2.4 * len(names), 2.3), squeeze=False)
     for axis, name in zip(axes[0], names):
         offsets = [row[8] for row in rows if row[3] == name]
@@ -139,7 +162,11 @@ def write(arguments):
              f"once. The rows are in {CSV.name}.", "",
              "The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's "
              "recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the "
-             "plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.", ""]
+             "plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.", "",
+             "The pulse widths (mpw) are read at the kit's index of the pin's transition: the clock pin's high and low "
+             "pulses and the asynchronous pin's asserting pulse. The kit's entries at 0.5 and 1.5 ns equal the transition "
+             "divided by 0.6, the full length of one ramp, while Lirem's short pulses are two ramps that meet where they "
+             "cross, with the width taken between the input thresholds, so the slow entries differ by design.", ""]
     for kit_name in arguments.kits:
         mine = [row for row in rows if row[0] == kit_name]
         if not mine:
@@ -148,11 +175,11 @@ def write(arguments):
         plot(mine, kit_name, picture)
         lines += [f"## {kit_name}", "", f"![{kit_name} histograms]({picture.name})", "",
                   f"| arc | criterion | points | median | worst | bins of {BIN_PS:g} ps (start: count) |", "|---|---|---|---|---|---|"]
-        for name in ("recovery", "removal", "clock_to_q", "clear", "preset"):
+        for name in NAMES:
             for chosen in sorted({row[2] for row in mine if row[3] == name}):
                 offsets = [row[8] for row in mine if row[3] == name and row[2] == chosen]
                 worst = max(offsets, key=abs)
-                label = chosen if name in plan.CONSTRAINT_ARCS else "any"
+                label = chosen if name in plan.CONSTRAINT_ARCS + PULSES else "any"
                 lines.append(f"| {name.replace('_', ' ')} | {label} | {len(offsets)} | {median(offsets):+.1f} | {worst:+.1f} | "
                              + ", ".join(f"{start:+g}: {count}" for start, count in bins(offsets).items()) + " |")
         lines += ["", "Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and "

@@ -1,4 +1,4 @@
-"""Every constraint arc is in its committed library, or left out with its reason and pending row"""
+"""Every constraint and pulse-width arc is in its committed library, or left out with its reason and pending row"""
 
 import json
 import re
@@ -20,8 +20,18 @@ def library_arcs(path):
     found = {}
     for name in kit.cell_names(text):
         cell = kit.read_cell(text, name)
-        found[name] = {arc["timing_type"] for arc in cell["arcs"] if "rise_constraint" in arc["tables"] or "fall_constraint" in arc["tables"]}
+        found[name] = {arc["timing_type"] for arc in cell["arcs"] if arc["timing_type"] != "min_pulse_width"
+                       and ("rise_constraint" in arc["tables"] or "fall_constraint" in arc["tables"])}
+        found[name] |= {f"min_pulse_width:{arc['pin']}:{table}" for arc in cell["arcs"] if arc["timing_type"] == "min_pulse_width"
+                        for table in arc["tables"]}
     return found
+
+
+def planned_pulses(kit_name, corner, cell):
+    """The record keys of the pulse-width tables that the plan names for a cell: its states' pins and levels."""
+    from ..measure import pulse
+    role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell)))
+    return {f"min_pulse_width:{pin}:{'rise' if high else 'fall'}_constraint" for pin, high in pulse.states(role)}
 
 
 def left_out(libraries=LIBRARIES):
@@ -48,6 +58,10 @@ def left_out(libraries=LIBRARIES):
                 named = [timing_type for timing_type in arcs if timing_type.startswith(arc + "_")]
                 if len(named) != 1:
                     problems.append(f"{path}: {cell} has {len(named)} records of {arc}, where the plan names one")
+            planned = planned_pulses(parts[1], parts[2], cell)
+            recorded = {name for name in arcs if name.startswith("min_pulse_width:")}
+            if planned != recorded:
+                problems.append(f"{path}: {cell} records the pulse widths {sorted(recorded)}, where the plan names {sorted(planned)}")
             for timing_type, record in sorted(arcs.items()):
                 present = timing_type in written.get(cell, set())
                 key = f"left-out:{parts[2]}:{parts[1]}/{parts[3]}/{cell}/{timing_type}"
@@ -85,4 +99,4 @@ def check(libraries=LIBRARIES, pending=PENDING):
             print(f"left out and listed: {key}: {reason}")
     if problems:
         raise OmittedError("; ".join(problems))
-    print(f"every constraint arc of {libraries}/ is written, or left out and listed in {pending}")
+    print(f"every constraint arc and pulse-width table of {libraries}/ is written, or left out and listed in {pending}")

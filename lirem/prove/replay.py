@@ -5,6 +5,8 @@ import math
 import random
 from pathlib import Path
 
+import numpy as np
+
 from .. import kit, netlist, plan
 from ..liberty.table import bilinear
 from ..measure import constraint, grid
@@ -169,11 +171,118 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
 
 
 def largest(values):
-    """The larger constraint at each point over a scan flop's SCE levels ({variant: [value a point]}), or the one
-    level's values."""
+    """The largest value at each point over a scan flop's SCE levels or a pulse's states ({name: [value a point]}),
+    or the one level's values."""
     if not values or len({len(found) for found in values.values()}) != 1:
-        raise ReplayError("the SCE levels were replayed at different numbers of points")
+        raise ReplayError("the states were replayed at different numbers of points")
     return [max(found) for found in zip(*values.values())]
+
+
+# Pulse widths
+
+PULSE_POINTS = 3
+PULSE_BOUND_PS = 2.0
+
+
+def draw_axis(seed, axis, avoid, count=PULSE_POINTS):
+    """count transitions inside the axis, on no line of avoid nor midpoint: the first in the last interval, the rest
+    anywhere, from a fixed seed."""
+    generator = random.Random(seed)
+    blocked = forbidden(sorted(avoid))
+
+    def pick(low, high):
+        for _ in range(10000):
+            value = math.exp(generator.uniform(math.log(low), math.log(high)))
+            if away_from(value, blocked):
+                return value
+        raise ReplayError(f"no transition between {low:g} and {high:g} lies clear of the grid")
+
+    return [pick(axis[-2], axis[-1])] + [pick(axis[0], axis[-1]) for _ in range(count - 1)]
+
+
+def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=None, count=PULSE_POINTS, scope="full",
+                 make_bench=None):
+    """Direct runs of one pulse-width table under every criterion, in every state, at transitions that no grid holds,
+    against the committed libraries: the largest of the states must lie within PULSE_BOUND_PS of each library's
+    linear reading. The criteria share the runs of a state at a point, pass-fail first."""
+    from ..liberty import axis, writer
+    from ..measure import pulse
+    from ..measure.search import SearchError
+
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    record_key = writer.pulse_key(pin, high)
+    name = "rise_constraint" if high else "fall_constraint"
+    unit = header.time_unit / 1e-12
+    entries, judged, avoid = [], [], set()
+    for chosen in criteria:
+        library_path = plan.committed_path(kit_name, corner, chosen)
+        record = library_grids(library_path).get(cell_name, {}).get(record_key)
+        label = f"{kit_name} {corner} {chosen.name} {cell_name} {record_key}"
+        if record is None:
+            raise ReplayError(f"{label}: the library's grids do not list this table")
+        tables = library_tables(library_path, cell_name)
+        if (pin, pin, "min_pulse_width", name) not in tables:
+            if "left_out" not in record:
+                raise ReplayError(f"{label} is missing from the written library, and its record gives no reason")
+            print(f"replay passed over: {label} is left out of the written library ({record['left_out']})")
+            entries.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
+                            "class": "pulse", "table": record_key, "omitted": True})
+            continue
+        index, _, values = tables[(pin, pin, "min_pulse_width", name)]
+        measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["pulses"]
+        curves = {entry[0]: entry for entry in writer.state_curves(measured["rows"], measured["summary"], chosen)[(pin, high)]}
+        judged.append((chosen, label, index, values[0], curves))
+        avoid |= set(index) | {x for state in record["states"].values() for x in state["axis"]}
+    if not judged:
+        return entries
+    index = judged[0][2]
+    points = draw_axis(f"{kit_name} {corner} {cell_name} {record_key}", index, avoid, 1 if scope == "one" else count)
+
+    # each state searched directly from the kit's own netlist, each criterion seeded at its own fit
+    path, ports = direct_netlist(kit_name, cell_name, folder)
+    direct = {chosen.name: {} for chosen, *_ in judged}
+    for number, state in enumerate(pulse.states(role)[(pin, high)]):
+        fitted = {}
+        for chosen, label, _, _, curves in judged:
+            if state.name not in curves:
+                raise ReplayError(f"{label}: the committed measurements hold no state {state.name}")
+            fitted[chosen.name] = axis.curve(curves[state.name][1], curves[state.name][2])
+        bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state)
+        simulator = bench.start(Path(folder) / f"{record_key.replace(':', '_')}_state{number}", gate)
+        try:
+            for x in points:
+                runs, reference = [], None
+                for chosen, *_ in sorted(judged, key=lambda found: found[0].kind != "passfail"):
+                    if chosen.kind == "pushout" and reference is None:
+                        reference = bench.reference(simulator, x, gate)
+
+                    def judge(run, chosen=chosen, reference=reference):
+                        if chosen.kind == "passfail":
+                            return pulse.passes(state, run)
+                        return pulse.passes(state, run, chosen.fraction, reference)
+
+                    passing, _ = pulse.settle(judge, runs, lambda width: bench.run(simulator, x, width, gate),
+                                              float(fitted[chosen.name]([x])[0]), pulse.SEED_HALF_PS, bench.limits)
+                    direct[chosen.name].setdefault(state.name, []).append(passing)
+            simulator.close()
+        except SearchError as error:
+            simulator.kill()
+            raise ReplayError(f"{kit_name} {corner} {cell_name} {record_key} {state.name}: {error}") from None
+
+    for chosen, label, index, row, _ in judged:
+        widest = largest(direct[chosen.name])
+        for number, (point, value) in enumerate(zip(points, widest)):
+            library = float(np.interp(point, index, row)) * unit
+            verdict = "ok" if abs(library - value) <= PULSE_BOUND_PS else "miss"
+            print(f"replay {verdict}: {label} at {point:.5g} ns: direct {value:.3f} ps, library {library:.3f} ps, "
+                  f"error {library - value:+.3f} ps (bound {PULSE_BOUND_PS:.3g} ps)", flush=True)
+            entries.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
+                            "class": "pulse", "table": record_key, "point": [point], "direct_ps": value, "library_ps": library,
+                            "error_ps": library - value, "bound_ps": PULSE_BOUND_PS, "pass": verdict == "ok",
+                            "states_ps": {state: found[number] for state, found in direct[chosen.name].items()}})
+    return entries
 
 
 STEP_CHECK_PS = 0.7
@@ -213,8 +322,8 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
 
     if scope not in SCOPES:
         raise ReplayError(f"unknown replay scope {scope!r}: {' or '.join(SCOPES)}")
-    only = set(only or ("recovery", "removal", "step"))
-    unknown = only - {"recovery", "removal", "step"}
+    only = set(only or ("recovery", "removal", "step", "pulse"))
+    unknown = only - {"recovery", "removal", "step", "pulse"}
     if unknown:
         raise ReplayError(f"unknown arcs to replay: {', '.join(sorted(unknown))}")
     tasks = []
@@ -222,6 +331,13 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
         for corner in corners:
             for short in plan.cells_in(kit_name, cells):
                 cell_name = plan.full_name(kit_name, short)
+                if "pulse" in only:
+                    from ..measure import pulse
+                    role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name)))
+                    for pin, high in pulse.states(role):
+                        tasks.append((replay_pulse, (kit_name, corner, criteria, cell_name, pin, high,
+                                                     REPLAY / scope / kit_name / corner / "pulse" / cell_name, measure.Gate()),
+                                      {"scope": scope}))
                 for number, chosen in enumerate(criteria):
                     folder = REPLAY / scope / kit_name / corner / chosen.name / cell_name
                     for arc in plan.CONSTRAINT_ARCS:
@@ -270,11 +386,13 @@ def write_records(results, steps, scope):
         if entry.get("omitted"):
             table["omitted"] = True
             continue
-        arc = entry["table"].split("_")[0]
-        table["fingerprint"] = writer.fingerprint(measured["constraints"][arc])
-        table["points"].append({key: entry[key] for key in ("point", "direct_ps", "library_ps", "error_ps", "levels_ps") if key in entry})
+        if entry["class"] == "pulse":
+            table["fingerprint"] = writer.fingerprint(measured["pulses"])
+        else:
+            table["fingerprint"] = writer.fingerprint(measured["constraints"][entry["table"].split("_")[0]])
+        table["points"].append({key: entry[key] for key in ("point", "direct_ps", "library_ps", "error_ps", "levels_ps", "states_ps") if key in entry})
         table["worst_error_ps"] = max(abs(point["error_ps"]) for point in table["points"])
-        table["pass"] = table["worst_error_ps"] <= CONSTRAINT_BOUND_PS
+        table["pass"] = table["worst_error_ps"] <= entry["bound_ps"]
     for step in steps:
         kit_name, corner, criterion, cell_name = step["label"].split()[:4]
         path = plan.committed_path(kit_name, corner, plan.criterion(criterion))

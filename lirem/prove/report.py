@@ -157,6 +157,73 @@ def constraint_section(kit_name, corner, cell_name, chosen):
     return lines, budget
 
 
+def pulse_section(kit_name, corner, cell_name, chosen):
+    """The cell's pulse-width tables under one criterion beside the kit's, each state's width, the grids and the
+    replay."""
+    import numpy as np
+
+    from ..liberty import axis, writer
+
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    unit = kit.load_header(plan.header_path(kit_name, corner)).time_unit / 1e-12
+    library = plan.committed_path(kit_name, corner, chosen)
+    tables = replay.library_tables(library, cell_name)
+    grids = replay.library_grids(library).get(cell_name, {})
+    measured = json.loads(plan.measured_path(library).read_text())[cell_name]
+    if "pulses" not in measured:
+        raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} holds no pulse widths")
+    curves = writer.state_curves(measured["pulses"]["rows"], measured["pulses"]["summary"], chosen)
+    replayed = replay_figures(library)["cells"].get(cell_name, {}).get("tables", {})
+    lines = [f"#### min_pulse_width ({chosen.describe()})", ""]
+    for (pin, high), found in sorted(curves.items()):
+        name = "rise_constraint" if high else "fall_constraint"
+        key = writer.pulse_key(pin, high)
+        record = grids.get(key)
+        if record is None:
+            raise plan.PlanError(f"{library}: {cell_name} has no record of {key}")
+        lines += [f"{pin} {'high' if high else 'low'} pulse ({name}):", ""]
+        if (pin, pin, "min_pulse_width", name) not in tables:
+            if "left_out" not in record:
+                raise plan.PlanError(f"{library}: {cell_name} {key} is missing and its record gives no reason")
+            lines += [f"Left out of the library: {record['left_out']}.", ""]
+            continue
+        index, _, values = tables[(pin, pin, "min_pulse_width", name)]
+        theirs = [arc["tables"][name] for arc in kit.find_arc(cell, pin, pin, "min_pulse_width") if name in arc["tables"]]
+        states = [entry[0] for entry in found]
+        lines += [f"| {pin} transition (ns) | " + " | ".join(states) + " | written | kit | written minus kit |",
+                  "|---|" + "---|" * (len(states) + 3)]
+        kit_index = theirs[0]["index_1"] if theirs else index
+        for x in kit_index:
+            own = float(np.interp(x, index, values[0])) * unit
+            widths = [float(axis.curve(points, state_values)([x])[0]) for _, points, state_values, _, _, _ in found]
+            other = float(np.interp(x, theirs[0]["index_1"], theirs[0]["values"][0])) * unit if theirs else None
+            lines.append(f"| {x:g} | " + " | ".join(f"{width:.1f}" for width in widths) + f" | {own:.1f} | "
+                         + (f"{other:.1f} | {own - other:+.1f} |" if other is not None else "none | |"))
+        summaries = {state["state"]: state for table in measured["pulses"]["summary"]["tables"] for state in table["states"]}
+        for state in states:
+            for island in summaries[state].get("islands", []):
+                if island["criterion"] == chosen.name:
+                    lines.append("")
+                    lines.append(f"{state} at {island['index_1']:.4g} ns passed at "
+                                 + ", ".join(f"{width:.2f}" for width in island["passing_ps"])
+                                 + f" ps, below a failure at {island['failing_ps']:.2f} ps; the width lies above the failure.")
+        lines += ["", "Measured axes: " + "; ".join(f"{state} {len(axis)} points" for state, axis, _, _, _, _ in found)
+                  + f". Written axis: {len(record['written_axis'])} points, linear reading within "
+                  f"{record['written_error_ps']:.2f} ps of the largest state's fit: " + ", ".join(f"{x:.4g}" for x in record["written_axis"]) + "."]
+        entries = replayed.get(key, {}).get("points")
+        if not entries:
+            raise plan.PlanError(f"{plan.replayed_path(library)} holds no replay of {cell_name} {key}")
+        lines += ["", f"Replay at unseen transitions, every state from the kit's own netlist, ps:", "",
+                  f"| {pin} transition | " + " | ".join(states) + " | direct (largest) | library | error |",
+                  "|---|" + "---|" * (len(states) + 3)]
+        for entry in entries:
+            lines.append(f"| {entry['point'][0]:.5g} | " + " | ".join(f"{entry['states_ps'][state]:.2f}" for state in states)
+                         + f" | {entry['direct_ps']:.2f} | {entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
+        lines.append("")
+    return lines
+
+
 def figure(values, empty="left out"):
     return f"{max(values):.2f} ps" if values else empty
 
@@ -168,7 +235,7 @@ def write(arguments):
             replays = sorted({stamp(plan.replayed_path(plan.committed_path(kit_name, corner, chosen)))
                               for kit_name in arguments.kits for chosen in criteria
                               if plan.replayed_path(plan.committed_path(kit_name, corner, chosen)).exists()})
-            lines = [f"# {short} at {corner}: recovery and removal against the kit", ""]
+            lines = [f"# {short} at {corner}: recovery, removal and pulse widths against the kit", ""]
             lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/ with "
                       f"the measurements and the full replay committed beside them (replay of {', '.join(replays) or 'none'}), "
                       f"and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists"
@@ -188,12 +255,13 @@ def write(arguments):
                 lines += [f"## {kit_name} ({cell_name})", ""]
                 for chosen in criteria:
                     found, parts = constraint_section(kit_name, corner, cell_name, chosen)
-                    lines += found
+                    lines += found + pulse_section(kit_name, corner, cell_name, chosen)
                     for name in budget:
                         budget[name] += parts[name]
-                    for table in replay_figures(plan.committed_path(kit_name, corner, chosen))["cells"].get(cell_name, {}).get("tables", {}).values():
+                    for name, table in replay_figures(plan.committed_path(kit_name, corner, chosen))["cells"].get(cell_name, {}).get("tables", {}).items():
+                        kind = "pulse" if name.startswith("min_pulse_width") else "constraint"
                         for point in table.get("points", []):
-                            worst["constraint"] = max(worst.get("constraint", 0.0), abs(point["error_ps"]))
+                            worst[kind] = max(worst.get(kind, 0.0), abs(point["error_ps"]))
             if not budget["step"]:
                 raise plan.PlanError(f"no replay of {short} at {corner} holds the step check: run make publish")
 
@@ -210,7 +278,9 @@ def write(arguments):
                          f"below the {constraint.RESOLUTION_PS:g} ps search resolution: both searches ended on the same bracket")
                       + " |",
                       "", "Worst replay error of the written constraint tables: "
-                      + (f"{worst['constraint']:.2f} ps." if worst else "none, every table is left out."), ""]
+                      + (f"{worst['constraint']:.2f} ps." if "constraint" in worst else "none, every table is left out."),
+                      "Worst replay error of the written pulse-width tables: "
+                      + (f"{worst['pulse']:.2f} ps." if "pulse" in worst else "none, every table is left out."), ""]
             path = REPORTS / f"{short}_{corner}.md"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text("\n".join(lines))

@@ -1,0 +1,307 @@
+"""Pulse widths: the pulse's shape and time order, the states, the verdicts either side of each limit and the largest
+of the states"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from lirem import decks, kit, plan, session
+from lirem.liberty import axis, writer
+from lirem.measure import pulse, search
+
+CASES = Path(__file__).parent / "cases"
+PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q".split()
+
+FLOP = plan.Role("CLK", "rise", "RESET_B", "clear", "ff", {"D": 1})
+FALLING = plan.Role("CLK_N", "fall", "RESET_B", "clear", "ff", {"D": 1})
+PRESET = plan.Role("CLK", "rise", "SET_B", "preset", "ff", {"D": 0})
+LATCH = plan.Role("GATE", "fall", "RESET_B", "clear", "latch", {"D": 1})
+SCAN = plan.Role("CLK", "rise", "RESET_B", "clear", "ff", {"D": 1, "SCD": 1, "SCE": 0})
+
+
+# The pulse's shape
+
+def crossings(start, first, second, width, a, b):
+    """The times at which the pulse of shape() crosses its two thresholds, read off its own points."""
+    p1, f1, p2, f2, p3 = pulse.shape(start, first, second, width, a, b)
+    rising = start + a * first
+    falling = p2 + (f2 - b) / f2 * (p3 - p2) if f2 < 1 else p2 + (1 - b) * second
+    return (p1, f1, p2, f2, p3), rising, falling
+
+
+def test_a_pulse_shorter_than_its_ramps_is_two_ramps_meeting_where_they_cross():
+    # 2500 ps ramps (1.5 ns at 20-80%) and an 800 ps pulse: the second ramp starts before the first ends
+    (p1, f1, p2, f2, p3), rising, falling = crossings(1000.0, 2500.0, 2500.0, 800.0, 0.5, 0.5)
+    assert 1000.0 < p1 < p2 < p3
+    assert falling - rising == pytest.approx(800.0, abs=1e-9)
+    # the ramps meet at (W + T) / 2T of the swing, cut 0.01 ps either side
+    assert f1 == pytest.approx(f2) and f1 == pytest.approx((800 + 2500) / 5000 - 0.01 / 2500)
+    assert p3 == pytest.approx(1000.0 + 800.0 + 2500.0)
+
+
+def test_a_wide_pulse_is_a_trapezoid_and_unequal_ramps_and_thresholds_keep_the_width():
+    (p1, f1, p2, f2, p3), rising, falling = crossings(200.0, 100.0, 300.0, 500.0, 0.5, 0.5)
+    assert (p1, f1, f2) == (300.0, 1.0, 1.0) and falling - rising == pytest.approx(500.0)
+    (p1, f1, p2, f2, p3), rising, falling = crossings(200.0, 100.0, 300.0, 60.0, 0.4, 0.6)
+    assert p1 < p2 and f1 < 1 and falling - rising == pytest.approx(60.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("width", [0.0, -5.0])
+def test_a_pulse_that_does_not_reach_its_thresholds_fails(width):
+    with pytest.raises(decks.DeckError, match="does not reach"):
+        pulse.shape(1000.0, 2500.0, 2500.0, width, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("times", [[0.0, 10.0, 10.0], [0.0, 20.0, 10.0]])
+def test_a_step_that_would_reverse_or_repeat_a_source_time_fails(times):
+    with pytest.raises(decks.DeckError, match="must increase"):
+        pulse.increasing(times, "test")
+
+
+def test_ngspice_warning_about_a_source_fails_the_session(tmp_path):
+    deck = "* reversed source\nv1 a 0 pwl(0 0 1n 1 0.5n 0)\nr1 a 0 1k\n.end\n"
+    with pytest.raises(session.SessionError, match="PWL"):
+        simulator = session.Simulator(deck, tmp_path)
+        simulator.command(["tran 10p 2n", "echo lirem end 0"])
+
+
+# States
+
+def test_flop_states_store_each_value_at_each_clock_level():
+    found = pulse.states(FLOP)
+    assert set(found) == {("CLK", True), ("CLK", False), ("RESET_B", False)}
+    assert [state.value for state in found[("CLK", True)]] == [1, 0]
+    assert [(state.value, state.clock, state.holds) for state in found[("RESET_B", False)]] == [(0, 0, True), (0, 1, True)]
+    assert [state.value for state in pulse.states(PRESET)[("SET_B", False)]] == [1, 1]
+
+
+def test_latch_takes_its_open_pulse_and_an_open_latch_need_not_hold():
+    found = pulse.states(LATCH)
+    assert set(found) == {("GATE", True), ("RESET_B", False)}
+    assert [(state.clock, state.holds) for state in found[("RESET_B", False)]] == [(0, True), (1, False)]
+
+
+def test_scan_flop_stores_through_d_and_through_scd():
+    found = pulse.states(SCAN)[("CLK", False)]
+    assert [(state.select, state.value) for state in found] == [("D", 1), ("D", 0), ("SCD", 1), ("SCD", 0)]
+    start, edges, _, _ = pulse.schedule(SCAN, found[2])
+    assert start["SCE"] == 1 and start["SCD"] == 0 and start["D"] == 0 and edges[-1] == ("SCD", 1)
+
+
+@pytest.mark.parametrize("role, high, second", [(FLOP, True, False), (FLOP, False, True), (FALLING, True, True),
+                                               (FALLING, False, False), (LATCH, True, False)])
+def test_the_delay_runs_from_the_capture_edge(role, high, second):
+    state = pulse.states(role)[(role.clock, high)][0]
+    start, edges, from_level, from_second = pulse.schedule(role, state)
+    assert from_second == second and from_level == (0 if high else 1)
+    assert start[role.async_pin] == 0 and edges[0] == (role.async_pin, 1)
+
+
+# Verdicts, on their figures
+
+HOLDS = pulse.State("CLK", True, "clock", 1)
+OPEN = pulse.State("RESET_B", False, "async", 0, clock=1, holds=False)
+
+
+def run(final=1.0, low=1.0, peak=1.0, delay=160.0):
+    return pulse.Run(100.0, final, low, peak, delay)
+
+
+@pytest.mark.parametrize("figures, expected", [({"final": 0.92}, True), ({"final": 0.88}, False),
+                                               ({"low": 0.52}, True), ({"low": 0.48}, False),
+                                               ({"delay": -1.0}, False)])
+def test_a_held_pulse_ends_at_the_new_value_with_no_fall_back(figures, expected):
+    assert pulse.passes(HOLDS, run(**figures)) is expected
+
+
+@pytest.mark.parametrize("figures, expected", [({"peak": 0.92, "final": 0.0, "low": 0.0}, True),
+                                               ({"peak": 0.88, "final": 0.0, "low": 0.0}, False)])
+def test_an_open_latch_passes_when_q_comes_within_10_percent_of_the_forced_rail(figures, expected):
+    assert pulse.passes(OPEN, run(**figures)) is expected
+
+
+def test_pushout_holds_the_delay_to_the_fraction_of_its_reference():
+    assert pulse.passes(HOLDS, run(delay=109.0), 0.10, 100.0) is True
+    assert pulse.passes(HOLDS, run(delay=111.0), 0.10, 100.0) is False
+    with pytest.raises(search.SearchError):
+        pulse.passes(HOLDS, run(), 0.10, None)
+
+
+# Verdicts through the deck, on a behavioural stand-in
+
+@pytest.fixture
+def stand_in(monkeypatch, kit_inputs, tmp_path):
+    monkeypatch.setattr(kit, "MODELS", (CASES / "no_models.lib").resolve())
+    header, cell = kit_inputs
+
+    def judge(criterion=None, width=300.0, ratio=None, **shape):
+        text = (CASES / "pulse_flop.spice").read_text()
+        bench = pulse.Bench(header, dict(cell, name="pulse_flop"), "flop.spice", PORTS, HOLDS)
+        ramps = bench.ramps(0.01)
+        if ratio is not None:
+            # stretch so that the run's delay is ratio times the reference's
+            lead = bench.origin(ramps, width) - bench.start_ps
+            shape["stretch"] = (ratio * (160.0 - lead) + lead) / 160.0
+        for name, value in shape.items():
+            text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+            assert count == 1, name
+        folder = tmp_path / str(len(list(tmp_path.iterdir())))
+        folder.mkdir()
+        (folder / "flop.spice").write_text(text)
+        bench = pulse.Bench(header, dict(cell, name="pulse_flop"), str(folder / "flop.spice"), PORTS, HOLDS)
+        simulator = bench.start(folder / "session")
+        found = bench.run(simulator, 0.01, width)
+        reference = bench.reference(simulator, 0.01) if criterion else None
+        simulator.close()
+        print(f"{shape} {criterion}: {found}, reference {reference}")
+        if criterion is None:
+            return pulse.passes(HOLDS, found)
+        return pulse.passes(HOLDS, found, criterion, reference)
+
+    return judge
+
+
+def test_stand_in_end_level_either_side_of_its_limit(stand_in):
+    assert stand_in(final=0.92) is True
+    assert stand_in(final=0.88) is False
+
+
+def test_stand_in_fall_back_either_side_of_half(stand_in):
+    assert stand_in(dip=0.52) is True
+    assert stand_in(dip=0.48) is False
+
+
+def test_stand_in_pushout_either_side_of_its_fraction(stand_in):
+    assert stand_in(0.10, ratio=1.09) is True
+    assert stand_in(0.10, ratio=1.11) is False
+
+
+# The largest of the states
+
+def curves(first, second, order):
+    axis = [0.01, 0.1, 0.5, 1.5]
+    found = {"one": ("one", axis, first, "agrees", [0.01, 0.5, 1.5], [{}]),
+             "two": ("two", axis, second, "agrees", [0.01, 0.5, 1.5], [{}])}
+    return [found[name] for name in order]
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_the_written_width_is_the_largest_state_at_every_transition_in_either_order(order):
+    # one is wider at slow transitions, two at fast ones
+    table, record = writer.pulse_model(curves([100.0, 120.0, 200.0, 400.0], [130.0, 140.0, 190.0, 380.0], order), 1e-9)
+    index, values = table
+    widths = {x: value * 1000.0 for x, value in zip(index, values)}
+    assert widths[0.01] == pytest.approx(130.0) and widths[1.5] == pytest.approx(400.0) and widths[0.5] == pytest.approx(200.0)
+    assert record["written_error_ps"] <= 0.6 and set(record["states"]) == {"one", "two"}
+
+
+def test_a_state_that_misses_leaves_the_table_out_and_is_named():
+    found = curves([100.0, 120.0, 200.0, 400.0], [130.0, 140.0, 190.0, 380.0], ("one", "two"))
+    found[1] = found[1][:3] + ("misses",) + found[1][4:5] + ([{"worst_miss_ps": 1.4}],)
+    table, record = writer.pulse_model(found, 1e-9)
+    assert table is None and record["left_out"].startswith("two:") and "1.4 ps" in record["left_out"]
+
+
+def test_largest_needs_a_state():
+    with pytest.raises(Exception):
+        axis.largest([])
+
+
+# The replay of a pulse-width table, on a stand-in bench whose boundary lies a given shift from the library's value
+
+class Boundary:
+    """Stands in for pulse.Bench: a pulse passes from the library's width at its transition plus the state's shift."""
+
+    shifts = {}
+
+    def __init__(self, header, cell, netlist_file, ports, state, limits=None):
+        self.state, self.limits = state, pulse.LIMITS
+
+    def start(self, folder, gate=None):
+        return self
+
+    def close(self):
+        pass
+
+    def kill(self):
+        pass
+
+    def run(self, simulator, transition, width, gate=None):
+        import numpy as np
+        index, values = Boundary.reading
+        boundary = float(np.interp(transition, index, values)) * 1000.0 + Boundary.shifts.get(self.state.name, -5.0)
+        passed = width >= boundary
+        return pulse.Run(width, 1.0 if passed else 0.0, 1.0 if passed else -1.0, 1.0 if passed else 0.0, 100.0 if passed else -1.0)
+
+    def reference(self, simulator, transition, gate=None):
+        return 100.0
+
+
+def replay_of(shifts, chosen="passfail"):
+    from lirem.prove import replay
+    library = plan.committed_path("hd", "tt", plan.criterion(chosen))
+    if not plan.measured_path(library).exists():
+        pytest.fail(f"{library} and its measurements are missing")
+    index, _, values = replay.library_tables(library, "sky130_fd_sc_hd__dfrtp_1")[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
+    Boundary.reading, Boundary.shifts = (index, values[0]), shifts
+    return replay.replay_pulse("hd", "tt", [plan.criterion(chosen)], "sky130_fd_sc_hd__dfrtp_1", "CLK", False,
+                               Path("build/test_pulse_replay"), make_bench=Boundary)
+
+
+def test_replay_of_a_pulse_width_takes_the_widest_state_and_holds_it_to_2_ps():
+    # the library is 2.1 ps narrower than the widest state: a miss; 1.9 ps: within the bound, in either state
+    for shifts, expected in (({"CLK low D=1": 2.1, "CLK low D=0": -3.0}, False), ({"CLK low D=1": -3.0, "CLK low D=0": 2.1}, False),
+                             ({"CLK low D=1": 1.9, "CLK low D=0": -3.0}, True), ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False)):
+        entries = replay_of(shifts)
+        print(shifts, [round(entry["error_ps"], 2) for entry in entries])
+        assert all(entry["pass"] is expected for entry in entries)
+        assert all(set(entry["states_ps"]) == set(shifts) for entry in entries)
+
+
+def test_a_run_that_ngspice_stops_at_a_ramp_corner_is_taken_again_at_a_smaller_step(tmp_path):
+    """hdll dfrtp_4's reference RESET_B pulse at 0.01 ns with CLK high stops at the corner of its second ramp at
+    1 ps, and runs through at 0.9 ps."""
+    from lirem import netlist
+    name = plan.full_name("hdll", "dfrtp_4")
+    header = kit.Header(kit.read_header(kit.liberty_path("hdll", "tt")))
+    cell = kit.read_cell(kit.read_text(kit.liberty_path("hdll", "tt")), name)
+    text = netlist.cell_netlist("hdll", name)
+    tmp_path.joinpath("cell.spice").write_text(text)
+    state = [state for state in pulse.states(plan.role(cell))[("RESET_B", False)] if state.clock == 1][0]
+    bench = pulse.Bench(header, cell, str(tmp_path / "cell.spice"), netlist.ports(netlist.subckt_lines(text, name)), state)
+    simulator = bench.start(tmp_path / "session")
+    found = bench.run(simulator, 0.01, 1525.0)
+    simulator.close()
+    stops = (tmp_path / "session" / "ngspice.err").read_text()
+    print(found, stops)
+    assert "Timestep too small" in stops and pulse.passes(state, found)
+
+
+def test_the_bracket_lies_above_every_failure_even_where_a_narrower_pulse_passed():
+    judge = lambda run: run.final >= 0.9
+    runs = [pulse.Run(width, final, 1.0, 1.0, 100.0) for width, final in
+            ((190.0, 0.0), (195.85, 1.0), (205.0, 1.0), (212.363, 0.0), (220.0, 1.0), (250.0, 1.0))]
+    assert pulse.bracket(judge, runs) == (220.0, 212.363)
+    assert pulse.islands(judge, runs) == [195.85, 205.0]
+    assert pulse.bracket(judge, list(reversed(runs))) == (220.0, 212.363)
+    assert pulse.bracket(judge, runs[:2]) == (195.85, 190.0) and pulse.islands(judge, runs[:2]) == []
+    assert pulse.bracket(judge, []) == (None, None)
+
+
+def test_the_written_axis_holds_the_kink_where_the_states_cross_and_reads_within_0_6_ps_off_its_points():
+    import numpy as np
+    points = [0.01, 0.03, 0.1, 0.3, 0.6, 1.5]
+    rising = axis.curve(points, [60.0, 70.0, 100.0, 180.0, 260.0, 500.0])
+    flat = axis.curve(points, [90.0, 95.0, 110.0, 150.0, 240.0, 520.0])
+    crossings = axis.kinks([rising, flat], 0.01, 1.5)
+    for x in crossings:
+        assert abs(rising([x])[0] - flat([x])[0]) < 1e-3
+    assert len(crossings) >= 2
+    written, error = axis.written_axis([0.01, 0.5, 1.5], 0.01, 1.5, [rising, flat])
+    assert {0.01, 0.5, 1.5} <= set(written) and error <= 0.6
+    truth = axis.largest([rising, flat])
+    for x in (0.017, 0.2, 0.77, 1.31):        # off the written points, the last in the last interval
+        assert x not in written
+        assert abs(np.interp(x, written, truth(written)) - truth([x])[0]) <= 0.6
+    assert written[-2] < 1.31 < written[-1]

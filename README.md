@@ -134,8 +134,7 @@ cores, those of the latch in both kits 2,968 transients and 6 min 51 s on 4 core
 delay and capacitance tables of all nine 7 min 3 s on 4 cores (development runs of 2026-12-20, with other jobs on
 the remaining cores). The scan flop's constraint tables, four for each SCE level in each kit, took 6,534 transients and
 15 min 1 s on 7 cores, and its delay tables, with their sixteen states of the asynchronous arc and 1 ns after every
-scan input's edge, 12 min 42 s on 5 cores (development runs of 2026-12-21). Allow about an hour for `make lib` on 4
-cores.
+scan input's edge, 12 min 42 s on 5 cores (development runs of 2026-12-21).
 
 ## Grids
 
@@ -155,17 +154,64 @@ The written table holds the kit's index values and points of the fit placed wher
 axis, so that bilinear reading, which is what OpenSTA does, stays within 0.6 ps of the fit. The measured and
 written grids of every table are in the .grids.json file beside each library and in the cell's report.
 
+## Minimum pulse width
+
+Every cell's clock pin carries a min_pulse_width group with rise_constraint for the high pulse and fall_constraint for
+the low pulse (the latch's GATE only its open pulse, as the kit's, since a closed pulse stores nothing), and its
+asynchronous pin one with fall_constraint for its asserting pulse. Each table is indexed by the pin's own transition.
+The width that the asynchronous pin needs at its releasing level comes with the dependent contour and stands in
+signoff/pending.
+
+A pulse is measured in every state that can need a longer one, each in its own deck and ngspice session, and the
+library takes the largest at every transition:
+
+| pulse | states | passes when |
+|---|---|---|
+| clock, high and low | storing D = 1 over a stored 0 and D = 0 over a stored 1 (the scan flop also through SCD with SCE = 1, D at the opposite level) | Q ends within 10% of the new value with no fall back past half after it first crossed half |
+| asynchronous pin, asserting | from the stored value opposite the forced one, with the clock at each level (latch: GATE closed and open) | as above; the open latch follows D again once the pulse ends, so there Q need only come within 10% of the forced rail |
+
+Under pushout the pulse's output delay must also stay within (1 + f) times its reference, the same state's delay
+with a pulse 1.5 ns longer than its two ramps. The delay runs from the capture edge (for a low pulse on CLK, the rising
+edge that ends it) or from the pulse's first edge, to Q crossing half.
+
+Each deck starts with the asynchronous pin asserted, so that the cell starts in a known state, releases it, stores
+the old value with a clock edge and sets the data, 800 ps apart and with the kit's fastest ramp, and then applies
+the pulse. A pulse is two straight ramps of the pin's transition whose input thresholds lie the width apart; where
+the ramps overlap, as at slow transitions, they meet where they cross (joined by a 0.02 ps flat top), so a pulse
+shorter than its own ramps is still a valid waveform. The session computes the source's points for every run and
+fails a run whose times would not increase, and ngspice's warning about a source fails the session as any other
+stderr line does. Q must sit at the old value when the pulse starts, or the run fails.
+
+The search, in one session per state, runs pass-fail first from +-250 ps around 300 ps at the first transition,
++-50 ps around the last value at the next, and +-1 ps around the fit's prediction in the refinement, widening the
+bracket by doublings (at most 8) and bisecting to 0.1 ps (at most 30 steps); pushout starts from the pass-fail
+width and shares its runs. The narrowest pulse tried is 0.5 ps, and a table point that passes there fails the
+job. A pulse can pass where a wider one fails (hd dfrtp_4's RESET_B pulse with CLK high at 0.027 ns passes at
+205 ps and fails at 212 ps, where its release meets Q mid-edge and Q falls back past half), so the bracket always
+lies above the widest failure seen, and the widths that passed below it are kept in the table's record and the
+report. A transient that ngspice stops short at a ramp corner is run once more at 0.9 of the step, as for recovery
+and removal. The axis starts from the kit's index with the geometric midpoint of each interval, and each round checks every
+midpoint against the fit (the not-a-knot cubic in log(transition + 0.1 ns)) by runs 0.6 ps either side of the
+prediction, adding the midpoints that miss, up to 12 points. The written axis holds the kit's index values and
+points placed where that fit bends most and at every kink where the largest state changes, until linear reading
+stays within 0.6 ps, at most 25 points.
+
+The pulse widths of the eleven cells of both kits took 15,313 transients together, at about 1.1 s of one core
+each, some 4.7 core-hours (development runs of 2026-12-21), so `make lib` now needs about two and a half hours on 4
+cores. The full replay of the pulse-width tables, 174 points in both criteria, took 9 min 45 s on 8 cores, its worst
+error 0.82 ps.
+
 ## What is written
 
 One library is written for each kit, corner and criterion, with every cell that passed.
 
 | cell | kits | arcs |
 |---|---|---|
-| dfrtp_1, dfrtp_4 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK on the refined grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B |
-| dfstp_2 | hd, hdll | recovery_rising and removal_rising of SET_B against CLK; CLK to Q (rising_edge) and SET_B to Q (preset, negative_unate); capacitance of CLK, D and SET_B |
-| dfrtn_1 | hd | recovery_falling and removal_falling of RESET_B against CLK_N; CLK_N to Q (falling_edge) and RESET_B to Q (clear); capacitance of CLK_N, D and RESET_B |
-| dlrtp_1 | hd, hdll | recovery_falling and removal_falling of RESET_B against the closing edge of GATE; GATE to Q (rising_edge, non_unate), D to Q (combinational, positive_unate) and RESET_B to Q (clear); capacitance of D, GATE and RESET_B |
-| sdfrtp_1 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK, the larger of SCE = 0 and SCE = 1 at every point; CLK to Q (rising_edge) and RESET_B to Q (clear); capacitance of CLK, D, RESET_B, SCD and SCE |
+| dfrtp_1, dfrtp_4 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK on the refined grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B; min_pulse_width of CLK (high and low) and RESET_B (low) |
+| dfstp_2 | hd, hdll | recovery_rising and removal_rising of SET_B against CLK; CLK to Q (rising_edge) and SET_B to Q (preset, negative_unate); capacitance of CLK, D and SET_B; min_pulse_width of CLK (high and low) and SET_B (low) |
+| dfrtn_1 | hd | recovery_falling and removal_falling of RESET_B against CLK_N; CLK_N to Q (falling_edge) and RESET_B to Q (clear); capacitance of CLK_N, D and RESET_B; min_pulse_width of CLK_N (high and low) and RESET_B (low) |
+| dlrtp_1 | hd, hdll | recovery_falling and removal_falling of RESET_B against the closing edge of GATE; GATE to Q (rising_edge, non_unate), D to Q (combinational, positive_unate) and RESET_B to Q (clear); capacitance of D, GATE and RESET_B; min_pulse_width of GATE (high) and RESET_B (low) |
+| sdfrtp_1 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK, the larger of SCE = 0 and SCE = 1 at every point; CLK to Q (rising_edge) and RESET_B to Q (clear); capacitance of CLK, D, RESET_B, SCD and SCE; min_pulse_width of CLK (high and low, storing through D and through SCD) and RESET_B (low) |
 
 The data input carries the value opposite the forced state: D = 1 for the clear cells, D = 0 for dfstp_2. The
 scan flop's recovery and removal are measured twice, each a refined table of its own: with SCE = 0, D holding that
@@ -176,7 +222,7 @@ is the slower of storing through D and through SCD. The asynchronous arc's table
 the clock and the data inputs (for the latch, of GATE open and closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
 edge at its closing, so its pushout delay runs from the release to Q, and its reference is that delay with the
 release 5 ns before GATE closes, taken with the point's own release ramp, because a slow release lengthens it.
-The libraries carry no setup or hold of D and no minimum pulse width yet.
+The libraries carry no setup or hold of D yet.
 
 ## Proof
 
@@ -184,10 +230,10 @@ The libraries carry no setup or hold of D and no minimum pulse width yet.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, a separately written testbench at the library's constraint values +-2 ps, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
+| `make test` | pytest: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, separately written testbenches at the library's constraint values and pulse widths +-2 ps, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
-| `make omitted` | every constraint arc that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
-| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each, and every committed constraint table at one slew pair in the last interval of both axes, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) and read from the committed library by bilinear interpolation; each must agree within 2 ps |
+| `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
+| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes and every pulse-width table at one transition in its last interval, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
@@ -198,10 +244,12 @@ signoff/lirem.toml. Lirem does not repeat those checks. What signoff does not ju
 accuracy in particular, is the replay's to prove, and the testbench of tests/test_bench.py checks the replay's own
 deck from outside.
 
-CI measures hdll dfrtp_1 under both criteria afresh (`make sample`), because a cell's constraint tables share their
-runs and the committed ones were measured together, merges it with hdll's other cells modelled from their committed
-measurements, and models every committed library again from the measurements committed beside it
-(`make remodel`). signoff's [[rebuilt]] holds the committed libraries to both.
+CI measures hdll dfrtp_1's constraint, delay and capacitance tables under both criteria afresh (`make sample`),
+because a cell's constraint tables share their runs and the committed ones were measured together, merges it with
+its pulse widths and hdll's other cells modelled from their committed measurements, and models every committed
+library again from the measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed
+libraries to both. CI does not measure pulse widths again: the replay measures the sample's at three transitions a
+table and every other committed one at one, in every state.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
 them before the libraries are committed. `make publish` replays every table of the published libraries at four
 points, writes the figures beside each library and into reports/, and leaves out of the library any table that

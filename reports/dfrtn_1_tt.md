@@ -1,6 +1,6 @@
-# dfrtn_1 at tt: recovery and removal against the kit
+# dfrtn_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 48fc8f4 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-20 22:33 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit c297ace from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -70,6 +70,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK_N transition
 | 1.5 | 0.5 | -63.4 | -227.4 | -227.5 |
 | 1.5 | 1.5 | -502.5 | -238.8 | -227.5 |
 
+#### min_pulse_width (pass-fail)
+
+CLK_N low pulse (fall_constraint):
+
+| CLK_N transition (ns) | CLK_N low D=1 | CLK_N low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 100.0 | 89.9 | 100.0 | 184.1 | -84.0 |
+| 0.5 | 328.1 | 351.4 | 351.4 | 833.3 | -482.0 |
+| 1.5 | 625.0 | 665.1 | 665.1 | 2500.0 | -1834.9 |
+
+Measured axes: CLK_N low D=1 12 points; CLK_N low D=0 11 points. Written axis: 17 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.02943, 0.04334, 0.06058, 0.1095, 0.1447, 0.1904, 0.2473, 0.3141, 0.3934, 0.5, 0.618, 0.7409, 0.8857, 1.053, 1.243, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK_N transition | CLK_N low D=1 | CLK_N low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4479 | 611.31 | 650.84 | 650.84 | 650.65 | -0.20 |
+| 0.055185 | 112.92 | 112.17 | 112.92 | 113.49 | +0.57 |
+| 0.57862 | 355.88 | 381.18 | 381.18 | 380.86 | -0.33 |
+
+CLK_N high pulse (rise_constraint):
+
+| CLK_N transition (ns) | CLK_N high D=1 | CLK_N high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 50.6 | 96.8 | 96.8 | 207.1 | -110.3 |
+| 0.5 | 123.8 | 153.1 | 153.1 | 833.3 | -680.3 |
+| 1.5 | 75.4 | 124.0 | 124.0 | 2500.0 | -2376.0 |
+
+Measured axes: CLK_N high D=1 10 points; CLK_N high D=0 9 points. Written axis: 13 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.05071, 0.07919, 0.1472, 0.2096, 0.283, 0.3758, 0.5, 0.6421, 0.7924, 0.9704, 1.186, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK_N transition | CLK_N high D=1 | CLK_N high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2891 | 91.83 | 136.80 | 136.80 | 135.98 | -0.81 |
+| 0.098607 | 84.95 | 104.81 | 104.81 | 105.14 | +0.33 |
+| 0.024441 | 53.71 | 96.74 | 96.74 | 96.93 | +0.19 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 186.6 | 117.9 | 186.6 | 311.5 | -124.9 |
+| 0.5 | 489.6 | 463.9 | 489.6 | 833.3 | -343.7 |
+| 1.5 | 914.0 | 885.8 | 914.0 | 2500.0 | -1586.0 |
+
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02725, 0.05394, 0.1106, 0.1945, 0.2599, 0.3276, 0.403, 0.5, 0.6088, 0.718, 0.8403, 0.9752, 1.123, 1.282, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3444 | 856.02 | 828.89 | 856.02 | 856.00 | -0.02 |
+| 0.082958 | 229.32 | 174.80 | 229.32 | 229.64 | +0.33 |
+| 0.043728 | 203.91 | 141.65 | 203.91 | 204.12 | +0.21 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_falling of RESET_B against CLK_N
@@ -132,6 +188,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK_N transition
 | 1.5 | 0.5 | +238.1 | -227.4 | -227.5 |
 | 1.5 | 1.5 | +249.1 | -238.8 | -227.5 |
 
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK_N low pulse (fall_constraint):
+
+| CLK_N transition (ns) | CLK_N low D=1 | CLK_N low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 110.0 | 96.4 | 110.0 | 184.1 | -74.1 |
+| 0.5 | 348.1 | 368.3 | 368.3 | 833.3 | -465.1 |
+| 1.5 | 651.2 | 694.3 | 694.3 | 2500.0 | -1805.7 |
+
+Measured axes: CLK_N low D=1 12 points; CLK_N low D=0 11 points. Written axis: 18 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.02911, 0.04276, 0.05705, 0.07709, 0.1233, 0.1613, 0.2094, 0.2652, 0.3285, 0.402, 0.5, 0.6165, 0.7395, 0.8844, 1.052, 1.242, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK_N transition | CLK_N low D=1 | CLK_N low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4479 | 637.30 | 679.52 | 679.52 | 679.28 | -0.23 |
+| 0.055185 | 118.47 | 115.39 | 118.47 | 118.83 | +0.36 |
+| 0.57862 | 376.80 | 399.62 | 399.62 | 399.20 | -0.42 |
+
+CLK_N high pulse (rise_constraint):
+
+| CLK_N transition (ns) | CLK_N high D=1 | CLK_N high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 57.9 | 116.6 | 116.6 | 207.1 | -90.5 |
+| 0.5 | 123.9 | 154.2 | 154.2 | 833.3 | -679.1 |
+| 1.5 | 75.5 | 124.1 | 124.1 | 2500.0 | -2375.9 |
+
+Measured axes: CLK_N high D=1 10 points; CLK_N high D=0 9 points. Written axis: 13 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.05805, 0.09247, 0.1305, 0.209, 0.2826, 0.3731, 0.5, 0.6485, 0.8024, 0.9813, 1.194, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK_N transition | CLK_N high D=1 | CLK_N high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2891 | 91.83 | 136.92 | 136.92 | 136.26 | -0.67 |
+| 0.098607 | 85.76 | 114.58 | 114.58 | 114.91 | +0.32 |
+| 0.024441 | 58.42 | 115.48 | 115.48 | 115.61 | +0.13 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 186.6 | 117.9 | 186.6 | 311.5 | -124.9 |
+| 0.5 | 489.6 | 471.2 | 489.6 | 833.3 | -343.7 |
+| 1.5 | 914.0 | 895.9 | 914.0 | 2500.0 | -1586.0 |
+
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02725, 0.05394, 0.1106, 0.1945, 0.2599, 0.3276, 0.403, 0.5, 0.6088, 0.718, 0.8403, 0.9752, 1.123, 1.282, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3444 | 856.02 | 838.82 | 856.02 | 856.00 | -0.02 |
+| 0.082958 | 229.32 | 174.80 | 229.32 | 229.64 | +0.33 |
+| 0.043728 | 203.91 | 141.65 | 203.91 | 204.12 | +0.21 |
+
 ## Error budget
 
 The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.
@@ -144,3 +256,4 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
 Worst replay error of the written constraint tables: 0.61 ps.
+Worst replay error of the written pulse-width tables: 0.81 ps.

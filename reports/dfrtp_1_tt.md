@@ -1,6 +1,6 @@
-# dfrtp_1 at tt: recovery and removal against the kit
+# dfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 48fc8f4 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-20 22:33 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists; the transients before the shared search come from reports/search_cost_before.json. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit c297ace from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists; the transients before the shared search come from reports/search_cost_before.json. The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -70,6 +70,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | -43.8 | -247.1 | -254.2 |
 | 1.5 | 1.5 | -497.4 | -263.4 | -254.2 |
 
+#### min_pulse_width (pass-fail)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 89.0 | 117.4 | 117.4 | 210.4 | -93.0 |
+| 0.5 | 347.9 | 342.3 | 347.9 | 833.3 | -485.4 |
+| 1.5 | 657.5 | 646.6 | 657.5 | 2500.0 | -1842.5 |
+
+Measured axes: CLK low D=1 10 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.03395, 0.05366, 0.07337, 0.1131, 0.1538, 0.2183, 0.2762, 0.3361, 0.4061, 0.5, 0.6189, 0.7429, 0.8885, 1.056, 1.245, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3153 | 606.78 | 596.59 | 606.78 | 606.63 | -0.15 |
+| 0.13774 | 174.67 | 178.49 | 178.49 | 178.19 | -0.31 |
+| 0.047918 | 107.56 | 124.75 | 124.75 | 124.94 | +0.20 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 73.9 | 50.1 | 73.9 | 154.4 | -80.5 |
+| 0.5 | 150.6 | 121.4 | 150.6 | 833.3 | -682.7 |
+| 1.5 | 124.5 | 70.9 | 124.5 | 2500.0 | -2375.5 |
+
+Measured axes: CLK high D=1 9 points; CLK high D=0 9 points. Written axis: 15 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03412, 0.0495, 0.08256, 0.1216, 0.1697, 0.2279, 0.2981, 0.3832, 0.5, 0.6436, 0.7949, 0.9734, 1.188, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3004 | 136.21 | 86.77 | 136.21 | 135.49 | -0.72 |
+| 0.01878 | 74.02 | 51.80 | 74.02 | 74.28 | +0.26 |
+| 0.21073 | 123.95 | 105.64 | 123.95 | 123.69 | -0.27 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 117.9 | 186.7 | 186.7 | 180.8 | +5.9 |
+| 0.5 | 463.9 | 489.7 | 489.7 | 833.3 | -343.6 |
+| 1.5 | 885.8 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02725, 0.05394, 0.1106, 0.1945, 0.2599, 0.3276, 0.403, 0.5, 0.6088, 0.718, 0.8403, 0.9752, 1.123, 1.282, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3394 | 826.97 | 854.20 | 854.20 | 854.20 | +0.00 |
+| 0.13718 | 223.61 | 266.85 | 266.85 | 266.98 | +0.13 |
+| 0.20209 | 277.36 | 312.71 | 312.71 | 312.49 | -0.21 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_rising of RESET_B against CLK
@@ -131,6 +187,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.01 | +278.4 | -262.9 | -254.2 |
 | 1.5 | 0.5 | +291.6 | -247.1 | -254.2 |
 | 1.5 | 1.5 | +356.5 | -263.4 | -254.2 |
+
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 98.8 | 128.2 | 128.2 | 210.4 | -82.2 |
+| 0.5 | 348.7 | 342.7 | 348.7 | 833.3 | -484.7 |
+| 1.5 | 657.6 | 646.7 | 657.6 | 2500.0 | -1842.4 |
+
+Measured axes: CLK low D=1 10 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.03696, 0.05589, 0.07451, 0.113, 0.1592, 0.2255, 0.284, 0.3426, 0.4102, 0.5, 0.6187, 0.7445, 0.8913, 1.059, 1.247, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3153 | 606.91 | 596.71 | 606.91 | 606.80 | -0.11 |
+| 0.13774 | 176.48 | 181.12 | 181.12 | 180.70 | -0.42 |
+| 0.047918 | 111.58 | 132.46 | 132.46 | 132.37 | -0.10 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 77.5 | 55.3 | 77.5 | 154.4 | -76.9 |
+| 0.5 | 177.4 | 150.3 | 177.4 | 833.3 | -656.0 |
+| 1.5 | 193.6 | 136.3 | 193.6 | 2500.0 | -2306.4 |
+
+Measured axes: CLK high D=1 9 points; CLK high D=0 9 points. Written axis: 15 points, linear reading within 0.60 ps of the largest state's fit: 0.01, 0.03498, 0.05174, 0.09546, 0.1542, 0.2184, 0.2931, 0.3817, 0.5, 0.6215, 0.7442, 0.8841, 1.045, 1.233, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3004 | 198.26 | 145.93 | 198.26 | 197.65 | -0.61 |
+| 0.01878 | 77.44 | 56.27 | 77.44 | 77.67 | +0.24 |
+| 0.21073 | 132.80 | 118.32 | 132.80 | 132.56 | -0.24 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 117.9 | 186.7 | 186.7 | 180.8 | +5.9 |
+| 0.5 | 471.2 | 489.7 | 489.7 | 833.3 | -343.6 |
+| 1.5 | 895.9 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02725, 0.05394, 0.1106, 0.1945, 0.2599, 0.3276, 0.403, 0.5, 0.6088, 0.718, 0.8403, 0.9752, 1.123, 1.282, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3394 | 836.90 | 854.20 | 854.20 | 854.20 | +0.00 |
+| 0.13718 | 223.61 | 266.85 | 266.85 | 266.98 | +0.13 |
+| 0.20209 | 279.27 | 312.71 | 312.71 | 312.49 | -0.21 |
 
 ## hdll (sky130_fd_sc_hdll__dfrtp_1)
 
@@ -196,6 +308,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | -23.0 | -211.7 | -223.4 |
 | 1.5 | 1.5 | -400.0 | -220.3 | -223.4 |
 
+#### min_pulse_width (pass-fail)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 105.4 | 134.4 | 134.4 | 232.2 | -97.8 |
+| 0.5 | 353.5 | 348.4 | 353.5 | 627.0 | -273.5 |
+| 1.5 | 686.6 | 674.6 | 686.6 | 1877.0 | -1190.4 |
+
+Measured axes: CLK low D=1 9 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.03738, 0.06488, 0.09412, 0.1259, 0.1928, 0.2622, 0.3316, 0.4038, 0.5, 0.6219, 0.7464, 0.8917, 1.058, 1.246, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2891 | 624.65 | 613.74 | 624.65 | 624.45 | -0.19 |
+| 0.43521 | 325.97 | 321.90 | 325.97 | 325.68 | -0.29 |
+| 0.83862 | 480.43 | 472.19 | 480.43 | 480.09 | -0.34 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 77.8 | 55.8 | 77.8 | 127.8 | -50.0 |
+| 0.5 | 145.8 | 125.7 | 145.8 | 627.0 | -481.2 |
+| 1.5 | 134.9 | 97.6 | 134.9 | 1877.0 | -1742.1 |
+
+Measured axes: CLK high D=1 11 points; CLK high D=0 10 points. Written axis: 14 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03814, 0.05944, 0.1034, 0.1544, 0.2149, 0.2887, 0.3787, 0.5, 0.6473, 0.8055, 0.9917, 1.205, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2881 | 143.89 | 109.67 | 143.89 | 143.41 | -0.48 |
+| 0.017955 | 77.85 | 56.39 | 77.85 | 77.86 | +0.01 |
+| 0.020048 | 77.82 | 56.61 | 77.82 | 77.87 | +0.05 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.6 | 208.6 | 329.9 | -121.4 |
+| 0.5 | 430.6 | 454.6 | 454.6 | 627.0 | -172.4 |
+| 1.5 | 835.1 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.02568, 0.048, 0.09571, 0.1712, 0.3053, 0.398, 0.5, 0.6096, 0.7197, 0.8427, 0.9781, 1.125, 1.284, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4412 | 814.81 | 824.08 | 824.08 | 823.71 | -0.37 |
+| 0.12907 | 202.22 | 261.72 | 261.72 | 262.03 | +0.32 |
+| 0.2878 | 311.13 | 347.70 | 347.70 | 347.14 | -0.56 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_rising of RESET_B against CLK
@@ -258,6 +426,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | +253.3 | -211.7 | -223.4 |
 | 1.5 | 1.5 | +303.9 | -220.3 | -223.4 |
 
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 119.5 | 145.3 | 145.3 | 232.2 | -86.8 |
+| 0.5 | 354.8 | 349.1 | 354.8 | 627.0 | -272.2 |
+| 1.5 | 687.0 | 674.7 | 687.0 | 1877.0 | -1190.0 |
+
+Measured axes: CLK low D=1 9 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03828, 0.06867, 0.09826, 0.1269, 0.1902, 0.264, 0.332, 0.4042, 0.5, 0.6225, 0.7483, 0.8945, 1.061, 1.248, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2891 | 625.15 | 613.92 | 625.15 | 625.06 | -0.09 |
+| 0.43521 | 327.29 | 322.77 | 327.29 | 327.05 | -0.24 |
+| 0.83862 | 481.31 | 472.50 | 481.31 | 480.98 | -0.33 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 82.4 | 61.2 | 82.4 | 127.8 | -45.4 |
+| 0.5 | 168.2 | 150.9 | 168.2 | 627.0 | -458.8 |
+| 1.5 | 202.5 | 164.7 | 202.5 | 1877.0 | -1674.5 |
+
+Measured axes: CLK high D=1 11 points; CLK high D=0 10 points. Written axis: 14 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.044, 0.06931, 0.1193, 0.1941, 0.2807, 0.3757, 0.5, 0.6254, 0.754, 0.9016, 1.066, 1.248, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2881 | 203.21 | 169.26 | 203.21 | 202.97 | -0.24 |
+| 0.017955 | 82.30 | 61.47 | 82.30 | 82.40 | +0.10 |
+| 0.020048 | 82.26 | 61.51 | 82.26 | 82.39 | +0.14 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.6 | 208.6 | 329.9 | -121.4 |
+| 0.5 | 436.2 | 454.6 | 454.6 | 627.0 | -172.4 |
+| 1.5 | 843.5 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.02568, 0.048, 0.09571, 0.1712, 0.3053, 0.398, 0.5, 0.6096, 0.7197, 0.8427, 0.9781, 1.125, 1.284, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4412 | 823.25 | 824.08 | 824.08 | 823.71 | -0.37 |
+| 0.12907 | 202.22 | 261.72 | 261.72 | 262.03 | +0.32 |
+| 0.2878 | 312.39 | 347.70 | 347.70 | 347.14 | -0.56 |
+
 ## Error budget
 
 The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.
@@ -270,3 +494,4 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
 Worst replay error of the written constraint tables: 0.57 ps.
+Worst replay error of the written pulse-width tables: 0.72 ps.

@@ -1,6 +1,6 @@
-# dfrtp_4 at tt: recovery and removal against the kit
+# dfrtp_4 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 48fc8f4 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-20 22:33 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit c297ace from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -70,6 +70,48 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | -81.7 | -247.0 | -270.9 |
 | 1.5 | 1.5 | -675.7 | -263.3 | -270.9 |
 
+#### min_pulse_width (pass-fail)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 89.0 | 117.4 | 117.4 | 210.4 | -93.0 |
+| 0.5 | 347.9 | 342.4 | 347.9 | 833.3 | -485.4 |
+| 1.5 | 657.5 | 646.8 | 657.5 | 2500.0 | -1842.5 |
+
+Measured axes: CLK low D=1 9 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.0342, 0.05399, 0.07382, 0.114, 0.1549, 0.2221, 0.2788, 0.3392, 0.4086, 0.5, 0.6182, 0.7434, 0.8899, 1.058, 1.246, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3021 | 603.07 | 593.16 | 603.07 | 603.03 | -0.04 |
+| 0.47299 | 337.39 | 332.21 | 337.39 | 337.09 | -0.30 |
+| 0.012001 | 89.43 | 117.52 | 117.52 | 117.71 | +0.19 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 108.3 | 90.3 | 108.3 | 197.2 | -88.9 |
+| 0.5 | 158.9 | 126.0 | 158.9 | 833.3 | -674.4 |
+| 1.5 | 135.9 | 74.1 | 135.9 | 2500.0 | -2364.1 |
+
+Measured axes: CLK high D=1 8 points; CLK high D=0 11 points. Written axis: 14 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.04569, 0.07463, 0.1059, 0.1697, 0.2302, 0.3002, 0.3846, 0.5, 0.6454, 0.7978, 0.9766, 1.191, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.43 | 140.03 | 79.88 | 140.03 | 139.58 | -0.45 |
+| 0.1971 | 129.06 | 110.27 | 129.06 | 128.72 | -0.34 |
+| 0.037865 | 107.39 | 87.46 | 107.39 | 107.18 | -0.21 |
+
+RESET_B low pulse (fall_constraint):
+
+Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full.
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_rising of RESET_B against CLK
@@ -131,6 +173,48 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.01 | +264.5 | -262.7 | -270.9 |
 | 1.5 | 0.5 | +282.7 | -247.0 | -270.9 |
 | 1.5 | 1.5 | +327.2 | -263.3 | -270.9 |
+
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 95.3 | 125.1 | 125.1 | 210.4 | -85.4 |
+| 0.5 | 348.6 | 342.7 | 348.6 | 833.3 | -484.8 |
+| 1.5 | 657.6 | 646.9 | 657.6 | 2500.0 | -1842.4 |
+
+Measured axes: CLK low D=1 9 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.03561, 0.05488, 0.0739, 0.1129, 0.1576, 0.2249, 0.2815, 0.3415, 0.41, 0.5, 0.6172, 0.7419, 0.8884, 1.056, 1.245, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3021 | 603.20 | 593.29 | 603.20 | 603.08 | -0.11 |
+| 0.47299 | 338.08 | 332.58 | 338.08 | 337.82 | -0.26 |
+| 0.012001 | 95.43 | 125.05 | 125.05 | 125.22 | +0.17 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 113.7 | 119.3 | 119.3 | 197.2 | -77.9 |
+| 0.5 | 172.9 | 143.7 | 172.9 | 833.3 | -660.4 |
+| 1.5 | 186.1 | 121.9 | 186.1 | 2500.0 | -2313.9 |
+
+Measured axes: CLK high D=1 8 points; CLK high D=0 11 points. Written axis: 15 points, linear reading within 0.50 ps of the largest state's fit: 0.01, 0.04224, 0.0775, 0.1086, 0.1492, 0.2291, 0.3035, 0.3887, 0.5, 0.6277, 0.7541, 0.8956, 1.056, 1.24, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.43 | 188.13 | 125.91 | 188.13 | 187.69 | -0.44 |
+| 0.1971 | 131.90 | 120.49 | 131.90 | 131.59 | -0.31 |
+| 0.037865 | 112.46 | 117.07 | 117.07 | 116.95 | -0.12 |
+
+RESET_B low pulse (fall_constraint):
+
+Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full.
 
 ## hdll (sky130_fd_sc_hdll__dfrtp_4)
 
@@ -196,6 +280,48 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | -40.1 | -216.5 | -245.9 |
 | 1.5 | 1.5 | -514.8 | -226.4 | -245.9 |
 
+#### min_pulse_width (pass-fail)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 105.4 | 134.4 | 134.4 | 233.3 | -98.9 |
+| 0.5 | 353.5 | 348.5 | 353.5 | 627.0 | -273.5 |
+| 1.5 | 686.6 | 674.8 | 686.6 | 1877.0 | -1190.4 |
+
+Measured axes: CLK low D=1 8 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03717, 0.06495, 0.09448, 0.1262, 0.1929, 0.2633, 0.3317, 0.4039, 0.5, 0.6246, 0.7548, 0.9032, 1.069, 1.253, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4305 | 666.45 | 654.98 | 666.45 | 666.18 | -0.26 |
+| 0.022839 | 107.57 | 134.83 | 134.83 | 135.39 | +0.57 |
+| 0.48012 | 345.20 | 340.50 | 345.20 | 344.94 | -0.26 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 112.6 | 103.0 | 112.6 | 158.6 | -46.0 |
+| 0.5 | 153.2 | 131.2 | 153.2 | 627.0 | -473.8 |
+| 1.5 | 145.0 | 101.2 | 145.0 | 1877.0 | -1732.0 |
+
+Measured axes: CLK high D=1 9 points; CLK high D=0 10 points. Written axis: 12 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.06581, 0.1089, 0.1558, 0.2753, 0.37, 0.5, 0.6477, 0.8018, 0.9815, 1.195, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4304 | 148.06 | 105.44 | 148.06 | 147.62 | -0.44 |
+| 0.38746 | 145.44 | 126.79 | 145.44 | 145.22 | -0.22 |
+| 0.40387 | 146.79 | 127.62 | 146.79 | 146.39 | -0.40 |
+
+RESET_B low pulse (fall_constraint):
+
+Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full.
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_rising of RESET_B against CLK
@@ -258,6 +384,48 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | +248.2 | -216.5 | -245.9 |
 | 1.5 | 1.5 | +286.3 | -226.4 | -245.9 |
 
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 113.9 | 142.1 | 142.1 | 233.3 | -91.2 |
+| 0.5 | 354.5 | 349.1 | 354.5 | 627.0 | -272.5 |
+| 1.5 | 687.0 | 674.9 | 687.0 | 1877.0 | -1190.0 |
+
+Measured axes: CLK low D=1 8 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.0374, 0.06693, 0.09685, 0.1264, 0.1908, 0.2627, 0.3321, 0.4043, 0.5, 0.6239, 0.7537, 0.902, 1.068, 1.252, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4305 | 666.82 | 655.11 | 666.82 | 666.59 | -0.23 |
+| 0.022839 | 114.62 | 142.17 | 142.17 | 142.71 | +0.54 |
+| 0.48012 | 346.27 | 341.06 | 346.27 | 346.04 | -0.23 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 119.6 | 134.4 | 134.4 | 158.6 | -24.2 |
+| 0.5 | 163.9 | 146.0 | 163.9 | 627.0 | -463.1 |
+| 1.5 | 194.3 | 149.4 | 194.3 | 1877.0 | -1682.7 |
+
+Measured axes: CLK high D=1 9 points; CLK high D=0 10 points. Written axis: 14 points, linear reading within 0.47 ps of the largest state's fit: 0.01, 0.05247, 0.0956, 0.1275, 0.1628, 0.2766, 0.3756, 0.5, 0.6355, 0.7662, 0.9095, 1.069, 1.249, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4304 | 194.95 | 151.71 | 194.95 | 194.59 | -0.36 |
+| 0.38746 | 151.80 | 138.88 | 151.80 | 151.81 | +0.01 |
+| 0.40387 | 153.72 | 140.08 | 153.72 | 153.58 | -0.14 |
+
+RESET_B low pulse (fall_constraint):
+
+Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full.
+
 ## Error budget
 
 The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.
@@ -270,3 +438,4 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
 Worst replay error of the written constraint tables: 0.58 ps.
+Worst replay error of the written pulse-width tables: 0.57 ps.

@@ -1,6 +1,6 @@
-# dlrtp_1 at tt: recovery and removal against the kit
+# dlrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 48fc8f4 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-20 22:33 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit c297ace from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -70,6 +70,44 @@ Each constraint offset beside the clock-to-Q offset at the same GATE transition 
 | 1.5 | 0.5 | +5.4 | -30.1 | -192.1 |
 | 1.5 | 1.5 | -2.6 | -17.2 | -192.1 |
 
+#### min_pulse_width (pass-fail)
+
+GATE high pulse (rise_constraint):
+
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 127.8 | 47.1 | 127.8 | 181.9 | -54.0 |
+| 0.5 | 153.4 | 96.1 | 153.4 | 833.3 | -679.9 |
+| 1.5 | 125.3 | 28.0 | 125.3 | 2500.0 | -2374.7 |
+
+Measured axes: GATE high D=1 9 points; GATE high D=0 10 points. Written axis: 12 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.07929, 0.1224, 0.1751, 0.2869, 0.3792, 0.5, 0.6445, 0.7963, 0.9749, 1.189, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4259 | 130.01 | 35.14 | 130.01 | 129.49 | -0.52 |
+| 1.0509 | 149.22 | 67.42 | 149.22 | 148.70 | -0.52 |
+| 0.04067 | 125.05 | 55.54 | 125.05 | 125.56 | +0.51 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 72.6 | 58.9 | 72.6 | 109.4 | -36.8 |
+| 0.5 | 354.4 | 337.3 | 354.4 | 833.3 | -478.9 |
+| 1.5 | 685.1 | 665.6 | 685.1 | 2500.0 | -1814.9 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.0268, 0.05935, 0.1065, 0.1416, 0.1865, 0.2434, 0.3118, 0.3929, 0.5, 0.6195, 0.7463, 0.8937, 1.061, 1.248, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2997 | 626.26 | 606.66 | 626.26 | 626.22 | -0.04 |
+| 0.067401 | 116.86 | 107.21 | 116.86 | 116.71 | -0.16 |
+| 0.035998 | 90.43 | 79.14 | 90.43 | 90.93 | +0.49 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_falling of RESET_B against GATE
@@ -131,6 +169,44 @@ Each constraint offset beside the clock-to-Q offset at the same GATE transition 
 | 1.5 | 0.01 | +54.5 | -45.4 | -192.1 |
 | 1.5 | 0.5 | +23.6 | -29.3 | -192.1 |
 | 1.5 | 1.5 | +14.1 | -15.9 | -192.1 |
+
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+GATE high pulse (rise_constraint):
+
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 132.3 | 54.3 | 132.3 | 181.9 | -49.6 |
+| 0.5 | 168.5 | 118.1 | 168.5 | 833.3 | -664.8 |
+| 1.5 | 188.3 | 80.6 | 188.3 | 2500.0 | -2311.7 |
+
+Measured axes: GATE high D=1 9 points; GATE high D=0 10 points. Written axis: 12 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.07195, 0.1157, 0.1638, 0.2372, 0.371, 0.5, 0.6502, 0.8064, 0.9872, 1.2, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4259 | 189.61 | 85.66 | 189.61 | 189.06 | -0.55 |
+| 1.0509 | 191.17 | 107.31 | 191.17 | 190.61 | -0.56 |
+| 0.04067 | 129.19 | 58.69 | 129.19 | 129.70 | +0.51 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 72.6 | 58.9 | 72.6 | 109.4 | -36.8 |
+| 0.5 | 354.4 | 347.4 | 354.4 | 833.3 | -478.9 |
+| 1.5 | 685.1 | 665.6 | 685.1 | 2500.0 | -1814.9 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.0268, 0.05935, 0.1065, 0.1416, 0.1865, 0.2434, 0.3118, 0.3929, 0.5, 0.6195, 0.7463, 0.8937, 1.061, 1.248, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.2997 | 626.26 | 608.58 | 626.26 | 626.22 | -0.04 |
+| 0.067401 | 116.86 | 110.15 | 116.86 | 116.71 | -0.16 |
+| 0.035998 | 90.43 | 79.14 | 90.43 | 90.93 | +0.49 |
 
 ## hdll (sky130_fd_sc_hdll__dlrtp_1)
 
@@ -196,6 +272,44 @@ Each constraint offset beside the clock-to-Q offset at the same GATE transition 
 | 1.5 | 0.75 | +0.9 | -24.4 | -166.6 |
 | 1.5 | 1.5 | -5.7 | -16.7 | -166.6 |
 
+#### min_pulse_width (pass-fail)
+
+GATE high pulse (rise_constraint):
+
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 141.1 | 49.4 | 141.1 | 103.6 | +37.5 |
+| 0.75 | 154.7 | 97.2 | 154.7 | 939.5 | -784.8 |
+| 1.5 | 133.8 | 54.1 | 133.8 | 1877.0 | -1743.2 |
+
+Measured axes: GATE high D=1 9 points; GATE high D=0 9 points. Written axis: 12 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.09134, 0.1515, 0.2119, 0.2916, 0.4482, 0.5758, 0.75, 0.9085, 1.067, 1.247, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4541 | 136.07 | 57.47 | 136.07 | 135.85 | -0.22 |
+| 0.031773 | 139.58 | 51.47 | 139.58 | 139.21 | -0.38 |
+| 1.3198 | 142.18 | 67.23 | 142.18 | 141.85 | -0.33 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 80.9 | 64.6 | 80.9 | 120.1 | -39.2 |
+| 0.75 | 446.4 | 424.7 | 446.4 | 939.5 | -493.1 |
+| 1.5 | 687.8 | 661.1 | 687.8 | 1877.0 | -1189.2 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 15 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03203, 0.06337, 0.1269, 0.1763, 0.2331, 0.3013, 0.3839, 0.4823, 0.5971, 0.75, 0.9065, 1.068, 1.251, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3092 | 630.90 | 605.21 | 630.90 | 630.58 | -0.32 |
+| 0.15392 | 173.43 | 161.22 | 173.43 | 172.97 | -0.46 |
+| 0.010448 | 81.12 | 64.80 | 81.12 | 81.16 | +0.04 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_falling of RESET_B against GATE
@@ -258,6 +372,44 @@ Each constraint offset beside the clock-to-Q offset at the same GATE transition 
 | 1.5 | 0.75 | +20.2 | -24.1 | -166.6 |
 | 1.5 | 1.5 | +12.1 | -16.2 | -166.6 |
 
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+GATE high pulse (rise_constraint):
+
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 147.5 | 57.4 | 147.5 | 103.6 | +43.8 |
+| 0.75 | 175.4 | 128.6 | 175.4 | 939.5 | -764.1 |
+| 1.5 | 187.6 | 109.7 | 187.6 | 1877.0 | -1689.4 |
+
+Measured axes: GATE high D=1 9 points; GATE high D=0 9 points. Written axis: 12 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.08528, 0.1463, 0.2038, 0.2674, 0.4173, 0.5685, 0.75, 0.911, 1.071, 1.251, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4541 | 187.85 | 111.79 | 187.85 | 187.64 | -0.22 |
+| 0.031773 | 145.71 | 57.37 | 145.71 | 145.36 | -0.34 |
+| 1.3198 | 188.06 | 117.57 | 188.06 | 187.72 | -0.34 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 80.9 | 64.6 | 80.9 | 120.1 | -39.2 |
+| 0.75 | 446.4 | 440.5 | 446.4 | 939.5 | -493.1 |
+| 1.5 | 687.8 | 672.8 | 687.8 | 1877.0 | -1189.2 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 15 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03203, 0.06337, 0.1269, 0.1763, 0.2331, 0.3013, 0.3839, 0.4823, 0.5971, 0.75, 0.9065, 1.068, 1.251, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3092 | 630.90 | 618.17 | 630.90 | 630.58 | -0.32 |
+| 0.15392 | 173.43 | 170.09 | 173.43 | 172.97 | -0.46 |
+| 0.010448 | 81.12 | 64.80 | 81.12 | 81.16 | +0.04 |
+
 ## Error budget
 
 The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.
@@ -270,3 +422,4 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
 Worst replay error of the written constraint tables: 0.50 ps.
+Worst replay error of the written pulse-width tables: 0.56 ps.

@@ -1,6 +1,6 @@
-# sdfrtp_1 at tt: recovery and removal against the kit
+# sdfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit e88a40d from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 01:28 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit c297ace from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
 
@@ -74,6 +74,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | -107.3 | -193.4 | -203.0 |
 | 1.5 | 1.5 | -580.2 | -209.4 | -203.0 |
 
+#### min_pulse_width (pass-fail)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 90.5 | 138.0 | 104.1 | 138.0 | 138.0 | 267.6 | -129.6 |
+| 0.5 | 341.2 | 333.5 | 349.8 | 333.6 | 349.8 | 833.3 | -483.5 |
+| 1.5 | 658.0 | 635.1 | 670.0 | 635.1 | 670.0 | 2500.0 | -1830.0 |
+
+Measured axes: CLK low D=1 11 points; CLK low D=0 8 points; CLK low SCE=1 SCD=1 12 points; CLK low SCE=1 SCD=0 10 points. Written axis: 19 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.0314, 0.05004, 0.07071, 0.09113, 0.1264, 0.1816, 0.2011, 0.2228, 0.2813, 0.3403, 0.4087, 0.5, 0.6175, 0.7408, 0.8834, 1.049, 1.24, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4234 | 636.42 | 614.07 | 648.15 | 614.10 | 648.15 | 647.84 | -0.31 |
+| 0.042021 | 101.75 | 140.30 | 111.03 | 140.34 | 140.34 | 140.49 | +0.15 |
+| 0.02083 | 92.24 | 137.92 | 104.97 | 137.91 | 137.92 | 138.32 | +0.40 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 71.3 | 41.7 | 71.3 | 41.7 | 71.3 | 139.0 | -67.7 |
+| 0.5 | 125.6 | 95.3 | 125.6 | 95.3 | 125.6 | 833.3 | -707.7 |
+| 1.5 | 69.0 | 16.0 | 69.0 | 16.0 | 69.0 | 2500.0 | -2431.0 |
+
+Measured axes: CLK high D=1 9 points; CLK high D=0 11 points; CLK high SCE=1 SCD=1 9 points; CLK high SCE=1 SCD=0 11 points. Written axis: 17 points, linear reading within 0.47 ps of the largest state's fit: 0.01, 0.01905, 0.02659, 0.04379, 0.07071, 0.1203, 0.1689, 0.2277, 0.298, 0.3832, 0.5, 0.6121, 0.7226, 0.866, 1.047, 1.231, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4545 | 73.07 | 20.94 | 73.13 | 20.94 | 73.13 | 72.81 | -0.32 |
+| 0.58856 | 125.25 | 92.37 | 125.25 | 92.37 | 125.25 | 125.11 | -0.14 |
+| 0.03316 | 71.64 | 51.03 | 71.64 | 51.03 | 71.64 | 71.96 | +0.32 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 117.8 | 186.2 | 186.2 | 178.6 | +7.7 |
+| 0.5 | 463.8 | 489.6 | 489.6 | 833.3 | -343.8 |
+| 1.5 | 885.9 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02728, 0.05403, 0.1108, 0.1946, 0.2598, 0.3274, 0.4029, 0.5, 0.609, 0.7185, 0.8408, 0.9757, 1.123, 1.282, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3325 | 824.41 | 851.52 | 851.52 | 851.62 | +0.10 |
+| 0.021157 | 124.71 | 190.83 | 190.83 | 191.24 | +0.41 |
+| 0.013604 | 119.87 | 187.45 | 187.45 | 187.85 | +0.40 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_rising of RESET_B against CLK
@@ -139,6 +195,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.01 | +224.2 | -208.2 | -203.0 |
 | 1.5 | 0.5 | +238.2 | -193.4 | -203.0 |
 | 1.5 | 1.5 | +302.4 | -209.4 | -203.0 |
+
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 104.4 | 154.0 | 125.2 | 154.1 | 154.1 | 267.6 | -113.5 |
+| 0.5 | 342.2 | 335.2 | 351.2 | 335.2 | 351.2 | 833.3 | -482.1 |
+| 1.5 | 658.3 | 635.3 | 670.3 | 635.3 | 670.3 | 2500.0 | -1829.7 |
+
+Measured axes: CLK low D=1 11 points; CLK low D=0 8 points; CLK low SCE=1 SCD=1 12 points; CLK low SCE=1 SCD=0 10 points. Written axis: 17 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.0361, 0.05282, 0.07071, 0.09776, 0.1192, 0.1656, 0.201, 0.2419, 0.3144, 0.3934, 0.5, 0.6412, 0.7955, 0.9745, 1.194, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4234 | 636.74 | 614.38 | 648.59 | 614.35 | 648.59 | 648.16 | -0.43 |
+| 0.042021 | 108.42 | 154.43 | 126.55 | 154.51 | 154.51 | 154.56 | +0.05 |
+| 0.02083 | 104.38 | 153.66 | 125.16 | 153.71 | 153.71 | 154.01 | +0.30 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 75.3 | 50.7 | 75.3 | 50.7 | 75.3 | 139.0 | -63.7 |
+| 0.5 | 150.2 | 120.5 | 150.2 | 120.5 | 150.2 | 833.3 | -683.1 |
+| 1.5 | 136.4 | 74.0 | 136.5 | 74.0 | 136.5 | 2500.0 | -2363.5 |
+
+Measured axes: CLK high D=1 9 points; CLK high D=0 11 points; CLK high SCE=1 SCD=1 9 points; CLK high SCE=1 SCD=0 11 points. Written axis: 17 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.02585, 0.03832, 0.05466, 0.1113, 0.164, 0.2324, 0.3146, 0.399, 0.5, 0.6117, 0.7223, 0.866, 1.011, 1.17, 1.322, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4545 | 138.90 | 77.64 | 138.97 | 77.64 | 138.97 | 138.80 | -0.17 |
+| 0.58856 | 154.55 | 121.11 | 154.54 | 121.11 | 154.55 | 154.40 | -0.15 |
+| 0.03316 | 75.07 | 55.20 | 75.08 | 55.20 | 75.08 | 75.19 | +0.10 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 117.8 | 186.2 | 186.2 | 178.6 | +7.7 |
+| 0.5 | 471.2 | 489.6 | 489.6 | 833.3 | -343.8 |
+| 1.5 | 895.9 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02728, 0.05403, 0.1108, 0.1946, 0.2598, 0.3274, 0.4029, 0.5, 0.609, 0.7185, 0.8408, 0.9757, 1.123, 1.282, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.3325 | 834.38 | 851.52 | 851.52 | 851.62 | +0.10 |
+| 0.021157 | 124.71 | 190.83 | 190.83 | 191.24 | +0.41 |
+| 0.013604 | 119.87 | 187.45 | 187.45 | 187.85 | +0.40 |
 
 ## hdll (sky130_fd_sc_hdll__sdfrtp_1)
 
@@ -208,6 +320,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | -73.4 | -166.1 | -182.2 |
 | 1.5 | 1.5 | -462.6 | -174.3 | -182.2 |
 
+#### min_pulse_width (pass-fail)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 104.0 | 161.7 | 120.7 | 161.5 | 161.7 | 289.3 | -127.6 |
+| 0.5 | 337.9 | 337.8 | 345.8 | 337.7 | 345.8 | 627.0 | -281.2 |
+| 1.5 | 659.0 | 638.1 | 669.9 | 638.1 | 669.9 | 1877.0 | -1207.1 |
+
+Measured axes: CLK low D=1 8 points; CLK low D=0 11 points; CLK low SCE=1 SCD=1 10 points; CLK low SCE=1 SCD=0 11 points. Written axis: 17 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03857, 0.07007, 0.1048, 0.1391, 0.1931, 0.2451, 0.2909, 0.349, 0.4188, 0.5, 0.6212, 0.7492, 0.897, 1.064, 1.25, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4389 | 641.85 | 621.53 | 652.57 | 621.49 | 652.57 | 652.31 | -0.26 |
+| 0.066577 | 119.37 | 166.14 | 130.23 | 165.84 | 166.14 | 166.25 | +0.11 |
+| 0.048302 | 111.27 | 163.40 | 124.89 | 163.14 | 163.40 | 163.66 | +0.26 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 76.8 | 45.3 | 76.8 | 45.3 | 76.8 | 106.9 | -30.1 |
+| 0.5 | 126.3 | 102.8 | 126.3 | 102.8 | 126.3 | 627.0 | -500.7 |
+| 1.5 | 95.5 | 54.1 | 95.6 | 54.1 | 95.6 | 1877.0 | -1781.4 |
+
+Measured axes: CLK high D=1 8 points; CLK high D=0 9 points; CLK high SCE=1 SCD=1 8 points; CLK high SCE=1 SCD=0 9 points. Written axis: 15 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.04545, 0.07071, 0.09151, 0.1624, 0.2241, 0.2967, 0.3952, 0.5, 0.6128, 0.7233, 0.866, 1.049, 1.234, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.2985 | 107.80 | 69.38 | 107.85 | 69.38 | 107.85 | 107.32 | -0.53 |
+| 0.067644 | 78.67 | 62.68 | 78.67 | 62.68 | 78.67 | 78.94 | +0.27 |
+| 0.43099 | 123.80 | 101.96 | 123.80 | 101.96 | 123.80 | 123.49 | -0.31 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.1 | 208.1 | 329.9 | -121.8 |
+| 0.5 | 430.5 | 454.4 | 454.4 | 627.0 | -172.6 |
+| 1.5 | 835.1 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.0257, 0.04798, 0.09504, 0.1707, 0.3051, 0.3979, 0.5, 0.6097, 0.72, 0.843, 0.9783, 1.125, 1.284, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4468 | 816.71 | 825.91 | 825.91 | 825.62 | -0.29 |
+| 0.011842 | 130.35 | 208.40 | 208.40 | 208.61 | +0.21 |
+| 0.014107 | 131.25 | 208.80 | 208.80 | 209.19 | +0.39 |
+
 ### clock-to-Q pushout, fraction 0.10
 
 #### recovery_rising of RESET_B against CLK
@@ -274,6 +442,62 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | 1.5 | 0.5 | +209.0 | -166.1 | -182.2 |
 | 1.5 | 1.5 | +258.1 | -174.3 | -182.2 |
 
+#### min_pulse_width (clock-to-Q pushout, fraction 0.10)
+
+CLK low pulse (fall_constraint):
+
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 120.1 | 179.8 | 144.5 | 179.6 | 179.8 | 289.3 | -109.5 |
+| 0.5 | 339.3 | 340.9 | 347.7 | 340.9 | 347.7 | 627.0 | -279.3 |
+| 1.5 | 659.7 | 638.5 | 670.6 | 638.6 | 670.6 | 1877.0 | -1206.4 |
+
+Measured axes: CLK low D=1 8 points; CLK low D=0 11 points; CLK low SCE=1 SCD=1 10 points; CLK low SCE=1 SCD=0 11 points. Written axis: 16 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.04501, 0.07715, 0.1115, 0.1447, 0.1898, 0.2967, 0.3845, 0.4392, 0.5, 0.6217, 0.7501, 0.8982, 1.065, 1.251, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4389 | 642.54 | 622.09 | 653.44 | 622.05 | 653.44 | 653.15 | -0.29 |
+| 0.066577 | 126.38 | 181.73 | 147.46 | 181.49 | 181.73 | 182.13 | +0.40 |
+| 0.048302 | 121.93 | 180.14 | 145.64 | 179.91 | 180.14 | 180.21 | +0.07 |
+
+CLK high pulse (rise_constraint):
+
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 81.9 | 55.6 | 81.8 | 55.6 | 81.9 | 106.9 | -25.1 |
+| 0.5 | 146.0 | 125.7 | 146.0 | 125.7 | 146.0 | 627.0 | -481.0 |
+| 1.5 | 158.8 | 112.6 | 158.8 | 112.6 | 158.8 | 1877.0 | -1718.2 |
+
+Measured axes: CLK high D=1 8 points; CLK high D=0 9 points; CLK high SCE=1 SCD=1 8 points; CLK high SCE=1 SCD=0 9 points. Written axis: 15 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.04532, 0.07071, 0.07792, 0.1471, 0.2264, 0.3046, 0.3905, 0.5, 0.6237, 0.7478, 0.8883, 1.049, 1.235, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.2985 | 163.33 | 121.60 | 163.34 | 121.60 | 163.34 | 162.76 | -0.58 |
+| 0.067644 | 82.14 | 66.72 | 82.14 | 66.72 | 82.14 | 82.36 | +0.22 |
+| 0.43099 | 139.86 | 121.72 | 139.85 | 121.73 | 139.86 | 139.42 | -0.44 |
+
+RESET_B low pulse (fall_constraint):
+
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
+|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.1 | 208.1 | 329.9 | -121.8 |
+| 0.5 | 436.2 | 454.4 | 454.4 | 627.0 | -172.6 |
+| 1.5 | 843.5 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.0257, 0.04798, 0.09504, 0.1707, 0.3051, 0.3979, 0.5, 0.6097, 0.72, 0.843, 0.9783, 1.125, 1.284, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
+|---|---|---|---|---|---|
+| 1.4468 | 825.19 | 825.91 | 825.91 | 825.62 | -0.29 |
+| 0.011842 | 130.35 | 208.40 | 208.40 | 208.61 | +0.21 |
+| 0.014107 | 131.25 | 208.80 | 208.80 | 209.19 | +0.39 |
+
 ## Error budget
 
 The 2 ps bound of the replay is spent on four parts. Each is stated as measured for the tables written.
@@ -286,3 +510,4 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
 Worst replay error of the written constraint tables: 0.70 ps.
+Worst replay error of the written pulse-width tables: 0.58 ps.

@@ -1,6 +1,6 @@
 # Sign-off of the committed libraries at tt
 
-Written by `make signoff-report` at commit c297ace from the reports that `signoff run signoff/lirem.toml` left in build/signoff/, one run for each criterion, on the libraries committed in lib/tt/. Only SIGNOFF PASS is signed off.
+Written by `make signoff-report` at commit d7afc34 from the reports that `signoff run signoff/lirem.toml` left in build/signoff/, one run for each criterion, on the libraries committed in lib/tt/. Only SIGNOFF PASS is signed off.
 
 ## pass-fail
 

@@ -238,7 +238,7 @@ class Boundary:
         return 100.0
 
 
-def replay_of(shifts, chosen="passfail"):
+def replay_of(shifts, chosen="passfail", scope="full"):
     from lirem.prove import replay
     library = plan.committed_path("hd", "tt", plan.criterion(chosen))
     if not plan.measured_path(library).exists():
@@ -246,7 +246,7 @@ def replay_of(shifts, chosen="passfail"):
     index, _, values = replay.library_tables(library, "sky130_fd_sc_hd__dfrtp_1")[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
     Boundary.reading, Boundary.shifts = (index, values[0]), shifts
     return replay.replay_pulse("hd", "tt", [plan.criterion(chosen)], "sky130_fd_sc_hd__dfrtp_1", "CLK", False,
-                               Path("build/test_pulse_replay"), make_bench=Boundary)
+                               Path("build/test_pulse_replay"), make_bench=Boundary, scope=scope)
 
 
 def test_replay_of_a_pulse_width_takes_the_widest_state_and_holds_it_to_2_ps():
@@ -305,3 +305,13 @@ def test_the_written_axis_holds_the_kink_where_the_states_cross_and_reads_within
         assert x not in written
         assert abs(np.interp(x, written, truth(written)) - truth([x])[0]) <= 0.6
     assert written[-2] < 1.31 < written[-1]
+
+
+def test_one_point_replay_of_a_pulse_width_checks_2_ps_either_side_of_the_library_in_every_state():
+    # the widest state 1.9 ps above the library passes at +2 ps; 2.1 ps above fails there; every state more than
+    # 2 ps below the library passes at -2 ps, so the library is too wide
+    for shifts, expected in (({"CLK low D=1": 1.9, "CLK low D=0": -3.0}, True), ({"CLK low D=1": -3.0, "CLK low D=0": 2.1}, False),
+                             ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False), ({"CLK low D=1": -1.9, "CLK low D=0": -2.5}, True)):
+        entries = replay_of(shifts, scope="one")
+        print(shifts, [(entry["wider"], entry["narrower"]) for entry in entries])
+        assert len(entries) == 1 and entries[0]["pass"] is expected

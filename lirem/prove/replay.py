@@ -240,8 +240,12 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
     index = judged[0][2]
     points = draw_axis(f"{kit_name} {corner} {cell_name} {record_key}", index, avoid, 1 if scope == "one" else count)
 
-    # each state searched directly from the kit's own netlist, each criterion seeded at its own fit
     path, ports = direct_netlist(kit_name, cell_name, folder)
+    if scope == "one":
+        return entries + check_pulse(header, cell, role, pin, high, judged, points[0], path, ports, folder, record_key, gate,
+                                     make_bench)
+
+    # each state searched directly from the kit's own netlist, each criterion seeded at its own fit
     direct = {chosen.name: {} for chosen, *_ in judged}
     for number, state in enumerate(pulse.states(role)[(pin, high)]):
         fitted = {}
@@ -285,6 +289,48 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
     return entries
 
 
+def check_pulse(header, cell, role, pin, high, judged, point, path, ports, folder, record_key, gate=None, make_bench=None):
+    """CI's one-point replay of a pulse-width table: the library's width holds within PULSE_BOUND_PS when every state
+    passes a pulse that much wider and some state fails one that much narrower, which is the search's verdict on the
+    largest of the states without its figure. Two runs a state and criterion, and a reference under pushout."""
+    from ..measure import pulse
+    from ..measure.search import SearchError
+
+    unit = header.time_unit / 1e-12
+    widths = {chosen.name: float(np.interp(point, index, row)) * unit for chosen, _, index, row, _ in judged}
+    wider = {name: {} for name in widths}
+    narrower = {name: {} for name in widths}
+    for number, state in enumerate(pulse.states(role)[(pin, high)]):
+        bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state)
+        simulator = bench.start(Path(folder) / f"{record_key.replace(':', '_')}_check{number}", gate)
+        try:
+            reference = None
+            for chosen, label, *_ in judged:
+                if chosen.kind == "pushout" and reference is None:
+                    reference = bench.reference(simulator, point, gate)
+                fraction = chosen.fraction if chosen.kind == "pushout" else None
+                for found, width in ((wider, widths[chosen.name] + PULSE_BOUND_PS), (narrower, widths[chosen.name] - PULSE_BOUND_PS)):
+                    run = bench.run(simulator, point, width, gate)
+                    found[chosen.name][state.name] = pulse.passes(state, run, fraction, reference) if fraction else pulse.passes(state, run)
+            simulator.close()
+        except SearchError as error:
+            simulator.kill()
+            raise ReplayError(f"{record_key} {state.name}: {error}") from None
+    entries = []
+    for chosen, label, *_ in judged:
+        holds = all(wider[chosen.name].values()) and not all(narrower[chosen.name].values())
+        verdict = "ok" if holds else "miss"
+        print(f"replay {verdict}: {label} at {point:.5g} ns: library {widths[chosen.name]:.3f} ps; +{PULSE_BOUND_PS:g} ps passes in "
+              + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in wider[chosen.name].items())
+              + f"; -{PULSE_BOUND_PS:g} ps passes in "
+              + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in narrower[chosen.name].items()), flush=True)
+        entries.append({"label": label, "kit": label.split()[0], "corner": label.split()[1], "criterion": chosen.name,
+                        "cell": label.split()[3], "class": "pulse check", "table": record_key, "point": [point],
+                        "library_ps": widths[chosen.name], "bound_ps": PULSE_BOUND_PS, "pass": holds,
+                        "wider": wider[chosen.name], "narrower": narrower[chosen.name]})
+    return entries
+
+
 STEP_CHECK_PS = 0.7
 
 
@@ -306,7 +352,7 @@ def worst(results):
     """{class: worst |error| in ps} over the replayed points."""
     found = {}
     for result in results:
-        if result.get("omitted"):
+        if result.get("omitted") or "error_ps" not in result:
             continue
         found[result["class"]] = max(found.get(result["class"], 0.0), abs(result["error_ps"]))
     return found
@@ -322,6 +368,8 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
 
     if scope not in SCOPES:
         raise ReplayError(f"unknown replay scope {scope!r}: {' or '.join(SCOPES)}")
+    if record and scope != "full":
+        raise ReplayError("only the full replay records its figures beside the libraries")
     only = set(only or ("recovery", "removal", "step", "pulse"))
     unknown = only - {"recovery", "removal", "step", "pulse"}
     if unknown:

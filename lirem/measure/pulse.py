@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import decks, kit, plan, session
 from . import grid
+from .constraint import figures, lowest_load
 from .search import HALF_SWING, STORED_LEVEL, SearchError, rounded
 
 LEAD_PS = 200.0
@@ -323,24 +324,6 @@ class Bench:
         if not passes(self.state, run):
             raise SearchError(f"{self.state.name}: the reference pulse at {transition:g} ns did not pass")
         return run.delay
-
-
-def lowest_load(cell, role):
-    loads = [arc["tables"][name]["index_2"] for arc in cell["arcs"] if arc["pin"] == role.output
-             for name in ("cell_rise", "cell_fall") if name in arc["tables"]]
-    if not loads:
-        raise plan.PlanError(f"{cell['name']}: no delay table of {role.output} gives a load index")
-    return min(min(index) for index in loads)
-
-
-def figures(output, kind, count):
-    found = output.of(kind)
-    if len(found) != 1 or len(found[0]) != count:
-        raise SearchError(f"expected one '{kind}' line of {count} figures from ngspice, got {found}")
-    try:
-        return [float(value) for value in found[0]]
-    except ValueError:
-        raise SearchError(f"garbled '{kind}' line: {' '.join(found[0])}") from None
 
 
 # The search of one width

@@ -11,8 +11,13 @@ ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1
 CELLS ?= $(ALL_CELLS)
 CRITERIA ?= passfail pushout
 FRACTION ?= 0.10
+# The clock's active phase (ns) of the conditioned start's cycle under the forced state
+HIGH_PHASE ?= 1000
+# The starts that make measure and make replay run; a start left out is taken from the committed measurements
+STARTS ?= dc conditioned
 JOBS ?=
-SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
+SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITERIA) --fraction $(FRACTION) --high-phase $(HIGH_PHASE) \
+         --starts $(STARTS) $(if $(JOBS),-j $(JOBS))
 # With FILL=committed the library holds every cell, those not in CELLS taken whole from the committed measurements
 MERGED = $(if $(FILL),$(ALL_CELLS),$(CELLS))
 MERGE_SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(MERGED) --criteria $(CRITERIA) --fraction $(FRACTION)
@@ -25,7 +30,7 @@ SAMPLE_CELLS := dfrtp_1
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
 .PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
-        signoff signoff-report report compare built clean
+        signoff signoff-report report compare phases built clean
 
 venv: $(VENV)/.installed
 
@@ -61,18 +66,18 @@ publish: venv
 	$(LIREM) replay $(SELECT) --scope full --record
 	$(LIREM) report $(SELECT)
 	$(LIREM) compare $(SELECT)
+	$(LIREM) phases $(SELECT)
 
 # Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/ without a replay: the faults' builds
 copy: venv
 	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
 
 # The refined tables of every cell do not fit CI's hour on 2 cores, so CI measures hdll dfrtp_1's constraint, delay
-# and capacitance tables afresh, takes its pulse widths and the other cells from their committed measurements, and
-# models every committed library again. The replay measures the pulse widths afresh.
+# and capacitance tables afresh from both starts and takes its pulse widths and the other cells from their committed
+# measurements; make check models every committed library again. The replay measures the pulse widths afresh.
 SAMPLE_ONLY := recovery removal delay capacitance
 sample:
 	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" ONLY="$(SAMPLE_ONLY)" FILL=committed
-	$(MAKE) remodel
 
 map: venv
 	$(LIREM) map $(SELECT)
@@ -93,12 +98,18 @@ omitted: venv
 report: venv
 	$(LIREM) report $(SELECT)
 
+# reports/high_phase.md: hd dfrtp_1's conditioned boundary at active phases of 5 ns, 1 us and 10 us
+phases: venv
+	$(LIREM) phases $(SELECT)
+
 # reports/kit_comparison.md: own minus kit at the kit's grid points, with histograms of each arc type by kit
 compare: venv
 	$(LIREM) compare $(SELECT)
 
+# The test files run in as many processes as there are cores, each file whole in one of them, because most tests
+# wait on one ngspice process at a time
 test: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $$(nproc) --dist loadfile
 
 signoff:
 	signoff run signoff/lirem.toml -D criterion=passfail
@@ -112,9 +123,14 @@ signoff-report: venv
 built:
 	@for library in $(SAMPLE); do test -f $$library || { echo "make check: $$library is missing: run make lib first"; exit 1; }; done
 
+# Each stage of make check prints its elapsed time; the first failure stops it
+CHECK_STAGES := remodel test map omitted replay-sample replay-one signoff
 check: built
-	$(MAKE) remodel
-	$(MAKE) test map omitted replay-sample replay-one signoff
+	@for stage in $(CHECK_STAGES); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || { echo "check: $$stage FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	    echo "check: $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
 second set of cases was later raised by reading the plan and the specification. Cases found while building are
-reviewed the same way and numbered on. This table keeps each case that held, what was done about it, and the test
+reviewed the same way and numbered on. The PR cases were found by a probe of the cell's state before the measured
+edge, and the RR cases by the review of the two starts that followed it. This table keeps each case that held, what was done about it, and the test
 or run that covers it. A part that is not built yet names its row in
 signoff/pending.
 
@@ -323,3 +324,126 @@ signoff/pending.
      - minor
      - The testbench runs at the library's value +-2 ps, which still catches a factor of 2 or an exchanged edge.
      - tests/test_bench.py
+   * - PR-1
+     - Every deck started the cell from the DC operating point, where the floating stack nodes of hd dfrtp_1's
+       clocked master feedback (a_639_47, a_805_47) sit near 0 V. After one clock cycle under reset they are
+       charged, and the last storing release moves from 171.2 to 118.5 ps after the clock (pass-fail, 0.01 ns, 5 ns
+       phases). The replay, the testbenches and signoff shared the DC start, so every gate passed. The probe's
+       figures for every cell are in the table below.
+     - serious
+     - Every recovery and removal table is measured from two starts, the DC point and a conditioned start (one clock
+       cycle under the asserted pin, the active phase a stated setting of 1 us, the rest 5 ns), each refined on its
+       own, and the library takes the worse at every point. The conditioning is simulated once and given to every
+       transient by ``.ic``.
+     - tests/test_starts.py (the ``.ic`` start against the cycle simulated in every transient, one cell of each kind;
+       the edge 10 ns later; the worse of the two in either order), tests/test_bench.py (the cycle simulated in
+       plain decks), ``make replay-one``, reports/high_phase.md
+   * - PR-2
+     - A separately written pulse testbench that stores the old value with a full clock pulse finds hd dfrtp_1's CLK
+       low pulse (0.05 ns, pushout, D = 0 over 1) 4.2 ps slower in clock-to-Q at the written width, and hdll
+       dfrtp_1's RESET_B low pulse with CLK high about 2 ps wider than written.
+     - serious
+     - Every pulse state is measured from two starts too. The conditioned start puts a clock cycle of the stated
+       phases after the release, so that the old value is stored by a full cycle before the DC start's sequence
+       follows. In a development run (2026-12-21) the first case moved from 133.0 to 134.0 ps and the second from
+       585.8 to 591.3 ps with the 1 us phase.
+     - tests/test_pulse.py (the conditioned sequence), ``make replay-one``
+   * - RR-1
+     - The conditioned boundary keeps creeping with the active phase: hd dfrtp_1 118.55 ps at 5 ns, 117.09 ps at
+       1 us, because X9 keeps charging a_639_47 through its subthreshold tail (1.033, 1.079 and 1.091 V after 5 ns,
+       300 ns and 1 us). A 5 ns cycle would leave a user with a slow clock 1.46 ps worse off than the library.
+     - serious
+     - The active phase is a setting (``HIGH_PHASE``, 1000 ns by default), written in every library's header comment
+       and in every report. ``make phases`` gives hd dfrtp_1's boundary at 5 ns, 1 us and 10 us.
+     - reports/high_phase.md, lib/tt/ (header comments)
+   * - RR-2
+     - hd dlrtp_1: with a 5 ns conditioning cycle the pushout reference's release (5 ns before GATE closes) lands on
+       the cycle's last GATE edge, and release-to-Q reads 196.9 ps against 63.9 ps from the DC start.
+     - serious
+     - The pushout reference of both starts is taken on a session of the DC start, for the constraints and the pulse
+       widths.
+     - tests/test_starts.py (the conditioned bench's reference bench has no ``.ic``)
+   * - RR-3
+     - CI took 63 minutes on 2 cores before the change, and doubling the sample and both replays and adding the start
+       tests would give 87 to 99 minutes.
+     - serious
+     - Under pass-fail one boundary per start gives both tables. CI's one-point replay runs only the start that binds
+       at its point, ``make publish`` both. The start tests compare one cell of each kind, two cells at a time.
+     - the elapsed time of each stage that .ci/run prints
+   * - RR-4
+     - "One cycle under the state's forced and data levels" cannot serve a pulse: a CLK high pulse storing D = 1 over
+       a stored 0 has no forced level, and a RESET_B pulse from a stored 1 would lose the 1 to a cycle under reset.
+     - serious
+     - The conditioned start of a pulse stores the old value with a full clock cycle of the stated phases, the
+       asynchronous pin deasserted. A deck refuses a start whose Q is not the old value, at the end of the
+       conditioning and before the first edge of every transient.
+     - tests/test_starts.py (a start that leaves Q at the wrong value fails), tests/test_pulse.py
+   * - RR-5
+     - signoff powers its trials up at a DC point, so it judges the DC start only, and a conditioned recovery passes
+       there whatever its value.
+     - serious
+     - The separately written testbench simulates the conditioning cycle itself, with no ``.ic``, at one point of
+       every cell kind and kit, and the replay searches both starts. The README says that signoff sees the DC start
+       only.
+     - tests/test_bench.py, ``make replay-one``
+   * - DR-28
+     - The conditioning simulated at ngspice's default reltol (1e-3) gets the floating node wrong at any step that
+       CI can afford: after a 1 us phase a_639_47 ends at 1.424 V at a 100 ps step and 1.0906 V at a 1 ps step, which
+       takes 4 min 12 s of one core.
+     - serious
+     - The conditioning runs at reltol 1e-7 and a 100 ps step, where the node ends within 0.1 mV of 1.0908 V at any
+       step up to 1 ns, in about 2 s of simulation. The ``.ic`` start is held to a cycle of 5 ns phases simulated at
+       the measurement's own 1 ps step in every transient.
+     - tests/test_starts.py (the ``.ic`` start against the cycle simulated in every transient)
+   * - DR-29
+     - The replay drew its points clear of the midpoints between lines of different axes and of the written index's
+       own intervals. With both starts' measured axes and a written kink 0.7% below 1.5 ns (hd dfrtn_1's CLK_N low
+       pulse), no transition of the last interval lay clear, and the whole full replay stopped without recording
+       the tables that had run.
+     - serious
+     - A point keeps clear of every written and measured line and of the midpoints of each measured axis only, by
+       3% in slew or a third of an interval that the written axis holds narrower. A replay that cannot run fails after
+       recording the tables that did.
+     - tests/test_replay.py (the midpoints of one axis only, a narrow last interval, one with no room)
+   * - DR-30
+     - The replays of one hdll cell's tables run at once and each wrote the converted netlist to the same file, so a
+       conditioning that read it back met it half written ("no such subcircuit").
+     - serious
+     - The file is written under a name of the thread's own and renamed, and the conditioning takes the text that
+       was written, not the file.
+     - ``make publish`` (the full replay of every hdll cell)
+
+The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
+after the active edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - From the DC point
+     - After one clock cycle under the forced state
+   * - hd dfrtp_1
+     - 171.2
+     - 118.5 (5 ns phases), 117.1 (1 us high phase)
+   * - hd dfrtp_4
+     - 171.3
+     - 119.3 (1 ns high phase)
+   * - hd sdfrtp_1, SCE = 0
+     - 167.1
+     - 114.8 (1 ns high phase)
+   * - hd dfrtn_1
+     - 231.8
+     - 204.3 (1 ns high phase)
+   * - hd dfstp_2
+     - 64.8
+     - 62.7 (1 ns high phase)
+   * - hd dlrtp_1
+     - 27.2
+     - 26.8 (1 ns high phase)
+   * - hdll dfrtp_1 (converted CDL)
+     - 191.1
+     - 133.7 (5 ns phases)
+
+The cause is the master's feedback, a clocked NAND of a_761_289 and RESET_B (X12, X9, X27, X13), whose stack nodes
+float while CLK is low and RESET_B is asserted. At the next rising edge they share their charge with the master
+node a_543_47, so the master is easier to flip to its reset value and the release must come earlier.

@@ -5,6 +5,7 @@ import json
 import sys
 
 from . import kit, netlist, plan
+from .measure import condition
 
 
 def stage_kit(arguments):
@@ -52,10 +53,10 @@ def stage_kit(arguments):
 def stage_measure(arguments):
     from . import measure
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
-    jobs = plan.jobs(arguments.kits, arguments.corners, arguments.cells, criteria)
+    jobs = plan.jobs(arguments.kits, arguments.corners, arguments.cells, criteria, arguments.starts)
     if arguments.only:
         jobs = [job for job in jobs if job.arc in arguments.only]
-    measure.run_all(jobs, arguments.jobs, arguments.verbose, arguments.start)
+    measure.run_all(jobs, arguments.jobs, arguments.verbose, arguments.start, {"high_phase_ns": arguments.high_phase})
 
 
 def stage_model(arguments):
@@ -111,7 +112,7 @@ def stage_replay(arguments):
     from .prove import replay
     try:
         misses = replay.run(arguments.kits, arguments.corners, arguments.cells, criteria_of(arguments), only=arguments.only,
-                            scope=arguments.scope, record=arguments.record)
+                            scope=arguments.scope, record=arguments.record, starts=arguments.starts)
     except replay.ReplayError as error:
         raise plan.PlanError(f"replay: {error}") from None
     if not arguments.record:
@@ -169,6 +170,11 @@ def stage_compare(arguments):
     compare.write(arguments)
 
 
+def stage_phases(arguments):
+    from .prove import phases
+    phases.write(arguments)
+
+
 def stage_signed(arguments):
     from .prove import signed
     signed.write(criteria_of(arguments))
@@ -181,7 +187,7 @@ def main(argv=None):
     for name, function in (("kit", stage_kit), ("measure", stage_measure), ("model", stage_model),
                            ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map),
                            ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report),
-                           ("compare", stage_compare), ("signoff-report", stage_signed)):
+                           ("compare", stage_compare), ("phases", stage_phases), ("signoff-report", stage_signed)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
         command.add_argument("--kits", nargs="+", default=list(kit.KITS), choices=kit.KITS)
@@ -189,6 +195,8 @@ def main(argv=None):
         command.add_argument("--cells", nargs="+", default=["dfrtp_1"])
         command.add_argument("--criteria", nargs="+", default=["passfail", "pushout"])
         command.add_argument("--fraction", type=float, default=plan.DEFAULT_FRACTION)
+        command.add_argument("--high-phase", type=float, default=condition.HIGH_PHASE_NS, dest="high_phase")
+        command.add_argument("--starts", nargs="+", default=list(plan.STARTS), choices=plan.STARTS)
         command.add_argument("-j", "--jobs", type=int, default=None)
         command.add_argument("--only", nargs="+", default=None)
         command.add_argument("--start", choices=["committed"], default=None)

@@ -136,6 +136,20 @@ def devices(netlist_text):
     return found
 
 
+def internal_nodes(lines):
+    """The nodes of a subcircuit's devices that are not its ports, as ngspice names them (lower case)."""
+    outside = {port.lower() for port in ports(lines)}
+    found = set()
+    for line in lines[1:]:
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields or fields[0][0] not in "XxMm" or len(fields) < 3:
+            continue
+        found.update(node.lower() for node in fields[1:-1] if node.lower() not in outside)
+    if not found:
+        raise NetlistError(f"{ports(lines)}: the subcircuit has no internal node")
+    return sorted(found)
+
+
 def to_microns(value):
     if value is None:
         return None

@@ -121,7 +121,7 @@ class Job:
     cell: str
     arc: str
     criterion: Criterion = None
-    variant: str = None        # sce0 or sce1: a scan flop's constraint measured with SCE low or high
+    variant: str = None        # a constraint's start (dc, conditioned), for a scan flop after its SCE level (sce0-dc)
 
     @property
     def short(self):
@@ -157,29 +157,63 @@ def cells_in(kit_name, shorts):
 
 VARIANTS = {"sce0": 0, "sce1": 1}
 
+# The cell's state before the measured edge: the DC operating point, and the state that a clock cycle under the
+# forced level leaves, whose floating stack nodes hold charge (hd dfrtp_1: a_639_47 at 1.09 V against 0 V)
+STARTS = ("dc", "conditioned")
+
+
+def variant_name(level, start):
+    return f"{level}-{start}" if level else start
+
+
+def level_of(variant):
+    """The SCE level of a variant (sce0 or sce1), or None."""
+    if variant is None:
+        return None
+    parts = variant.split("-")
+    if len(parts) > 2 or parts[-1] not in STARTS or (len(parts) == 2 and parts[0] not in VARIANTS):
+        raise PlanError(f"unknown variant {variant!r}: a start ({', '.join(STARTS)}), after sce0- or sce1- for a scan flop")
+    return parts[0] if len(parts) == 2 else None
+
+
+def start_of(variant):
+    """The start of a variant; a bench given none starts from the DC operating point."""
+    if variant is None:
+        return "dc"
+    level_of(variant)
+    return variant.split("-")[-1]
+
 
 def variants(role):
-    """A scan flop's constraints are measured with SCE low, D carrying the value, and with SCE high, SCD carrying it;
-    the library takes the larger of the two. Any other cell has one setting of its data."""
-    return sorted(VARIANTS) if "SCE" in role.data else [None]
+    """Every state that a constraint is measured in, each its own refined table, the library taking the larger at
+    every point: both starts, and for a scan flop both with SCE low, D carrying the value, and with SCE high, SCD
+    carrying it."""
+    levels = sorted(VARIANTS) if "SCE" in role.data else [None]
+    return [variant_name(level, start) for level in levels for start in STARTS]
 
 
 def constraint_data(role, variant):
     """The static data levels of a constraint deck: the selected input holds the value to be stored and the other
     one its opposite, so that a wrong selection shows as a failure to store."""
-    if variant is None:
+    level = level_of(variant)
+    if level is None:
         if "SCE" in role.data:
             raise PlanError("a scan flop's constraint needs SCE = 0 or SCE = 1 (variant sce0 or sce1)")
         return dict(role.data)
-    if variant not in VARIANTS or "SCE" not in role.data:
+    if "SCE" not in role.data:
         raise PlanError(f"variant {variant!r} applies only to a scan flop, as sce0 or sce1")
     stored, other = role.data["D"], 1 - role.data["D"]
-    if VARIANTS[variant]:
+    if VARIANTS[level]:
         return {"SCE": 1, "SCD": stored, "D": other}
     return {"SCE": 0, "D": stored, "SCD": other}
 
 
-def jobs(kits, corners, shorts, criteria):
+def jobs(kits, corners, shorts, criteria, starts=STARTS):
+    """Every job of the selection; starts narrows the constraint variants measured (the rest are taken from the
+    committed measurements by make model with FILL)."""
+    unknown = set(starts) - set(STARTS)
+    if unknown or not starts:
+        raise PlanError(f"unknown starts {sorted(unknown)}: choose from {', '.join(STARTS)}")
     found = []
     for kit_name in kits:
         for corner in corners:
@@ -190,7 +224,8 @@ def jobs(kits, corners, shorts, criteria):
                     found.append(Job(kit_name, corner, cell, arc))
                 for chosen in criteria:
                     for arc in CONSTRAINT_ARCS:
-                        found += [Job(kit_name, corner, cell, arc, chosen, variant) for variant in kinds]
+                        found += [Job(kit_name, corner, cell, arc, chosen, variant) for variant in kinds
+                                  if start_of(variant) in starts]
                     found.append(Job(kit_name, corner, cell, PULSE_ARC, chosen))
     return found
 

@@ -13,6 +13,7 @@ class StandIn:
     last span ps before the boundary. Slews are read in ns and passed on as ramps of 1000 ps per ns."""
 
     deck = "* stand-in flop\n"
+    initial = None
 
     def __init__(self, cell, boundary, gap=0.0, delay=160.0, slope=0.8, span=40.0, glitch_peak=0.03, limits=None):
         self.role = plan.role(cell)

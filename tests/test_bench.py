@@ -9,19 +9,23 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import pytest
 
-from lirem import kit, netlist
+import bench_common as common
+from bench_common import (CORNER, PHASE, STARTS, WRITTEN, BenchError, Phases, StartsComment, bracketed, committed,
+                          deck_text, port_nodes, pwl, simulate, split)
+from lirem import kit
 from lirem.liberty.table import bilinear
 
 BENCH = Path("tests/cases/constraint_bench.sp")
+INSTANCE = Path("tests/cases/constraint_instance.sp")
 FAULT = Path("tests/faults/exchanged_recovery_removal.patch")
-CORNER = "tt"
-SHORT = "dfrtp_1"
+CRITERIA = ("passfail", "pushout10")
 
-# Unseen points as (CLK transition, RESET_B transition) in ns
+# Unseen points as (clock transition, release transition) in ns
 POINTS = {"hd": (0.03, 0.2), "hdll": (0.3, 0.07)}
 
 MARGIN_PS = 2.0
@@ -34,39 +38,52 @@ HALF = 0.5
 SKEW_TOLERANCE_PS = 0.05
 WORKERS = 2
 
-MEASURES = ("tclk", "trelease", "tq", "qend", "qpeak", "qlow")
-SPICEINIT = "set ngbehavior=hsa\n"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$")
-TROUBLE = re.compile(r"error|failed|abort|too small|singular", re.I)
+# Gear at reltol 1e-6 follows the subthreshold charging of the floating stack nodes over the conditioning cycle at
+# steps up to 10 ns. On hd dfrtp_1, dfstp_2, dfrtn_1 and dlrtp_1 and hdll dfrtp_1 and dlrtp_1 its verdicts agreed
+# with Lirem's 1 ps step decks from 0.1 ps either side of their boundaries (hdll dlrtp_1 pushout removal from 0.2 ps),
+# in about half the time of reltol 1e-7 at steps up to 1 ns.
+RELTOL = 1e-6
+MAX_STEP_NS = 10.0
+PRINT_STEP_NS = 0.01
 
-NODES = {"CLK": "clk", "D": "d", "RESET_B": "reset_b", "Q": "q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+MEASURES = ("tclk", "trelease", "tq", "tlast", "skew", "delay", "back", "qbefore", "qend", "qpeak")
+VERDICT_MEASURES = ("skew", "delay", "back", "qend", "qpeak")
 
 
-class BenchError(Exception):
-    pass
+def state_name(level, start):
+    return f"{level} {start}" if level else start
 
 
-def cell_name(kit_name):
-    return f"{kit.LIBRARY[kit_name]}__{SHORT}"
+# Starts stated by the library
+
+# The pulse widths state their own start in a comment of the same kind, which is not read here.
+CONSTRAINT_STARTS = StartsComment(
+    subject="constraint", owner="its constraints", unknown="the phases of the conditioned start are unknown",
+    sentence="is the worse of the DC operating point and a conditioned start, (?:after )?one clock cycle under the "
+             rf"asserted pin whose active phase lasts {PHASE} ns and whose rest {PHASE} ns"
+             "(?: before the measured sequence)?")
+
+read_phases = partial(common.read_phases, starts=CONSTRAINT_STARTS)
 
 
 # Verdicts
 
-def judge(arc, measured, vdd, fraction=None, reference=None):
-    """True where a run meets the criterion; measured holds the .meas results in volts and seconds."""
-    missing = [name for name in MEASURES if measured.get(name) is None]
+def judge(arc, measured, vdd, fraction=None, reference=None, from_release=False):
+    """True where a run meets the criterion. measured holds the .meas results in volts and seconds: levels on the
+    stored scale (0 forced, VDD stored), the delay to Q's first crossing of half the supply from the clock edge, and
+    back, the time from that crossing to its last. A latch's delay runs from the release."""
+    missing = [name for name in VERDICT_MEASURES if measured.get(name) is None]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
     end = measured["qend"] / vdd
     peak = measured["qpeak"] / vdd
-    low = measured["qlow"] / vdd
     if arc == "recovery":
-        passes = end >= 1 - END_BAND and low >= HALF
+        # the level starts forced, so a first crossing of half that is also the last never fell back
+        passes = end >= 1 - END_BAND and measured["back"] <= 0.0
         if fraction is not None:
             if reference is None:
-                raise BenchError("a pushout verdict needs the reference clock-to-Q")
-            passes = passes and measured["tq"] - measured["tclk"] <= (1 + fraction) * reference
+                raise BenchError("a pushout verdict needs the reference delay")
+            passes = passes and delay_of(measured, from_release) <= (1 + fraction) * reference
         return passes
     if arc == "removal":
         passes = end <= END_BAND and peak < HALF
@@ -76,77 +93,76 @@ def judge(arc, measured, vdd, fraction=None, reference=None):
     raise BenchError(f"unknown arc {arc}")
 
 
+def delay_of(measured, from_release=False):
+    return measured["delay"] - (measured["skew"] if from_release else 0.0)
+
+
 # Kit inputs
 
-@dataclass
-class KitCell:
-    name: str
-    header: dict
-    cell: dict
-    netlist: Path
-    ports: list
+class Role(common.Role):
+    @property
+    def clock_rises(self):
+        """The flop's active edge, the latch's closing edge."""
+        return bool(self.busy) != self.latch
 
     @property
-    def vdd(self):
-        return self.header["operating_conditions"]["voltage"]
+    def levels(self):
+        """{SCE level or None: {data pin: level}}."""
+        stored = 1 - self.forced
+        if self.data == ("D",):
+            return {None: {"D": stored}}
+        # the selected input carries the value to store and the other its opposite
+        return {"sce0": {"SCE": 0, "D": stored, "SCD": 1 - stored}, "sce1": {"SCE": 1, "SCD": stored, "D": 1 - stored}}
+
+
+class KitCell(common.KitCell):
+    @property
+    def active_edge(self):
+        return "rise" if self.role.clock_rises else "fall"
+
+    @property
+    def back_edge(self):
+        return "fall" if self.role.clock_rises else "rise"
 
     def seconds(self, value):
         return value * self.header["time_unit_si"]
 
-    def ramp(self, transition):
-        """Rail-to-rail length in seconds of a rising ramp with this table transition (library units)."""
-        header = self.header
-        span = header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]
-        return self.seconds(transition) * header["slew_derate_from_library"] * 100.0 / span
-
-    def load(self):
-        """Lowest load index of Q's delay tables, in farads."""
-        loads = [table["index_2"] for arc in self.cell["arcs"] if arc["pin"] == "Q"
-                 for name, table in arc["tables"].items() if name in ("cell_rise", "cell_fall")]
-        if not loads:
-            raise BenchError(f"{self.cell['name']}: no delay table of Q in the kit")
-        return min(min(index) for index in loads) * self.header["capacitive_load_unit_si"]
+    def timing_type(self, arc):
+        return f"{arc}_{'rising' if self.role.clock_rises else 'falling'}"
 
     def grid(self):
-        """Index values of the kit's recovery and removal tables."""
+        """Index values of the kit's recovery and removal tables, in library units."""
         first, second = set(), set()
         for arc in self.cell["arcs"]:
-            if arc["pin"] == "RESET_B" and arc["timing_type"] in ("recovery_rising", "removal_rising"):
+            if (arc["pin"] == self.role.pin and arc["related_pin"] == self.role.clock
+                    and arc["timing_type"] in (self.timing_type("recovery"), self.timing_type("removal"))):
                 first.update(arc["tables"]["rise_constraint"]["index_1"])
                 second.update(arc["tables"]["rise_constraint"]["index_2"])
         if not first or not second:
             raise BenchError(f"{self.cell['name']}: the kit has no recovery or removal table")
         return sorted(first), sorted(second)
 
+    def shortest(self, axis):
+        """Smallest kit transition of the clock (0) or the release (1), in ns."""
+        return self.seconds(min(self.grid()[axis])) / 1e-9
 
-def load_kit(kit_name, folder):
-    path = kit.liberty_path(kit_name, CORNER)
-    header = kit.read_header(path)
-    cell = kit.read_cell(kit.read_text(path), cell_name(kit_name))
-    if kit_name == "hd":
-        source = kit.netlist_source("hd")
-        text = kit.read_text(source)
-    else:
-        text = netlist.cell_netlist("hdll", cell_name(kit_name))
-        source = Path(folder) / f"{cell_name(kit_name)}.spice"
-        source.parent.mkdir(parents=True, exist_ok=True)
-        source.write_text(text)
-    ports = netlist.ports(netlist.subckt_lines(text, cell_name(kit_name)))
-    return KitCell(kit_name, header, cell, Path(source).resolve(), ports)
+
+load_kit = partial(common.load_kit, kind=KitCell, role=Role)
 
 
 # Written library
 
-def library_tables(path, kit_name):
-    """{arc: rise_constraint table of RESET_B against CLK, or None where the library leaves the arc out}."""
-    cell = kit.read_cell(Path(path).read_text(), cell_name(kit_name))
+def library_tables(path, kit_cell):
+    """{arc: rise_constraint table of the asynchronous pin against the clock, or None where the library leaves the
+    arc out}."""
+    cell = kit.read_cell(Path(path).read_text(), kit_cell.cell["name"])
     found = {}
     for arc in ("recovery", "removal"):
         tables = [entry["tables"]["rise_constraint"] for entry in cell["arcs"]
-                  if entry["pin"] == "RESET_B" and entry["related_pin"] == "CLK"
-                  and entry["timing_type"] == f"{arc}_rising" and "rise_constraint" in entry["tables"]]
+                  if entry["pin"] == kit_cell.role.pin and entry["related_pin"] == kit_cell.role.clock
+                  and entry["timing_type"] == kit_cell.timing_type(arc) and "rise_constraint" in entry["tables"]]
         if len(tables) > 1:
-            raise BenchError(f"{path}: {len(tables)} {arc}_rising tables")
+            raise BenchError(f"{path}: {len(tables)} {kit_cell.timing_type(arc)} tables")
         found[arc] = tables[0] if tables else None
     return found
 
@@ -162,7 +178,7 @@ def read_point(path, kit_cell, point):
     x, y = (value * 1e-9 / unit for value in point)
     kit_first, kit_second = ([kit_cell.seconds(value) / unit for value in axis] for axis in kit_cell.grid())
     values = {}
-    for arc, table in library_tables(path, kit_cell.name).items():
+    for arc, table in library_tables(path, kit_cell).items():
         if table is None:
             values[arc] = None
             continue
@@ -172,216 +188,428 @@ def read_point(path, kit_cell, point):
     return values
 
 
-# Decks
+# Waveforms
 
-def deck(kit_cell, title, clock_transition, release_transition, skew):
-    """One transient with the release skew seconds after the clock, each at its input threshold; transitions in ns."""
-    header = kit_cell.header
-    vdd = kit_cell.vdd
-    clock_threshold = header["input_threshold_pct_rise"] / 100
-    release_threshold = header["input_threshold_pct_rise"] / 100
-    clock_ramp = kit_cell.ramp(clock_transition * 1e-9 / header["time_unit_si"])
-    release_ramp = kit_cell.ramp(release_transition * 1e-9 / header["time_unit_si"])
-
-    # place the earlier ramp LEAD_NS after zero
-    clock_cross = LEAD_NS * 1e-9 + max(clock_ramp * clock_threshold, release_ramp * release_threshold - skew)
-    clock_start = clock_cross - clock_ramp * clock_threshold
-    release_start = clock_cross + skew - release_ramp * release_threshold
-    window = max(clock_start + clock_ramp, release_start + release_ramp) + TAIL_NS * 1e-9
-
-    ports = []
-    for port in kit_cell.ports:
-        if port not in NODES:
-            raise BenchError(f"{kit_cell.cell['name']}: no node for port {port}")
-        ports.append(NODES[port])
-
-    values = {
-        "title": title, "PDK_ROOT": str(kit.PDK_ROOT), "section": header["model_section"],
-        "netlist": str(kit_cell.netlist), "temperature": f"{header['operating_conditions']['temperature']:g}",
-        "vdd": f"{vdd:g}", "load": f"{kit_cell.load():.6g}",
-        "clock_start": f"{clock_start:.9e}", "clock_end": f"{clock_start + clock_ramp:.9e}",
-        "release_start": f"{release_start:.9e}", "release_end": f"{release_start + release_ramp:.9e}",
-        "ports": " ".join(ports), "cell": kit_cell.cell["name"],
-        "half": f"{HALF * vdd:g}", "blind": f"{2 * vdd:g}",
-        "window": f"{window:.9e}", "marker": f"{window + 1e-12:.9e}", "stop": f"{window + 2e-12:.9e}",
-        "clock_threshold": f"{clock_threshold * vdd:g}", "release_threshold": f"{release_threshold * vdd:g}",
-    }
-    text = string.Template(BENCH.read_text()).substitute(values)
-    if not text.startswith("* "):
-        raise BenchError(f"{BENCH}: a deck starts with its title line")
-    return text
+def cycle(idle, busy, ramps, active, rest, lead):
+    """Points (s, level) of the clock's conditioning cycle and the time it ends: from its idle level through the
+    active edge, active seconds at the level after it, back through the opposite edge, and rest seconds at the
+    idle level. ramps: (to busy, to idle) in seconds."""
+    to_busy, to_idle = ramps
+    points = [(0.0, idle), (lead, idle), (lead + to_busy, busy), (lead + to_busy + active, busy),
+              (lead + to_busy + active + to_idle, idle)]
+    return points, points[-1][0] + rest
 
 
-def simulate(text, folder):
-    """.meas results of one deck, run by ngspice -b in a folder of its own."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    (folder / "bench.log").write_text(done.stdout + done.stderr)
-    # skip the echoed title, which may hold any word
-    trouble = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines()
-               if TROUBLE.search(line) and not line.startswith("Circuit: ")]
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(trouble[:5]) or done.stderr.strip()[-500:]}")
-    measured = {}
-    for line in done.stdout.splitlines():
-        found = RESULT.match(line.strip())
-        if found and found[1] in MEASURES:
-            measured[found[1]] = float(found[2])
-    missing = [name for name in MEASURES if name not in measured]
-    if missing:
-        raise BenchError(f"{folder}: ngspice gave no value for {', '.join(missing)}")
-    return measured
+@dataclass(frozen=True)
+class Stimulus:
+    level: str               # SCE level of a scan flop, else None
+    start: str               # dc or conditioned
+    skew_ps: float           # release minus clock edge, each at its input threshold
+    release_ns: float        # release transition
+
+    @property
+    def state(self):
+        return state_name(self.level, self.start)
 
 
 @dataclass
-class Run:
-    arc: str             # recovery, removal or reference
-    side: str            # early or late against the stated value, or ahead for the reference
-    skew_ps: float
-    release_ns: float
+class Timing:
+    clock: list              # PWL points (s, level) of the clock
+    release: list
+    sequence: float          # time the measured sequence starts
+    first_edge: float        # start of its earlier ramp
 
 
-def run_all(kit_cell, label, clock_ns, runs, folder):
-    """.meas results of every run in the order given, at most WORKERS ngspice sessions at a time."""
-    def one(number):
-        run = runs[number]
-        title = (f"{label} {run.arc} {run.side}: {kit_cell.cell['name']}, CLK {clock_ns:g} ns, RESET_B "
-                 f"{run.release_ns:g} ns, release {run.skew_ps:+.3f} ps after the clock")
-        text = deck(kit_cell, title, clock_ns, run.release_ns, run.skew_ps * 1e-12)
-        return simulate(text, Path(folder) / f"{number}_{run.arc}_{run.side}")
+class Layout:
+    """The clock and release of every instance of one cell: a conditioned instance makes its cycle first, and the
+    measured sequence follows, its clock edge crossing the threshold at a time that every cell of a deck shares."""
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, range(len(runs))))
+    def __init__(self, kit_cell, clock_ns, phases):
+        self.kit_cell = kit_cell
+        active, back = kit_cell.active_edge, kit_cell.back_edge
+        self.idle, self.busy = (0, 1) if kit_cell.role.clock_rises else (1, 0)
+        self.clock_ramp = kit_cell.ramp(clock_ns, active)
+        self.clock_half = self.clock_ramp * kit_cell.crossing(active)
+        fast = kit_cell.shortest(0)
+        self.cycle, end = cycle(self.idle, self.busy, (kit_cell.ramp(fast, active), kit_cell.ramp(fast, back)),
+                                phases.active_ns * 1e-9, phases.rest_ns * 1e-9, LEAD_NS * 1e-9)
+        self.sequence = {"dc": 0.0, "conditioned": end}
+
+    def release_ramp(self, stimulus):
+        return self.kit_cell.ramp(stimulus.release_ns, "rise")
+
+    def earliest(self, stimuli):
+        """The earliest clock threshold time that leaves every instance's earlier ramp LEAD_NS after its sequence
+        starts."""
+        return max(self.sequence[stimulus.start] + LEAD_NS * 1e-9
+                   + max(self.clock_half, self.release_ramp(stimulus) * self.kit_cell.crossing("rise") - stimulus.skew_ps * 1e-12)
+                   for stimulus in stimuli)
+
+    def timing(self, stimulus, edge):
+        clock_start = edge - self.clock_half
+        ramp = self.release_ramp(stimulus)
+        release_start = edge + stimulus.skew_ps * 1e-12 - ramp * self.kit_cell.crossing("rise")
+        if release_start < self.sequence[stimulus.start] or clock_start < self.sequence[stimulus.start]:
+            raise BenchError(f"{stimulus.state}: the measured edges begin before the sequence")
+        clock = (self.cycle if stimulus.start == "conditioned" else [(0.0, self.idle)])
+        clock = clock + [(clock_start, self.idle), (clock_start + self.clock_ramp, self.busy)]
+        release = [(0.0, 0), (release_start, 0), (release_start + ramp, 1)]
+        return Timing(clock, release, self.sequence[stimulus.start], min(clock_start, release_start))
 
 
-def check_library(path, kit_name, criterion, folder, label=None):
-    """{arc: True where the runs 2 ps either side of the stated value give opposite verdicts in the right order}."""
-    kit_cell = load_kit(kit_name, folder)
-    label = label or f"{kit_name} {criterion}"
-    clock_ns, release_ns = POINTS[kit_name]
-    fraction = FRACTIONS[criterion]
-    values = read_point(path, kit_cell, POINTS[kit_name])
+def volts(points, vdd):
+    return [(moment, level * vdd) for moment, level in points]
 
-    # set two runs per arc, and the reference for pushout recovery
-    runs = []
-    for arc, value in values.items():
-        if value is None:
-            print(f"bench {label}: {arc} is left out of {Path(path).name}")
-            continue
-        boundary = -value if arc == "recovery" else value
-        runs += [Run(arc, "early", boundary - MARGIN_PS, release_ns), Run(arc, "late", boundary + MARGIN_PS, release_ns)]
-    if fraction is not None and values["recovery"] is not None:
-        shortest = min(kit_cell.grid()[1]) * kit_cell.header["time_unit_si"] / 1e-9
-        runs.append(Run("reference", "ahead", REFERENCE_SKEW_NS * 1000, shortest))
-    started = time.monotonic()
-    results = run_all(kit_cell, label, clock_ns, runs, folder)
-    print(f"bench {label}: {len(runs)} ngspice runs in {time.monotonic() - started:.1f} s")
 
-    # check the skew that ngspice applied
-    for run, measured in zip(runs, results):
-        applied = (measured["trelease"] - measured["tclk"]) / 1e-12
-        if abs(applied - run.skew_ps) > SKEW_TOLERANCE_PS:
-            raise BenchError(f"{label} {run.arc} {run.side}: skew {applied:+.3f} ps where {run.skew_ps:+.3f} ps was set")
+# Decks
 
-    # take the reference clock-to-Q
-    reference = None
-    for run, measured in zip(runs, results):
-        if run.arc == "reference":
-            if not judge("recovery", measured, kit_cell.vdd):
-                raise BenchError(f"{label}: the reference run did not store D")
-            reference = measured["tq"] - measured["tclk"]
-            print(f"bench {label}: reference clock-to-Q {reference / 1e-12:.2f} ps, RESET_B {run.release_ns:g} ns, "
-                  f"release {run.skew_ps / 1000:+g} ns")
-
-    # judge the two runs of each arc
-    ordered = {}
+def deck(kit_cell, title, clock_ns, stimuli, phases):
+    """One transient with every stimulus as an instance of its own, numbered from 1 in the order given."""
     vdd = kit_cell.vdd
-    for arc, value in values.items():
-        if value is None:
-            continue
-        verdicts = {}
-        for run, measured in zip(runs, results):
-            if run.arc != arc:
+    role = kit_cell.role
+    layout = Layout(kit_cell, clock_ns, phases)
+    edge = layout.earliest(stimuli)
+    timings = [layout.timing(stimulus, edge) for stimulus in stimuli]
+    window = max(max(timing.clock[-1][0], timing.release[-1][0]) for timing in timings) + TAIL_NS * 1e-9
+
+    block = string.Template(INSTANCE.read_text())
+    instances = []
+    for number, (stimulus, timing) in enumerate(zip(stimuli, timings), 1):
+        levels = role.levels[stimulus.level]
+        nodes = {role.clock: f"clk_{number}", role.pin: f"release_{number}", "Q": f"q_{number}"}
+        nodes.update({pin: f"{pin.lower()}_{number}" for pin in levels})
+        label = f"{stimulus.state} start, {role.pin} {stimulus.release_ns:g} ns, release {stimulus.skew_ps:+.3f} ps after {role.clock}"
+        sources = [f"v{pin.lower()}_{number} {pin.lower()}_{number} 0 {level * vdd:g}" for pin, level in sorted(levels.items())]
+        instances.append(block.substitute(
+            number=number, label=label, clock=pwl(volts(timing.clock, vdd)), release=pwl(volts(timing.release, vdd)),
+            data="\n".join(sources), ports=port_nodes(kit_cell, nodes), cell=kit_cell.cell["name"],
+            load=f"{kit_cell.load():.6g}", stored_from=f"q_{number} 0 1" if role.forced == 0 else f"vpwr q_{number} 1",
+            clock_threshold=f"{kit_cell.threshold(kit_cell.active_edge) * vdd:g}", clock_edge=kit_cell.active_edge,
+            release_threshold=f"{kit_cell.threshold('rise') * vdd:g}", sequence=f"{timing.sequence:.12e}",
+            first_edge=f"{timing.first_edge:.12e}", window=f"{window:.12e}"))
+
+    return deck_text(BENCH, kit_cell, title, instances, window, RELTOL, half=f"{HALF * vdd:g}",
+                     marker=f"{window + 1e-12:.12e}", print_step=f"{PRINT_STEP_NS * 1e-9:g}",
+                     max_step=f"{MAX_STEP_NS * 1e-9:g}")
+
+
+# Checks
+
+@dataclass(frozen=True)
+class Run:
+    criterion: str           # passfail or pushout10, or reference
+    arc: str
+    side: str                # safe or unsafe against the stated value, or ahead for the reference
+    stimulus: Stimulus
+
+
+def plan_runs(kit_cell, stated, release_ns):
+    """Runs MARGIN_PS either side of every stated boundary in every state, and one pushout reference a level."""
+    role = kit_cell.role
+    runs = []
+    for criterion, values in stated.items():
+        for arc, value in values.items():
+            if value is None:
                 continue
-            verdicts[run.side] = judge(arc, measured, vdd, fraction, reference)
-            low = measured["qlow"] / vdd
-            print(f"bench {label}: {arc} {run.side} skew {(measured['trelease'] - measured['tclk']) / 1e-12:+.3f} ps: "
-                  f"Q end {measured['qend'] / vdd:.3f}, peak {measured['qpeak'] / vdd:.3f}, "
-                  f"low after rise {'-' if low > 1.5 else f'{low:.3f}'} VDD, "
-                  f"clock-to-Q {(measured['tq'] - measured['tclk']) / 1e-12:.2f} ps: {'pass' if verdicts[run.side] else 'fail'}")
-        if arc == "recovery":
-            ordered[arc] = verdicts["early"] and not verdicts["late"]
-        else:
-            ordered[arc] = verdicts["late"] and not verdicts["early"]
-        print(f"bench {label}: {arc} {value:+.3f} ps at ({clock_ns:g}, {release_ns:g}) ns: "
-              f"{'opposite verdicts in the right order' if ordered[arc] else 'NOT opposite verdicts in the right order'}")
+            boundary = -value if arc == "recovery" else value
+            # recovery stores on the early side of its boundary, removal keeps Q forced on the late side
+            sense = 1 if arc == "recovery" else -1
+            sides = {"safe": boundary - sense * MARGIN_PS, "unsafe": boundary + sense * MARGIN_PS}
+            for level in role.levels:
+                for start in STARTS:
+                    for side, skew in sides.items():
+                        runs.append(Run(criterion, arc, side, Stimulus(level, start, round(skew, 6), release_ns)))
+    if any(FRACTIONS[criterion] is not None and values.get("recovery") is not None for criterion, values in stated.items()):
+        # a latch's delay runs from its release, so its reference keeps the point's release ramp
+        reference_ns = release_ns if role.latch else kit_cell.shortest(1)
+        runs += [Run("reference", "recovery", "ahead", Stimulus(level, "dc", REFERENCE_SKEW_NS * 1000, reference_ns))
+                 for level in role.levels]
+    return runs
+
+
+def check_values(kit_name, short, stated, phases, folder, say=print):
+    """{(criterion, arc): True where every state passes MARGIN_PS on the safe side of the stated value and some state
+    fails MARGIN_PS on the unsafe side}. stated: {criterion: {arc: value in ps, or None}}."""
+    clock_ns, release_ns = POINTS[kit_name]
+    kit_cell = load_kit(kit_name, short, folder)
+    runs = plan_runs(kit_cell, stated, release_ns)
+    if not runs:
+        raise BenchError(f"{kit_name} {short}: nothing to check")
+
+    # one deck a SCE level, one instance a stimulus
+    measured = {}
+    for level in kit_cell.role.levels:
+        stimuli = list(dict.fromkeys(run.stimulus for run in runs if run.stimulus.level == level))
+        title = (f"{kit_cell.cell['name']} recovery and removal at ({clock_ns:g}, {release_ns:g}) ns, {len(stimuli)} instances"
+                 + (f", {level}" if level else ""))
+        where = Path(folder) / (level or "deck")
+        started = time.monotonic()
+        text = deck(kit_cell, title, clock_ns, stimuli, phases)
+        results = split(simulate(text, where), len(stimuli), where, MEASURES)
+        say(f"bench {kit_name} {short}: deck{f' {level}' if level else ''} of {len(stimuli)} instances in "
+            f"{time.monotonic() - started:.1f} s")
+        measured.update(zip(stimuli, results))
+    return judge_cell(kit_cell, stated, runs, measured, say)
+
+
+def judge_cell(kit_cell, stated, runs, measured, say):
+    role = kit_cell.role
+    vdd = kit_cell.vdd
+    label = f"{kit_cell.kit_name} {kit_cell.short}"
+    clock_ns, release_ns = POINTS[kit_cell.kit_name]
+    for criterion, values in stated.items():
+        for arc, value in values.items():
+            if value is None:
+                say(f"bench {label}: {criterion} {arc} is left out of the library")
+
+    # check the skew that ngspice applied and the start that each instance had
+    for stimulus, values in measured.items():
+        applied = values["skew"] / 1e-12
+        if abs(applied - stimulus.skew_ps) > SKEW_TOLERANCE_PS:
+            raise BenchError(f"{label} {stimulus.state}: skew {applied:+.3f} ps where {stimulus.skew_ps:+.3f} ps was set")
+        if values["qbefore"] / vdd > END_BAND:
+            raise BenchError(f"{label} {stimulus.state}: Q reaches {values['qbefore'] / vdd:.3f} of the stored level before "
+                             f"the measured edges, where the start must leave it forced")
+
+    # take the reference delay of each level
+    references = {}
+    origin = "release" if role.latch else "clock"
+    for run in runs:
+        if run.criterion != "reference":
+            continue
+        values = measured[run.stimulus]
+        if not judge("recovery", values, vdd):
+            raise BenchError(f"{label}: the reference run of {run.stimulus.state} did not store the data")
+        references[run.stimulus.level] = delay_of(values, role.latch)
+        say(f"bench {label}: {run.stimulus.state} reference {origin}-to-Q {references[run.stimulus.level] / 1e-12:.2f} ps, "
+            f"{role.pin} {run.stimulus.release_ns:g} ns, release {run.stimulus.skew_ps / 1000:+g} ns")
+
+    # judge every run and each arc's two sides
+    ordered = {}
+    for criterion, values in stated.items():
+        fraction = FRACTIONS[criterion]
+        for arc, value in values.items():
+            if value is None:
+                continue
+            verdicts = {"safe": {}, "unsafe": {}}
+            for run in runs:
+                if (run.criterion, run.arc) != (criterion, arc):
+                    continue
+                result = measured[run.stimulus]
+                reference = references.get(run.stimulus.level) if fraction is not None and arc == "recovery" else None
+                verdict = judge(arc, result, vdd, fraction, reference, role.latch)
+                verdicts[run.side][run.stimulus.state] = verdict
+                stored = result["qend"] / vdd >= 1 - END_BAND
+                say(f"bench {label}: {criterion} {arc} {run.stimulus.state} {run.side} skew {result['skew'] / 1e-12:+.3f} ps: "
+                    f"Q end {result['qend'] / vdd:.3f}, peak {result['qpeak'] / vdd:.3f} of the stored level, "
+                    + ("" if result["back"] <= 0.0 else f"falls back {result['back'] / 1e-12:.2f} ps after crossing half, ")
+                    + f"{origin}-to-Q {f'{delay_of(result, role.latch) / 1e-12:.2f} ps' if stored else '-'}: "
+                    f"{'pass' if verdict else 'fail'}")
+            ordered[(criterion, arc)] = bracketed(verdicts["safe"], verdicts["unsafe"])
+            binding = [state for state, verdict in verdicts["unsafe"].items() if not verdict]
+            failing = [state for state, verdict in verdicts["safe"].items() if not verdict]
+            say(f"bench {label}: {criterion} {arc} {value:+.3f} ps at ({clock_ns:g}, {release_ns:g}) ns: "
+                + ("bracketed" if ordered[(criterion, arc)] else "NOT bracketed")
+                + f", binding start {', '.join(binding) or 'none'}"
+                + (f", fails on the safe side in {', '.join(failing)}" if failing else ""))
     return ordered
 
 
-def committed(kit_name, criterion):
-    path = Path("lib") / CORNER / f"lirem_{kit_name}__{CORNER}__{criterion}.lib"
-    if not path.exists():
-        pytest.fail(f"{path} is missing")
-    return path
+def check_libraries(paths, kit_name, short, folder, say=print):
+    """check_values at the values that the written libraries ({criterion: path}) give at the unseen point, from the
+    start that their header comment states."""
+    phases = {criterion: read_phases(Path(path).read_text(), Path(path).name) for criterion, path in paths.items()}
+    if len(set(phases.values())) != 1:
+        raise BenchError(f"{kit_name}: the libraries state different conditioning phases: {phases}")
+    (stated_phases,) = set(phases.values())
+    say(f"bench {kit_name} {short}: conditioned start with {stated_phases.active_ns:g} ns active, {stated_phases.rest_ns:g} ns at rest")
+    kit_cell = load_kit(kit_name, short, folder)
+    stated = {criterion: read_point(path, kit_cell, POINTS[kit_name]) for criterion, path in paths.items()}
+    return check_values(kit_name, short, stated, stated_phases, folder, say)
 
 
 # Verdict limits on synthetic runs
 
 VDD = 1.8
-STORED = {"tclk": 1.0e-9, "trelease": 1.2e-9, "tq": 1.3e-9, "qend": 1.0 * VDD, "qpeak": 1.0 * VDD, "qlow": 0.95 * VDD}
-FORCED = {"tclk": 1.0e-9, "trelease": 1.2e-9, "tq": 3.0e-9, "qend": 0.0, "qpeak": 0.02 * VDD, "qlow": 2.0 * VDD}
+STORED = {"skew": 0.2e-9, "delay": 0.3e-9, "back": 0.0, "qend": 1.0 * VDD, "qpeak": 1.0 * VDD}
+FORCED = {"skew": 0.2e-9, "delay": 2.0e-9, "back": 0.0, "qend": 0.0, "qpeak": 0.02 * VDD}
 REFERENCE = 0.3e-9
 
 LIMITS = [
-    ("recovery end 0.88", "recovery", STORED, {"qend": 0.88 * VDD}, None, False),
-    ("recovery end 0.92", "recovery", STORED, {"qend": 0.92 * VDD}, None, True),
-    ("recovery falls back to 0.48", "recovery", STORED, {"qlow": 0.48 * VDD}, None, False),
-    ("recovery falls back to 0.52", "recovery", STORED, {"qlow": 0.52 * VDD}, None, True),
-    ("removal end 0.12", "removal", FORCED, {"qend": 0.12 * VDD}, None, False),
-    ("removal end 0.08", "removal", FORCED, {"qend": 0.08 * VDD}, None, True),
-    ("removal peak 0.52", "removal", FORCED, {"qpeak": 0.52 * VDD}, None, False),
-    ("removal peak 0.48", "removal", FORCED, {"qpeak": 0.48 * VDD}, None, True),
-    ("pushout delay ratio 1.11", "recovery", STORED, {"tq": 1.0e-9 + 1.11 * REFERENCE}, 0.10, False),
-    ("pushout delay ratio 1.09", "recovery", STORED, {"tq": 1.0e-9 + 1.09 * REFERENCE}, 0.10, True),
-    ("pushout peak 0.11", "removal", FORCED, {"qpeak": 0.11 * VDD}, 0.10, False),
-    ("pushout peak 0.09", "removal", FORCED, {"qpeak": 0.09 * VDD}, 0.10, True),
+    ("recovery end 0.88", "recovery", STORED, {"qend": 0.88 * VDD}, None, False, False),
+    ("recovery end 0.92", "recovery", STORED, {"qend": 0.92 * VDD}, None, False, True),
+    ("recovery crosses half again 1e-18 s later", "recovery", STORED, {"back": 1e-18}, None, False, False),
+    ("recovery crosses half once", "recovery", STORED, {"back": 0.0}, None, False, True),
+    ("removal end 0.12", "removal", FORCED, {"qend": 0.12 * VDD}, None, False, False),
+    ("removal end 0.08", "removal", FORCED, {"qend": 0.08 * VDD}, None, False, True),
+    ("removal peak 0.52", "removal", FORCED, {"qpeak": 0.52 * VDD}, None, False, False),
+    ("removal peak 0.48", "removal", FORCED, {"qpeak": 0.48 * VDD}, None, False, True),
+    ("pushout delay ratio 1.11", "recovery", STORED, {"delay": 1.11 * REFERENCE}, 0.10, False, False),
+    ("pushout delay ratio 1.09", "recovery", STORED, {"delay": 1.09 * REFERENCE}, 0.10, False, True),
+    ("latch pushout from the release 1.11", "recovery", STORED, {"delay": 0.2e-9 + 1.11 * REFERENCE}, 0.10, True, False),
+    ("latch pushout from the release 1.09", "recovery", STORED, {"delay": 0.2e-9 + 1.09 * REFERENCE}, 0.10, True, True),
+    ("pushout peak 0.11", "removal", FORCED, {"qpeak": 0.11 * VDD}, 0.10, False, False),
+    ("pushout peak 0.09", "removal", FORCED, {"qpeak": 0.09 * VDD}, 0.10, False, True),
 ]
 
 
-@pytest.mark.parametrize("name, arc, base, change, fraction, expected", LIMITS, ids=[case[0] for case in LIMITS])
-def test_verdict_limits(name, arc, base, change, fraction, expected):
-    verdict = judge(arc, {**base, **change}, VDD, fraction, REFERENCE if fraction else None)
+@pytest.mark.parametrize("name, arc, base, change, fraction, latch, expected", LIMITS, ids=[case[0] for case in LIMITS])
+def test_verdict_limits(name, arc, base, change, fraction, latch, expected):
+    verdict = judge(arc, {**base, **change}, VDD, fraction, REFERENCE if fraction else None, latch)
     print(f"{name}: {'pass' if verdict else 'fail'}")
     assert verdict is expected
 
 
 def test_missing_measure_fails():
     measured = dict(STORED)
-    del measured["qlow"]
-    with pytest.raises(BenchError, match="qlow"):
+    del measured["back"]
+    with pytest.raises(BenchError, match="back"):
         judge("recovery", measured, VDD)
 
 
-def test_failed_measure_stops_the_run(tmp_path):
-    with pytest.raises(BenchError, match="failed") as error:
-        simulate(Path("tests/cases/failed_measure.sp").read_text(), tmp_path)
+def test_missing_instance_measure_fails():
+    measured = {f"{name}_{number}": 1.0 for name in MEASURES for number in (1, 2)}
+    del measured["qpeak_2"]
+    with pytest.raises(BenchError, match="qpeak_2"):
+        split(measured, 2, "synthetic", MEASURES)
+
+
+# The starts comment
+
+HEADER = Path("tests/cases/header_starts.lib")
+PLAIN = ("/* starts: every constraint is the worse of the DC operating point and a conditioned start, one clock cycle under the "
+         "asserted pin whose active phase lasts {active} ns and whose rest {rest} ns before the measured sequence */")
+AFTER = ("/* starts: every constraint is the worse of the DC operating point and a conditioned start, after one clock cycle "
+         "under the asserted pin whose active phase lasts {active} ns and whose rest {rest} ns */")
+PULSES = ("/* starts: every pulse width is the worse of the first clock edge after the DC operating point and a conditioned "
+          "start, after one clock cycle whose active phase lasts 20 ns and whose rest 5 ns */")
+
+
+def library_text(comment):
+    return HEADER.read_text().replace("/* starts */", comment)
+
+
+STATED = [
+    ("as specified", PLAIN.format(active="1000", rest="5"), Phases(1000.0, 5.0)),
+    ("after the cycle", AFTER.format(active="1000", rest="5"), Phases(1000.0, 5.0)),
+    ("beside the pulse widths' own", PULSES + "\n" + PLAIN.format(active="2.5e+03", rest="0.5"), Phases(2500.0, 0.5)),
+    ("over two lines", PLAIN.format(active="1000", rest="5").replace(" whose rest", "\n   whose rest"), Phases(1000.0, 5.0)),
+]
+
+
+@pytest.mark.parametrize("name, comment, expected", STATED, ids=[case[0] for case in STATED])
+def test_phases_are_read_from_the_header(name, comment, expected):
+    phases = read_phases(library_text(comment), name)
+    print(f"{name}: {phases}")
+    assert phases == expected
+
+
+GARBLED = [
+    ("absent", ""),
+    ("only the pulse widths' starts", PULSES),
+    ("from the DC operating point alone", "/* starts: every constraint from the DC operating point alone */"),
+    ("phase without a number", PLAIN.format(active="long", rest="5")),
+    ("phase without its unit", PLAIN.format(active="1000", rest="5").replace("5 ns before", "5 before")),
+    ("phase of zero", PLAIN.format(active="0", rest="5")),
+    ("negative rest", PLAIN.format(active="1000", rest="-5")),
+    ("stated twice", PLAIN.format(active="1000", rest="5") + "\n" + PLAIN.format(active="500", rest="5")),
+    ("cut short after a full one",
+     PLAIN.format(active="1000", rest="5") + "\n" + PLAIN.format(active="500", rest="5")[:120]),
+]
+
+
+@pytest.mark.parametrize("name, comment", GARBLED, ids=[case[0] for case in GARBLED])
+def test_a_missing_or_garbled_starts_comment_fails(name, comment):
+    with pytest.raises(BenchError) as error:
+        read_phases(library_text(comment), name)
     print(error.value)
+
+
+def test_a_starts_comment_inside_the_library_group_is_not_read():
+    inside = PLAIN.format(active="1000", rest="5")
+    text = HEADER.read_text().replace("/* starts */", "").replace("    time_unit", f"    {inside}\n    time_unit")
+    with pytest.raises(BenchError, match="states no starts"):
+        read_phases(text, "inside")
+
+
+# The conditioning cycle
+
+def deck_wave(text, name):
+    """PWL points (s, V) of one source of a deck."""
+    found = re.search(rf"^{name} \S+ 0 pwl\(([^)]*)\)", text, re.M)
+    if not found:
+        raise BenchError(f"no source {name} in the deck")
+    numbers = [float(value) for value in found[1].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+CYCLES = [("dfrtp_1", Phases(1000.0, 5.0)), ("dfrtn_1", Phases(1000.0, 5.0)), ("dlrtp_1", Phases(20.0, 2.0))]
+
+
+@pytest.mark.parametrize("short, phases", CYCLES, ids=[short for short, _ in CYCLES])
+def test_the_cycle_runs_before_the_measured_edges(short, phases, tmp_path):
+    kit_cell = load_kit("hd", short, tmp_path)
+    stimuli = [Stimulus(None, "conditioned", 150.0, 0.2), Stimulus(None, "dc", 150.0, 0.2)]
+    text = deck(kit_cell, "cycle", 0.03, stimuli, phases)
+    vdd = kit_cell.vdd
+    conditioned, plain = deck_wave(text, "vclk_1"), deck_wave(text, "vclk_2")
+    idle, busy = (0, vdd) if kit_cell.role.clock_rises else (vdd, 0)
+    print(f"{short}: {kit_cell.role.clock} {[(round(moment / 1e-9, 4), level) for moment, level in conditioned]}")
+    moments = [moment for moment, _ in conditioned]
+    assert all(later > earlier for earlier, later in zip(moments, moments[1:])), "the clock's times must increase"
+    assert [level for _, level in conditioned] == [idle, idle, busy, busy, idle, idle, busy]
+
+    # phases as stated, the measured edges after the rest
+    active = conditioned[3][0] - conditioned[2][0]
+    rest = conditioned[5][0] - conditioned[4][0]
+    assert abs(active - phases.active_ns * 1e-9) < 1e-15, f"active phase {active / 1e-9:.6f} ns"
+    assert phases.rest_ns * 1e-9 <= rest <= (phases.rest_ns + 2 * LEAD_NS) * 1e-9, f"rest {rest / 1e-9:.6f} ns"
+    sequence = float(re.search(r"^\.meas tran tclk_1 .* from=(\S+)", text, re.M)[1])
+    assert abs(sequence - conditioned[4][0] - phases.rest_ns * 1e-9) < 1e-15
+    release = deck_wave(text, "vrelease_1")
+    assert min(conditioned[5][0], release[1][0]) >= sequence + LEAD_NS * 1e-9 - 1e-15
+
+    # the DC start holds its clock idle, and both measured sequences coincide
+    assert plain[:2] == [(0.0, idle), conditioned[5]] and plain[-1] == conditioned[-1]
+    assert release == deck_wave(text, "vrelease_2")
 
 
 # Committed libraries
 
-LIBRARIES = [("hd", "passfail"), ("hdll", "passfail"), ("hd", "pushout10"), ("hdll", "pushout10")]
+def check_committed(kit_name, short, folder):
+    """(verdicts, report lines) of one cell against both committed libraries."""
+    lines = []
+    paths = {criterion: committed(kit_name, criterion) for criterion in CRITERIA}
+    try:
+        return check_libraries(paths, kit_name, short, folder, say=lines.append), lines
+    except Exception as error:
+        error.lines = lines
+        raise
 
 
-@pytest.mark.parametrize("kit_name, criterion", LIBRARIES, ids=[f"{kit_name}-{criterion}" for kit_name, criterion in LIBRARIES])
-def test_bench_brackets_the_written_values(kit_name, criterion, tmp_path):
-    ordered = check_library(committed(kit_name, criterion), kit_name, criterion, tmp_path)
-    if criterion == "passfail":
-        assert set(ordered) == {"recovery", "removal"}, "a pass-fail library must hold recovery and removal"
-    assert ordered, "the library leaves out both arcs"
+@pytest.fixture(scope="module")
+def written_checks(request, tmp_path_factory):
+    """The checks of every selected cell, WORKERS decks at a time, the scan flops first because they run longest."""
+    selected = [(item.callspec.params["kit_name"], item.callspec.params["short"]) for item in request.session.items
+                if getattr(item, "originalname", None) == "test_bench_brackets_the_written_values"]
+    root = tmp_path_factory.mktemp("written")
+    pool = ThreadPoolExecutor(WORKERS)
+    futures = {kind: pool.submit(check_committed, *kind, root / "_".join(kind))
+               for kind in sorted(selected, key=lambda kind: not kind[1].startswith("sdf"))}
+    yield futures
+    pool.shutdown(cancel_futures=True)
+
+
+@pytest.mark.parametrize("kit_name, short", WRITTEN, ids=[f"{kit_name}-{short}" for kit_name, short in WRITTEN])
+def test_bench_brackets_the_written_values(kit_name, short, written_checks):
+    try:
+        ordered, lines = written_checks[(kit_name, short)].result()
+    except Exception as error:
+        print("\n".join(getattr(error, "lines", [])))
+        raise
+    print("\n".join(lines))
+    assert {("passfail", "recovery"), ("passfail", "removal")} <= set(ordered), "a pass-fail library must hold recovery and removal"
+    assert any(criterion == "pushout10" for criterion, _ in ordered), "the pushout library leaves out both arcs"
     assert all(ordered.values()), f"verdicts out of order: {ordered}"
 
 
@@ -409,6 +637,7 @@ def test_bench_rejects_exchanged_recovery_and_removal(tmp_path):
     faulty = copy / "build/remodel/lib" / CORNER / "lirem_hd__tt__passfail.lib"
     assert faulty.exists(), f"{faulty} was not written"
 
-    ordered = check_library(faulty, "hd", "passfail", tmp_path / "runs", "hd passfail, tables exchanged")
-    assert set(ordered) == {"recovery", "removal"}, "the faulty library must hold recovery and removal"
+    print("bench hd dfrtp_1: the tables of the faulty library are exchanged")
+    ordered = check_libraries({"passfail": faulty}, "hd", "dfrtp_1", tmp_path / "runs")
+    assert set(ordered) == {("passfail", "recovery"), ("passfail", "removal")}, "the faulty library must hold recovery and removal"
     assert not all(ordered.values()), "the bench passed a library with recovery and removal exchanged"

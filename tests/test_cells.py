@@ -8,7 +8,7 @@ from lirem.measure import constraint
 # One cell of each kind that dfrtp_1 does not stand for: the preset flop, the falling-edge flop, the latch and the
 # scan flop at each SCE level
 KINDS = [("hd", "dfstp_2", None), ("hd", "dfrtn_1", None), ("hdll", "dfstp_2", None), ("hd", "dlrtp_1", None),
-         ("hdll", "dlrtp_1", None), ("hd", "sdfrtp_1", "sce0"), ("hd", "sdfrtp_1", "sce1"), ("hdll", "sdfrtp_1", "sce1")]
+         ("hdll", "dlrtp_1", None), ("hd", "sdfrtp_1", "sce0-dc"), ("hd", "sdfrtp_1", "sce1-dc"), ("hdll", "sdfrtp_1", "sce1-dc")]
 
 
 def raw_output(bench, simulator, skew):

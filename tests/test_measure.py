@@ -111,6 +111,32 @@ def test_constraint_tables_of_a_cell_are_reused_only_together(monkeypatch, tmp_p
     assert len(groups) == 3 and groups[-1] == [jobs[0].label()]
 
 
+def test_a_conditioned_group_is_measured_again_when_its_conditioning_moves(monkeypatch, tmp_path, kit_inputs):
+    from lirem.measure import constraint
+    monkeypatch.chdir(tmp_path)
+    header, cell = kit_inputs
+    monkeypatch.setattr(measure, "Context", lambda job: types.SimpleNamespace(
+        header=header, cell=cell, netlist=".subckt x a\n.ends\n", ports="CLK D RESET_B VGND VNB VPB VPWR Q".split()))
+    groups, states = [], [{"a_639_47#": 1.0908, "q": 0.0}]
+
+    def run_group(jobs, context, folder, initial=None, **options):
+        groups.append(initial)
+        return {job: ([[0.01, 0.01, 0.1, 100.0, 100.05, 5, 7, -1.0, "round0", 1]],
+                      {"status": "agrees", "axes": [[0.01], [0.01]], "worst_miss_ps": 0.0, "transients": 7}) for job in jobs}
+
+    monkeypatch.setattr(constraint, "run_group", run_group)
+    monkeypatch.setattr(measure, "constraint_start", lambda job, context, limits: states[-1])
+    jobs = [plan.Job("hd", "tt", CELL, arc, plan.criterion("passfail"), "conditioned") for arc in plan.CONSTRAINT_ARCS]
+    measure.run_constraints(jobs)
+    measure.run_constraints(jobs)
+    states.append({"a_639_47#": 1.0331, "q": 0.0})
+    measure.run_constraints(jobs)
+    assert groups == states
+    summary = json.loads((jobs[0].folder / "summary.json").read_text())
+    assert summary["start"]["name"] == "conditioned" and summary["start"]["volts"] == states[-1]
+    assert summary["start"]["high_phase_ns"] == 1000.0 and summary["start"]["idle_phase_ns"] == 5.0
+
+
 def test_missing_result_fails(tmp_path):
     with pytest.raises(plan.PlanError, match="missing"):
         measure.read_result(tmp_path)
@@ -124,22 +150,34 @@ def test_model_takes_missing_arcs_only_from_the_committed_measurements(monkeypat
     plan.kit_cell_path("hd", "tt", CELL).write_text(json.dumps(cell))
     chosen = plan.criterion("pushout")
     committed = {"shared": {"delay": [{"index_1": "0.01"}], "capacitance": [{"pin": "CLK"}]},
-                 "constraints": {arc: {"rows": [], "summary": {"status": "agrees"}} for arc in plan.CONSTRAINT_ARCS},
+                 "constraints": {arc: {"variants": {start: {"rows": [], "summary": {"status": "agrees", "start": {"name": start}}}
+                                                    for start in plan.STARTS}} for arc in plan.CONSTRAINT_ARCS},
                  "pulses": {"rows": [], "summary": {"tables": []}}}
     with pytest.raises(plan.PlanError, match="holds no result"):
         writer.measured_runs("hd", "tt", CELL, chosen)
 
-    # a fresh removal wins over the committed one, and every other arc is filled and reported
-    job = plan.Job("hd", "tt", CELL, "removal", chosen)
-    job.folder.mkdir(parents=True)
-    (job.folder / "result.csv").write_text("index_1,index_2,value\n0.01,0.01,0.171\n")
-    (job.folder / "summary.json").write_text('{"status": "agrees"}')
+    # a fresh removal from both starts and a fresh recovery from the DC start win over the committed ones, and every
+    # other arc and start is filled and reported
+    for arc, variant, value in (("removal", "dc", "0.171"), ("removal", "conditioned", "0.117"), ("recovery", "dc", "-0.171")):
+        job = plan.Job("hd", "tt", CELL, arc, chosen, variant)
+        job.folder.mkdir(parents=True)
+        (job.folder / "result.csv").write_text(f"index_1,index_2,value\n0.01,0.01,{value}\n")
+        (job.folder / "summary.json").write_text('{"status": "agrees"}')
     found = writer.measured_runs("hd", "tt", CELL, chosen, fill=committed)
-    assert found["constraints"]["removal"]["rows"][0]["value"] == "0.171"
-    assert found["constraints"]["recovery"] is committed["constraints"]["recovery"]
+    parts = found["constraints"]["removal"]["variants"]
+    assert parts["dc"]["rows"][0]["value"] == "0.171" and parts["conditioned"]["rows"][0]["value"] == "0.117"
+    recovery = found["constraints"]["recovery"]["variants"]
+    assert recovery["dc"]["rows"][0]["value"] == "-0.171"
+    assert recovery["conditioned"] is committed["constraints"]["recovery"]["variants"]["conditioned"]
     assert found["shared"] == committed["shared"] and found["pulses"] is committed["pulses"]
     said = capsys.readouterr().out
-    assert "delay taken from the committed" in said and "removal taken" not in said
+    assert "delay taken from the committed" in said and "recovery conditioned taken" in said
+    assert "removal" not in said and "recovery dc" not in said
+
+    # a start that neither build/runs nor the committed measurements hold fails
+    del committed["constraints"]["recovery"]["variants"]["conditioned"]
+    with pytest.raises(plan.PlanError, match="hold no recovery conditioned"):
+        writer.measured_runs("hd", "tt", CELL, chosen, fill=committed)
 
 
 def test_model_with_fill_takes_a_cell_it_did_not_measure_whole_from_the_committed_measurements(monkeypatch, capsys):

@@ -68,25 +68,58 @@ def test_ngspice_warning_about_a_source_fails_the_session(tmp_path):
 
 # States
 
+def dc(found):
+    return [state for state in found if state.start == "dc"]
+
+
 def test_flop_states_store_each_value_at_each_clock_level():
     found = pulse.states(FLOP)
     assert set(found) == {("CLK", True), ("CLK", False), ("RESET_B", False)}
-    assert [state.value for state in found[("CLK", True)]] == [1, 0]
-    assert [(state.value, state.clock, state.holds) for state in found[("RESET_B", False)]] == [(0, 0, True), (0, 1, True)]
-    assert [state.value for state in pulse.states(PRESET)[("SET_B", False)]] == [1, 1]
+    assert [state.value for state in dc(found[("CLK", True)])] == [1, 0]
+    assert [(state.value, state.clock, state.holds) for state in dc(found[("RESET_B", False)])] == [(0, 0, True), (0, 1, True)]
+    assert [state.value for state in dc(pulse.states(PRESET)[("SET_B", False)])] == [1, 1]
+
+
+def test_every_state_is_measured_from_both_starts():
+    for role in (FLOP, FALLING, PRESET, LATCH, SCAN):
+        for key, found in pulse.states(role).items():
+            starts = [state.start for state in found]
+            assert starts == ["dc"] * (len(found) // 2) + ["conditioned"] * (len(found) // 2)
+            assert [state.twin("dc") for state in found[len(found) // 2:]] == dc(found)
+            assert len({state.name for state in found}) == len(found), "state names must differ, since they key the results"
 
 
 def test_latch_takes_its_open_pulse_and_an_open_latch_need_not_hold():
     found = pulse.states(LATCH)
     assert set(found) == {("GATE", True), ("RESET_B", False)}
-    assert [(state.clock, state.holds) for state in found[("RESET_B", False)]] == [(0, True), (1, False)]
+    assert [(state.clock, state.holds) for state in dc(found[("RESET_B", False)])] == [(0, True), (1, False)]
 
 
 def test_scan_flop_stores_through_d_and_through_scd():
-    found = pulse.states(SCAN)[("CLK", False)]
+    found = dc(pulse.states(SCAN)[("CLK", False)])
     assert [(state.select, state.value) for state in found] == [("D", 1), ("D", 0), ("SCD", 1), ("SCD", 0)]
     start, edges, _, _ = pulse.schedule(SCAN, found[2])
     assert start["SCE"] == 1 and start["SCD"] == 0 and start["D"] == 0 and edges[-1] == ("SCD", 1)
+
+
+@pytest.mark.parametrize("role, high", [(FLOP, True), (FLOP, False), (FALLING, True), (LATCH, True)])
+def test_the_conditioned_start_puts_a_cycle_of_the_stated_phases_after_the_release(role, high):
+    state = pulse.states(role)[(role.clock, high)][-1]
+    limits = dict(pulse.LIMITS, high_phase_ns=1000.0, idle_phase_ns=5.0)
+    start, edges = pulse.timed(role, state, limits)
+    idle, busy = pulse.clock_levels(role)
+    plain, _ = pulse.timed(role, state.twin("dc"), limits)
+    dc_start, dc_edges = pulse.timed(role, state.twin("dc"), limits)
+    assert start == dc_start and edges[0] == dc_edges[0] and edges[3:] == dc_edges[1:]
+    assert edges[1:3] == [(role.clock, busy, 1000000.0), (role.clock, idle, 5000.0)]
+    # the cycle's first edge stores the old value, the DC sequence's storing edge follows it
+    assert edges[3][:2] == (role.clock, busy)
+
+
+def test_an_unknown_start_fails():
+    state = pulse.states(FLOP)[("CLK", True)][0]
+    with pytest.raises(plan.PlanError, match="unknown start"):
+        pulse.timed(FLOP, pulse.State(state.pin, state.high, state.kind, state.value, start="warm"), pulse.LIMITS)
 
 
 @pytest.mark.parametrize("role, high, second", [(FLOP, True, False), (FLOP, False, True), (FALLING, True, True),
@@ -215,8 +248,11 @@ class Boundary:
 
     shifts = {}
 
-    def __init__(self, header, cell, netlist_file, ports, state, limits=None):
-        self.state, self.limits = state, pulse.LIMITS
+    def __init__(self, header, cell, netlist_file, ports, state, limits=None, initial=None):
+        self.state, self.limits, self.initial = state, pulse.LIMITS, initial
+
+    def reference_bench(self):
+        return self
 
     def start(self, folder, gate=None):
         return self
@@ -246,17 +282,24 @@ def replay_of(shifts, chosen="passfail", scope="full"):
     index, _, values = replay.library_tables(library, "sky130_fd_sc_hd__dfrtp_1")[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
     Boundary.reading, Boundary.shifts = (index, values[0]), shifts
     return replay.replay_pulse("hd", "tt", [plan.criterion(chosen)], "sky130_fd_sc_hd__dfrtp_1", "CLK", False,
-                               Path("build/test_pulse_replay"), make_bench=Boundary, scope=scope)
+                               Path("build/test_pulse_replay"), make_bench=Boundary, scope=scope,
+                               make_start=lambda header, cell, path, text, ports, state, *rest: {"q": 0.0} if state.start != "dc" else None)
+
+
+LOW_STATES = ["CLK low D=1", "CLK low D=0", "CLK low D=1 conditioned", "CLK low D=0 conditioned"]
 
 
 def test_replay_of_a_pulse_width_takes_the_widest_state_and_holds_it_to_2_ps():
-    # the library is 2.1 ps narrower than the widest state: a miss; 1.9 ps: within the bound, in either state
+    # the library is 2.1 ps narrower than the widest state: a miss; 1.9 ps: within the bound, in any state and start
     for shifts, expected in (({"CLK low D=1": 2.1, "CLK low D=0": -3.0}, False), ({"CLK low D=1": -3.0, "CLK low D=0": 2.1}, False),
-                             ({"CLK low D=1": 1.9, "CLK low D=0": -3.0}, True), ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False)):
+                             ({"CLK low D=1": 1.9, "CLK low D=0": -3.0}, True), ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False),
+                             ({"CLK low D=0 conditioned": 2.1, "CLK low D=0": -3.0}, False),
+                             ({"CLK low D=0": 2.1, "CLK low D=0 conditioned": -3.0}, False),
+                             ({"CLK low D=0 conditioned": 1.9, "CLK low D=1": -3.0}, True)):
         entries = replay_of(shifts)
         print(shifts, [round(entry["error_ps"], 2) for entry in entries])
         assert all(entry["pass"] is expected for entry in entries)
-        assert all(set(entry["states_ps"]) == set(shifts) for entry in entries)
+        assert all(sorted(entry["states_ps"]) == sorted(LOW_STATES) for entry in entries)
 
 
 def test_a_run_that_ngspice_stops_at_a_ramp_corner_is_taken_again_at_a_smaller_step(tmp_path):
@@ -307,11 +350,19 @@ def test_the_written_axis_holds_the_kink_where_the_states_cross_and_reads_within
     assert written[-2] < 1.31 < written[-1]
 
 
+def both_starts(shifts):
+    return {**shifts, **{f"{name} conditioned": shift for name, shift in shifts.items()}}
+
+
 def test_one_point_replay_of_a_pulse_width_checks_2_ps_either_side_of_the_library_in_every_state():
     # the widest state 1.9 ps above the library passes at +2 ps; 2.1 ps above fails there; every state more than
-    # 2 ps below the library passes at -2 ps, so the library is too wide
+    # 2 ps below the library passes at -2 ps, so the library is too wide. Both starts of a state move together,
+    # because the check runs the one whose committed fit binds at its point.
     for shifts, expected in (({"CLK low D=1": 1.9, "CLK low D=0": -3.0}, True), ({"CLK low D=1": -3.0, "CLK low D=0": 2.1}, False),
                              ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False), ({"CLK low D=1": -1.9, "CLK low D=0": -2.5}, True)):
-        entries = replay_of(shifts, scope="one")
+        entries = replay_of(both_starts(shifts), scope="one")
         print(shifts, [(entry["wider"], entry["narrower"]) for entry in entries])
         assert len(entries) == 1 and entries[0]["pass"] is expected
+        # one start a state, the one that binds
+        run = sorted(name.removesuffix(" conditioned") for name in entries[0]["wider"])
+        assert run == sorted(shifts) and set(entries[0]["wider"]) == set(entries[0]["narrower"])

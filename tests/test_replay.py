@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from lirem import kit, plan
-from lirem.measure import constraint, search
+from lirem.measure import constraint, grid, search
 from lirem.prove import replay
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -47,7 +47,8 @@ def committed():
 def replay_with(shifts, tmp_path, **options):
     committed()
     runs = []
-    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path, measure_points=fake_search(shifts, runs, **options))
+    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path, measure_points=fake_search(shifts, runs, **options),
+                                     make_start=lambda *arguments: None)
     return found, runs
 
 
@@ -67,14 +68,15 @@ def test_missing_direct_run_fails(tmp_path):
 def test_points_lie_off_every_grid_line_and_in_the_last_intervals():
     first = [0.01, 0.02, 0.07, 0.19, 0.5, 0.87, 1.5]
     second = [0.01, 0.03, 0.5, 1.0, 1.5]
-    points = replay.draw("seed", first, second, first, second)
+    blocked_first, blocked_second = replay.forbidden(first), replay.forbidden(second)
+    points = replay.draw("seed", first, second, blocked_first, blocked_second)
     assert len(points) == replay.POINTS_PER_TABLE
     assert first[-2] < points[0][0] < first[-1] and second[-2] < points[1][1] < second[-1]
     for x, y in points:
         assert replay.away_from(x, replay.forbidden(first)) and replay.away_from(y, replay.forbidden(second))
         assert first[0] < x < first[-1] and second[0] < y < second[-1]
-    assert replay.draw("seed", first, second, first, second) == points
-    assert replay.draw("another seed", first, second, first, second) != points
+    assert replay.draw("seed", first, second, blocked_first, blocked_second) == points
+    assert replay.draw("another seed", first, second, blocked_first, blocked_second) != points
 
 
 def test_one_replay_figure_by_hand_from_its_four_neighbours(tmp_path):
@@ -111,7 +113,7 @@ def test_worst_takes_the_largest_error_in_either_order():
 def test_one_point_lies_in_the_last_interval_of_both_axes():
     first = [0.01, 0.02, 0.07, 0.19, 0.5, 0.87, 1.5]
     second = [0.01, 0.03, 0.5, 1.0, 1.5]
-    (x, y), = replay.draw_last("seed", first, second, first, second)
+    (x, y), = replay.draw_last("seed", first, second, replay.forbidden(first), replay.forbidden(second))
     print(f"one point at ({x:.5g}, {y:.5g})")
     assert first[-2] < x < first[-1] and second[-2] < y < second[-1]
     assert replay.away_from(x, replay.forbidden(first)) and replay.away_from(y, replay.forbidden(second))
@@ -139,7 +141,8 @@ def test_missing_arc_without_a_reason_fails(tmp_path, monkeypatch):
     delete_arc(library, "recovery_rising")
     with pytest.raises(replay.ReplayError, match="its record gives no reason"):
         replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
-                                      measure_points=fake_search({}, []))
+                                      measure_points=fake_search({}, []),
+                                      make_start=lambda *arguments: None)
 
 
 def test_missing_arc_with_its_reason_is_passed_over(tmp_path, monkeypatch):
@@ -150,7 +153,8 @@ def test_missing_arc_with_its_reason_is_passed_over(tmp_path, monkeypatch):
     plan.grids_path(library).write_text(json.dumps(grids))
     runs = []
     found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
-                                      measure_points=fake_search({}, runs))
+                                      measure_points=fake_search({}, runs),
+                                      make_start=lambda *arguments: None)
     assert found[0]["omitted"] and not runs
 
 
@@ -161,7 +165,8 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
     before = json.loads(plan.replayed_path(library).read_text())["cells"]
     runs = []
     entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "run",
-                                      measure_points=fake_search({0: 2.3}, runs))
+                                      measure_points=fake_search({0: 2.3}, runs),
+                                      make_start=lambda *arguments: None)
     [path] = replay.write_records(entries, [], "full")
     record = json.loads(path.read_text())["cells"][CELL]["tables"]["recovery_rising"]
     print(f"recorded worst {record['worst_error_ps']:.2f} ps, pass {record['pass']}")
@@ -176,7 +181,8 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
 
     # a replay within its bound keeps the table
     entries = replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path / "within",
-                                      measure_points=fake_search({0: 1.9}, runs))
+                                      measure_points=fake_search({0: 1.9}, runs),
+                                      make_start=lambda *arguments: None)
     replay.write_records(entries, [], "full")
     within = writer.replayed_tables("hd", "tt", CHOSEN, CELL)
     assert within["recovery_rising"]["pass"] is True and within["recovery_rising"]["worst_error_ps"] == pytest.approx(1.9)
@@ -190,6 +196,31 @@ def test_recorded_miss_leaves_its_table_out_only_for_the_measurement_it_judged(t
     assert after[CELL]["tables"]["removal_rising"] == before[CELL]["tables"]["removal_rising"]
 
     # a measurement that the replay did not judge keeps its table
-    measured["constraints"]["recovery"]["rows"][0]["runs"] = "99"
+    measured["constraints"]["recovery"]["variants"]["dc"]["rows"][0]["runs"] = "99"
     tables, records = writer.constraint_tables("hd", "tt", measured, role, judged)
     assert tables["recovery"] is not None and "left_out" not in records["recovery_rising"]
+
+
+def test_a_point_keeps_clear_of_each_axis_and_its_own_midpoints_only():
+    written = [0.01, 0.5, 1.39323, 1.5]
+    starts = [[0.01, 0.1, 0.5, 1.5], [0.01, 0.2, 0.5, 1.5]]
+    blocked = replay.forbidden(starts, lines=written)
+    # the midpoints of 0.1 and 0.2, which lie on different axes, and of the written index's own lines were never
+    # grid points
+    assert grid.midpoint(0.1, 0.2) not in blocked and grid.midpoint(1.39323, 1.5) not in blocked
+    assert grid.midpoint(0.5, 1.5) in blocked and 1.39323 in blocked and 0.1 in blocked
+    assert replay.forbidden([0.01, 0.5]) == replay.forbidden([[0.01, 0.5]]) == [0.01, grid.midpoint(0.01, 0.5), 0.5]
+    (x, y), = replay.draw_last("seed", written, written, blocked, blocked)
+    print(f"one point at ({x:.5g}, {y:.5g}) between 1.39323 and 1.5")
+    assert 1.39323 < x < 1.5 and replay.away_from(x, blocked, replay.clearance(1.39323, 1.5))
+    # a last interval narrower than two clearances keeps its middle third open, and one whose middle is blocked
+    # by a midpoint of a measured axis leaves no point
+    narrow = [0.01, 1.4898, 1.5]
+    (x, _), = replay.draw_last("seed", narrow, narrow, replay.forbidden([], lines=narrow), replay.forbidden([], lines=narrow))
+    third = math.log(1.5 / 1.4898) / 3
+    print(f"narrow last interval: {x:.6g} ns, clearance {third:.5f}")
+    assert replay.away_from(x, narrow, third) and not replay.away_from(x, narrow)
+    x_wide = replay.draw_axis("seed", written, replay.forbidden(starts, lines=written), count=1)[0]
+    assert replay.away_from(x_wide, blocked, replay.clearance(1.39323, 1.5)) and 1.39323 < x_wide < 1.5
+    with pytest.raises(replay.ReplayError, match="lies clear of the grid"):
+        replay.draw_last("seed", narrow, narrow, replay.forbidden([narrow]), replay.forbidden([narrow]))

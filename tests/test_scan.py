@@ -18,17 +18,21 @@ YS = [0.01, 0.2, 0.6, 1.5]
 
 
 def test_each_sce_level_selects_its_input_holding_the_stored_value_and_the_other_the_opposite():
-    assert plan.variants(SCAN) == ["sce0", "sce1"] and plan.variants(PLAIN) == [None]
-    assert plan.constraint_data(SCAN, "sce0") == {"SCE": 0, "D": 1, "SCD": 0}
-    assert plan.constraint_data(SCAN, "sce1") == {"SCE": 1, "SCD": 1, "D": 0}
-    assert plan.constraint_data(PRESET, "sce1") == {"SCE": 1, "SCD": 0, "D": 1}
-    assert plan.constraint_data(PLAIN, None) == {"D": 1}
+    assert plan.variants(SCAN) == ["sce0-dc", "sce0-conditioned", "sce1-dc", "sce1-conditioned"]
+    assert plan.variants(PLAIN) == ["dc", "conditioned"]
+    assert plan.constraint_data(SCAN, "sce0-dc") == {"SCE": 0, "D": 1, "SCD": 0}
+    assert plan.constraint_data(SCAN, "sce1-conditioned") == {"SCE": 1, "SCD": 1, "D": 0}
+    assert plan.constraint_data(PRESET, "sce1-dc") == {"SCE": 1, "SCD": 0, "D": 1}
+    assert plan.constraint_data(PLAIN, "conditioned") == plan.constraint_data(PLAIN, None) == {"D": 1}
+    assert [plan.start_of(variant) for variant in plan.variants(SCAN)] == ["dc", "conditioned"] * 2
 
 
-@pytest.mark.parametrize("role, variant", [(SCAN, None), (PLAIN, "sce0"), (SCAN, "sce2")])
+@pytest.mark.parametrize("role, variant", [(SCAN, None), (SCAN, "dc"), (PLAIN, "sce0-dc"), (SCAN, "sce2-dc"), (SCAN, "sce0"),
+                                           (PLAIN, "warm"), (SCAN, "sce0-dc-conditioned")])
 def test_a_scan_flop_without_its_level_or_a_level_where_none_applies_fails(role, variant):
     with pytest.raises(plan.PlanError):
         plan.constraint_data(role, variant)
+        plan.start_of(variant)
 
 
 def planar(base, along_x, along_y):

@@ -18,4 +18,5 @@ vrel @release_node 0 pwl(0 0 {trel0*1e-12} 0 {(trel0+rrel)*1e-12} {vdd})
 @static_sources
 xdut @instance
 cload @output_node 0 @load
+@initial
 .end

@@ -15,4 +15,5 @@ vpulse @pulse_node 0 pwl(@pulse_fixed {p1*1e-12} {v1} {p2*1e-12} {v2} {p3*1e-12}
 @sources
 xdut @instance
 cload @output_node 0 @load
+@initial
 .end

@@ -17,7 +17,8 @@ def merge(kit_name, corner, chosen, cells, root=plan.BUILD):
         groups.append(kit.cell_text(path.read_text(), cell))
         grids[cell] = json.loads(path.with_suffix(".json").read_text())
         measured[cell] = json.loads(path.with_suffix(".measured.json").read_text())
-    lines = writer.header_lines(kit_name, corner, chosen, writer.templates_of("\n".join(groups).splitlines()))
+    lines = writer.header_lines(kit_name, corner, chosen, writer.templates_of("\n".join(groups).splitlines()),
+                                starts=writer.measured_starts(measured))
     text = "\n".join(lines) + "\n" + "\n".join(groups) + "\n}\n"
     path = library_path(kit_name, corner, chosen, root)
     path.parent.mkdir(parents=True, exist_ok=True)

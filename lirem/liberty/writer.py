@@ -4,10 +4,11 @@ import hashlib
 import json
 import re
 
+import numpy as np
+
 from .. import kit, measure, plan
 from ..measure import delay
 from ..measure import grid as grids
-from ..measure import pulse
 from . import axis
 
 INDENT = "    "
@@ -61,11 +62,12 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
     """The cell's measurements as the measure stage left them in build/runs, every row as csv reads it. With
     fill, an arc that build/runs lacks is taken from those measurements (the committed ones), and said so."""
 
-    def missing(arc):
+    def missing(arc, variant=None):
         if fill is None:
-            raise plan.PlanError(f"{plan.Job(kit_name, corner, cell_name, arc, chosen).folder} holds no result: "
+            raise plan.PlanError(f"{plan.Job(kit_name, corner, cell_name, arc, chosen, variant).folder} holds no result: "
                                  "run the measure stage first (make measure)")
-        print(f"model {kit_name} {corner} {cell_name} {chosen.name}: {arc} taken from the committed measurements")
+        print(f"model {kit_name} {corner} {cell_name} {chosen.name}: {arc}" + (f" {variant}" if variant else "")
+              + " taken from the committed measurements")
 
     found = {"shared": {}, "constraints": {}}
     kinds = plan.variants(plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))))
@@ -77,14 +79,18 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
             missing(arc)
             found["shared"][arc] = fill["shared"][arc]
     for arc in plan.CONSTRAINT_ARCS:
-        folders = {variant: plan.Job(kit_name, corner, cell_name, arc, chosen, variant).folder for variant in kinds}
-        if all((folder / "summary.json").exists() and (folder / "result.csv").exists() for folder in folders.values()):
-            parts = {variant: {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
-                     for variant, folder in folders.items()}
-            found["constraints"][arc] = parts[None] if None in parts else {"variants": parts}
-        else:
-            missing(arc)
-            found["constraints"][arc] = fill["constraints"][arc]
+        parts = {}
+        for variant in kinds:
+            folder = plan.Job(kit_name, corner, cell_name, arc, chosen, variant).folder
+            if (folder / "summary.json").exists() and (folder / "result.csv").exists():
+                parts[variant] = {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
+                continue
+            missing(arc, variant)
+            committed = variant_parts(fill["constraints"][arc])
+            if variant not in committed:
+                raise plan.PlanError(f"the committed measurements of {cell_name} hold no {arc} {variant}: run make measure")
+            parts[variant] = committed[variant]
+        found["constraints"][arc] = {"variants": parts}
     folder = plan.Job(kit_name, corner, cell_name, plan.PULSE_ARC, chosen).folder
     if (folder / "summary.json").exists() and (folder / "result.csv").exists():
         found["pulses"] = {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
@@ -98,7 +104,8 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
 
 
 def variant_parts(data):
-    """{variant: {rows, summary}} of one measured constraint arc: a scan flop's two SCE levels, or None alone."""
+    """{variant: {rows, summary}} of one measured constraint arc: its two starts (for a scan flop at each SCE
+    level), or None alone in a measurement of one state."""
     return data["variants"] if "variants" in data else {None: data}
 
 
@@ -224,8 +231,8 @@ def part_record(summary):
 
 def constraint_model(data, time_unit):
     """(table or None, record) of one refined constraint arc: the written grid of the fit, or why it is left out.
-    A scan flop's arc is the larger of its SCE = 0 and SCE = 1 fits at every point, and it is left out where
-    either misses."""
+    The arc is the largest of its variants' fits at every point (the two starts, for a scan flop at both SCE
+    levels): the larger lead for recovery and the larger lag for removal. It is left out where any variant misses."""
     parts = variant_parts(data)
     records = {variant: part_record(part["summary"]) for variant, part in parts.items()}
     if None in records:
@@ -245,7 +252,7 @@ def constraint_model(data, time_unit):
         return None, record
     kit_axes = [part["summary"]["kit_axes"] for part in parts.values()]
     if any(axes != kit_axes[0] for axes in kit_axes):
-        raise plan.PlanError("the two SCE levels of a scan flop were measured on different kit grids")
+        raise plan.PlanError("the variants of one constraint arc were measured on different kit grids")
     kit_axes = kit_axes[0]
     surfaces = list(fits(data, time_unit).values())
     surface = surfaces[0] if len(surfaces) == 1 else grids.Largest(surfaces)
@@ -257,7 +264,16 @@ def constraint_model(data, time_unit):
         return None, record
     record.update({"written_axes": [written_xs, written_ys], "written_error_ps": error})
     values = surface.lattice(written_xs, written_ys) * 1e-12 / time_unit
+    if len(surfaces) > 1:
+        record["binding"] = binding(parts, fits(data, time_unit), written_xs, written_ys)
     return (written_xs, written_ys, values.tolist()), record
+
+
+def binding(parts, fitted, xs, ys):
+    """{variant: the written points where its fit is the largest}, ties to the first variant in name order."""
+    names = sorted(parts, key=str)
+    chosen = np.argmax(np.array([fitted[name].lattice(xs, ys) for name in names]), axis=0)
+    return {name: int((chosen == number).sum()) for number, name in enumerate(names)}
 
 
 # Minimum pulse width
@@ -366,7 +382,46 @@ def constraint_groups(role, tables, chosen):
     return lines
 
 
-def header_lines(kit_name, corner, chosen, templates, name=None):
+def measured_starts(measured):
+    """{"constraints": {(start, high phase ns, idle phase ns)}, "pulses": {...}} of {cell: measurements}. A pulse
+    state measured before the conditioned start existed states no start and is taken from the DC start."""
+    found = {"constraints": set(), "pulses": set()}
+    for cell in measured.values():
+        for data in cell["constraints"].values():
+            for part in variant_parts(data).values():
+                start = part["summary"].get("start")
+                if start is None:
+                    raise plan.PlanError("a constraint measurement does not state its start: measure it again")
+                found["constraints"].add((start["name"], start.get("high_phase_ns"), start.get("idle_phase_ns")))
+        for table in cell.get("pulses", {}).get("summary", {}).get("tables", []):
+            for state in table["states"]:
+                start = state.get("start", {"name": "dc"})
+                found["pulses"].add((start["name"], start.get("high_phase_ns"), start.get("idle_phase_ns")))
+    return found
+
+
+def start_lines(starts):
+    """The comment that states the starts of every constraint and pulse width, with the conditioning cycle's phases."""
+    lines = []
+    for kind, what, alone in (("constraints", "constraint", "the DC operating point"),
+                              ("pulses", "pulse width", "the first clock edge after the DC operating point")):
+        found = starts.get(kind, set())
+        if not found:
+            continue
+        conditioned = sorted({(high, idle) for name, high, idle in found if name == "conditioned"})
+        if len(conditioned) > 1:
+            raise plan.PlanError(f"the {kind} of one library were conditioned with different phases: {conditioned}")
+        if not conditioned:
+            lines.append(f"/* starts: every {what} from {alone} alone */")
+            continue
+        high, idle = conditioned[0]
+        lines.append(f"/* starts: every {what} is the worse of {alone} and a conditioned start, after one clock cycle "
+                     + ("under the asserted pin " if kind == "constraints" else "")
+                     + f"whose active phase lasts {high:g} ns and whose rest {idle:g} ns */")
+    return lines
+
+
+def header_lines(kit_name, corner, chosen, templates, name=None, starts=()):
     header = kit.load_header(plan.header_path(kit_name, corner))
     values = header.values
     conditions = values["operating_conditions"]
@@ -377,8 +432,10 @@ def header_lines(kit_name, corner, chosen, templates, name=None):
         f"/* criterion: {chosen.describe()}; pushout fraction: "
         + (f"{chosen.fraction:.2f}" if chosen.kind == "pushout" else "not used (pass-fail)") + " */",
     ]
+    lines += start_lines(starts)
     if chosen.kind == "passfail":
-        lines.append("/* Under pass-fail, recovery and removal are one boundary seen from its two sides: recovery = -removal, with no window. */")
+        lines.append("/* Under pass-fail each start has one boundary, seen from its two sides. The library takes recovery and removal as the "
+                     "worse of the two starts, so its window between them is the distance between the starts' boundaries. */")
     lines += [f'library ("{name}") {{']
     if chosen.kind == "pushout":
         lines.append(f"{INDENT}define(violation_delay_degrade_pct,timing,float);")
@@ -428,7 +485,8 @@ def write_cell(kit_name, corner, cell_name, chosen, measured=None, root=plan.BUI
     """The cell's Liberty, its constraint records (.json) and the measurements it was modelled from (.measured.json)."""
     measured = measured or measured_runs(kit_name, corner, cell_name, chosen, fill)
     group, records = cell_group(kit_name, corner, cell_name, chosen, measured)
-    text = "\n".join(header_lines(kit_name, corner, chosen, templates_of(group)) + group + ["}", ""])
+    text = "\n".join(header_lines(kit_name, corner, chosen, templates_of(group), starts=measured_starts({cell_name: measured}))
+                     + group + ["}", ""])
     path = cell_path(kit_name, corner, chosen, cell_name, root)
     path.parent.mkdir(parents=True, exist_ok=True)
     measure.write_atomic(path, text)

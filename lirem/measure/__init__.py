@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import kit, plan, session
-from . import capacitance, constraint, delay, pulse
+from . import capacitance, condition, constraint, delay, pulse
 
 KINDS = {"delay": delay, "capacitance": capacitance}
 
@@ -81,7 +81,7 @@ def read_result(folder):
 def method_source(module):
     """The code that turns a job's sessions into its result, so that a changed method measures again."""
     from . import grid, search
-    parts = (module, grid, session) + ((search,) if module in (constraint, pulse) else ())
+    parts = (module, grid, session) + ((search, condition) if module in (constraint, pulse) else ())
     return "".join(inspect.getsource(part) for part in parts)
 
 
@@ -164,6 +164,30 @@ def group_folder(job):
     return plan.BUILD / "runs" / job.kit / job.corner / "constraints" / (job.cell + (f"-{job.variant}" if job.variant else ""))
 
 
+def condition_folder(job):
+    return plan.BUILD / "runs" / job.kit / job.corner / "conditioning" / f"{job.cell}-{job.variant}"
+
+
+def start_record(variant, limits, initial):
+    """The start that a variant's tables were measured from, as its summary keeps it."""
+    if initial is None:
+        return {"name": plan.start_of(variant)}
+    return {"name": plan.start_of(variant), "high_phase_ns": limits["high_phase_ns"], "idle_phase_ns": limits["idle_phase_ns"],
+            "volts": initial}
+
+
+def constraint_start(job, context, limits):
+    """The node voltages of a constraint variant's start (None for the DC start), its conditioning simulated once
+    and kept under its digest."""
+    if plan.start_of(job.variant) == "dc":
+        return None
+    folder = condition_folder(job)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(context.netlist)
+    return constraint.start_state(context.header, context.cell, "cell.spice", context.netlist, context.ports, job.variant,
+                                  folder, Gate(), limits, say)
+
+
 def constraint_settings(jobs, bench, start):
     """What the tables of one cell are measured with: the tables themselves, since they share runs, the search
     limits and methods, the refinement and any start grids."""
@@ -175,13 +199,16 @@ def constraint_settings(jobs, bench, start):
             "start_axes": {f"{job.arc} {job.criterion.name}": start[job] for job in jobs if job in start}}
 
 
-def run_constraints(jobs, workers=1, force=False, start=None):
-    """Measure the recovery and removal tables of one cell together, unless every one has a result with the
-    group's digest."""
+def run_constraints(jobs, workers=1, force=False, start=None, conditioning=None):
+    """Measure the recovery and removal tables of one cell and variant together, unless every one has a result
+    with the group's digest. A conditioned variant first takes its start from its conditioning cycle."""
     context = Context(jobs[0])
-    bench = constraint.Bench(context.header, context.cell, "cell.spice", context.ports, variant=jobs[0].variant)
+    limits = condition.checked_limits(conditioning)
+    initial = constraint_start(jobs[0], context, limits)
+    bench = constraint.Bench(context.header, context.cell, "cell.spice", context.ports, variant=jobs[0].variant, initial=initial)
     axes = {job: start_axes(job, start) for job in jobs} if start else {}
     settings = constraint_settings(jobs, bench, axes)
+    settings["start"] = start_record(jobs[0].variant, limits, None) | ({"conditioning": limits} if initial else {})
     key = digest(context.netlist, bench.deck + method_source(constraint), context.header, settings)
     label = " ".join(filter(None, (jobs[0].kit, jobs[0].corner, jobs[0].short, jobs[0].variant)))
     if not force and all(reused(job.folder, key) for job in jobs):
@@ -192,8 +219,9 @@ def run_constraints(jobs, workers=1, force=False, start=None):
     (folder / "cell.spice").write_text(context.netlist)
     say(f"{label}: {len(jobs)} constraint tables measured together: "
         + ", ".join(f"{job.criterion.name} {job.arc}" for job in jobs))
-    found = constraint.run_group(jobs, context, folder, say=say, gate=Gate(), workers=workers, start=axes)
+    found = constraint.run_group(jobs, context, folder, say=say, gate=Gate(), workers=workers, start=axes, initial=initial)
     for job, (rows, summary) in found.items():
+        summary["start"] = start_record(job.variant, limits, initial)
         fresh(job.folder)
         write_csv(job.folder / "result.csv", constraint.REFINED_COLUMNS, rows)
         write_atomic(job.folder / "summary.json", json.dumps(summary, indent=1) + "\n")
@@ -209,14 +237,34 @@ def pulse_settings(jobs, limits):
     return {"criteria": sorted([job.criterion.name, job.criterion.fraction] for job in jobs), "limits": limits}
 
 
-def run_pulses(jobs, workers=1, force=False):
+def pulse_starts(job, context, limits):
+    """{state: node voltages} of every conditioned pulse state of a cell, each conditioning simulated once and kept
+    under its digest."""
+    found = {}
+    role = plan.role(context.cell)
+    for number, state in enumerate(state for group in pulse.states(role).values() for state in group):
+        if state.start == "dc":
+            continue
+        folder = plan.BUILD / "runs" / job.kit / job.corner / "conditioning" / f"{job.cell}-pulse{number}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cell.spice").write_text(context.netlist)
+        found[state] = pulse.start_state(context.header, context.cell, "cell.spice", context.netlist, context.ports, state,
+                                         folder, Gate(), limits, say)
+    return found
+
+
+def run_pulses(jobs, workers=1, force=False, conditioning=None):
     """Measure the pulse-width tables of one cell under every criterion asked, from shared runs, each state in its
-    own session, unless every criterion has a result with the group's digest."""
+    own session, unless every criterion has a result with the group's digest. The conditioned states first take
+    their starts from their conditioning."""
     context = Context(jobs[0])
     role = plan.role(context.cell)
-    decks_text = "".join(pulse.Bench(context.header, context.cell, "cell.spice", context.ports, state).deck
+    limits = pulse.checked_limits(conditioning)
+    initials = pulse_starts(jobs[0], context, limits)
+    decks_text = "".join(pulse.Bench(context.header, context.cell, "cell.spice", context.ports, state, limits,
+                                     initial=initials.get(state)).deck
                          for found in pulse.states(role).values() for state in found)
-    settings = pulse_settings(jobs, pulse.LIMITS)
+    settings = pulse_settings(jobs, limits)
     key = digest(context.netlist, decks_text + method_source(pulse), context.header, settings)
     label = f"{jobs[0].kit} {jobs[0].corner} {jobs[0].short}"
     if not force and all(reused(job.folder, key) for job in jobs):
@@ -226,7 +274,8 @@ def run_pulses(jobs, workers=1, force=False):
     fresh(folder)
     (folder / "cell.spice").write_text(context.netlist)
     criteria = [job.criterion for job in jobs]
-    tables = pulse.run_cell(criteria, context, folder, label, say=say, gate=Gate(), workers=workers)
+    tables = pulse.run_cell(criteria, context, folder, label, say=say, gate=Gate(), workers=workers, limits=limits,
+                            initials=initials)
     for job in jobs:
         rows = [row for found in tables.values() for table in found for row in table.result() if row[3] == job.criterion.name]
         summary = {"tables": [{"pin": pin, "high": high, "states": [table.summary for table in found]}
@@ -239,7 +288,7 @@ def run_pulses(jobs, workers=1, force=False):
     say(f"{label}: pulse widths: {sum(table.transients for found in tables.values() for table in found)} transients")
 
 
-def run_all(jobs, workers=None, verbose=False, start=None):
+def run_all(jobs, workers=None, verbose=False, start=None, conditioning=None):
     """Every job at once, with at most workers ngspice processes running a transient or a batch deck. The
     constraint tables of one cell (of a scan flop, of one SCE level) run as one group."""
     global SESSIONS
@@ -252,8 +301,9 @@ def run_all(jobs, workers=None, verbose=False, start=None):
         elif job.arc == plan.PULSE_ARC:
             pulses.setdefault((job.kit, job.corner, job.cell), []).append(job)
     tasks = [(f"{job.label()}", run, (job, verbose)) for job in jobs if job.arc in plan.SHARED_ARCS]
-    tasks += [(f"{' '.join(filter(None, name))} constraints", run_constraints, (group, workers, False, start)) for name, group in groups.items()]
-    tasks += [(f"{' '.join(name)} pulse widths", run_pulses, (group, workers)) for name, group in pulses.items()]
+    tasks += [(f"{' '.join(filter(None, name))} constraints", run_constraints, (group, workers, False, start, conditioning))
+              for name, group in groups.items()]
+    tasks += [(f"{' '.join(name)} pulse widths", run_pulses, (group, workers, False, conditioning)) for name, group in pulses.items()]
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
         futures = {pool.submit(function, *arguments): label for label, function, arguments in tasks}

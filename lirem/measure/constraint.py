@@ -4,9 +4,10 @@ import math
 import os
 import queue
 import threading
+from pathlib import Path
 
 from .. import decks, kit, plan, session
-from . import grid, search
+from . import condition, grid, search
 
 RESOLUTION_PS = search.RESOLUTION_PS
 MAX_STEPS = search.MAX_STEPS
@@ -62,13 +63,19 @@ def verdict_of(job, method=None):
 
 class Bench:
     """The constraint deck of one cell, run one transient at a time in a pipe-mode session. Every arc and
-    criterion of the cell shares it, because a run's verdicts differ only in how its output is read."""
+    criterion of the cell shares it, because a run's verdicts differ only in how its output is read. A conditioned
+    variant starts every transient from initial, the node voltages at the end of its conditioning cycle."""
 
-    def __init__(self, header, cell, netlist_file, ports, limits=None, title="", variant=None):
+    def __init__(self, header, cell, netlist_file, ports, limits=None, title="", variant=None, initial=None):
         self.limits = checked_limits(limits)
         self.header = header
         self.role = role = plan.role(cell)
         self.data = plan.constraint_data(role, variant)
+        self.variant, self.start_name, self.initial = variant, plan.start_of(variant), initial
+        if (self.start_name == "conditioned") != bool(initial):
+            raise plan.PlanError(f"a {self.start_name} start " + ("needs the node voltages of its conditioning" if not initial
+                                                                  else "takes no node voltages"))
+        self.arguments = (header, cell, netlist_file, ports, limits, title)
         _, table = constraint_table(cell, role, "recovery")
         vdd = header.vdd
         if role.clock_edge == "rise":
@@ -84,6 +91,7 @@ class Bench:
         self.deck = decks.render(
             "constraint", title=title or (f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}"
                                           + (f", {variant}" if variant else "")),
+            initial=condition.initial_lines(initial or {}, role.output.lower()),
             models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
             vdd=f"{vdd:g}", rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
             clock_threshold=decks.number(self.clock_threshold), release_threshold=decks.number(self.release_threshold),
@@ -141,9 +149,14 @@ class Bench:
                                          f"short of {need * 1e-12:g} s")
 
         # levels on the normalised output: 0 forced, 1 stored
+        first_edge = decks.number(self.limits["lead_ps"] * 1e-12)
         output = simulator.command([f"let qn = {self.stored}", "let lirem_final = qn[length(qn)-1]",
-                                    "let lirem_peak = vecmax(qn)", "echo lirem levels $&lirem_final $&lirem_peak"])
-        final, peak = figures(output, "levels", 2)
+                                    "let lirem_peak = vecmax(qn)", f"let lirem_before = vecmax(qn * (time le {first_edge}))",
+                                    "echo lirem levels $&lirem_final $&lirem_peak $&lirem_before"])
+        final, peak, before = figures(output, "levels", 3)
+        if before > search.FORCED_LEVEL:
+            raise search.SearchError(f"Q is at {before:.3f} of the stored level before the first edge of the run at skew "
+                                     f"{skew:.6g} ps, where the {self.start_name} start must leave it forced")
         delay = -1.0
         if final >= search.STORED_LEVEL:
             # meas keeps tq to 7 digits, so a sample between the rounded and the true crossing would read as a fall
@@ -168,8 +181,18 @@ class Bench:
         lengthens it, so the latch takes the point's own."""
         return clock_ramp, release_ramp if self.role.storage == "latch" else self.reference_ramp
 
+    def reference_bench(self):
+        """The bench that the pushout reference is taken on: this one from the DC start, else its DC twin, because a
+        latch's conditioning cycle would put its last GATE edge on the reference's release (hd dlrtp_1: 196.9 ps
+        against 63.9 ps)."""
+        if not self.initial:
+            return self
+        level = plan.level_of(self.variant)
+        return Bench(*self.arguments, variant=plan.variant_name(level, "dc"))
+
     def reference(self, simulator, ramps, gate=None):
-        """The delay to Q with the release far ahead of the clock, for every pushout verdict at these ramps."""
+        """The delay to Q with the release far ahead of the clock, for every pushout verdict at these ramps. The
+        simulator must run this bench's reference_bench."""
         run = self.run(simulator, *ramps, REFERENCE_SKEW_PS, gate)
         if run.delay < 0:
             raise search.SearchError(f"the reference run at ramps {ramps[0]:g} and {ramps[1]:g} ps did not store the data")
@@ -212,6 +235,7 @@ class Runs:
         self.idle, self.started = [], 0
         self.lock = threading.Lock()
         self.reference_locks = {}
+        self.reference_idle, self.reference_started = [], 0
         self.transients = 0
 
     def simulator(self):
@@ -227,9 +251,29 @@ class Runs:
             guard = self.reference_locks.setdefault(ramps, threading.Lock())
         with guard:
             if ramps not in self.references:
-                self.references[ramps] = self.bench.reference(simulator, ramps, self.gate)
+                self.references[ramps] = (self.conditioned_reference(ramps) if self.bench.initial
+                                          else self.bench.reference(simulator, ramps, self.gate))
                 self.count(1)
             return self.references[ramps]
+
+    def conditioned_reference(self, ramps):
+        """A conditioned bench's reference, run in a session of its DC twin; each worker that needs one takes an
+        idle session or starts its own."""
+        with self.lock:
+            simulator = self.reference_idle.pop() if self.reference_idle else None
+            if simulator is None:
+                self.reference_started += 1
+                number = self.reference_started
+        if simulator is None:
+            simulator = self.bench.reference_bench().start(self.folder / f"reference{number}", self.gate)
+        try:
+            value = self.bench.reference(simulator, ramps, self.gate)
+        except Exception:
+            simulator.kill()
+            raise
+        with self.lock:
+            self.reference_idle.append(simulator)
+        return value
 
     def count(self, number):
         with self.lock:
@@ -295,14 +339,19 @@ class Runs:
 
     def close(self):
         found = None
-        for simulator in self.idle:
+        for simulator in self.idle + self.reference_idle:
             try:
                 simulator.close()
             except session.SessionError as error:
                 found = found or error
-        self.idle = []
+        self.idle, self.reference_idle = [], []
         if found:
             raise found
+
+    def kill(self):
+        for simulator in self.idle + self.reference_idle:
+            simulator.kill()
+        self.idle, self.reference_idle = [], []
 
 
 def halved(axis):
@@ -364,16 +413,16 @@ class Table:
         return [row + [int(point in on_grid)] for point, row in sorted(self.measured.items())], self.summary
 
 
-def run_group(jobs, context, folder, say=None, gate=None, workers=1, start=None, make_bench=None):
+def run_group(jobs, context, folder, say=None, gate=None, workers=1, start=None, make_bench=None, initial=None):
     """Measure the recovery and removal tables of one cell together: every run narrows the bracket of each table
     that it falls in, and each table keeps its own verdicts and refinement. start maps a job to a start grid that
-    holds the kit's. Returns {job: (rows, summary)}."""
+    holds the kit's; initial holds the node voltages of a conditioned start. Returns {job: (rows, summary)}."""
     say = say or (lambda text: None)
     variant = jobs[0].variant
     if any(job.variant != variant for job in jobs):
-        raise plan.PlanError("the tables of one group share a bench, so they must share its data levels")
+        raise plan.PlanError("the tables of one group share a bench, so they must share its data levels and start")
     bench = (make_bench or Bench)(context.header, context.cell, os.path.relpath(folder / "cell.spice", folder / "session1"),
-                                  context.ports, variant=variant)
+                                  context.ports, variant=variant, initial=initial)
     label = " ".join(filter(None, (jobs[0].kit, jobs[0].corner, jobs[0].short, variant)))
     runs = Runs(bench, folder, workers, gate, say, label)
     unit = context.header.time_unit / 1e-12
@@ -444,9 +493,7 @@ def run_group(jobs, context, folder, say=None, gate=None, workers=1, start=None,
                 after_measure(table)
         runs.close()
     except Exception:
-        for simulator in runs.idle:
-            simulator.kill()
-        runs.idle = []
+        runs.kill()
         raise
 
     found = {}
@@ -532,14 +579,16 @@ def after_measure(table):
 # Direct searches at given points, for the replay and the tests
 
 def search_points(job, header, cell, netlist_file, ports, points, folder, seeds=None, checks=(), method=None, limits=None,
-                  gate=None, make_bench=None):
+                  gate=None, make_bench=None, initial=None):
     """Search or check one table at points [(x, y)] in one session. seeds maps a point's index to (centre, half)
     in ps of skew, else the first point starts wide and each later one around its predecessor's result; a point in
-    checks is only checked against its seed. Returns one Request a point, with its outcome, steps and runs."""
-    bench = (make_bench or Bench)(header, cell, netlist_file, ports, limits, variant=job.variant)
+    checks is only checked against its seed. initial holds the node voltages of a conditioned start, whose pushout
+    references come from a second session on the DC start. Returns one Request a point, with its outcome, steps and
+    runs."""
+    bench = (make_bench or Bench)(header, cell, netlist_file, ports, limits, variant=job.variant, initial=initial)
     verdict = verdict_of(job, method)
     simulator = bench.start(folder, gate)
-    found, references = [], {}
+    found, references, sessions = [], {}, [simulator]
     try:
         centre, half = bench.limits["first_centre_ps"], bench.limits["first_half_ps"]
         for number, (x, y) in enumerate(points):
@@ -552,7 +601,9 @@ def search_points(job, header, cell, netlist_file, ports, points, folder, seeds=
 
             def reference():
                 if ramps not in references:
-                    references[ramps] = bench.reference(simulator, ramps, gate)
+                    if bench.initial and len(sessions) == 1:
+                        sessions.append(bench.reference_bench().start(Path(f"{folder}-reference"), gate))
+                    references[ramps] = bench.reference(sessions[-1], ramps, gate)
                 return references[ramps]
 
             runs = []
@@ -565,10 +616,42 @@ def search_points(job, header, cell, netlist_file, ports, points, folder, seeds=
             if request.mode == "search":
                 centre, half = request.outcome[0], bench.limits["next_half_ps"]
     except Exception:
-        simulator.kill()
+        for started in sessions:
+            started.kill()
         raise
-    simulator.close()
+    for started in sessions:
+        started.close()
     return found
+
+
+def conditioning(header, cell, netlist_file, netlist_text, ports, variant, limits=None):
+    """The conditioning cycle of a recovery and removal bench: the asynchronous pin asserted and the data at the
+    variant's levels while the clock makes one cycle, ending at the bench's own start levels with Q forced."""
+    limits = condition.checked_limits(limits)
+    role = plan.role(cell)
+    data = plan.constraint_data(role, variant)
+    _, table = constraint_table(cell, role, "recovery")
+    fast = min(table["index_1"])
+    busy = 1 if role.clock_edge == "rise" else 0
+    ramps = tuple(float(decks.number(header.ramp(fast, edge) / 1e-12)) for edge in (("rise", "fall") if busy else ("fall", "rise")))
+    points, end = condition.cycle(1 - busy, busy, ramps, limits["high_phase_ns"] * 1000, limits["idle_phase_ns"] * 1000,
+                                  limits["lead_ps"])
+    waves = {role.clock: points, role.async_pin: [(0.0, 0)]}
+    waves.update({pin: [(0.0, level)] for pin, level in data.items()})
+    level = plan.level_of(variant)
+    title = (f"{cell['name']} conditioning with {role.async_pin} asserted: {role.clock} {'high' if busy else 'low'} for "
+             f"{limits['high_phase_ns']:g} ns, then {limits['idle_phase_ns']:g} ns at rest" + (f", {level}" if level else ""))
+    return condition.Conditioning(header, cell, netlist_file, netlist_text, ports, waves, end, role.forced,
+                                  lowest_load(cell, role) * header.load_unit, title, limits)
+
+
+def start_state(header, cell, netlist_file, netlist_text, ports, variant, folder, gate=None, limits=None, say=None):
+    """The node voltages that a variant's bench starts from: None for the DC start, else its conditioning's end,
+    simulated in folder unless a result with the same digest is there."""
+    if plan.start_of(variant) == "dc":
+        return None
+    found = conditioning(header, cell, netlist_file, netlist_text, ports, variant, limits)
+    return found.run(folder, gate, say)
 
 
 def value_of(job, header, request):

@@ -6,11 +6,12 @@ import os
 import queue
 import threading
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from .. import decks, kit, plan, session
-from . import grid
+from . import condition, grid
 from .constraint import figures, lowest_load
 from .search import HALF_SWING, STORED_LEVEL, SearchError, rounded
 
@@ -36,7 +37,8 @@ WRITTEN_CAP = 17
 LIMITS = {"lead_ps": LEAD_PS, "gap_ps": GAP_PS, "tail_ps": TAIL_PS, "step_ps": STEP_PS, "cut_ps": CUT_PS, "wide_ps": WIDE_PS,
           "least_ps": LEAST_PS, "resolution_ps": RESOLUTION_PS, "max_steps": MAX_STEPS, "max_grow": MAX_GROW,
           "first_centre_ps": FIRST_CENTRE_PS, "first_half_ps": FIRST_HALF_PS, "next_half_ps": NEXT_HALF_PS,
-          "seed_half_ps": SEED_HALF_PS, "check_ps": CHECK_PS, "max_rounds": MAX_ROUNDS, "measured_cap": MEASURED_CAP}
+          "seed_half_ps": SEED_HALF_PS, "check_ps": CHECK_PS, "max_rounds": MAX_ROUNDS, "measured_cap": MEASURED_CAP,
+          "high_phase_ns": condition.HIGH_PHASE_NS, "idle_phase_ns": condition.IDLE_PHASE_NS}
 
 COLUMNS = ["state", "pin", "high", "criterion", "index_1", "pass_ps", "fail_ps", "runs", "reference_ps", "round", "grid"]
 
@@ -53,6 +55,7 @@ class State:
     select: str = "D"           # clock pulses: the input that carries value, D or (SCE = 1) SCD
     clock: int = None           # asynchronous pulses: the clock pin's level during the pulse
     holds: bool = True          # False where Q follows D again once the pulse ends (an open latch)
+    start: str = "dc"           # dc, or conditioned: the old value stored after a clock cycle of the stated phases
 
     @property
     def name(self):
@@ -60,8 +63,14 @@ class State:
         level = "high" if self.high else "low"
         if self.kind == "clock":
             scan = "SCE=1 " if self.select == "SCD" else ""
-            return f"{self.pin} {level} {scan}{self.select}={self.value}"
-        return f"{self.pin} {level} clock {self.clock}"
+            found = f"{self.pin} {level} {scan}{self.select}={self.value}"
+        else:
+            found = f"{self.pin} {level} clock {self.clock}"
+        return found + (" conditioned" if self.start == "conditioned" else "")
+
+    def twin(self, start):
+        """The same pulse from the other start."""
+        return State(self.pin, self.high, self.kind, self.value, self.select, self.clock, self.holds, start)
 
     @property
     def table(self):
@@ -80,7 +89,8 @@ def active(role):
 
 def states(role):
     """{(pin, high): [State]}: the clock pin's pulses storing each value (for the scan flop through D and through
-    SCD), and the asynchronous pin's asserting pulse at both clock levels (for the latch, closed and open)."""
+    SCD), and the asynchronous pin's asserting pulse at both clock levels (for the latch, closed and open), each from
+    both starts, the DC ones first."""
     found = {}
     selects = ["D", "SCD"] if "SCE" in role.data else ["D"]
     if role.storage == "latch":
@@ -94,7 +104,14 @@ def states(role):
     found[(role.async_pin, False)] = [State(role.async_pin, False, "async", role.forced, clock=level,
                                             holds=not (role.storage == "latch" and level == opened(role)))
                                       for level in (0, 1)]
-    return found
+    return {key: found_states + [state.twin("conditioned") for state in found_states] for key, found_states in found.items()}
+
+
+def clock_levels(role):
+    """(idle, busy) of the clock pin: a flop's before and after its capture edge, a latch's closed and open."""
+    if role.storage == "latch":
+        return 1 - opened(role), opened(role)
+    return 1 - active(role), active(role)
 
 
 def schedule(role, state):
@@ -103,10 +120,7 @@ def schedule(role, state):
     a known state, and leaves Q at the value opposite the one the pulse must give."""
     data_pins = sorted(role.data)
     clock, asynchronous = role.clock, role.async_pin
-    if role.storage == "latch":
-        idle, busy = 1 - opened(role), opened(role)
-    else:
-        idle, busy = 1 - active(role), active(role)
+    idle, busy = clock_levels(role)
     edges = [(asynchronous, 1)]
     if state.kind == "clock":
         old = 1 - state.value
@@ -131,6 +145,22 @@ def schedule(role, state):
     if state.clock != busy:
         edges += [(clock, idle)]
     return start, edges, 1, False
+
+
+def timed(role, state, limits):
+    """(start levels, [(pin, level, ps after it before the next)]) of the sequence before the pulse. The conditioned
+    start puts a clock cycle of the stated phases after the release, so that the old value is stored by a full
+    cycle before the edges of the DC start's sequence follow."""
+    start, edges, _, _ = schedule(role, state)
+    gap = limits["gap_ps"]
+    found = [(pin, level, gap) for pin, level in edges]
+    if state.start == "conditioned":
+        idle, busy = clock_levels(role)
+        phases = condition.checked_limits({name: limits[name] for name in ("high_phase_ns", "idle_phase_ns")})
+        found[1:1] = [(role.clock, busy, phases["high_phase_ns"] * 1000), (role.clock, idle, phases["idle_phase_ns"] * 1000)]
+    elif state.start != "dc":
+        raise plan.PlanError(f"{state.name}: unknown start {state.start!r}")
+    return start, found
 
 
 # The pulse's shape
@@ -184,33 +214,83 @@ def passes(state, run, fraction=None, reference=None):
     return run.delay <= (1 + fraction) * reference
 
 
-class Bench:
-    """The pulse deck of one cell and state, run one transient at a time in a pipe-mode session."""
+def checked_limits(limits):
+    unknown = set(limits or {}) - set(LIMITS)
+    if unknown:
+        raise plan.PlanError(f"unknown pulse limits: {', '.join(sorted(unknown))}")
+    return {**LIMITS, **(limits or {})}
 
-    def __init__(self, header, cell, netlist_file, ports, state, limits=None, title=""):
-        unknown = set(limits or {}) - set(LIMITS)
-        if unknown:
-            raise plan.PlanError(f"unknown pulse limits: {', '.join(sorted(unknown))}")
-        self.limits = {**LIMITS, **(limits or {})}
-        self.header, self.state = header, state
+
+def fast_ramps(header, cell):
+    """{edge: ps} of the kit's fastest transition, which every edge before the pulse takes."""
+    fast = min(min(table["index_1"]) for arc in cell["arcs"] for table in arc["tables"].values() if table["index_1"])
+    return {edge: float(decks.number(header.ramp(fast, edge) / 1e-12)) for edge in ("rise", "fall")}
+
+
+def waves(start, edges, fast, time, name):
+    """({pin: [(ps, level)]}, the levels at the end, the end in ps) of a sequence that begins at time: each edge
+    (pin, level, ps before the next) takes the fast ramp of its direction."""
+    points = {pin: [(0.0, level)] for pin, level in start.items()}
+    level = dict(start)
+    for pin, to, gap in edges:
+        if level[pin] == to:
+            raise plan.PlanError(f"{name}: {pin} is already {to} at {time:.0f} ps")
+        ramp = fast["rise" if to else "fall"]
+        points[pin] += [(time, level[pin]), (time + ramp, to)]
+        level[pin] = to
+        time += ramp + gap
+    return points, level, time
+
+
+def conditioning(header, cell, netlist_file, netlist_text, ports, state, limits=None):
+    """The conditioning of a conditioned pulse state: the sequence before the pulse with its clock cycle, ending
+    where the pulse's own lead begins, with Q at the old value."""
+    limits = checked_limits(limits)
+    role = plan.role(cell)
+    start, edges = timed(role, state, limits)
+    points, _, time = waves(start, edges, fast_ramps(header, cell), limits["lead_ps"], state.name)
+    idle, busy = clock_levels(role)
+    title = (f"{cell['name']} conditioning of {state.name}: {role.clock} at {busy} for {limits['high_phase_ns']:g} ns and "
+             f"at {idle} for {limits['idle_phase_ns']:g} ns after the release")
+    phases = {name: limits[name] for name in ("high_phase_ns", "idle_phase_ns")}
+    return condition.Conditioning(header, cell, netlist_file, netlist_text, ports, points, time - limits["lead_ps"],
+                                  1 - state.value, lowest_load(cell, role) * header.load_unit, title, phases)
+
+
+def start_state(header, cell, netlist_file, netlist_text, ports, state, folder, gate=None, limits=None, say=None):
+    """The node voltages that a pulse state's bench starts from: None for the DC start, else its conditioning's end,
+    simulated in folder unless a result with the same digest is there."""
+    if state.start == "dc":
+        return None
+    return conditioning(header, cell, netlist_file, netlist_text, ports, state, limits).run(folder, gate, say)
+
+
+class Bench:
+    """The pulse deck of one cell and state, run one transient at a time in a pipe-mode session. A conditioned state
+    starts every transient from initial, the node voltages at the end of its conditioning, with the pulse at the
+    lead."""
+
+    def __init__(self, header, cell, netlist_file, ports, state, limits=None, title="", initial=None):
+        self.limits = checked_limits(limits)
+        self.header, self.state, self.initial = header, state, initial
+        self.arguments = (header, cell, netlist_file, ports)
         self.role = role = plan.role(cell)
         vdd = header.vdd
         start, edges, from_level, self.from_second = schedule(role, state)
+        if (state.start == "conditioned") != bool(initial):
+            raise plan.PlanError(f"{state.name}: " + ("the conditioned start needs the node voltages of its conditioning"
+                                                      if not initial else "a DC start takes no node voltages"))
+        if initial:
+            # the conditioning ran the sequence before the pulse, so the deck holds its end levels
+            for pin, level in edges:
+                start[pin] = level
+            edges = []
         self.from_level = from_level
-        fast = min(min(table["index_1"]) for arc in cell["arcs"] for table in arc["tables"].values() if table["index_1"])
-        self.fast = {edge: float(decks.number(header.ramp(fast, edge) / 1e-12)) for edge in ("rise", "fall")}
+        self.fast = fast_ramps(header, cell)
 
         # the fixed edges, each followed by the gap
-        time = self.limits["lead_ps"]
-        points = {pin: [(0.0, level)] for pin, level in start.items()}
-        level = dict(start)
-        for pin, to in edges:
-            if level[pin] == to:
-                raise plan.PlanError(f"{state.name}: {pin} is already {to} at {time:.0f} ps")
-            ramp = self.fast["rise" if to else "fall"]
-            points[pin] += [(time, level[pin]), (time + ramp, to)]
-            level[pin] = to
-            time += ramp + self.limits["gap_ps"]
+        points, level, time = waves(start, [(pin, to, self.limits["gap_ps"]) for pin, to in edges], self.fast,
+                                    self.limits["lead_ps"], state.name)
         if level[state.pin] != from_level:
             raise plan.PlanError(f"{state.name}: {state.pin} is at {level[state.pin]} where the pulse starts from {from_level}")
         self.start_ps = time
@@ -239,7 +319,15 @@ class Bench:
             pulse_fixed=fixed, p1=decks.number(p1), v1=decks.number(self.volts(f1)), p2=decks.number(p2),
             v2=decks.number(self.volts(f2)), p3=decks.number(p3), sources="\n".join(sources),
             instance=decks.instance(cell["name"], ports), output_node=decks.node(role.output),
-            load=decks.number(lowest_load(cell, role) * header.load_unit))
+            load=decks.number(lowest_load(cell, role) * header.load_unit),
+            initial=condition.initial_lines(initial or {}, role.output.lower()))
+
+    def reference_bench(self):
+        """The bench that the pushout reference is taken on: this one from the DC start, else the DC twin of its
+        state, so that both starts of a pulse share one reference."""
+        if not self.initial:
+            return self
+        return Bench(*self.arguments, self.state.twin("dc"), self.limits)
 
     @staticmethod
     def reference_transition(cell):
@@ -424,7 +512,9 @@ class StateTables:
         self.make, self.folder, self.gate, self.limits = bench_factory, folder, gate, limits
         self.say, self.label = say, label
         self.points, self.values, self.rows = {}, {chosen: {} for chosen in criteria}, {chosen: {} for chosen in criteria}
-        self.summary = {"state": state.name, "kit_axis": self.kit_axis, "start_axis": list(self.axis), "rounds": []}
+        self.summary = {"state": state.name, "kit_axis": self.kit_axis, "start_axis": list(self.axis), "rounds": [],
+                        "start": {"name": state.start} | ({name: limits[name] for name in ("high_phase_ns", "idle_phase_ns")}
+                                                          if state.start == "conditioned" else {})}
         self.transients = 0
 
     def judge(self, chosen, point):
@@ -447,7 +537,7 @@ class StateTables:
         for chosen in sorted(self.criteria, key=lambda chosen: chosen.kind != "passfail"):
             if chosen.kind == "pushout" and point.reference is None:
                 self.transients += 1
-                point.reference = bench.reference(simulator, transition, self.gate)
+                point.reference = self.reference(bench, simulator, transition)
             before = len(point.runs)
             passing, failing = settle(self.judge(chosen, point), point.runs, simulate, centre, half, self.limits)
             found = islands(self.judge(chosen, point), point.runs)
@@ -471,14 +561,24 @@ class StateTables:
         for chosen in sorted(self.criteria, key=lambda chosen: chosen.kind != "passfail"):
             if chosen.kind == "pushout" and point.reference is None:
                 self.transients += 1
-                point.reference = bench.reference(simulator, transition, self.gate)
+                point.reference = self.reference(bench, simulator, transition)
             agree &= settle(self.judge(chosen, point), point.runs, simulate, predicted[chosen], self.limits["check_ps"],
                             self.limits, mode="check")
         return agree
 
+    def reference(self, bench, simulator, transition):
+        """The pushout reference at transition; a conditioned state's comes from a session of its DC twin."""
+        if not bench.initial:
+            return bench.reference(simulator, transition, self.gate)
+        if self.twin is None:
+            self.twin = bench.reference_bench()
+            self.twin_session = self.twin.start(Path(f"{self.folder}-reference"), self.gate)
+        return self.twin.reference(self.twin_session, transition, self.gate)
+
     def refine(self):
         bench = self.make(self.state)
         simulator = bench.start(self.folder, self.gate)
+        self.twin = self.twin_session = None
         try:
             limits = self.limits
             seed = (limits["first_centre_ps"], limits["first_half_ps"])
@@ -507,8 +607,12 @@ class StateTables:
                 self.say(f"{self.label}: {self.state.name}: round {number}: {len(missing)} of {len(midpoints)} midpoints "
                          f"missed, axis of {len(self.axis)}, {self.transients} transients so far")
             simulator.close()
+            if self.twin_session:
+                self.twin_session.close()
         except Exception:
             simulator.kill()
+            if self.twin_session:
+                self.twin_session.kill()
             raise
         self.summary.update({"status": status, "axis": list(self.axis), "transients": self.transients})
         return self.summary
@@ -535,13 +639,14 @@ def kit_axis(cell, role, pin, high):
     raise plan.PlanError(f"{cell['name']}: the kit has no min_pulse_width table on {pin}")
 
 
-def run_cell(criteria, context, folder, label, say=None, gate=None, workers=1, make_bench=None, limits=None):
-    """Measure every state of every pulse of one cell, each state in its own session. Returns
-    ({(pin, high): [StateTables]}, transients)."""
+def run_cell(criteria, context, folder, label, say=None, gate=None, workers=1, make_bench=None, limits=None, initials=None):
+    """Measure every state of every pulse of one cell, each state in its own session; initials holds the node
+    voltages of each conditioned state. Returns {(pin, high): [StateTables]}."""
     say = say or (lambda text: None)
     role = plan.role(context.cell)
     netlist_file = os.path.relpath(folder / "cell.spice", folder / "state0")
-    factory = make_bench or (lambda state: Bench(context.header, context.cell, netlist_file, context.ports, state, limits))
+    factory = make_bench or (lambda state: Bench(context.header, context.cell, netlist_file, context.ports, state, limits,
+                                                 initial=(initials or {}).get(state)))
     work, tables = queue.Queue(), {}
     number = 0
     for key, found in states(role).items():

@@ -93,6 +93,41 @@ def clock_offsets(kit_name, corner, cell_name, chosen, slews):
             for slew in slews}
 
 
+def start_moves(kit_name, corner, cell_name, chosen):
+    """{arc: [written minus the DC start alone, in ps, at each kit grid point]} and the pass-fail window (recovery plus
+    removal) at each kit grid point, from the fits committed beside the library. The DC start alone is what a
+    library measured from one start held, the larger over SCE levels for a scan flop."""
+    import json
+
+    from ..liberty import writer
+
+    cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
+    role = plan.role(cell)
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    library = plan.committed_path(kit_name, corner, chosen)
+    tables = replay.library_tables(library, cell_name)
+    measured = json.loads(plan.measured_path(library).read_text())[cell_name]["constraints"]
+    unit = header.time_unit / 1e-12
+    moves, written = {}, {}
+    for arc in plan.CONSTRAINT_ARCS:
+        timing_type = f"{arc}_{role.timing_suffix}"
+        key = (role.async_pin, role.clock, timing_type, "rise_constraint")
+        if key not in tables:
+            continue
+        fitted = writer.fits(measured[arc], header.time_unit)
+        alone = [surface for variant, surface in fitted.items() if plan.start_of(variant) == "dc"]
+        if not alone or len(alone) == len(fitted):
+            raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} is not measured from both starts")
+        theirs = kit_table(cell, role.async_pin, role.clock, timing_type, "rise_constraint")
+        for first in theirs["index_1"]:
+            for second in theirs["index_2"]:
+                own = bilinear(*tables[key], first, second) * unit
+                written.setdefault((first, second), {})[arc] = own
+                moves.setdefault(arc, []).append(own - max(surface(first, second) for surface in alone))
+    window = [found["recovery"] + found["removal"] for found in written.values() if len(found) == 2]
+    return moves, window
+
+
 def bins(offsets):
     """{bin start in ps: count} in BIN_PS wide bins, each holding [start, start + BIN_PS)."""
     counts = {}
@@ -135,6 +170,21 @@ def plot(rows, kit_name, path):
     figure.savefig(path, dpi=72, metadata={"Software": None})
     pyplot.close(figure)
 
+
+def start_section(kit_name, corner, cells, criteria):
+    """How far the second start moved each written constraint from the DC start alone, and the pass-fail window."""
+    lines = [f"How far the conditioned start moved each written table from the DC start alone, in ps at the kit's grid points "
+             f"(written minus DC start; median, least and most), and the window between the written recovery and removal "
+             f"(recovery plus removal). Under pass-fail each start alone has no window, so there the two starts open all of it:", "",
+             "| cell | criterion | recovery moved | removal moved | window |", "|---|---|---|---|---|"]
+    for cell_name in cells:
+        for chosen in criteria:
+            moves, window = start_moves(kit_name, corner, cell_name, chosen)
+            shown = [f"{median(moves[arc]):+.1f} ({min(moves[arc]):+.1f} to {max(moves[arc]):+.1f})" if arc in moves else "left out"
+                     for arc in plan.CONSTRAINT_ARCS]
+            lines.append(f"| {cell_name.split('__')[1]} | {chosen.name} | {' | '.join(shown)} | "
+                         + (f"{median(window):.1f} ({min(window):.1f} to {max(window):.1f})" if window else "left out") + " |")
+    return lines + [""]
 
 
 def write(arguments):
@@ -205,6 +255,7 @@ def write(arguments):
                                       + ("follows the clock-to-Q offset, so the plain netlist is the first cause" if follows(pairs[arc])
                                          else "does not follow the clock-to-Q offset at every point"))
         lines += ["", *[f"- {cause}" for cause in causes], ""]
+        lines += start_section(kit_name, corner, sorted({row[1] for row in mine}), criteria)
     path = REPORTS / "kit_comparison.md"
     path.write_text("\n".join(lines))
     print(f"compare: {path}, {CSV}, {len(rows)} rows")

@@ -2,7 +2,9 @@
 
 import json
 import math
+import os
 import random
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -40,25 +42,39 @@ def library_tables(path, cell_name):
 
 # Drawing the points
 
-def away_from(value, lines):
-    return all(abs(math.log(value) - math.log(line)) >= AWAY for line in lines)
+def away_from(value, lines, clearance=AWAY):
+    return all(abs(math.log(value) - math.log(line)) >= clearance for line in lines)
 
 
-def forbidden(axis):
-    """Grid lines and the midpoints of their intervals."""
-    return list(axis) + [grid.midpoint(low, high) for low, high in zip(axis, axis[1:])]
+def clearance(low, high):
+    """The least distance in log slew that a point between low and high keeps from the grid: AWAY, or a third of the
+    interval where the written axis holds a narrower one (a kink placed 0.7% below the last index value), so that its
+    middle third stays open."""
+    return min(AWAY, math.log(high / low) / 3)
 
 
-def draw(seed, first, second, avoid_first, avoid_second, count=POINTS_PER_TABLE):
-    """count slew pairs inside the table, on no line of either avoid list: the first in the last interval of the
-    first axis, the second in the last interval of the second axis, the rest anywhere, all from a fixed seed."""
+def forbidden(axes, lines=()):
+    """What a replay point keeps clear of: lines (a written index) and the lines of every measured axis, with the
+    midpoints of each measured axis's own intervals, which its refinement checked. A single axis may stand for axes."""
+    if axes and not isinstance(axes[0], (list, tuple)):
+        axes = [axes]
+    found = set(lines) | {line for axis in axes for line in axis}
+    for axis in axes:
+        ordered = sorted(set(axis))
+        found |= {grid.midpoint(low, high) for low, high in zip(ordered, ordered[1:])}
+    return sorted(found)
+
+
+def draw(seed, first, second, blocked_first, blocked_second, count=POINTS_PER_TABLE):
+    """count slew pairs inside the table, clear of every value of either blocked list (forbidden): the first in the
+    last interval of the first axis, the second in the last interval of the second axis, the rest anywhere, all from
+    a fixed seed."""
     generator = random.Random(seed)
-    blocked_first, blocked_second = forbidden(avoid_first), forbidden(avoid_second)
 
     def pick(low, high, blocked):
         for _ in range(10000):
             value = math.exp(generator.uniform(math.log(low), math.log(high)))
-            if away_from(value, blocked):
+            if away_from(value, blocked, clearance(low, high)):
                 return value
         raise ReplayError(f"no slew between {low:g} and {high:g} lies clear of the grid")
 
@@ -69,15 +85,17 @@ def draw(seed, first, second, avoid_first, avoid_second, count=POINTS_PER_TABLE)
     return points
 
 
-def draw_last(seed, first, second, avoid_first, avoid_second):
-    """One slew pair in the last interval of both axes, on no line of either avoid list."""
-    return [draw(seed, first[-2:], second[-2:], avoid_first, avoid_second, count=2)[0]]
+def draw_last(seed, first, second, blocked_first, blocked_second):
+    """One slew pair in the last interval of both axes, clear of either blocked list."""
+    return [draw(seed, first[-2:], second[-2:], blocked_first, blocked_second, count=2)[0]]
 
 
 # Direct runs
 
 def direct_netlist(kit_name, cell_name, folder):
-    """The kit's own netlist file: hd's SPICE as it ships, hdll's CDL through the converter."""
+    """(path, ports, text) of the kit's own netlist file: hd's SPICE as it ships, hdll's CDL through the converter.
+    The replays of a cell's tables run at once and share the converted file, so it is written under a name of the
+    thread's own and renamed, and a reader never meets it half written."""
     if kit_name == "hd":
         path = kit.netlist_source("hd")
         text = kit.read_text(path)
@@ -85,8 +103,10 @@ def direct_netlist(kit_name, cell_name, folder):
         text = netlist.cell_netlist("hdll", cell_name)
         path = Path(folder) / "cell.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return Path(path).resolve(), netlist.ports(netlist.subckt_lines(text, cell_name))
+        temporary = path.with_name(f"cell.spice.{threading.get_ident()}")
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    return Path(path).resolve(), netlist.ports(netlist.subckt_lines(text, cell_name)), text
 
 
 def library_grids(library):
@@ -102,7 +122,7 @@ def line(verdict, label, point, direct, library, bound, unit="ps"):
 
 
 def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=None, step_ps=None, count=POINTS_PER_TABLE,
-                      scope="full", measure_points=None):
+                      scope="full", measure_points=None, make_start=None, starts=plan.STARTS):
     """Direct runs of one constraint arc at points that no grid holds, against the committed library. An arc that
     the library lacks is passed over only where its record says why it was left out."""
     header = kit.load_header(plan.header_path(kit_name, corner))
@@ -125,37 +145,48 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
 
     # points clear of the kit's, the measured and the written grid, with the library's reading
     index_1, index_2, values = tables[key]
-    measured = grids[timing_type]["measured_axes"]
+    record = grids[timing_type]
+    measured = [part["measured_axes"] for part in record.get("variants", {"": record}).values()]
+    avoid_1 = forbidden([axes[0] for axes in measured], lines=index_1)
+    avoid_2 = forbidden([axes[1] for axes in measured], lines=index_2)
     if scope == "one":
-        points = draw_last(label, index_1, index_2, index_1 + measured[0], index_2 + measured[1])
+        points = draw_last(label, index_1, index_2, avoid_1, avoid_2)
     else:
-        points = draw(label, index_1, index_2, index_1 + measured[0], index_2 + measured[1])[:count]
+        points = draw(label, index_1, index_2, avoid_1, avoid_2)[:count]
     unit = header.time_unit / 1e-12
     stated = [bilinear(index_1, index_2, values, x, y) * unit for x, y in points]
 
-    # direct search, seeded at the library's value; a scan flop is searched at each SCE level, seeded at that
-    # level's own fit, and the larger value is the direct one
-    path, ports = direct_netlist(kit_name, cell_name, folder)
-    kinds = plan.variants(role)
-    if kinds != [None]:
-        from ..liberty import writer
-        measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["constraints"][arc]
-        fitted = writer.fits(measured, header.time_unit)
+    # direct search of every variant (both starts, a scan flop's at each SCE level), each seeded at its own fit and
+    # conditioned on the direct netlist as its measurement states; the largest is the direct value. The one-point
+    # scope runs only the variant whose fit binds at its point.
+    path, ports, text = direct_netlist(kit_name, cell_name, folder)
+    from ..liberty import writer
+    measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["constraints"][arc]
+    parts = writer.variant_parts(measured)
+    if None in parts:
+        raise ReplayError(f"{label}: the committed measurement gives no start of its own, so it must be measured again")
+    fitted = writer.fits(measured, header.time_unit)
+    kinds = sorted(variant for variant in parts if plan.start_of(variant) in starts)
+    if scope == "one":
+        kinds = [max(kinds, key=lambda variant: fitted[variant](*points[0]))]
+    # each variant's seed lies below the library's reading by as much as its fit lies below the binding one
+    binding = [max(fitted[variant](x, y) for variant in parts) for x, y in points]
     values = {}
     for variant in kinds:
         job = plan.Job(kit_name, corner, cell_name, arc, chosen, variant)
-        seeded = stated if variant is None else [fitted[variant](x, y) for x, y in points]
+        seeded = [library + fitted[variant](x, y) - best for (x, y), library, best in zip(points, stated, binding)]
         seeds = {k: (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(seeded)}
+        name = arc + (f"_step{step_ps:g}" if step_ps else "") + f"_{variant}"
+        initial = (make_start or start_of)(header, cell, path, text, ports, variant, parts[variant]["summary"],
+                                           conditioning_folder(folder, cell_name, f"constraint-{variant}"), gate)
         requests = (measure_points or constraint.search_points)(
-            job, header, cell, str(path), ports, points,
-            Path(folder) / (arc + (f"_step{step_ps:g}" if step_ps else "") + (f"_{variant}" if variant else "")), seeds=seeds,
-            limits={"step_ps": step_ps} if step_ps else None, gate=gate)
+            job, header, cell, str(path), ports, points, Path(folder) / name, seeds=seeds,
+            limits={"step_ps": step_ps} if step_ps else None, gate=gate, initial=initial)
         if len(requests) != len(points) or any(request.outcome is None for request in requests):
             raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(points)} points")
         values[variant] = [constraint.value_of(job, header, request) * unit for request in requests]
-        if variant:
-            for point, value in zip(points, values[variant]):
-                print(f"replay {label} {variant} at ({point[0]:.5g}, {point[1]:.5g}): direct {value:.3f} ps", flush=True)
+        for point, value in zip(points, values[variant]):
+            print(f"replay {label} {variant} at ({point[0]:.5g}, {point[1]:.5g}): direct {value:.3f} ps", flush=True)
 
     found = []
     for number, (direct, point, library) in enumerate(zip(largest(values), points, stated)):
@@ -164,9 +195,122 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
         found.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
                       "class": "constraint", "table": timing_type, "point": point, "direct_ps": direct,
                       "library_ps": library, "error_ps": library - direct, "bound_ps": CONSTRAINT_BOUND_PS, "pass": verdict == "ok",
-                      "step_ps": step_ps or constraint.STEP_PS})
-        if kinds != [None]:
-            found[-1]["levels_ps"] = {variant: values[variant][number] for variant in kinds}
+                      "step_ps": step_ps or constraint.STEP_PS,
+                      "levels_ps": {variant: values[variant][number] for variant in kinds}})
+    return found
+
+
+def conditioning_folder(folder, cell_name, name):
+    """The folder of one conditioning on the direct netlist, beside the replay's criteria, so that the tables and
+    criteria of a cell share it under its digest."""
+    found = Path(folder)
+    while found.name != cell_name and found.parent != found:
+        found = found.parent
+    if found.name != cell_name:
+        return Path(folder) / f"conditioning-{name}"
+    return found.parent.parent / "conditioning" / f"{cell_name}-{name}"
+
+
+CONDITIONING_LOCKS = {}
+LOCK = threading.Lock()
+
+
+def conditioned(folder, make):
+    """The voltages of one conditioning, simulated by make() once however many replays of the cell ask for it."""
+    with LOCK:
+        guard = CONDITIONING_LOCKS.setdefault(str(folder), threading.Lock())
+    with guard:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return make()
+
+
+def start_of(header, cell, path, text, ports, variant, summary, folder, gate=None):
+    """The node voltages of a variant's start on the direct netlist (path, and text its content), conditioned with
+    the phases that its committed measurement states; None for the DC start."""
+    if plan.start_of(variant) == "dc":
+        return None
+    stated = summary.get("start") or {}
+    if stated.get("name") != "conditioned" or "high_phase_ns" not in stated:
+        raise ReplayError(f"{cell['name']} {variant}: the committed measurement does not state its conditioning")
+    limits = {"high_phase_ns": stated["high_phase_ns"], "idle_phase_ns": stated["idle_phase_ns"]}
+    return conditioned(folder, lambda: constraint.start_state(header, cell, str(path), text, ports, variant, folder, gate, limits))
+
+
+class Pool:
+    """The ngspice sessions of one cell's replay, one a deck, which its tables and criteria take in turn: a table's
+    search closes its handle and leaves the session for the next."""
+
+    def __init__(self):
+        self.sessions = {}
+
+    def bench(self, *arguments, **options):
+        return Pooled(self, constraint.Bench(*arguments, **options))
+
+    def session(self, bench, folder, gate):
+        if bench.deck not in self.sessions:
+            self.sessions[bench.deck] = bench.start(folder, gate)
+        return Handle(self, bench.deck)
+
+    def close(self):
+        sessions, self.sessions = list(self.sessions.values()), {}
+        for simulator in sessions:
+            simulator.close()
+
+    def kill(self):
+        sessions, self.sessions = list(self.sessions.values()), {}
+        for simulator in sessions:
+            simulator.kill()
+
+
+class Pooled:
+    """A constraint bench whose sessions come from a pool."""
+
+    def __init__(self, pool, bench):
+        self.pool, self.bench = pool, bench
+
+    def __getattr__(self, name):
+        return getattr(self.bench, name)
+
+    def start(self, folder, gate=None):
+        return self.pool.session(self.bench, folder, gate)
+
+    def reference_bench(self):
+        twin = self.bench.reference_bench()
+        return self if twin is self.bench else Pooled(self.pool, twin)
+
+
+class Handle:
+    """A pooled session as a search sees it."""
+
+    def __init__(self, pool, key):
+        self.pool, self.key = pool, key
+
+    def command(self, lines, gate=None, measures="$^"):
+        return self.pool.sessions[self.key].command(lines, gate, measures)
+
+    def close(self):
+        pass
+
+    def kill(self):
+        simulator = self.pool.sessions.pop(self.key, None)
+        if simulator:
+            simulator.kill()
+
+
+def replay_cell(kit_name, corner, cell_name, tables, gate=None, starts=plan.STARTS):
+    """CI's one-point replay of every (criterion, arc) table of one cell, in turn, in sessions shared by deck, so that
+    a cell loads the models once for each start that binds instead of once a table."""
+    pool, found = Pool(), []
+    try:
+        for chosen, arc in tables:
+            folder = REPLAY / "one" / kit_name / corner / chosen.name / cell_name
+            found += replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate, scope="one", starts=starts,
+                                       measure_points=lambda *arguments, **options: constraint.search_points(
+                                           *arguments, **options, make_bench=pool.bench))
+    except Exception:
+        pool.kill()
+        raise
+    pool.close()
     return found
 
 
@@ -184,16 +328,15 @@ PULSE_POINTS = 3
 PULSE_BOUND_PS = 2.0
 
 
-def draw_axis(seed, axis, avoid, count=PULSE_POINTS):
-    """count transitions inside the axis, on no line of avoid nor midpoint: the first in the last interval, the rest
-    anywhere, from a fixed seed."""
+def draw_axis(seed, axis, blocked, count=PULSE_POINTS):
+    """count transitions inside the axis, clear of every value of blocked (forbidden): the first in the last
+    interval, the rest anywhere, from a fixed seed."""
     generator = random.Random(seed)
-    blocked = forbidden(sorted(avoid))
 
     def pick(low, high):
         for _ in range(10000):
             value = math.exp(generator.uniform(math.log(low), math.log(high)))
-            if away_from(value, blocked):
+            if away_from(value, blocked, clearance(low, high)):
                 return value
         raise ReplayError(f"no transition between {low:g} and {high:g} lies clear of the grid")
 
@@ -201,7 +344,7 @@ def draw_axis(seed, axis, avoid, count=PULSE_POINTS):
 
 
 def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=None, count=PULSE_POINTS, scope="full",
-                 make_bench=None):
+                 make_bench=None, make_start=None):
     """Direct runs of one pulse-width table under every criterion, in every state, at transitions that no grid holds,
     against the committed libraries: the largest of the states must lie within PULSE_BOUND_PS of each library's
     linear reading. The criteria share the runs of a state at a point, pass-fail first."""
@@ -215,7 +358,7 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
     record_key = writer.pulse_key(pin, high)
     name = "rise_constraint" if high else "fall_constraint"
     unit = header.time_unit / 1e-12
-    entries, judged, avoid = [], [], set()
+    entries, judged, lines, measured_axes, stated = [], [], set(), [], {}
     for chosen in criteria:
         library_path = plan.committed_path(kit_name, corner, chosen)
         record = library_grids(library_path).get(cell_name, {}).get(record_key)
@@ -233,34 +376,45 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
         index, _, values = tables[(pin, pin, "min_pulse_width", name)]
         measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["pulses"]
         curves = {entry[0]: entry for entry in writer.state_curves(measured["rows"], measured["summary"], chosen)[(pin, high)]}
+        for table in measured["summary"]["tables"]:
+            for state in table["states"]:
+                stated.setdefault(state["state"], set()).add(json.dumps(state.get("start", {"name": "dc"}), sort_keys=True))
         judged.append((chosen, label, index, values[0], curves))
-        avoid |= set(index) | {x for state in record["states"].values() for x in state["axis"]}
+        lines |= set(index)
+        measured_axes += [state["axis"] for state in record["states"].values()]
     if not judged:
         return entries
     index = judged[0][2]
-    points = draw_axis(f"{kit_name} {corner} {cell_name} {record_key}", index, avoid, 1 if scope == "one" else count)
+    points = draw_axis(f"{kit_name} {corner} {cell_name} {record_key}", index, forbidden(measured_axes, lines=sorted(lines)),
+                       1 if scope == "one" else count)
 
-    path, ports = direct_netlist(kit_name, cell_name, folder)
+    path, ports, text = direct_netlist(kit_name, cell_name, folder)
     if scope == "one":
-        return entries + check_pulse(header, cell, role, pin, high, judged, points[0], path, ports, folder, record_key, gate,
-                                     make_bench)
+        return entries + check_pulse(header, cell, role, pin, high, judged, points[0], path, text, ports, folder, record_key,
+                                     gate, make_bench, stated, make_start)
 
-    # each state searched directly from the kit's own netlist, each criterion seeded at its own fit
+    # each state searched directly from the kit's own netlist, each criterion seeded at its own fit; a conditioned
+    # state takes the pushout reference of its DC twin, which runs first
     direct = {chosen.name: {} for chosen, *_ in judged}
+    references = {}
     for number, state in enumerate(pulse.states(role)[(pin, high)]):
         fitted = {}
         for chosen, label, _, _, curves in judged:
             if state.name not in curves:
                 raise ReplayError(f"{label}: the committed measurements hold no state {state.name}")
             fitted[chosen.name] = axis.curve(curves[state.name][1], curves[state.name][2])
-        bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state)
-        simulator = bench.start(Path(folder) / f"{record_key.replace(':', '_')}_state{number}", gate)
+        prefix = Path(folder) / f"{record_key.replace(':', '_')}_state{number}"
+        initial = (make_start or pulse_start)(header, cell, path, text, ports, state, stated, Path(f"{prefix}_condition"), gate)
+        bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state, initial=initial)
+        simulator = bench.start(prefix, gate)
         try:
             for x in points:
                 runs, reference = [], None
                 for chosen, *_ in sorted(judged, key=lambda found: found[0].kind != "passfail"):
                     if chosen.kind == "pushout" and reference is None:
-                        reference = bench.reference(simulator, x, gate)
+                        if state.start == "dc":
+                            references[state.name, x] = bench.reference(simulator, x, gate)
+                        reference = references[state.twin("dc").name, x]
 
                     def judge(run, chosen=chosen, reference=reference):
                         if chosen.kind == "passfail":
@@ -289,10 +443,27 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
     return entries
 
 
-def check_pulse(header, cell, role, pin, high, judged, point, path, ports, folder, record_key, gate=None, make_bench=None):
+def pulse_start(header, cell, path, text, ports, state, stated, folder, gate=None):
+    """The node voltages of a pulse state's start on the direct netlist (path, and text its content), conditioned with
+    the phases that its committed measurements state ({state name: {start record as JSON}}); None for the DC start."""
+    from ..measure import pulse
+
+    if state.start == "dc":
+        return None
+    found = [json.loads(record) for record in stated.get(state.name, ())]
+    if len(found) != 1 or found[0].get("name") != "conditioned" or "high_phase_ns" not in found[0]:
+        raise ReplayError(f"{cell['name']} {state.name}: the committed measurements do not state one conditioning")
+    phases = {name: value for name, value in found[0].items() if name != "name"}
+    return conditioned(folder, lambda: pulse.start_state(header, cell, str(path), text, ports, state, folder, gate, phases))
+
+
+def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports, folder, record_key, gate=None, make_bench=None,
+                stated=None, make_start=None):
     """CI's one-point replay of a pulse-width table: the library's width holds within PULSE_BOUND_PS when every state
     passes a pulse that much wider and some state fails one that much narrower, which is the search's verdict on the
-    largest of the states without its figure. Two runs a state and criterion, and a reference under pushout."""
+    largest of the states without its figure. Each pulse is run from the start whose fit binds at the point, two
+    runs a state and criterion, and a reference under pushout from the DC start."""
+    from ..liberty import axis
     from ..measure import pulse
     from ..measure.search import SearchError
 
@@ -300,27 +471,45 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, ports, folde
     widths = {chosen.name: float(np.interp(point, index, row)) * unit for chosen, _, index, row, _ in judged}
     wider = {name: {} for name in widths}
     narrower = {name: {} for name in widths}
-    for number, state in enumerate(pulse.states(role)[(pin, high)]):
-        bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state)
-        simulator = bench.start(Path(folder) / f"{record_key.replace(':', '_')}_check{number}", gate)
+    every = pulse.states(role)[(pin, high)]
+
+    def fitted(state):
+        return max(float(axis.curve(curves[state.name][1], curves[state.name][2])([point])[0]) for *_, curves in judged)
+
+    binding = [state for state in every if state.start == "dc" and fitted(state) >= fitted(state.twin("conditioned"))]
+    binding += [state for state in every if state.start == "conditioned" and fitted(state) > fitted(state.twin("dc"))]
+    for number, state in enumerate(every):
+        if state not in binding:
+            continue
+        prefix = Path(folder) / f"{record_key.replace(':', '_')}_check{number}"
+        initial = (make_start or pulse_start)(header, cell, path, text, ports, state, stated or {}, Path(f"{prefix}_condition"),
+                                              gate)
+        bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state, initial=initial)
+        sessions = [bench.start(prefix, gate)]
         try:
             reference = None
             for chosen, label, *_ in judged:
                 if chosen.kind == "pushout" and reference is None:
-                    reference = bench.reference(simulator, point, gate)
+                    twin = bench.reference_bench()
+                    if twin is not bench:
+                        sessions.append(twin.start(Path(f"{prefix}_reference"), gate))
+                    reference = twin.reference(sessions[-1], point, gate)
                 fraction = chosen.fraction if chosen.kind == "pushout" else None
                 for found, width in ((wider, widths[chosen.name] + PULSE_BOUND_PS), (narrower, widths[chosen.name] - PULSE_BOUND_PS)):
-                    run = bench.run(simulator, point, width, gate)
+                    run = bench.run(sessions[0], point, width, gate)
                     found[chosen.name][state.name] = pulse.passes(state, run, fraction, reference) if fraction else pulse.passes(state, run)
-            simulator.close()
+            for started in sessions:
+                started.close()
         except SearchError as error:
-            simulator.kill()
+            for started in sessions:
+                started.kill()
             raise ReplayError(f"{record_key} {state.name}: {error}") from None
     entries = []
     for chosen, label, *_ in judged:
         holds = all(wider[chosen.name].values()) and not all(narrower[chosen.name].values())
         verdict = "ok" if holds else "miss"
-        print(f"replay {verdict}: {label} at {point:.5g} ns: library {widths[chosen.name]:.3f} ps; +{PULSE_BOUND_PS:g} ps passes in "
+        print(f"replay {verdict}: {label} at {point:.5g} ns: library {widths[chosen.name]:.3f} ps, each state from its binding "
+              f"start; +{PULSE_BOUND_PS:g} ps passes in "
               + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in wider[chosen.name].items())
               + f"; -{PULSE_BOUND_PS:g} ps passes in "
               + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in narrower[chosen.name].items()), flush=True)
@@ -358,10 +547,11 @@ def worst(results):
     return found
 
 
-def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", record=False):
+def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", record=False, starts=plan.STARTS):
     """Replay the committed libraries of the selection: scope full draws POINTS_PER_TABLE points a table and runs
     the step check, scope one a single point in the last interval of both axes; only picks recovery, removal or
-    step. With record, each library's figures are written beside it and the misses returned, not raised."""
+    step, and starts the constraint variants searched (of those, scope one runs the one that binds). With record,
+    each library's figures are written beside it and the misses returned, not raised."""
     from concurrent.futures import ThreadPoolExecutor
 
     from .. import measure
@@ -370,6 +560,10 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
         raise ReplayError(f"unknown replay scope {scope!r}: {' or '.join(SCOPES)}")
     if record and scope != "full":
         raise ReplayError("only the full replay records its figures beside the libraries")
+    if not starts or set(starts) - set(plan.STARTS):
+        raise ReplayError(f"unknown starts {list(starts)}: choose from {', '.join(plan.STARTS)}")
+    if record and set(starts) != set(plan.STARTS):
+        raise ReplayError("a replay that records its figures must search both starts")
     only = set(only or ("recovery", "removal", "step", "pulse"))
     unknown = only - {"recovery", "removal", "step", "pulse"}
     if unknown:
@@ -386,19 +580,30 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
                         tasks.append((replay_pulse, (kit_name, corner, criteria, cell_name, pin, high,
                                                      REPLAY / scope / kit_name / corner / "pulse" / cell_name, measure.Gate()),
                                       {"scope": scope}))
+                tables = [(chosen, arc) for chosen in criteria for arc in plan.CONSTRAINT_ARCS if arc in only]
+                if scope == "one" and tables:
+                    tasks.append((replay_cell, (kit_name, corner, cell_name, tables, measure.Gate()), {"starts": starts}))
                 for number, chosen in enumerate(criteria):
                     folder = REPLAY / scope / kit_name / corner / chosen.name / cell_name
-                    for arc in plan.CONSTRAINT_ARCS:
-                        if arc in only:
-                            tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.Gate()),
-                                          {"scope": scope}))
+                    if scope == "full":
+                        for arc in plan.CONSTRAINT_ARCS:
+                            if arc in only:
+                                tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.Gate()),
+                                              {"scope": scope, "starts": starts}))
                     if "step" in only and scope == "full" and number == 0:
                         tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.Gate()), {}))
     if not tasks:
         raise ReplayError("nothing was selected to replay")
     measure.SESSIONS = measure.threading.BoundedSemaphore(workers or measure.cores())
+    done, failures = [], []
     with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        done = list(pool.map(lambda task: task[0](*task[1], **task[2]), tasks))
+        futures = [(task, pool.submit(task[0], *task[1], **task[2])) for task in tasks]
+        for task, future in futures:
+            try:
+                done.append(future.result())
+            except Exception as error:
+                failures.append(f"{task[0].__name__} {' '.join(str(part) for part in task[1][:6])}: {error}")
+                print(f"replay FAILED: {failures[-1]}", flush=True)
     results = [entry for found in done for entry in found if entry["class"] != "step"]
     steps = [entry for found in done for entry in found if entry["class"] == "step"]
     REPLAY.mkdir(parents=True, exist_ok=True)
@@ -407,13 +612,18 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
     for kind, error in sorted(worst(results).items()):
         print(f"replay worst {kind}: {error:.3f} ps")
     if not results or all(result.get("omitted") for result in results):
-        raise ReplayError("nothing was replayed: every selected arc is left out of its library")
+        raise ReplayError(f"{len(failures)} of {len(tasks)} replays could not run: {failures[0]}" if failures
+                          else "nothing was replayed: every selected arc is left out of its library")
     for result in misses:
         print(f"replay miss: {result['label']}")
     if record:
         for path in write_records(results, steps, scope):
             print(f"replay figures: {path}")
         print(f"replay recorded: {len(results)} entries, {len(misses)} beyond their bound")
+    # the tables that did replay keep their figures, and the run still fails
+    if failures:
+        raise ReplayError(f"{len(failures)} of {len(tasks)} replays could not run: {failures[0]}")
+    if record:
         return misses
     if misses:
         raise ReplayError(f"{len(misses)} of {len(results)} replayed entries miss their bound")

@@ -13,7 +13,13 @@ from . import replay
 
 REPORTS = Path("reports")
 SCE_LEVELS = {"sce0": "SCE = 0", "sce1": "SCE = 1"}
-BEFORE = Path("reports/search_cost_before.json")
+STARTS = {"dc": "DC start", "conditioned": "conditioned start"}
+
+
+def variant_label(variant):
+    """A variant as the reports name it: its SCE level, if any, and its start."""
+    level = plan.level_of(variant)
+    return (f"{SCE_LEVELS[level]}, " if level else "") + STARTS[plan.start_of(variant)]
 
 
 def kit_table(cell, pin, related, timing_type, name):
@@ -39,13 +45,6 @@ def runs_of(rows):
     """(transients, points searched, widest final bracket in ps) of a measured table, from its committed rows."""
     return (sum(int(row["runs"]) for row in rows), len(rows),
             max(abs(float(row["pass_skew_ps"]) - float(row["fail_skew_ps"])) for row in rows))
-
-
-def before_counts():
-    """Transients of each table in the measurement that the shared search replaced, as committed in reports/."""
-    if not BEFORE.exists():
-        raise plan.PlanError(f"{BEFORE} is missing")
-    return json.loads(BEFORE.read_text())["tables"]
 
 
 def replay_figures(library):
@@ -110,36 +109,50 @@ def constraint_section(kit_name, corner, cell_name, chosen):
                   f"{record['written_error_ps']:.2f} ps of the fit; {role.clock} " + ", ".join(f"{x:.4g}" for x in written_axes[0])
                   + f"; {role.async_pin} " + ", ".join(f"{y:.4g}" for y in written_axes[1]) + "."]
         parts = writer.variant_parts(measured[arc])
-        if None not in parts:
-            lines.append("The written table is the larger of the " + " and ".join(SCE_LEVELS[variant] for variant in parts)
-                         + " fits at every point; each level was measured and refined on its own.")
-        for variant, part in parts.items():
+        if None in parts:
+            raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} gives no start of its own: measure it again")
+        names = sorted(parts)
+        lines.append("The written table is the largest of the " + ", ".join(variant_label(variant) for variant in names)
+                     + " fits at every point; each was measured and refined on its own.")
+        fitted = writer.fits(measured[arc], header.time_unit)
+        lines += ["", "Each variant at the kit's grid points, ps, and the one that binds:", "",
+                  f"| {role.clock} transition | {role.async_pin} transition | " + " | ".join(variant_label(variant) for variant in names)
+                  + " | written | binds |", "|---|---|" + "---|" * (len(names) + 2)]
+        for a in kit_1:
+            for b in kit_2:
+                found = {variant: fitted[variant](a, b) for variant in names}
+                bound = max(names, key=lambda variant: found[variant])
+                lines.append(f"| {a:g} | {b:g} | " + " | ".join(f"{found[variant]:.2f}" for variant in names)
+                             + f" | {bilinear(index_1, index_2, values, a, b) * unit:.2f} | {variant_label(bound)} |")
+        lines.append("")
+        for variant, part in sorted(parts.items()):
             rows, summary = part["rows"], part["summary"]
             runs = runs_of(rows)
             budget["search"].append(runs[2])
             if "transients" not in summary:
                 raise plan.PlanError(f"{plan.measured_path(library)}: {cell_name} {arc} does not count its transients")
-            before = before_counts().get(f"{kit_name} {cell_name.split('__', 1)[1]} {chosen.name} {arc}")
-            lines.append(("Measurement" if variant is None else f"Measurement with {SCE_LEVELS[variant]} "
-                          f"({len(summary['axes'][0])} by {len(summary['axes'][1])}, {summary['status']})")
+            start = summary.get("start", {})
+            lines.append(f"Measurement from the {variant_label(variant)} ({len(summary['axes'][0])} by {len(summary['axes'][1])}, "
+                         f"{summary['status']})"
+                         + (f", conditioned by {start['high_phase_ns']:g} ns of the clock's active phase and {start['idle_phase_ns']:g} ns "
+                            "of its rest" if "high_phase_ns" in start else "")
                          + f": {runs[1]} points searched in {runs[0]} transients ({runs[0] / runs[1]:.1f} a point), "
                          f"and {summary['transients']} transients chosen for this table in all, midpoint checks and references included"
-                         + (f" (before the shared search: {before['searched'] + before['checks']})" if before else "")
                          + (f". Its runs also served {', '.join(summary['shared_with'])}, and theirs served it." if summary.get("shared_with") else "."))
         entries = replayed.get("tables", {}).get(timing_type, {}).get("points")
         if not entries:
             raise plan.PlanError(f"{plan.replayed_path(library)} holds no replay of {cell_name} {timing_type}")
-        levels = [variant for variant in parts if variant]
-        lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps"
-                  + (", the direct value the larger of the two SCE levels" if levels else "") + ":", "",
+        lines += ["", f"Replay at unseen slews ({role.clock}, {role.async_pin}), ps, every variant searched directly and the largest "
+                  "taken as the direct value:", "",
                   f"| {role.clock} transition | {role.async_pin} transition | "
-                  + "".join(f"{SCE_LEVELS[variant]} | " for variant in levels) + "direct | library | error |",
-                  "|---|---|" + "---|" * len(levels) + "---|---|---|"]
+                  + "".join(f"{variant_label(variant)} | " for variant in names) + "direct | library | error |",
+                  "|---|---|" + "---|" * len(names) + "---|---|---|"]
         for entry in entries:
-            if levels and "levels_ps" not in entry:
-                raise plan.PlanError(f"{plan.replayed_path(library)}: a replay point of {cell_name} {timing_type} gives no SCE levels")
+            if set(entry.get("levels_ps", {})) != set(names):
+                raise plan.PlanError(f"{plan.replayed_path(library)}: a replay point of {cell_name} {timing_type} does not give "
+                                     "every variant")
             lines.append(f"| {entry['point'][0]:.5g} | {entry['point'][1]:.5g} | "
-                         + "".join(f"{entry['levels_ps'][variant]:.2f} | " for variant in levels)
+                         + "".join(f"{entry['levels_ps'][variant]:.2f} | " for variant in names)
                          + f"{entry['direct_ps']:.2f} | {entry['library_ps']:.2f} | {entry['error_ps']:+.2f} |")
         lines.append("")
     if "step" in replayed:
@@ -191,14 +204,15 @@ def pulse_section(kit_name, corner, cell_name, chosen):
         index, _, values = tables[(pin, pin, "min_pulse_width", name)]
         theirs = [arc["tables"][name] for arc in kit.find_arc(cell, pin, pin, "min_pulse_width") if name in arc["tables"]]
         states = [entry[0] for entry in found]
-        lines += [f"| {pin} transition (ns) | " + " | ".join(states) + " | written | kit | written minus kit |",
-                  "|---|" + "---|" * (len(states) + 3)]
+        lines += [f"| {pin} transition (ns) | " + " | ".join(states) + " | written | binds | kit | written minus kit |",
+                  "|---|" + "---|" * (len(states) + 4)]
         kit_index = theirs[0]["index_1"] if theirs else index
         for x in kit_index:
             own = float(np.interp(x, index, values[0])) * unit
             widths = [float(axis.curve(points, state_values)([x])[0]) for _, points, state_values, _, _, _ in found]
             other = float(np.interp(x, theirs[0]["index_1"], theirs[0]["values"][0])) * unit if theirs else None
-            lines.append(f"| {x:g} | " + " | ".join(f"{width:.1f}" for width in widths) + f" | {own:.1f} | "
+            bound = states[max(range(len(widths)), key=lambda number: widths[number])]
+            lines.append(f"| {x:g} | " + " | ".join(f"{width:.1f}" for width in widths) + f" | {own:.1f} | {bound} | "
                          + (f"{other:.1f} | {own - other:+.1f} |" if other is not None else "none | |"))
         summaries = {state["state"]: state for table in measured["pulses"]["summary"]["tables"] for state in table["states"]}
         for state in states:
@@ -239,12 +253,15 @@ def write(arguments):
             lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/ with "
                       f"the measurements and the full replay committed beside them (replay of {', '.join(replays) or 'none'}), "
                       f"and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists"
-                      + ("; the transients before the shared search come from reports/search_cost_before.json" if any(key.split()[1] == short for key in before_counts()) else "")
                       + f". The pushout fraction is a setting; "
                       f"this run used {arguments.fraction:.2f}.", ""]
-            lines += ["Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail "
-                      "library states recovery = -removal and has no window between them. Under pushout, recovery is where "
-                      "clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.", ""]
+            lines += ["Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and "
+                      "the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The "
+                      "library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from "
+                      "its two sides, so the window between the written recovery and removal is the distance between the "
+                      "starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches "
+                      "(1 + f) times its reference, taken from the DC start, and removal is where the forced output first "
+                      "glitches by f of the swing.", ""]
             lines += ["The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. "
                       "Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, "
                       "and a verdict on the kit's own method waits for the extracted-netlist run.", ""]

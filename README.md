@@ -17,8 +17,8 @@ You need these tools on the machine:
 | `signoff` | the sign-off, which also reads every committed library with OpenSTA (`sta`): its last line must read SIGNOFF PASS, and only that is signed off |
 | sky130A and sky130_fd_sc_hdll under `$PDK_ROOT` | netlists, Liberty headers and the combined device models |
 
-The Python packages (numpy, scipy, pandas, matplotlib, liberty-parser and pytest) are installed into `.venv` by
-the Makefile, so the two commands below are all you run:
+The Python packages (numpy, scipy, pandas, matplotlib, liberty-parser, pytest, and pytest-xdist, which runs the test
+files on every core) are installed into `.venv` by the Makefile, so the two commands below are all you run:
 
     make lib      # characterise the default cells at tt and write the libraries into build/
     make check    # tests, Yosys mapping, the arc records, the replay and signoff for both criteria
@@ -104,8 +104,48 @@ is a setting (0.10 by default). It is part of every path (pushout10), is printed
 report, and is written as `violation_delay_degrade_pct` on each constraint arc. tests/test_verdicts.py runs
 behavioural stand-ins just short of and just past each of these limits through the deck.
 
-Note that under pass-fail recovery and removal are the same boundary seen from its two sides, so the pass-fail
-library has recovery = -removal and no window between them.
+### The two starts
+
+A flop is not fully set by its asynchronous pin. In hd dfrtp_1 the master's feedback is a clocked NAND whose stack
+nodes (a_639_47 and a_805_47) float while CLK is low and RESET_B is asserted. At the DC operating point they sit near
+0 V. A clock that runs while reset is held charges them through X9 during its high phase (1.09 V after 1 us), and
+they share that charge with the master node at the next rising edge, so the release must come earlier for the data
+to be stored. Both states occur in use: a clock that runs during reset leaves the charged state, and a clock
+stopped low long enough lets the nodes leak back to the DC state. Every recovery and removal table is therefore
+measured from two starts, each refined as a table of its own, and the library takes the worse at every point (the
+larger lead for recovery, the larger lag for removal):
+
+| start | the cell before the measured sequence |
+|---|---|
+| dc | the DC operating point with the asynchronous pin asserted and the data at its level |
+| conditioned | one clock cycle under the asserted pin and the data level: the clock held at its level after the active edge for the active phase, then 5 ns at rest |
+
+The active phase is a setting (`HIGH_PHASE`, 1000 ns by default) and is written into every library's header comment
+and every report. It should cover the slowest clock that your design runs while reset is held, because the
+conditioned boundary moves with the phase: for hd dfrtp_1 at 0.01 ns, pass-fail, the last release that stores lies
+171.20 ps after the clock from the DC start, 118.53 ps after a 5 ns phase, 117.13 ps after 1 us and 117.00 ps after
+10 us, in the `make phases` run that reports/high_phase.md holds. For dfrtn_1 the active phase is CLK_N low, and for
+the latch GATE closed.
+
+The conditioning is simulated once per cell and variant, at reltol 1e-7 and a 100 ps step, and kept under its
+digest in build/runs/KIT/CORNER/conditioning/. The voltages of the cell's internal nodes at its end start every
+transient of the search through an `.ic` card (without uic, so that the operating point is solved with those nodes
+held), so the conditioned start costs no longer transients. Note that the step alone does not make the
+conditioning accurate: ngspice's default reltol (1e-3) left a_639_47 at 1.424 V after 1 us at a 100 ps step, against
+1.0908 V at reltol 1e-7 with any step up to 1 ns, and 1.0906 V at a 1 ps step, which took 4 minutes. A deck refuses a
+start whose Q is not at the forced level, both at the end of the conditioning and before the first edge of every
+transient. The pushout reference of both starts is taken on the DC start, because a latch's conditioning cycle would
+put its last GATE edge on the reference's release (hd dlrtp_1: 196.9 ps against 63.9 ps).
+
+Under pass-fail, each start has one boundary seen from its two sides. The reset flops' written recovery comes from
+the conditioned start and their removal from the DC start, so the pass-fail library has a window between them
+(54.1 ps for hd dfrtp_1 at 0.01 ns, 171.26 less 117.13 ps) in which a release is stored from one start and not
+from the other. reports/kit_comparison.md gives the window and how far each table moved for every cell.
+
+Note that signoff powers its trials up at a DC point, so it sees the DC start only, and a conditioned recovery
+passes there whatever its value. The conditioned start is covered by the replay, which searches both starts
+directly (CI runs the start that binds at its point), and by the separately written testbench of
+tests/test_bench.py, which simulates the conditioning cycle in its own plain decks.
 
 Every transient of a cell is judged under each of the four verdicts, and narrows the bracket of every table whose
 bracket it falls in; a run outside a bracket leaves it as it is. Each table keeps its own verdicts, grid and
@@ -126,15 +166,15 @@ Where ngspice stops a transient with "timestep too small" at a ramp corner, it i
 A second stop, an unexpected output line or any ngspice error fails the job.
 
 `make measure` prints the progress of each cell as what is left: the round out of at most 12, the tables still
-refining, and the points of the running stage with the transients so far. In a fresh clone of commit 0e4ecae on 4
-cores (`taskset -c 0-3`, 2026-12-20), `make lib CELLS=dfrtp_1` took 8 min 46 s, and the eight constraint tables took
-3,399 transients together, against 8,569 with each table searched alone (reports/search_cost_before.json). The
-constraint tables of the four flops, seven in the two kits together, took 10,281 transients and 17 min 46 s on 6
-cores, those of the latch in both kits 2,968 transients and 6 min 51 s on 4 cores with its delay tables, and the
-delay and capacitance tables of all nine 7 min 3 s on 4 cores (development runs of 2026-12-20, with other jobs on
-the remaining cores). The scan flop's constraint tables, four for each SCE level in each kit, took 6,534 transients and
-15 min 1 s on 7 cores, and its delay tables, with their sixteen states of the asynchronous arc and 1 ns after every
-scan input's edge, 12 min 42 s on 5 cores (development runs of 2026-12-21).
+refining, and the points of the running stage with the transients so far. Measured from both starts, the constraint
+tables of all eleven cells of both kits, 104 tables in 26 groups, took 40,232 transients together, 2 h 27 min on 6
+cores that the pulse-width measurement shared (`make lib ONLY="recovery removal" FILL=committed`, development run of
+2026-12-21). hdll dfrtp_1, CI's sample, took 1,607 transients from the DC start and 1,539 from the conditioned one.
+Before the second start, `make lib CELLS=dfrtp_1` took 8 min 46 s on 4 cores in a fresh clone of commit 0e4ecae, and
+the eight constraint tables of dfrtp_1 3,399 transients, against 8,569 with each table searched alone
+(reports/search_cost_before.json). The delay and capacitance tables of the scan flop, with their sixteen states of
+the asynchronous arc and 1 ns after every scan input's edge, took 12 min 42 s on 5 cores (development run of
+2026-12-21).
 
 ## Grids
 
@@ -174,9 +214,14 @@ Under pushout the pulse's output delay must also stay within (1 + f) times its r
 with a pulse 1.5 ns longer than its two ramps. The delay runs from the capture edge (for a low pulse on CLK, the rising
 edge that ends it) or from the pulse's first edge, to Q crossing half.
 
-Each deck starts with the asynchronous pin asserted, so that the cell starts in a known state, releases it, stores
-the old value with a clock edge and sets the data, 800 ps apart and with the kit's fastest ramp, and then applies
-the pulse. A pulse is two straight ramps of the pin's transition whose input thresholds lie the width apart; where
+Every state is measured from both starts (see The two starts), as a state of its own, and the largest of all is
+written. The DC start's deck asserts the asynchronous pin, so that the cell starts in a known state, releases it,
+stores the old value with a clock edge and sets the data, 800 ps apart and with the kit's fastest ramp, and then
+applies the pulse. The conditioned start puts one clock cycle of the stated phases right after the release (the
+clock at its busy level for the active phase, then at rest for 5 ns), so that the old value is stored by a full
+cycle before the DC start's sequence follows. That sequence is simulated once as the state's conditioning, and the
+pulse deck starts from its end through `.ic`, with the pulse 200 ps in. Both starts of a state share the pushout
+reference, which is taken on the DC start. A pulse is two straight ramps of the pin's transition whose input thresholds lie the width apart; where
 the ramps overlap, as at slow transitions, they meet where they cross (joined by a 0.02 ps flat top), so a pulse
 shorter than its own ramps is still a valid waveform. The session computes the source's points for every run and
 fails a run whose times would not increase, and ngspice's warning about a source fails the session as any other
@@ -214,10 +259,11 @@ One library is written for each kit, corner and criterion, with every cell that 
 | sdfrtp_1 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK, the larger of SCE = 0 and SCE = 1 at every point; CLK to Q (rising_edge) and RESET_B to Q (clear); capacitance of CLK, D, RESET_B, SCD and SCE; min_pulse_width of CLK (high and low, storing through D and through SCD) and RESET_B (low) |
 
 The data input carries the value opposite the forced state: D = 1 for the clear cells, D = 0 for dfstp_2. The
-scan flop's recovery and removal are measured twice, each a refined table of its own: with SCE = 0, D holding that
-value and SCD its opposite, and with SCE = 1, SCD holding it and D its opposite, so that a wrong selection shows as
-a failure to store. The written table is the larger of the two fits at every point, on a grid that holds that
-larger surface within 0.6 ps, and the replay searches both levels directly and takes the larger. Its clock-to-Q
+scan flop's recovery and removal are measured at both SCE levels from both starts, each a refined table of its own:
+with SCE = 0, D holding that value and SCD its opposite, and with SCE = 1, SCD holding it and D its opposite, so
+that a wrong selection shows as a failure to store. The written table is the largest of the four fits at every
+point, on a grid that holds that surface within 0.6 ps, and the replay searches every variant directly and takes
+the largest. Its clock-to-Q
 is the slower of storing through D and through SCD. The asynchronous arc's tables are the slowest of the states of
 the clock and the data inputs (for the latch, of GATE open and closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
 edge at its closing, so its pushout delay runs from the release to Q, and its reference is that delay with the
@@ -230,10 +276,10 @@ The libraries carry no setup or hold of D yet.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, separately written testbenches at the library's constraint values and pulse widths +-2 ps, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
+| `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
-| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes, on no grid line and no midpoint, measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Every pulse-width table is checked at one transition in its last interval instead of searched: every state must pass a pulse 2 ps wider than the library's width and some state must fail one 2 ps narrower, which is the verdict of the search on the largest state, with two runs a state and criterion and the pushout reference |
+| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes, 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. The sample is searched from both starts; every other table from the start whose committed fit binds at its point. Every pulse-width table is checked at one transition in its last interval instead of searched: every state, from the start that binds it there, must pass a pulse 2 ps wider than the library's width and some state must fail one 2 ps narrower, which is the verdict of the search on the largest state, with two runs a state and criterion and the pushout reference |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the

@@ -1,8 +1,8 @@
 # dfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit d7afc34 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists; the transients before the shared search come from reports/search_cost_before.json. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 92062e9 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
-Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
+Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
 The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -16,22 +16,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -171.2 / -228.7 / +57.5 | -327.0 / -101.2 / -225.8 | -580.6 / 169.0 / -749.6 |
-| 0.5 | -255.2 / -378.2 / +123.1 | -406.4 / -260.5 / -145.9 | -650.6 / -24.4 / -626.2 |
-| 1.5 | -291.8 / -503.2 / +211.4 | -436.4 / -392.7 / -43.8 | -673.6 / -176.2 / -497.4 |
+| 0.01 | -117.1 / -228.7 / +111.6 | -259.3 / -101.2 / -158.2 | -471.7 / 169.0 / -640.7 |
+| 0.5 | -202.4 / -378.2 / +175.9 | -332.9 / -260.5 / -72.5 | -534.1 / -24.4 / -509.6 |
+| 1.5 | -236.4 / -503.2 / +266.8 | -356.4 / -392.7 / +36.3 | -551.0 / -176.2 / -374.8 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 15 by 14, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.03966, 0.07823, 0.1218, 0.1722, 0.2315, 0.3037, 0.392, 0.5, 0.6155, 0.746, 0.8948, 1.066, 1.264, 1.5; RESET_B 0.01, 0.02594, 0.04839, 0.0875, 0.1539, 0.2828, 0.3939, 0.5, 0.6174, 0.7552, 0.913, 1.089, 1.284, 1.5.
-Measurement: 49 points searched in 345 transients (7.0 a point), and 642 transients chosen for this table in all, midpoint checks and references included (before the shared search: 896). Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 15 by 13, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.04419, 0.08369, 0.1276, 0.1773, 0.2353, 0.3063, 0.3933, 0.5, 0.617, 0.7482, 0.8972, 1.068, 1.265, 1.5; RESET_B 0.01, 0.0268, 0.05197, 0.1198, 0.1982, 0.2863, 0.3887, 0.5, 0.6385, 0.8095, 1.011, 1.241, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4511 | 0.078842 | -305.45 | -305.39 | +0.06 |
-| 0.0455 | 1.3369 | -554.96 | -554.83 | +0.13 |
-| 0.027672 | 0.015342 | -177.40 | -177.71 | -0.31 |
-| 1.0319 | 0.023423 | -283.49 | -283.49 | +0.00 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -117.13 | -171.20 | -117.13 | conditioned start |
+| 0.01 | 0.5 | -259.31 | -326.97 | -259.31 | conditioned start |
+| 0.01 | 1.5 | -471.72 | -580.58 | -471.72 | conditioned start |
+| 0.5 | 0.01 | -202.38 | -255.19 | -202.38 | conditioned start |
+| 0.5 | 0.5 | -332.94 | -406.39 | -332.94 | conditioned start |
+| 0.5 | 1.5 | -534.10 | -650.63 | -534.10 | conditioned start |
+| 1.5 | 0.01 | -236.36 | -291.81 | -236.36 | conditioned start |
+| 1.5 | 0.5 | -356.43 | -436.45 | -356.43 | conditioned start |
+| 1.5 | 1.5 | -551.02 | -673.62 | -551.02 | conditioned start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 401 transients (9.5 a point), and 666 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 345 transients (7.0 a point), and 642 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4513 | 0.078842 | -251.60 | -305.43 | -251.60 | -251.54 | +0.06 |
+| 0.15142 | 1.304 | -465.11 | -571.10 | -465.11 | -464.98 | +0.12 |
+| 0.027672 | 0.015342 | -123.74 | -177.40 | -123.74 | -124.18 | -0.44 |
+| 0.019999 | 0.048915 | -128.71 | -180.70 | -128.71 | -128.71 | +0.00 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -45,86 +62,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 3 rounds of midpoint checks): 6 by 9; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.04336, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
 Written grid: 15 by 14, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.04415, 0.08375, 0.128, 0.1782, 0.2368, 0.3079, 0.3946, 0.5, 0.6156, 0.7464, 0.8954, 1.067, 1.264, 1.5; RESET_B 0.01, 0.02528, 0.04828, 0.0882, 0.1544, 0.2809, 0.3891, 0.5, 0.6189, 0.7578, 0.9158, 1.092, 1.285, 1.5.
-Measurement: 54 points searched in 33 transients (0.6 a point), and 151 transients chosen for this table in all, midpoint checks and references included (before the shared search: 1131). Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4395 | 0.011089 | 291.19 | 291.06 | -0.12 |
-| 0.053153 | 1.44 | 580.26 | 580.01 | -0.25 |
-| 0.012831 | 0.017811 | 172.51 | 172.82 | +0.31 |
-| 0.21681 | 0.41548 | 350.70 | 350.26 | -0.44 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 117.19 | 171.26 | 171.26 | DC start |
+| 0.01 | 0.5 | 259.41 | 327.06 | 327.06 | DC start |
+| 0.01 | 1.5 | 471.81 | 580.68 | 580.68 | DC start |
+| 0.5 | 0.01 | 202.48 | 255.29 | 255.29 | DC start |
+| 0.5 | 0.5 | 333.01 | 406.45 | 406.45 | DC start |
+| 0.5 | 1.5 | 534.16 | 650.69 | 650.69 | DC start |
+| 1.5 | 0.01 | 236.46 | 291.91 | 291.91 | DC start |
+| 1.5 | 0.5 | 356.49 | 436.51 | 436.51 | DC start |
+| 1.5 | 1.5 | 551.08 | 673.68 | 673.68 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 23 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 9, agrees): 54 points searched in 33 transients (0.6 a point), and 151 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3445 | 0.018823 | 235.72 | 290.22 | 290.22 | 290.22 | -0.00 |
+| 0.44891 | 1.353 | 504.09 | 615.33 | 615.33 | 614.95 | -0.37 |
+| 0.012831 | 0.017811 | 118.93 | 172.51 | 172.51 | 172.82 | +0.31 |
+| 0.21681 | 0.43708 | 290.14 | 357.45 | 357.45 | 356.95 | -0.50 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +57.5 | -129.8 | -117.7 |
-| 0.01 | 0.5 | -225.8 | -108.9 | -117.7 |
-| 0.01 | 1.5 | -749.6 | -122.2 | -117.7 |
-| 0.5 | 0.01 | +123.1 | -179.4 | -167.8 |
-| 0.5 | 0.5 | -145.9 | -162.0 | -167.8 |
-| 0.5 | 1.5 | -626.2 | -178.5 | -167.8 |
-| 1.5 | 0.01 | +211.4 | -262.9 | -254.2 |
-| 1.5 | 0.5 | -43.8 | -247.1 | -254.2 |
-| 1.5 | 1.5 | -497.4 | -263.4 | -254.2 |
+| 0.01 | 0.01 | +111.6 | -129.8 | -117.7 |
+| 0.01 | 0.5 | -158.2 | -108.9 | -117.7 |
+| 0.01 | 1.5 | -640.7 | -122.2 | -117.7 |
+| 0.5 | 0.01 | +175.9 | -179.4 | -167.8 |
+| 0.5 | 0.5 | -72.5 | -162.0 | -167.8 |
+| 0.5 | 1.5 | -509.6 | -178.5 | -167.8 |
+| 1.5 | 0.01 | +266.8 | -262.9 | -254.2 |
+| 1.5 | 0.5 | +36.3 | -247.1 | -254.2 |
+| 1.5 | 1.5 | -374.8 | -263.4 | -254.2 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 89.0 | 117.4 | 117.4 | 210.4 | -93.0 |
-| 0.5 | 347.9 | 342.3 | 347.9 | 833.3 | -485.4 |
-| 1.5 | 657.5 | 646.6 | 657.5 | 2500.0 | -1842.5 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 89.0 | 117.4 | 89.1 | 118.0 | 118.0 | CLK low D=0 conditioned | 210.4 | -92.4 |
+| 0.5 | 347.9 | 342.3 | 348.0 | 342.6 | 348.0 | CLK low D=1 conditioned | 833.3 | -485.3 |
+| 1.5 | 657.5 | 646.6 | 657.6 | 647.6 | 657.6 | CLK low D=1 conditioned | 2500.0 | -1842.4 |
 
-Measured axes: CLK low D=1 10 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.03395, 0.05366, 0.07337, 0.1131, 0.1538, 0.2183, 0.2762, 0.3361, 0.4061, 0.5, 0.6189, 0.7429, 0.8885, 1.056, 1.245, 1.5.
+Measured axes: CLK low D=1 10 points; CLK low D=0 10 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 10 points. Written axis: 18 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.03386, 0.05366, 0.07352, 0.1138, 0.1553, 0.2197, 0.2467, 0.3097, 0.3817, 0.4389, 0.5, 0.618, 0.7427, 0.8888, 1.057, 1.245, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3153 | 606.78 | 596.59 | 606.78 | 606.63 | -0.15 |
-| 0.13774 | 174.67 | 178.49 | 178.49 | 178.19 | -0.31 |
-| 0.047918 | 107.56 | 124.75 | 124.75 | 124.94 | +0.20 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3516 | 616.85 | 606.54 | 616.99 | 607.47 | 616.99 | 616.75 | -0.24 |
+| 0.13774 | 174.67 | 178.49 | 174.71 | 178.62 | 178.62 | 178.36 | -0.26 |
+| 0.047918 | 107.56 | 124.75 | 107.70 | 125.30 | 125.30 | 125.43 | +0.14 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 73.9 | 50.1 | 73.9 | 154.4 | -80.5 |
-| 0.5 | 150.6 | 121.4 | 150.6 | 833.3 | -682.7 |
-| 1.5 | 124.5 | 70.9 | 124.5 | 2500.0 | -2375.5 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 73.9 | 50.1 | 73.9 | 50.2 | 73.9 | CLK high D=1 | 154.4 | -80.5 |
+| 0.5 | 150.6 | 121.4 | 150.6 | 121.5 | 150.6 | CLK high D=1 | 833.3 | -682.7 |
+| 1.5 | 124.5 | 70.9 | 124.5 | 70.9 | 124.5 | CLK high D=1 | 2500.0 | -2375.5 |
 
-Measured axes: CLK high D=1 9 points; CLK high D=0 9 points. Written axis: 15 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03412, 0.0495, 0.08256, 0.1216, 0.1697, 0.2279, 0.2981, 0.3832, 0.5, 0.6436, 0.7949, 0.9734, 1.188, 1.5.
+Measured axes: CLK high D=1 9 points; CLK high D=0 9 points; CLK high D=1 conditioned 9 points; CLK high D=0 conditioned 9 points. Written axis: 15 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03412, 0.0495, 0.08256, 0.1216, 0.1697, 0.2279, 0.2981, 0.3832, 0.5, 0.6436, 0.7949, 0.9734, 1.188, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3004 | 136.21 | 86.77 | 136.21 | 135.49 | -0.72 |
-| 0.01878 | 74.02 | 51.80 | 74.02 | 74.28 | +0.26 |
-| 0.21073 | 123.95 | 105.64 | 123.95 | 123.69 | -0.27 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3252 | 134.88 | 84.92 | 134.88 | 84.84 | 134.88 | 134.13 | -0.75 |
+| 0.011355 | 73.86 | 50.33 | 73.86 | 50.39 | 73.86 | 73.93 | +0.07 |
+| 0.020099 | 74.04 | 52.17 | 74.04 | 52.25 | 74.04 | 74.34 | +0.31 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 117.9 | 186.7 | 186.7 | 180.8 | +5.9 |
-| 0.5 | 463.9 | 489.7 | 489.7 | 833.3 | -343.6 |
-| 1.5 | 885.8 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 117.9 | 186.7 | 118.2 | 188.6 | 188.6 | RESET_B low clock 1 conditioned | 180.8 | +7.8 |
+| 0.5 | 463.9 | 489.7 | 464.2 | 494.1 | 494.1 | RESET_B low clock 1 conditioned | 833.3 | -339.3 |
+| 1.5 | 885.8 | 914.1 | 886.3 | 917.3 | 917.3 | RESET_B low clock 1 conditioned | 2500.0 | -1582.7 |
 
-Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02725, 0.05394, 0.1106, 0.1945, 0.2599, 0.3276, 0.403, 0.5, 0.6088, 0.718, 0.8403, 0.9752, 1.123, 1.282, 1.5.
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 9 points; RESET_B low clock 1 conditioned 9 points. Written axis: 16 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.02639, 0.0516, 0.1123, 0.1989, 0.2644, 0.3311, 0.405, 0.5, 0.609, 0.7183, 0.8403, 0.975, 1.122, 1.282, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3394 | 826.97 | 854.20 | 854.20 | 854.20 | +0.00 |
-| 0.13718 | 223.61 | 266.85 | 266.85 | 266.98 | +0.13 |
-| 0.20209 | 277.36 | 312.71 | 312.71 | 312.49 | -0.21 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3727 | 839.38 | 866.79 | 839.87 | 870.37 | 870.37 | 870.25 | -0.12 |
+| 0.040367 | 138.99 | 201.93 | 139.29 | 204.17 | 204.17 | 204.40 | +0.23 |
+| 0.13718 | 223.61 | 266.85 | 223.85 | 269.78 | 269.78 | 269.93 | +0.16 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -134,22 +168,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -94.7 / -228.7 / +134.0 | 60.9 / -101.2 / +162.1 | 423.8 / 169.0 / +254.8 |
-| 0.5 | -191.2 / -378.2 / +187.0 | -59.5 / -260.5 / +200.9 | 241.5 / -24.4 / +265.9 |
-| 1.5 | -224.8 / -503.2 / +278.4 | -101.0 / -392.7 / +291.6 | 180.3 / -176.2 / +356.5 |
+| 0.01 | -72.3 / -228.7 / +156.4 | 61.5 / -101.2 / +162.7 | 423.8 / 169.0 / +254.8 |
+| 0.5 | -168.9 / -378.2 / +209.3 | -56.2 / -260.5 / +204.2 | 241.5 / -24.4 / +265.9 |
+| 1.5 | -200.5 / -503.2 / +302.7 | -94.5 / -392.7 / +298.2 | 180.4 / -176.2 / +356.6 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 9 by 10; CLK 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
-Written grid: 17 by 11, bilinear reading within 0.52 ps of the fit; CLK 0.01, 0.04843, 0.07492, 0.1029, 0.1351, 0.1722, 0.2154, 0.2684, 0.3338, 0.4107, 0.5, 0.6108, 0.74, 0.8913, 1.065, 1.265, 1.5; RESET_B 0.01, 0.0285, 0.07425, 0.1151, 0.1644, 0.2187, 0.3192, 0.5, 0.6651, 1.011, 1.5.
-Measurement: 90 points searched in 340 transients (3.8 a point), and 999 transients chosen for this table in all, midpoint checks and references included (before the shared search: 1359). Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 4 rounds of midpoint checks): 9 by 12; CLK 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.04856, 0.07486, 0.103, 0.1352, 0.1722, 0.2155, 0.2684, 0.3342, 0.4115, 0.5, 0.6108, 0.7385, 0.8785, 1.05, 1.253, 1.5; RESET_B 0.01, 0.03156, 0.06732, 0.09474, 0.1246, 0.1708, 0.2235, 0.3059, 0.4064, 0.5, 0.5976, 0.7213, 0.8742, 1.134, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4467 | 0.019591 | -221.84 | -221.82 | +0.01 |
-| 0.010314 | 1.4036 | 388.48 | 388.51 | +0.03 |
-| 0.018183 | 0.1006 | -76.56 | -76.42 | +0.14 |
-| 0.062272 | 0.894 | 169.76 | 169.97 | +0.20 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -72.29 | -94.70 | -72.29 | conditioned start |
+| 0.01 | 0.5 | 61.52 | 60.94 | 61.52 | conditioned start |
+| 0.01 | 1.5 | 423.77 | 423.82 | 423.82 | DC start |
+| 0.5 | 0.01 | -168.93 | -191.22 | -168.93 | conditioned start |
+| 0.5 | 0.5 | -56.22 | -59.53 | -56.22 | conditioned start |
+| 0.5 | 1.5 | 241.48 | 241.50 | 241.50 | DC start |
+| 1.5 | 0.01 | -200.48 | -224.77 | -200.48 | conditioned start |
+| 1.5 | 0.5 | -94.46 | -101.05 | -94.46 | conditioned start |
+| 1.5 | 1.5 | 180.39 | 180.31 | 180.39 | conditioned start |
+
+Measurement from the conditioned start (8 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 96 points searched in 402 transients (4.2 a point), and 1121 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (9 by 10, agrees): 90 points searched in 340 transients (3.8 a point), and 999 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3724 | 0.012272 | -199.64 | -223.44 | -199.64 | -199.40 | +0.24 |
+| 0.08731 | 1.2006 | 260.31 | 260.33 | 260.33 | 260.92 | +0.59 |
+| 0.51924 | 1.0349 | 98.71 | 98.65 | 98.71 | 98.97 | +0.26 |
+| 0.019591 | 0.010314 | -76.31 | -98.53 | -76.31 | -76.33 | -0.02 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -163,86 +214,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 3 rounds of midpoint checks): 6 by 9; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.04336, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
 Written grid: 15 by 14, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.04415, 0.08375, 0.128, 0.1782, 0.2368, 0.3079, 0.3946, 0.5, 0.6156, 0.7464, 0.8954, 1.067, 1.264, 1.5; RESET_B 0.01, 0.02528, 0.04828, 0.0882, 0.1544, 0.2809, 0.3891, 0.5, 0.6189, 0.7578, 0.9158, 1.092, 1.285, 1.5.
-Measurement: 54 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included (before the shared search: 1131). Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4535 | 0.051421 | 298.02 | 297.89 | -0.13 |
-| 0.015857 | 1.4383 | 569.03 | 568.59 | -0.44 |
-| 0.70146 | 0.046689 | 274.30 | 274.18 | -0.13 |
-| 0.022885 | 0.019267 | 176.17 | 176.42 | +0.25 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 117.19 | 171.26 | 171.26 | DC start |
+| 0.01 | 0.5 | 259.41 | 327.06 | 327.06 | DC start |
+| 0.01 | 1.5 | 471.81 | 580.68 | 580.68 | DC start |
+| 0.5 | 0.01 | 202.48 | 255.29 | 255.29 | DC start |
+| 0.5 | 0.5 | 333.01 | 406.45 | 406.45 | DC start |
+| 0.5 | 1.5 | 534.16 | 650.69 | 650.69 | DC start |
+| 1.5 | 0.01 | 236.46 | 291.91 | 291.91 | DC start |
+| 1.5 | 0.5 | 356.49 | 436.51 | 436.51 | DC start |
+| 1.5 | 1.5 | 551.08 | 673.68 | 673.68 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 9, agrees): 54 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4535 | 0.051421 | 244.07 | 298.02 | 298.02 | 297.89 | -0.13 |
+| 0.015857 | 1.3487 | 444.87 | 548.81 | 548.81 | 548.43 | -0.38 |
+| 0.2623 | 0.012555 | 177.40 | 230.12 | 230.12 | 230.12 | -0.00 |
+| 0.10727 | 0.12469 | 180.65 | 230.35 | 230.35 | 230.04 | -0.31 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +134.0 | -129.8 | -117.7 |
-| 0.01 | 0.5 | +162.1 | -108.9 | -117.7 |
+| 0.01 | 0.01 | +156.4 | -129.8 | -117.7 |
+| 0.01 | 0.5 | +162.7 | -108.9 | -117.7 |
 | 0.01 | 1.5 | +254.8 | -122.2 | -117.7 |
-| 0.5 | 0.01 | +187.0 | -179.4 | -167.8 |
-| 0.5 | 0.5 | +200.9 | -162.0 | -167.8 |
+| 0.5 | 0.01 | +209.3 | -179.4 | -167.8 |
+| 0.5 | 0.5 | +204.2 | -162.0 | -167.8 |
 | 0.5 | 1.5 | +265.9 | -178.5 | -167.8 |
-| 1.5 | 0.01 | +278.4 | -262.9 | -254.2 |
-| 1.5 | 0.5 | +291.6 | -247.1 | -254.2 |
-| 1.5 | 1.5 | +356.5 | -263.4 | -254.2 |
+| 1.5 | 0.01 | +302.7 | -262.9 | -254.2 |
+| 1.5 | 0.5 | +298.2 | -247.1 | -254.2 |
+| 1.5 | 1.5 | +356.6 | -263.4 | -254.2 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 98.8 | 128.2 | 128.2 | 210.4 | -82.2 |
-| 0.5 | 348.7 | 342.7 | 348.7 | 833.3 | -484.7 |
-| 1.5 | 657.6 | 646.7 | 657.6 | 2500.0 | -1842.4 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 98.8 | 128.2 | 99.1 | 129.4 | 129.4 | CLK low D=0 conditioned | 210.4 | -81.0 |
+| 0.5 | 348.7 | 342.7 | 348.7 | 343.1 | 348.7 | CLK low D=1 conditioned | 833.3 | -484.6 |
+| 1.5 | 657.6 | 646.7 | 657.7 | 647.8 | 657.7 | CLK low D=1 conditioned | 2500.0 | -1842.3 |
 
-Measured axes: CLK low D=1 10 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.03696, 0.05589, 0.07451, 0.113, 0.1592, 0.2255, 0.284, 0.3426, 0.4102, 0.5, 0.6187, 0.7445, 0.8913, 1.059, 1.247, 1.5.
+Measured axes: CLK low D=1 10 points; CLK low D=0 10 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 10 points. Written axis: 18 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.03801, 0.05699, 0.07572, 0.1153, 0.1637, 0.2327, 0.2372, 0.3077, 0.382, 0.48, 0.5, 0.6174, 0.7408, 0.8862, 1.054, 1.244, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3153 | 606.91 | 596.71 | 606.91 | 606.80 | -0.11 |
-| 0.13774 | 176.48 | 181.12 | 181.12 | 180.70 | -0.42 |
-| 0.047918 | 111.58 | 132.46 | 132.46 | 132.37 | -0.10 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3516 | 616.97 | 606.66 | 617.11 | 607.59 | 617.11 | 616.83 | -0.28 |
+| 0.13774 | 176.48 | 181.12 | 176.53 | 181.49 | 181.49 | 181.05 | -0.44 |
+| 0.047918 | 111.58 | 132.46 | 111.69 | 133.47 | 133.47 | 133.42 | -0.05 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 77.5 | 55.3 | 77.5 | 154.4 | -76.9 |
-| 0.5 | 177.4 | 150.3 | 177.4 | 833.3 | -656.0 |
-| 1.5 | 193.6 | 136.3 | 193.6 | 2500.0 | -2306.4 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 77.5 | 55.3 | 77.5 | 55.5 | 77.5 | CLK high D=1 | 154.4 | -76.9 |
+| 0.5 | 177.4 | 150.3 | 177.4 | 150.2 | 177.4 | CLK high D=1 | 833.3 | -656.0 |
+| 1.5 | 193.6 | 136.3 | 193.6 | 136.2 | 193.6 | CLK high D=1 | 2500.0 | -2306.4 |
 
-Measured axes: CLK high D=1 9 points; CLK high D=0 9 points. Written axis: 15 points, linear reading within 0.60 ps of the largest state's fit: 0.01, 0.03498, 0.05174, 0.09546, 0.1542, 0.2184, 0.2931, 0.3817, 0.5, 0.6215, 0.7442, 0.8841, 1.045, 1.233, 1.5.
+Measured axes: CLK high D=1 9 points; CLK high D=0 9 points; CLK high D=1 conditioned 9 points; CLK high D=0 conditioned 9 points. Written axis: 15 points, linear reading within 0.60 ps of the largest state's fit: 0.01, 0.03498, 0.05174, 0.09546, 0.1542, 0.2184, 0.2931, 0.3817, 0.5, 0.6215, 0.7442, 0.8841, 1.045, 1.233, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3004 | 198.26 | 145.93 | 198.26 | 197.65 | -0.61 |
-| 0.01878 | 77.44 | 56.27 | 77.44 | 77.67 | +0.24 |
-| 0.21073 | 132.80 | 118.32 | 132.80 | 132.56 | -0.24 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3252 | 197.75 | 144.84 | 197.75 | 144.74 | 197.75 | 197.14 | -0.61 |
+| 0.011355 | 77.46 | 55.43 | 77.46 | 55.60 | 77.46 | 77.50 | +0.04 |
+| 0.020099 | 77.43 | 56.52 | 77.43 | 56.62 | 77.43 | 77.70 | +0.27 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 117.9 | 186.7 | 186.7 | 180.8 | +5.9 |
-| 0.5 | 471.2 | 489.7 | 489.7 | 833.3 | -343.6 |
-| 1.5 | 895.9 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 117.9 | 186.7 | 118.2 | 188.6 | 188.6 | RESET_B low clock 1 conditioned | 180.8 | +7.8 |
+| 0.5 | 471.2 | 489.7 | 471.5 | 494.1 | 494.1 | RESET_B low clock 1 conditioned | 833.3 | -339.3 |
+| 1.5 | 895.9 | 914.1 | 896.4 | 917.3 | 917.3 | RESET_B low clock 1 conditioned | 2500.0 | -1582.7 |
 
-Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02725, 0.05394, 0.1106, 0.1945, 0.2599, 0.3276, 0.403, 0.5, 0.6088, 0.718, 0.8403, 0.9752, 1.123, 1.282, 1.5.
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 9 points; RESET_B low clock 1 conditioned 9 points. Written axis: 16 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.02639, 0.0516, 0.1123, 0.1989, 0.2644, 0.3311, 0.405, 0.5, 0.609, 0.7183, 0.8403, 0.975, 1.122, 1.282, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3394 | 836.90 | 854.20 | 854.20 | 854.20 | +0.00 |
-| 0.13718 | 223.61 | 266.85 | 266.85 | 266.98 | +0.13 |
-| 0.20209 | 279.27 | 312.71 | 312.71 | 312.49 | -0.21 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3727 | 849.32 | 866.79 | 849.83 | 870.37 | 870.37 | 870.25 | -0.12 |
+| 0.040367 | 138.99 | 201.93 | 139.29 | 204.17 | 204.17 | 204.40 | +0.23 |
+| 0.13718 | 223.61 | 266.85 | 223.85 | 269.78 | 269.78 | 269.93 | +0.16 |
 
 ## hdll (sky130_fd_sc_hdll__dfrtp_1)
 
@@ -254,22 +322,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -191.0 / -245.8 / +54.8 | -308.3 / -150.4 / -157.9 | -534.4 / 41.2 / -575.6 |
-| 0.5 | -265.8 / -368.0 / +102.2 | -381.4 / -277.5 / -103.9 | -600.9 / -101.8 / -499.1 |
-| 1.5 | -306.4 / -481.5 / +175.2 | -418.9 / -395.9 / -23.0 | -632.4 / -232.4 / -400.0 |
+| 0.01 | -131.8 / -245.8 / +114.0 | -245.9 / -150.4 / -95.5 | -439.1 / 41.2 / -480.3 |
+| 0.5 | -208.1 / -368.0 / +159.9 | -315.8 / -277.5 / -38.3 | -499.1 / -101.8 / -397.3 |
+| 1.5 | -248.3 / -481.5 / +233.3 | -349.6 / -395.9 / +46.3 | -524.6 / -232.4 / -292.2 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
-Written grid: 13 by 13, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.06265, 0.1145, 0.1691, 0.2302, 0.3038, 0.3926, 0.5, 0.644, 0.8123, 1.009, 1.235, 1.5; RESET_B 0.01, 0.0323, 0.06217, 0.1054, 0.1832, 0.3186, 0.5, 0.6319, 0.7793, 0.9398, 1.113, 1.297, 1.5.
-Measurement: 49 points searched in 339 transients (6.9 a point), and 650 transients chosen for this table in all, midpoint checks and references included (before the shared search: 1096). Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 8; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
+Written grid: 14 by 12, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.05407, 0.1066, 0.1616, 0.2223, 0.2963, 0.3876, 0.5, 0.6179, 0.7501, 0.8998, 1.071, 1.267, 1.5; RESET_B 0.01, 0.02776, 0.0543, 0.1075, 0.2152, 0.3621, 0.5, 0.6494, 0.826, 1.027, 1.251, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4097 | 0.010378 | -304.76 | -304.51 | +0.25 |
-| 0.050135 | 1.4388 | -532.15 | -531.71 | +0.44 |
-| 0.034626 | 0.010956 | -197.44 | -197.32 | +0.13 |
-| 0.017243 | 0.021383 | -192.70 | -193.20 | -0.50 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -131.77 | -191.04 | -131.77 | conditioned start |
+| 0.01 | 0.5 | -245.94 | -308.33 | -245.94 | conditioned start |
+| 0.01 | 1.5 | -439.10 | -534.40 | -439.10 | conditioned start |
+| 0.5 | 0.01 | -208.14 | -265.84 | -208.14 | conditioned start |
+| 0.5 | 0.5 | -315.80 | -381.44 | -315.80 | conditioned start |
+| 0.5 | 1.5 | -499.09 | -600.89 | -499.09 | conditioned start |
+| 1.5 | 0.01 | -248.28 | -306.37 | -248.28 | conditioned start |
+| 1.5 | 0.5 | -349.63 | -418.91 | -349.63 | conditioned start |
+| 1.5 | 1.5 | -524.60 | -632.42 | -524.60 | conditioned start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 357 transients (8.5 a point), and 618 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 339 transients (6.9 a point), and 650 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3918 | 0.020067 | -246.45 | -304.13 | -246.45 | -246.51 | -0.06 |
+| 0.062963 | 1.3259 | -421.34 | -511.99 | -421.34 | -421.03 | +0.31 |
+| 0.012981 | 0.084467 | -143.53 | -200.39 | -143.53 | -143.85 | -0.31 |
+| 0.015902 | 0.010922 | -133.33 | -192.55 | -133.33 | -133.33 | -0.00 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -283,86 +368,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 3 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
 Written grid: 12 by 14, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.07167, 0.1329, 0.1988, 0.2783, 0.3772, 0.5, 0.6438, 0.8121, 1.009, 1.236, 1.5; RESET_B 0.01, 0.02569, 0.04687, 0.07969, 0.1303, 0.217, 0.3463, 0.5, 0.6308, 0.778, 0.9385, 1.112, 1.297, 1.5.
-Measurement: 64 points searched in 35 transients (0.5 a point), and 181 transients chosen for this table in all, midpoint checks and references included (before the shared search: 793). Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4188 | 0.017243 | 304.73 | 304.73 | +0.00 |
-| 0.10344 | 1.4555 | 546.80 | 546.37 | -0.44 |
-| 0.0138 | 0.81819 | 388.85 | 388.60 | -0.25 |
-| 0.047033 | 0.13747 | 221.28 | 221.09 | -0.19 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 131.84 | 191.10 | 191.10 | DC start |
+| 0.01 | 0.5 | 246.03 | 308.42 | 308.42 | DC start |
+| 0.01 | 1.5 | 439.20 | 534.50 | 534.50 | DC start |
+| 0.5 | 0.01 | 208.24 | 265.94 | 265.94 | DC start |
+| 0.5 | 0.5 | 315.86 | 381.50 | 381.50 | DC start |
+| 0.5 | 1.5 | 499.15 | 600.95 | 600.95 | DC start |
+| 1.5 | 0.01 | 248.38 | 306.47 | 306.47 | DC start |
+| 1.5 | 0.5 | 349.69 | 418.97 | 418.97 | DC start |
+| 1.5 | 1.5 | 524.67 | 632.48 | 632.48 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 13 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (8 by 8, agrees): 64 points searched in 35 transients (0.5 a point), and 181 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3936 | 0.017243 | 246.40 | 304.20 | 304.20 | 304.20 | -0.00 |
+| 0.10344 | 1.4324 | 447.36 | 542.22 | 542.22 | 541.72 | -0.50 |
+| 0.068416 | 0.061358 | 153.07 | 210.12 | 210.12 | 210.31 | +0.19 |
+| 0.53119 | 0.0138 | 210.53 | 268.15 | 268.15 | 268.15 | +0.00 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +54.8 | -130.7 | -120.9 |
-| 0.01 | 0.5 | -157.9 | -108.5 | -120.9 |
-| 0.01 | 1.5 | -575.6 | -113.1 | -120.9 |
-| 0.5 | 0.01 | +102.2 | -165.9 | -155.7 |
-| 0.5 | 0.5 | -103.9 | -145.4 | -155.7 |
-| 0.5 | 1.5 | -499.1 | -153.0 | -155.7 |
-| 1.5 | 0.01 | +175.2 | -230.3 | -223.4 |
-| 1.5 | 0.5 | -23.0 | -211.7 | -223.4 |
-| 1.5 | 1.5 | -400.0 | -220.3 | -223.4 |
+| 0.01 | 0.01 | +114.0 | -130.7 | -120.9 |
+| 0.01 | 0.5 | -95.5 | -108.5 | -120.9 |
+| 0.01 | 1.5 | -480.3 | -113.1 | -120.9 |
+| 0.5 | 0.01 | +159.9 | -165.9 | -155.7 |
+| 0.5 | 0.5 | -38.3 | -145.4 | -155.7 |
+| 0.5 | 1.5 | -397.3 | -153.0 | -155.7 |
+| 1.5 | 0.01 | +233.3 | -230.3 | -223.4 |
+| 1.5 | 0.5 | +46.3 | -211.7 | -223.4 |
+| 1.5 | 1.5 | -292.2 | -220.3 | -223.4 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 105.4 | 134.4 | 134.4 | 232.2 | -97.8 |
-| 0.5 | 353.5 | 348.4 | 353.5 | 627.0 | -273.5 |
-| 1.5 | 686.6 | 674.6 | 686.6 | 1877.0 | -1190.4 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 105.4 | 134.4 | 105.5 | 134.7 | 134.7 | CLK low D=0 conditioned | 232.2 | -97.5 |
+| 0.5 | 353.5 | 348.4 | 353.6 | 348.4 | 353.6 | CLK low D=1 conditioned | 627.0 | -273.4 |
+| 1.5 | 686.6 | 674.6 | 686.7 | 675.0 | 686.7 | CLK low D=1 conditioned | 1877.0 | -1190.3 |
 
-Measured axes: CLK low D=1 9 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.03738, 0.06488, 0.09412, 0.1259, 0.1928, 0.2622, 0.3316, 0.4038, 0.5, 0.6219, 0.7464, 0.8917, 1.058, 1.246, 1.5.
+Measured axes: CLK low D=1 9 points; CLK low D=0 9 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 9 points. Written axis: 17 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.03531, 0.06089, 0.08814, 0.1161, 0.172, 0.2338, 0.26, 0.3291, 0.4024, 0.5, 0.6233, 0.7503, 0.8971, 1.064, 1.249, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2891 | 624.65 | 613.74 | 624.65 | 624.45 | -0.19 |
-| 0.43521 | 325.97 | 321.90 | 325.97 | 325.68 | -0.29 |
-| 0.83862 | 480.43 | 472.19 | 480.43 | 480.09 | -0.34 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.292 | 625.49 | 614.56 | 625.62 | 614.89 | 625.62 | 625.55 | -0.07 |
+| 0.43521 | 325.97 | 321.90 | 326.07 | 321.84 | 326.07 | 325.75 | -0.31 |
+| 0.83862 | 480.43 | 472.19 | 480.54 | 472.34 | 480.54 | 480.24 | -0.30 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 77.8 | 55.8 | 77.8 | 127.8 | -50.0 |
-| 0.5 | 145.8 | 125.7 | 145.8 | 627.0 | -481.2 |
-| 1.5 | 134.9 | 97.6 | 134.9 | 1877.0 | -1742.1 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 77.8 | 55.8 | 77.8 | 55.9 | 77.8 | CLK high D=1 | 127.8 | -50.0 |
+| 0.5 | 145.8 | 125.7 | 145.8 | 125.7 | 145.8 | CLK high D=1 | 627.0 | -481.2 |
+| 1.5 | 134.9 | 97.6 | 134.9 | 97.6 | 134.9 | CLK high D=1 | 1877.0 | -1742.1 |
 
-Measured axes: CLK high D=1 11 points; CLK high D=0 10 points. Written axis: 14 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03814, 0.05944, 0.1034, 0.1544, 0.2149, 0.2887, 0.3787, 0.5, 0.6473, 0.8055, 0.9917, 1.205, 1.5.
+Measured axes: CLK high D=1 11 points; CLK high D=0 10 points; CLK high D=1 conditioned 11 points; CLK high D=0 conditioned 10 points. Written axis: 18 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.02659, 0.04336, 0.05531, 0.07071, 0.1277, 0.188, 0.2417, 0.3066, 0.3938, 0.5, 0.6111, 0.7216, 0.866, 0.9996, 1.14, 1.307, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2881 | 143.89 | 109.67 | 143.89 | 143.41 | -0.48 |
-| 0.017955 | 77.85 | 56.39 | 77.85 | 77.86 | +0.01 |
-| 0.020048 | 77.82 | 56.61 | 77.82 | 77.87 | +0.05 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.408 | 139.06 | 103.06 | 139.06 | 103.03 | 139.06 | 138.83 | -0.23 |
+| 0.014861 | 77.85 | 56.12 | 77.79 | 56.20 | 77.85 | 77.83 | -0.02 |
+| 0.83008 | 153.30 | 126.67 | 153.30 | 126.64 | 153.30 | 153.08 | -0.22 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 129.7 | 208.6 | 208.6 | 329.9 | -121.4 |
-| 0.5 | 430.6 | 454.6 | 454.6 | 627.0 | -172.4 |
-| 1.5 | 835.1 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.6 | 130.0 | 210.9 | 210.9 | RESET_B low clock 1 conditioned | 329.9 | -119.0 |
+| 0.5 | 430.6 | 454.6 | 430.9 | 459.1 | 459.1 | RESET_B low clock 1 conditioned | 627.0 | -167.9 |
+| 1.5 | 835.1 | 844.0 | 835.5 | 850.0 | 850.0 | RESET_B low clock 1 conditioned | 1877.0 | -1027.0 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.02568, 0.048, 0.09571, 0.1712, 0.3053, 0.398, 0.5, 0.6096, 0.7197, 0.8427, 0.9781, 1.125, 1.284, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 7 points. Written axis: 15 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.02473, 0.04536, 0.09182, 0.1705, 0.3051, 0.3979, 0.5, 0.6108, 0.7217, 0.8449, 0.98, 1.127, 1.285, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4412 | 814.81 | 824.08 | 824.08 | 823.71 | -0.37 |
-| 0.12907 | 202.22 | 261.72 | 261.72 | 262.03 | +0.32 |
-| 0.2878 | 311.13 | 347.70 | 347.70 | 347.14 | -0.56 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4031 | 801.53 | 811.05 | 801.94 | 817.02 | 817.02 | 816.60 | -0.42 |
+| 0.41342 | 384.78 | 412.76 | 385.05 | 417.05 | 417.05 | 416.47 | -0.59 |
+| 0.12907 | 202.22 | 261.72 | 202.44 | 264.97 | 264.97 | 265.16 | +0.19 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -372,22 +474,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -106.1 / -245.8 / +139.7 | 3.7 / -150.4 / +154.2 | 273.1 / 41.2 / +231.9 |
-| 0.5 | -193.1 / -368.0 / +174.9 | -96.3 / -277.5 / +181.2 | 133.2 / -101.8 / +234.9 |
-| 1.5 | -234.6 / -481.5 / +246.9 | -142.6 / -395.9 / +253.3 | 71.5 / -232.4 / +303.9 |
+| 0.01 | -81.7 / -245.8 / +164.1 | 10.7 / -150.4 / +161.1 | 273.1 / 41.2 / +231.9 |
+| 0.5 | -169.9 / -368.0 / +198.1 | -88.6 / -277.5 / +189.0 | 133.2 / -101.8 / +235.0 |
+| 1.5 | -210.6 / -481.5 / +271.0 | -133.3 / -395.9 / +262.7 | 71.7 / -232.4 / +304.0 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
-Written grid: 16 by 10, bilinear reading within 0.55 ps of the fit; CLK 0.01, 0.07377, 0.1145, 0.1533, 0.2002, 0.2564, 0.3236, 0.4038, 0.5, 0.5955, 0.7026, 0.8231, 0.9596, 1.115, 1.292, 1.5; RESET_B 0.01, 0.03458, 0.09985, 0.1651, 0.2385, 0.3334, 0.5, 0.6945, 0.9792, 1.5.
-Measurement: 64 points searched in 286 transients (4.5 a point), and 776 transients chosen for this table in all, midpoint checks and references included (before the shared search: 1370). Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 4 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 16 by 16, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.05296, 0.08896, 0.1306, 0.1743, 0.2136, 0.2675, 0.3345, 0.4087, 0.5, 0.6155, 0.7469, 0.8949, 1.065, 1.265, 1.5; RESET_B 0.01, 0.02868, 0.07053, 0.1081, 0.1443, 0.1846, 0.2412, 0.3047, 0.3912, 0.5, 0.6174, 0.7224, 0.8795, 1.012, 1.241, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3349 | 0.10326 | -215.09 | -214.52 | +0.57 |
-| 0.24348 | 1.3878 | 151.99 | 152.37 | +0.38 |
-| 0.51923 | 0.48113 | -102.33 | -102.22 | +0.11 |
-| 0.012127 | 0.46822 | -5.31 | -5.10 | +0.20 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -81.72 | -106.06 | -81.72 | conditioned start |
+| 0.01 | 0.5 | 10.66 | 3.74 | 10.66 | conditioned start |
+| 0.01 | 1.5 | 273.08 | 273.10 | 273.10 | DC start |
+| 0.5 | 0.01 | -169.89 | -193.12 | -169.89 | conditioned start |
+| 0.5 | 0.5 | -88.55 | -96.32 | -88.55 | conditioned start |
+| 0.5 | 1.5 | 133.20 | 133.16 | 133.20 | conditioned start |
+| 1.5 | 0.01 | -210.58 | -234.62 | -210.58 | conditioned start |
+| 1.5 | 0.5 | -133.29 | -142.61 | -133.29 | conditioned start |
+| 1.5 | 1.5 | 71.67 | 71.55 | 71.67 | conditioned start |
+
+Measurement from the conditioned start (6 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 72 points searched in 356 transients (4.9 a point), and 908 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (8 by 8, agrees): 64 points searched in 286 transients (4.5 a point), and 776 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3077 | 0.057923 | -202.91 | -221.90 | -202.91 | -202.73 | +0.18 |
+| 0.18021 | 1.4014 | 172.60 | 172.65 | 172.65 | 172.85 | +0.20 |
+| 0.63568 | 0.030085 | -177.67 | -199.20 | -177.67 | -177.56 | +0.11 |
+| 0.10326 | 0.51923 | -17.68 | -24.14 | -17.68 | -17.15 | +0.53 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -401,86 +520,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 3 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
 Written grid: 12 by 14, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.07167, 0.1329, 0.1988, 0.2783, 0.3772, 0.5, 0.6438, 0.8121, 1.009, 1.236, 1.5; RESET_B 0.01, 0.02569, 0.04687, 0.07969, 0.1303, 0.217, 0.3463, 0.5, 0.6308, 0.778, 0.9385, 1.112, 1.297, 1.5.
-Measurement: 64 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included (before the shared search: 793). Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4526 | 0.013576 | 305.39 | 305.46 | +0.06 |
-| 0.013627 | 1.3502 | 505.20 | 505.08 | -0.13 |
-| 0.093586 | 0.82326 | 409.13 | 408.57 | -0.56 |
-| 0.017575 | 0.02084 | 192.78 | 192.91 | +0.12 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 131.84 | 191.10 | 191.10 | DC start |
+| 0.01 | 0.5 | 246.03 | 308.42 | 308.42 | DC start |
+| 0.01 | 1.5 | 439.20 | 534.50 | 534.50 | DC start |
+| 0.5 | 0.01 | 208.24 | 265.94 | 265.94 | DC start |
+| 0.5 | 0.5 | 315.86 | 381.50 | 381.50 | DC start |
+| 0.5 | 1.5 | 499.15 | 600.95 | 600.95 | DC start |
+| 1.5 | 0.01 | 248.38 | 306.47 | 306.47 | DC start |
+| 1.5 | 0.5 | 349.69 | 418.97 | 418.97 | DC start |
+| 1.5 | 1.5 | 524.67 | 632.48 | 632.48 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (8 by 8, agrees): 64 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4526 | 0.013576 | 247.44 | 305.39 | 305.39 | 305.46 | +0.06 |
+| 0.013627 | 1.3502 | 414.39 | 505.20 | 505.20 | 505.08 | -0.13 |
+| 0.093586 | 0.82326 | 334.39 | 409.13 | 409.13 | 408.57 | -0.56 |
+| 0.017575 | 0.02084 | 133.98 | 192.78 | 192.78 | 192.91 | +0.12 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +139.7 | -130.7 | -120.9 |
-| 0.01 | 0.5 | +154.2 | -108.5 | -120.9 |
+| 0.01 | 0.01 | +164.1 | -130.7 | -120.9 |
+| 0.01 | 0.5 | +161.1 | -108.5 | -120.9 |
 | 0.01 | 1.5 | +231.9 | -113.1 | -120.9 |
-| 0.5 | 0.01 | +174.9 | -165.9 | -155.7 |
-| 0.5 | 0.5 | +181.2 | -145.4 | -155.7 |
-| 0.5 | 1.5 | +234.9 | -153.0 | -155.7 |
-| 1.5 | 0.01 | +246.9 | -230.3 | -223.4 |
-| 1.5 | 0.5 | +253.3 | -211.7 | -223.4 |
-| 1.5 | 1.5 | +303.9 | -220.3 | -223.4 |
+| 0.5 | 0.01 | +198.1 | -165.9 | -155.7 |
+| 0.5 | 0.5 | +189.0 | -145.4 | -155.7 |
+| 0.5 | 1.5 | +235.0 | -153.0 | -155.7 |
+| 1.5 | 0.01 | +271.0 | -230.3 | -223.4 |
+| 1.5 | 0.5 | +262.7 | -211.7 | -223.4 |
+| 1.5 | 1.5 | +304.0 | -220.3 | -223.4 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 119.5 | 145.3 | 145.3 | 232.2 | -86.8 |
-| 0.5 | 354.8 | 349.1 | 354.8 | 627.0 | -272.2 |
-| 1.5 | 687.0 | 674.7 | 687.0 | 1877.0 | -1190.0 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 119.5 | 145.3 | 119.9 | 146.4 | 146.4 | CLK low D=0 conditioned | 232.2 | -85.7 |
+| 0.5 | 354.8 | 349.1 | 354.9 | 349.2 | 354.9 | CLK low D=1 conditioned | 627.0 | -272.1 |
+| 1.5 | 687.0 | 674.7 | 687.1 | 675.1 | 687.1 | CLK low D=1 conditioned | 1877.0 | -1189.9 |
 
-Measured axes: CLK low D=1 9 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03828, 0.06867, 0.09826, 0.1269, 0.1902, 0.264, 0.332, 0.4042, 0.5, 0.6225, 0.7483, 0.8945, 1.061, 1.248, 1.5.
+Measured axes: CLK low D=1 9 points; CLK low D=0 9 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 9 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03757, 0.06842, 0.09851, 0.1273, 0.1914, 0.2657, 0.3346, 0.4057, 0.5, 0.6224, 0.7481, 0.8941, 1.061, 1.248, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2891 | 625.15 | 613.92 | 625.15 | 625.06 | -0.09 |
-| 0.43521 | 327.29 | 322.77 | 327.29 | 327.05 | -0.24 |
-| 0.83862 | 481.31 | 472.50 | 481.31 | 480.98 | -0.33 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.292 | 625.99 | 614.75 | 626.12 | 615.08 | 626.12 | 625.96 | -0.16 |
+| 0.43521 | 327.29 | 322.77 | 327.38 | 322.84 | 327.38 | 327.16 | -0.23 |
+| 0.83862 | 481.31 | 472.50 | 481.41 | 472.66 | 481.41 | 481.07 | -0.34 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 82.4 | 61.2 | 82.4 | 127.8 | -45.4 |
-| 0.5 | 168.2 | 150.9 | 168.2 | 627.0 | -458.8 |
-| 1.5 | 202.5 | 164.7 | 202.5 | 1877.0 | -1674.5 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 82.4 | 61.2 | 82.4 | 61.4 | 82.4 | CLK high D=1 | 127.8 | -45.4 |
+| 0.5 | 168.2 | 150.9 | 168.2 | 150.9 | 168.2 | CLK high D=1 | 627.0 | -458.8 |
+| 1.5 | 202.5 | 164.7 | 202.5 | 164.6 | 202.5 | CLK high D=1 | 1877.0 | -1674.5 |
 
-Measured axes: CLK high D=1 11 points; CLK high D=0 10 points. Written axis: 14 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.044, 0.06931, 0.1193, 0.1941, 0.2807, 0.3757, 0.5, 0.6254, 0.754, 0.9016, 1.066, 1.248, 1.5.
+Measured axes: CLK high D=1 11 points; CLK high D=0 10 points; CLK high D=1 conditioned 11 points; CLK high D=0 conditioned 10 points. Written axis: 17 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.02659, 0.04911, 0.07071, 0.09401, 0.1381, 0.188, 0.2574, 0.3256, 0.4014, 0.5, 0.6116, 0.7224, 0.866, 1.058, 1.244, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2881 | 203.21 | 169.26 | 203.21 | 202.97 | -0.24 |
-| 0.017955 | 82.30 | 61.47 | 82.30 | 82.40 | +0.10 |
-| 0.020048 | 82.26 | 61.51 | 82.26 | 82.39 | +0.14 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.408 | 203.13 | 167.00 | 203.15 | 166.96 | 203.15 | 202.71 | -0.43 |
+| 0.014861 | 82.33 | 61.33 | 82.33 | 61.49 | 82.33 | 82.35 | +0.02 |
+| 0.83008 | 192.53 | 167.91 | 192.53 | 167.88 | 192.53 | 192.27 | -0.26 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 129.7 | 208.6 | 208.6 | 329.9 | -121.4 |
-| 0.5 | 436.2 | 454.6 | 454.6 | 627.0 | -172.4 |
-| 1.5 | 843.5 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.6 | 130.0 | 210.9 | 210.9 | RESET_B low clock 1 conditioned | 329.9 | -119.0 |
+| 0.5 | 436.2 | 454.6 | 436.4 | 459.1 | 459.1 | RESET_B low clock 1 conditioned | 627.0 | -167.9 |
+| 1.5 | 843.5 | 844.0 | 843.9 | 850.0 | 850.0 | RESET_B low clock 1 conditioned | 1877.0 | -1027.0 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.02568, 0.048, 0.09571, 0.1712, 0.3053, 0.398, 0.5, 0.6096, 0.7197, 0.8427, 0.9781, 1.125, 1.284, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 7 points. Written axis: 15 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.02473, 0.04536, 0.09182, 0.1705, 0.3051, 0.3979, 0.5, 0.6108, 0.7217, 0.8449, 0.98, 1.127, 1.285, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4412 | 823.25 | 824.08 | 824.08 | 823.71 | -0.37 |
-| 0.12907 | 202.22 | 261.72 | 261.72 | 262.03 | +0.32 |
-| 0.2878 | 312.39 | 347.70 | 347.70 | 347.14 | -0.56 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4031 | 810.04 | 811.05 | 810.43 | 817.02 | 817.02 | 816.60 | -0.42 |
+| 0.41342 | 389.34 | 412.76 | 389.54 | 417.05 | 417.05 | 416.47 | -0.59 |
+| 0.12907 | 202.22 | 261.72 | 202.44 | 264.97 | 264.97 | 265.16 | +0.19 |
 
 ## Error budget
 
@@ -493,5 +629,5 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
-Worst replay error of the written constraint tables: 0.57 ps.
-Worst replay error of the written pulse-width tables: 0.72 ps.
+Worst replay error of the written constraint tables: 0.59 ps.
+Worst replay error of the written pulse-width tables: 0.75 ps.

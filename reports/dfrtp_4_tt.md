@@ -1,8 +1,8 @@
 # dfrtp_4 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit d7afc34 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 92062e9 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
-Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
+Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
 The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -16,22 +16,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -171.3 / -217.7 / +46.4 | -327.0 / -58.4 / -268.6 | -580.7 / 364.3 / -945.0 |
-| 0.5 | -255.3 / -368.5 / +113.2 | -406.5 / -220.2 / -186.3 | -650.7 / 163.5 / -814.2 |
-| 1.5 | -291.9 / -494.6 / +202.7 | -436.5 / -354.9 / -81.7 | -673.7 / 2.0 / -675.7 |
+| 0.01 | -117.2 / -217.7 / +100.5 | -259.4 / -58.4 / -200.9 | -471.8 / 364.3 / -836.1 |
+| 0.5 | -202.4 / -368.5 / +166.0 | -333.1 / -220.2 / -112.9 | -534.2 / 163.5 / -697.8 |
+| 1.5 | -236.5 / -494.6 / +258.1 | -356.5 / -354.9 / -1.7 | -551.2 / 2.0 / -553.2 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 15 by 14, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.03979, 0.07832, 0.1215, 0.1718, 0.2314, 0.3039, 0.3922, 0.5, 0.615, 0.7452, 0.894, 1.065, 1.263, 1.5; RESET_B 0.01, 0.02596, 0.0484, 0.08727, 0.1525, 0.2829, 0.3939, 0.5, 0.6172, 0.7552, 0.9131, 1.09, 1.284, 1.5.
-Measurement: 49 points searched in 342 transients (7.0 a point), and 639 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 15 by 14, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.0441, 0.08362, 0.1275, 0.1772, 0.2353, 0.3064, 0.3934, 0.5, 0.6167, 0.7479, 0.8969, 1.068, 1.265, 1.5; RESET_B 0.01, 0.02671, 0.05193, 0.118, 0.1973, 0.2857, 0.3883, 0.5, 0.6144, 0.751, 0.909, 1.087, 1.283, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4317 | 0.013985 | -291.15 | -291.21 | -0.06 |
-| 0.37054 | 1.4485 | -629.91 | -629.66 | +0.25 |
-| 0.034593 | 0.35208 | -287.98 | -287.42 | +0.56 |
-| 0.011296 | 0.019768 | -172.22 | -172.53 | -0.31 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -117.19 | -171.33 | -117.19 | conditioned start |
+| 0.01 | 0.5 | -259.38 | -326.99 | -259.38 | conditioned start |
+| 0.01 | 1.5 | -471.78 | -580.70 | -471.78 | conditioned start |
+| 0.5 | 0.01 | -202.44 | -255.31 | -202.44 | conditioned start |
+| 0.5 | 0.5 | -333.07 | -406.47 | -333.07 | conditioned start |
+| 0.5 | 1.5 | -534.22 | -650.69 | -534.22 | conditioned start |
+| 1.5 | 0.01 | -236.52 | -291.93 | -236.52 | conditioned start |
+| 1.5 | 0.5 | -356.52 | -436.53 | -356.52 | conditioned start |
+| 1.5 | 1.5 | -551.18 | -673.68 | -551.18 | conditioned start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 401 transients (9.5 a point), and 668 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 342 transients (7.0 a point), and 639 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3514 | 1.0038 | -459.81 | -564.06 | -459.81 | -459.50 | +0.31 |
+| 0.020567 | 1.4376 | -463.46 | -570.41 | -463.46 | -462.84 | +0.62 |
+| 0.013985 | 0.37054 | -226.39 | -287.17 | -226.39 | -226.08 | +0.31 |
+| 0.052674 | 0.8086 | -344.84 | -428.19 | -344.84 | -344.53 | +0.31 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -43,74 +60,91 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 | 0.5 | 255.4 / 436.0 / -180.5 | 406.5 / 568.4 / -161.9 | 650.7 / 829.2 / -178.5 |
 | 1.5 | 292.0 / 554.8 / -262.7 | 436.6 / 683.6 / -247.0 | 673.7 / 937.1 / -263.3 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Measured grid (agrees, 2 rounds of midpoint checks): 8 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 15 by 14, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.04025, 0.07828, 0.1211, 0.1722, 0.2333, 0.3065, 0.3943, 0.5, 0.6162, 0.7503, 0.906, 1.081, 1.276, 1.5; RESET_B 0.01, 0.02577, 0.04792, 0.08677, 0.1524, 0.2825, 0.3937, 0.5, 0.6172, 0.7552, 0.9131, 1.09, 1.284, 1.5.
-Measurement: 49 points searched in 20 transients (0.4 a point), and 85 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4542 | 0.067001 | 302.23 | 302.36 | +0.12 |
-| 0.46835 | 1.3372 | 613.27 | 612.96 | -0.31 |
-| 0.10335 | 0.013794 | 200.49 | 200.30 | -0.19 |
-| 0.024324 | 0.13195 | 207.75 | 207.87 | +0.12 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 117.25 | 171.39 | 171.39 | DC start |
+| 0.01 | 0.5 | 259.47 | 327.09 | 327.09 | DC start |
+| 0.01 | 1.5 | 471.88 | 580.80 | 580.80 | DC start |
+| 0.5 | 0.01 | 202.54 | 255.41 | 255.41 | DC start |
+| 0.5 | 0.5 | 333.13 | 406.54 | 406.54 | DC start |
+| 0.5 | 1.5 | 534.28 | 650.75 | 650.75 | DC start |
+| 1.5 | 0.01 | 236.62 | 292.03 | 292.03 | DC start |
+| 1.5 | 0.5 | 356.59 | 436.60 | 436.60 | DC start |
+| 1.5 | 1.5 | 551.24 | 673.74 | 673.74 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 22 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 20 transients (0.4 a point), and 85 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4542 | 0.33123 | 318.62 | 386.30 | 386.30 | 385.92 | -0.38 |
+| 0.067001 | 1.3882 | 465.62 | 572.41 | 572.41 | 572.04 | -0.37 |
+| 0.056525 | 0.44654 | 260.24 | 325.70 | 325.70 | 325.20 | -0.50 |
+| 0.46835 | 0.010516 | 199.98 | 252.78 | 252.78 | 252.59 | -0.19 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +46.4 | -129.7 | -134.3 |
-| 0.01 | 0.5 | -268.6 | -108.9 | -134.3 |
-| 0.01 | 1.5 | -945.0 | -122.1 | -134.3 |
-| 0.5 | 0.01 | +113.2 | -180.5 | -184.6 |
-| 0.5 | 0.5 | -186.3 | -161.9 | -184.6 |
-| 0.5 | 1.5 | -814.2 | -178.5 | -184.6 |
-| 1.5 | 0.01 | +202.7 | -262.7 | -270.9 |
-| 1.5 | 0.5 | -81.7 | -247.0 | -270.9 |
-| 1.5 | 1.5 | -675.7 | -263.3 | -270.9 |
+| 0.01 | 0.01 | +100.5 | -129.7 | -134.3 |
+| 0.01 | 0.5 | -200.9 | -108.9 | -134.3 |
+| 0.01 | 1.5 | -836.1 | -122.1 | -134.3 |
+| 0.5 | 0.01 | +166.0 | -180.5 | -184.6 |
+| 0.5 | 0.5 | -112.9 | -161.9 | -184.6 |
+| 0.5 | 1.5 | -697.8 | -178.5 | -184.6 |
+| 1.5 | 0.01 | +258.1 | -262.7 | -270.9 |
+| 1.5 | 0.5 | -1.7 | -247.0 | -270.9 |
+| 1.5 | 1.5 | -553.2 | -263.3 | -270.9 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 89.0 | 117.4 | 117.4 | 210.4 | -93.0 |
-| 0.5 | 347.9 | 342.4 | 347.9 | 833.3 | -485.4 |
-| 1.5 | 657.5 | 646.8 | 657.5 | 2500.0 | -1842.5 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 89.0 | 117.4 | 89.1 | 118.0 | 118.0 | CLK low D=0 conditioned | 210.4 | -92.4 |
+| 0.5 | 347.9 | 342.4 | 348.0 | 342.6 | 348.0 | CLK low D=1 conditioned | 833.3 | -485.3 |
+| 1.5 | 657.5 | 646.8 | 657.6 | 647.6 | 657.6 | CLK low D=1 conditioned | 2500.0 | -1842.4 |
 
-Measured axes: CLK low D=1 9 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.0342, 0.05399, 0.07382, 0.114, 0.1549, 0.2221, 0.2788, 0.3392, 0.4086, 0.5, 0.6182, 0.7434, 0.8899, 1.058, 1.246, 1.5.
+Measured axes: CLK low D=1 9 points; CLK low D=0 10 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 10 points. Written axis: 17 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.03372, 0.05339, 0.07308, 0.1127, 0.1536, 0.2186, 0.2765, 0.3365, 0.4065, 0.5, 0.6198, 0.7467, 0.8941, 1.062, 1.248, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3021 | 603.07 | 593.16 | 603.07 | 603.03 | -0.04 |
-| 0.47299 | 337.39 | 332.21 | 337.39 | 337.09 | -0.30 |
-| 0.012001 | 89.43 | 117.52 | 117.52 | 117.71 | +0.19 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.304 | 603.61 | 593.70 | 603.80 | 594.33 | 603.80 | 603.76 | -0.04 |
+| 0.47299 | 337.39 | 332.21 | 337.54 | 332.35 | 337.54 | 337.24 | -0.31 |
+| 0.012001 | 89.43 | 117.52 | 89.55 | 118.05 | 118.05 | 118.25 | +0.19 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 108.3 | 90.3 | 108.3 | 197.2 | -88.9 |
-| 0.5 | 158.9 | 126.0 | 158.9 | 833.3 | -674.4 |
-| 1.5 | 135.9 | 74.1 | 135.9 | 2500.0 | -2364.1 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 108.3 | 90.3 | 108.3 | 90.6 | 108.3 | CLK high D=1 | 197.2 | -88.9 |
+| 0.5 | 158.9 | 126.0 | 159.0 | 126.0 | 159.0 | CLK high D=1 conditioned | 833.3 | -674.4 |
+| 1.5 | 135.9 | 74.1 | 135.8 | 74.1 | 135.9 | CLK high D=1 | 2500.0 | -2364.1 |
 
-Measured axes: CLK high D=1 8 points; CLK high D=0 11 points. Written axis: 14 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.04569, 0.07463, 0.1059, 0.1697, 0.2302, 0.3002, 0.3846, 0.5, 0.6454, 0.7978, 0.9766, 1.191, 1.5.
+Measured axes: CLK high D=1 8 points; CLK high D=0 11 points; CLK high D=1 conditioned 8 points; CLK high D=0 conditioned 11 points. Written axis: 16 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.04128, 0.06841, 0.09612, 0.1593, 0.2202, 0.2823, 0.3669, 0.4279, 0.5, 0.5832, 0.6742, 0.8391, 1.009, 1.21, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.43 | 140.03 | 79.88 | 140.03 | 139.58 | -0.45 |
-| 0.1971 | 129.06 | 110.27 | 129.06 | 128.72 | -0.34 |
-| 0.037865 | 107.39 | 87.46 | 107.39 | 107.18 | -0.21 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3947 | 142.07 | 82.72 | 142.04 | 82.74 | 142.07 | 141.49 | -0.58 |
+| 0.53109 | 160.18 | 126.07 | 160.16 | 126.08 | 160.18 | 160.04 | -0.14 |
+| 0.1971 | 129.06 | 110.27 | 129.08 | 110.31 | 129.08 | 128.74 | -0.34 |
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full.
+Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full; RESET_B low clock 0 conditioned: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 14.3 ps with the measured axis full.
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -120,22 +154,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -100.5 / -217.7 / +117.3 | 83.1 / -58.4 / +141.5 | 549.9 / 364.3 / +185.5 |
-| 0.5 | -196.0 / -368.5 / +172.4 | -31.7 / -220.2 / +188.5 | 385.0 / 163.5 / +221.5 |
-| 1.5 | -230.1 / -494.6 / +264.5 | -72.1 / -354.9 / +282.7 | 329.2 / 2.0 / +327.2 |
+| 0.01 | -78.4 / -217.7 / +139.3 | 83.2 / -58.4 / +141.6 | 549.9 / 364.3 / +185.5 |
+| 0.5 | -172.4 / -368.5 / +196.1 | -30.6 / -220.2 / +189.6 | 385.0 / 163.5 / +221.5 |
+| 1.5 | -204.7 / -494.6 / +289.9 | -68.9 / -354.9 / +286.0 | 329.3 / 2.0 / +327.3 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 7 by 9; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
-Written grid: 17 by 11, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.05186, 0.08177, 0.115, 0.154, 0.2001, 0.2552, 0.3217, 0.4022, 0.5, 0.5957, 0.7027, 0.8231, 0.9592, 1.114, 1.291, 1.5; RESET_B 0.01, 0.03831, 0.09685, 0.1395, 0.1835, 0.2382, 0.3399, 0.5, 0.6663, 0.9969, 1.5.
-Measurement: 63 points searched in 312 transients (5.0 a point), and 770 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 4 rounds of midpoint checks): 7 by 12; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.04859, 0.07883, 0.112, 0.1511, 0.1973, 0.2527, 0.3196, 0.4009, 0.5, 0.5964, 0.7042, 0.8255, 0.9629, 1.119, 1.297, 1.5; RESET_B 0.01, 0.03065, 0.06986, 0.09862, 0.1272, 0.1599, 0.1935, 0.2368, 0.3182, 0.4054, 0.5, 0.6029, 0.7364, 1.023, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4547 | 0.17485 | -190.43 | -190.24 | +0.19 |
-| 0.18165 | 1.454 | 433.61 | 434.11 | +0.51 |
-| 0.030441 | 0.0873 | -91.48 | -91.32 | +0.16 |
-| 0.0392 | 0.025535 | -107.99 | -108.35 | -0.37 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -78.43 | -100.46 | -78.43 | conditioned start |
+| 0.01 | 0.5 | 83.21 | 83.11 | 83.21 | conditioned start |
+| 0.01 | 1.5 | 549.83 | 549.87 | 549.87 | DC start |
+| 0.5 | 0.01 | -172.36 | -196.04 | -172.36 | conditioned start |
+| 0.5 | 0.5 | -30.61 | -31.70 | -30.61 | conditioned start |
+| 0.5 | 1.5 | 385.01 | 385.04 | 385.04 | DC start |
+| 1.5 | 0.01 | -204.66 | -230.09 | -204.66 | conditioned start |
+| 1.5 | 0.5 | -68.87 | -72.15 | -68.87 | conditioned start |
+| 1.5 | 1.5 | 329.27 | 329.24 | 329.27 | conditioned start |
+
+Measurement from the conditioned start (7 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 90 points searched in 389 transients (4.3 a point), and 1031 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (7 by 9, agrees): 63 points searched in 312 transients (5.0 a point), and 770 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3871 | 0.14143 | -190.08 | -199.22 | -190.08 | -189.57 | +0.50 |
+| 0.011097 | 1.4342 | 518.12 | 518.16 | 518.16 | 518.20 | +0.04 |
+| 0.014001 | 0.83084 | 234.03 | 234.01 | 234.03 | 234.16 | +0.12 |
+| 0.16918 | 0.28048 | -64.72 | -70.68 | -64.72 | -64.43 | +0.30 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -147,74 +198,91 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 | 0.5 | 255.4 / 436.0 / -180.5 | 406.5 / 568.4 / -161.9 | 650.7 / 829.2 / -178.5 |
 | 1.5 | 292.0 / 554.8 / -262.7 | 436.6 / 683.6 / -247.0 | 673.7 / 937.1 / -263.3 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Measured grid (agrees, 2 rounds of midpoint checks): 8 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 15 by 14, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.04025, 0.07828, 0.1211, 0.1722, 0.2333, 0.3065, 0.3943, 0.5, 0.6162, 0.7503, 0.906, 1.081, 1.276, 1.5; RESET_B 0.01, 0.02577, 0.04792, 0.08677, 0.1524, 0.2825, 0.3937, 0.5, 0.6172, 0.7552, 0.9131, 1.09, 1.284, 1.5.
-Measurement: 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4375 | 0.46882 | 427.36 | 426.99 | -0.37 |
-| 0.08424 | 1.3261 | 562.66 | 562.34 | -0.31 |
-| 0.012918 | 0.02971 | 174.27 | 174.40 | +0.13 |
-| 0.022147 | 0.01718 | 175.82 | 176.13 | +0.31 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 117.25 | 171.39 | 171.39 | DC start |
+| 0.01 | 0.5 | 259.47 | 327.09 | 327.09 | DC start |
+| 0.01 | 1.5 | 471.88 | 580.80 | 580.80 | DC start |
+| 0.5 | 0.01 | 202.54 | 255.41 | 255.41 | DC start |
+| 0.5 | 0.5 | 333.13 | 406.54 | 406.54 | DC start |
+| 0.5 | 1.5 | 534.28 | 650.75 | 650.75 | DC start |
+| 1.5 | 0.01 | 236.62 | 292.03 | 292.03 | DC start |
+| 1.5 | 0.5 | 356.59 | 436.60 | 436.60 | DC start |
+| 1.5 | 1.5 | 551.24 | 673.74 | 673.74 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4375 | 0.034611 | 239.90 | 294.08 | 294.08 | 294.14 | +0.06 |
+| 0.46882 | 1.3716 | 508.87 | 620.89 | 620.89 | 620.51 | -0.37 |
+| 0.093663 | 0.061564 | 156.54 | 207.24 | 207.24 | 207.05 | -0.19 |
+| 0.011397 | 0.028434 | 120.51 | 173.49 | 173.49 | 173.62 | +0.13 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +117.3 | -129.7 | -134.3 |
-| 0.01 | 0.5 | +141.5 | -108.9 | -134.3 |
+| 0.01 | 0.01 | +139.3 | -129.7 | -134.3 |
+| 0.01 | 0.5 | +141.6 | -108.9 | -134.3 |
 | 0.01 | 1.5 | +185.5 | -122.1 | -134.3 |
-| 0.5 | 0.01 | +172.4 | -180.5 | -184.6 |
-| 0.5 | 0.5 | +188.5 | -161.9 | -184.6 |
+| 0.5 | 0.01 | +196.1 | -180.5 | -184.6 |
+| 0.5 | 0.5 | +189.6 | -161.9 | -184.6 |
 | 0.5 | 1.5 | +221.5 | -178.5 | -184.6 |
-| 1.5 | 0.01 | +264.5 | -262.7 | -270.9 |
-| 1.5 | 0.5 | +282.7 | -247.0 | -270.9 |
-| 1.5 | 1.5 | +327.2 | -263.3 | -270.9 |
+| 1.5 | 0.01 | +289.9 | -262.7 | -270.9 |
+| 1.5 | 0.5 | +286.0 | -247.0 | -270.9 |
+| 1.5 | 1.5 | +327.3 | -263.3 | -270.9 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 95.3 | 125.1 | 125.1 | 210.4 | -85.4 |
-| 0.5 | 348.6 | 342.7 | 348.6 | 833.3 | -484.8 |
-| 1.5 | 657.6 | 646.9 | 657.6 | 2500.0 | -1842.4 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 95.3 | 125.1 | 95.5 | 126.2 | 126.2 | CLK low D=0 conditioned | 210.4 | -84.3 |
+| 0.5 | 348.6 | 342.7 | 348.6 | 343.0 | 348.6 | CLK low D=1 conditioned | 833.3 | -484.7 |
+| 1.5 | 657.6 | 646.9 | 657.7 | 647.7 | 657.7 | CLK low D=1 conditioned | 2500.0 | -1842.3 |
 
-Measured axes: CLK low D=1 9 points; CLK low D=0 10 points. Written axis: 17 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.03561, 0.05488, 0.0739, 0.1129, 0.1576, 0.2249, 0.2815, 0.3415, 0.41, 0.5, 0.6172, 0.7419, 0.8884, 1.056, 1.245, 1.5.
+Measured axes: CLK low D=1 9 points; CLK low D=0 10 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 10 points. Written axis: 18 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.03676, 0.05575, 0.07445, 0.113, 0.1578, 0.225, 0.2814, 0.3404, 0.4087, 0.5, 0.5485, 0.6294, 0.7678, 0.9121, 1.075, 1.256, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3021 | 603.20 | 593.29 | 603.20 | 603.08 | -0.11 |
-| 0.47299 | 338.08 | 332.58 | 338.08 | 337.82 | -0.26 |
-| 0.012001 | 95.43 | 125.05 | 125.05 | 125.22 | +0.17 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.304 | 603.74 | 593.82 | 603.86 | 594.46 | 603.86 | 603.88 | +0.02 |
+| 0.47299 | 338.08 | 332.58 | 338.17 | 332.78 | 338.17 | 337.87 | -0.30 |
+| 0.012001 | 95.43 | 125.05 | 95.70 | 126.14 | 126.14 | 126.32 | +0.18 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 113.7 | 119.3 | 119.3 | 197.2 | -77.9 |
-| 0.5 | 172.9 | 143.7 | 172.9 | 833.3 | -660.4 |
-| 1.5 | 186.1 | 121.9 | 186.1 | 2500.0 | -2313.9 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 113.7 | 119.3 | 113.7 | 119.8 | 119.8 | CLK high D=0 conditioned | 197.2 | -77.5 |
+| 0.5 | 172.9 | 143.7 | 172.9 | 143.8 | 172.9 | CLK high D=1 conditioned | 833.3 | -660.4 |
+| 1.5 | 186.1 | 121.9 | 186.0 | 121.8 | 186.1 | CLK high D=1 | 2500.0 | -2313.9 |
 
-Measured axes: CLK high D=1 8 points; CLK high D=0 11 points. Written axis: 15 points, linear reading within 0.50 ps of the largest state's fit: 0.01, 0.04224, 0.0775, 0.1086, 0.1492, 0.2291, 0.3035, 0.3887, 0.5, 0.6277, 0.7541, 0.8956, 1.056, 1.24, 1.5.
+Measured axes: CLK high D=1 8 points; CLK high D=0 11 points; CLK high D=1 conditioned 8 points; CLK high D=0 conditioned 11 points. Written axis: 15 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.04301, 0.08023, 0.1125, 0.1773, 0.2622, 0.3653, 0.4286, 0.5, 0.6356, 0.7719, 0.926, 1.136, 1.299, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.43 | 188.13 | 125.91 | 188.13 | 187.69 | -0.44 |
-| 0.1971 | 131.90 | 120.49 | 131.90 | 131.59 | -0.31 |
-| 0.037865 | 112.46 | 117.07 | 117.07 | 116.95 | -0.12 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3947 | 189.05 | 127.87 | 189.00 | 127.90 | 189.05 | 188.68 | -0.37 |
+| 0.53109 | 175.52 | 145.09 | 175.50 | 145.16 | 175.52 | 175.16 | -0.35 |
+| 0.1971 | 131.90 | 120.49 | 131.87 | 120.57 | 131.90 | 131.59 | -0.31 |
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full.
+Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full; RESET_B low clock 0 conditioned: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 14.3 ps with the measured axis full.
 
 ## hdll (sky130_fd_sc_hdll__dfrtp_4)
 
@@ -226,22 +294,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -191.2 / -237.3 / +46.1 | -308.3 / -130.9 / -177.4 | -534.5 / 170.6 / -705.1 |
-| 0.5 | -266.0 / -361.9 / +95.9 | -381.5 / -259.2 / -122.3 | -601.0 / 19.1 / -620.0 |
-| 1.5 | -306.5 / -476.7 / +170.2 | -419.0 / -378.9 / -40.1 | -632.5 / -117.6 / -514.8 |
+| 0.01 | -131.8 / -237.3 / +105.4 | -246.1 / -130.9 / -115.2 | -439.3 / 170.6 / -609.9 |
+| 0.5 | -208.2 / -361.9 / +153.7 | -315.9 / -259.2 / -56.7 | -499.3 / 19.1 / -518.3 |
+| 1.5 | -248.3 / -476.7 / +228.3 | -349.8 / -378.9 / +29.1 | -524.8 / -117.6 / -407.1 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
-Written grid: 13 by 13, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.06373, 0.1157, 0.1702, 0.2312, 0.3046, 0.3933, 0.5, 0.6434, 0.8114, 1.008, 1.234, 1.5; RESET_B 0.01, 0.03249, 0.06277, 0.1067, 0.1843, 0.3175, 0.5, 0.6315, 0.7789, 0.9398, 1.113, 1.298, 1.5.
-Measurement: 49 points searched in 326 transients (6.7 a point), and 642 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 8; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
+Written grid: 14 by 12, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.05544, 0.1082, 0.1628, 0.2232, 0.297, 0.3882, 0.5, 0.6174, 0.7497, 0.8996, 1.071, 1.267, 1.5; RESET_B 0.01, 0.02784, 0.05461, 0.1071, 0.2152, 0.3621, 0.5, 0.6494, 0.8267, 1.028, 1.251, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4291 | 0.02847 | -305.38 | -305.63 | -0.25 |
-| 0.33091 | 1.3446 | -556.16 | -556.09 | +0.06 |
-| 0.038086 | 0.034023 | -199.02 | -199.14 | -0.13 |
-| 0.10907 | 0.024894 | -215.21 | -215.65 | -0.44 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -131.84 | -191.16 | -131.84 | conditioned start |
+| 0.01 | 0.5 | -246.09 | -308.35 | -246.09 | conditioned start |
+| 0.01 | 1.5 | -439.26 | -534.52 | -439.26 | conditioned start |
+| 0.5 | 0.01 | -208.20 | -265.97 | -208.20 | conditioned start |
+| 0.5 | 0.5 | -315.90 | -381.53 | -315.90 | conditioned start |
+| 0.5 | 1.5 | -499.25 | -600.95 | -499.25 | conditioned start |
+| 1.5 | 0.01 | -248.34 | -306.49 | -248.34 | conditioned start |
+| 1.5 | 0.5 | -349.79 | -418.99 | -349.79 | conditioned start |
+| 1.5 | 1.5 | -524.76 | -632.48 | -524.76 | conditioned start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 357 transients (8.5 a point), and 616 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 326 transients (6.7 a point), and 642 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3682 | 1.1058 | -459.26 | -553.40 | -459.26 | -458.69 | +0.56 |
+| 0.43294 | 1.2994 | -461.45 | -556.28 | -461.45 | -461.26 | +0.19 |
+| 0.33091 | 0.89273 | -380.47 | -460.51 | -380.47 | -380.10 | +0.38 |
+| 0.064994 | 0.023302 | -146.32 | -204.90 | -146.32 | -146.45 | -0.12 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -255,72 +340,89 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 3 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
 Written grid: 12 by 14, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.07324, 0.1343, 0.2001, 0.2792, 0.3778, 0.5, 0.6433, 0.8113, 1.008, 1.235, 1.5; RESET_B 0.01, 0.02574, 0.04698, 0.07998, 0.1307, 0.2149, 0.343, 0.5, 0.6321, 0.7797, 0.9404, 1.113, 1.298, 1.5.
-Measurement: 64 points searched in 35 transients (0.5 a point), and 182 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4356 | 0.018593 | 305.13 | 305.19 | +0.06 |
-| 0.092554 | 1.4401 | 541.61 | 541.23 | -0.37 |
-| 0.035661 | 0.3669 | 278.98 | 278.73 | -0.25 |
-| 0.24795 | 0.014424 | 239.14 | 239.20 | +0.06 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 131.90 | 191.22 | 191.22 | DC start |
+| 0.01 | 0.5 | 246.19 | 308.45 | 308.45 | DC start |
+| 0.01 | 1.5 | 439.36 | 534.62 | 534.62 | DC start |
+| 0.5 | 0.01 | 208.30 | 266.06 | 266.06 | DC start |
+| 0.5 | 0.5 | 315.96 | 381.59 | 381.59 | DC start |
+| 0.5 | 1.5 | 499.31 | 601.01 | 601.01 | DC start |
+| 1.5 | 0.01 | 248.44 | 306.59 | 306.59 | DC start |
+| 1.5 | 0.5 | 349.85 | 419.06 | 419.06 | DC start |
+| 1.5 | 1.5 | 524.82 | 632.54 | 632.54 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 14 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (8 by 8, agrees): 64 points searched in 35 transients (0.5 a point), and 182 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4356 | 0.10171 | 261.94 | 317.72 | 317.72 | 317.72 | -0.00 |
+| 0.018593 | 1.384 | 421.77 | 513.52 | 513.52 | 513.21 | -0.31 |
+| 0.25393 | 0.060063 | 188.38 | 244.30 | 244.30 | 244.36 | +0.06 |
+| 0.024067 | 0.17701 | 169.46 | 225.29 | 225.29 | 225.29 | +0.00 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +46.1 | -133.0 | -141.2 |
-| 0.01 | 0.5 | -177.4 | -110.9 | -141.2 |
-| 0.01 | 1.5 | -705.1 | -116.6 | -141.2 |
-| 0.5 | 0.01 | +95.9 | -169.4 | -177.0 |
-| 0.5 | 0.5 | -122.3 | -147.8 | -177.0 |
-| 0.5 | 1.5 | -620.0 | -156.6 | -177.0 |
-| 1.5 | 0.01 | +170.2 | -236.3 | -245.9 |
-| 1.5 | 0.5 | -40.1 | -216.5 | -245.9 |
-| 1.5 | 1.5 | -514.8 | -226.4 | -245.9 |
+| 0.01 | 0.01 | +105.4 | -133.0 | -141.2 |
+| 0.01 | 0.5 | -115.2 | -110.9 | -141.2 |
+| 0.01 | 1.5 | -609.9 | -116.6 | -141.2 |
+| 0.5 | 0.01 | +153.7 | -169.4 | -177.0 |
+| 0.5 | 0.5 | -56.7 | -147.8 | -177.0 |
+| 0.5 | 1.5 | -518.3 | -156.6 | -177.0 |
+| 1.5 | 0.01 | +228.3 | -236.3 | -245.9 |
+| 1.5 | 0.5 | +29.1 | -216.5 | -245.9 |
+| 1.5 | 1.5 | -407.1 | -226.4 | -245.9 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 105.4 | 134.4 | 134.4 | 233.3 | -98.9 |
-| 0.5 | 353.5 | 348.5 | 353.5 | 627.0 | -273.5 |
-| 1.5 | 686.6 | 674.8 | 686.6 | 1877.0 | -1190.4 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 105.4 | 134.4 | 105.5 | 134.7 | 134.7 | CLK low D=0 conditioned | 233.3 | -98.6 |
+| 0.5 | 353.5 | 348.5 | 353.6 | 348.4 | 353.6 | CLK low D=1 conditioned | 627.0 | -273.4 |
+| 1.5 | 686.6 | 674.8 | 686.7 | 675.0 | 686.7 | CLK low D=1 conditioned | 1877.0 | -1190.3 |
 
-Measured axes: CLK low D=1 8 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03717, 0.06495, 0.09448, 0.1262, 0.1929, 0.2633, 0.3317, 0.4039, 0.5, 0.6246, 0.7548, 0.9032, 1.069, 1.253, 1.5.
+Measured axes: CLK low D=1 8 points; CLK low D=0 9 points; CLK low D=1 conditioned 8 points; CLK low D=0 conditioned 9 points. Written axis: 17 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03484, 0.05949, 0.08567, 0.1128, 0.1663, 0.2088, 0.2615, 0.3292, 0.4026, 0.5, 0.6244, 0.7544, 0.9027, 1.069, 1.253, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4305 | 666.45 | 654.98 | 666.45 | 666.18 | -0.26 |
-| 0.022839 | 107.57 | 134.83 | 134.83 | 135.39 | +0.57 |
-| 0.48012 | 345.20 | 340.50 | 345.20 | 344.94 | -0.26 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4108 | 660.68 | 649.38 | 660.80 | 649.52 | 660.80 | 660.53 | -0.27 |
+| 0.24851 | 236.30 | 236.99 | 236.44 | 236.92 | 236.99 | 236.97 | -0.02 |
+| 0.29142 | 258.70 | 257.98 | 258.77 | 257.90 | 258.77 | 258.69 | -0.07 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 112.6 | 103.0 | 112.6 | 158.6 | -46.0 |
-| 0.5 | 153.2 | 131.2 | 153.2 | 627.0 | -473.8 |
-| 1.5 | 145.0 | 101.2 | 145.0 | 1877.0 | -1732.0 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 112.6 | 103.0 | 112.6 | 103.3 | 112.6 | CLK high D=1 | 158.6 | -46.0 |
+| 0.5 | 153.2 | 131.2 | 153.2 | 131.2 | 153.2 | CLK high D=1 | 627.0 | -473.8 |
+| 1.5 | 145.0 | 101.2 | 144.9 | 101.1 | 145.0 | CLK high D=1 | 1877.0 | -1732.0 |
 
-Measured axes: CLK high D=1 9 points; CLK high D=0 10 points. Written axis: 12 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.06581, 0.1089, 0.1558, 0.2753, 0.37, 0.5, 0.6477, 0.8018, 0.9815, 1.195, 1.5.
+Measured axes: CLK high D=1 9 points; CLK high D=0 10 points; CLK high D=1 conditioned 9 points; CLK high D=0 conditioned 10 points. Written axis: 16 points, linear reading within 0.41 ps of the largest state's fit: 0.01, 0.03893, 0.07071, 0.1032, 0.1323, 0.1937, 0.2737, 0.3425, 0.4148, 0.5, 0.6133, 0.7239, 0.866, 1.051, 1.236, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4304 | 148.06 | 105.44 | 148.06 | 147.62 | -0.44 |
-| 0.38746 | 145.44 | 126.79 | 145.44 | 145.22 | -0.22 |
-| 0.40387 | 146.79 | 127.62 | 146.79 | 146.39 | -0.40 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4405 | 147.65 | 104.78 | 147.63 | 104.77 | 147.65 | 147.31 | -0.34 |
+| 0.067327 | 110.58 | 97.39 | 110.58 | 97.71 | 110.58 | 110.62 | +0.04 |
+| 1.3654 | 150.71 | 109.25 | 150.70 | 109.20 | 150.71 | 150.17 | -0.53 |
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full.
+Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 6.7 ps with the measured axis full.
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -330,22 +432,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -112.3 / -237.3 / +125.0 | 10.8 / -130.9 / +141.7 | 355.4 / 170.6 / +184.8 |
-| 0.5 | -198.4 / -361.9 / +163.5 | -85.3 / -259.2 / +173.9 | 227.0 / 19.1 / +207.9 |
-| 1.5 | -240.1 / -476.7 / +236.6 | -130.7 / -378.9 / +248.2 | 168.7 / -117.6 / +286.3 |
+| 0.01 | -88.3 / -237.3 / +149.0 | 14.8 / -130.9 / +145.7 | 355.4 / 170.6 / +184.8 |
+| 0.5 | -173.6 / -361.9 / +188.3 | -80.2 / -259.2 / +179.0 | 227.0 / 19.1 / +207.9 |
+| 1.5 | -214.4 / -476.7 / +262.3 | -124.2 / -378.9 / +254.7 | 168.9 / -117.6 / +286.5 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 8 by 10; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 15 by 11, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.07797, 0.1179, 0.1578, 0.2051, 0.2611, 0.3274, 0.4063, 0.5, 0.614, 0.7437, 0.8922, 1.064, 1.262, 1.5; RESET_B 0.01, 0.0405, 0.1107, 0.1672, 0.2236, 0.2885, 0.3661, 0.5, 0.6807, 0.9535, 1.5.
-Measurement: 80 points searched in 329 transients (4.1 a point), and 942 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 4 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.2401, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 16 by 15, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.04591, 0.08296, 0.1254, 0.1692, 0.2085, 0.2655, 0.3335, 0.4128, 0.5, 0.6151, 0.746, 0.8951, 1.066, 1.264, 1.5; RESET_B 0.01, 0.02983, 0.07935, 0.1241, 0.165, 0.2075, 0.2504, 0.3006, 0.3759, 0.5, 0.6172, 0.7377, 0.8863, 1.097, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3194 | 0.14111 | -215.03 | -214.45 | +0.58 |
-| 0.057464 | 1.4551 | 317.87 | 318.19 | +0.31 |
-| 0.33844 | 0.71184 | -1.28 | -1.10 | +0.18 |
-| 0.010582 | 0.063768 | -102.49 | -102.66 | -0.18 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -88.30 | -112.28 | -88.30 | conditioned start |
+| 0.01 | 0.5 | 14.79 | 10.83 | 14.79 | conditioned start |
+| 0.01 | 1.5 | 355.41 | 355.42 | 355.42 | DC start |
+| 0.5 | 0.01 | -173.64 | -198.43 | -173.64 | conditioned start |
+| 0.5 | 0.5 | -80.22 | -85.30 | -80.22 | conditioned start |
+| 0.5 | 1.5 | 227.01 | 226.98 | 227.01 | conditioned start |
+| 1.5 | 0.01 | -214.40 | -240.07 | -214.40 | conditioned start |
+| 1.5 | 0.5 | -124.15 | -130.67 | -124.15 | conditioned start |
+| 1.5 | 1.5 | 168.85 | 168.72 | 168.85 | conditioned start |
+
+Measurement from the conditioned start (6 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 72 points searched in 330 transients (4.6 a point), and 882 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (8 by 10, agrees): 80 points searched in 329 transients (4.1 a point), and 942 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3615 | 0.1729 | -199.88 | -210.21 | -199.88 | -199.40 | +0.48 |
+| 0.28057 | 1.4459 | 244.57 | 244.58 | 244.58 | 244.87 | +0.29 |
+| 0.24729 | 0.036097 | -141.74 | -163.39 | -141.74 | -141.78 | -0.04 |
+| 0.14111 | 0.057464 | -121.17 | -139.85 | -121.17 | -120.87 | +0.29 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -359,72 +478,89 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 3 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5.
 Written grid: 12 by 14, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.07324, 0.1343, 0.2001, 0.2792, 0.3778, 0.5, 0.6433, 0.8113, 1.008, 1.235, 1.5; RESET_B 0.01, 0.02574, 0.04698, 0.07998, 0.1307, 0.2149, 0.343, 0.5, 0.6321, 0.7797, 0.9404, 1.113, 1.298, 1.5.
-Measurement: 64 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4354 | 0.53983 | 428.00 | 427.56 | -0.44 |
-| 0.053821 | 1.451 | 535.56 | 535.06 | -0.50 |
-| 0.15133 | 0.52836 | 348.32 | 347.75 | -0.56 |
-| 1.4504 | 0.029067 | 305.85 | 305.78 | -0.06 |
+| CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 131.90 | 191.22 | 191.22 | DC start |
+| 0.01 | 0.5 | 246.19 | 308.45 | 308.45 | DC start |
+| 0.01 | 1.5 | 439.36 | 534.62 | 534.62 | DC start |
+| 0.5 | 0.01 | 208.30 | 266.06 | 266.06 | DC start |
+| 0.5 | 0.5 | 315.96 | 381.59 | 381.59 | DC start |
+| 0.5 | 1.5 | 499.31 | 601.01 | 601.01 | DC start |
+| 1.5 | 0.01 | 248.44 | 306.59 | 306.59 | DC start |
+| 1.5 | 0.5 | 349.85 | 419.06 | 419.06 | DC start |
+| 1.5 | 1.5 | 524.82 | 632.54 | 632.54 | DC start |
+
+Measurement from the conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (8 by 8, agrees): 64 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4354 | 0.53983 | 356.93 | 428.00 | 428.00 | 427.56 | -0.44 |
+| 0.053821 | 1.3705 | 427.46 | 519.26 | 519.26 | 518.82 | -0.44 |
+| 0.050274 | 0.12591 | 163.28 | 219.42 | 219.42 | 219.23 | -0.19 |
+| 0.24769 | 0.022176 | 181.61 | 239.12 | 239.12 | 239.12 | -0.00 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +125.0 | -133.0 | -141.2 |
-| 0.01 | 0.5 | +141.7 | -110.9 | -141.2 |
+| 0.01 | 0.01 | +149.0 | -133.0 | -141.2 |
+| 0.01 | 0.5 | +145.7 | -110.9 | -141.2 |
 | 0.01 | 1.5 | +184.8 | -116.6 | -141.2 |
-| 0.5 | 0.01 | +163.5 | -169.4 | -177.0 |
-| 0.5 | 0.5 | +173.9 | -147.8 | -177.0 |
+| 0.5 | 0.01 | +188.3 | -169.4 | -177.0 |
+| 0.5 | 0.5 | +179.0 | -147.8 | -177.0 |
 | 0.5 | 1.5 | +207.9 | -156.6 | -177.0 |
-| 1.5 | 0.01 | +236.6 | -236.3 | -245.9 |
-| 1.5 | 0.5 | +248.2 | -216.5 | -245.9 |
-| 1.5 | 1.5 | +286.3 | -226.4 | -245.9 |
+| 1.5 | 0.01 | +262.3 | -236.3 | -245.9 |
+| 1.5 | 0.5 | +254.7 | -216.5 | -245.9 |
+| 1.5 | 1.5 | +286.5 | -226.4 | -245.9 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 113.9 | 142.1 | 142.1 | 233.3 | -91.2 |
-| 0.5 | 354.5 | 349.1 | 354.5 | 627.0 | -272.5 |
-| 1.5 | 687.0 | 674.9 | 687.0 | 1877.0 | -1190.0 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 113.9 | 142.1 | 114.1 | 143.1 | 143.1 | CLK low D=0 conditioned | 233.3 | -90.2 |
+| 0.5 | 354.5 | 349.1 | 354.7 | 349.0 | 354.7 | CLK low D=1 conditioned | 627.0 | -272.3 |
+| 1.5 | 687.0 | 674.9 | 687.1 | 675.1 | 687.1 | CLK low D=1 conditioned | 1877.0 | -1189.9 |
 
-Measured axes: CLK low D=1 8 points; CLK low D=0 9 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.0374, 0.06693, 0.09685, 0.1264, 0.1908, 0.2627, 0.3321, 0.4043, 0.5, 0.6239, 0.7537, 0.902, 1.068, 1.252, 1.5.
+Measured axes: CLK low D=1 8 points; CLK low D=0 9 points; CLK low D=1 conditioned 8 points; CLK low D=0 conditioned 9 points. Written axis: 16 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.0371, 0.06684, 0.09675, 0.1256, 0.1887, 0.261, 0.3294, 0.4027, 0.5, 0.624, 0.7537, 0.902, 1.068, 1.252, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4305 | 666.82 | 655.11 | 666.82 | 666.59 | -0.23 |
-| 0.022839 | 114.62 | 142.17 | 142.17 | 142.71 | +0.54 |
-| 0.48012 | 346.27 | 341.06 | 346.27 | 346.04 | -0.23 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4108 | 661.12 | 649.50 | 661.24 | 649.71 | 661.24 | 660.95 | -0.29 |
+| 0.24851 | 237.79 | 238.44 | 237.86 | 238.49 | 238.49 | 238.34 | -0.16 |
+| 0.29142 | 260.01 | 259.19 | 260.08 | 259.23 | 260.08 | 260.04 | -0.04 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 119.6 | 134.4 | 134.4 | 158.6 | -24.2 |
-| 0.5 | 163.9 | 146.0 | 163.9 | 627.0 | -463.1 |
-| 1.5 | 194.3 | 149.4 | 194.3 | 1877.0 | -1682.7 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 119.6 | 134.4 | 119.5 | 134.9 | 134.9 | CLK high D=0 conditioned | 158.6 | -23.7 |
+| 0.5 | 163.9 | 146.0 | 163.9 | 146.1 | 163.9 | CLK high D=1 | 627.0 | -463.1 |
+| 1.5 | 194.3 | 149.4 | 194.3 | 149.4 | 194.3 | CLK high D=1 | 1877.0 | -1682.7 |
 
-Measured axes: CLK high D=1 9 points; CLK high D=0 10 points. Written axis: 14 points, linear reading within 0.47 ps of the largest state's fit: 0.01, 0.05247, 0.0956, 0.1275, 0.1628, 0.2766, 0.3756, 0.5, 0.6355, 0.7662, 0.9095, 1.069, 1.249, 1.5.
+Measured axes: CLK high D=1 9 points; CLK high D=0 10 points; CLK high D=1 conditioned 9 points; CLK high D=0 conditioned 10 points. Written axis: 15 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.0522, 0.09552, 0.1277, 0.1644, 0.1957, 0.2668, 0.3742, 0.5, 0.6177, 0.7282, 0.866, 1.055, 1.241, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4304 | 194.95 | 151.71 | 194.95 | 194.59 | -0.36 |
-| 0.38746 | 151.80 | 138.88 | 151.80 | 151.81 | +0.01 |
-| 0.40387 | 153.72 | 140.08 | 153.72 | 153.58 | -0.14 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4405 | 194.86 | 151.40 | 194.85 | 151.38 | 194.86 | 194.53 | -0.33 |
+| 0.067327 | 116.91 | 129.53 | 116.91 | 129.99 | 129.99 | 129.71 | -0.29 |
+| 1.3654 | 195.32 | 153.64 | 195.39 | 153.58 | 195.39 | 194.86 | -0.54 |
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full.
+Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 6.7 ps with the measured axis full.
 
 ## Error budget
 
@@ -437,5 +573,5 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
-Worst replay error of the written constraint tables: 0.58 ps.
-Worst replay error of the written pulse-width tables: 0.57 ps.
+Worst replay error of the written constraint tables: 0.62 ps.
+Worst replay error of the written pulse-width tables: 0.58 ps.

@@ -1,8 +1,8 @@
 # dfstp_2 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit d7afc34 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 92062e9 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
-Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
+Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
 The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -16,22 +16,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -64.8 / -129.8 / +65.0 | -40.0 / -81.6 / +41.6 | -84.3 / -100.8 / +16.5 |
-| 0.5 | -147.4 / -268.4 / +120.9 | -122.3 / -217.7 / +95.5 | -166.6 / -236.9 / +70.3 |
-| 1.5 | -170.9 / -376.2 / +205.3 | -145.4 / -326.8 / +181.4 | -189.4 / -342.2 / +152.8 |
+| 0.01 | -61.9 / -129.8 / +67.9 | -35.5 / -81.6 / +46.1 | -77.7 / -100.8 / +23.0 |
+| 0.5 | -144.7 / -268.4 / +123.7 | -117.8 / -217.7 / +99.9 | -160.1 / -236.9 / +76.8 |
+| 1.5 | -168.3 / -376.2 / +207.9 | -141.3 / -326.8 / +185.5 | -183.0 / -342.2 / +159.2 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; CLK 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.5; SET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 11 by 11, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.06431, 0.1123, 0.1743, 0.2551, 0.3609, 0.5, 0.6818, 0.8983, 1.163, 1.5; SET_B 0.01, 0.04073, 0.08378, 0.1463, 0.2367, 0.3518, 0.5, 0.6651, 0.8681, 1.13, 1.5.
-Measurement: 36 points searched in 289 transients (8.0 a point), and 503 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 11 by 11, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.06403, 0.1121, 0.1741, 0.2549, 0.3607, 0.5, 0.6817, 0.8981, 1.163, 1.5; SET_B 0.01, 0.04133, 0.08501, 0.148, 0.2384, 0.3529, 0.5, 0.6685, 0.8737, 1.136, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3631 | 0.030125 | -165.95 | -165.95 | -0.00 |
-| 0.5521 | 1.2313 | -154.60 | -154.54 | +0.06 |
-| 0.98668 | 0.16566 | -147.09 | -146.77 | +0.31 |
-| 0.035009 | 0.014213 | -72.29 | -72.67 | -0.38 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -61.89 | -64.82 | -61.89 | conditioned start |
+| 0.01 | 0.5 | -35.52 | -40.01 | -35.52 | conditioned start |
+| 0.01 | 1.5 | -77.71 | -84.25 | -77.71 | conditioned start |
+| 0.5 | 0.01 | -144.70 | -147.44 | -144.70 | conditioned start |
+| 0.5 | 0.5 | -117.83 | -122.26 | -117.83 | conditioned start |
+| 0.5 | 1.5 | -160.08 | -166.56 | -160.08 | conditioned start |
+| 1.5 | 0.01 | -168.33 | -170.87 | -168.33 | conditioned start |
+| 1.5 | 0.5 | -141.28 | -145.38 | -141.28 | conditioned start |
+| 1.5 | 1.5 | -183.03 | -189.43 | -183.03 | conditioned start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 285 transients (7.9 a point), and 501 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 289 transients (8.0 a point), and 503 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3631 | 0.030125 | -163.39 | -165.95 | -163.39 | -163.39 | +0.00 |
+| 0.5521 | 1.3383 | -154.38 | -160.56 | -154.38 | -154.31 | +0.06 |
+| 0.045624 | 0.98668 | -63.70 | -69.24 | -63.70 | -63.95 | -0.25 |
+| 0.16566 | 0.043923 | -98.10 | -100.94 | -98.10 | -98.35 | -0.25 |
 
 #### removal_rising of SET_B against CLK
 
@@ -45,86 +62,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.5, 0.658, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 11 by 11, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.06421, 0.1123, 0.1745, 0.2554, 0.3611, 0.5, 0.6826, 0.9006, 1.166, 1.5; SET_B 0.01, 0.03513, 0.07688, 0.1425, 0.2325, 0.3483, 0.5, 0.6659, 0.8693, 1.132, 1.5.
-Measurement: 49 points searched in 36 transients (0.7 a point), and 151 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.2736 | 0.02453 | 167.09 | 166.84 | -0.25 |
-| 0.15858 | 1.2115 | 110.75 | 111.00 | +0.25 |
-| 0.056141 | 0.095045 | 66.36 | 66.61 | +0.25 |
-| 0.019811 | 0.19933 | 46.07 | 46.45 | +0.38 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 61.95 | 64.88 | 64.88 | DC start |
+| 0.01 | 0.5 | 35.62 | 40.11 | 40.11 | DC start |
+| 0.01 | 1.5 | 77.81 | 84.35 | 84.35 | DC start |
+| 0.5 | 0.01 | 144.80 | 147.53 | 147.53 | DC start |
+| 0.5 | 0.5 | 117.90 | 122.32 | 122.32 | DC start |
+| 0.5 | 1.5 | 160.15 | 166.62 | 166.62 | DC start |
+| 1.5 | 0.01 | 168.43 | 170.97 | 170.97 | DC start |
+| 1.5 | 0.5 | 141.34 | 145.44 | 145.44 | DC start |
+| 1.5 | 1.5 | 183.09 | 189.50 | 189.50 | DC start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 0 transients (0.0 a point), and 20 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 36 transients (0.7 a point), and 151 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.2736 | 0.02453 | 164.45 | 167.09 | 167.09 | 166.84 | -0.25 |
+| 0.15858 | 1.3094 | 109.95 | 116.12 | 116.12 | 116.44 | +0.31 |
+| 0.033648 | 0.056141 | 60.15 | 63.14 | 63.14 | 63.52 | +0.38 |
+| 0.095045 | 0.085418 | 76.39 | 79.47 | 79.47 | 79.16 | -0.31 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | SET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +65.0 | -84.8 | -127.8 |
-| 0.01 | 0.5 | +41.6 | -66.3 | -127.8 |
-| 0.01 | 1.5 | +16.5 | -47.3 | -127.8 |
-| 0.5 | 0.01 | +120.9 | -137.1 | -178.7 |
-| 0.5 | 0.5 | +95.5 | -116.5 | -178.7 |
-| 0.5 | 1.5 | +70.3 | -96.2 | -178.7 |
-| 1.5 | 0.01 | +205.3 | -220.2 | -264.4 |
-| 1.5 | 0.5 | +181.4 | -200.0 | -264.4 |
-| 1.5 | 1.5 | +152.8 | -176.3 | -264.4 |
+| 0.01 | 0.01 | +67.9 | -84.8 | -127.8 |
+| 0.01 | 0.5 | +46.1 | -66.3 | -127.8 |
+| 0.01 | 1.5 | +23.0 | -47.3 | -127.8 |
+| 0.5 | 0.01 | +123.7 | -137.1 | -178.7 |
+| 0.5 | 0.5 | +99.9 | -116.5 | -178.7 |
+| 0.5 | 1.5 | +76.8 | -96.2 | -178.7 |
+| 1.5 | 0.01 | +207.9 | -220.2 | -264.4 |
+| 1.5 | 0.5 | +185.5 | -200.0 | -264.4 |
+| 1.5 | 1.5 | +159.2 | -176.3 | -264.4 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 89.5 | 100.4 | 100.4 | 196.1 | -95.8 |
-| 0.5 | 351.1 | 341.6 | 351.1 | 833.3 | -482.2 |
-| 1.5 | 662.0 | 647.7 | 662.0 | 2500.0 | -1838.0 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 89.5 | 100.4 | 89.6 | 100.5 | 100.5 | CLK low D=0 conditioned | 196.1 | -95.7 |
+| 0.5 | 351.1 | 341.6 | 351.1 | 341.2 | 351.1 | CLK low D=1 | 833.3 | -482.2 |
+| 1.5 | 662.0 | 647.7 | 662.0 | 647.2 | 662.0 | CLK low D=1 | 2500.0 | -1838.0 |
 
-Measured axes: CLK low D=1 9 points; CLK low D=0 11 points. Written axis: 18 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.02714, 0.04066, 0.05483, 0.07672, 0.1191, 0.1541, 0.2005, 0.2566, 0.3214, 0.3976, 0.5, 0.6192, 0.7456, 0.8927, 1.06, 1.248, 1.5.
+Measured axes: CLK low D=1 9 points; CLK low D=0 11 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 11 points. Written axis: 18 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.03205, 0.04938, 0.07626, 0.1181, 0.1518, 0.1956, 0.2488, 0.3183, 0.4005, 0.5, 0.567, 0.6442, 0.8048, 0.9744, 1.167, 1.415, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4185 | 639.84 | 625.73 | 639.84 | 639.59 | -0.25 |
-| 1.4234 | 641.18 | 627.05 | 641.18 | 640.94 | -0.24 |
-| 1.4289 | 642.73 | 628.53 | 642.73 | 642.45 | -0.28 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4475 | 647.79 | 633.53 | 647.77 | 633.06 | 647.79 | 647.86 | +0.07 |
+| 0.028245 | 96.29 | 104.01 | 96.36 | 104.09 | 104.09 | 104.42 | +0.33 |
+| 0.010984 | 89.68 | 100.43 | 89.80 | 100.55 | 100.55 | 100.69 | +0.13 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 202.2 | 65.1 | 202.2 | 356.5 | -154.4 |
-| 0.5 | 199.4 | 130.1 | 199.4 | 833.3 | -633.9 |
-| 1.5 | 195.7 | 84.4 | 195.7 | 2500.0 | -2304.3 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 202.2 | 65.1 | 202.4 | 65.0 | 202.4 | CLK high D=1 conditioned | 356.5 | -154.1 |
+| 0.5 | 199.4 | 130.1 | 199.5 | 130.2 | 199.5 | CLK high D=1 conditioned | 833.3 | -633.9 |
+| 1.5 | 195.7 | 84.4 | 195.8 | 84.4 | 195.8 | CLK high D=1 conditioned | 2500.0 | -2304.2 |
 
-Measured axes: CLK high D=1 10 points; CLK high D=0 10 points. Written axis: 11 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.1629, 0.2529, 0.3278, 0.5, 0.6532, 0.7784, 0.9199, 1.077, 1.254, 1.5.
+Measured axes: CLK high D=1 10 points; CLK high D=0 10 points; CLK high D=1 conditioned 10 points; CLK high D=0 conditioned 10 points. Written axis: 11 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.1589, 0.2513, 0.3279, 0.5, 0.6543, 0.7794, 0.9209, 1.078, 1.254, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.329 | 202.58 | 97.43 | 202.58 | 202.20 | -0.39 |
-| 0.015011 | 201.95 | 65.13 | 201.95 | 201.87 | -0.07 |
-| 0.59947 | 204.36 | 130.57 | 204.36 | 204.01 | -0.34 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.433 | 198.60 | 89.69 | 198.65 | 89.70 | 198.65 | 198.30 | -0.34 |
+| 0.015011 | 201.95 | 65.13 | 202.20 | 65.14 | 202.20 | 202.12 | -0.08 |
+| 0.59947 | 204.36 | 130.57 | 204.46 | 130.58 | 204.46 | 204.05 | -0.41 |
 
 SET_B low pulse (fall_constraint):
 
-| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 126.8 | 75.6 | 126.8 | 225.8 | -99.0 |
-| 0.5 | 504.7 | 359.9 | 504.7 | 833.3 | -328.7 |
-| 1.5 | 967.3 | 705.9 | 967.3 | 2500.0 | -1532.7 |
+| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 126.8 | 75.6 | 127.0 | 76.4 | 127.0 | SET_B low clock 0 conditioned | 225.8 | -98.8 |
+| 0.5 | 504.7 | 359.9 | 505.1 | 361.5 | 505.1 | SET_B low clock 0 conditioned | 833.3 | -328.3 |
+| 1.5 | 967.3 | 705.9 | 967.7 | 708.5 | 967.7 | SET_B low clock 0 conditioned | 2500.0 | -1532.3 |
 
-Measured axes: SET_B low clock 0 10 points; SET_B low clock 1 11 points. Written axis: 18 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.03209, 0.07866, 0.1501, 0.1937, 0.2376, 0.2885, 0.3468, 0.413, 0.5, 0.593, 0.6824, 0.7824, 0.8937, 1.016, 1.151, 1.297, 1.5.
+Measured axes: SET_B low clock 0 10 points; SET_B low clock 1 11 points; SET_B low clock 0 conditioned 10 points; SET_B low clock 1 conditioned 11 points. Written axis: 18 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.03193, 0.0813, 0.1512, 0.1944, 0.2382, 0.2889, 0.3472, 0.4133, 0.5, 0.593, 0.6825, 0.7826, 0.894, 1.017, 1.151, 1.297, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3558 | 909.83 | 661.15 | 909.83 | 909.57 | -0.26 |
-| 0.018373 | 132.92 | 79.52 | 132.92 | 133.37 | +0.45 |
-| 0.012148 | 128.30 | 76.39 | 128.30 | 128.52 | +0.22 |
+| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4074 | 930.65 | 677.30 | 931.08 | 679.81 | 931.08 | 930.73 | -0.35 |
+| 0.10702 | 211.99 | 151.06 | 212.20 | 151.77 | 212.20 | 212.43 | +0.23 |
+| 0.55502 | 536.35 | 382.62 | 536.74 | 384.26 | 536.74 | 536.31 | -0.43 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -134,22 +168,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -49.7 / -129.8 / +80.2 | -21.8 / -81.6 / +59.8 | -62.5 / -100.8 / +38.3 |
-| 0.5 | -137.0 / -268.4 / +131.4 | -108.1 / -217.7 / +109.7 | -149.4 / -236.9 / +87.5 |
-| 1.5 | -161.2 / -376.2 / +215.0 | -131.6 / -326.8 / +195.2 | -172.8 / -342.2 / +169.5 |
+| 0.01 | -44.5 / -129.8 / +85.3 | -15.4 / -81.6 / +66.2 | -53.2 / -100.8 / +47.6 |
+| 0.5 | -133.3 / -268.4 / +135.1 | -102.6 / -217.7 / +115.2 | -141.3 / -236.9 / +95.6 |
+| 1.5 | -158.1 / -376.2 / +218.1 | -126.7 / -326.8 / +200.1 | -165.3 / -342.2 / +177.0 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; CLK 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.5; SET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 12 by 11, bilinear reading within 0.52 ps of the fit; CLK 0.01, 0.06525, 0.1131, 0.175, 0.2556, 0.361, 0.5, 0.6424, 0.8056, 0.9964, 1.223, 1.5; SET_B 0.01, 0.04302, 0.08846, 0.1525, 0.2416, 0.3545, 0.5, 0.6684, 0.8738, 1.136, 1.5.
-Measurement: 36 points searched in 157 transients (4.4 a point), and 383 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Written grid: 12 by 11, bilinear reading within 0.53 ps of the fit; CLK 0.01, 0.06448, 0.1125, 0.1745, 0.2552, 0.3608, 0.5, 0.6421, 0.8052, 0.9959, 1.222, 1.5; SET_B 0.01, 0.04382, 0.09027, 0.1555, 0.2448, 0.3569, 0.5, 0.6688, 0.8747, 1.138, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.2664 | 0.15916 | -139.42 | -139.13 | +0.29 |
-| 0.01391 | 1.1799 | -46.67 | -46.95 | -0.27 |
-| 0.057659 | 0.10775 | -51.71 | -51.81 | -0.11 |
-| 0.15334 | 0.095659 | -79.15 | -78.94 | +0.21 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -44.53 | -49.69 | -44.53 | conditioned start |
+| 0.01 | 0.5 | -15.38 | -21.83 | -15.38 | conditioned start |
+| 0.01 | 1.5 | -53.18 | -62.49 | -53.18 | conditioned start |
+| 0.5 | 0.01 | -133.28 | -137.00 | -133.28 | conditioned start |
+| 0.5 | 0.5 | -102.56 | -108.07 | -102.56 | conditioned start |
+| 0.5 | 1.5 | -141.28 | -149.38 | -141.28 | conditioned start |
+| 1.5 | 0.01 | -158.08 | -161.17 | -158.08 | conditioned start |
+| 1.5 | 0.5 | -126.67 | -131.59 | -126.67 | conditioned start |
+| 1.5 | 1.5 | -165.28 | -172.76 | -165.28 | conditioned start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 162 transients (4.5 a point), and 389 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 157 transients (4.4 a point), and 383 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.2661 | 0.01391 | -156.90 | -160.05 | -156.90 | -156.87 | +0.03 |
+| 0.019706 | 1.2024 | -41.46 | -49.99 | -41.46 | -41.81 | -0.35 |
+| 0.057659 | 0.10775 | -46.90 | -51.71 | -46.90 | -47.01 | -0.11 |
+| 0.15334 | 0.095659 | -74.74 | -79.15 | -74.74 | -74.44 | +0.29 |
 
 #### removal_rising of SET_B against CLK
 
@@ -163,86 +214,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.5, 0.658, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 11 by 11, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.06421, 0.1123, 0.1745, 0.2554, 0.3611, 0.5, 0.6826, 0.9006, 1.166, 1.5; SET_B 0.01, 0.03513, 0.07688, 0.1425, 0.2325, 0.3483, 0.5, 0.6659, 0.8693, 1.132, 1.5.
-Measurement: 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3896 | 0.1303 | 153.31 | 153.00 | -0.31 |
-| 0.014989 | 1.2254 | 70.37 | 70.81 | +0.44 |
-| 0.71513 | 0.084603 | 145.79 | 145.66 | -0.13 |
-| 0.012559 | 0.047435 | 57.00 | 57.38 | +0.37 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 61.95 | 64.88 | 64.88 | DC start |
+| 0.01 | 0.5 | 35.62 | 40.11 | 40.11 | DC start |
+| 0.01 | 1.5 | 77.81 | 84.35 | 84.35 | DC start |
+| 0.5 | 0.01 | 144.80 | 147.53 | 147.53 | DC start |
+| 0.5 | 0.5 | 117.90 | 122.32 | 122.32 | DC start |
+| 0.5 | 1.5 | 160.15 | 166.62 | 166.62 | DC start |
+| 1.5 | 0.01 | 168.43 | 170.97 | 170.97 | DC start |
+| 1.5 | 0.5 | 141.34 | 145.44 | 145.44 | DC start |
+| 1.5 | 1.5 | 183.09 | 189.50 | 189.50 | DC start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3896 | 0.10644 | 152.65 | 155.39 | 155.39 | 155.27 | -0.13 |
+| 0.1303 | 1.2254 | 99.67 | 105.65 | 105.65 | 105.77 | +0.12 |
+| 0.086849 | 0.71513 | 66.74 | 71.66 | 71.66 | 71.35 | -0.31 |
+| 0.075582 | 0.084603 | 70.79 | 73.94 | 73.94 | 73.69 | -0.25 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | SET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +80.2 | -84.8 | -127.8 |
-| 0.01 | 0.5 | +59.8 | -66.3 | -127.8 |
-| 0.01 | 1.5 | +38.3 | -47.3 | -127.8 |
-| 0.5 | 0.01 | +131.4 | -137.1 | -178.7 |
-| 0.5 | 0.5 | +109.7 | -116.5 | -178.7 |
-| 0.5 | 1.5 | +87.5 | -96.2 | -178.7 |
-| 1.5 | 0.01 | +215.0 | -220.2 | -264.4 |
-| 1.5 | 0.5 | +195.2 | -200.0 | -264.4 |
-| 1.5 | 1.5 | +169.5 | -176.3 | -264.4 |
+| 0.01 | 0.01 | +85.3 | -84.8 | -127.8 |
+| 0.01 | 0.5 | +66.2 | -66.3 | -127.8 |
+| 0.01 | 1.5 | +47.6 | -47.3 | -127.8 |
+| 0.5 | 0.01 | +135.1 | -137.1 | -178.7 |
+| 0.5 | 0.5 | +115.2 | -116.5 | -178.7 |
+| 0.5 | 1.5 | +95.6 | -96.2 | -178.7 |
+| 1.5 | 0.01 | +218.1 | -220.2 | -264.4 |
+| 1.5 | 0.5 | +200.1 | -200.0 | -264.4 |
+| 1.5 | 1.5 | +177.0 | -176.3 | -264.4 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 91.6 | 115.7 | 115.7 | 196.1 | -80.5 |
-| 0.5 | 351.4 | 342.1 | 351.4 | 833.3 | -481.9 |
-| 1.5 | 662.1 | 647.8 | 662.1 | 2500.0 | -1837.9 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 91.6 | 115.7 | 92.2 | 116.7 | 116.7 | CLK low D=0 conditioned | 196.1 | -79.4 |
+| 0.5 | 351.4 | 342.1 | 351.5 | 341.7 | 351.5 | CLK low D=1 conditioned | 833.3 | -481.9 |
+| 1.5 | 662.1 | 647.8 | 662.2 | 647.4 | 662.2 | CLK low D=1 conditioned | 2500.0 | -1837.8 |
 
-Measured axes: CLK low D=1 9 points; CLK low D=0 11 points. Written axis: 18 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.03031, 0.04583, 0.06167, 0.0798, 0.1204, 0.1596, 0.2055, 0.2605, 0.3244, 0.3996, 0.5, 0.6192, 0.7457, 0.8928, 1.06, 1.248, 1.5.
+Measured axes: CLK low D=1 9 points; CLK low D=0 11 points; CLK low D=1 conditioned 9 points; CLK low D=0 conditioned 11 points. Written axis: 18 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.03031, 0.04546, 0.06085, 0.07809, 0.1183, 0.156, 0.2021, 0.2578, 0.3223, 0.3982, 0.5, 0.6194, 0.7461, 0.8932, 1.061, 1.248, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4185 | 639.96 | 625.85 | 639.96 | 639.70 | -0.27 |
-| 1.4234 | 641.30 | 627.18 | 641.30 | 641.05 | -0.25 |
-| 1.4289 | 642.80 | 628.72 | 642.80 | 642.56 | -0.24 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4475 | 647.91 | 633.72 | 647.90 | 633.19 | 647.91 | 647.75 | -0.16 |
+| 0.028245 | 97.88 | 116.62 | 98.24 | 117.49 | 117.49 | 117.63 | +0.14 |
+| 0.010984 | 91.77 | 115.61 | 92.35 | 116.64 | 116.64 | 116.76 | +0.12 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 226.2 | 75.8 | 226.2 | 356.5 | -130.3 |
-| 0.5 | 219.3 | 153.6 | 219.3 | 833.3 | -614.1 |
-| 1.5 | 246.9 | 143.8 | 246.9 | 2500.0 | -2253.1 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 226.2 | 75.8 | 226.5 | 75.7 | 226.5 | CLK high D=1 conditioned | 356.5 | -130.1 |
+| 0.5 | 219.3 | 153.6 | 219.3 | 153.6 | 219.3 | CLK high D=1 conditioned | 833.3 | -614.0 |
+| 1.5 | 246.9 | 143.8 | 247.0 | 143.8 | 247.0 | CLK high D=1 conditioned | 2500.0 | -2253.0 |
 
-Measured axes: CLK high D=1 10 points; CLK high D=0 10 points. Written axis: 9 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.09262, 0.2635, 0.3597, 0.5, 0.7859, 0.9938, 1.212, 1.5.
+Measured axes: CLK high D=1 10 points; CLK high D=0 10 points; CLK high D=1 conditioned 10 points; CLK high D=0 conditioned 10 points. Written axis: 9 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.0839, 0.2614, 0.3599, 0.5, 0.7787, 0.9921, 1.212, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.329 | 246.54 | 151.56 | 246.54 | 245.94 | -0.60 |
-| 0.015011 | 225.86 | 75.50 | 225.86 | 225.91 | +0.05 |
-| 0.59947 | 224.15 | 158.48 | 224.15 | 224.12 | -0.03 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.433 | 246.96 | 147.03 | 247.01 | 147.06 | 247.01 | 246.65 | -0.35 |
+| 0.015011 | 225.86 | 75.50 | 226.07 | 75.52 | 226.07 | 226.14 | +0.07 |
+| 0.59947 | 224.15 | 158.48 | 224.25 | 158.52 | 224.25 | 224.20 | -0.05 |
 
 SET_B low pulse (fall_constraint):
 
-| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 148.1 | 163.6 | 163.6 | 225.8 | -62.2 |
-| 0.5 | 585.7 | 559.4 | 585.7 | 833.3 | -247.6 |
-| 1.5 | 1080.4 | 873.6 | 1080.4 | 2500.0 | -1419.6 |
+| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 148.1 | 163.6 | 148.6 | 166.3 | 166.3 | SET_B low clock 1 conditioned | 225.8 | -59.5 |
+| 0.5 | 585.7 | 559.4 | 586.6 | 565.0 | 586.6 | SET_B low clock 0 conditioned | 833.3 | -246.7 |
+| 1.5 | 1080.4 | 873.6 | 1081.7 | 883.9 | 1081.7 | SET_B low clock 0 conditioned | 2500.0 | -1418.3 |
 
-Measured axes: SET_B low clock 0 10 points; SET_B low clock 1 11 points. Written axis: 19 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03867, 0.09298, 0.2158, 0.2504, 0.288, 0.3328, 0.3763, 0.4273, 0.5, 0.5843, 0.6625, 0.7483, 0.8427, 0.9459, 1.058, 1.18, 1.312, 1.5.
+Measured axes: SET_B low clock 0 10 points; SET_B low clock 1 11 points; SET_B low clock 0 conditioned 10 points; SET_B low clock 1 conditioned 11 points. Written axis: 19 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.04848, 0.1673, 0.2393, 0.278, 0.3229, 0.3628, 0.3993, 0.4406, 0.5, 0.5841, 0.6624, 0.7482, 0.8426, 0.9459, 1.058, 1.18, 1.312, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3558 | 1021.21 | 839.40 | 1021.21 | 1020.93 | -0.28 |
-| 0.018373 | 155.83 | 170.93 | 170.93 | 171.13 | +0.20 |
-| 0.012148 | 150.04 | 165.40 | 165.40 | 165.52 | +0.12 |
+| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4074 | 1042.73 | 851.74 | 1043.88 | 861.87 | 1043.88 | 1043.45 | -0.42 |
+| 0.10702 | 242.16 | 254.87 | 242.63 | 257.58 | 257.58 | 257.92 | +0.34 |
+| 0.55502 | 621.03 | 585.96 | 621.94 | 591.95 | 621.94 | 621.52 | -0.43 |
 
 ## hdll (sky130_fd_sc_hdll__dfstp_2)
 
@@ -254,22 +322,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -77.7 / -143.3 / +65.6 | -50.6 / -96.7 / +46.1 | -76.4 / -98.0 / +21.5 |
-| 0.5 | -154.2 / -259.4 / +105.2 | -127.0 / -210.4 / +83.4 | -152.6 / -212.8 / +60.3 |
-| 1.5 | -189.5 / -361.9 / +172.4 | -162.3 / -312.9 / +150.7 | -187.6 / -311.7 / +124.2 |
+| 0.01 | -75.0 / -143.3 / +68.3 | -46.7 / -96.7 / +50.0 | -70.8 / -98.0 / +27.1 |
+| 0.5 | -151.6 / -259.4 / +107.8 | -123.1 / -210.4 / +87.3 | -147.0 / -212.8 / +65.8 |
+| 1.5 | -187.0 / -361.9 / +174.9 | -158.7 / -312.9 / +154.2 | -182.0 / -311.7 / +129.7 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 10 by 9, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.09285, 0.1637, 0.2455, 0.3542, 0.5, 0.6836, 0.9018, 1.167, 1.5; SET_B 0.01, 0.04757, 0.1053, 0.1999, 0.3306, 0.5, 0.7389, 1.051, 1.5.
-Measurement: 36 points searched in 284 transients (7.9 a point), and 504 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 10 by 10, bilinear reading within 0.51 ps of the fit; CLK 0.01, 0.09218, 0.1632, 0.245, 0.3539, 0.5, 0.6837, 0.902, 1.167, 1.5; SET_B 0.01, 0.04719, 0.1048, 0.1993, 0.3306, 0.5, 0.6752, 0.8855, 1.149, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.2318 | 0.095387 | -172.86 | -172.55 | +0.31 |
-| 0.012869 | 1.4295 | -74.31 | -74.63 | -0.31 |
-| 0.2166 | 0.020048 | -121.19 | -121.32 | -0.13 |
-| 0.016855 | 0.92262 | -58.41 | -58.85 | -0.44 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -75.01 | -77.70 | -75.01 | conditioned start |
+| 0.01 | 0.5 | -46.69 | -50.65 | -46.69 | conditioned start |
+| 0.01 | 1.5 | -70.81 | -76.43 | -70.81 | conditioned start |
+| 0.5 | 0.01 | -151.57 | -154.16 | -151.57 | conditioned start |
+| 0.5 | 0.5 | -123.13 | -126.99 | -123.13 | conditioned start |
+| 0.5 | 1.5 | -147.00 | -152.58 | -147.00 | conditioned start |
+| 1.5 | 0.01 | -187.02 | -189.51 | -187.02 | conditioned start |
+| 1.5 | 0.5 | -158.70 | -162.28 | -158.70 | conditioned start |
+| 1.5 | 1.5 | -182.01 | -187.56 | -182.01 | conditioned start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 288 transients (8.0 a point), and 508 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 284 transients (7.9 a point), and 504 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.2319 | 0.095387 | -170.21 | -172.85 | -170.21 | -169.90 | +0.31 |
+| 0.012869 | 1.3103 | -64.38 | -69.72 | -64.38 | -64.76 | -0.38 |
+| 0.76121 | 0.2166 | -146.04 | -149.17 | -146.04 | -145.85 | +0.19 |
+| 0.10525 | 0.020048 | -97.45 | -100.19 | -97.45 | -97.45 | +0.00 |
 
 #### removal_rising of SET_B against CLK
 
@@ -283,86 +368,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 10 by 9, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.0883, 0.1603, 0.2424, 0.3521, 0.5, 0.6833, 0.9017, 1.167, 1.5; SET_B 0.01, 0.04387, 0.1016, 0.1964, 0.3278, 0.5, 0.7392, 1.052, 1.5.
-Measurement: 49 points searched in 28 transients (0.6 a point), and 148 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.2698 | 0.050065 | 178.89 | 178.52 | -0.37 |
-| 0.077293 | 1.3885 | 89.91 | 90.16 | +0.25 |
-| 0.28193 | 0.36709 | 106.77 | 106.89 | +0.13 |
-| 0.46194 | 0.011577 | 150.77 | 150.52 | -0.25 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 75.07 | 77.76 | 77.76 | DC start |
+| 0.01 | 0.5 | 46.79 | 50.74 | 50.74 | DC start |
+| 0.01 | 1.5 | 70.91 | 76.53 | 76.53 | DC start |
+| 0.5 | 0.01 | 151.67 | 154.26 | 154.26 | DC start |
+| 0.5 | 0.5 | 123.19 | 127.05 | 127.05 | DC start |
+| 0.5 | 1.5 | 147.06 | 152.64 | 152.64 | DC start |
+| 1.5 | 0.01 | 187.12 | 189.61 | 189.61 | DC start |
+| 1.5 | 0.5 | 158.77 | 162.34 | 162.34 | DC start |
+| 1.5 | 1.5 | 182.07 | 187.62 | 187.62 | DC start |
+
+Measurement from the conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 33 transients (0.7 a point), and 153 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 28 transients (0.6 a point), and 148 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.2698 | 0.050065 | 176.38 | 178.89 | 178.89 | 178.52 | -0.37 |
+| 1.0169 | 1.3876 | 168.58 | 174.07 | 174.07 | 174.00 | -0.06 |
+| 0.077293 | 0.24941 | 69.72 | 73.07 | 73.07 | 73.32 | +0.25 |
+| 0.28193 | 0.36709 | 103.18 | 106.77 | 106.77 | 106.89 | +0.13 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | SET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +65.6 | -86.6 | -130.2 |
-| 0.01 | 0.5 | +46.1 | -70.7 | -130.2 |
-| 0.01 | 1.5 | +21.5 | -53.5 | -130.2 |
-| 0.5 | 0.01 | +105.2 | -122.5 | -164.7 |
-| 0.5 | 0.5 | +83.4 | -105.7 | -164.7 |
-| 0.5 | 1.5 | +60.3 | -87.4 | -164.7 |
-| 1.5 | 0.01 | +172.4 | -187.3 | -230.6 |
-| 1.5 | 0.5 | +150.7 | -170.5 | -230.6 |
-| 1.5 | 1.5 | +124.2 | -148.9 | -230.6 |
+| 0.01 | 0.01 | +68.3 | -86.6 | -130.2 |
+| 0.01 | 0.5 | +50.0 | -70.7 | -130.2 |
+| 0.01 | 1.5 | +27.1 | -53.5 | -130.2 |
+| 0.5 | 0.01 | +107.8 | -122.5 | -164.7 |
+| 0.5 | 0.5 | +87.3 | -105.7 | -164.7 |
+| 0.5 | 1.5 | +65.8 | -87.4 | -164.7 |
+| 1.5 | 0.01 | +174.9 | -187.3 | -230.6 |
+| 1.5 | 0.5 | +154.2 | -170.5 | -230.6 |
+| 1.5 | 1.5 | +129.7 | -148.9 | -230.6 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 104.9 | 116.0 | 116.0 | 217.9 | -101.9 |
-| 0.5 | 355.5 | 347.0 | 355.5 | 627.0 | -271.5 |
-| 1.5 | 690.0 | 675.3 | 690.0 | 1877.0 | -1187.0 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 104.9 | 116.0 | 104.9 | 116.0 | 116.0 | CLK low D=0 | 217.9 | -101.9 |
+| 0.5 | 355.5 | 347.0 | 355.4 | 346.5 | 355.5 | CLK low D=1 | 627.0 | -271.5 |
+| 1.5 | 690.0 | 675.3 | 689.9 | 674.5 | 690.0 | CLK low D=1 | 1877.0 | -1187.0 |
 
-Measured axes: CLK low D=1 8 points; CLK low D=0 8 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03247, 0.05288, 0.07386, 0.1031, 0.1795, 0.2354, 0.3039, 0.3875, 0.5, 0.6244, 0.7543, 0.9026, 1.069, 1.253, 1.5.
+Measured axes: CLK low D=1 8 points; CLK low D=0 8 points; CLK low D=1 conditioned 8 points; CLK low D=0 conditioned 9 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.03247, 0.05288, 0.07386, 0.1031, 0.1795, 0.2354, 0.3039, 0.3875, 0.5, 0.6244, 0.7543, 0.9026, 1.069, 1.253, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3135 | 635.25 | 621.32 | 635.25 | 635.13 | -0.12 |
-| 0.65751 | 417.75 | 407.90 | 417.75 | 417.32 | -0.42 |
-| 0.084969 | 136.92 | 138.32 | 138.32 | 138.77 | +0.45 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3426 | 643.98 | 629.84 | 643.76 | 629.15 | 643.98 | 643.70 | -0.28 |
+| 0.01186 | 105.07 | 116.07 | 105.14 | 116.07 | 116.07 | 116.23 | +0.16 |
+| 0.010796 | 104.95 | 116.04 | 105.02 | 116.04 | 116.04 | 116.09 | +0.04 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 226.2 | 72.1 | 226.2 | 154.2 | +72.0 |
-| 0.5 | 198.5 | 134.0 | 198.5 | 627.0 | -428.5 |
-| 1.5 | 201.5 | 110.6 | 201.5 | 1877.0 | -1675.5 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 226.2 | 72.1 | 226.5 | 72.1 | 226.5 | CLK high D=1 conditioned | 154.2 | +72.3 |
+| 0.5 | 198.5 | 134.0 | 198.6 | 134.0 | 198.6 | CLK high D=1 conditioned | 627.0 | -428.4 |
+| 1.5 | 201.5 | 110.6 | 201.5 | 110.6 | 201.5 | CLK high D=1 conditioned | 1877.0 | -1675.5 |
 
-Measured axes: CLK high D=1 10 points; CLK high D=0 10 points. Written axis: 10 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.1352, 0.2917, 0.3878, 0.5, 0.7071, 0.8832, 1.052, 1.24, 1.5.
+Measured axes: CLK high D=1 10 points; CLK high D=0 10 points; CLK high D=1 conditioned 10 points; CLK high D=0 conditioned 10 points. Written axis: 10 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.1338, 0.2912, 0.3876, 0.5, 0.7063, 0.8826, 1.05, 1.238, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2889 | 206.63 | 121.84 | 206.63 | 206.33 | -0.30 |
-| 0.26398 | 205.62 | 117.47 | 205.62 | 205.92 | +0.30 |
-| 0.01573 | 225.96 | 72.07 | 225.96 | 225.76 | -0.20 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4035 | 204.14 | 115.95 | 204.23 | 115.95 | 204.23 | 203.73 | -0.50 |
+| 0.01573 | 225.96 | 72.07 | 226.28 | 72.07 | 226.28 | 226.07 | -0.21 |
+| 0.32246 | 201.85 | 123.41 | 202.07 | 123.42 | 202.07 | 202.46 | +0.39 |
 
 SET_B low pulse (fall_constraint):
 
-| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 138.6 | 81.1 | 138.6 | 244.3 | -105.6 |
-| 0.5 | 462.2 | 334.1 | 462.2 | 627.0 | -164.8 |
-| 1.5 | 901.5 | 656.3 | 901.5 | 1877.0 | -975.5 |
+| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 138.6 | 81.1 | 138.9 | 81.9 | 138.9 | SET_B low clock 0 conditioned | 244.3 | -105.4 |
+| 0.5 | 462.2 | 334.1 | 462.5 | 335.3 | 462.5 | SET_B low clock 0 conditioned | 627.0 | -164.5 |
+| 1.5 | 901.5 | 656.3 | 902.1 | 658.6 | 902.1 | SET_B low clock 0 conditioned | 1877.0 | -974.9 |
 
-Measured axes: SET_B low clock 0 12 points; SET_B low clock 1 11 points. Written axis: 17 points, linear reading within 0.51 ps of the largest state's fit: 0.01, 0.03076, 0.0646, 0.1411, 0.2379, 0.2958, 0.3512, 0.4157, 0.5, 0.5944, 0.6853, 0.7861, 0.8973, 1.019, 1.153, 1.298, 1.5.
+Measured axes: SET_B low clock 0 12 points; SET_B low clock 1 11 points; SET_B low clock 0 conditioned 12 points; SET_B low clock 1 conditioned 11 points. Written axis: 17 points, linear reading within 0.50 ps of the largest state's fit: 0.01, 0.03084, 0.06464, 0.1407, 0.2377, 0.2956, 0.351, 0.4156, 0.5, 0.5944, 0.6853, 0.7853, 0.8946, 1.015, 1.149, 1.295, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3545 | 846.60 | 614.91 | 846.60 | 846.24 | -0.35 |
-| 0.07343 | 178.39 | 114.13 | 178.39 | 178.54 | +0.14 |
-| 0.052665 | 164.27 | 100.96 | 164.27 | 164.48 | +0.21 |
+| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3996 | 863.81 | 627.85 | 864.34 | 630.06 | 864.34 | 863.84 | -0.50 |
+| 0.262 | 314.28 | 228.32 | 314.58 | 229.24 | 314.58 | 314.15 | -0.43 |
+| 0.018904 | 143.10 | 83.58 | 143.35 | 84.40 | 143.35 | 143.80 | +0.45 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -372,22 +474,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -62.0 / -143.3 / +81.3 | -32.5 / -96.7 / +64.2 | -54.6 / -98.0 / +43.4 |
-| 0.5 | -142.9 / -259.4 / +116.5 | -112.5 / -210.4 / +97.9 | -134.8 / -212.8 / +78.0 |
-| 1.5 | -179.6 / -361.9 / +182.3 | -148.7 / -312.9 / +164.3 | -170.8 / -311.7 / +141.0 |
+| 0.01 | -57.2 / -143.3 / +86.1 | -26.8 / -96.7 / +69.9 | -46.7 / -98.0 / +51.2 |
+| 0.5 | -139.2 / -259.4 / +120.2 | -107.5 / -210.4 / +102.9 | -127.7 / -212.8 / +85.1 |
+| 1.5 | -176.6 / -361.9 / +185.3 | -144.4 / -312.9 / +168.5 | -164.3 / -311.7 / +147.4 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 10 by 10, bilinear reading within 0.53 ps of the fit; CLK 0.01, 0.09239, 0.1633, 0.2451, 0.3538, 0.5, 0.6827, 0.9007, 1.166, 1.5; SET_B 0.01, 0.05105, 0.113, 0.2087, 0.3362, 0.5, 0.6745, 0.885, 1.149, 1.5.
-Measurement: 36 points searched in 162 transients (4.5 a point), and 399 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Written grid: 10 by 10, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.09535, 0.1661, 0.2469, 0.3546, 0.5, 0.6832, 0.9012, 1.166, 1.5; SET_B 0.01, 0.04812, 0.1117, 0.2084, 0.3361, 0.5, 0.6765, 0.8883, 1.152, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3676 | 0.043404 | -171.25 | -170.95 | +0.30 |
-| 0.019417 | 1.4262 | -54.43 | -54.67 | -0.24 |
-| 0.56429 | 1.4016 | -135.90 | -135.74 | +0.16 |
-| 0.70741 | 0.021843 | -154.09 | -154.37 | -0.28 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -57.19 | -61.95 | -57.19 | conditioned start |
+| 0.01 | 0.5 | -26.84 | -32.52 | -26.84 | conditioned start |
+| 0.01 | 1.5 | -46.72 | -54.59 | -46.72 | conditioned start |
+| 0.5 | 0.01 | -139.19 | -142.87 | -139.19 | conditioned start |
+| 0.5 | 0.5 | -107.50 | -112.48 | -107.50 | conditioned start |
+| 0.5 | 1.5 | -127.72 | -134.79 | -127.72 | conditioned start |
+| 1.5 | 0.01 | -176.58 | -179.61 | -176.58 | conditioned start |
+| 1.5 | 0.5 | -144.42 | -148.69 | -144.42 | conditioned start |
+| 1.5 | 1.5 | -164.30 | -170.77 | -164.30 | conditioned start |
+
+Measurement from the conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 196 transients (4.0 a point), and 531 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 162 transients (4.5 a point), and 399 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3677 | 0.019417 | -172.69 | -175.74 | -172.69 | -172.48 | +0.20 |
+| 0.58157 | 1.4247 | -131.14 | -137.98 | -131.14 | -130.85 | +0.29 |
+| 1.4016 | 0.70741 | -143.09 | -148.04 | -143.09 | -142.73 | +0.36 |
+| 0.021843 | 0.019893 | -58.45 | -63.18 | -58.45 | -58.79 | -0.34 |
 
 #### removal_rising of SET_B against CLK
 
@@ -401,86 +520,103 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 10 by 9, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.0883, 0.1603, 0.2424, 0.3521, 0.5, 0.6833, 0.9017, 1.167, 1.5; SET_B 0.01, 0.04387, 0.1016, 0.1964, 0.3278, 0.5, 0.7392, 1.052, 1.5.
-Measurement: 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, SET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | SET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.424 | 1.0941 | 171.99 | 171.87 | -0.13 |
-| 0.017046 | 1.4135 | 74.86 | 75.24 | +0.38 |
-| 0.17707 | 0.061522 | 107.90 | 107.90 | +0.00 |
-| 0.099198 | 0.025135 | 97.71 | 97.71 | +0.00 |
+| CLK transition | SET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 75.07 | 77.76 | 77.76 | DC start |
+| 0.01 | 0.5 | 46.79 | 50.74 | 50.74 | DC start |
+| 0.01 | 1.5 | 70.91 | 76.53 | 76.53 | DC start |
+| 0.5 | 0.01 | 151.67 | 154.26 | 154.26 | DC start |
+| 0.5 | 0.5 | 123.19 | 127.05 | 127.05 | DC start |
+| 0.5 | 1.5 | 147.06 | 152.64 | 152.64 | DC start |
+| 1.5 | 0.01 | 187.12 | 189.61 | 189.61 | DC start |
+| 1.5 | 0.5 | 158.77 | 162.34 | 162.34 | DC start |
+| 1.5 | 1.5 | 182.07 | 187.62 | 187.62 | DC start |
+
+Measurement from the conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.2958 | 0.53148 | 155.91 | 159.71 | 159.71 | 159.34 | -0.37 |
+| 1.0941 | 1.0921 | 160.74 | 165.81 | 165.81 | 165.62 | -0.19 |
+| 0.16752 | 0.014288 | 111.84 | 114.49 | 114.49 | 114.43 | -0.06 |
+| 0.046526 | 0.17707 | 65.14 | 68.22 | 68.22 | 68.47 | +0.25 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | SET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +81.3 | -86.6 | -130.2 |
-| 0.01 | 0.5 | +64.2 | -70.7 | -130.2 |
-| 0.01 | 1.5 | +43.4 | -53.5 | -130.2 |
-| 0.5 | 0.01 | +116.5 | -122.5 | -164.7 |
-| 0.5 | 0.5 | +97.9 | -105.7 | -164.7 |
-| 0.5 | 1.5 | +78.0 | -87.4 | -164.7 |
-| 1.5 | 0.01 | +182.3 | -187.3 | -230.6 |
-| 1.5 | 0.5 | +164.3 | -170.5 | -230.6 |
-| 1.5 | 1.5 | +141.0 | -148.9 | -230.6 |
+| 0.01 | 0.01 | +86.1 | -86.6 | -130.2 |
+| 0.01 | 0.5 | +69.9 | -70.7 | -130.2 |
+| 0.01 | 1.5 | +51.2 | -53.5 | -130.2 |
+| 0.5 | 0.01 | +120.2 | -122.5 | -164.7 |
+| 0.5 | 0.5 | +102.9 | -105.7 | -164.7 |
+| 0.5 | 1.5 | +85.1 | -87.4 | -164.7 |
+| 1.5 | 0.01 | +185.3 | -187.3 | -230.6 |
+| 1.5 | 0.5 | +168.5 | -170.5 | -230.6 |
+| 1.5 | 1.5 | +147.4 | -148.9 | -230.6 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 107.1 | 131.2 | 131.2 | 217.9 | -86.7 |
-| 0.5 | 355.9 | 347.6 | 355.9 | 627.0 | -271.1 |
-| 1.5 | 690.2 | 675.5 | 690.2 | 1877.0 | -1186.8 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 107.1 | 131.2 | 107.7 | 132.1 | 132.1 | CLK low D=0 conditioned | 217.9 | -85.8 |
+| 0.5 | 355.9 | 347.6 | 355.9 | 347.2 | 355.9 | CLK low D=1 | 627.0 | -271.1 |
+| 1.5 | 690.2 | 675.5 | 690.1 | 674.7 | 690.2 | CLK low D=1 | 1877.0 | -1186.8 |
 
-Measured axes: CLK low D=1 8 points; CLK low D=0 8 points. Written axis: 17 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03677, 0.05875, 0.08121, 0.1076, 0.153, 0.2059, 0.2592, 0.3231, 0.3988, 0.5, 0.6247, 0.7548, 0.9031, 1.069, 1.253, 1.5.
+Measured axes: CLK low D=1 8 points; CLK low D=0 8 points; CLK low D=1 conditioned 8 points; CLK low D=0 conditioned 9 points. Written axis: 17 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03684, 0.059, 0.08165, 0.1079, 0.154, 0.2002, 0.2455, 0.3062, 0.3936, 0.5, 0.6247, 0.7548, 0.9031, 1.069, 1.253, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3135 | 635.44 | 621.57 | 635.44 | 635.39 | -0.04 |
-| 0.65751 | 418.19 | 408.40 | 418.19 | 417.77 | -0.42 |
-| 0.084969 | 137.98 | 145.15 | 145.15 | 145.55 | +0.40 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3426 | 644.17 | 630.09 | 644.01 | 629.40 | 644.17 | 643.95 | -0.22 |
+| 0.01186 | 107.33 | 131.11 | 107.86 | 132.01 | 132.01 | 132.17 | +0.15 |
+| 0.010796 | 107.22 | 131.11 | 107.76 | 132.08 | 132.08 | 132.12 | +0.04 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 257.2 | 83.6 | 257.2 | 154.2 | +103.0 |
-| 0.5 | 224.9 | 154.1 | 224.9 | 627.0 | -402.1 |
-| 1.5 | 241.0 | 171.4 | 241.0 | 1877.0 | -1636.0 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 257.2 | 83.6 | 257.5 | 83.5 | 257.5 | CLK high D=1 conditioned | 154.2 | +103.3 |
+| 0.5 | 224.9 | 154.1 | 225.0 | 154.1 | 225.0 | CLK high D=1 conditioned | 627.0 | -402.0 |
+| 1.5 | 241.0 | 171.4 | 241.1 | 171.4 | 241.1 | CLK high D=1 conditioned | 1877.0 | -1635.9 |
 
-Measured axes: CLK high D=1 10 points; CLK high D=0 10 points. Written axis: 9 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.08034, 0.2936, 0.4033, 0.5, 0.6299, 0.8548, 1.189, 1.5.
+Measured axes: CLK high D=1 10 points; CLK high D=0 10 points; CLK high D=1 conditioned 10 points; CLK high D=0 conditioned 10 points. Written axis: 9 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.07889, 0.2952, 0.4046, 0.5, 0.6293, 0.8529, 1.189, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2889 | 239.15 | 175.32 | 239.15 | 238.70 | -0.45 |
-| 0.26398 | 237.35 | 124.32 | 237.35 | 237.35 | +0.01 |
-| 0.01573 | 256.72 | 83.30 | 256.72 | 256.65 | -0.07 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4035 | 240.39 | 173.56 | 240.50 | 173.55 | 240.50 | 240.03 | -0.47 |
+| 0.01573 | 256.72 | 83.30 | 257.03 | 83.24 | 257.03 | 256.95 | -0.07 |
+| 0.32246 | 233.17 | 133.56 | 233.41 | 133.58 | 233.41 | 233.59 | +0.17 |
 
 SET_B low pulse (fall_constraint):
 
-| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 161.9 | 177.9 | 177.9 | 244.3 | -66.4 |
-| 0.5 | 536.2 | 529.7 | 536.2 | 627.0 | -90.8 |
-| 1.5 | 1023.3 | 888.2 | 1023.3 | 1877.0 | -853.7 |
+| SET_B transition (ns) | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 161.9 | 177.9 | 162.6 | 180.8 | 180.8 | SET_B low clock 1 conditioned | 244.3 | -63.5 |
+| 0.5 | 536.2 | 529.7 | 537.1 | 534.0 | 537.1 | SET_B low clock 0 conditioned | 627.0 | -89.9 |
+| 1.5 | 1023.3 | 888.2 | 1024.5 | 897.4 | 1024.5 | SET_B low clock 0 conditioned | 1877.0 | -852.5 |
 
-Measured axes: SET_B low clock 0 12 points; SET_B low clock 1 11 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.05548, 0.1509, 0.3255, 0.3975, 0.4471, 0.5, 0.5774, 0.6499, 0.7317, 0.8256, 0.9319, 1.048, 1.173, 1.309, 1.5.
+Measured axes: SET_B low clock 0 12 points; SET_B low clock 1 11 points; SET_B low clock 0 conditioned 12 points; SET_B low clock 1 conditioned 11 points. Written axis: 16 points, linear reading within 0.58 ps of the largest state's fit: 0.01, 0.05402, 0.134, 0.3323, 0.3913, 0.4512, 0.5, 0.5772, 0.6497, 0.7318, 0.8257, 0.932, 1.048, 1.173, 1.308, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3545 | 964.51 | 850.84 | 964.51 | 964.11 | -0.39 |
-| 0.07343 | 208.49 | 222.74 | 222.74 | 222.98 | +0.24 |
-| 0.052665 | 192.97 | 207.63 | 207.63 | 207.69 | +0.06 |
+| SET_B transition | SET_B low clock 0 | SET_B low clock 1 | SET_B low clock 0 conditioned | SET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3996 | 982.99 | 862.68 | 984.18 | 871.57 | 984.18 | 983.65 | -0.53 |
+| 0.262 | 355.76 | 364.44 | 356.33 | 367.46 | 367.46 | 367.24 | -0.22 |
+| 0.018904 | 168.23 | 183.87 | 168.92 | 186.80 | 186.80 | 187.01 | +0.21 |
 
 ## Error budget
 
@@ -493,5 +629,5 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
-Worst replay error of the written constraint tables: 0.44 ps.
-Worst replay error of the written pulse-width tables: 0.60 ps.
+Worst replay error of the written constraint tables: 0.38 ps.
+Worst replay error of the written pulse-width tables: 0.53 ps.

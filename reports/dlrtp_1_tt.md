@@ -1,8 +1,8 @@
 # dlrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit d7afc34 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 92062e9 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
-Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
+Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
 The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -16,22 +16,39 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -27.2 / -38.3 / +11.1 | 12.3 / 14.8 / -2.5 | -10.1 / 4.2 / -14.3 |
-| 0.5 | -183.0 / -203.7 / +20.7 | -147.1 / -154.3 / +7.2 | -169.2 / -164.8 / -4.4 |
-| 1.5 | -356.2 / -372.5 / +16.4 | -322.6 / -328.0 / +5.4 | -346.0 / -343.5 / -2.6 |
+| 0.01 | -26.7 / -38.3 / +11.5 | 13.6 / 14.8 / -1.2 | -6.9 / 4.2 / -11.1 |
+| 0.5 | -182.4 / -203.7 / +21.3 | -145.8 / -154.3 / +8.5 | -166.4 / -164.8 / -1.6 |
+| 1.5 | -355.2 / -372.5 / +17.4 | -320.9 / -328.0 / +7.1 | -343.0 / -343.5 / +0.4 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; GATE 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 15 by 13, bilinear reading within 0.56 ps of the fit; GATE 0.01, 0.04166, 0.1059, 0.1532, 0.201, 0.2568, 0.3241, 0.4046, 0.5, 0.6125, 0.7454, 0.8997, 1.076, 1.274, 1.5; RESET_B 0.01, 0.03672, 0.07374, 0.1234, 0.1895, 0.2728, 0.3745, 0.5, 0.6345, 0.7925, 0.9807, 1.209, 1.5.
-Measurement: 49 points searched in 346 transients (7.1 a point), and 665 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 15 by 13, bilinear reading within 0.56 ps of the fit; GATE 0.01, 0.04236, 0.1064, 0.1536, 0.2014, 0.2572, 0.3245, 0.4049, 0.5, 0.6122, 0.7449, 0.899, 1.075, 1.274, 1.5; RESET_B 0.01, 0.03549, 0.07215, 0.1218, 0.188, 0.2714, 0.3735, 0.5, 0.6346, 0.7928, 0.9812, 1.21, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3142 | 1.0334 | -301.82 | -302.07 | -0.25 |
-| 1.0256 | 1.2631 | -261.94 | -262.13 | -0.19 |
-| 0.11179 | 0.16204 | -46.70 | -46.58 | +0.13 |
-| 0.42369 | 0.25238 | -135.95 | -136.02 | -0.06 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -26.73 | -27.16 | -26.73 | conditioned start |
+| 0.01 | 0.5 | 13.60 | 12.29 | 13.60 | conditioned start |
+| 0.01 | 1.5 | -6.91 | -10.07 | -6.91 | conditioned start |
+| 0.5 | 0.01 | -182.40 | -183.02 | -182.40 | conditioned start |
+| 0.5 | 0.5 | -145.75 | -147.07 | -145.75 | conditioned start |
+| 0.5 | 1.5 | -166.45 | -169.18 | -166.45 | conditioned start |
+| 1.5 | 0.01 | -355.15 | -356.16 | -355.15 | conditioned start |
+| 1.5 | 0.5 | -320.88 | -322.59 | -320.88 | conditioned start |
+| 1.5 | 1.5 | -343.01 | -346.01 | -343.01 | conditioned start |
+
+Measurement from the conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 346 transients (7.1 a point), and 662 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 7, agrees): 49 points searched in 346 transients (7.1 a point), and 665 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.374 | 0.056094 | -326.16 | -327.18 | -326.16 | -326.22 | -0.06 |
+| 0.075876 | 1.3937 | -31.68 | -34.67 | -31.68 | -31.80 | -0.13 |
+| 1.0334 | 1.0256 | -253.75 | -256.08 | -253.75 | -253.94 | -0.19 |
+| 0.019457 | 0.027596 | -25.57 | -26.01 | -25.57 | -26.01 | -0.44 |
 
 #### removal_falling of RESET_B against GATE
 
@@ -45,68 +62,85 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 6; GATE 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 15 by 13, bilinear reading within 0.56 ps of the fit; GATE 0.01, 0.04098, 0.1046, 0.1522, 0.2002, 0.2561, 0.3236, 0.4044, 0.5, 0.6125, 0.7456, 0.8999, 1.076, 1.274, 1.5; RESET_B 0.01, 0.03827, 0.07561, 0.1254, 0.1914, 0.2746, 0.3757, 0.5, 0.634, 0.7916, 0.9798, 1.209, 1.5.
-Measurement: 42 points searched in 2 transients (0.0 a point), and 29 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4392 | 0.062441 | 335.93 | 336.05 | +0.12 |
-| 0.048198 | 1.4272 | 23.51 | 23.76 | +0.25 |
-| 0.20808 | 0.013192 | 105.65 | 105.84 | +0.19 |
-| 0.2097 | 0.033533 | 101.06 | 101.12 | +0.06 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 26.79 | 27.22 | 27.22 | DC start |
+| 0.01 | 0.5 | -13.50 | -12.19 | -12.19 | DC start |
+| 0.01 | 1.5 | 7.01 | 10.17 | 10.17 | DC start |
+| 0.5 | 0.01 | 182.50 | 183.12 | 183.12 | DC start |
+| 0.5 | 0.5 | 145.82 | 147.13 | 147.13 | DC start |
+| 0.5 | 1.5 | 166.51 | 169.24 | 169.24 | DC start |
+| 1.5 | 0.01 | 355.25 | 356.26 | 356.26 | DC start |
+| 1.5 | 0.5 | 321.01 | 322.65 | 322.65 | DC start |
+| 1.5 | 1.5 | 343.08 | 346.14 | 346.14 | DC start |
+
+Measurement from the conditioned start (7 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 2 transients (0.0 a point), and 26 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 6, agrees): 42 points searched in 2 transients (0.0 a point), and 29 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3815 | 0.023882 | 333.81 | 334.79 | 334.79 | 335.10 | +0.31 |
+| 0.81732 | 1.3362 | 225.03 | 227.59 | 227.59 | 227.71 | +0.13 |
+| 0.013873 | 1.4258 | 5.68 | 8.70 | 8.70 | 9.08 | +0.37 |
+| 0.014666 | 0.42064 | -10.30 | -9.23 | -9.23 | -8.73 | +0.50 |
 
 Each constraint offset beside the clock-to-Q offset at the same GATE transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | GATE transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +11.1 | -24.8 | -78.6 |
-| 0.01 | 0.5 | -2.5 | -12.4 | -78.6 |
-| 0.01 | 1.5 | -14.3 | +0.6 | -78.6 |
-| 0.5 | 0.01 | +20.7 | -39.2 | -123.2 |
-| 0.5 | 0.5 | +7.2 | -24.5 | -123.2 |
-| 0.5 | 1.5 | -4.4 | -11.8 | -123.2 |
-| 1.5 | 0.01 | +16.4 | -45.9 | -192.1 |
-| 1.5 | 0.5 | +5.4 | -30.1 | -192.1 |
-| 1.5 | 1.5 | -2.6 | -17.2 | -192.1 |
+| 0.01 | 0.01 | +11.5 | -24.8 | -78.6 |
+| 0.01 | 0.5 | -1.2 | -12.4 | -78.6 |
+| 0.01 | 1.5 | -11.1 | +0.6 | -78.6 |
+| 0.5 | 0.01 | +21.3 | -39.2 | -123.2 |
+| 0.5 | 0.5 | +8.5 | -24.5 | -123.2 |
+| 0.5 | 1.5 | -1.6 | -11.8 | -123.2 |
+| 1.5 | 0.01 | +17.4 | -45.9 | -192.1 |
+| 1.5 | 0.5 | +7.1 | -30.1 | -192.1 |
+| 1.5 | 1.5 | +0.4 | -17.2 | -192.1 |
 
 #### min_pulse_width (pass-fail)
 
 GATE high pulse (rise_constraint):
 
-| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 127.8 | 47.1 | 127.8 | 181.9 | -54.0 |
-| 0.5 | 153.4 | 96.1 | 153.4 | 833.3 | -679.9 |
-| 1.5 | 125.3 | 28.0 | 125.3 | 2500.0 | -2374.7 |
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 127.8 | 47.1 | 127.8 | 47.2 | 127.8 | GATE high D=1 | 181.9 | -54.0 |
+| 0.5 | 153.4 | 96.1 | 153.4 | 96.0 | 153.4 | GATE high D=1 | 833.3 | -679.9 |
+| 1.5 | 125.3 | 28.0 | 125.3 | 27.9 | 125.3 | GATE high D=1 | 2500.0 | -2374.7 |
 
-Measured axes: GATE high D=1 9 points; GATE high D=0 10 points. Written axis: 12 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.07929, 0.1224, 0.1751, 0.2869, 0.3792, 0.5, 0.6445, 0.7963, 0.9749, 1.189, 1.5.
+Measured axes: GATE high D=1 9 points; GATE high D=0 10 points; GATE high D=1 conditioned 9 points; GATE high D=0 conditioned 10 points. Written axis: 12 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.07929, 0.1224, 0.1751, 0.2869, 0.3792, 0.5, 0.6445, 0.7963, 0.9749, 1.189, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4259 | 130.01 | 35.14 | 130.01 | 129.49 | -0.52 |
-| 1.0509 | 149.22 | 67.42 | 149.22 | 148.70 | -0.52 |
-| 0.04067 | 125.05 | 55.54 | 125.05 | 125.56 | +0.51 |
+| GATE transition | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3323 | 135.64 | 43.80 | 135.64 | 43.72 | 135.64 | 134.82 | -0.82 |
+| 1.0509 | 149.22 | 67.42 | 149.22 | 67.37 | 149.22 | 148.70 | -0.52 |
+| 0.43376 | 150.47 | 96.74 | 150.47 | 96.69 | 150.47 | 149.90 | -0.56 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 72.6 | 58.9 | 72.6 | 109.4 | -36.8 |
-| 0.5 | 354.4 | 337.3 | 354.4 | 833.3 | -478.9 |
-| 1.5 | 685.1 | 665.6 | 685.1 | 2500.0 | -1814.9 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 72.6 | 58.9 | 72.8 | 59.6 | 72.8 | RESET_B low clock 0 conditioned | 109.4 | -36.6 |
+| 0.5 | 354.4 | 337.3 | 354.7 | 340.2 | 354.7 | RESET_B low clock 0 conditioned | 833.3 | -478.6 |
+| 1.5 | 685.1 | 665.6 | 685.4 | 671.1 | 685.4 | RESET_B low clock 0 conditioned | 2500.0 | -1814.6 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.0268, 0.05935, 0.1065, 0.1416, 0.1865, 0.2434, 0.3118, 0.3929, 0.5, 0.6195, 0.7463, 0.8937, 1.061, 1.248, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 9 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.02671, 0.05963, 0.1064, 0.1417, 0.1869, 0.2437, 0.312, 0.393, 0.5, 0.6193, 0.746, 0.8934, 1.061, 1.248, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2997 | 626.26 | 606.66 | 626.26 | 626.22 | -0.04 |
-| 0.067401 | 116.86 | 107.21 | 116.86 | 116.71 | -0.16 |
-| 0.035998 | 90.43 | 79.14 | 90.43 | 90.93 | +0.49 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.2996 | 626.22 | 606.61 | 626.56 | 611.75 | 626.56 | 626.45 | -0.10 |
+| 0.067401 | 116.86 | 107.21 | 116.99 | 108.00 | 116.99 | 116.89 | -0.09 |
+| 0.035998 | 90.43 | 79.14 | 90.55 | 79.93 | 90.55 | 91.12 | +0.56 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -116,22 +150,39 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -17.7 / -38.3 / +20.6 | 21.9 / 14.8 / +7.1 | -0.0 / 4.2 / -4.3 |
-| 0.5 | -162.8 / -203.7 / +40.9 | -134.2 / -154.3 / +20.0 | -156.8 / -164.8 / +8.0 |
-| 1.5 | -318.1 / -372.5 / +54.5 | -304.4 / -328.0 / +23.6 | -329.3 / -343.5 / +14.1 |
+| 0.01 | -17.5 / -38.3 / +20.7 | 23.2 / 14.8 / +8.3 | 4.1 / 4.2 / -0.1 |
+| 0.5 | -162.7 / -203.7 / +40.9 | -133.4 / -154.3 / +20.8 | -153.9 / -164.8 / +11.0 |
+| 1.5 | -318.1 / -372.5 / +54.5 | -304.0 / -328.0 / +24.0 | -327.1 / -343.5 / +16.4 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 6; GATE 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 15 by 13, bilinear reading within 0.57 ps of the fit; GATE 0.01, 0.04322, 0.09966, 0.1464, 0.1948, 0.2511, 0.3195, 0.4019, 0.5, 0.6125, 0.7458, 0.9002, 1.076, 1.274, 1.5; RESET_B 0.01, 0.0366, 0.07524, 0.1253, 0.187, 0.2653, 0.3672, 0.5, 0.6332, 0.7902, 0.9785, 1.208, 1.5.
-Measurement: 42 points searched in 214 transients (5.1 a point), and 628 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Written grid: 15 by 13, bilinear reading within 0.58 ps of the fit; GATE 0.01, 0.04391, 0.1003, 0.1471, 0.1958, 0.2522, 0.3207, 0.4028, 0.5, 0.6114, 0.7436, 0.8978, 1.074, 1.273, 1.5; RESET_B 0.01, 0.03649, 0.07504, 0.1251, 0.187, 0.2654, 0.3673, 0.5, 0.6328, 0.7891, 0.9763, 1.205, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3164 | 0.14433 | -281.54 | -281.70 | -0.16 |
-| 0.16029 | 1.2577 | -54.81 | -54.63 | +0.18 |
-| 0.059699 | 0.17543 | -11.77 | -11.83 | -0.07 |
-| 0.061244 | 0.022224 | -36.05 | -36.06 | -0.01 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -17.55 | -17.65 | -17.55 | conditioned start |
+| 0.01 | 0.5 | 23.15 | 21.86 | 23.15 | conditioned start |
+| 0.01 | 1.5 | 4.12 | -0.05 | 4.12 | conditioned start |
+| 0.5 | 0.01 | -162.74 | -162.79 | -162.74 | conditioned start |
+| 0.5 | 0.5 | -133.41 | -134.22 | -133.41 | conditioned start |
+| 0.5 | 1.5 | -153.86 | -156.82 | -153.86 | conditioned start |
+| 1.5 | 0.01 | -318.25 | -318.09 | -318.09 | DC start |
+| 1.5 | 0.5 | -303.98 | -304.36 | -303.98 | conditioned start |
+| 1.5 | 1.5 | -327.06 | -329.32 | -327.06 | conditioned start |
+
+Measurement from the conditioned start (7 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 208 transients (5.0 a point), and 622 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (7 by 6, agrees): 42 points searched in 214 transients (5.1 a point), and 628 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.363 | 1.0375 | -292.27 | -293.75 | -292.27 | -292.33 | -0.05 |
+| 0.16029 | 1.2556 | -51.58 | -54.74 | -51.58 | -51.43 | +0.15 |
+| 0.28948 | 0.059699 | -105.01 | -105.12 | -105.01 | -105.14 | -0.14 |
+| 0.17543 | 0.21666 | -55.01 | -55.38 | -55.01 | -54.84 | +0.17 |
 
 #### removal_falling of RESET_B against GATE
 
@@ -145,68 +196,85 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 Measured grid (agrees, 2 rounds of midpoint checks): 7 by 6; GATE 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
 Written grid: 15 by 13, bilinear reading within 0.53 ps of the fit; GATE 0.01, 0.04134, 0.1062, 0.1536, 0.2014, 0.2572, 0.3245, 0.405, 0.5, 0.6121, 0.7447, 0.8988, 1.075, 1.274, 1.5; RESET_B 0.01, 0.03812, 0.07527, 0.1248, 0.1907, 0.2739, 0.3751, 0.5, 0.635, 0.7935, 0.9816, 1.21, 1.5.
-Measurement: 42 points searched in 114 transients (2.7 a point), and 295 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3323 | 0.013488 | 330.59 | 330.83 | +0.23 |
-| 0.039376 | 1.2624 | 14.43 | 14.74 | +0.30 |
-| 0.0171 | 0.033366 | 23.98 | 24.39 | +0.40 |
-| 0.021487 | 0.4036 | -5.55 | -5.05 | +0.50 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 27.29 | 27.50 | 27.50 | DC start |
+| 0.01 | 0.5 | -12.46 | -11.68 | -11.68 | DC start |
+| 0.01 | 1.5 | 8.65 | 11.18 | 11.18 | DC start |
+| 0.5 | 0.01 | 183.28 | 183.52 | 183.52 | DC start |
+| 0.5 | 0.5 | 147.14 | 147.86 | 147.86 | DC start |
+| 0.5 | 1.5 | 168.69 | 170.44 | 170.44 | DC start |
+| 1.5 | 0.01 | 356.57 | 356.81 | 356.81 | DC start |
+| 1.5 | 0.5 | 322.83 | 323.47 | 323.47 | DC start |
+| 1.5 | 1.5 | 345.82 | 347.44 | 347.44 | DC start |
+
+Measurement from the conditioned start (7 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 131 transients (3.1 a point), and 358 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (7 by 6, agrees): 42 points searched in 114 transients (2.7 a point), and 295 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3323 | 0.013488 | 330.34 | 330.59 | 330.59 | 330.83 | +0.23 |
+| 0.039376 | 1.2624 | 12.36 | 14.43 | 14.43 | 14.74 | +0.30 |
+| 0.0171 | 0.033366 | 23.77 | 23.98 | 23.98 | 24.39 | +0.40 |
+| 0.021487 | 0.4036 | -6.21 | -5.55 | -5.55 | -5.05 | +0.50 |
 
 Each constraint offset beside the clock-to-Q offset at the same GATE transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | GATE transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +20.6 | -24.5 | -78.6 |
-| 0.01 | 0.5 | +7.1 | -11.9 | -78.6 |
-| 0.01 | 1.5 | -4.3 | +1.6 | -78.6 |
+| 0.01 | 0.01 | +20.7 | -24.5 | -78.6 |
+| 0.01 | 0.5 | +8.3 | -11.9 | -78.6 |
+| 0.01 | 1.5 | -0.1 | +1.6 | -78.6 |
 | 0.5 | 0.01 | +40.9 | -38.8 | -123.2 |
-| 0.5 | 0.5 | +20.0 | -23.8 | -123.2 |
-| 0.5 | 1.5 | +8.0 | -10.6 | -123.2 |
+| 0.5 | 0.5 | +20.8 | -23.8 | -123.2 |
+| 0.5 | 1.5 | +11.0 | -10.6 | -123.2 |
 | 1.5 | 0.01 | +54.5 | -45.4 | -192.1 |
-| 1.5 | 0.5 | +23.6 | -29.3 | -192.1 |
-| 1.5 | 1.5 | +14.1 | -15.9 | -192.1 |
+| 1.5 | 0.5 | +24.0 | -29.3 | -192.1 |
+| 1.5 | 1.5 | +16.4 | -15.9 | -192.1 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 GATE high pulse (rise_constraint):
 
-| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 132.3 | 54.3 | 132.3 | 181.9 | -49.6 |
-| 0.5 | 168.5 | 118.1 | 168.5 | 833.3 | -664.8 |
-| 1.5 | 188.3 | 80.6 | 188.3 | 2500.0 | -2311.7 |
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 132.3 | 54.3 | 132.3 | 54.5 | 132.3 | GATE high D=1 | 181.9 | -49.6 |
+| 0.5 | 168.5 | 118.1 | 168.5 | 117.9 | 168.5 | GATE high D=1 | 833.3 | -664.8 |
+| 1.5 | 188.3 | 80.6 | 188.3 | 80.5 | 188.3 | GATE high D=1 | 2500.0 | -2311.7 |
 
-Measured axes: GATE high D=1 9 points; GATE high D=0 10 points. Written axis: 12 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.07195, 0.1157, 0.1638, 0.2372, 0.371, 0.5, 0.6502, 0.8064, 0.9872, 1.2, 1.5.
+Measured axes: GATE high D=1 9 points; GATE high D=0 10 points; GATE high D=1 conditioned 9 points; GATE high D=0 conditioned 10 points. Written axis: 12 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.07195, 0.1157, 0.1638, 0.2372, 0.371, 0.5, 0.6502, 0.8064, 0.9872, 1.2, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4259 | 189.61 | 85.66 | 189.61 | 189.06 | -0.55 |
-| 1.0509 | 191.17 | 107.31 | 191.17 | 190.61 | -0.56 |
-| 0.04067 | 129.19 | 58.69 | 129.19 | 129.70 | +0.51 |
+| GATE transition | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3323 | 190.83 | 91.69 | 190.83 | 91.57 | 190.83 | 190.05 | -0.78 |
+| 1.0509 | 191.17 | 107.31 | 191.17 | 107.19 | 191.17 | 190.61 | -0.56 |
+| 0.43376 | 162.53 | 116.02 | 162.53 | 115.98 | 162.53 | 161.98 | -0.55 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 72.6 | 58.9 | 72.6 | 109.4 | -36.8 |
-| 0.5 | 354.4 | 347.4 | 354.4 | 833.3 | -478.9 |
-| 1.5 | 685.1 | 665.6 | 685.1 | 2500.0 | -1814.9 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 72.6 | 58.9 | 72.8 | 59.6 | 72.8 | RESET_B low clock 0 conditioned | 109.4 | -36.6 |
+| 0.5 | 354.4 | 347.4 | 354.7 | 351.3 | 354.7 | RESET_B low clock 0 conditioned | 833.3 | -478.6 |
+| 1.5 | 685.1 | 665.6 | 685.4 | 673.4 | 685.4 | RESET_B low clock 0 conditioned | 2500.0 | -1814.6 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.0268, 0.05935, 0.1065, 0.1416, 0.1865, 0.2434, 0.3118, 0.3929, 0.5, 0.6195, 0.7463, 0.8937, 1.061, 1.248, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 9 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.02671, 0.05963, 0.1064, 0.1417, 0.1869, 0.2437, 0.312, 0.393, 0.5, 0.6193, 0.746, 0.8934, 1.061, 1.248, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.2997 | 626.26 | 608.58 | 626.26 | 626.22 | -0.04 |
-| 0.067401 | 116.86 | 110.15 | 116.86 | 116.71 | -0.16 |
-| 0.035998 | 90.43 | 79.14 | 90.43 | 90.93 | +0.49 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.2996 | 626.22 | 608.54 | 626.56 | 615.92 | 626.56 | 626.45 | -0.10 |
+| 0.067401 | 116.86 | 110.15 | 116.99 | 111.05 | 116.99 | 116.89 | -0.09 |
+| 0.035998 | 90.43 | 79.14 | 90.55 | 79.93 | 90.55 | 91.12 | +0.56 |
 
 ## hdll (sky130_fd_sc_hdll__dlrtp_1)
 
@@ -218,22 +286,39 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 | | 0.01 | 0.75 | 1.5 |
 |---|---|---|---|
-| 0.01 | -38.9 / -55.4 / +16.4 | 2.2 / -1.3 / +3.5 | -9.0 / -5.4 / -3.5 |
-| 0.75 | -247.3 / -273.0 / +25.7 | -209.6 / -221.4 / +11.8 | -220.5 / -226.7 / +6.1 |
-| 1.5 | -384.3 / -395.9 / +11.6 | -348.2 / -349.1 / +0.9 | -360.0 / -354.3 / -5.7 |
+| 0.01 | -38.6 / -55.4 / +16.7 | 3.2 / -1.3 / +4.5 | -7.2 / -5.4 / -1.8 |
+| 0.75 | -246.9 / -273.0 / +26.1 | -208.6 / -221.4 / +12.7 | -219.0 / -226.7 / +7.7 |
+| 1.5 | -383.8 / -395.9 / +12.1 | -347.1 / -349.1 / +2.0 | -358.3 / -354.3 / -4.1 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; GATE 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5; RESET_B 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5.
-Written grid: 14 by 13, bilinear reading within 0.57 ps of the fit; GATE 0.01, 0.03549, 0.09338, 0.1779, 0.2461, 0.3204, 0.4077, 0.5081, 0.622, 0.75, 0.9009, 1.076, 1.274, 1.5; RESET_B 0.01, 0.04245, 0.08591, 0.1445, 0.2228, 0.3236, 0.4412, 0.5807, 0.75, 0.905, 1.078, 1.273, 1.5.
-Measurement: 36 points searched in 323 transients (9.0 a point), and 556 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 14 by 13, bilinear reading within 0.57 ps of the fit; GATE 0.01, 0.03554, 0.09178, 0.1776, 0.2461, 0.3205, 0.4076, 0.508, 0.622, 0.75, 0.9008, 1.075, 1.273, 1.5; RESET_B 0.01, 0.04291, 0.08688, 0.146, 0.2244, 0.325, 0.4423, 0.5814, 0.75, 0.9055, 1.079, 1.273, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3155 | 0.01106 | -353.15 | -353.09 | +0.06 |
-| 0.33391 | 1.4288 | -116.54 | -116.36 | +0.19 |
-| 0.013477 | 0.10501 | -23.97 | -24.22 | -0.25 |
-| 0.33273 | 0.01645 | -145.39 | -145.39 | -0.00 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -38.64 | -38.94 | -38.64 | conditioned start |
+| 0.01 | 0.75 | 3.16 | 2.17 | 3.16 | conditioned start |
+| 0.01 | 1.5 | -7.19 | -8.96 | -7.19 | conditioned start |
+| 0.75 | 0.01 | -246.94 | -247.34 | -246.94 | conditioned start |
+| 0.75 | 0.75 | -208.64 | -209.60 | -208.64 | conditioned start |
+| 0.75 | 1.5 | -218.99 | -220.55 | -218.99 | conditioned start |
+| 1.5 | 0.01 | -383.75 | -384.25 | -383.75 | conditioned start |
+| 1.5 | 0.75 | -347.14 | -348.20 | -347.14 | conditioned start |
+| 1.5 | 1.5 | -358.31 | -359.96 | -358.31 | conditioned start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 314 transients (8.7 a point), and 547 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 323 transients (9.0 a point), and 556 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3537 | 0.09575 | -345.42 | -345.98 | -345.42 | -345.35 | +0.06 |
+| 0.11556 | 1.3153 | -39.60 | -41.14 | -39.60 | -39.85 | -0.25 |
+| 0.01106 | 1.0013 | 1.73 | 0.51 | 1.73 | 1.61 | -0.13 |
+| 0.26695 | 0.34043 | -94.46 | -94.98 | -94.46 | -94.21 | +0.25 |
 
 #### removal_falling of RESET_B against GATE
 
@@ -247,68 +332,85 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; GATE 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5; RESET_B 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5.
 Written grid: 14 by 13, bilinear reading within 0.57 ps of the fit; GATE 0.01, 0.03545, 0.09195, 0.1775, 0.2458, 0.3201, 0.4074, 0.5079, 0.6219, 0.75, 0.9009, 1.076, 1.274, 1.5; RESET_B 0.01, 0.04236, 0.08574, 0.1443, 0.2225, 0.323, 0.4406, 0.5803, 0.75, 0.905, 1.078, 1.273, 1.5.
-Measurement: 36 points searched in 0 transients (0.0 a point), and 35 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3237 | 0.047423 | 347.61 | 347.61 | -0.00 |
-| 0.014882 | 1.32 | 6.07 | 6.26 | +0.19 |
-| 0.024549 | 0.030675 | 38.81 | 39.00 | +0.19 |
-| 0.53012 | 0.095048 | 184.10 | 183.92 | -0.19 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 38.70 | 39.00 | 39.00 | DC start |
+| 0.01 | 0.75 | -3.06 | -2.08 | -2.08 | DC start |
+| 0.01 | 1.5 | 7.29 | 9.06 | 9.06 | DC start |
+| 0.75 | 0.01 | 247.03 | 247.44 | 247.44 | DC start |
+| 0.75 | 0.75 | 208.70 | 209.66 | 209.66 | DC start |
+| 0.75 | 1.5 | 219.05 | 220.61 | 220.61 | DC start |
+| 1.5 | 0.01 | 383.85 | 384.35 | 384.35 | DC start |
+| 1.5 | 0.75 | 347.21 | 348.26 | 348.26 | DC start |
+| 1.5 | 1.5 | 358.37 | 360.02 | 360.02 | DC start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 0 transients (0.0 a point), and 35 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 0 transients (0.0 a point), and 35 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3237 | 0.047423 | 347.09 | 347.61 | 347.61 | 347.61 | -0.00 |
+| 0.014882 | 1.32 | 4.50 | 6.07 | 6.07 | 6.26 | +0.19 |
+| 0.024549 | 0.030675 | 38.54 | 38.81 | 38.81 | 39.00 | +0.19 |
+| 0.55833 | 0.21173 | 179.74 | 180.27 | 180.27 | 180.02 | -0.25 |
 
 Each constraint offset beside the clock-to-Q offset at the same GATE transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | GATE transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +16.4 | -30.1 | -69.7 |
-| 0.01 | 0.75 | +3.5 | -18.4 | -69.7 |
-| 0.01 | 1.5 | -3.5 | -10.1 | -69.7 |
-| 0.75 | 0.01 | +25.7 | -45.3 | -125.6 |
-| 0.75 | 0.75 | +11.8 | -31.6 | -125.6 |
-| 0.75 | 1.5 | +6.1 | -24.7 | -125.6 |
-| 1.5 | 0.01 | +11.6 | -39.9 | -166.6 |
-| 1.5 | 0.75 | +0.9 | -24.4 | -166.6 |
-| 1.5 | 1.5 | -5.7 | -16.7 | -166.6 |
+| 0.01 | 0.01 | +16.7 | -30.1 | -69.7 |
+| 0.01 | 0.75 | +4.5 | -18.4 | -69.7 |
+| 0.01 | 1.5 | -1.8 | -10.1 | -69.7 |
+| 0.75 | 0.01 | +26.1 | -45.3 | -125.6 |
+| 0.75 | 0.75 | +12.7 | -31.6 | -125.6 |
+| 0.75 | 1.5 | +7.7 | -24.7 | -125.6 |
+| 1.5 | 0.01 | +12.1 | -39.9 | -166.6 |
+| 1.5 | 0.75 | +2.0 | -24.4 | -166.6 |
+| 1.5 | 1.5 | -4.1 | -16.7 | -166.6 |
 
 #### min_pulse_width (pass-fail)
 
 GATE high pulse (rise_constraint):
 
-| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 141.1 | 49.4 | 141.1 | 103.6 | +37.5 |
-| 0.75 | 154.7 | 97.2 | 154.7 | 939.5 | -784.8 |
-| 1.5 | 133.8 | 54.1 | 133.8 | 1877.0 | -1743.2 |
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 141.1 | 49.4 | 141.1 | 49.6 | 141.1 | GATE high D=1 | 103.6 | +37.5 |
+| 0.75 | 154.7 | 97.2 | 154.7 | 97.2 | 154.7 | GATE high D=1 | 939.5 | -784.8 |
+| 1.5 | 133.8 | 54.1 | 133.7 | 54.0 | 133.8 | GATE high D=1 | 1877.0 | -1743.2 |
 
-Measured axes: GATE high D=1 9 points; GATE high D=0 9 points. Written axis: 12 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.09134, 0.1515, 0.2119, 0.2916, 0.4482, 0.5758, 0.75, 0.9085, 1.067, 1.247, 1.5.
+Measured axes: GATE high D=1 9 points; GATE high D=0 9 points; GATE high D=1 conditioned 9 points; GATE high D=0 conditioned 9 points. Written axis: 13 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03095, 0.0866, 0.15, 0.2104, 0.2895, 0.4468, 0.575, 0.75, 0.8945, 1.061, 1.259, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4541 | 136.07 | 57.47 | 136.07 | 135.85 | -0.22 |
-| 0.031773 | 139.58 | 51.47 | 139.58 | 139.21 | -0.38 |
-| 1.3198 | 142.18 | 67.23 | 142.18 | 141.85 | -0.33 |
+| GATE transition | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3112 | 142.54 | 67.83 | 142.56 | 67.77 | 142.56 | 142.29 | -0.27 |
+| 1.3198 | 142.18 | 67.23 | 142.20 | 67.17 | 142.20 | 141.91 | -0.29 |
+| 0.13948 | 130.70 | 78.43 | 130.70 | 78.44 | 130.70 | 130.93 | +0.23 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 80.9 | 64.6 | 80.9 | 120.1 | -39.2 |
-| 0.75 | 446.4 | 424.7 | 446.4 | 939.5 | -493.1 |
-| 1.5 | 687.8 | 661.1 | 687.8 | 1877.0 | -1189.2 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 80.9 | 64.6 | 81.1 | 65.3 | 81.1 | RESET_B low clock 0 conditioned | 120.1 | -39.0 |
+| 0.75 | 446.4 | 424.7 | 446.7 | 427.7 | 446.7 | RESET_B low clock 0 conditioned | 939.5 | -492.8 |
+| 1.5 | 687.8 | 661.1 | 688.1 | 665.8 | 688.1 | RESET_B low clock 0 conditioned | 1877.0 | -1188.9 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 15 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03203, 0.06337, 0.1269, 0.1763, 0.2331, 0.3013, 0.3839, 0.4823, 0.5971, 0.75, 0.9065, 1.068, 1.251, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 9 points. Written axis: 15 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03208, 0.06327, 0.126, 0.1752, 0.2319, 0.3005, 0.3834, 0.4821, 0.597, 0.75, 0.9062, 1.068, 1.25, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3092 | 630.90 | 605.21 | 630.90 | 630.58 | -0.32 |
-| 0.15392 | 173.43 | 161.22 | 173.43 | 172.97 | -0.46 |
-| 0.010448 | 81.12 | 64.80 | 81.12 | 81.16 | +0.04 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3089 | 630.82 | 605.13 | 631.15 | 609.40 | 631.15 | 630.77 | -0.38 |
+| 0.24665 | 228.68 | 214.23 | 228.83 | 215.66 | 228.83 | 228.52 | -0.31 |
+| 0.15392 | 173.43 | 161.22 | 173.59 | 162.29 | 173.59 | 173.13 | -0.46 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -318,22 +420,39 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 | | 0.01 | 0.75 | 1.5 |
 |---|---|---|---|
-| 0.01 | -27.9 / -55.4 / +27.5 | 13.8 / -1.3 / +15.2 | 2.5 / -5.4 / +8.0 |
-| 0.75 | -225.1 / -273.0 / +47.9 | -194.1 / -221.4 / +27.3 | -206.0 / -226.7 / +20.7 |
-| 1.5 | -350.6 / -395.9 / +45.2 | -329.0 / -349.1 / +20.2 | -342.2 / -354.3 / +12.1 |
+| 0.01 | -27.7 / -55.4 / +27.6 | 15.1 / -1.3 / +16.5 | 5.4 / -5.4 / +10.8 |
+| 0.75 | -225.1 / -273.0 / +47.9 | -193.4 / -221.4 / +28.0 | -204.1 / -226.7 / +22.6 |
+| 1.5 | -350.6 / -395.9 / +45.2 | -328.4 / -349.1 / +20.7 | -340.7 / -354.3 / +13.5 |
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; GATE 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5; RESET_B 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5.
-Written grid: 14 by 12, bilinear reading within 0.60 ps of the fit; GATE 0.01, 0.036, 0.0988, 0.1742, 0.241, 0.3141, 0.4011, 0.5026, 0.6187, 0.75, 0.9005, 1.075, 1.273, 1.5; RESET_B 0.01, 0.04106, 0.08621, 0.1459, 0.22, 0.3126, 0.4272, 0.5698, 0.75, 0.9592, 1.203, 1.5.
-Measurement: 36 points searched in 210 transients (5.8 a point), and 563 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Written grid: 14 by 12, bilinear reading within 0.60 ps of the fit; GATE 0.01, 0.03608, 0.09887, 0.1744, 0.2414, 0.3148, 0.402, 0.5034, 0.6192, 0.75, 0.9005, 1.075, 1.272, 1.5; RESET_B 0.01, 0.04094, 0.08588, 0.1456, 0.2198, 0.3125, 0.4272, 0.5699, 0.75, 0.9586, 1.203, 1.5.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.3222 | 0.021733 | -321.13 | -321.29 | -0.16 |
-| 0.92883 | 1.3985 | -239.41 | -239.46 | -0.05 |
-| 0.014927 | 0.20243 | -2.72 | -2.95 | -0.22 |
-| 0.071424 | 0.037631 | -42.55 | -42.57 | -0.03 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -27.75 | -27.86 | -27.75 | conditioned start |
+| 0.01 | 0.75 | 15.13 | 13.84 | 15.13 | conditioned start |
+| 0.01 | 1.5 | 5.39 | 2.54 | 5.39 | conditioned start |
+| 0.75 | 0.01 | -225.12 | -225.14 | -225.12 | conditioned start |
+| 0.75 | 0.75 | -193.36 | -194.10 | -193.36 | conditioned start |
+| 0.75 | 1.5 | -204.14 | -205.98 | -204.14 | conditioned start |
+| 1.5 | 0.01 | -350.78 | -350.64 | -350.64 | DC start |
+| 1.5 | 0.75 | -328.39 | -328.97 | -328.39 | conditioned start |
+| 1.5 | 1.5 | -340.73 | -342.19 | -340.73 | conditioned start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 212 transients (5.9 a point), and 566 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 210 transients (5.8 a point), and 563 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.3599 | 0.12503 | -316.39 | -316.36 | -316.36 | -316.42 | -0.05 |
+| 0.051769 | 1.3507 | -5.06 | -7.58 | -5.06 | -5.17 | -0.12 |
+| 0.010797 | 0.12971 | -8.32 | -8.50 | -8.32 | -8.57 | -0.25 |
+| 0.031741 | 0.021733 | -31.81 | -31.92 | -31.81 | -31.82 | -0.00 |
 
 #### removal_falling of RESET_B against GATE
 
@@ -347,68 +466,85 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; GATE 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5; RESET_B 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5.
 Written grid: 14 by 13, bilinear reading within 0.57 ps of the fit; GATE 0.01, 0.03562, 0.09311, 0.1781, 0.2465, 0.3209, 0.408, 0.5083, 0.6221, 0.75, 0.9001, 1.074, 1.272, 1.5; RESET_B 0.01, 0.04294, 0.0868, 0.1455, 0.2238, 0.3245, 0.4416, 0.5808, 0.75, 0.9054, 1.079, 1.273, 1.5.
-Measurement: 36 points searched in 95 transients (2.6 a point), and 197 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (GATE, RESET_B), ps:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| GATE transition | RESET_B transition | direct | library | error |
-|---|---|---|---|---|
-| 1.4386 | 0.041051 | 368.20 | 368.11 | -0.09 |
-| 0.14305 | 1.4324 | 54.36 | 54.66 | +0.31 |
-| 0.02725 | 0.34726 | 11.03 | 10.97 | -0.06 |
-| 0.014259 | 0.026688 | 36.52 | 36.91 | +0.39 |
+| GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 39.01 | 39.14 | 39.14 | DC start |
+| 0.01 | 0.75 | -2.42 | -1.84 | -1.84 | DC start |
+| 0.01 | 1.5 | 8.12 | 9.43 | 9.43 | DC start |
+| 0.75 | 0.01 | 247.48 | 247.60 | 247.60 | DC start |
+| 0.75 | 0.75 | 209.49 | 210.00 | 210.00 | DC start |
+| 0.75 | 1.5 | 220.18 | 221.09 | 221.09 | DC start |
+| 1.5 | 0.01 | 384.39 | 384.54 | 384.54 | DC start |
+| 1.5 | 0.75 | 348.13 | 348.60 | 348.60 | DC start |
+| 1.5 | 1.5 | 359.61 | 360.59 | 360.59 | DC start |
+
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 116 transients (3.2 a point), and 307 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 95 transients (2.6 a point), and 197 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
+|---|---|---|---|---|---|---|
+| 1.4217 | 0.42034 | 338.69 | 338.99 | 338.99 | 338.77 | -0.23 |
+| 1.186 | 1.3333 | 301.43 | 302.27 | 302.27 | 302.15 | -0.12 |
+| 1.1798 | 0.096142 | 315.87 | 316.06 | 316.06 | 315.94 | -0.12 |
+| 0.36708 | 1.3922 | 124.65 | 125.60 | 125.60 | 125.31 | -0.29 |
 
 Each constraint offset beside the clock-to-Q offset at the same GATE transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | GATE transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +27.5 | -30.0 | -69.7 |
-| 0.01 | 0.75 | +15.2 | -18.2 | -69.7 |
-| 0.01 | 1.5 | +8.0 | -9.7 | -69.7 |
+| 0.01 | 0.01 | +27.6 | -30.0 | -69.7 |
+| 0.01 | 0.75 | +16.5 | -18.2 | -69.7 |
+| 0.01 | 1.5 | +10.8 | -9.7 | -69.7 |
 | 0.75 | 0.01 | +47.9 | -45.1 | -125.6 |
-| 0.75 | 0.75 | +27.3 | -31.3 | -125.6 |
-| 0.75 | 1.5 | +20.7 | -24.3 | -125.6 |
+| 0.75 | 0.75 | +28.0 | -31.3 | -125.6 |
+| 0.75 | 1.5 | +22.6 | -24.3 | -125.6 |
 | 1.5 | 0.01 | +45.2 | -39.7 | -166.6 |
-| 1.5 | 0.75 | +20.2 | -24.1 | -166.6 |
-| 1.5 | 1.5 | +12.1 | -16.2 | -166.6 |
+| 1.5 | 0.75 | +20.7 | -24.1 | -166.6 |
+| 1.5 | 1.5 | +13.5 | -16.2 | -166.6 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 GATE high pulse (rise_constraint):
 
-| GATE transition (ns) | GATE high D=1 | GATE high D=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 147.5 | 57.4 | 147.5 | 103.6 | +43.8 |
-| 0.75 | 175.4 | 128.6 | 175.4 | 939.5 | -764.1 |
-| 1.5 | 187.6 | 109.7 | 187.6 | 1877.0 | -1689.4 |
+| GATE transition (ns) | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 147.5 | 57.4 | 147.5 | 57.8 | 147.5 | GATE high D=1 | 103.6 | +43.8 |
+| 0.75 | 175.4 | 128.6 | 175.4 | 128.5 | 175.4 | GATE high D=1 | 939.5 | -764.1 |
+| 1.5 | 187.6 | 109.7 | 187.6 | 109.6 | 187.6 | GATE high D=1 | 1877.0 | -1689.4 |
 
-Measured axes: GATE high D=1 9 points; GATE high D=0 9 points. Written axis: 12 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.08528, 0.1463, 0.2038, 0.2674, 0.4173, 0.5685, 0.75, 0.911, 1.071, 1.251, 1.5.
+Measured axes: GATE high D=1 9 points; GATE high D=0 9 points; GATE high D=1 conditioned 9 points; GATE high D=0 conditioned 9 points. Written axis: 13 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.03237, 0.0866, 0.1482, 0.2054, 0.2689, 0.4195, 0.5695, 0.75, 0.8949, 1.061, 1.261, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| GATE transition | GATE high D=1 | GATE high D=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4541 | 187.85 | 111.79 | 187.85 | 187.64 | -0.22 |
-| 0.031773 | 145.71 | 57.37 | 145.71 | 145.36 | -0.34 |
-| 1.3198 | 188.06 | 117.57 | 188.06 | 187.72 | -0.34 |
+| GATE transition | GATE high D=1 | GATE high D=0 | GATE high D=1 conditioned | GATE high D=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3112 | 188.05 | 117.91 | 188.04 | 117.73 | 188.05 | 187.78 | -0.27 |
+| 1.3198 | 188.06 | 117.57 | 188.06 | 117.39 | 188.06 | 187.77 | -0.29 |
+| 0.13948 | 136.28 | 82.56 | 136.28 | 82.59 | 136.28 | 136.47 | +0.19 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 80.9 | 64.6 | 80.9 | 120.1 | -39.2 |
-| 0.75 | 446.4 | 440.5 | 446.4 | 939.5 | -493.1 |
-| 1.5 | 687.8 | 672.8 | 687.8 | 1877.0 | -1189.2 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 80.9 | 64.6 | 81.1 | 65.3 | 81.1 | RESET_B low clock 0 conditioned | 120.1 | -39.0 |
+| 0.75 | 446.4 | 440.5 | 446.7 | 444.4 | 446.7 | RESET_B low clock 0 conditioned | 939.5 | -492.8 |
+| 1.5 | 687.8 | 672.8 | 688.1 | 679.2 | 688.1 | RESET_B low clock 0 conditioned | 1877.0 | -1188.9 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points. Written axis: 15 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03203, 0.06337, 0.1269, 0.1763, 0.2331, 0.3013, 0.3839, 0.4823, 0.5971, 0.75, 0.9065, 1.068, 1.251, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 9 points. Written axis: 15 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03208, 0.06327, 0.126, 0.1752, 0.2319, 0.3005, 0.3834, 0.4821, 0.597, 0.75, 0.9062, 1.068, 1.25, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3092 | 630.90 | 618.17 | 630.90 | 630.58 | -0.32 |
-| 0.15392 | 173.43 | 170.09 | 173.43 | 172.97 | -0.46 |
-| 0.010448 | 81.12 | 64.80 | 81.12 | 81.16 | +0.04 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.3089 | 630.82 | 618.09 | 631.15 | 623.92 | 631.15 | 630.77 | -0.38 |
+| 0.24665 | 228.68 | 226.77 | 228.83 | 228.54 | 228.83 | 228.52 | -0.31 |
+| 0.15392 | 173.43 | 170.09 | 173.59 | 171.36 | 173.59 | 173.13 | -0.46 |
 
 ## Error budget
 
@@ -422,4 +558,4 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
 Worst replay error of the written constraint tables: 0.50 ps.
-Worst replay error of the written pulse-width tables: 0.56 ps.
+Worst replay error of the written pulse-width tables: 0.82 ps.

@@ -1,8 +1,8 @@
 # sdfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit d7afc34 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 03:10 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 92062e9 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
-Under pass-fail, recovery and removal are one boundary seen from its two sides, so the pass-fail library states recovery = -removal and has no window between them. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference and removal is where the forced output first glitches by f of the swing.
+Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
 The plain netlists carry no wiring parasitics, and their clock-to-Q is far below the kit's. Where a constraint offset follows the clock-to-Q offset, the plain netlist is the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -16,24 +16,41 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -167.1 / -204.3 / +37.2 | -323.9 / -74.3 / -249.6 | -579.8 / 204.4 / -784.2 |
-| 0.5 | -237.4 / -327.0 / +89.5 | -389.5 / -205.5 / -184.0 | -635.1 / 46.4 / -681.5 |
-| 1.5 | -254.0 / -407.9 / +153.9 | -399.9 / -292.6 / -107.3 | -638.0 / -57.8 / -580.2 |
+| 0.01 | -111.9 / -204.3 / +92.4 | -257.4 / -74.3 / -183.1 | -472.6 / 204.4 / -677.0 |
+| 0.5 | -182.1 / -327.0 / +144.9 | -316.5 / -205.5 / -111.0 | -519.5 / 46.4 / -565.9 |
+| 1.5 | -196.4 / -407.9 / +211.6 | -319.6 / -292.6 / -27.0 | -515.8 / -57.8 / -458.0 |
 
-Measured grid (agrees, 3 rounds of midpoint checks): 7 by 8; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5.
-Written grid: 14 by 14, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.03503, 0.06901, 0.1087, 0.1575, 0.2176, 0.292, 0.3844, 0.5, 0.6416, 0.8043, 0.9947, 1.221, 1.5; RESET_B 0.01, 0.02601, 0.04854, 0.08817, 0.1544, 0.2809, 0.393, 0.5, 0.6176, 0.7557, 0.9134, 1.09, 1.284, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (6 by 7, agrees): 42 points searched in 331 transients (7.9 a point), and 571 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
-Measurement with SCE = 1 (7 by 8, agrees): 56 points searched in 344 transients (6.1 a point), and 639 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 9; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.14, 1.5.
+Written grid: 15 by 15, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.0296, 0.0609, 0.09957, 0.1487, 0.2113, 0.2885, 0.3832, 0.5, 0.6149, 0.7442, 0.8917, 1.062, 1.26, 1.5; RESET_B 0.01, 0.02535, 0.04674, 0.08105, 0.1526, 0.2315, 0.3149, 0.4039, 0.5, 0.6111, 0.7449, 0.9018, 1.08, 1.279, 1.5.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.3077 | 0.1374 | -287.70 | -288.60 | -287.70 | -287.44 | +0.26 |
-| 1.0258 | 1.439 | -630.25 | -632.26 | -630.25 | -629.89 | +0.36 |
-| 0.044763 | 0.050888 | -185.14 | -185.88 | -185.14 | -185.02 | +0.12 |
-| 0.10119 | 0.34419 | -299.30 | -300.56 | -299.30 | -298.60 | +0.70 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -111.88 | -167.11 | -112.18 | -167.42 | -111.88 | SCE = 0, conditioned start |
+| 0.01 | 0.5 | -257.39 | -323.85 | -257.89 | -324.16 | -257.39 | SCE = 0, conditioned start |
+| 0.01 | 1.5 | -472.62 | -579.81 | -473.32 | -580.31 | -472.62 | SCE = 0, conditioned start |
+| 0.5 | 0.01 | -182.09 | -237.43 | -183.28 | -238.71 | -182.09 | SCE = 0, conditioned start |
+| 0.5 | 0.5 | -316.54 | -389.54 | -318.73 | -391.07 | -316.54 | SCE = 0, conditioned start |
+| 0.5 | 1.5 | -519.52 | -635.12 | -523.03 | -637.66 | -519.52 | SCE = 0, conditioned start |
+| 1.5 | 0.01 | -196.35 | -254.03 | -197.24 | -254.92 | -196.35 | SCE = 0, conditioned start |
+| 1.5 | 0.5 | -319.61 | -399.89 | -321.26 | -400.97 | -319.61 | SCE = 0, conditioned start |
+| 1.5 | 1.5 | -515.84 | -637.97 | -518.31 | -639.75 | -515.84 | SCE = 0, conditioned start |
+
+Measurement from the SCE = 0, conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 419 transients (8.6 a point), and 733 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 0, DC start (6 by 7, agrees): 42 points searched in 331 transients (7.9 a point), and 571 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, conditioned start (7 by 8, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 56 points searched in 431 transients (7.7 a point), and 798 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, DC start (7 by 8, agrees): 56 points searched in 344 transients (6.1 a point), and 639 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.4066 | 0.011898 | -197.24 | -254.54 | -198.21 | -255.46 | -197.24 | -197.12 | +0.12 |
+| 0.22506 | 1.3975 | -485.92 | -595.05 | -489.55 | -597.67 | -485.92 | -485.80 | +0.13 |
+| 0.013386 | 0.052997 | -122.01 | -175.27 | -122.31 | -175.58 | -122.01 | -122.01 | +0.00 |
+| 0.047862 | 0.57208 | -287.19 | -357.80 | -288.51 | -358.77 | -287.19 | -286.81 | +0.38 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -45,90 +62,107 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 | 0.5 | 238.8 / 387.1 / -148.3 | 391.1 / 523.2 / -132.1 | 637.7 / 785.3 / -147.6 |
 | 1.5 | 255.0 / 463.2 / -208.2 | 401.0 / 594.4 / -193.4 | 639.8 / 849.2 / -209.4 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 6 by 7; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 9; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.01631, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5.
 Written grid: 14 by 14, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.03481, 0.0667, 0.1072, 0.1566, 0.2168, 0.2914, 0.3843, 0.5, 0.6409, 0.8033, 0.9938, 1.221, 1.5; RESET_B 0.01, 0.02569, 0.04788, 0.08686, 0.1532, 0.2791, 0.3926, 0.5, 0.6175, 0.7556, 0.9135, 1.09, 1.284, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (5 by 7, agrees): 35 points searched in 0 transients (0.0 a point), and 20 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
-Measurement with SCE = 1 (6 by 7, agrees): 42 points searched in 16 transients (0.4 a point), and 95 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.4533 | 0.031724 | 256.62 | 257.53 | 257.53 | 257.54 | +0.02 |
-| 0.011988 | 1.4457 | 568.46 | 569.00 | 569.00 | 568.74 | -0.26 |
-| 0.16909 | 0.020369 | 206.68 | 208.09 | 208.09 | 208.16 | +0.06 |
-| 0.34684 | 0.14008 | 260.92 | 262.24 | 262.24 | 262.24 | +0.00 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 111.94 | 167.18 | 112.24 | 167.48 | 167.48 | SCE = 1, DC start |
+| 0.01 | 0.5 | 257.48 | 323.95 | 257.98 | 324.26 | 324.26 | SCE = 1, DC start |
+| 0.01 | 1.5 | 472.72 | 579.91 | 473.41 | 580.41 | 580.41 | SCE = 1, DC start |
+| 0.5 | 0.01 | 182.19 | 237.52 | 183.37 | 238.81 | 238.81 | SCE = 1, DC start |
+| 0.5 | 0.5 | 316.60 | 389.60 | 318.79 | 391.13 | 391.13 | SCE = 1, DC start |
+| 0.5 | 1.5 | 519.58 | 635.18 | 523.10 | 637.72 | 637.72 | SCE = 1, DC start |
+| 1.5 | 0.01 | 196.45 | 254.13 | 197.34 | 255.02 | 255.02 | SCE = 1, DC start |
+| 1.5 | 0.5 | 319.67 | 399.95 | 321.32 | 401.03 | 401.03 | SCE = 1, DC start |
+| 1.5 | 1.5 | 515.90 | 638.04 | 518.37 | 639.81 | 639.81 | SCE = 1, DC start |
+
+Measurement from the SCE = 0, conditioned start (7 by 8, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 56 points searched in 18 transients (0.3 a point), and 92 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 0, DC start (5 by 7, agrees): 35 points searched in 0 transients (0.0 a point), and 20 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, conditioned start (7 by 9, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 63 points searched in 18 transients (0.3 a point), and 92 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, DC start (6 by 7, agrees): 42 points searched in 16 transients (0.4 a point), and 95 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.3182 | 0.6955 | 365.49 | 455.07 | 367.49 | 456.44 | 456.44 | 455.69 | -0.75 |
+| 0.91832 | 1.398 | 505.85 | 621.30 | 508.76 | 623.37 | 623.37 | 622.93 | -0.44 |
+| 0.33319 | 0.55828 | 321.34 | 395.94 | 323.78 | 397.70 | 397.70 | 397.20 | -0.50 |
+| 0.031724 | 0.011988 | 119.47 | 174.59 | 120.09 | 175.14 | 175.14 | 175.70 | +0.56 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +37.2 | -110.4 | -100.7 |
-| 0.01 | 0.5 | -249.6 | -91.0 | -100.7 |
-| 0.01 | 1.5 | -784.2 | -104.2 | -100.7 |
-| 0.5 | 0.01 | +89.5 | -148.3 | -139.3 |
-| 0.5 | 0.5 | -184.0 | -132.1 | -139.3 |
-| 0.5 | 1.5 | -681.5 | -147.6 | -139.3 |
-| 1.5 | 0.01 | +153.9 | -208.2 | -203.0 |
-| 1.5 | 0.5 | -107.3 | -193.4 | -203.0 |
-| 1.5 | 1.5 | -580.2 | -209.4 | -203.0 |
+| 0.01 | 0.01 | +92.4 | -110.4 | -100.7 |
+| 0.01 | 0.5 | -183.1 | -91.0 | -100.7 |
+| 0.01 | 1.5 | -677.0 | -104.2 | -100.7 |
+| 0.5 | 0.01 | +144.9 | -148.3 | -139.3 |
+| 0.5 | 0.5 | -111.0 | -132.1 | -139.3 |
+| 0.5 | 1.5 | -565.9 | -147.6 | -139.3 |
+| 1.5 | 0.01 | +211.6 | -208.2 | -203.0 |
+| 1.5 | 0.5 | -27.0 | -193.4 | -203.0 |
+| 1.5 | 1.5 | -458.0 | -209.4 | -203.0 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 90.5 | 138.0 | 104.1 | 138.0 | 138.0 | 267.6 | -129.6 |
-| 0.5 | 341.2 | 333.5 | 349.8 | 333.6 | 349.8 | 833.3 | -483.5 |
-| 1.5 | 658.0 | 635.1 | 670.0 | 635.1 | 670.0 | 2500.0 | -1830.0 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 90.5 | 138.0 | 104.1 | 138.0 | 90.8 | 138.7 | 104.6 | 138.7 | 138.7 | CLK low D=0 conditioned | 267.6 | -128.9 |
+| 0.5 | 341.2 | 333.5 | 349.8 | 333.6 | 341.4 | 333.8 | 350.0 | 333.8 | 350.0 | CLK low SCE=1 SCD=1 conditioned | 833.3 | -483.4 |
+| 1.5 | 658.0 | 635.1 | 670.0 | 635.1 | 658.2 | 635.9 | 670.1 | 635.9 | 670.1 | CLK low SCE=1 SCD=1 conditioned | 2500.0 | -1829.9 |
 
-Measured axes: CLK low D=1 11 points; CLK low D=0 8 points; CLK low SCE=1 SCD=1 12 points; CLK low SCE=1 SCD=0 10 points. Written axis: 19 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.0314, 0.05004, 0.07071, 0.09113, 0.1264, 0.1816, 0.2011, 0.2228, 0.2813, 0.3403, 0.4087, 0.5, 0.6175, 0.7408, 0.8834, 1.049, 1.24, 1.5.
+Measured axes: CLK low D=1 11 points; CLK low D=0 8 points; CLK low SCE=1 SCD=1 12 points; CLK low SCE=1 SCD=0 10 points; CLK low D=1 conditioned 12 points; CLK low D=0 conditioned 8 points; CLK low SCE=1 SCD=1 conditioned 12 points; CLK low SCE=1 SCD=0 conditioned 8 points. Written axis: 18 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.03172, 0.05026, 0.07071, 0.09168, 0.1277, 0.1801, 0.2246, 0.2812, 0.3401, 0.4086, 0.5, 0.6175, 0.7405, 0.883, 1.049, 1.24, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.4234 | 636.42 | 614.07 | 648.15 | 614.10 | 648.15 | 647.84 | -0.31 |
-| 0.042021 | 101.75 | 140.30 | 111.03 | 140.34 | 140.34 | 140.49 | +0.15 |
-| 0.02083 | 92.24 | 137.92 | 104.97 | 137.91 | 137.92 | 138.32 | +0.40 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.3829 | 624.94 | 602.92 | 636.52 | 602.90 | 625.06 | 603.68 | 636.65 | 603.68 | 636.65 | 636.27 | -0.38 |
+| 0.12146 | 159.52 | 174.28 | 165.63 | 174.32 | 159.63 | 174.67 | 165.74 | 174.70 | 174.70 | 174.21 | -0.48 |
+| 1.1022 | 542.64 | 523.23 | 553.43 | 523.24 | 542.75 | 523.84 | 553.55 | 523.84 | 553.55 | 553.30 | -0.26 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 71.3 | 41.7 | 71.3 | 41.7 | 71.3 | 139.0 | -67.7 |
-| 0.5 | 125.6 | 95.3 | 125.6 | 95.3 | 125.6 | 833.3 | -707.7 |
-| 1.5 | 69.0 | 16.0 | 69.0 | 16.0 | 69.0 | 2500.0 | -2431.0 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 71.3 | 41.7 | 71.3 | 41.7 | 71.3 | 41.9 | 71.3 | 41.8 | 71.3 | CLK high D=1 | 139.0 | -67.7 |
+| 0.5 | 125.6 | 95.3 | 125.6 | 95.3 | 125.6 | 95.3 | 125.6 | 95.3 | 125.6 | CLK high D=1 | 833.3 | -707.7 |
+| 1.5 | 69.0 | 16.0 | 69.0 | 16.0 | 69.0 | 15.9 | 69.0 | 15.9 | 69.0 | CLK high D=1 | 2500.0 | -2431.0 |
 
-Measured axes: CLK high D=1 9 points; CLK high D=0 11 points; CLK high SCE=1 SCD=1 9 points; CLK high SCE=1 SCD=0 11 points. Written axis: 17 points, linear reading within 0.47 ps of the largest state's fit: 0.01, 0.01905, 0.02659, 0.04379, 0.07071, 0.1203, 0.1689, 0.2277, 0.298, 0.3832, 0.5, 0.6121, 0.7226, 0.866, 1.047, 1.231, 1.5.
+Measured axes: CLK high D=1 9 points; CLK high D=0 11 points; CLK high SCE=1 SCD=1 9 points; CLK high SCE=1 SCD=0 11 points; CLK high D=1 conditioned 9 points; CLK high D=0 conditioned 11 points; CLK high SCE=1 SCD=1 conditioned 9 points; CLK high SCE=1 SCD=0 conditioned 11 points. Written axis: 17 points, linear reading within 0.43 ps of the largest state's fit: 0.01, 0.03462, 0.04734, 0.07071, 0.1195, 0.1449, 0.1747, 0.2363, 0.3049, 0.3873, 0.5, 0.6121, 0.7225, 0.866, 1.047, 1.231, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.4545 | 73.07 | 20.94 | 73.13 | 20.94 | 73.13 | 72.81 | -0.32 |
-| 0.58856 | 125.25 | 92.37 | 125.25 | 92.37 | 125.25 | 125.11 | -0.14 |
-| 0.03316 | 71.64 | 51.03 | 71.64 | 51.03 | 71.64 | 71.96 | +0.32 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.4227 | 75.91 | 24.35 | 75.98 | 24.35 | 75.91 | 24.33 | 75.97 | 24.32 | 75.98 | 75.50 | -0.48 |
+| 0.05749 | 76.30 | 61.95 | 76.30 | 61.88 | 76.30 | 61.94 | 76.29 | 61.95 | 76.30 | 76.43 | +0.12 |
+| 0.45464 | 125.09 | 96.18 | 125.09 | 96.18 | 125.09 | 96.21 | 125.09 | 96.17 | 125.09 | 124.68 | -0.41 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 117.8 | 186.2 | 186.2 | 178.6 | +7.7 |
-| 0.5 | 463.8 | 489.6 | 489.6 | 833.3 | -343.8 |
-| 1.5 | 885.9 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 117.8 | 186.2 | 118.1 | 188.3 | 188.3 | RESET_B low clock 1 conditioned | 178.6 | +9.7 |
+| 0.5 | 463.8 | 489.6 | 464.2 | 494.0 | 494.0 | RESET_B low clock 1 conditioned | 833.3 | -339.4 |
+| 1.5 | 885.9 | 914.1 | 886.3 | 917.3 | 917.3 | RESET_B low clock 1 conditioned | 2500.0 | -1582.7 |
 
-Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02728, 0.05403, 0.1108, 0.1946, 0.2598, 0.3274, 0.4029, 0.5, 0.609, 0.7185, 0.8408, 0.9757, 1.123, 1.282, 1.5.
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 9 points; RESET_B low clock 1 conditioned 10 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.02667, 0.05231, 0.1119, 0.1996, 0.2648, 0.3303, 0.4039, 0.5, 0.608, 0.7134, 0.8291, 0.9569, 1.103, 1.269, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3325 | 824.41 | 851.52 | 851.52 | 851.62 | +0.10 |
-| 0.021157 | 124.71 | 190.83 | 190.83 | 191.24 | +0.41 |
-| 0.013604 | 119.87 | 187.45 | 187.45 | 187.85 | +0.40 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.386 | 844.21 | 871.66 | 844.70 | 875.25 | 875.25 | 874.77 | -0.47 |
+| 0.063247 | 157.73 | 215.97 | 157.99 | 218.62 | 218.62 | 218.76 | +0.14 |
+| 0.0813 | 173.31 | 227.96 | 173.52 | 230.71 | 230.71 | 231.01 | +0.31 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -138,24 +172,41 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -87.7 / -204.3 / +116.6 | 69.9 / -74.3 / +144.2 | 438.0 / 204.4 / +233.5 |
-| 0.5 | -170.7 / -327.0 / +156.3 | -35.5 / -205.5 / +170.0 | 275.5 / 46.4 / +229.1 |
-| 1.5 | -183.7 / -407.9 / +224.2 | -54.4 / -292.6 / +238.2 | 244.6 / -57.8 / +302.4 |
+| 0.01 | -61.8 / -204.3 / +142.5 | 70.3 / -74.3 / +144.6 | 438.0 / 204.4 / +233.5 |
+| 0.5 | -145.8 / -327.0 / +181.2 | -32.7 / -205.5 / +172.8 | 275.5 / 46.4 / +229.1 |
+| 1.5 | -155.2 / -407.9 / +252.8 | -48.3 / -292.6 / +244.3 | 244.7 / -57.8 / +302.5 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 10; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5.
-Written grid: 17 by 10, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.0444, 0.0693, 0.09525, 0.1264, 0.1642, 0.2101, 0.2647, 0.3296, 0.4071, 0.5, 0.6137, 0.7447, 0.8969, 1.07, 1.268, 1.5; RESET_B 0.01, 0.02951, 0.06668, 0.1075, 0.1572, 0.2139, 0.3142, 0.5, 0.7714, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (8 by 10, agrees): 80 points searched in 304 transients (3.8 a point), and 881 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement with SCE = 1 (8 by 10, agrees): 80 points searched in 310 transients (3.9 a point), and 887 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 4 rounds of midpoint checks): 8 by 11; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.0369, 0.06226, 0.08823, 0.1192, 0.1569, 0.2032, 0.2588, 0.3249, 0.405, 0.5, 0.612, 0.7425, 0.8862, 1.055, 1.256, 1.5; RESET_B 0.01, 0.02921, 0.06344, 0.09012, 0.1217, 0.1675, 0.2272, 0.317, 0.404, 0.5, 0.5945, 0.7042, 0.8519, 1.103, 1.5.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.4291 | 0.013652 | -183.67 | -183.75 | -183.67 | -183.59 | +0.09 |
-| 0.018256 | 1.2092 | 324.13 | 324.27 | 324.27 | 324.51 | +0.25 |
-| 0.049436 | 0.10196 | -81.36 | -81.32 | -81.32 | -81.22 | +0.10 |
-| 0.01148 | 0.012526 | -87.43 | -87.45 | -87.43 | -87.58 | -0.15 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -61.77 | -87.70 | -61.87 | -87.72 | -61.77 | SCE = 0, conditioned start |
+| 0.01 | 0.5 | 70.23 | 69.85 | 70.28 | 69.89 | 70.28 | SCE = 1, conditioned start |
+| 0.01 | 1.5 | 437.87 | 437.87 | 437.94 | 437.96 | 437.96 | SCE = 1, DC start |
+| 0.5 | 0.01 | -145.79 | -170.67 | -146.29 | -170.72 | -145.79 | SCE = 0, conditioned start |
+| 0.5 | 0.5 | -32.92 | -35.77 | -32.73 | -35.52 | -32.73 | SCE = 1, conditioned start |
+| 0.5 | 1.5 | 275.02 | 275.01 | 275.46 | 275.49 | 275.49 | SCE = 1, DC start |
+| 1.5 | 0.01 | -155.16 | -183.72 | -155.59 | -183.81 | -155.16 | SCE = 0, conditioned start |
+| 1.5 | 0.5 | -48.30 | -54.44 | -48.27 | -54.38 | -48.27 | SCE = 1, conditioned start |
+| 1.5 | 1.5 | 244.57 | 244.55 | 244.66 | 244.61 | 244.66 | SCE = 1, conditioned start |
+
+Measurement from the SCE = 0, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 335 transients (4.4 a point), and 891 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 0, DC start (8 by 10, agrees): 80 points searched in 304 transients (3.8 a point), and 881 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 1, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 343 transients (4.5 a point), and 899 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 1, DC start (8 by 10, agrees): 80 points searched in 310 transients (3.9 a point), and 887 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.4159 | 0.2935 | -104.17 | -115.26 | -104.18 | -115.19 | -104.17 | -103.65 | +0.51 |
+| 0.015312 | 1.2073 | 325.70 | 325.76 | 325.78 | 325.81 | 325.81 | 325.91 | +0.10 |
+| 0.018122 | 0.13786 | -45.90 | -59.41 | -45.94 | -59.40 | -45.90 | -45.68 | +0.21 |
+| 0.081445 | 0.62141 | 76.93 | 76.84 | 77.23 | 77.12 | 77.23 | 77.49 | +0.26 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -167,90 +218,107 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 | 0.5 | 238.8 / 387.1 / -148.3 | 391.1 / 523.2 / -132.1 | 637.7 / 785.3 / -147.6 |
 | 1.5 | 255.0 / 463.2 / -208.2 | 401.0 / 594.4 / -193.4 | 639.8 / 849.2 / -209.4 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 6 by 7; CLK 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Measured grid (agrees, 3 rounds of midpoint checks): 7 by 9; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.01631, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5.
 Written grid: 14 by 14, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.03481, 0.0667, 0.1072, 0.1566, 0.2168, 0.2914, 0.3843, 0.5, 0.6409, 0.8033, 0.9938, 1.221, 1.5; RESET_B 0.01, 0.02569, 0.04788, 0.08686, 0.1532, 0.2791, 0.3926, 0.5, 0.6175, 0.7556, 0.9135, 1.09, 1.284, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (5 by 7, agrees): 35 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
-Measurement with SCE = 1 (6 by 7, agrees): 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.29 | 0.059763 | 263.71 | 264.69 | 264.69 | 264.53 | -0.16 |
-| 0.051814 | 1.3349 | 554.61 | 556.14 | 556.14 | 555.89 | -0.25 |
-| 0.042507 | 0.28802 | 264.50 | 265.18 | 265.18 | 265.21 | +0.03 |
-| 0.26016 | 0.053962 | 225.57 | 226.93 | 226.93 | 226.84 | -0.09 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 111.94 | 167.18 | 112.24 | 167.48 | 167.48 | SCE = 1, DC start |
+| 0.01 | 0.5 | 257.48 | 323.95 | 257.98 | 324.26 | 324.26 | SCE = 1, DC start |
+| 0.01 | 1.5 | 472.72 | 579.91 | 473.41 | 580.41 | 580.41 | SCE = 1, DC start |
+| 0.5 | 0.01 | 182.19 | 237.52 | 183.37 | 238.81 | 238.81 | SCE = 1, DC start |
+| 0.5 | 0.5 | 316.60 | 389.60 | 318.79 | 391.13 | 391.13 | SCE = 1, DC start |
+| 0.5 | 1.5 | 519.58 | 635.18 | 523.10 | 637.72 | 637.72 | SCE = 1, DC start |
+| 1.5 | 0.01 | 196.45 | 254.13 | 197.34 | 255.02 | 255.02 | SCE = 1, DC start |
+| 1.5 | 0.5 | 319.67 | 399.95 | 321.32 | 401.03 | 401.03 | SCE = 1, DC start |
+| 1.5 | 1.5 | 515.90 | 638.04 | 518.37 | 639.81 | 639.81 | SCE = 1, DC start |
+
+Measurement from the SCE = 0, conditioned start (7 by 8, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 56 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 0, DC start (5 by 7, agrees): 35 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, conditioned start (7 by 9, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 63 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, DC start (6 by 7, agrees): 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.29 | 0.57052 | 339.00 | 421.83 | 340.81 | 423.11 | 423.11 | 422.43 | -0.69 |
+| 0.059763 | 1.3511 | 456.48 | 560.21 | 458.79 | 561.98 | 561.98 | 561.66 | -0.31 |
+| 0.96415 | 0.035077 | 200.73 | 255.52 | 201.65 | 256.63 | 256.63 | 256.63 | +0.00 |
+| 0.77007 | 0.28802 | 270.64 | 332.79 | 272.06 | 334.00 | 334.00 | 333.69 | -0.31 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +116.6 | -110.4 | -100.7 |
-| 0.01 | 0.5 | +144.2 | -91.0 | -100.7 |
+| 0.01 | 0.01 | +142.5 | -110.4 | -100.7 |
+| 0.01 | 0.5 | +144.6 | -91.0 | -100.7 |
 | 0.01 | 1.5 | +233.5 | -104.2 | -100.7 |
-| 0.5 | 0.01 | +156.3 | -148.3 | -139.3 |
-| 0.5 | 0.5 | +170.0 | -132.1 | -139.3 |
+| 0.5 | 0.01 | +181.2 | -148.3 | -139.3 |
+| 0.5 | 0.5 | +172.8 | -132.1 | -139.3 |
 | 0.5 | 1.5 | +229.1 | -147.6 | -139.3 |
-| 1.5 | 0.01 | +224.2 | -208.2 | -203.0 |
-| 1.5 | 0.5 | +238.2 | -193.4 | -203.0 |
-| 1.5 | 1.5 | +302.4 | -209.4 | -203.0 |
+| 1.5 | 0.01 | +252.8 | -208.2 | -203.0 |
+| 1.5 | 0.5 | +244.3 | -193.4 | -203.0 |
+| 1.5 | 1.5 | +302.5 | -209.4 | -203.0 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 104.4 | 154.0 | 125.2 | 154.1 | 154.1 | 267.6 | -113.5 |
-| 0.5 | 342.2 | 335.2 | 351.2 | 335.2 | 351.2 | 833.3 | -482.1 |
-| 1.5 | 658.3 | 635.3 | 670.3 | 635.3 | 670.3 | 2500.0 | -1829.7 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 104.4 | 154.0 | 125.2 | 154.1 | 104.7 | 155.3 | 125.6 | 155.5 | 155.5 | CLK low SCE=1 SCD=0 conditioned | 267.6 | -112.1 |
+| 0.5 | 342.2 | 335.2 | 351.2 | 335.2 | 342.3 | 335.7 | 351.2 | 335.7 | 351.2 | CLK low SCE=1 SCD=1 conditioned | 833.3 | -482.1 |
+| 1.5 | 658.3 | 635.3 | 670.3 | 635.3 | 658.4 | 636.2 | 670.5 | 636.2 | 670.5 | CLK low SCE=1 SCD=1 conditioned | 2500.0 | -1829.5 |
 
-Measured axes: CLK low D=1 11 points; CLK low D=0 8 points; CLK low SCE=1 SCD=1 12 points; CLK low SCE=1 SCD=0 10 points. Written axis: 17 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.0361, 0.05282, 0.07071, 0.09776, 0.1192, 0.1656, 0.201, 0.2419, 0.3144, 0.3934, 0.5, 0.6412, 0.7955, 0.9745, 1.194, 1.5.
+Measured axes: CLK low D=1 11 points; CLK low D=0 8 points; CLK low SCE=1 SCD=1 12 points; CLK low SCE=1 SCD=0 10 points; CLK low D=1 conditioned 12 points; CLK low D=0 conditioned 8 points; CLK low SCE=1 SCD=1 conditioned 12 points; CLK low SCE=1 SCD=0 conditioned 8 points. Written axis: 18 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.0362, 0.05289, 0.07071, 0.08029, 0.0913, 0.1271, 0.1906, 0.2469, 0.3186, 0.3955, 0.5, 0.6179, 0.7397, 0.8821, 1.048, 1.24, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.4234 | 636.74 | 614.38 | 648.59 | 614.35 | 648.59 | 648.16 | -0.43 |
-| 0.042021 | 108.42 | 154.43 | 126.55 | 154.51 | 154.51 | 154.56 | +0.05 |
-| 0.02083 | 104.38 | 153.66 | 125.16 | 153.71 | 153.71 | 154.01 | +0.30 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.3829 | 625.25 | 603.17 | 636.96 | 603.22 | 625.37 | 603.99 | 637.09 | 603.99 | 637.09 | 636.71 | -0.38 |
+| 0.12146 | 161.79 | 181.12 | 168.88 | 181.14 | 161.87 | 181.94 | 169.00 | 181.95 | 181.95 | 182.53 | +0.58 |
+| 1.1022 | 543.08 | 523.66 | 553.99 | 523.68 | 543.19 | 524.28 | 554.12 | 524.28 | 554.12 | 553.88 | -0.24 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 75.3 | 50.7 | 75.3 | 50.7 | 75.3 | 139.0 | -63.7 |
-| 0.5 | 150.2 | 120.5 | 150.2 | 120.5 | 150.2 | 833.3 | -683.1 |
-| 1.5 | 136.4 | 74.0 | 136.5 | 74.0 | 136.5 | 2500.0 | -2363.5 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 75.3 | 50.7 | 75.3 | 50.7 | 75.3 | 51.2 | 75.3 | 51.2 | 75.3 | CLK high D=1 | 139.0 | -63.7 |
+| 0.5 | 150.2 | 120.5 | 150.2 | 120.5 | 150.2 | 120.5 | 150.2 | 120.5 | 150.2 | CLK high SCE=1 SCD=1 | 833.3 | -683.1 |
+| 1.5 | 136.4 | 74.0 | 136.5 | 74.0 | 136.4 | 74.1 | 136.4 | 74.0 | 136.5 | CLK high SCE=1 SCD=1 | 2500.0 | -2363.5 |
 
-Measured axes: CLK high D=1 9 points; CLK high D=0 11 points; CLK high SCE=1 SCD=1 9 points; CLK high SCE=1 SCD=0 11 points. Written axis: 17 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.02585, 0.03832, 0.05466, 0.1113, 0.164, 0.2324, 0.3146, 0.399, 0.5, 0.6117, 0.7223, 0.866, 1.011, 1.17, 1.322, 1.5.
+Measured axes: CLK high D=1 9 points; CLK high D=0 11 points; CLK high SCE=1 SCD=1 9 points; CLK high SCE=1 SCD=0 11 points; CLK high D=1 conditioned 9 points; CLK high D=0 conditioned 11 points; CLK high SCE=1 SCD=1 conditioned 9 points; CLK high SCE=1 SCD=0 conditioned 11 points. Written axis: 18 points, linear reading within 0.43 ps of the largest state's fit: 0.01, 0.02799, 0.03832, 0.0542, 0.1082, 0.1386, 0.1709, 0.2372, 0.3146, 0.399, 0.5, 0.6118, 0.7224, 0.866, 1.011, 1.17, 1.322, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.4545 | 138.90 | 77.64 | 138.97 | 77.64 | 138.97 | 138.80 | -0.17 |
-| 0.58856 | 154.55 | 121.11 | 154.54 | 121.11 | 154.55 | 154.40 | -0.15 |
-| 0.03316 | 75.07 | 55.20 | 75.08 | 55.20 | 75.08 | 75.19 | +0.10 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.4227 | 140.61 | 80.15 | 140.68 | 80.15 | 140.55 | 80.12 | 140.66 | 80.14 | 140.68 | 140.38 | -0.30 |
+| 0.05749 | 78.83 | 65.77 | 78.78 | 65.77 | 78.83 | 65.89 | 78.75 | 65.92 | 78.83 | 78.81 | -0.02 |
+| 0.45464 | 147.18 | 119.54 | 147.23 | 119.54 | 147.18 | 119.45 | 147.23 | 119.52 | 147.23 | 146.79 | -0.44 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 117.8 | 186.2 | 186.2 | 178.6 | +7.7 |
-| 0.5 | 471.2 | 489.6 | 489.6 | 833.3 | -343.8 |
-| 1.5 | 895.9 | 914.1 | 914.1 | 2500.0 | -1585.9 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 117.8 | 186.2 | 118.1 | 188.3 | 188.3 | RESET_B low clock 1 conditioned | 178.6 | +9.7 |
+| 0.5 | 471.2 | 489.6 | 471.5 | 494.0 | 494.0 | RESET_B low clock 1 conditioned | 833.3 | -339.4 |
+| 1.5 | 895.9 | 914.1 | 896.4 | 917.3 | 917.3 | RESET_B low clock 1 conditioned | 2500.0 | -1582.7 |
 
-Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.02728, 0.05403, 0.1108, 0.1946, 0.2598, 0.3274, 0.4029, 0.5, 0.609, 0.7185, 0.8408, 0.9757, 1.123, 1.282, 1.5.
+Measured axes: RESET_B low clock 0 9 points; RESET_B low clock 1 9 points; RESET_B low clock 0 conditioned 9 points; RESET_B low clock 1 conditioned 10 points. Written axis: 16 points, linear reading within 0.54 ps of the largest state's fit: 0.01, 0.02667, 0.05231, 0.1119, 0.1996, 0.2648, 0.3303, 0.4039, 0.5, 0.608, 0.7134, 0.8291, 0.9569, 1.103, 1.269, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.3325 | 834.38 | 851.52 | 851.52 | 851.62 | +0.10 |
-| 0.021157 | 124.71 | 190.83 | 190.83 | 191.24 | +0.41 |
-| 0.013604 | 119.87 | 187.45 | 187.45 | 187.85 | +0.40 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.386 | 854.26 | 871.66 | 854.73 | 875.25 | 875.25 | 874.77 | -0.47 |
+| 0.063247 | 157.73 | 215.97 | 157.99 | 218.62 | 218.62 | 218.76 | +0.14 |
+| 0.0813 | 173.31 | 227.96 | 173.52 | 230.71 | 230.71 | 231.01 | +0.31 |
 
 ## hdll (sky130_fd_sc_hdll__sdfrtp_1)
 
@@ -262,24 +330,41 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -186.8 / -223.8 / +37.0 | -304.6 / -127.2 / -177.4 | -532.7 / 71.7 / -604.5 |
-| 0.5 | -251.4 / -327.7 / +76.4 | -367.5 / -234.8 / -132.6 | -588.3 / -50.5 / -537.8 |
-| 1.5 | -276.6 / -404.6 / +128.1 | -390.0 / -316.6 / -73.4 | -604.6 / -142.0 / -462.6 |
+| 0.01 | -126.8 / -223.8 / +97.1 | -243.2 / -127.2 / -115.9 | -439.0 / 71.7 / -510.7 |
+| 0.5 | -190.8 / -327.7 / +136.9 | -301.9 / -234.8 / -67.1 | -487.6 / -50.5 / -437.1 |
+| 1.5 | -215.2 / -404.6 / +189.4 | -319.2 / -316.6 / -2.5 | -497.4 / -142.0 / -355.3 |
 
 Measured grid (agrees, 3 rounds of midpoint checks): 8 by 10; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.5.
-Written grid: 13 by 12, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.04784, 0.09413, 0.1483, 0.2115, 0.2886, 0.3835, 0.5, 0.6442, 0.8129, 1.011, 1.236, 1.5; RESET_B 0.01, 0.03083, 0.05964, 0.1043, 0.1863, 0.3162, 0.5, 0.6609, 0.8429, 1.043, 1.26, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (7 by 8, agrees): 56 points searched in 356 transients (6.4 a point), and 714 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
-Measurement with SCE = 1 (8 by 8, agrees): 64 points searched in 362 transients (5.7 a point), and 779 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Written grid: 14 by 13, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.02657, 0.03882, 0.08055, 0.1354, 0.2017, 0.2821, 0.38, 0.5, 0.6408, 0.8035, 0.9944, 1.221, 1.5; RESET_B 0.01, 0.02169, 0.04184, 0.06712, 0.1184, 0.2225, 0.3713, 0.5, 0.6421, 0.815, 1.016, 1.244, 1.5.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.4125 | 0.11072 | -290.54 | -291.66 | -290.54 | -290.36 | +0.18 |
-| 0.037915 | 1.3042 | -499.70 | -500.45 | -499.70 | -499.49 | +0.21 |
-| 0.083324 | 0.033926 | -205.19 | -206.23 | -205.19 | -205.22 | -0.03 |
-| 0.038756 | 0.32695 | -264.67 | -265.21 | -264.67 | -264.60 | +0.07 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -126.77 | -186.83 | -127.14 | -187.19 | -126.77 | SCE = 0, conditioned start |
+| 0.01 | 0.5 | -243.18 | -304.60 | -243.64 | -304.97 | -243.18 | SCE = 0, conditioned start |
+| 0.01 | 1.5 | -438.98 | -532.73 | -439.64 | -533.19 | -438.98 | SCE = 0, conditioned start |
+| 0.5 | 0.01 | -190.83 | -251.38 | -192.47 | -252.92 | -190.83 | SCE = 0, conditioned start |
+| 0.5 | 0.5 | -301.93 | -367.47 | -303.97 | -369.07 | -301.93 | SCE = 0, conditioned start |
+| 0.5 | 1.5 | -487.60 | -588.28 | -490.91 | -590.66 | -487.60 | SCE = 0, conditioned start |
+| 1.5 | 0.01 | -215.25 | -276.57 | -216.39 | -277.72 | -215.25 | SCE = 0, conditioned start |
+| 1.5 | 0.5 | -319.15 | -389.97 | -320.77 | -391.25 | -319.15 | SCE = 0, conditioned start |
+| 1.5 | 1.5 | -497.39 | -604.60 | -500.02 | -606.41 | -497.39 | SCE = 0, conditioned start |
+
+Measurement from the SCE = 0, conditioned start (5 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 30 points searched in 287 transients (9.6 a point), and 448 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 0, DC start (7 by 8, agrees): 56 points searched in 356 transients (6.4 a point), and 714 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, conditioned start (7 by 8, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 56 points searched in 321 transients (5.7 a point), and 586 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, DC start (8 by 8, agrees): 64 points searched in 362 transients (5.7 a point), and 779 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail removal, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.4072 | 0.058093 | -220.37 | -279.93 | -221.52 | -281.09 | -220.37 | -220.19 | +0.19 |
+| 0.11072 | 1.3072 | -424.94 | -514.73 | -427.38 | -516.49 | -424.94 | -424.62 | +0.31 |
+| 0.083324 | 0.033926 | -146.21 | -205.15 | -147.44 | -206.25 | -146.21 | -146.59 | -0.38 |
+| 0.32695 | 0.027633 | -178.76 | -238.32 | -180.43 | -239.86 | -178.76 | -178.82 | -0.06 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -293,88 +378,105 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 2 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.5.
 Written grid: 13 by 14, bilinear reading within 0.53 ps of the fit; CLK 0.01, 0.04162, 0.08578, 0.1386, 0.2024, 0.2811, 0.3787, 0.5, 0.6429, 0.8099, 1.003, 1.229, 1.5; RESET_B 0.01, 0.02497, 0.04493, 0.07515, 0.1204, 0.1856, 0.3269, 0.5, 0.6375, 0.773, 0.9314, 1.108, 1.289, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (7 by 6, agrees): 42 points searched in 40 transients (1.0 a point), and 188 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
-Measurement with SCE = 1 (8 by 8, agrees): 64 points searched in 21 transients (0.3 a point), and 100 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.4329 | 0.01344 | 276.17 | 277.34 | 277.34 | 277.30 | -0.04 |
-| 0.080616 | 1.4513 | 538.89 | 540.47 | 540.47 | 540.14 | -0.34 |
-| 0.45582 | 0.019287 | 248.18 | 249.76 | 249.76 | 249.77 | +0.01 |
-| 0.032655 | 0.02756 | 192.81 | 193.28 | 193.28 | 193.40 | +0.12 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 126.83 | 186.89 | 127.20 | 187.26 | 187.26 | SCE = 1, DC start |
+| 0.01 | 0.5 | 243.27 | 304.70 | 243.74 | 305.07 | 305.07 | SCE = 1, DC start |
+| 0.01 | 1.5 | 439.07 | 532.82 | 439.73 | 533.29 | 533.29 | SCE = 1, DC start |
+| 0.5 | 0.01 | 190.93 | 251.48 | 192.57 | 253.02 | 253.02 | SCE = 1, DC start |
+| 0.5 | 0.5 | 301.99 | 367.53 | 304.03 | 369.13 | 369.13 | SCE = 1, DC start |
+| 0.5 | 1.5 | 487.66 | 588.34 | 490.97 | 590.73 | 590.73 | SCE = 1, DC start |
+| 1.5 | 0.01 | 215.34 | 276.67 | 216.49 | 277.82 | 277.82 | SCE = 1, DC start |
+| 1.5 | 0.5 | 319.22 | 390.04 | 320.84 | 391.31 | 391.31 | SCE = 1, DC start |
+| 1.5 | 1.5 | 497.45 | 604.66 | 500.08 | 606.47 | 606.47 | SCE = 1, DC start |
+
+Measurement from the SCE = 0, conditioned start (5 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 35 points searched in 8 transients (0.2 a point), and 59 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 0, DC start (7 by 6, agrees): 42 points searched in 40 transients (1.0 a point), and 188 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 37 transients (0.9 a point), and 137 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, DC start (8 by 8, agrees): 64 points searched in 21 transients (0.3 a point), and 100 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, pushout10 removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.4329 | 0.01344 | 215.04 | 276.12 | 216.23 | 277.30 | 277.30 | 277.30 | -0.00 |
+| 0.080616 | 1.3683 | 431.06 | 521.96 | 433.12 | 523.55 | 523.55 | 523.11 | -0.44 |
+| 0.45582 | 0.019287 | 188.15 | 248.19 | 189.81 | 249.77 | 249.77 | 249.77 | +0.00 |
+| 0.10731 | 0.032655 | 150.98 | 210.04 | 152.34 | 211.25 | 211.25 | 211.00 | -0.25 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +37.0 | -112.6 | -108.3 |
-| 0.01 | 0.5 | -177.4 | -91.1 | -108.3 |
-| 0.01 | 1.5 | -604.5 | -97.2 | -108.3 |
-| 0.5 | 0.01 | +76.4 | -139.8 | -134.4 |
-| 0.5 | 0.5 | -132.6 | -119.9 | -134.4 |
-| 0.5 | 1.5 | -537.8 | -127.8 | -134.4 |
-| 1.5 | 0.01 | +128.1 | -183.3 | -182.2 |
-| 1.5 | 0.5 | -73.4 | -166.1 | -182.2 |
-| 1.5 | 1.5 | -462.6 | -174.3 | -182.2 |
+| 0.01 | 0.01 | +97.1 | -112.6 | -108.3 |
+| 0.01 | 0.5 | -115.9 | -91.1 | -108.3 |
+| 0.01 | 1.5 | -510.7 | -97.2 | -108.3 |
+| 0.5 | 0.01 | +136.9 | -139.8 | -134.4 |
+| 0.5 | 0.5 | -67.1 | -119.9 | -134.4 |
+| 0.5 | 1.5 | -437.1 | -127.8 | -134.4 |
+| 1.5 | 0.01 | +189.4 | -183.3 | -182.2 |
+| 1.5 | 0.5 | -2.5 | -166.1 | -182.2 |
+| 1.5 | 1.5 | -355.3 | -174.3 | -182.2 |
 
 #### min_pulse_width (pass-fail)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 104.0 | 161.7 | 120.7 | 161.5 | 161.7 | 289.3 | -127.6 |
-| 0.5 | 337.9 | 337.8 | 345.8 | 337.7 | 345.8 | 627.0 | -281.2 |
-| 1.5 | 659.0 | 638.1 | 669.9 | 638.1 | 669.9 | 1877.0 | -1207.1 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 104.0 | 161.7 | 120.7 | 161.5 | 104.3 | 162.4 | 121.2 | 162.1 | 162.4 | CLK low D=0 conditioned | 289.3 | -126.9 |
+| 0.5 | 337.9 | 337.8 | 345.8 | 337.7 | 338.0 | 337.9 | 346.0 | 337.9 | 346.0 | CLK low SCE=1 SCD=1 conditioned | 627.0 | -281.0 |
+| 1.5 | 659.0 | 638.1 | 669.9 | 638.1 | 659.1 | 638.4 | 670.0 | 638.5 | 670.0 | CLK low SCE=1 SCD=1 conditioned | 1877.0 | -1207.0 |
 
-Measured axes: CLK low D=1 8 points; CLK low D=0 11 points; CLK low SCE=1 SCD=1 10 points; CLK low SCE=1 SCD=0 11 points. Written axis: 17 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03857, 0.07007, 0.1048, 0.1391, 0.1931, 0.2451, 0.2909, 0.349, 0.4188, 0.5, 0.6212, 0.7492, 0.897, 1.064, 1.25, 1.5.
+Measured axes: CLK low D=1 8 points; CLK low D=0 11 points; CLK low SCE=1 SCD=1 10 points; CLK low SCE=1 SCD=0 11 points; CLK low D=1 conditioned 8 points; CLK low D=0 conditioned 11 points; CLK low SCE=1 SCD=1 conditioned 11 points; CLK low SCE=1 SCD=0 conditioned 11 points. Written axis: 17 points, linear reading within 0.56 ps of the largest state's fit: 0.01, 0.03719, 0.06842, 0.1033, 0.1377, 0.1833, 0.2409, 0.2907, 0.351, 0.4214, 0.5, 0.6205, 0.7472, 0.8943, 1.062, 1.248, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.4389 | 641.85 | 621.53 | 652.57 | 621.49 | 652.57 | 652.31 | -0.26 |
-| 0.066577 | 119.37 | 166.14 | 130.23 | 165.84 | 166.14 | 166.25 | +0.11 |
-| 0.048302 | 111.27 | 163.40 | 124.89 | 163.14 | 163.40 | 163.66 | +0.26 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.4385 | 641.73 | 621.41 | 652.45 | 621.37 | 641.84 | 621.77 | 652.56 | 621.76 | 652.56 | 652.31 | -0.26 |
+| 0.82945 | 456.59 | 445.91 | 465.73 | 445.91 | 456.70 | 446.02 | 465.88 | 446.07 | 465.88 | 465.53 | -0.35 |
+| 0.093209 | 134.34 | 172.09 | 142.23 | 171.71 | 134.44 | 172.67 | 142.41 | 172.39 | 172.67 | 173.09 | +0.42 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 76.8 | 45.3 | 76.8 | 45.3 | 76.8 | 106.9 | -30.1 |
-| 0.5 | 126.3 | 102.8 | 126.3 | 102.8 | 126.3 | 627.0 | -500.7 |
-| 1.5 | 95.5 | 54.1 | 95.6 | 54.1 | 95.6 | 1877.0 | -1781.4 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 76.8 | 45.3 | 76.8 | 45.3 | 76.8 | 45.4 | 76.8 | 45.4 | 76.8 | CLK high D=1 | 106.9 | -30.1 |
+| 0.5 | 126.3 | 102.8 | 126.3 | 102.8 | 126.3 | 102.7 | 126.3 | 102.7 | 126.3 | CLK high D=1 | 627.0 | -500.7 |
+| 1.5 | 95.5 | 54.1 | 95.6 | 54.1 | 95.5 | 54.1 | 95.6 | 54.1 | 95.6 | CLK high SCE=1 SCD=1 | 1877.0 | -1781.4 |
 
-Measured axes: CLK high D=1 8 points; CLK high D=0 9 points; CLK high SCE=1 SCD=1 8 points; CLK high SCE=1 SCD=0 9 points. Written axis: 15 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.04545, 0.07071, 0.09151, 0.1624, 0.2241, 0.2967, 0.3952, 0.5, 0.6128, 0.7233, 0.866, 1.049, 1.234, 1.5.
+Measured axes: CLK high D=1 8 points; CLK high D=0 9 points; CLK high SCE=1 SCD=1 8 points; CLK high SCE=1 SCD=0 9 points; CLK high D=1 conditioned 8 points; CLK high D=0 conditioned 9 points; CLK high SCE=1 SCD=1 conditioned 8 points; CLK high SCE=1 SCD=0 conditioned 9 points. Written axis: 17 points, linear reading within 0.37 ps of the largest state's fit: 0.01, 0.02659, 0.04985, 0.07071, 0.0788, 0.1327, 0.188, 0.2469, 0.3101, 0.3952, 0.5, 0.6128, 0.7233, 0.866, 1.049, 1.234, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.2985 | 107.80 | 69.38 | 107.85 | 69.38 | 107.85 | 107.32 | -0.53 |
-| 0.067644 | 78.67 | 62.68 | 78.67 | 62.68 | 78.67 | 78.94 | +0.27 |
-| 0.43099 | 123.80 | 101.96 | 123.80 | 101.96 | 123.80 | 123.49 | -0.31 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.3922 | 102.35 | 62.52 | 102.36 | 62.52 | 102.35 | 62.49 | 102.36 | 62.49 | 102.36 | 101.89 | -0.47 |
+| 0.6978 | 128.39 | 100.50 | 128.38 | 100.50 | 128.39 | 100.47 | 128.38 | 100.47 | 128.39 | 128.29 | -0.10 |
+| 0.78486 | 127.45 | 97.83 | 127.44 | 97.83 | 127.45 | 97.80 | 127.44 | 97.80 | 127.45 | 127.22 | -0.23 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 129.7 | 208.1 | 208.1 | 329.9 | -121.8 |
-| 0.5 | 430.5 | 454.4 | 454.4 | 627.0 | -172.6 |
-| 1.5 | 835.1 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.1 | 130.0 | 210.6 | 210.6 | RESET_B low clock 1 conditioned | 329.9 | -119.4 |
+| 0.5 | 430.5 | 454.4 | 430.8 | 459.0 | 459.0 | RESET_B low clock 1 conditioned | 627.0 | -168.0 |
+| 1.5 | 835.1 | 844.0 | 835.5 | 849.9 | 849.9 | RESET_B low clock 1 conditioned | 1877.0 | -1027.1 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.0257, 0.04798, 0.09504, 0.1707, 0.3051, 0.3979, 0.5, 0.6097, 0.72, 0.843, 0.9783, 1.125, 1.284, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 7 points. Written axis: 15 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.02474, 0.04535, 0.09104, 0.1701, 0.3052, 0.3978, 0.5, 0.6108, 0.7216, 0.8448, 0.9799, 1.127, 1.285, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4468 | 816.71 | 825.91 | 825.91 | 825.62 | -0.29 |
-| 0.011842 | 130.35 | 208.40 | 208.40 | 208.61 | +0.21 |
-| 0.014107 | 131.25 | 208.80 | 208.80 | 209.19 | +0.39 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4469 | 816.75 | 825.96 | 817.16 | 831.99 | 831.99 | 831.63 | -0.36 |
+| 0.14003 | 209.78 | 267.13 | 210.01 | 270.52 | 270.52 | 270.69 | +0.17 |
+| 0.011842 | 130.35 | 208.40 | 130.64 | 210.81 | 210.81 | 211.03 | +0.22 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -384,24 +486,41 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -98.5 / -223.8 / +125.4 | 12.3 / -127.2 / +139.6 | 285.3 / 71.7 / +213.6 |
-| 0.5 | -175.5 / -327.7 / +152.2 | -77.0 / -234.8 / +157.8 | 158.7 / -50.5 / +209.2 |
-| 1.5 | -201.9 / -404.6 / +202.7 | -107.6 / -316.6 / +209.0 | 116.1 / -142.0 / +258.1 |
+| 0.01 | -69.0 / -223.8 / +154.8 | 17.6 / -127.2 / +144.9 | 285.4 / 71.7 / +213.7 |
+| 0.5 | -148.5 / -327.7 / +179.2 | -69.7 / -234.8 / +165.1 | 158.7 / -50.5 / +209.2 |
+| 1.5 | -173.2 / -404.6 / +231.4 | -97.9 / -316.6 / +218.7 | 116.2 / -142.0 / +258.3 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 10; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 15 by 11, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.04833, 0.09246, 0.1311, 0.1777, 0.2363, 0.3075, 0.3941, 0.5, 0.6136, 0.7426, 0.8905, 1.061, 1.261, 1.5; RESET_B 0.01, 0.03559, 0.0841, 0.1689, 0.2102, 0.2661, 0.3275, 0.5, 0.6755, 0.9309, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (8 by 9, agrees): 72 points searched in 300 transients (4.2 a point), and 827 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement with SCE = 1 (8 by 9, agrees): 72 points searched in 294 transients (4.1 a point), and 833 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measured grid (agrees, 4 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.02158, 0.05019, 0.07392, 0.1135, 0.1575, 0.1998, 0.256, 0.3277, 0.4035, 0.5, 0.612, 0.7429, 0.8926, 1.065, 1.261, 1.5; RESET_B 0.01, 0.02762, 0.06749, 0.1055, 0.1443, 0.1929, 0.2625, 0.3522, 0.5, 0.6033, 0.7027, 0.8405, 0.9845, 1.234, 1.5.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.3237 | 0.016888 | -199.64 | -199.69 | -199.64 | -199.66 | -0.02 |
-| 0.020925 | 1.0311 | 151.46 | 151.52 | 151.52 | 151.72 | +0.19 |
-| 0.013795 | 0.031122 | -94.61 | -94.63 | -94.61 | -94.65 | -0.04 |
-| 0.011472 | 0.25128 | -51.91 | -51.89 | -51.89 | -51.53 | +0.36 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -68.99 | -98.46 | -69.11 | -98.48 | -68.99 | SCE = 0, conditioned start |
+| 0.01 | 0.5 | 17.60 | 12.30 | 17.53 | 12.34 | 17.60 | SCE = 0, conditioned start |
+| 0.01 | 1.5 | 285.21 | 285.26 | 285.39 | 285.31 | 285.39 | SCE = 1, conditioned start |
+| 0.5 | 0.01 | -148.51 | -175.49 | -149.14 | -175.52 | -148.51 | SCE = 0, conditioned start |
+| 0.5 | 0.5 | -69.94 | -77.32 | -69.74 | -77.02 | -69.74 | SCE = 1, conditioned start |
+| 0.5 | 1.5 | 158.08 | 158.06 | 158.61 | 158.67 | 158.67 | SCE = 1, DC start |
+| 1.5 | 0.01 | -173.23 | -201.93 | -173.75 | -201.99 | -173.23 | SCE = 0, conditioned start |
+| 1.5 | 0.5 | -98.02 | -107.71 | -97.92 | -107.56 | -97.92 | SCE = 1, conditioned start |
+| 1.5 | 1.5 | 115.86 | 115.83 | 116.22 | 116.07 | 116.22 | SCE = 1, conditioned start |
+
+Measurement from the SCE = 0, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 350 transients (4.5 a point), and 931 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 0, DC start (8 by 9, agrees): 72 points searched in 300 transients (4.2 a point), and 827 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 1, conditioned start (6 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 66 points searched in 318 transients (4.8 a point), and 814 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 1, DC start (8 by 9, agrees): 72 points searched in 294 transients (4.1 a point), and 833 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.3806 | 0.052833 | -169.41 | -193.06 | -169.84 | -193.09 | -169.41 | -169.19 | +0.22 |
+| 0.040802 | 1.4314 | 250.38 | 250.43 | 250.54 | 250.55 | 250.55 | 250.67 | +0.12 |
+| 0.013795 | 0.173 | -54.91 | -69.85 | -54.95 | -69.85 | -54.91 | -54.50 | +0.41 |
+| 0.031122 | 0.011472 | -75.75 | -104.48 | -75.93 | -104.51 | -75.75 | -75.86 | -0.12 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -415,88 +534,105 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 Measured grid (agrees, 2 rounds of midpoint checks): 8 by 8; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.658, 0.866, 1.5.
 Written grid: 13 by 14, bilinear reading within 0.53 ps of the fit; CLK 0.01, 0.04162, 0.08578, 0.1386, 0.2024, 0.2811, 0.3787, 0.5, 0.6429, 0.8099, 1.003, 1.229, 1.5; RESET_B 0.01, 0.02497, 0.04493, 0.07515, 0.1204, 0.1856, 0.3269, 0.5, 0.6375, 0.773, 0.9314, 1.108, 1.289, 1.5.
-The written table is the larger of the SCE = 0 and SCE = 1 fits at every point; each level was measured and refined on its own.
-Measurement with SCE = 0 (7 by 6, agrees): 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
-Measurement with SCE = 1 (8 by 8, agrees): 64 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
-Replay at unseen slews (CLK, RESET_B), ps, the direct value the larger of the two SCE levels:
+Each variant at the kit's grid points, ps, and the one that binds:
 
-| CLK transition | RESET_B transition | SCE = 0 | SCE = 1 | direct | library | error |
-|---|---|---|---|---|---|---|
-| 1.2973 | 0.035747 | 276.05 | 277.24 | 277.24 | 277.18 | -0.06 |
-| 0.098016 | 1.3485 | 521.13 | 522.86 | 522.86 | 522.29 | -0.58 |
-| 0.021186 | 0.011066 | 189.86 | 190.24 | 190.24 | 190.27 | +0.03 |
-| 0.027628 | 0.59804 | 335.27 | 335.71 | 335.71 | 335.39 | -0.32 |
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | 126.83 | 186.89 | 127.20 | 187.26 | 187.26 | SCE = 1, DC start |
+| 0.01 | 0.5 | 243.27 | 304.70 | 243.74 | 305.07 | 305.07 | SCE = 1, DC start |
+| 0.01 | 1.5 | 439.07 | 532.82 | 439.73 | 533.29 | 533.29 | SCE = 1, DC start |
+| 0.5 | 0.01 | 190.93 | 251.48 | 192.57 | 253.02 | 253.02 | SCE = 1, DC start |
+| 0.5 | 0.5 | 301.99 | 367.53 | 304.03 | 369.13 | 369.13 | SCE = 1, DC start |
+| 0.5 | 1.5 | 487.66 | 588.34 | 490.97 | 590.73 | 590.73 | SCE = 1, DC start |
+| 1.5 | 0.01 | 215.34 | 276.67 | 216.49 | 277.82 | 277.82 | SCE = 1, DC start |
+| 1.5 | 0.5 | 319.22 | 390.04 | 320.84 | 391.31 | 391.31 | SCE = 1, DC start |
+| 1.5 | 1.5 | 497.45 | 604.66 | 500.08 | 606.47 | 606.47 | SCE = 1, DC start |
+
+Measurement from the SCE = 0, conditioned start (5 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 35 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 0, DC start (7 by 6, agrees): 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, conditioned start (6 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+Measurement from the SCE = 1, DC start (8 by 8, agrees): 64 points searched in 0 transients (0.0 a point), and 0 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 recovery, and theirs served it.
+
+Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
+
+| CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
+|---|---|---|---|---|---|---|---|---|
+| 1.3851 | 0.039044 | 217.09 | 277.12 | 218.31 | 278.32 | 278.32 | 278.13 | -0.19 |
+| 0.035747 | 1.381 | 424.90 | 515.22 | 425.90 | 515.94 | 515.94 | 515.63 | -0.31 |
+| 0.013576 | 0.021186 | 127.96 | 187.51 | 128.36 | 187.87 | 187.87 | 188.05 | +0.19 |
+| 0.12536 | 0.011066 | 152.91 | 212.96 | 154.40 | 214.29 | 214.29 | 213.97 | -0.31 |
 
 Each constraint offset beside the clock-to-Q offset at the same CLK transition and the lowest load (0.0005 pF), all own minus kit in ps:
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +125.4 | -112.6 | -108.3 |
-| 0.01 | 0.5 | +139.6 | -91.1 | -108.3 |
-| 0.01 | 1.5 | +213.6 | -97.2 | -108.3 |
-| 0.5 | 0.01 | +152.2 | -139.8 | -134.4 |
-| 0.5 | 0.5 | +157.8 | -119.9 | -134.4 |
+| 0.01 | 0.01 | +154.8 | -112.6 | -108.3 |
+| 0.01 | 0.5 | +144.9 | -91.1 | -108.3 |
+| 0.01 | 1.5 | +213.7 | -97.2 | -108.3 |
+| 0.5 | 0.01 | +179.2 | -139.8 | -134.4 |
+| 0.5 | 0.5 | +165.1 | -119.9 | -134.4 |
 | 0.5 | 1.5 | +209.2 | -127.8 | -134.4 |
-| 1.5 | 0.01 | +202.7 | -183.3 | -182.2 |
-| 1.5 | 0.5 | +209.0 | -166.1 | -182.2 |
-| 1.5 | 1.5 | +258.1 | -174.3 | -182.2 |
+| 1.5 | 0.01 | +231.4 | -183.3 | -182.2 |
+| 1.5 | 0.5 | +218.7 | -166.1 | -182.2 |
+| 1.5 | 1.5 | +258.3 | -174.3 | -182.2 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
 CLK low pulse (fall_constraint):
 
-| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 120.1 | 179.8 | 144.5 | 179.6 | 179.8 | 289.3 | -109.5 |
-| 0.5 | 339.3 | 340.9 | 347.7 | 340.9 | 347.7 | 627.0 | -279.3 |
-| 1.5 | 659.7 | 638.5 | 670.6 | 638.6 | 670.6 | 1877.0 | -1206.4 |
+| CLK transition (ns) | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 120.1 | 179.8 | 144.5 | 179.6 | 120.5 | 181.3 | 145.0 | 181.1 | 181.3 | CLK low D=0 conditioned | 289.3 | -108.0 |
+| 0.5 | 339.3 | 340.9 | 347.7 | 340.9 | 339.4 | 341.3 | 347.8 | 341.3 | 347.8 | CLK low SCE=1 SCD=1 conditioned | 627.0 | -279.2 |
+| 1.5 | 659.7 | 638.5 | 670.6 | 638.6 | 659.7 | 639.0 | 670.8 | 639.0 | 670.8 | CLK low SCE=1 SCD=1 conditioned | 1877.0 | -1206.2 |
 
-Measured axes: CLK low D=1 8 points; CLK low D=0 11 points; CLK low SCE=1 SCD=1 10 points; CLK low SCE=1 SCD=0 11 points. Written axis: 16 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.04501, 0.07715, 0.1115, 0.1447, 0.1898, 0.2967, 0.3845, 0.4392, 0.5, 0.6217, 0.7501, 0.8982, 1.065, 1.251, 1.5.
+Measured axes: CLK low D=1 8 points; CLK low D=0 11 points; CLK low SCE=1 SCD=1 10 points; CLK low SCE=1 SCD=0 11 points; CLK low D=1 conditioned 8 points; CLK low D=0 conditioned 11 points; CLK low SCE=1 SCD=1 conditioned 11 points; CLK low SCE=1 SCD=0 conditioned 11 points. Written axis: 18 points, linear reading within 0.52 ps of the largest state's fit: 0.01, 0.04697, 0.07871, 0.1138, 0.1473, 0.1937, 0.2843, 0.3261, 0.3748, 0.3901, 0.4419, 0.5, 0.621, 0.7483, 0.8958, 1.063, 1.249, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.4389 | 642.54 | 622.09 | 653.44 | 622.05 | 653.44 | 653.15 | -0.29 |
-| 0.066577 | 126.38 | 181.73 | 147.46 | 181.49 | 181.73 | 182.13 | +0.40 |
-| 0.048302 | 121.93 | 180.14 | 145.64 | 179.91 | 180.14 | 180.21 | +0.07 |
+| CLK transition | CLK low D=1 | CLK low D=0 | CLK low SCE=1 SCD=1 | CLK low SCE=1 SCD=0 | CLK low D=1 conditioned | CLK low D=0 conditioned | CLK low SCE=1 SCD=1 conditioned | CLK low SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.4385 | 642.42 | 621.97 | 653.32 | 621.93 | 642.53 | 622.40 | 653.37 | 622.39 | 653.37 | 653.15 | -0.23 |
+| 0.82945 | 457.66 | 447.47 | 467.17 | 447.49 | 457.76 | 447.79 | 467.23 | 447.79 | 467.23 | 466.93 | -0.30 |
+| 0.093209 | 138.32 | 186.00 | 152.94 | 185.75 | 138.40 | 187.35 | 153.16 | 187.11 | 187.35 | 187.84 | +0.49 |
 
 CLK high pulse (rise_constraint):
 
-| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | written | kit | written minus kit |
-|---|---|---|---|---|---|---|---|
-| 0.01 | 81.9 | 55.6 | 81.8 | 55.6 | 81.9 | 106.9 | -25.1 |
-| 0.5 | 146.0 | 125.7 | 146.0 | 125.7 | 146.0 | 627.0 | -481.0 |
-| 1.5 | 158.8 | 112.6 | 158.8 | 112.6 | 158.8 | 1877.0 | -1718.2 |
+| CLK transition (ns) | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 81.9 | 55.6 | 81.8 | 55.6 | 81.9 | 56.0 | 81.8 | 56.0 | 81.9 | CLK high D=1 | 106.9 | -25.1 |
+| 0.5 | 146.0 | 125.7 | 146.0 | 125.7 | 146.0 | 125.7 | 146.0 | 125.7 | 146.0 | CLK high D=1 | 627.0 | -481.0 |
+| 1.5 | 158.8 | 112.6 | 158.8 | 112.6 | 158.8 | 112.6 | 158.8 | 112.6 | 158.8 | CLK high D=1 conditioned | 1877.0 | -1718.2 |
 
-Measured axes: CLK high D=1 8 points; CLK high D=0 9 points; CLK high SCE=1 SCD=1 8 points; CLK high SCE=1 SCD=0 9 points. Written axis: 15 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.04532, 0.07071, 0.07792, 0.1471, 0.2264, 0.3046, 0.3905, 0.5, 0.6237, 0.7478, 0.8883, 1.049, 1.235, 1.5.
+Measured axes: CLK high D=1 8 points; CLK high D=0 9 points; CLK high SCE=1 SCD=1 8 points; CLK high SCE=1 SCD=0 9 points; CLK high D=1 conditioned 8 points; CLK high D=0 conditioned 9 points; CLK high SCE=1 SCD=1 conditioned 8 points; CLK high SCE=1 SCD=0 conditioned 9 points. Written axis: 15 points, linear reading within 0.45 ps of the largest state's fit: 0.01, 0.04532, 0.07071, 0.09984, 0.188, 0.258, 0.3273, 0.4032, 0.5, 0.6237, 0.7478, 0.8883, 1.049, 1.235, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | direct (largest) | library | error |
-|---|---|---|---|---|---|---|---|
-| 1.2985 | 163.33 | 121.60 | 163.34 | 121.60 | 163.34 | 162.76 | -0.58 |
-| 0.067644 | 82.14 | 66.72 | 82.14 | 66.72 | 82.14 | 82.36 | +0.22 |
-| 0.43099 | 139.86 | 121.72 | 139.85 | 121.73 | 139.86 | 139.42 | -0.44 |
+| CLK transition | CLK high D=1 | CLK high D=0 | CLK high SCE=1 SCD=1 | CLK high SCE=1 SCD=0 | CLK high D=1 conditioned | CLK high D=0 conditioned | CLK high SCE=1 SCD=1 conditioned | CLK high SCE=1 SCD=0 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.3922 | 161.51 | 117.67 | 161.55 | 117.67 | 161.51 | 117.63 | 161.55 | 117.63 | 161.55 | 160.93 | -0.62 |
+| 0.6978 | 157.84 | 131.84 | 157.90 | 131.83 | 157.84 | 131.80 | 157.90 | 131.80 | 157.90 | 157.75 | -0.15 |
+| 0.78486 | 161.08 | 132.56 | 161.09 | 132.56 | 161.08 | 132.54 | 161.09 | 132.54 | 161.09 | 160.96 | -0.13 |
 
 RESET_B low pulse (fall_constraint):
 
-| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | written | kit | written minus kit |
-|---|---|---|---|---|---|
-| 0.01 | 129.7 | 208.1 | 208.1 | 329.9 | -121.8 |
-| 0.5 | 436.2 | 454.4 | 454.4 | 627.0 | -172.6 |
-| 1.5 | 843.5 | 844.0 | 844.0 | 1877.0 | -1033.0 |
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 129.7 | 208.1 | 130.0 | 210.6 | 210.6 | RESET_B low clock 1 conditioned | 329.9 | -119.4 |
+| 0.5 | 436.2 | 454.4 | 436.4 | 459.0 | 459.0 | RESET_B low clock 1 conditioned | 627.0 | -168.0 |
+| 1.5 | 843.5 | 844.0 | 843.9 | 849.9 | 849.9 | RESET_B low clock 1 conditioned | 1877.0 | -1027.1 |
 
-Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points. Written axis: 15 points, linear reading within 0.48 ps of the largest state's fit: 0.01, 0.0257, 0.04798, 0.09504, 0.1707, 0.3051, 0.3979, 0.5, 0.6097, 0.72, 0.843, 0.9783, 1.125, 1.284, 1.5.
+Measured axes: RESET_B low clock 0 8 points; RESET_B low clock 1 7 points; RESET_B low clock 0 conditioned 8 points; RESET_B low clock 1 conditioned 7 points. Written axis: 15 points, linear reading within 0.49 ps of the largest state's fit: 0.01, 0.02474, 0.04535, 0.09104, 0.1701, 0.3052, 0.3978, 0.5, 0.6108, 0.7216, 0.8448, 0.9799, 1.127, 1.285, 1.5.
 
 Replay at unseen transitions, every state from the kit's own netlist, ps:
 
-| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | direct (largest) | library | error |
-|---|---|---|---|---|---|
-| 1.4468 | 825.19 | 825.91 | 825.91 | 825.62 | -0.29 |
-| 0.011842 | 130.35 | 208.40 | 208.40 | 208.61 | +0.21 |
-| 0.014107 | 131.25 | 208.80 | 208.80 | 209.19 | +0.39 |
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4469 | 825.23 | 825.96 | 825.63 | 831.99 | 831.99 | 831.63 | -0.36 |
+| 0.14003 | 209.78 | 267.13 | 210.01 | 270.52 | 270.52 | 270.69 | +0.17 |
+| 0.011842 | 130.35 | 208.40 | 130.64 | 210.81 | 210.81 | 211.03 | +0.22 |
 
 ## Error budget
 
@@ -505,9 +641,9 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | part | allowed | measured |
 |---|---|---|
 | fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |
-| written grid against the fit | 0.6 ps | 0.60 ps |
+| written grid against the fit | 0.6 ps | 0.59 ps |
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
-Worst replay error of the written constraint tables: 0.70 ps.
-Worst replay error of the written pulse-width tables: 0.58 ps.
+Worst replay error of the written constraint tables: 0.75 ps.
+Worst replay error of the written pulse-width tables: 0.62 ps.

@@ -85,9 +85,10 @@ map: venv
 replay: venv
 	$(LIREM) replay $(SELECT) $(if $(ONLY),--only $(ONLY)) $(if $(SCOPE),--scope $(SCOPE))
 
-# CI replays the fresh sample in full and every committed table at one point in its last interval
+# CI replays the sample's cell at the full replay's points and every committed table at one point in its last
+# interval, each point from the start that binds there
 replay-sample: venv
-	$(LIREM) replay $(SELECT) --kits $(SAMPLE_KITS) --cells $(SAMPLE_CELLS) --criteria $(SAMPLE_CRITERIA) --scope full
+	$(LIREM) replay $(SELECT) --kits $(SAMPLE_KITS) --cells $(SAMPLE_CELLS) --criteria $(SAMPLE_CRITERIA) --scope full --binding
 
 replay-one: venv
 	$(LIREM) replay $(SELECT) --scope one

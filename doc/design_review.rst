@@ -367,8 +367,10 @@ signoff/pending.
      - CI took 63 minutes on 2 cores before the change, and doubling the sample and both replays and adding the start
        tests would give 87 to 99 minutes.
      - serious
-     - Under pass-fail one boundary per start gives both tables. CI's one-point replay runs only the start that binds
-       at its point, ``make publish`` both. The start tests compare one cell of each kind, two cells at a time.
+     - Under pass-fail one boundary per start gives both tables. CI's replays run each point from the start that
+       binds there, ``make publish`` both. The start tests compare one cell of each kind, two cells at a time, and the
+       method tests share their sessions by deck. The separately written pulse testbench runs at most five instances
+       a deck: hd sdfrtp_1's 20 runs of the DC start took 106 s in one deck, and 5 of them 14 s.
      - the elapsed time of each stage that .ci/run prints
    * - RR-4
      - "One cycle under the state's forced and data levels" cannot serve a pulse: a CLK high pulse storing D = 1 over

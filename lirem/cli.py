@@ -112,7 +112,8 @@ def stage_replay(arguments):
     from .prove import replay
     try:
         misses = replay.run(arguments.kits, arguments.corners, arguments.cells, criteria_of(arguments), only=arguments.only,
-                            scope=arguments.scope, record=arguments.record, starts=arguments.starts)
+                            scope=arguments.scope, record=arguments.record, starts=arguments.starts,
+                            binding=arguments.binding)
     except replay.ReplayError as error:
         raise plan.PlanError(f"replay: {error}") from None
     if not arguments.record:
@@ -205,6 +206,8 @@ def main(argv=None):
         command.add_argument("--measured", nargs="+", default=None)
         command.add_argument("--scope", choices=["full", "one"], default="full")
         command.add_argument("--record", action="store_true")
+        # the full replay's points, each run from the start whose fit binds there (CI); make publish runs both
+        command.add_argument("--binding", action="store_true")
         command.add_argument("-v", "--verbose", action="store_true")
     arguments = parser.parse_args(argv)
     try:

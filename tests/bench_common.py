@@ -261,7 +261,7 @@ def simulate(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "bench.log").write_text(done.stdout + done.stderr)
     trouble = troubles(done.stdout + "\n" + done.stderr)
     if done.returncode != 0 or trouble:

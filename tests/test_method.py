@@ -4,6 +4,7 @@ import pytest
 
 from lirem import kit, netlist, plan
 from lirem.measure import constraint
+from lirem.prove import replay
 
 POINT = (0.01, 0.01)
 
@@ -22,8 +23,9 @@ def cells():
 
 @pytest.fixture(scope="module")
 def search(cells, tmp_path_factory):
-    """One point of one table, run once per set of arguments."""
+    """One point of one table, run once per set of arguments, in sessions shared by deck as CI's replay shares them."""
     done = {}
+    pool = replay.Pool()
 
     def run(kit_name, arc, criterion, method=None, step_ps=1.0, window=None, point=None):
         key = (kit_name, arc, criterion, method, step_ps, window, point)
@@ -33,16 +35,18 @@ def search(cells, tmp_path_factory):
             limits = {"step_ps": step_ps}
             if window:
                 limits.update(lead_ps=window[0], tail_ps=window[1])
+            # the deck names the netlist relative to its session's folder, so that every folder of a kit gives one deck
             folder = tmp_path_factory.mktemp("run")
             (folder / "cell.spice").write_text(text)
-            (request,) = constraint.search_points(job, header, cell, "cell.spice", ports, [point or POINT], folder, method=method,
-                                                  limits=limits)
+            (request,) = constraint.search_points(job, header, cell, "../cell.spice", ports, [point or POINT], folder / "run",
+                                                  method=method, limits=limits, make_bench=pool.bench)
             value = constraint.value_of(job, header, request)
             print(f"{kit_name} {arc} {criterion} {method or 'default'} at {step_ps} ps: {value * 1e3:.3f} ps, {request.runs} transients")
             done[key] = (value, request.reference)
         return done[key]
 
-    return run
+    yield run
+    pool.close()
 
 
 def test_passfail_recovery_is_minus_removal(search):

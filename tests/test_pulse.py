@@ -1,6 +1,7 @@
 """Pulse widths: the pulse's shape and time order, the states, the verdicts either side of each limit and the largest
 of the states"""
 
+import json
 import re
 from pathlib import Path
 
@@ -274,15 +275,16 @@ class Boundary:
         return 100.0
 
 
-def replay_of(shifts, chosen="passfail", scope="full"):
+def replay_of(shifts, chosen="passfail", scope="full", binding=False, high=False):
     from lirem.prove import replay
     library = plan.committed_path("hd", "tt", plan.criterion(chosen))
     if not plan.measured_path(library).exists():
         pytest.fail(f"{library} and its measurements are missing")
-    index, _, values = replay.library_tables(library, "sky130_fd_sc_hd__dfrtp_1")[("CLK", "CLK", "min_pulse_width", "fall_constraint")]
+    table = "rise_constraint" if high else "fall_constraint"
+    index, _, values = replay.library_tables(library, "sky130_fd_sc_hd__dfrtp_1")[("CLK", "CLK", "min_pulse_width", table)]
     Boundary.reading, Boundary.shifts = (index, values[0]), shifts
-    return replay.replay_pulse("hd", "tt", [plan.criterion(chosen)], "sky130_fd_sc_hd__dfrtp_1", "CLK", False,
-                               Path("build/test_pulse_replay"), make_bench=Boundary, scope=scope,
+    return replay.replay_pulse("hd", "tt", [plan.criterion(chosen)], "sky130_fd_sc_hd__dfrtp_1", "CLK", high,
+                               Path("build/test_pulse_replay"), make_bench=Boundary, scope=scope, binding=binding,
                                make_start=lambda header, cell, path, text, ports, state, *rest: {"q": 0.0} if state.start != "dc" else None)
 
 
@@ -300,6 +302,39 @@ def test_replay_of_a_pulse_width_takes_the_widest_state_and_holds_it_to_2_ps():
         print(shifts, [round(entry["error_ps"], 2) for entry in entries])
         assert all(entry["pass"] is expected for entry in entries)
         assert all(sorted(entry["states_ps"]) == sorted(LOW_STATES) for entry in entries)
+
+
+@pytest.mark.parametrize("chosen, high", [("passfail", False), ("pushout10", False), ("passfail", True)])
+def test_the_binding_replay_runs_each_state_from_the_start_whose_fit_binds(chosen, high):
+    """CI's full-scope replay: at each point each state runs from one start, the one whose committed fit is the
+    larger, and a library 2.1 ps narrower than that start's width misses; a shift of the other start is not seen.
+    hd dfrtp_1's CLK low pulse binds on the conditioned start, and its CLK high pulse with D = 1 on the DC start,
+    where the two fits are equal."""
+    library = plan.committed_path("hd", "tt", plan.criterion(chosen))
+    measured = json.loads(plan.measured_path(library).read_text())["sky130_fd_sc_hd__dfrtp_1"]["pulses"]
+    curves = writer.state_curves(measured["rows"], measured["summary"], plan.criterion(chosen))[("CLK", high)]
+    fits = {name: axis.curve(points, values) for name, points, values, *_ in curves}
+    level = "high" if high else "low"
+    states = [f"CLK {level} D={data}{start}" for data in (1, 0) for start in ("", " conditioned")]
+    entries = replay_of({name: -1.0 for name in states}, chosen, binding=True, high=high)
+    bound, starts = {}, set()
+    for entry in entries:
+        (x,) = entry["point"]
+        for base in (f"CLK {level} D=1", f"CLK {level} D=0"):
+            ran = [name for name in (base, f"{base} conditioned") if name in entry["states_ps"]]
+            dc, conditioned = (float(fits[name]([x])[0]) for name in (base, f"{base} conditioned"))
+            print(f"{x:.4g} ns {base}: DC fit {dc:.2f}, conditioned fit {conditioned:.2f} ps, ran {ran}")
+            assert ran == [base if dc >= conditioned else f"{base} conditioned"]
+            bound.setdefault(base, ran[0])
+            starts.add("conditioned" if ran[0].endswith("conditioned") else "dc")
+        assert entry["pass"]
+    assert starts == ({"dc", "conditioned"} if high else {"conditioned"})
+    base = f"CLK {level} D=0"
+    ran = bound[base]
+    other = base if ran.endswith("conditioned") else f"{base} conditioned"
+    quiet = {f"CLK {level} D=1": -9.0, f"CLK {level} D=1 conditioned": -9.0}
+    assert not replay_of({ran: 2.1, **quiet}, chosen, binding=True, high=high)[0]["pass"]
+    assert replay_of({other: 2.1, ran: -1.0, **quiet}, chosen, binding=True, high=high)[0]["pass"]
 
 
 def test_a_run_that_ngspice_stops_at_a_ramp_corner_is_taken_again_at_a_smaller_step(tmp_path):

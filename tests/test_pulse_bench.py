@@ -34,6 +34,8 @@ END_BAND = 0.1
 HALF = 0.5
 WIDTH_TOLERANCE_PS = 0.05
 WORKERS = 2
+# Instances a deck: hd sdfrtp_1's 20 runs of the DC start took 106 s in one deck and 14 s for the first 5 of them
+DECK_RUNS = 5
 
 # Transient settings, checked against 1 ps step decks at the default reltol
 RELTOL = 1e-7
@@ -376,18 +378,22 @@ def plan_runs(kit_cell, pulses):
 
 
 def prepare(kit_name, short, pulses, phases, folder, say=print, reltol=RELTOL, step_ns=STEP_NS):
-    """The two decks of one cell, one a start: the conditioned start's cycle and the DC start's release are busy
-    stretches of their own, so that each deck keeps fewer of them."""
+    """The decks of one cell: one start and one pulse each, at most DECK_RUNS instances. Each instance's edges make
+    ngspice take small steps for every instance of its deck, so that a deck's time grows with the square of its
+    instances; the conditioned start's cycle and the DC start's release are busy stretches of their own."""
     kit_cell = load_kit(kit_name, short, folder)
     runs = plan_runs(kit_cell, pulses)
-    say(f"bench {kit_name} {short}: {len(runs)} runs in {len(STARTS)} decks; conditioned start {phases.active_ns:g} ns "
-        f"active and {phases.rest_ns:g} ns at rest; reltol {reltol:g}, step {step_ns:g} ns")
     decks = []
     for start in STARTS:
-        share = [run for run in runs if run.start == start]
-        name = f"{kit_name} {short} {start}"
-        text = deck(kit_cell, f"{name}: minimum pulse widths, {len(share)} instances", share, phases, reltol, step_ns)
-        decks.append(Deck(name, share, text, Path(folder) / start))
+        for pulse in pulses:
+            share = [run for run in runs if run.start == start and run.pulse == pulse]
+            for first in range(0, len(share), DECK_RUNS):
+                part = share[first:first + DECK_RUNS]
+                name = f"{kit_name} {short} {start} {pulse.name} {first // DECK_RUNS + 1}"
+                text = deck(kit_cell, f"{name}: minimum pulse widths, {len(part)} instances", part, phases, reltol, step_ns)
+                decks.append(Deck(name, part, text, Path(folder) / name.replace(" ", "_")))
+    say(f"bench {kit_name} {short}: {len(runs)} runs in {len(decks)} decks; conditioned start {phases.active_ns:g} ns "
+        f"active and {phases.rest_ns:g} ns at rest; reltol {reltol:g}, step {step_ns:g} ns")
     return CellCheck(kit_cell, pulses, decks)
 
 
@@ -400,9 +406,10 @@ def execute(found, say=print):
 
 
 def run_checks(checks, say=print):
-    """[{pulse: verdict} or the error] of prepared cells, their decks WORKERS at a time, the largest first."""
+    """[{pulse: verdict} or the error] of prepared cells, their decks WORKERS at a time: the conditioned start's
+    first, which are the slowest, and the largest first within each start."""
     ordered = sorted((found for check in checks for found in check.decks),
-                     key=lambda found: (-len(found.runs), found.folder.name != "conditioned"))
+                     key=lambda found: (found.runs[0].start != "conditioned", -len(found.runs)))
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {id(found): pool.submit(execute, found, say) for found in ordered}
         concluded = []

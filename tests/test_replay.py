@@ -224,3 +224,32 @@ def test_a_point_keeps_clear_of_each_axis_and_its_own_midpoints_only():
     assert replay.away_from(x_wide, blocked, replay.clearance(1.39323, 1.5)) and 1.39323 < x_wide < 1.5
     with pytest.raises(replay.ReplayError, match="lies clear of the grid"):
         replay.draw_last("seed", narrow, narrow, replay.forbidden([narrow]), replay.forbidden([narrow]))
+
+
+@pytest.mark.parametrize("arc, binding_start", [("recovery", "conditioned"), ("removal", "dc")])
+def test_binding_runs_each_point_from_the_start_whose_fit_binds(tmp_path, arc, binding_start):
+    """hd dfrtp_1's pass-fail recovery binds on the conditioned start and its removal on the DC start, so that the
+    two arcs choose the larger fit in either order; without binding every point runs from both starts."""
+    committed()
+    for binding in (True, False):
+        ran = []
+
+        def measure_points(job, header, cell, netlist_file, ports, points, folder, seeds=None, **options):
+            found = []
+            for number, point in enumerate(points):
+                ran.append((plan.start_of(job.variant), point))
+                request = search.Request(constraint.verdict_of(job), "search", *seeds[number])
+                request.outcome = (seeds[number][0], seeds[number][0] + 0.05)
+                found.append(request)
+            return found
+
+        found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, arc, tmp_path / str(binding), measure_points=measure_points,
+                                         make_start=lambda *arguments: None, binding=binding)
+        points = [tuple(entry["point"]) for entry in found]
+        print(f"{arc}, binding {binding}: {sorted(set(start for start, _ in ran))} over {len(points)} points")
+        if binding:
+            assert sorted(ran) == sorted((binding_start, point) for point in points)
+            assert all(set(entry["levels_ps"]) == {binding_start} for entry in found)
+        else:
+            assert sorted(ran) == sorted((start, point) for start in plan.STARTS for point in points)
+        assert all(entry["pass"] and abs(entry["error_ps"]) < 1e-9 for entry in found)

@@ -238,8 +238,12 @@ def compare(kit_name, short, variant, folder):
 
 
 @pytest.fixture(scope="module")
-def compared(tmp_path_factory):
-    root = tmp_path_factory.mktemp("starts")
+def root(tmp_path_factory):
+    return tmp_path_factory.mktemp("starts")
+
+
+@pytest.fixture(scope="module")
+def compared(root):
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {kind: pool.submit(compare, *kind, root / "_".join(kind)) for kind in KINDS}
         return {kind: future.result() for kind, future in futures.items()}
@@ -251,14 +255,16 @@ def test_the_ic_start_agrees_with_the_cycle_simulated(compared, kind):
     assert verdicts == [True, False], f"the simulated cycle's boundary lies more than {AGREE_PS:g} ps from the .ic start's"
 
 
-def test_the_measured_edge_10_ns_later_keeps_the_boundary(hd_flop, tmp_path):
+def test_the_measured_edge_10_ns_later_keeps_the_boundary(hd_flop, compared, root, tmp_path):
+    """The bracket of the .ic start that the comparison searched, checked with the edge 10 ns later on the same
+    conditioning, which its digest finds."""
     name, header, cell, text, ports = hd_flop
     (tmp_path / "cell.spice").write_text(text)
     limits = {"high_phase_ns": HIGH_PHASE_NS}
-    initial = constraint.start_state(header, cell, "../cell.spice", text, ports, "conditioned", tmp_path / "condition", limits=limits)
+    folder = root / "hd_dfrtp_1_conditioned" / "condition"
+    initial = constraint.start_state(header, cell, "../cell.spice", text, ports, "conditioned", folder, limits=limits)
     job = plan.Job("hd", "tt", name, "recovery", plan.criterion("passfail"), "conditioned")
-    (near,) = constraint.search_points(job, header, cell, "../cell.spice", ports, [POINT], tmp_path / "near", initial=initial)
-    passing, failing = near.outcome
+    (passing, failing), _ = compared[("hd", "dfrtp_1", "conditioned")]
     seeds = {0: ((passing + failing) / 2, AGREE_PS / 2 + abs(failing - passing) / 2)}
     (later,) = constraint.search_points(job, header, cell, "../cell.spice", ports, [POINT], tmp_path / "later", seeds=seeds,
                                         checks={0}, limits={"lead_ps": constraint.LEAD_PS + 10000.0}, initial=initial)

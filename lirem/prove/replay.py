@@ -122,9 +122,10 @@ def line(verdict, label, point, direct, library, bound, unit="ps"):
 
 
 def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=None, step_ps=None, count=POINTS_PER_TABLE,
-                      scope="full", measure_points=None, make_start=None, starts=plan.STARTS):
+                      scope="full", measure_points=None, make_start=None, starts=plan.STARTS, binding=False):
     """Direct runs of one constraint arc at points that no grid holds, against the committed library. An arc that
-    the library lacks is passed over only where its record says why it was left out."""
+    the library lacks is passed over only where its record says why it was left out. With binding, or in the
+    one-point scope, each point runs only the variant whose fit binds there."""
     header = kit.load_header(plan.header_path(kit_name, corner))
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
@@ -157,8 +158,8 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
     stated = [bilinear(index_1, index_2, values, x, y) * unit for x, y in points]
 
     # direct search of every variant (both starts, a scan flop's at each SCE level), each seeded at its own fit and
-    # conditioned on the direct netlist as its measurement states; the largest is the direct value. The one-point
-    # scope runs only the variant whose fit binds at its point.
+    # conditioned on the direct netlist as its measurement states; the largest is the direct value. With binding,
+    # and in the one-point scope, a point runs only the variant whose fit binds there.
     path, ports, text = direct_netlist(kit_name, cell_name, folder)
     from ..liberty import writer
     measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["constraints"][arc]
@@ -167,36 +168,45 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
         raise ReplayError(f"{label}: the committed measurement gives no start of its own, so it must be measured again")
     fitted = writer.fits(measured, header.time_unit)
     kinds = sorted(variant for variant in parts if plan.start_of(variant) in starts)
-    if scope == "one":
-        kinds = [max(kinds, key=lambda variant: fitted[variant](*points[0]))]
+    runs = {variant: list(range(len(points))) for variant in kinds}
+    if binding or scope == "one":
+        chosen_at = [max(kinds, key=lambda variant: fitted[variant](x, y)) for x, y in points]
+        runs = {variant: [number for number, found in enumerate(chosen_at) if found == variant] for variant in kinds}
     # each variant's seed lies below the library's reading by as much as its fit lies below the binding one
-    binding = [max(fitted[variant](x, y) for variant in parts) for x, y in points]
+    best = [max(fitted[variant](x, y) for variant in parts) for x, y in points]
     values = {}
-    for variant in kinds:
+    for variant, numbers in runs.items():
+        if not numbers:
+            continue
         job = plan.Job(kit_name, corner, cell_name, arc, chosen, variant)
-        seeded = [library + fitted[variant](x, y) - best for (x, y), library, best in zip(points, stated, binding)]
+        searched = [points[number] for number in numbers]
+        seeded = [stated[number] + fitted[variant](*points[number]) - best[number] for number in numbers]
         seeds = {k: (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(seeded)}
         name = arc + (f"_step{step_ps:g}" if step_ps else "") + f"_{variant}"
         initial = (make_start or start_of)(header, cell, path, text, ports, variant, parts[variant]["summary"],
                                            conditioning_folder(folder, cell_name, f"constraint-{variant}"), gate)
         requests = (measure_points or constraint.search_points)(
-            job, header, cell, str(path), ports, points, Path(folder) / name, seeds=seeds,
+            job, header, cell, str(path), ports, searched, Path(folder) / name, seeds=seeds,
             limits={"step_ps": step_ps} if step_ps else None, gate=gate, initial=initial)
-        if len(requests) != len(points) or any(request.outcome is None for request in requests):
-            raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(points)} points")
-        values[variant] = [constraint.value_of(job, header, request) * unit for request in requests]
-        for point, value in zip(points, values[variant]):
-            print(f"replay {label} {variant} at ({point[0]:.5g}, {point[1]:.5g}): direct {value:.3f} ps", flush=True)
+        if len(requests) != len(searched) or any(request.outcome is None for request in requests):
+            raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(searched)} points")
+        values[variant] = {number: constraint.value_of(job, header, request) * unit for number, request in zip(numbers, requests)}
+        for number in numbers:
+            point = points[number]
+            print(f"replay {label} {variant} at ({point[0]:.5g}, {point[1]:.5g}): direct {values[variant][number]:.3f} ps", flush=True)
 
     found = []
-    for number, (direct, point, library) in enumerate(zip(largest(values), points, stated)):
+    for number, (point, library) in enumerate(zip(points, stated)):
+        levels = {variant: value[number] for variant, value in values.items() if number in value}
+        if not levels:
+            raise ReplayError(f"{label}: no variant was searched at ({point[0]:.5g}, {point[1]:.5g})")
+        direct = max(levels.values())
         verdict = "ok" if abs(library - direct) <= CONSTRAINT_BOUND_PS else "miss"
         print(line(verdict, label, point, direct, library, CONSTRAINT_BOUND_PS), flush=True)
         found.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
                       "class": "constraint", "table": timing_type, "point": point, "direct_ps": direct,
                       "library_ps": library, "error_ps": library - direct, "bound_ps": CONSTRAINT_BOUND_PS, "pass": verdict == "ok",
-                      "step_ps": step_ps or constraint.STEP_PS,
-                      "levels_ps": {variant: values[variant][number] for variant in kinds}})
+                      "step_ps": step_ps or constraint.STEP_PS, "levels_ps": levels})
     return found
 
 
@@ -344,10 +354,11 @@ def draw_axis(seed, axis, blocked, count=PULSE_POINTS):
 
 
 def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=None, count=PULSE_POINTS, scope="full",
-                 make_bench=None, make_start=None):
+                 make_bench=None, make_start=None, binding=False):
     """Direct runs of one pulse-width table under every criterion, in every state, at transitions that no grid holds,
     against the committed libraries: the largest of the states must lie within PULSE_BOUND_PS of each library's
-    linear reading. The criteria share the runs of a state at a point, pass-fail first."""
+    linear reading. The criteria share the runs of a state at a point, pass-fail first. With binding, a state runs
+    at a point only under the criteria whose fit of it binds there against its other start."""
     from ..liberty import axis, writer
     from ..measure import pulse
     from ..measure.search import SearchError
@@ -394,26 +405,46 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
                                      gate, make_bench, stated, make_start)
 
     # each state searched directly from the kit's own netlist, each criterion seeded at its own fit; a conditioned
-    # state takes the pushout reference of its DC twin, which runs first
-    direct = {chosen.name: {} for chosen, *_ in judged}
-    references = {}
-    for number, state in enumerate(pulse.states(role)[(pin, high)]):
-        fitted = {}
-        for chosen, label, _, _, curves in judged:
+    # state takes the pushout reference of its DC twin, which runs first, or from a session of the twin where the
+    # twin did not run at that point
+    every = pulse.states(role)[(pin, high)]
+    fits = {}
+    for chosen, label, _, _, curves in judged:
+        for state in every:
             if state.name not in curves:
                 raise ReplayError(f"{label}: the committed measurements hold no state {state.name}")
-            fitted[chosen.name] = axis.curve(curves[state.name][1], curves[state.name][2])
+            fits[chosen.name, state.name] = axis.curve(curves[state.name][1], curves[state.name][2])
+
+    def binds(chosen, state, x):
+        own = float(fits[chosen.name, state.name]([x])[0])
+        other = float(fits[chosen.name, state.twin("conditioned" if state.start == "dc" else "dc").name]([x])[0])
+        return own >= other if state.start == "dc" else own > other
+
+    direct = {chosen.name: {} for chosen, *_ in judged}
+    references = {}
+    for number, state in enumerate(every):
+        wanted = {x: [chosen.name for chosen, *_ in judged if not binding or binds(chosen, state, x)] for x in points}
+        if not any(wanted.values()):
+            continue
         prefix = Path(folder) / f"{record_key.replace(':', '_')}_state{number}"
         initial = (make_start or pulse_start)(header, cell, path, text, ports, state, stated, Path(f"{prefix}_condition"), gate)
         bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state, initial=initial)
-        simulator = bench.start(prefix, gate)
+        sessions = [bench.start(prefix, gate)]
+        simulator = sessions[0]
         try:
             for x in points:
                 runs, reference = [], None
                 for chosen, *_ in sorted(judged, key=lambda found: found[0].kind != "passfail"):
+                    if chosen.name not in wanted[x]:
+                        continue
                     if chosen.kind == "pushout" and reference is None:
                         if state.start == "dc":
                             references[state.name, x] = bench.reference(simulator, x, gate)
+                        elif (state.twin("dc").name, x) not in references:
+                            twin = bench.reference_bench()
+                            if twin is not bench and len(sessions) == 1:
+                                sessions.append(twin.start(Path(f"{prefix}_reference"), gate))
+                            references[state.twin("dc").name, x] = twin.reference(sessions[-1], x, gate)
                         reference = references[state.twin("dc").name, x]
 
                     def judge(run, chosen=chosen, reference=reference):
@@ -422,16 +453,22 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
                         return pulse.passes(state, run, chosen.fraction, reference)
 
                     passing, _ = pulse.settle(judge, runs, lambda width: bench.run(simulator, x, width, gate),
-                                              float(fitted[chosen.name]([x])[0]), pulse.SEED_HALF_PS, bench.limits)
-                    direct[chosen.name].setdefault(state.name, []).append(passing)
-            simulator.close()
+                                              float(fits[chosen.name, state.name]([x])[0]), pulse.SEED_HALF_PS, bench.limits)
+                    direct[chosen.name].setdefault(state.name, {})[x] = passing
+            for started in sessions:
+                started.close()
         except SearchError as error:
-            simulator.kill()
+            for started in sessions:
+                started.kill()
             raise ReplayError(f"{kit_name} {corner} {cell_name} {record_key} {state.name}: {error}") from None
 
     for chosen, label, index, row, _ in judged:
-        widest = largest(direct[chosen.name])
-        for number, (point, value) in enumerate(zip(points, widest)):
+        searched = direct[chosen.name]
+        for number, point in enumerate(points):
+            found = [widths[point] for widths in searched.values() if point in widths]
+            if not found:
+                raise ReplayError(f"{label}: no state was searched at {point:.5g} ns")
+            value = max(found)
             library = float(np.interp(point, index, row)) * unit
             verdict = "ok" if abs(library - value) <= PULSE_BOUND_PS else "miss"
             print(f"replay {verdict}: {label} at {point:.5g} ns: direct {value:.3f} ps, library {library:.3f} ps, "
@@ -439,7 +476,7 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
             entries.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
                             "class": "pulse", "table": record_key, "point": [point], "direct_ps": value, "library_ps": library,
                             "error_ps": library - value, "bound_ps": PULSE_BOUND_PS, "pass": verdict == "ok",
-                            "states_ps": {state: found[number] for state, found in direct[chosen.name].items()}})
+                            "states_ps": {state: widths[point] for state, widths in searched.items() if point in widths}})
     return entries
 
 
@@ -523,12 +560,12 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
 STEP_CHECK_PS = 0.7
 
 
-def replay_step(kit_name, corner, chosen, cell_name, folder, gate=None):
+def replay_step(kit_name, corner, chosen, cell_name, folder, gate=None, binding=False):
     """The first replay point of recovery at 0.7 ps as well as 1 ps: the time step's share of the error budget."""
     found = []
     for step in (constraint.STEP_PS, STEP_CHECK_PS):
         for entry in replay_constraint(kit_name, corner, chosen, cell_name, "recovery", Path(folder) / "step", gate,
-                                       step_ps=step, count=1):
+                                       step_ps=step, count=1, binding=binding):
             found.append(dict(entry, **{"class": "step"}))
     if len(found) == 2 and not any(entry.get("omitted") for entry in found):
         difference = abs(found[0]["direct_ps"] - found[1]["direct_ps"])
@@ -547,10 +584,12 @@ def worst(results):
     return found
 
 
-def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", record=False, starts=plan.STARTS):
+def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", record=False, starts=plan.STARTS,
+        binding=False):
     """Replay the committed libraries of the selection: scope full draws POINTS_PER_TABLE points a table and runs
     the step check, scope one a single point in the last interval of both axes; only picks recovery, removal or
-    step, and starts the constraint variants searched (of those, scope one runs the one that binds). With record,
+    step, and starts the constraint variants searched (of those, scope one runs the one that binds). binding runs
+    the full scope's points from the start that binds at each, as CI does; make publish searches both. With record,
     each library's figures are written beside it and the misses returned, not raised."""
     from concurrent.futures import ThreadPoolExecutor
 
@@ -562,8 +601,8 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
         raise ReplayError("only the full replay records its figures beside the libraries")
     if not starts or set(starts) - set(plan.STARTS):
         raise ReplayError(f"unknown starts {list(starts)}: choose from {', '.join(plan.STARTS)}")
-    if record and set(starts) != set(plan.STARTS):
-        raise ReplayError("a replay that records its figures must search both starts")
+    if record and (set(starts) != set(plan.STARTS) or binding):
+        raise ReplayError("a replay that records its figures must search both starts at every point")
     only = set(only or ("recovery", "removal", "step", "pulse"))
     unknown = only - {"recovery", "removal", "step", "pulse"}
     if unknown:
@@ -579,7 +618,7 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
                     for pin, high in pulse.states(role):
                         tasks.append((replay_pulse, (kit_name, corner, criteria, cell_name, pin, high,
                                                      REPLAY / scope / kit_name / corner / "pulse" / cell_name, measure.Gate()),
-                                      {"scope": scope}))
+                                      {"scope": scope, "binding": binding}))
                 tables = [(chosen, arc) for chosen in criteria for arc in plan.CONSTRAINT_ARCS if arc in only]
                 if scope == "one" and tables:
                     tasks.append((replay_cell, (kit_name, corner, cell_name, tables, measure.Gate()), {"starts": starts}))
@@ -589,9 +628,10 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
                         for arc in plan.CONSTRAINT_ARCS:
                             if arc in only:
                                 tasks.append((replay_constraint, (kit_name, corner, chosen, cell_name, arc, folder, measure.Gate()),
-                                              {"scope": scope, "starts": starts}))
+                                              {"scope": scope, "starts": starts, "binding": binding}))
                     if "step" in only and scope == "full" and number == 0:
-                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.Gate()), {}))
+                        tasks.append((replay_step, (kit_name, corner, chosen, cell_name, folder, measure.Gate()),
+                                      {"binding": binding}))
     if not tasks:
         raise ReplayError("nothing was selected to replay")
     measure.SESSIONS = measure.threading.BoundedSemaphore(workers or measure.cores())

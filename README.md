@@ -279,7 +279,7 @@ The libraries carry no setup or hold of D yet.
 | `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
-| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes, 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. The sample is searched from both starts; every other table from the start whose committed fit binds at its point. Every pulse-width table is checked at one transition in its last interval instead of searched: every state, from the start that binds it there, must pass a pulse 2 ps wider than the library's width and some state must fail one 2 ps narrower, which is the verdict of the search on the largest state, with two runs a state and criterion and the pushout reference |
+| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes, 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is searched from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. Every pulse-width table is checked at one transition in its last interval instead of searched: every state, from the start that binds it there, must pass a pulse 2 ps wider than the library's width and some state must fail one 2 ps narrower, which is the verdict of the search on the largest state, with two runs a state and criterion and the pushout reference |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
@@ -295,7 +295,7 @@ because a cell's constraint tables share their runs and the committed ones were 
 its pulse widths and hdll's other cells modelled from their committed measurements, and models every committed
 library again from the measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed
 libraries to both. CI does not measure pulse widths again: the replay searches the sample's at three transitions a
-table and checks every committed one at one transition, in every state.
+table and checks every committed one at one transition, in every state, each from the start that binds there.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
 them before the libraries are committed. `make publish` replays every table of the published libraries at four
 points, writes the figures beside each library and into reports/, and leaves out of the library any table that

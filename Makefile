@@ -112,9 +112,18 @@ compare: venv
 test: venv
 	$(PY) -m pytest -q -n $$(nproc) --dist loadfile
 
+# The two criteria's runs go at once: each spends most of its time in the planted netlist fault, whose measurement
+# is one table in one ngspice session, so that run after run they would leave a core idle. Each run's output is
+# printed whole when both have ended, ending in its verdict line.
+SIGNOFF_OUT := build/signoff-output
 signoff:
-	signoff run signoff/lirem.toml -D criterion=passfail
-	signoff run signoff/lirem.toml -D criterion=pushout10
+	@mkdir -p $(SIGNOFF_OUT)
+	@signoff run signoff/lirem.toml -D criterion=passfail > $(SIGNOFF_OUT)/passfail.txt 2>&1 & first=$$!; \
+	signoff run signoff/lirem.toml -D criterion=pushout10 > $(SIGNOFF_OUT)/pushout10.txt 2>&1; second=$$?; \
+	wait $$first; first=$$?; \
+	echo "signoff run signoff/lirem.toml -D criterion=passfail (exit $$first)"; cat $(SIGNOFF_OUT)/passfail.txt; \
+	echo "signoff run signoff/lirem.toml -D criterion=pushout10 (exit $$second)"; cat $(SIGNOFF_OUT)/pushout10.txt; \
+	test $$first -eq 0 && test $$second -eq 0
 
 # reports/signoff_tt.md from the last whole signoff run of the committed libraries (make signoff or make check)
 signoff-report: venv

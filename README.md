@@ -280,7 +280,7 @@ The libraries carry no setup or hold of D yet.
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes, 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is searched from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. Every pulse-width table is checked at one transition in its last interval instead of searched: every state, from the start that binds it there, must pass a pulse 2 ps wider than the library's width and some state must fail one 2 ps narrower, which is the verdict of the search on the largest state, with two runs a state and criterion and the pushout reference |
-| `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries |
+| `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
 hdll cells from the converted netlists, compares the delays and transitions with the kit's tables (median within

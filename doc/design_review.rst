@@ -370,7 +370,9 @@ signoff/pending.
      - Under pass-fail one boundary per start gives both tables. CI's replays run each point from the start that
        binds there, ``make publish`` both. The start tests compare one cell of each kind, two cells at a time, and the
        method tests share their sessions by deck. The separately written pulse testbench runs at most five instances
-       a deck: hd sdfrtp_1's 20 runs of the DC start took 106 s in one deck, and 5 of them 14 s.
+       a deck: hd sdfrtp_1's 20 runs of the DC start took 106 s in one deck, and 5 of them 14 s. CI's one-point check
+       of a cell's pulse widths simulates the conditionings of its binding states together in one deck (hd dfrtp_1's
+       six conditioned pulse states: 37.5 s against 70.7 s one at a time, every node within 0.05 mV).
      - the elapsed time of each stage that .ci/run prints
    * - RR-4
      - "One cycle under the state's forced and data levels" cannot serve a pulse: a CLK high pulse storing D = 1 over

@@ -1,5 +1,6 @@
 """The two starts of a constraint: the conditioning cycle, its .ic start and the worse of the two"""
 
+import json
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from lirem import decks, kit, netlist, plan, session
 from lirem.liberty import writer
 from lirem.liberty.table import bilinear
-from lirem.measure import condition, constraint, grid, search
+from lirem.measure import condition, constraint, grid, pulse, search
 from lirem.prove import replay
 
 POINT = (0.01, 0.01)
@@ -306,3 +307,86 @@ def test_the_reported_5_ns_boundary_agrees_with_the_cycle_simulated(compared):
     print(f"reported {reported:.2f} ps; the cycle simulated stores at {passing - AGREE_PS / 2:.3f} and not at "
           f"{failing + AGREE_PS / 2:.3f} ps")
     assert verdicts == [True, False] and passing - AGREE_PS <= reported <= failing + AGREE_PS
+
+
+# Conditionings simulated together in one deck
+
+def pulse_conditionings(hd_flop, folder):
+    """Two conditioned pulse states of hd dfrtp_1 whose cycles end at different times."""
+    name, header, cell, text, ports = hd_flop
+    (folder / "cell.spice").write_text(text)
+    found = {}
+    for state in [state for states in pulse.states(plan.role(cell)).values() for state in states if state.start == "conditioned"]:
+        made = pulse.conditioning(header, cell, str(folder / "cell.spice"), text, ports, state, {"high_phase_ns": HIGH_PHASE_NS})
+        found.setdefault(made.stop_ps, made)
+    short, long = (found[stop] for stop in sorted(found)[:1] + sorted(found)[-1:])
+    assert short.stop_ps < long.stop_ps
+    return short, long
+
+
+def batch_output(items, volts, end=None):
+    found = session.Output()
+    found.lines.append(("end", [end or f"{max(item.stop_ps for item in items) * 1e-12:.6g}"]))
+    for number, values in enumerate(volts, 1):
+        for node, value in values.items():
+            found.lines.append(("node", [str(number), node, value]))
+    found.lines.append(("done", []))
+    return found
+
+
+def test_conditionings_run_together_agree_with_each_run_alone(hd_flop, tmp_path):
+    short, long = pulse_conditionings(hd_flop, tmp_path)
+    alone = [made.run(tmp_path / f"alone{number}") for number, made in enumerate((short, long))]
+    items = [(short, tmp_path / "short"), (long, tmp_path / "long")]
+    together = condition.run_together(items, tmp_path / "together")
+    worst = max(abs(one[node] - other[node]) for one, other in zip(alone, together) for node in one)
+    print(f"stops {short.stop_ps:g} and {long.stop_ps:g} ps; worst difference from each run alone {worst * 1e3:.4f} mV")
+    assert worst <= 1e-4
+    # each result lies under its own digest, where a run alone and a second batch read it back
+    assert json.loads((tmp_path / "short" / "state.json").read_text())["together"]["of"] == 2
+    assert short.run(tmp_path / "short") == together[0]
+    assert condition.run_together(items, tmp_path / "again") == together and not (tmp_path / "again").exists()
+
+
+def test_a_conditioning_is_put_off_and_never_brought_forward(hd_flop, tmp_path):
+    short, _ = pulse_conditionings(hd_flop, tmp_path)
+    body = dict((pin, found) for _, pin, found in short.shifted(100.0))
+    clock = [float(value) for value in body["CLK"][4:-1].split()]
+    original = [time for time, _ in short.waves["CLK"]]
+    print(body["CLK"])
+    assert clock[0] == 0.0 and clock[2] == pytest.approx((original[1] + 100.0) * 1e-12, rel=1e-9)
+    with pytest.raises(condition.ConditionError, match="put off"):
+        short.shifted(-1.0)
+
+
+@pytest.mark.parametrize("damage", ["garbled line", "wrong Q in the second", "short run", "missing node"])
+def test_a_garbled_or_failing_batch_fails(hd_flop, tmp_path, monkeypatch, damage):
+    short, long = pulse_conditionings(hd_flop, tmp_path)
+    volts = [{node: "0.5" for node in made.nodes} | {"q": f"{made.expected * 1.8:g}"} for made in (short, long)]
+    end = None
+    if damage == "wrong Q in the second":
+        volts[1]["q"] = f"{(1 - long.expected) * 1.8:g}"
+    elif damage == "short run":
+        end = f"{long.stop_ps * 1e-12 * 0.99:.6g}"
+    elif damage == "missing node":
+        del volts[0]["a_639_47#"]
+    output = batch_output([short, long], volts, end)
+    if damage == "garbled line":
+        output.lines.insert(2, ("node", ["1", "a_639_47#"]))
+    monkeypatch.setattr(condition.session, "run", lambda *arguments, **options: output)
+    with pytest.raises(condition.ConditionError):
+        condition.run_together([(short, tmp_path / "short"), (long, tmp_path / "long")], tmp_path / "together")
+    assert not (tmp_path / "long" / "digest").exists()
+
+
+def test_conditionings_of_different_cells_are_not_run_together(hd_flop, tmp_path):
+    short, _ = pulse_conditionings(hd_flop, tmp_path)
+    other = plan.full_name("hd", "dfrtp_4")
+    header = kit.Header(kit.read_header(kit.liberty_path("hd", "tt")))
+    cell = kit.read_cell(kit.read_text(kit.liberty_path("hd", "tt")), other)
+    text = netlist.cell_netlist("hd", other)
+    state = [state for state in pulse.states(plan.role(cell))[("CLK", False)] if state.start == "conditioned"][0]
+    made = pulse.conditioning(header, cell, str(tmp_path / "other.spice"), text, netlist.ports(netlist.subckt_lines(text, other)),
+                              state, {"high_phase_ns": HIGH_PHASE_NS})
+    with pytest.raises(condition.ConditionError, match="share the cell"):
+        condition.run_together([(short, tmp_path / "a"), (made, tmp_path / "b")], tmp_path / "together")

@@ -1,5 +1,6 @@
 """Replay of unseen slew points against direct runs"""
 
+import contextlib
 import json
 import math
 import os
@@ -353,22 +354,17 @@ def draw_axis(seed, axis, blocked, count=PULSE_POINTS):
     return [pick(axis[-2], axis[-1])] + [pick(axis[0], axis[-1]) for _ in range(count - 1)]
 
 
-def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=None, count=PULSE_POINTS, scope="full",
-                 make_bench=None, make_start=None, binding=False):
-    """Direct runs of one pulse-width table under every criterion, in every state, at transitions that no grid holds,
-    against the committed libraries: the largest of the states must lie within PULSE_BOUND_PS of each library's
-    linear reading. The criteria share the runs of a state at a point, pass-fail first. With binding, a state runs
-    at a point only under the criteria whose fit of it binds there against its other start."""
-    from ..liberty import axis, writer
-    from ..measure import pulse
-    from ..measure.search import SearchError
+def pulse_tables(kit_name, corner, criteria, cell_name, pin, high, count=PULSE_POINTS, scope="full"):
+    """What the replay of one pulse-width table reads from the committed libraries: {header, cell, role, key, unit,
+    entries (tables left out), judged [(criterion, label, index, values, curves)], points, stated ({state: its start
+    records as JSON})}, with judged empty where every criterion leaves the table out."""
+    from ..liberty import writer
 
     header = kit.load_header(plan.header_path(kit_name, corner))
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
     record_key = writer.pulse_key(pin, high)
     name = "rise_constraint" if high else "fall_constraint"
-    unit = header.time_unit / 1e-12
     entries, judged, lines, measured_axes, stated = [], [], set(), [], {}
     for chosen in criteria:
         library_path = plan.committed_path(kit_name, corner, chosen)
@@ -393,11 +389,29 @@ def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=
         judged.append((chosen, label, index, values[0], curves))
         lines |= set(index)
         measured_axes += [state["axis"] for state in record["states"].values()]
+    points = []
+    if judged:
+        points = draw_axis(f"{kit_name} {corner} {cell_name} {record_key}", judged[0][2],
+                           forbidden(measured_axes, lines=sorted(lines)), 1 if scope == "one" else count)
+    return {"header": header, "cell": cell, "role": role, "key": record_key, "unit": header.time_unit / 1e-12,
+            "entries": entries, "judged": judged, "points": points, "stated": stated}
+
+
+def replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate=None, count=PULSE_POINTS, scope="full",
+                 make_bench=None, make_start=None, binding=False):
+    """Direct runs of one pulse-width table under every criterion, in every state, at transitions that no grid holds,
+    against the committed libraries: the largest of the states must lie within PULSE_BOUND_PS of each library's
+    linear reading. The criteria share the runs of a state at a point, pass-fail first. With binding, a state runs
+    at a point only under the criteria whose fit of it binds there against its other start."""
+    from ..liberty import axis
+    from ..measure import pulse
+    from ..measure.search import SearchError
+
+    found = pulse_tables(kit_name, corner, criteria, cell_name, pin, high, count, scope)
+    header, cell, role, record_key, unit = found["header"], found["cell"], found["role"], found["key"], found["unit"]
+    entries, judged, points, stated = found["entries"], found["judged"], found["points"], found["stated"]
     if not judged:
         return entries
-    index = judged[0][2]
-    points = draw_axis(f"{kit_name} {corner} {cell_name} {record_key}", index, forbidden(measured_axes, lines=sorted(lines)),
-                       1 if scope == "one" else count)
 
     path, ports, text = direct_netlist(kit_name, cell_name, folder)
     if scope == "one":
@@ -487,11 +501,71 @@ def pulse_start(header, cell, path, text, ports, state, stated, folder, gate=Non
 
     if state.start == "dc":
         return None
+    phases = stated_phases(cell, state, stated)
+    return conditioned(folder, lambda: pulse.start_state(header, cell, str(path), text, ports, state, folder, gate, phases))
+
+
+def stated_phases(cell, state, stated):
+    """The conditioning phases that the committed measurements state for a conditioned pulse state."""
     found = [json.loads(record) for record in stated.get(state.name, ())]
     if len(found) != 1 or found[0].get("name") != "conditioned" or "high_phase_ns" not in found[0]:
         raise ReplayError(f"{cell['name']} {state.name}: the committed measurements do not state one conditioning")
-    phases = {name: value for name, value in found[0].items() if name != "name"}
-    return conditioned(folder, lambda: pulse.start_state(header, cell, str(path), text, ports, state, folder, gate, phases))
+    return {name: value for name, value in found[0].items() if name != "name"}
+
+
+def binding_states(judged, every, point):
+    """The states of a pulse that CI's one-point check runs: of each state's two starts the one whose fit, the
+    largest over the criteria, binds at the point; the DC start where the two are equal."""
+    from ..liberty import axis
+
+    def fitted(state):
+        return max(float(axis.curve(curves[state.name][1], curves[state.name][2])([point])[0]) for *_, curves in judged)
+
+    found = [state for state in every if state.start == "dc" and fitted(state) >= fitted(state.twin("conditioned"))]
+    found += [state for state in every if state.start == "conditioned" and fitted(state) > fitted(state.twin("dc"))]
+    return found
+
+
+def check_prefix(folder, record_key, number):
+    return Path(folder) / f"{record_key.replace(':', '_')}_check{number}"
+
+
+def condition_cell_pulses(kit_name, corner, criteria, cell_name, pins, folder, gate=None):
+    """The conditionings that CI's one-point checks of a cell's pulse-width tables will start from, simulated
+    together in one deck where their folders do not hold them yet, so that the cell loads the models once for them
+    instead of once a state."""
+    from ..measure import condition, pulse
+
+    items = []
+    path, ports, text = direct_netlist(kit_name, cell_name, folder)
+    for pin, high in pins:
+        found = pulse_tables(kit_name, corner, criteria, cell_name, pin, high, scope="one")
+        if not found["judged"]:
+            continue
+        every = pulse.states(found["role"])[(pin, high)]
+        chosen = binding_states(found["judged"], every, found["points"][0])
+        for number, state in enumerate(every):
+            if state in chosen and state.start == "conditioned":
+                phases = stated_phases(found["cell"], state, found["stated"])
+                conditioning = pulse.conditioning(found["header"], found["cell"], str(path), text, ports, state, phases)
+                items.append((conditioning, Path(f"{check_prefix(folder, found['key'], number)}_condition")))
+    with contextlib.ExitStack() as held:
+        for _, where in sorted(items, key=lambda item: str(item[1])):
+            with LOCK:
+                guard = CONDITIONING_LOCKS.setdefault(str(where), threading.Lock())
+            held.enter_context(guard)
+        condition.run_together(items, Path(folder) / "conditionings", gate)
+    return len(items)
+
+
+def replay_cell_pulses(kit_name, corner, criteria, cell_name, pins, folder, gate=None):
+    """CI's one-point checks of every pulse-width table of one cell, their conditionings simulated together first."""
+    count = condition_cell_pulses(kit_name, corner, criteria, cell_name, pins, folder, gate)
+    print(f"replay {kit_name} {corner} {cell_name}: {count} pulse conditionings, those not held yet in one deck", flush=True)
+    found = []
+    for pin, high in pins:
+        found += replay_pulse(kit_name, corner, criteria, cell_name, pin, high, folder, gate, scope="one")
+    return found
 
 
 def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports, folder, record_key, gate=None, make_bench=None,
@@ -500,7 +574,6 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
     passes a pulse that much wider and some state fails one that much narrower, which is the search's verdict on the
     largest of the states without its figure. Each pulse is run from the start whose fit binds at the point, two
     runs a state and criterion, and a reference under pushout from the DC start."""
-    from ..liberty import axis
     from ..measure import pulse
     from ..measure.search import SearchError
 
@@ -509,16 +582,11 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
     wider = {name: {} for name in widths}
     narrower = {name: {} for name in widths}
     every = pulse.states(role)[(pin, high)]
-
-    def fitted(state):
-        return max(float(axis.curve(curves[state.name][1], curves[state.name][2])([point])[0]) for *_, curves in judged)
-
-    binding = [state for state in every if state.start == "dc" and fitted(state) >= fitted(state.twin("conditioned"))]
-    binding += [state for state in every if state.start == "conditioned" and fitted(state) > fitted(state.twin("dc"))]
+    binding = binding_states(judged, every, point)
     for number, state in enumerate(every):
         if state not in binding:
             continue
-        prefix = Path(folder) / f"{record_key.replace(':', '_')}_check{number}"
+        prefix = check_prefix(folder, record_key, number)
         initial = (make_start or pulse_start)(header, cell, path, text, ports, state, stated or {}, Path(f"{prefix}_condition"),
                                               gate)
         bench = (make_bench or pulse.Bench)(header, cell, str(path), ports, state, initial=initial)
@@ -615,10 +683,14 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
                 if "pulse" in only:
                     from ..measure import pulse
                     role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name)))
-                    for pin, high in pulse.states(role):
-                        tasks.append((replay_pulse, (kit_name, corner, criteria, cell_name, pin, high,
-                                                     REPLAY / scope / kit_name / corner / "pulse" / cell_name, measure.Gate()),
-                                      {"scope": scope, "binding": binding}))
+                    folder = REPLAY / scope / kit_name / corner / "pulse" / cell_name
+                    if scope == "one":
+                        tasks.append((replay_cell_pulses, (kit_name, corner, criteria, cell_name, list(pulse.states(role)),
+                                                           folder, measure.Gate()), {}))
+                    else:
+                        for pin, high in pulse.states(role):
+                            tasks.append((replay_pulse, (kit_name, corner, criteria, cell_name, pin, high, folder, measure.Gate()),
+                                          {"scope": scope, "binding": binding}))
                 tables = [(chosen, arc) for chosen in criteria for arc in plan.CONSTRAINT_ARCS if arc in only]
                 if scope == "one" and tables:
                     tasks.append((replay_cell, (kit_name, corner, cell_name, tables, measure.Gate()), {"starts": starts}))

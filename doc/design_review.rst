@@ -416,6 +416,15 @@ signoff/pending.
      - The file is written under a name of the thread's own and renamed, and the conditioning takes the text that
        was written, not the file.
      - ``make publish`` (the full replay of every hdll cell)
+   * - DR-31
+     - Every ngspice session spent 8 s parsing the whole combined model library. CI at b718fe5 took 101 min on 2
+       cores and started about 400 sessions (counted in its pytest and one-point replay folders), some 27 min of
+       loading on 2 cores.
+     - serious
+     - The decks include the FET part of each section of the combined library (its parameters, the continuous FET
+       models and the special FETs of its corner file), which loads in about 1 s. A cell that used another device
+       would stop ngspice with an unknown model, not run with a wrong one.
+     - tests/test_kit.py (a transient of hd and hdll dfrtp_1 equal to one with the whole library, value for value)
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

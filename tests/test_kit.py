@@ -195,3 +195,58 @@ def test_lef_area(kit_name, area):
     found = kit.lef_area(kit_name, name)
     print(f"{name}: {found} um2")
     assert found == pytest.approx(area, abs=1e-6)
+
+
+# The FET model library that the decks include
+
+def test_the_fet_library_keeps_each_sections_parameters_and_fet_models():
+    text = kit.fet_models().read_text()
+    section = text.split(".lib tt\n")[1].split(".endl tt")[0]
+    names = [Path(line.split('"')[1]).name for line in section.splitlines() if line.startswith(".include")]
+    print("\n".join(names))
+    assert names == ["parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice", "models_global.spice",
+                     "models_fet.spice", "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
+                     "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
+                     "sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice",
+                     "sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice"]
+    assert ".param mismatch_factor=1" in section and "models_bjt" not in text and ".lib ss\n" in text
+    assert kit.fet_models() == kit.fet_models()
+
+
+@pytest.mark.parametrize("kit_name", kit.KITS)
+def test_a_transient_with_the_fet_library_equals_one_with_the_whole_library(kit_name, tmp_path):
+    import string
+    import subprocess
+    from lirem import netlist, plan
+
+    name = plan.full_name(kit_name, "dfrtp_1")
+    text = netlist.cell_netlist(kit_name, name)
+    (tmp_path / "cell.spice").write_text(text)
+    nodes = " ".join(f"v(x1.{node})" for node in netlist.internal_nodes(netlist.subckt_lines(text, name)))
+    found = {}
+    for label, models in (("whole", kit.MODELS), ("fets", kit.fet_models())):
+        folder = tmp_path / label
+        folder.mkdir()
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        (folder / "deck.sp").write_text(string.Template((CASES / "fet_models_transient.sp").read_text()).substitute(
+            title=f"{name} with {label} models", models=models, netlist="../cell.spice", cell=name, nodes=nodes))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0 and not done.stderr.strip(), done.stdout[-2000:] + done.stderr
+        found[label] = (folder / "values.dat").read_text()
+    rows = found["whole"].splitlines()
+    print(f"{kit_name}: {len(rows) - 1} time points of Q and {len(nodes.split())} internal nodes")
+    assert len(rows) > 1000 and found["fets"] == found["whole"]
+
+
+@pytest.mark.parametrize("damage", ["stray line", "missing file", "endl outside", "unclosed section"])
+def test_a_garbled_model_library_fails(tmp_path, damage):
+    good = '.lib tt\n.param corner_factor=1\n.include "continuous/models_fet.spice"\n.endl tt\n'
+    (tmp_path / "continuous").mkdir()
+    (tmp_path / "continuous" / "models_fet.spice").write_text("* models\n")
+    text = {"stray line": good.replace(".param", ".option scale=1\n.param"), "missing file": good.replace("models_fet", "models_global"),
+            "endl outside": good + ".endl tt\n", "unclosed section": good.replace(".endl tt\n", "")}[damage]
+    (tmp_path / "sky130.lib.spice").write_text(text)
+    (tmp_path / "good.lib.spice").write_text(good)
+    assert "models_fet.spice" in kit.fet_models(tmp_path / "good.lib.spice").read_text()
+    with pytest.raises(kit.KitError):
+        kit.fet_models(tmp_path / "sky130.lib.spice")

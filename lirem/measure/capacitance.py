@@ -50,7 +50,7 @@ def render(job, header, cell, netlist_file, ports, points=None):
     load = min(index for arc in cell["arcs"] if arc["pin"] == role.output for table in arc["tables"].values() for index in table["index_2"])
     text = decks.render(
         "sequence", title=f"{job.short} {job.kit} {job.corner} input capacitance",
-        models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
+        models=str(kit.fet_models()), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
         vdd=f"{vdd:g}", sources=sources, instance=decks.instance(cell["name"], ports), output_node=decks.node(role.output),
         load=decks.number(load * header.load_unit), body="\n".join(lines))
     return text, points, {"lead_ps": LEAD_PS, "window_ps": WINDOW_PS}

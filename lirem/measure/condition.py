@@ -77,7 +77,7 @@ class Conditioning:
         step = decks.number(self.limits["step_ps"] * 1e-12)
         self.stop_ps = stop_ps
         self.cell_name, self.ports, self.load, self.title = cell["name"], ports, load, title
-        self.shared = dict(models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file,
+        self.shared = dict(models=str(kit.fet_models()), section=header["model_section"], netlist=netlist_file,
                            temp=f"{header.temperature:g}", reltol=decks.number(self.limits["reltol"]), vdd=f"{vdd:g}",
                            step=step)
         self.deck = decks.render(

@@ -92,7 +92,7 @@ class Bench:
             "constraint", title=title or (f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}"
                                           + (f", {variant}" if variant else "")),
             initial=condition.initial_lines(initial or {}, role.output.lower()),
-            models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
+            models=str(kit.fet_models()), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
             vdd=f"{vdd:g}", rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
             clock_threshold=decks.number(self.clock_threshold), release_threshold=decks.number(self.release_threshold),
             clock_node=decks.node(role.clock), release_node=decks.node(role.async_pin), clock_from=clock_from,

@@ -338,7 +338,7 @@ def render(job, header, cell, netlist_file, ports, points=None):
     static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {sources[pin]}" for pin in sorted(sources))
     text = decks.render(
         "sequence", title=f"{job.short} {job.kit} {job.corner} delay and transition of {role.output}",
-        models=str(kit.MODELS), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
+        models=str(kit.fet_models()), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
         vdd=f"{vdd:g}", sources=static, instance=decks.instance(cell["name"], ports), output_node=decks.node(role.output),
         load=decks.number(points[0][3] * header.load_unit), body="\n\n".join(blocks))
     return text, points, settings(job)

@@ -313,7 +313,7 @@ class Bench:
         p1, f1, p2, f2, p3 = self.shape(self.ramps(self.reference_transition(cell))[0:2], 2 * WIDE_PS)
         self.stored = (f"v({role.output.lower()})/{vdd:g}" if state.value == 1 else f"1 - v({role.output.lower()})/{vdd:g}")
         self.deck = decks.render(
-            "pulse", title=title or f"{cell['name']} pulse width, {state.name}", models=str(kit.MODELS),
+            "pulse", title=title or f"{cell['name']} pulse width, {state.name}", models=str(kit.fet_models()),
             section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}", vdd=f"{vdd:g}",
             pulse_node=decks.node(state.pin), from_level=decks.number(from_level * vdd), start=decks.number(self.start_ps),
             pulse_fixed=fixed, p1=decks.number(p1), v1=decks.number(self.volts(f1)), p2=decks.number(p2),

@@ -88,6 +88,14 @@ hd SPICE within 0.2 ps on both recoveries of dfrtp_1 and within 0.5% on clock-to
 dfrtp_4 (m=4 on its output devices in the CDL) and dfstp_2. signoff simulates the hdll cells from the converted
 netlists too, through the `netlist` key of signoff/lirem.toml.
 
+Every deck of Lirem's own includes the FET part of the kit's combined models, not the whole library: for each
+section of libs.tech/combined/sky130.lib.spice, its `.param` lines, the continuous parameter files, models_global
+and models_fet, and the special FET models that its corner file includes (lirem/kit.py writes it to build/models/).
+ngspice spent 8 s of every session parsing the whole library, and about 1 s with this part. The cells use no other
+device, and tests/test_kit.py holds a transient of hd and hdll dfrtp_1 with this part to one with the whole library
+value for value (Q and every internal node, 4,032 time points each). The separately written testbenches and signoff
+include the whole library.
+
 ## Criteria
 
 Recovery and removal are checks of the release edge of RESET_B against the active clock edge. The skew is the
@@ -130,7 +138,10 @@ the latch GATE closed.
 The conditioning is simulated once per cell and variant, at reltol 1e-7 and a 100 ps step, and kept under its
 digest in build/runs/KIT/CORNER/conditioning/. The voltages of the cell's internal nodes at its end start every
 transient of the search through an `.ic` card (without uic, so that the operating point is solved with those nodes
-held), so the conditioned start costs no longer transients. Note that the step alone does not make the
+held), so the conditioned start costs no longer transients. CI's one-point check of a cell's pulse widths
+simulates the conditionings of its binding states together, one instance each in one deck, each cycle put off so
+that all end together (hd dfrtp_1's six conditioned pulse states: every node within 0.05 mV of its run alone, in the
+development run of 2026-12-21). Note that the step alone does not make the
 conditioning accurate: ngspice's default reltol (1e-3) left a_639_47 at 1.424 V after 1 us at a 100 ps step, against
 1.0908 V at reltol 1e-7 with any step up to 1 ns, and 1.0906 V at a 1 ps step, which took 4 minutes. A deck refuses a
 start whose Q is not at the forced level, both at the end of the conditioning and before the first edge of every

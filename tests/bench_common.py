@@ -231,12 +231,37 @@ def port_nodes(kit_cell, nodes):
     return " ".join(nodes[port] for port in kit_cell.ports)
 
 
+# The device models that the benches include: the parameters of the tt section of the kit's combined library and
+# its FET models, listed here apart from lirem/kit.py. The whole library took 8 s of every deck to load, and the
+# cells use no other device; tests/test_kit.py holds a transient with the FET part to one with the whole library.
+MODEL_PARAMETERS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+MODEL_FILES = ("sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice",
+               "sky130A/libs.tech/combined/continuous/parameters_res_nom.spice",
+               "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice",
+               "sky130A/libs.tech/combined/continuous/models_global.spice",
+               "sky130A/libs.tech/combined/continuous/models_fet.spice",
+               "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
+               "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
+               "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice",
+               "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice")
+
+
+def model_lines(section):
+    if section != "tt":
+        raise BenchError(f"the benches list the models of the tt section only, not {section}")
+    missing = [name for name in MODEL_FILES if not (kit.PDK_ROOT / name).exists()]
+    if missing:
+        raise BenchError(f"model files are missing: {', '.join(missing)}")
+    return "\n".join([f".param {parameter}" for parameter in MODEL_PARAMETERS]
+                     + [f'.include "{kit.PDK_ROOT / name}"' for name in MODEL_FILES])
+
+
 def deck_text(bench, kit_cell, title, instances, window, reltol, **values):
     """A deck of several instances from its template, with the kit's models, netlist, temperature and supply. The
     transient stops 2 ps after the window (s) that the instances are judged in."""
     header = kit_cell.header
     values.update({
-        "title": title, "PDK_ROOT": str(kit.PDK_ROOT), "section": header["model_section"], "netlist": str(kit_cell.netlist),
+        "title": title, "models": model_lines(header["model_section"]), "netlist": str(kit_cell.netlist),
         "temperature": f"{header['operating_conditions']['temperature']:g}", "reltol": f"{reltol:g}",
         "vdd": f"{kit_cell.vdd:g}", "instances": "\n".join(instances), "window": f"{window:.12e}",
         "stop": f"{window + 2e-12:.12e}",

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import bench_common as common
 from bench_common import CELLS, KINDS, BenchError, bracketed, cell_name, kit_text, simulate, troubles
 from lirem import kit
 
@@ -75,3 +76,17 @@ def test_every_kind_is_covered_where_the_kit_has_it():
         present = tuple(short for short in KINDS if cell_name(kit_name, short) in names)
         print(f"{kit_name}: {', '.join(present)}")
         assert present == shorts
+
+
+def test_the_benches_include_the_same_model_files_as_the_fet_library():
+    """The benches list their model files apart from lirem/kit.py; tests/test_kit.py holds a transient with the
+    FET library to one with the whole combined library, so both lists must name the same files."""
+    from lirem import kit
+    section = kit.fet_models().read_text().split(".lib tt\n")[1].split(".endl tt")[0]
+    derived = [Path(line.split('"')[1]).resolve() for line in section.splitlines() if line.startswith(".include")]
+    listed = [Path(line.split('"')[1]).resolve() for line in common.model_lines("tt").splitlines() if line.startswith(".include")]
+    assert listed == derived
+    assert [line for line in section.splitlines() if line.startswith(".param")] == \
+        [line for line in common.model_lines("tt").splitlines() if line.startswith(".param")]
+    with pytest.raises(common.BenchError, match="tt section only"):
+        common.model_lines("ss")

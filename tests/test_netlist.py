@@ -118,7 +118,7 @@ def test_wrong_kit_netlist():
 def test_every_converted_cell_runs(tmp_path):
     names = set(kit.cell_names(kit.read_text(kit.liberty_path("hdll", "tt"))))
     cells = [plan.full_name("hdll", short) for short in kit.CELLS if plan.full_name("hdll", short) in names]
-    lines = ["* every converted hdll cell of the plan, inputs held", f'.lib "{kit.MODELS}" tt', ".temp 25", "vpwr vpwr 0 1.8"]
+    lines = ["* every converted hdll cell of the plan, inputs held", f'.lib "{kit.fet_models()}" tt', ".temp 25", "vpwr vpwr 0 1.8"]
     for number, name in enumerate(cells):
         text = netlist.cell_netlist("hdll", name)
         (tmp_path / f"{name}.spice").write_text(text)
@@ -189,7 +189,7 @@ def test_converted_hd_cdl_gives_the_spice_clock_to_q(short, tmp_path):
     ramp = 0.01e-9 * 100 / 60
     load = largest_load("hd", name)
     deck = string.Template((CASES / "twin_netlists.sp").read_text()).substitute(
-        title=f"{short}: hd SPICE and hd CDL converted, clock to Q at {load:g} pF", models=kit.MODELS,
+        title=f"{short}: hd SPICE and hd CDL converted, clock to Q at {load:g} pF", models=kit.fet_models(),
         spice="spice.spice", converted="converted.spice", ramp_end=f"{0.2e-9 + ramp:.6g}",
         stored="0" if preset else "1.8", forced="1.8" if preset else "0",
         clock_rise=f"{1e-9 + ramp:.6g}", clock_fall=f"{3e-9 + ramp:.6g}", clock_rise_again=f"{5e-9 + ramp:.6g}",

@@ -1,5 +1,5 @@
 * $title
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" $section
+$models
 .include "$netlist"
 .temp $temperature
 * The floating stack nodes charge through a subthreshold tail over the conditioning cycle. At the

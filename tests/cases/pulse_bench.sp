@@ -1,5 +1,5 @@
 * $title
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" $section
+$models
 .include "$netlist"
 .temp $temperature
 * Gear at reltol 1e-7 and steps up to 10 ns. Against 1 ps steps at the default reltol, the

@@ -308,7 +308,8 @@ library again from the measurements committed beside it (`make remodel`). signof
 libraries to both. CI does not measure pulse widths again: the replay searches the sample's at three transitions a
 table and checks every committed one at one transition, in every state, each from the start that binds there.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. `make publish` replays every table of the published libraries at four
+them before the libraries are committed. CI itself does not fit its hour yet: at commit 259453c it took 75 min 11 s
+on 2 cores (signoff/pending, ci:time:2cores gives each stage). `make publish` replays every table of the published libraries at four
 points, writes the figures beside each library and into reports/, and leaves out of the library any table that
 misses, with its worst error in the arc's record. The planted netlist fault measures hd dfrtp_1's pushout removal
 again from its committed grid (`START=committed`) and takes the cell's other arcs from the committed measurements

@@ -93,8 +93,9 @@ section of libs.tech/combined/sky130.lib.spice, its `.param` lines, the continuo
 and models_fet, and the special FET models that its corner file includes (lirem/kit.py writes it to build/models/).
 ngspice spent 8 s of every session parsing the whole library, and about 1 s with this part. The cells use no other
 device, and tests/test_kit.py holds a transient of hd and hdll dfrtp_1 with this part to one with the whole library
-value for value (Q and every internal node, 4,032 time points each). The separately written testbenches and signoff
-include the whole library.
+value for value (Q and every internal node, 4,032 time points each). The separately written testbenches list the
+same files themselves (tests/bench_common.py, held to this list by tests/test_bench_common.py); signoff includes the
+whole library.
 
 ## Criteria
 

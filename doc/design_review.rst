@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
 second set of cases was later raised by reading the plan and the specification. Cases found while building are
-reviewed the same way and numbered on. The PR cases were found by a probe of the cell's state before the measured
-edge, and the RR cases by the review of the two starts that followed it. This table keeps each case that held, what was done about it, and the test
+numbered on. The PR cases were found by a probe of the cell's state before the measured edge, and the RR cases come
+from the fourth round of the design review, on the two starts. This table keeps each case that held, what was done about it, and the test
 or run that covers it. A part that is not built yet names its row in
 signoff/pending.
 

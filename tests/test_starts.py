@@ -178,6 +178,14 @@ def test_a_measurement_without_its_start_fails():
         writer.measured_starts({"cell": {"constraints": {"recovery": data}}})
 
 
+def test_a_pulse_state_without_its_start_fails():
+    pulses = {"summary": {"tables": [{"states": [{"state": "CLK low D=1", "start": {"name": "dc"}}, {"state": "CLK low D=0"}]}]}}
+    with pytest.raises(plan.PlanError, match="CLK low D=0 does not state its start"):
+        writer.measured_starts({"cell": {"constraints": {}, "pulses": pulses}})
+    pulses["summary"]["tables"][0]["states"][1]["start"] = {"name": "dc"}
+    assert writer.measured_starts({"cell": {"constraints": {}, "pulses": pulses}})["pulses"] == {("dc", None, None)}
+
+
 @pytest.mark.parametrize("starts, expected", [({("dc", None, None)}, "DC operating point alone"),
                                               ({("dc", None, None), ("conditioned", 1000.0, 5.0)}, "lasts 1000 ns")])
 def test_the_library_states_its_starts(starts, expected):

@@ -383,8 +383,8 @@ def constraint_groups(role, tables, chosen):
 
 
 def measured_starts(measured):
-    """{"constraints": {(start, high phase ns, idle phase ns)}, "pulses": {...}} of {cell: measurements}. A pulse
-    state measured before the conditioned start existed states no start and is taken from the DC start."""
+    """{"constraints": {(start, high phase ns, idle phase ns)}, "pulses": {...}} of {cell: measurements}; a
+    measurement that does not state its start fails."""
     found = {"constraints": set(), "pulses": set()}
     for cell in measured.values():
         for data in cell["constraints"].values():
@@ -395,7 +395,9 @@ def measured_starts(measured):
                 found["constraints"].add((start["name"], start.get("high_phase_ns"), start.get("idle_phase_ns")))
         for table in cell.get("pulses", {}).get("summary", {}).get("tables", []):
             for state in table["states"]:
-                start = state.get("start", {"name": "dc"})
+                start = state.get("start")
+                if start is None:
+                    raise plan.PlanError(f"the pulse state {state.get('state')} does not state its start: measure it again")
                 found["pulses"].add((start["name"], start.get("high_phase_ns"), start.get("idle_phase_ns")))
     return found
 

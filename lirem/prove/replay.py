@@ -385,7 +385,9 @@ def pulse_tables(kit_name, corner, criteria, cell_name, pin, high, count=PULSE_P
         curves = {entry[0]: entry for entry in writer.state_curves(measured["rows"], measured["summary"], chosen)[(pin, high)]}
         for table in measured["summary"]["tables"]:
             for state in table["states"]:
-                stated.setdefault(state["state"], set()).add(json.dumps(state.get("start", {"name": "dc"}), sort_keys=True))
+                if "start" not in state:
+                    raise ReplayError(f"{label}: the committed state {state['state']} does not state its start")
+                stated.setdefault(state["state"], set()).add(json.dumps(state["start"], sort_keys=True))
         judged.append((chosen, label, index, values[0], curves))
         lines |= set(index)
         measured_axes += [state["axis"] for state in record["states"].values()]

@@ -398,3 +398,30 @@ def test_conditionings_of_different_cells_are_not_run_together(hd_flop, tmp_path
                               state, {"high_phase_ns": HIGH_PHASE_NS})
     with pytest.raises(condition.ConditionError, match="share the cell"):
         condition.run_together([(short, tmp_path / "a"), (made, tmp_path / "b")], tmp_path / "together")
+
+
+class LevelsOnly:
+    """Stands in for a session: every transient runs to its end, and Q's normalised levels are the ones given."""
+
+    def __init__(self, before):
+        self.before = before
+
+    def command(self, lines, gate=None, measures="$^"):
+        found = session.Output()
+        if any(line.startswith("tran ") for line in lines):
+            found.lines.append(("end", ["1e-6"]))
+        elif any("lirem_before" in line for line in lines):
+            found.lines.append(("levels", ["0.0", f"{self.before:g}", f"{self.before:g}"]))
+        return found
+
+
+@pytest.mark.parametrize("before, passes", [(0.099, True), (0.101, False)])
+def test_q_just_inside_and_just_past_the_forced_band_before_the_first_edge(hd_flop, before, passes):
+    name, header, cell, text, ports = hd_flop
+    bench = constraint.Bench(header, cell, "cell.spice", ports, variant="dc")
+    ramps = bench.ramps(0.01, 0.01)
+    if passes:
+        assert bench.run(LevelsOnly(before), *ramps, 500.0).final == 0.0
+    else:
+        with pytest.raises(search.SearchError, match="before the first edge"):
+            bench.run(LevelsOnly(before), *ramps, 500.0)

@@ -22,11 +22,13 @@ SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(CELLS) --criteria $(CRITE
 MERGED = $(if $(FILL),$(ALL_CELLS),$(CELLS))
 MERGE_SELECT = --kits $(KITS) --corners $(CORNERS) --cells $(MERGED) --criteria $(CRITERIA) --fraction $(FRACTION)
 
-# CI's fixed sample, measured afresh on every landing: hdll under both criteria, because the constraint tables of a
-# cell share their runs and the committed ones were measured together
+# CI's fixed sample, measured afresh on every landing: hdll dfrtp_1 from the conditioned start under both criteria,
+# because a start's constraint tables share their runs and the committed ones were measured together; the DC start
+# is taken from the committed measurements
 SAMPLE_KITS := hdll
 SAMPLE_CRITERIA := passfail pushout
 SAMPLE_CELLS := dfrtp_1
+SAMPLE_STARTS := conditioned
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
 .PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
@@ -34,10 +36,11 @@ SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt_
 
 venv: $(VENV)/.installed
 
+# The venv keeps the pip that it comes with, and each module of the packages is compiled when first imported:
+# a fresh venv took 38 s so, against 97 s with pip upgraded and every module compiled at install (2026-12-21)
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e .
+	$(PY) -m pip install --quiet --no-compile -e .
 	touch $@
 
 kit: venv
@@ -72,12 +75,14 @@ publish: venv
 copy: venv
 	$(LIREM) publish $(SELECT) $(if $(SOURCE),--source $(SOURCE))
 
-# The refined tables of every cell do not fit CI's hour on 2 cores, so CI measures hdll dfrtp_1's constraint, delay
-# and capacitance tables afresh from both starts and takes its pulse widths and the other cells from their committed
-# measurements; make check models every committed library again. The replay measures the pulse widths afresh.
+# The refined tables of every cell do not fit CI's hour on 2 cores, so CI measures hdll dfrtp_1's constraint tables
+# of the conditioned start and its delay and capacitance tables afresh, and takes its DC start, its pulse widths and
+# the other cells from their committed measurements; make check models every committed library again. The replay
+# measures the pulse widths afresh.
 SAMPLE_ONLY := recovery removal delay capacitance
 sample:
-	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" ONLY="$(SAMPLE_ONLY)" FILL=committed
+	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" ONLY="$(SAMPLE_ONLY)" \
+	    STARTS="$(SAMPLE_STARTS)" FILL=committed
 
 map: venv
 	$(LIREM) map $(SELECT)
@@ -90,8 +95,9 @@ replay: venv
 replay-sample: venv
 	$(LIREM) replay $(SELECT) --kits $(SAMPLE_KITS) --cells $(SAMPLE_CELLS) --criteria $(SAMPLE_CRITERIA) --scope full --binding
 
+# make check passes over the sample's cell there, because its replay-sample stage searches that cell in full
 replay-one: venv
-	$(LIREM) replay $(SELECT) --scope one
+	$(LIREM) replay $(SELECT) --scope one $(if $(PASSED),--passed $(PASSED))
 
 omitted: venv
 	$(LIREM) omitted
@@ -138,7 +144,7 @@ CHECK_STAGES := remodel test map omitted replay-sample replay-one signoff
 check: built
 	@for stage in $(CHECK_STAGES); do \
 	    start=$$(date +%s); \
-	    $(MAKE) --no-print-directory $$stage || { echo "check: $$stage FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	    $(MAKE) --no-print-directory $$stage PASSED="$(SAMPLE_KITS)/$(SAMPLE_CELLS)" || { echo "check: $$stage FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	    echo "check: $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 

@@ -425,6 +425,25 @@ signoff/pending.
        models and the special FETs of its corner file), which loads in about 1 s. A cell that used another device
        would stop ngspice with an unknown model, not run with a wrong one.
      - tests/test_kit.py (a transient of hd and hdll dfrtp_1 equal to one with the whole library, value for value)
+   * - DR-32
+     - Four tests ran ``ngspice -b`` without ``set num_threads=1``, and ngspice then runs two OpenMP threads, which
+       wait on each other's core when the test files share two. Under pytest on 2 cores hd dfrtp_4's converted
+       clock-to-Q took 114 s, and 19 s with one thread; the whole of pytest took 456 s so, against 654 to 704 s in
+       the CI runs before (taskset -c 0,1, 2026-12-21).
+     - serious
+     - Every test deck sets one thread in its .spiceinit, as Lirem's own decks do.
+     - the elapsed time of make test that .ci/run prints
+   * - DR-33
+     - CI at 259453c took 75 min on 2 cores: the sample (both starts of hdll dfrtp_1, 3,146 transients) 21 min and
+       the one-point replay 13 min, over its hour.
+     - serious
+     - CI measures the sample's conditioned start alone, with both criteria because a start's tables share their
+       runs (under pass-fail alone the DC start's recovery came out on another axis); the two starts share no run,
+       and the conditioned start alone gave the committed tables again. The one-point replay checks each
+       constraint 2 ps either side of the library instead of searching it, runs a pulse's narrower pulse only until
+       a state fails it, and passes over the sample's cell, which replay-sample searches.
+     - signoff's [[rebuilt]] on the sample, tests/test_replay.py (the check 1.9 and 2.1 ps off either way),
+       tests/test_pulse.py (the narrower pulse in either order of the states)
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

@@ -113,7 +113,7 @@ def stage_replay(arguments):
     try:
         misses = replay.run(arguments.kits, arguments.corners, arguments.cells, criteria_of(arguments), only=arguments.only,
                             scope=arguments.scope, record=arguments.record, starts=arguments.starts,
-                            binding=arguments.binding)
+                            binding=arguments.binding, passed=arguments.passed)
     except replay.ReplayError as error:
         raise plan.PlanError(f"replay: {error}") from None
     if not arguments.record:
@@ -208,6 +208,8 @@ def main(argv=None):
         command.add_argument("--record", action="store_true")
         # the full replay's points, each run from the start whose fit binds there (CI); make publish runs both
         command.add_argument("--binding", action="store_true")
+        # cells that another replay of the same run covers in full, as KIT/CELL (CI's sample)
+        command.add_argument("--passed", nargs="+", default=[], metavar="KIT/CELL")
         command.add_argument("-v", "--verbose", action="store_true")
     arguments = parser.parse_args(argv)
     try:

@@ -227,7 +227,7 @@ def test_a_transient_with_the_fet_library_equals_one_with_the_whole_library(kit_
     for label, models in (("whole", kit.MODELS), ("fets", kit.fet_models())):
         folder = tmp_path / label
         folder.mkdir()
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         (folder / "deck.sp").write_text(string.Template((CASES / "fet_models_transient.sp").read_text()).substitute(
             title=f"{name} with {label} models", models=models, netlist="../cell.spice", cell=name, nodes=nodes))
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)

@@ -36,7 +36,7 @@ def test_reference_is_the_release_to_q_of_a_second_deck(latch):
     found = reference(bench, simulator, 0.01, 0.01)
     shutil.copy(CASES / "latch_release.sp", folder / "deck.sp")
     (folder / "dlrtp_1.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     release_to_q = float(re.search(r"^delay = (\S+)", done.stdout, re.M)[1]) / 1e-12

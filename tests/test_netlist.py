@@ -130,7 +130,7 @@ def test_every_converted_cell_runs(tmp_path):
         lines.append(f".meas tran q{number} find v(n{number}_q) at=0.15n")
     lines += [".tran 1p 0.2n", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     print(f"{len(cells)} converted cells: {', '.join(cells)}; ngspice exit {done.returncode}")
     assert len(cells) == 5
@@ -196,7 +196,7 @@ def test_converted_hd_cdl_gives_the_spice_clock_to_q(short, tmp_path):
         spice_instance=instance("spice"), converted_instance=instance("converted"), load=f"{load}p",
         first="fall" if preset else "rise", second="rise" if preset else "fall")
     (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0 and done.stderr == "", done.stderr
     found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", done.stdout, re.M)}

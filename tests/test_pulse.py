@@ -392,12 +392,16 @@ def both_starts(shifts):
 def test_one_point_replay_of_a_pulse_width_checks_2_ps_either_side_of_the_library_in_every_state():
     # the widest state 1.9 ps above the library passes at +2 ps; 2.1 ps above fails there; every state more than
     # 2 ps below the library passes at -2 ps, so the library is too wide. Both starts of a state move together,
-    # because the check runs the one whose committed fit binds at its point.
+    # because the check runs the one whose committed fit binds at its point. The state that fails 2 ps narrower
+    # lies first or second in the order of the fits.
     for shifts, expected in (({"CLK low D=1": 1.9, "CLK low D=0": -3.0}, True), ({"CLK low D=1": -3.0, "CLK low D=0": 2.1}, False),
-                             ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False), ({"CLK low D=1": -1.9, "CLK low D=0": -2.5}, True)):
+                             ({"CLK low D=1": -2.1, "CLK low D=0": -2.5}, False), ({"CLK low D=1": -1.9, "CLK low D=0": -2.5}, True),
+                             ({"CLK low D=1": -2.5, "CLK low D=0": -1.9}, True)):
         entries = replay_of(both_starts(shifts), scope="one")
         print(shifts, [(entry["wider"], entry["narrower"]) for entry in entries])
         assert len(entries) == 1 and entries[0]["pass"] is expected
-        # one start a state, the one that binds
+        # one start a state, the one that binds; the narrower pulse only until a state fails it
         run = sorted(name.removesuffix(" conditioned") for name in entries[0]["wider"])
-        assert run == sorted(shifts) and set(entries[0]["wider"]) == set(entries[0]["narrower"])
+        narrower = list(entries[0]["narrower"].values())
+        assert run == sorted(shifts) and set(entries[0]["narrower"]) <= set(entries[0]["wider"]) and narrower
+        assert False not in narrower[:-1]

@@ -253,3 +253,64 @@ def test_binding_runs_each_point_from_the_start_whose_fit_binds(tmp_path, arc, b
         else:
             assert sorted(ran) == sorted((start, point) for start in plan.STARTS for point in points)
         assert all(entry["pass"] and abs(entry["error_ps"]) < 1e-9 for entry in found)
+
+
+def boundary_search(shifts, ran):
+    """Stands in for the direct runs of a check: a release stores while its skew lies below a boundary that sits
+    its shift (ps of the constraint) off the library's reading, and each request is settled as the search does."""
+
+    def measure_points(job, header, cell, netlist_file, ports, points, folder, seeds=None, checks=(), **options):
+        found = []
+        for number, point in enumerate(points):
+            centre, half = seeds[number]
+            boundary = centre - shifts.get(number, 0.0) * (1 if job.arc == "recovery" else -1)
+
+            def simulate(skew):
+                ran.append(skew)
+                stores = skew < boundary
+                return search.Run(skew, 1.0 if stores else 0.0, 1.0 if stores else 0.0, 150.0 if stores else -1.0)
+
+            request = search.Request(constraint.verdict_of(job), "check" if number in checks else "search", centre, half)
+            search.settle([request], [], simulate, lambda: None, constraint.LIMITS)
+            found.append(request)
+        return found
+
+    return measure_points
+
+
+@pytest.mark.parametrize("arc", ["recovery", "removal"])
+@pytest.mark.parametrize("shift, holds", [(1.9, True), (-1.9, True), (2.1, False), (-2.1, False)])
+def test_one_point_check_holds_the_library_within_2_ps_either_way(tmp_path, arc, shift, holds):
+    """The direct boundary lies shift ps of the constraint from the library's reading: CI's one-point check must
+    pass it within 2 ps on either side and fail it past, in a few runs and with no figure."""
+    committed()
+    ran = []
+    found = replay.replay_constraint("hd", "tt", CHOSEN, CELL, arc, tmp_path, scope="one",
+                                     measure_points=boundary_search({0: shift}, ran), make_start=lambda *arguments: None)
+    (entry,) = found
+    print(f"{arc} shifted {shift:+.1f} ps: {'holds' if entry['pass'] else 'misses'} in {len(ran)} runs from the "
+          f"{entry['variant']} start")
+    assert entry["class"] == "constraint check" and entry["pass"] is holds and "error_ps" not in entry
+    assert len(ran) <= 4
+    # the search at the same point gives the figure that the check stands for
+    searched = replay.replay_constraint("hd", "tt", CHOSEN, CELL, arc, tmp_path / "search", binding=True,
+                                        measure_points=boundary_search({number: shift for number in range(4)}, []),
+                                        make_start=lambda *arguments: None)
+    assert all(abs(abs(other["error_ps"]) - abs(shift)) < 0.1 for other in searched)
+
+
+def test_one_point_check_that_returns_a_search_fails(tmp_path):
+    committed()
+    with pytest.raises(replay.ReplayError, match="a check was asked for"):
+        replay.replay_constraint("hd", "tt", CHOSEN, CELL, "recovery", tmp_path, scope="one",
+                                 measure_points=fake_search({}, []), make_start=lambda *arguments: None)
+
+
+def test_a_cell_covered_by_another_replay_is_passed_over_and_an_unknown_one_fails(capsys):
+    committed()
+    with pytest.raises(replay.ReplayError, match="nothing was selected"):
+        replay.run(["hdll"], ["tt"], ["dfrtp_1"], [CHOSEN], scope="one", passed=["hdll/dfrtp_1"])
+    assert "replay passed over: hdll tt sky130_fd_sc_hdll__dfrtp_1" in capsys.readouterr().out
+    for name in ("hdll/dfrtp_4", "nokit/dfrtp_1", "hdll"):
+        with pytest.raises(replay.ReplayError, match="not a cell of this replay's selection"):
+            replay.run(["hdll"], ["tt"], ["dfrtp_1"], [CHOSEN], scope="one", passed=[name])

@@ -160,7 +160,9 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
 
     # direct search of every variant (both starts, a scan flop's at each SCE level), each seeded at its own fit and
     # conditioned on the direct netlist as its measurement states; the largest is the direct value. With binding,
-    # and in the one-point scope, a point runs only the variant whose fit binds there.
+    # and in the one-point scope, a point runs only the variant whose fit binds there. The one-point scope checks
+    # instead of searching: the binding variant must pass CONSTRAINT_BOUND_PS more relaxed than the library and fail
+    # as much tighter, which is the search's verdict without its figure.
     path, ports, text = direct_netlist(kit_name, cell_name, folder)
     from ..liberty import writer
     measured = json.loads(plan.measured_path(library_path).read_text())[cell_name]["constraints"][arc]
@@ -182,21 +184,39 @@ def replay_constraint(kit_name, corner, chosen, cell_name, arc, folder, gate=Non
         job = plan.Job(kit_name, corner, cell_name, arc, chosen, variant)
         searched = [points[number] for number in numbers]
         seeded = [stated[number] + fitted[variant](*points[number]) - best[number] for number in numbers]
-        seeds = {k: (-value if arc == "recovery" else value, constraint.SEED_HALF_PS) for k, value in enumerate(seeded)}
+        half = CONSTRAINT_BOUND_PS if scope == "one" else constraint.SEED_HALF_PS
+        seeds = {k: (-value if arc == "recovery" else value, half) for k, value in enumerate(seeded)}
+        checks = range(len(searched)) if scope == "one" else ()
         name = arc + (f"_step{step_ps:g}" if step_ps else "") + f"_{variant}"
         initial = (make_start or start_of)(header, cell, path, text, ports, variant, parts[variant]["summary"],
                                            conditioning_folder(folder, cell_name, f"constraint-{variant}"), gate)
         requests = (measure_points or constraint.search_points)(
-            job, header, cell, str(path), ports, searched, Path(folder) / name, seeds=seeds,
+            job, header, cell, str(path), ports, searched, Path(folder) / name, seeds=seeds, checks=checks,
             limits={"step_ps": step_ps} if step_ps else None, gate=gate, initial=initial)
         if len(requests) != len(searched) or any(request.outcome is None for request in requests):
             raise ReplayError(f"{label}: the direct search returned {len(requests)} results for {len(searched)} points")
+        if scope == "one":
+            if any(request.mode != "check" or len(request.outcome) != 1 for request in requests):
+                raise ReplayError(f"{label}: the direct check returned a search where a check was asked for")
+            values[variant] = {number: request.outcome[0] for number, request in zip(numbers, requests)}
+            continue
         values[variant] = {number: constraint.value_of(job, header, request) * unit for number, request in zip(numbers, requests)}
         for number in numbers:
             point = points[number]
             print(f"replay {label} {variant} at ({point[0]:.5g}, {point[1]:.5g}): direct {values[variant][number]:.3f} ps", flush=True)
 
     found = []
+    if scope == "one":
+        for number, (point, library) in enumerate(zip(points, stated)):
+            (variant, holds), = [(variant, value[number]) for variant, value in values.items() if number in value]
+            verdict = "ok" if holds else "miss"
+            print(f"replay {verdict}: {label} at ({point[0]:.5g}, {point[1]:.5g}): library {library:.3f} ps, {variant} "
+                  f"binding; {'' if holds else 'not both: '}passes {CONSTRAINT_BOUND_PS:g} ps more relaxed and fails "
+                  f"{CONSTRAINT_BOUND_PS:g} ps tighter", flush=True)
+            found.append({"label": label, "kit": kit_name, "corner": corner, "criterion": chosen.name, "cell": cell_name,
+                          "class": "constraint check", "table": timing_type, "point": point, "library_ps": library,
+                          "bound_ps": CONSTRAINT_BOUND_PS, "pass": holds, "variant": variant})
+        return found
     for number, (point, library) in enumerate(zip(points, stated)):
         levels = {variant: value[number] for variant, value in values.items() if number in value}
         if not levels:
@@ -574,8 +594,10 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
                 stated=None, make_start=None):
     """CI's one-point replay of a pulse-width table: the library's width holds within PULSE_BOUND_PS when every state
     passes a pulse that much wider and some state fails one that much narrower, which is the search's verdict on the
-    largest of the states without its figure. Each pulse is run from the start whose fit binds at the point, two
-    runs a state and criterion, and a reference under pushout from the DC start."""
+    largest of the states without its figure. Each pulse is run from the start whose fit binds at the point: the
+    wider pulse in every state and criterion, the narrower one in the states of widest fit first until one fails it,
+    and a reference under pushout from the DC start."""
+    from ..liberty import axis
     from ..measure import pulse
     from ..measure.search import SearchError
 
@@ -585,7 +607,14 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
     narrower = {name: {} for name in widths}
     every = pulse.states(role)[(pin, high)]
     binding = binding_states(judged, every, point)
-    for number, state in enumerate(every):
+
+    # the widest fit first, so that the narrower pulse of a criterion runs only until one state fails it
+    def fitted(state, curves):
+        return float(axis.curve(curves[state.name][1], curves[state.name][2])([point])[0])
+
+    order = sorted(range(len(every)), key=lambda number: -max(fitted(every[number], curves) for *_, curves in judged))
+    for number in order:
+        state = every[number]
         if state not in binding:
             continue
         prefix = check_prefix(folder, record_key, number)
@@ -603,6 +632,8 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
                     reference = twin.reference(sessions[-1], point, gate)
                 fraction = chosen.fraction if chosen.kind == "pushout" else None
                 for found, width in ((wider, widths[chosen.name] + PULSE_BOUND_PS), (narrower, widths[chosen.name] - PULSE_BOUND_PS)):
+                    if found is narrower and not all(narrower[chosen.name].values()):
+                        continue
                     run = bench.run(sessions[0], point, width, gate)
                     found[chosen.name][state.name] = pulse.passes(state, run, fraction, reference) if fraction else pulse.passes(state, run)
             for started in sessions:
@@ -619,7 +650,8 @@ def check_pulse(header, cell, role, pin, high, judged, point, path, text, ports,
               f"start; +{PULSE_BOUND_PS:g} ps passes in "
               + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in wider[chosen.name].items())
               + f"; -{PULSE_BOUND_PS:g} ps passes in "
-              + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in narrower[chosen.name].items()), flush=True)
+              + ", ".join(f"{state} {'yes' if passed else 'no'}" for state, passed in narrower[chosen.name].items())
+              + "".join(f", {state.name} not run" for state in binding if state.name not in narrower[chosen.name]), flush=True)
         entries.append({"label": label, "kit": label.split()[0], "corner": label.split()[1], "criterion": chosen.name,
                         "cell": label.split()[3], "class": "pulse check", "table": record_key, "point": [point],
                         "library_ps": widths[chosen.name], "bound_ps": PULSE_BOUND_PS, "pass": holds,
@@ -655,12 +687,13 @@ def worst(results):
 
 
 def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", record=False, starts=plan.STARTS,
-        binding=False):
+        binding=False, passed=()):
     """Replay the committed libraries of the selection: scope full draws POINTS_PER_TABLE points a table and runs
     the step check, scope one a single point in the last interval of both axes; only picks recovery, removal or
     step, and starts the constraint variants searched (of those, scope one runs the one that binds). binding runs
     the full scope's points from the start that binds at each, as CI does; make publish searches both. With record,
-    each library's figures are written beside it and the misses returned, not raised."""
+    each library's figures are written beside it and the misses returned, not raised. passed names the cells
+    (KIT/CELL) that another replay of the same run covers in full, which this one leaves out and says so."""
     from concurrent.futures import ThreadPoolExecutor
 
     from .. import measure
@@ -677,11 +710,20 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
     unknown = only - {"recovery", "removal", "step", "pulse"}
     if unknown:
         raise ReplayError(f"unknown arcs to replay: {', '.join(sorted(unknown))}")
+    skipped = set()
+    for name in passed:
+        kit_name, _, short = name.partition("/")
+        if kit_name not in kits or short not in plan.cells_in(kit_name, cells):
+            raise ReplayError(f"{name} is not a cell of this replay's selection, so it cannot be passed over")
+        skipped.add((kit_name, short))
     tasks = []
     for kit_name in kits:
         for corner in corners:
             for short in plan.cells_in(kit_name, cells):
                 cell_name = plan.full_name(kit_name, short)
+                if (kit_name, short) in skipped:
+                    print(f"replay passed over: {kit_name} {corner} {cell_name}, which another replay of this run covers in full")
+                    continue
                 if "pulse" in only:
                     from ..measure import pulse
                     role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name)))

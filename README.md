@@ -291,7 +291,7 @@ The libraries carry no setup or hold of D yet.
 | `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
-| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, and every committed constraint table at one slew pair in the last interval of both axes, 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), measured directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is searched from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. Every pulse-width table is checked at one transition in its last interval instead of searched: every state, from the start that binds it there, must pass a pulse 2 ps wider than the library's width and some state must fail one 2 ps narrower, which is the verdict of the search on the largest state, with two runs a state and criterion and the pushout reference |
+| `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
@@ -302,12 +302,18 @@ signoff/lirem.toml. Lirem does not repeat those checks. What signoff does not ju
 accuracy in particular, is the replay's to prove, and the testbench of tests/test_bench.py checks the replay's own
 deck from outside.
 
-CI measures hdll dfrtp_1's constraint, delay and capacitance tables under both criteria afresh (`make sample`),
-because a cell's constraint tables share their runs and the committed ones were measured together, merges it with
-its pulse widths and hdll's other cells modelled from their committed measurements, and models every committed
-library again from the measurements committed beside it (`make remodel`). signoff's [[rebuilt]] holds the committed
-libraries to both. CI does not measure pulse widths again: the replay searches the sample's at three transitions a
-table and checks every committed one at one transition, in every state, each from the start that binds there.
+CI measures hdll dfrtp_1's constraint tables from the conditioned start under both criteria afresh, with its delay
+and capacitance tables (`make sample`), merges them with the cell's DC start, its pulse widths and hdll's other cells
+modelled from their committed measurements, and models every committed library again from the measurements
+committed beside it (`make remodel`). Both criteria are measured, because a start's constraint tables share their
+runs: measured under pass-fail alone, the DC start's recovery took 633 transients instead of 650, and the sample's
+written recovery came out on another axis (index_2 0.02744 against the committed 0.02776 ns, development run of
+2026-12-21). The two starts share no run, and the conditioned start alone gave the committed tables again (1,539
+transients, signoff's [[rebuilt]] found no entry that differs, development run of 2026-12-21). The DC start's
+search still runs in CI, in the tests and in the planted netlist fault's build, which measures hd dfrtp_1's removal
+from it. signoff's [[rebuilt]] holds the committed libraries to both. CI does not measure pulse widths again: the replay
+searches the sample's at three transitions a table and checks every committed one at one transition, in every
+state, each from the start that binds there.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
 them before the libraries are committed. CI itself does not fit its hour yet: at commit 259453c it took 75 min 11 s
 on 2 cores (signoff/pending, ci:time:2cores gives each stage). `make publish` replays every table of the published libraries at four

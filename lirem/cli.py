@@ -129,9 +129,10 @@ def stage_replay(arguments):
 
 
 def stage_omitted(arguments):
-    from .prove import omitted
+    from .prove import kitarcs, omitted
     try:
         omitted.check()
+        kitarcs.check()
     except omitted.OmittedError as error:
         raise plan.PlanError(str(error)) from None
 

@@ -38,6 +38,20 @@ def test_latch_schedule_opens_onto_both_levels_and_passes_data_both_ways():
     assert [output for pin, name, output in measured if name == "async"] == [0, 0, 0]
     assert [timing.timing_type for timing in delay.arcs(role)] == ["rising_edge", "combinational", "clear"]
 
+    # the open latch's release with D = 1 makes Q rise: the clear arc's rising tables, as the kit's
+    (release,) = [index for index, event in enumerate(events) if event.measured == "async_release"]
+    assert (events[release].pin, events[release].level, events[release].output) == ("RESET_B", 1, 1)
+    before = delay.levels(role, data)
+    for event in events[:release]:
+        before[event.pin] = event.level
+    print(f"before the release: {before}")
+    assert before["GATE"] == 1 and before["D"] == 1 and before["RESET_B"] == 0
+    clear = delay.arcs(role)[2]
+    assert clear.timing_sense == "positive_unate" and clear.tables == {
+        "cell_fall": "async_delay", "fall_transition": "async_transition",
+        "cell_rise": "async_release_delay", "rise_transition": "async_release_transition"}
+    assert "async_release" in delay.figures(role)
+
 
 def test_step_rule():
     assert delay.step_ps(16.7, 0.0005) == 1.0

@@ -50,8 +50,10 @@ def arcs(role):
     sense = "positive_unate" if role.action == "clear" else "negative_unate"
     asynchronous = Timing(role.async_pin, role.action, sense, {f"cell_{forced}": "async_delay", f"{forced}_transition": "async_transition"})
     if role.storage == "latch":
-        # The latch opens on the edge opposite its closing one.
+        # The latch opens on the edge opposite its closing one, and the open latch follows D again as the
+        # asynchronous pin releases.
         opening = "rising_edge" if role.clock_edge == "fall" else "falling_edge"
+        asynchronous.tables.update({f"cell_{stored}": "async_release_delay", f"{stored}_transition": "async_release_transition"})
         return [Timing(role.clock, opening, "non_unate", {f"cell_{stored}": "gate_stored_delay", f"{stored}_transition": "gate_stored_transition",
                                                            f"cell_{forced}": "gate_forced_delay", f"{forced}_transition": "gate_forced_transition"}),
                 Timing("D", "combinational", "positive_unate", {"cell_rise": "data_rise_delay", "rise_transition": "data_rise_transition",
@@ -208,10 +210,13 @@ def latch_schedule(role):
     d(forced, "data_fall" if stored == 1 else "data_rise")
     d(stored, "data_rise" if stored == 1 else "data_fall")
 
-    # asynchronous assertion, the latch open (data stored) and closed (either data)
+    # asynchronous assertion, the latch open (data stored) and closed (either data); the release of the open latch
+    # with the data stored moves the output back to it
     for open_gate, level in ((1, stored), (0, stored), (0, forced)):
         hold(open_gate, level)
         asynchronous(True, "async")
+        if open_gate:
+            asynchronous(False, "async_release")
 
     # enable opening onto the forced level
     hold(0, forced)

@@ -23,6 +23,9 @@ def arcs_of(role):
     # clock to Q, for a latch GATE opening to Q
     found.append(("clock_to_q", role.output, role.clock, delay.arcs(role)[0].timing_type, f"cell_{stored_edge}"))
     found.append((role.action, role.output, role.async_pin, role.action, f"cell_{forced_edge}"))
+    # the open latch's output back to the stored data as the asynchronous pin releases
+    if role.storage == "latch":
+        found.append((f"{role.action}_release", role.output, role.async_pin, role.action, f"cell_{stored_edge}"))
     return found
 
 
@@ -57,7 +60,7 @@ def rows_of(kit_name, corner, cell_name, chosen, delays=True):
 
 
 PULSES = ("mpw_clock_high", "mpw_clock_low", "mpw_async")
-NAMES = ("recovery", "removal", "clock_to_q", "clear", "preset") + PULSES
+NAMES = ("recovery", "removal", "clock_to_q", "clear", "preset", "clear_release") + PULSES
 
 
 def pulse_rows(kit_name, cell_name, cell, role, chosen, tables, unit):

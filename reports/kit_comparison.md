@@ -1,6 +1,6 @@
 # Own tables against the kit's
 
-Written by `make compare` at commit b718fe5 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+Written by `make compare` at commit 329bc9c from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
 
 The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -19,6 +19,7 @@ The pulse widths (mpw) are read at the kit's index of the pin's transition: the 
 | clock to q | any | 294 | -130.7 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 9, -200: 21, -180: 15, -160: 48, -140: 56, -120: 28, -100: 26, -80: 25, -60: 3, -40: 8, -20: 3, +0: 6, +20: 2, +40: 2, +60: 2, +80: 5, +100: 2, +120: 4, +140: 1, +180: 2, +200: 3 |
 | clear | any | 245 | -63.5 | -168.0 | -180: 2, -160: 2, -140: 16, -120: 28, -100: 23, -80: 70, -60: 75, -40: 29 |
 | preset | any | 49 | -92.5 | -144.2 | -160: 4, -140: 1, -120: 6, -100: 24, -80: 3, -60: 4, -40: 1, -20: 1, +0: 5 |
+| clear release | any | 49 | -20.0 | +100.1 | -60: 5, -40: 19, -20: 12, +0: 2, +20: 4, +60: 2, +80: 4, +100: 1 |
 | mpw clock high | passfail | 18 | -679.7 | -2431.0 | -2440: 1, -2380: 4, -2320: 1, -720: 1, -700: 1, -680: 3, -640: 1, -160: 1, -120: 1, -100: 2, -80: 1, -60: 1 |
 | mpw clock high | pushout10 | 18 | -662.6 | -2374.5 | -2380: 2, -2320: 3, -2260: 1, -700: 1, -680: 3, -660: 1, -620: 1, -140: 1, -100: 1, -80: 3, -60: 1 |
 | mpw clock low | passfail | 15 | -483.4 | -1842.4 | -1860: 2, -1840: 3, -500: 5, -140: 1, -100: 4 |
@@ -194,6 +195,7 @@ How far the conditioned start moved each written table from the DC start alone, 
 | clock to q | any | 245 | -129.9 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 10, -180: 22, -160: 42, -140: 42, -120: 33, -100: 19, -80: 22, -60: 8, -40: 10, -20: 1, +0: 4, +20: 2, +40: 1, +60: 5, +80: 3, +100: 2 |
 | clear | any | 196 | -60.9 | -123.4 | -140: 1, -120: 11, -100: 27, -80: 65, -60: 64, -40: 28 |
 | preset | any | 49 | -29.7 | -57.2 | -60: 5, -40: 31, -20: 6, +0: 1, +20: 6 |
+| clear release | any | 49 | -18.0 | +67.2 | -60: 3, -40: 16, -20: 17, +0: 6, +40: 3, +60: 4 |
 | mpw clock high | passfail | 15 | -481.2 | -1781.4 | -1800: 1, -1760: 2, -1740: 1, -1680: 1, -800: 1, -520: 1, -500: 1, -480: 1, -440: 1, -60: 2, -40: 1, +20: 1, +60: 1 |
 | mpw clock high | pushout10 | 15 | -463.1 | -1718.2 | -1720: 1, -1700: 2, -1680: 1, -1640: 1, -780: 1, -500: 1, -480: 1, -460: 1, -420: 1, -60: 1, -40: 2, +40: 1, +100: 1 |
 | mpw clock low | passfail | 12 | -273.4 | -1207.0 | -1220: 1, -1200: 3, -300: 1, -280: 3, -140: 1, -120: 1, -100: 2 |

@@ -267,7 +267,7 @@ One library is written for each kit, corner and criterion, with every cell that 
 | dfrtp_1, dfrtp_4 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK on the refined grid; CLK to Q (rising_edge, non_unate) and RESET_B to Q (clear, positive_unate) delay and transition on the kit's 7 x 7 grid; capacitance of CLK, D and RESET_B; min_pulse_width of CLK (high and low) and RESET_B (low) |
 | dfstp_2 | hd, hdll | recovery_rising and removal_rising of SET_B against CLK; CLK to Q (rising_edge) and SET_B to Q (preset, negative_unate); capacitance of CLK, D and SET_B; min_pulse_width of CLK (high and low) and SET_B (low) |
 | dfrtn_1 | hd | recovery_falling and removal_falling of RESET_B against CLK_N; CLK_N to Q (falling_edge) and RESET_B to Q (clear); capacitance of CLK_N, D and RESET_B; min_pulse_width of CLK_N (high and low) and RESET_B (low) |
-| dlrtp_1 | hd, hdll | recovery_falling and removal_falling of RESET_B against the closing edge of GATE; GATE to Q (rising_edge, non_unate), D to Q (combinational, positive_unate) and RESET_B to Q (clear); capacitance of D, GATE and RESET_B; min_pulse_width of GATE (high) and RESET_B (low) |
+| dlrtp_1 | hd, hdll | recovery_falling and removal_falling of RESET_B against the closing edge of GATE; GATE to Q (rising_edge, non_unate), D to Q (combinational, positive_unate) and RESET_B to Q (clear: Q falling as RESET_B asserts, and Q rising as it releases with GATE open and D = 1); capacitance of D, GATE and RESET_B; min_pulse_width of GATE (high) and RESET_B (low) |
 | sdfrtp_1 | hd, hdll | recovery_rising and removal_rising of RESET_B against CLK, the larger of SCE = 0 and SCE = 1 at every point; CLK to Q (rising_edge) and RESET_B to Q (clear); capacitance of CLK, D, RESET_B, SCD and SCE; min_pulse_width of CLK (high and low, storing through D and through SCD) and RESET_B (low) |
 
 The data input carries the value opposite the forced state: D = 1 for the clear cells, D = 0 for dfstp_2. The
@@ -280,7 +280,9 @@ is the slower of storing through D and through SCD. The asynchronous arc's table
 the clock and the data inputs (for the latch, of GATE open and closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
 edge at its closing, so its pushout delay runs from the release to Q, and its reference is that delay with the
 release 5 ns before GATE closes, taken with the point's own release ramp, because a slow release lengthens it.
-The libraries carry no setup or hold of D yet.
+The libraries carry no setup or hold of D, SCD or SCE yet: `make omitted` compares each written cell's arcs with the
+kit's cell by pin, related pin, timing type, sense and table, and every kit arc not written stands in
+signoff/pending by name.
 
 ## Proof
 
@@ -290,7 +292,7 @@ The libraries carry no setup or hold of D yet.
 |---|---|
 | `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
-| `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending |
+| `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending; and every timing arc of each written cell equals the kit's by pin, related pin, timing type, sense (a kit's arcs split by `when` taken together) and table, or the difference has its row there, and no such row stands where nothing differs |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist file (hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 

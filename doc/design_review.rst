@@ -444,6 +444,17 @@ signoff/pending.
        a state fails it, and passes over the sample's cell, which replay-sample searches.
      - signoff's [[rebuilt]] on the sample, tests/test_replay.py (the check 1.9 and 2.1 ps off either way),
        tests/test_pulse.py (the narrower pulse in either order of the states)
+   * - DR-34
+     - signoff's liberty check listed "RESET_B rise to Q rise" for hd and hdll dlrtp_1: the kit's clear arc of the
+       latch carries cell_rise and rise_transition, because releasing RESET_B with GATE open and D = 1 makes Q rise,
+       and Lirem's carried only the falling tables, so OpenSTA could not time that path. Nothing in Lirem compared a
+       written cell's arcs with the kit's.
+     - serious
+     - The latch's delay schedule releases RESET_B with GATE open and D = 1 and writes the rising tables in the clear
+       arc. ``make omitted`` compares every written cell's arcs with the kit's cell by pin, related pin, timing type,
+       sense and table, and every kit arc not written (setup and hold of D, SCD and SCE) stands in signoff/pending.
+     - tests/test_delay.py (the release in the latch's schedule), tests/test_kitarcs.py (an arc missing, an arc
+       extra, a sense that differs, a table on either side, a garbled kit cell), signoff's arcs check
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

@@ -441,9 +441,12 @@ signoff/pending.
        runs (under pass-fail alone the DC start's recovery came out on another axis); the two starts share no run,
        and the conditioned start alone gave the committed tables again. The one-point replay checks each
        constraint 2 ps either side of the library instead of searching it, runs a pulse's narrower pulse only until
-       a state fails it, and passes over the sample's cell, which replay-sample searches.
-     - signoff's [[rebuilt]] on the sample, tests/test_replay.py (the check 1.9 and 2.1 ps off either way),
-       tests/test_pulse.py (the narrower pulse in either order of the states)
+       a state fails it, and passes over the sample's cell, which replay-sample searches. Every replay session of an
+       hd cell loaded the kit's whole SPICE file (3.2 s to start, 186 sessions in CI's one-point replay), so the replay
+       copies the cell's lines of that file itself, not through the extraction that the measurement uses.
+     - signoff's [[rebuilt]] on the sample, tests/test_replay.py (the check 1.9 and 2.1 ps off either way, the
+       cell's lines against the whole file value for value), tests/test_pulse.py (the narrower pulse in either order
+       of the states)
    * - DR-34
      - signoff's liberty check listed "RESET_B rise to Q rise" for hd and hdll dlrtp_1: the kit's clear arc of the
        latch carries cell_rise and rise_transition, because releasing RESET_B with GATE open and D = 1 makes Q rise,

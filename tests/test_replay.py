@@ -314,3 +314,41 @@ def test_a_cell_covered_by_another_replay_is_passed_over_and_an_unknown_one_fail
     for name in ("hdll/dfrtp_4", "nokit/dfrtp_1", "hdll"):
         with pytest.raises(replay.ReplayError, match="not a cell of this replay's selection"):
             replay.run(["hdll"], ["tt"], ["dfrtp_1"], [CHOSEN], scope="one", passed=[name])
+
+
+def test_kit_lines_are_the_subcircuit_as_it_stands():
+    text = ("* header\n.subckt sky130_fd_sc_hd__dfrtp_10 A Y\nX1 A Y\n.ends\n"
+            ".subckt sky130_fd_sc_hd__dfrtp_1 CLK D\nX1 CLK D n1 n2\n+ l=0.15 w=0.42\n.ends\n")
+    found = replay.kit_lines(text, "sky130_fd_sc_hd__dfrtp_1", "kit.spice")
+    print(found)
+    assert found == ".subckt sky130_fd_sc_hd__dfrtp_1 CLK D\nX1 CLK D n1 n2\n+ l=0.15 w=0.42\n.ends\n"
+    for garbled, problem in ((text.replace(".subckt sky130_fd_sc_hd__dfrtp_1 ", ".subckt sky130_fd_sc_hd__nocell "), "0 subcircuits"),
+                             (text + ".subckt sky130_fd_sc_hd__dfrtp_1 CLK D\n.ends\n", "2 subcircuits"),
+                             (text[:text.rindex(".ends")], "no .ends"),
+                             (text.replace("+ l=0.15 w=0.42\n.ends\n", "+ l=0.15 w=0.42\n.subckt other\n.ends\n"), "no .ends")):
+        with pytest.raises(replay.ReplayError, match=problem):
+            replay.kit_lines(garbled, "sky130_fd_sc_hd__dfrtp_1", "kit.spice")
+
+
+def test_the_cell_lines_run_as_the_whole_kit_file_does(tmp_path):
+    """The replay's copy of hd dfrtp_1's lines and the kit's whole SPICE file give the same transient, value for
+    value, and neither goes through lirem/netlist.py's extraction."""
+    import string
+    import subprocess
+    from lirem import netlist
+
+    path, _, text = replay.direct_netlist("hd", CELL, tmp_path / "copy")
+    assert text.split("\n", 1)[1] == replay.kit_lines(kit.read_text(kit.netlist_source("hd")), CELL, "kit")
+    nodes = " ".join(f"v(x1.{node})" for node in netlist.internal_nodes(netlist.subckt_lines(text, CELL)))
+    found = {}
+    for label, source in (("whole", kit.netlist_source("hd")), ("lines", path)):
+        folder = tmp_path / label
+        folder.mkdir()
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (folder / "deck.sp").write_text(string.Template((Path("tests/cases") / "fet_models_transient.sp").read_text()).substitute(
+            title=f"{CELL} from {label}", models=kit.fet_models(), netlist=source, cell=CELL, nodes=nodes))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0 and not done.stderr.strip(), done.stdout[-2000:] + done.stderr
+        found[label] = (folder / "values.dat").read_text()
+    print(f"{len(found['whole'].splitlines()) - 1} time points of Q and {len(nodes.split())} internal nodes")
+    assert len(found["whole"].splitlines()) > 1000 and found["lines"] == found["whole"]

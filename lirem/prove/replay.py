@@ -5,6 +5,7 @@ import json
 import math
 import os
 import random
+import re
 import threading
 from pathlib import Path
 
@@ -93,20 +94,37 @@ def draw_last(seed, first, second, blocked_first, blocked_second):
 
 # Direct runs
 
+def kit_lines(text, cell_name, source):
+    """The lines of one subcircuit of the kit's SPICE file as they stand, from its .subckt line to its .ends, read
+    here and not by lirem/netlist.py, whose extraction the replay is there to judge."""
+    lines = text.splitlines()
+    heads = [number for number, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell_name)}(\s|$)", line, re.I)]
+    if len(heads) != 1:
+        raise ReplayError(f"{source}: {len(heads)} subcircuits named {cell_name}, where one was expected")
+    for number in range(heads[0] + 1, len(lines)):
+        if re.match(r"\.ends\b", lines[number], re.I):
+            return "\n".join(lines[heads[0]:number + 1]) + "\n"
+        if re.match(r"\.subckt\b", lines[number], re.I):
+            break
+    raise ReplayError(f"{source}: the subcircuit {cell_name} has no .ends of its own")
+
+
 def direct_netlist(kit_name, cell_name, folder):
-    """(path, ports, text) of the kit's own netlist file: hd's SPICE as it ships, hdll's CDL through the converter.
-    The replays of a cell's tables run at once and share the converted file, so it is written under a name of the
-    thread's own and renamed, and a reader never meets it half written."""
+    """(path, ports, text) of the kit's own netlist: the cell's lines of hd's SPICE as it ships, which load in a
+    fraction of the whole file's 2 s, and hdll's CDL through the converter. The replays of a cell's tables run at once
+    and share the file, so it is written under a name of the thread's own and renamed, and a reader never meets it
+    half written."""
     if kit_name == "hd":
-        path = kit.netlist_source("hd")
-        text = kit.read_text(path)
+        source = kit.netlist_source("hd")
+        text = f"* {cell_name}: its lines of {source} as the kit ships them, copied by the replay\n" + kit_lines(
+            kit.read_text(source), cell_name, source)
     else:
         text = netlist.cell_netlist("hdll", cell_name)
-        path = Path(folder) / "cell.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(f"cell.spice.{threading.get_ident()}")
-        temporary.write_text(text)
-        os.replace(temporary, path)
+    path = Path(folder) / "cell.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f"cell.spice.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
     return Path(path).resolve(), netlist.ports(netlist.subckt_lines(text, cell_name)), text
 
 

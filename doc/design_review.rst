@@ -446,7 +446,7 @@ signoff/pending.
        copies the cell's lines of that file itself, not through the extraction that the measurement uses.
      - signoff's [[rebuilt]] on the sample, tests/test_replay.py (the check 1.9 and 2.1 ps off either way, the
        cell's lines against the whole file value for value), tests/test_pulse.py (the narrower pulse in either order
-       of the states)
+       of the states); CI at 1c9d6b4 took 55 min 10 s on 2 cores
    * - DR-34
      - signoff's liberty check listed "RESET_B rise to Q rise" for hd and hdll dlrtp_1: the kit's clear arc of the
        latch carries cell_rise and rise_transition, because releasing RESET_B with GATE open and D = 1 makes Q rise,

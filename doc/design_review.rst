@@ -458,6 +458,21 @@ signoff/pending.
        sense and table, and every kit arc not written (setup and hold of D, SCD and SCE) stands in signoff/pending.
      - tests/test_delay.py (the release in the latch's schedule), tests/test_kitarcs.py (an arc missing, an arc
        extra, a sense that differs, a table on either side, a garbled kit cell), signoff's arcs check
+   * - DR-35
+     - hd and hdll dfrtp_4 carried no min_pulse_width on RESET_B. The refinement of its state with CLK high missed
+       with the measured axis full, because that state's width rises and falls with the transition (DR-26), and a
+       state that missed left the whole table out; yet that state lies 46 ps or more below the state with CLK low
+       under pass-fail (10.5 ps or more under pushout, at 0.31 ns in hd), and the written width is the largest of
+       the states. hd's CLK-low state missed by 0.8 ps at 0.44 ns with 12 measured points, where its pushout width
+       bends as the pulse stops reaching the rail.
+     - serious
+     - A state whose refinement misses with its axis full is set aside where the linear reading of the width
+       written from the states that agree lies above its searched width by more than its worst midpoint miss under
+       that criterion at every transition that it was searched at; otherwise the table stays out. The measured axis
+       holds up to 14 points. No step locator is built: the largest state of dfrtp_4's RESET_B pulse has no step.
+     - tests/test_pulse.py (set aside in either order of the states, a margin 0.1 ps either side of the worst miss,
+       every state missed, no midpoint searched, a round that names a transition with no row), ``make publish``
+       (the full replay of the tables, every state searched at unseen transitions)
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

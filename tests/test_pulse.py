@@ -2,6 +2,7 @@
 of the states"""
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -230,11 +231,84 @@ def test_the_written_width_is_the_largest_state_at_every_transition_in_either_or
     assert record["written_error_ps"] <= 0.6 and set(record["states"]) == {"one", "two"}
 
 
-def test_a_state_that_misses_leaves_the_table_out_and_is_named():
-    found = curves([100.0, 120.0, 200.0, 400.0], [130.0, 140.0, 190.0, 380.0], ("one", "two"))
-    found[1] = found[1][:3] + ("misses",) + found[1][4:5] + ([{"worst_miss_ps": 1.4}],)
-    table, record = writer.pulse_model(found, 1e-9)
-    assert table is None and record["left_out"].startswith("two:") and "1.4 ps" in record["left_out"]
+AXIS = [0.01, 0.1, 0.5, 1.5]
+
+
+def missing_state(name, values, miss, shift=0.0):
+    """A state whose refinement missed: its fit through AXIS, and its width searched at the midpoint of the first
+    interval miss ps above that fit, every width shift ps higher."""
+    middle = float(f"{math.sqrt(AXIS[0] * AXIS[1]):.9g}")
+    raised = [value + shift for value in values]
+    searched = {x: (value, value - 0.05) for x, value in zip(AXIS, raised)}
+    on_fit = float(axis.curve(AXIS, raised)([middle])[0])
+    searched[middle] = (on_fit + miss, on_fit + miss - 0.05)
+    return writer.Curve(name, AXIS, raised, "misses", [0.01, 0.5, 1.5], [{"axis": AXIS}], searched)
+
+
+def agreeing_state(name, values):
+    return writer.Curve(name, AXIS, values, "agrees", [0.01, 0.5, 1.5], [{"axis": AXIS}],
+                        {x: (value, value - 0.05) for x, value in zip(AXIS, values)})
+
+
+WIDE = [100.0, 120.0, 200.0, 400.0]
+NARROW = [60.0, 75.0, 150.0, 330.0]
+
+
+def test_the_worst_miss_is_the_searched_midpoint_against_the_fit_through_its_round():
+    assert writer.worst_miss(missing_state("two", NARROW, 7.5)) == pytest.approx(7.5, abs=1e-6)
+    assert writer.worst_miss(agreeing_state("one", WIDE)) is None
+
+
+def test_a_round_that_names_a_transition_with_no_row_fails():
+    curve = missing_state("two", NARROW, 7.5)._replace(rounds=[{"axis": AXIS + [0.7]}])
+    with pytest.raises(plan.PlanError, match="0.7 ns"):
+        writer.pulse_model([agreeing_state("one", WIDE), curve], 1e-9)
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_a_missed_state_well_below_the_written_width_is_set_aside_in_either_order(order):
+    found = {"one": agreeing_state("one", WIDE), "two": missing_state("two", NARROW, 7.5)}
+    table, record = writer.pulse_model([found[name] for name in order], 1e-9)
+    alone, _ = writer.pulse_model([found["one"]], 1e-9)
+    assert table == alone and "left_out" not in record
+    aside = record["set_aside"]["two"]
+    assert aside["worst_miss_ps"] == pytest.approx(7.5, abs=1e-6) and aside["transitions"] == 5
+    assert aside["least_margin_ps"] > 7.5
+
+
+@pytest.mark.parametrize("past, kept", [(0.1, False), (-0.1, True)])
+def test_a_missed_state_is_set_aside_only_while_its_margin_exceeds_its_worst_miss(past, kept):
+    first = missing_state("two", NARROW, 7.5)
+    _, record = writer.pulse_model([agreeing_state("one", WIDE), first], 1e-9)
+    margin = record["set_aside"]["two"]["least_margin_ps"]
+    # raised until the margin is 0.1 ps short of the worst miss, or stays 0.1 ps past it
+    shifted = missing_state("two", NARROW, 7.5, shift=margin - 7.5 + past)
+    table, record = writer.pulse_model([agreeing_state("one", WIDE), shifted], 1e-9)
+    if kept:
+        assert table is not None and record["set_aside"]["two"]["least_margin_ps"] == pytest.approx(7.6, abs=1e-6)
+    else:
+        assert table is None and "set_aside" not in record
+        assert record["left_out"].startswith("two: a midpoint misses its prediction by 7.5 ps at worst")
+        assert "comes within 7.4 ps of the written width" in record["left_out"]
+
+
+def test_a_table_whose_states_all_missed_is_left_out_and_names_each():
+    table, record = writer.pulse_model([missing_state("one", WIDE, 1.4), missing_state("two", NARROW, 7.5)], 1e-9)
+    assert table is None and record["left_out"].startswith("one: a midpoint misses its prediction by 1.4 ps")
+    assert "; two: a midpoint misses its prediction by 7.5 ps" in record["left_out"]
+
+
+def test_a_missed_state_searched_outside_the_written_axis_is_left_out():
+    curve = missing_state("two", NARROW, 7.5)
+    curve = curve._replace(searched={**curve.searched, 1.6: (340.0, 339.95)})
+    table, record = writer.pulse_model([agreeing_state("one", WIDE), curve], 1e-9)
+    assert table is None and record["left_out"].endswith("searched at 1.6 ns, outside the written axis")
+
+
+def test_a_missed_state_with_no_searched_midpoint_is_left_out():
+    curve = missing_state("two", NARROW, 7.5)._replace(rounds=[])
+    table, record = writer.pulse_model([agreeing_state("one", WIDE), curve], 1e-9)
+    assert table is None and record["left_out"] == "two: a midpoint misses its prediction with the measured axis full"
 
 
 def test_largest_needs_a_state():

@@ -3,6 +3,7 @@
 import hashlib
 import json
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -283,45 +284,114 @@ def pulse_key(pin, high):
     return f"min_pulse_width:{pin}:{'rise' if high else 'fall'}_constraint"
 
 
+class Curve(NamedTuple):
+    """One state's widths of a pin's pulse under one criterion: its measured axis and the widths there (ps), the
+    refinement's status, the kit's axis, the rounds of the refinement, and {transition: (passing, failing) ps} at
+    every transition that the state was searched at, its midpoints included."""
+    name: str
+    axis: list
+    values: list
+    status: str
+    kit_axis: list
+    rounds: list
+    searched: dict = None
+
+
 def state_curves(rows, summary, chosen):
-    """{(pin, high): [(state, axis, values in ps, status)]} of one criterion's measured pulse widths."""
+    """{(pin, high): [Curve]} of one criterion's measured pulse widths."""
     found = {}
     for table in summary["tables"]:
         key = (table["pin"], bool(table["high"]))
         for state in table["states"]:
             # result.csv keeps nine significant digits, and so does the axis as read here
             axis = [float(f"{x:.9g}") for x in state["axis"]]
+            searched = {float(row["index_1"]): (float(row["pass_ps"]), float(row["fail_ps"])) for row in rows
+                        if row["state"] == state["state"] and row["criterion"] == chosen.name}
             values = {float(row["index_1"]): float(row["pass_ps"]) for row in rows
                       if row["state"] == state["state"] and row["criterion"] == chosen.name and row["grid"] == "1"}
             missing = [x for x in axis if x not in values]
             if missing:
                 raise plan.PlanError(f"{state['state']}: no {chosen.name} width at {missing[:3]} ns of its axis")
-            found.setdefault(key, []).append((state["state"], axis, [values[x] for x in axis], state["status"],
-                                              state["kit_axis"], state["rounds"]))
+            found.setdefault(key, []).append(Curve(state["state"], axis, [values[x] for x in axis], state["status"],
+                                                   state["kit_axis"], state["rounds"], searched))
     if not found:
         raise plan.PlanError(f"the measured pulse widths hold no table under {chosen.name}")
     return found
 
 
+def worst_miss(curve):
+    """The largest distance (ps) between a width that the refinement searched at a midpoint of its axis and the fit
+    through that axis, over every round, under the curve's own criterion; None where no midpoint was searched."""
+    worst, searched = None, curve.searched or {}
+    for number, record in enumerate(curve.rounds):
+        points = [float(f"{x:.9g}") for x in record["axis"]]
+        missing = [x for x in points if x not in searched]
+        if missing:
+            raise plan.PlanError(f"{curve.name}: round {number + 1} of the refinement names {missing[0]:.6g} ns, which "
+                                 "no row holds")
+        fitted = axis.curve(points, [searched[x][0] for x in points])
+        for low, high in zip(points, points[1:]):
+            middle = float(f"{grids.midpoint(low, high):.9g}")
+            if middle in searched:
+                miss = abs(searched[middle][0] - float(fitted([middle])[0]))
+                worst = miss if worst is None else max(worst, miss)
+    return worst
+
+
+def missed(curve, worst):
+    return (f"{curve.name}: a midpoint misses its prediction" + (f" by {worst:.1f} ps at worst" if worst is not None else "")
+            + " with the measured axis full")
+
+
+def set_aside(curve, written, truth):
+    """(record, None) where a state whose refinement missed lies below the linear reading of the written table by
+    more than its worst miss at every transition that it was searched at; else (None, the reason)."""
+    worst = worst_miss(curve)
+    if worst is None:
+        return None, missed(curve, worst)
+    outside = [x for x in curve.searched if not written[0] <= x <= written[-1]]
+    if outside:
+        return None, missed(curve, worst) + f", and it was searched at {outside[0]:.4g} ns, outside the written axis"
+    reading = np.interp(list(curve.searched), written, truth(written))
+    margins = {x: float(read) - passing for (x, (passing, _)), read in zip(curve.searched.items(), reading)}
+    closest = min(margins, key=lambda x: (margins[x], x))
+    if margins[closest] <= worst:
+        return None, (missed(curve, worst) + f", and it comes within {margins[closest]:.1f} ps of the written width at "
+                      f"{closest:.4g} ns")
+    return {"worst_miss_ps": worst, "least_margin_ps": margins[closest], "at_ns": closest, "transitions": len(margins)}, None
+
+
 def pulse_model(curves, time_unit):
     """(table or None, record) of one pin and level: the largest of its states at every transition, written on the
-    kit's index with points added until linear reading stays within 0.6 ps of it."""
-    record = {"states": {name: {"axis": axis, "status": status, "values_ps": values} for name, axis, values, status, _, _ in curves}}
-    missed = [(name, rounds[-1].get("worst_miss_ps") if rounds else None) for name, _, _, status, _, rounds in curves
-              if status != "agrees"]
-    if missed:
-        record["left_out"] = "; ".join(f"{name}: a midpoint misses its prediction" + (f" by {worst:.1f} ps" if worst is not None else "")
-                                       + " with the measured axis full" for name, worst in missed)
+    kit's index with points added until linear reading stays within 0.6 ps of it. A state whose refinement missed
+    with its axis full is set aside where the written width lies above it by more than its worst miss at every
+    transition it was searched at (the replay at unseen transitions searches it as well); else the table is left out."""
+    curves = [Curve(*curve) for curve in curves]
+    record = {"states": {curve.name: {"axis": curve.axis, "status": curve.status, "values_ps": curve.values} for curve in curves}}
+    agreeing = [curve for curve in curves if curve.status == "agrees"]
+    others = [curve for curve in curves if curve.status != "agrees"]
+    if not agreeing:
+        record["left_out"] = "; ".join(missed(curve, worst_miss(curve)) for curve in others)
         return None, record
-    low = max(axis[0] for _, axis, _, _, _, _ in curves)
-    high = min(axis[-1] for _, axis, _, _, _, _ in curves)
-    fitted = [axis.curve(points, values) for _, points, values, _, _, _ in curves]
+    low = max(curve.axis[0] for curve in agreeing)
+    high = min(curve.axis[-1] for curve in agreeing)
+    fitted = [axis.curve(curve.axis, curve.values) for curve in agreeing]
     truth = axis.largest(fitted)
-    fixed = sorted({x for _, _, _, _, kit_axis, _ in curves for x in kit_axis})
+    fixed = sorted({x for curve in agreeing for x in curve.kit_axis})
     try:
         written, error = axis.written_axis(fixed, low, high, fitted)
     except grids.GridError as problem:
         record["left_out"] = str(problem)
+        return None, record
+    reasons = []
+    for curve in others:
+        found, reason = set_aside(curve, written, truth)
+        if found is None:
+            reasons.append(reason)
+        else:
+            record.setdefault("set_aside", {})[curve.name] = found
+    if reasons:
+        record["left_out"] = "; ".join(reasons)
         return None, record
     record.update({"written_axis": written, "written_error_ps": error})
     return (written, (truth(written) * 1e-12 / time_unit).tolist()), record

@@ -31,7 +31,10 @@ NEXT_HALF_PS = 50.0
 SEED_HALF_PS = 1.0
 CHECK_PS = 0.6              # a midpoint agrees when the boundary lies within this of the fit
 MAX_ROUNDS = 12
-MEASURED_CAP = 12
+# the measured axis holds at most this many points: hd dfrtp_4's RESET_B pulse with CLK low needs a 13th, where its
+# pushout width bends as the pulse stops reaching the rail (width near the ramp, about 0.3 to 0.45 ns; 12 left a
+# midpoint 0.8 ps off the fit, design review DR-35)
+MEASURED_CAP = 14
 WRITTEN_CAP = 17
 
 LIMITS = {"lead_ps": LEAD_PS, "gap_ps": GAP_PS, "tail_ps": TAIL_PS, "step_ps": STEP_PS, "cut_ps": CUT_PS, "wide_ps": WIDE_PS,

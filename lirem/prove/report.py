@@ -209,7 +209,7 @@ def pulse_section(kit_name, corner, cell_name, chosen):
         kit_index = theirs[0]["index_1"] if theirs else index
         for x in kit_index:
             own = float(np.interp(x, index, values[0])) * unit
-            widths = [float(axis.curve(points, state_values)([x])[0]) for _, points, state_values, _, _, _ in found]
+            widths = [float(axis.curve(curve.axis, curve.values)([x])[0]) for curve in found]
             other = float(np.interp(x, theirs[0]["index_1"], theirs[0]["values"][0])) * unit if theirs else None
             bound = states[max(range(len(widths)), key=lambda number: widths[number])]
             lines.append(f"| {x:g} | " + " | ".join(f"{width:.1f}" for width in widths) + f" | {own:.1f} | {bound} | "
@@ -222,7 +222,12 @@ def pulse_section(kit_name, corner, cell_name, chosen):
                     lines.append(f"{state} at {island['index_1']:.4g} ns passed at "
                                  + ", ".join(f"{width:.2f}" for width in island["passing_ps"])
                                  + f" ps, below a failure at {island['failing_ps']:.2f} ps; the width lies above the failure.")
-        lines += ["", "Measured axes: " + "; ".join(f"{state} {len(axis)} points" for state, axis, _, _, _, _ in found)
+        for state, aside in sorted(record.get("set_aside", {}).items()):
+            lines += ["", f"{state} missed its fit with the measured axis full (a midpoint {aside['worst_miss_ps']:.1f} ps "
+                      f"off the fit at worst under this criterion) and is set aside: at each of its {aside['transitions']} searched "
+                      f"transitions the written width lies above it by more than that, least by "
+                      f"{aside['least_margin_ps']:.1f} ps at {aside['at_ns']:.4g} ns, so the table does not read its fit."]
+        lines += ["", "Measured axes: " + "; ".join(f"{curve.name} {len(curve.axis)} points" for curve in found)
                   + f". Written axis: {len(record['written_axis'])} points, linear reading within "
                   f"{record['written_error_ps']:.2f} ps of the largest state's fit: " + ", ".join(f"{x:.4g}" for x in record["written_axis"]) + "."]
         entries = replayed.get(key, {}).get("points")

@@ -249,14 +249,20 @@ lies above the widest failure seen, and the widths that passed below it are kept
 report. A transient that ngspice stops short at a ramp corner is run once more at 0.9 of the step, as for recovery
 and removal. The axis starts from the kit's index with the geometric midpoint of each interval, and each round checks every
 midpoint against the fit (the not-a-knot cubic in log(transition + 0.1 ns)) by runs 0.6 ps either side of the
-prediction, adding the midpoints that miss, up to 12 points. The written axis holds the kit's index values and
+prediction, adding the midpoints that miss, up to 14 points. The written axis holds the kit's index values and
 points placed where that fit bends most and at every kink where the largest state changes, until linear reading
-stays within 0.6 ps, at most 25 points.
+stays within 0.6 ps, at most 25 points. A state whose midpoints still miss with its axis full is set aside where the
+written width, taken from the states that agree, lies above its searched width by more than its worst miss at every
+transition that it was searched at, midpoints included; otherwise the table is left out. The replay at unseen
+transitions searches a set-aside state as it does the others.
 
 The pulse widths of the eleven cells of both kits took 15,313 transients together, at about 1.1 s of one core
 each, some 4.7 core-hours (development runs of 2026-12-21), so `make lib` now needs about two and a half hours on 4
 cores. The full replay of the pulse-width tables, 174 points in both criteria, took 9 min 45 s on 8 cores, its worst
-error 0.82 ps.
+error 0.82 ps. dfrtp_4's pulse widths were then measured again with up to 14 measured points (hd 3,147 and hdll
+2,924 transients, 23 min 53 s on 8 cores), and their full replay, 36 points over both kits and criteria, took 6 min
+15 s, its worst error 0.58 ps; the 12 points of its RESET_B tables, which that run brought into the libraries, lie
+within 0.54 ps (development runs of 2026-12-21).
 
 ## What is written
 

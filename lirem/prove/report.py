@@ -256,7 +256,7 @@ def write(arguments):
                               if plan.replayed_path(plan.committed_path(kit_name, corner, chosen)).exists()})
             lines = [f"# {short} at {corner}: recovery, removal and pulse widths against the kit", ""]
             lines += [f"Written by `make report` at commit {git_commit()} from the committed libraries in lib/{corner}/ with "
-                      f"the measurements and the full replay committed beside them (replay of {', '.join(replays) or 'none'}), "
+                      f"the measurements and the full replay committed beside them (the replay files last written {', '.join(replays) or 'none'}), "
                       f"and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists"
                       + f". The pushout fraction is a setting; "
                       f"this run used {arguments.fraction:.2f}.", ""]

@@ -1,6 +1,6 @@
 # dfrtp_4 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 329bc9c from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -144,7 +144,39 @@ Replay at unseen transitions, every state from the kit's own netlist, ps:
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full; RESET_B low clock 0 conditioned: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 14.3 ps with the measured axis full.
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 250.3 | 187.5 | 250.6 | 189.6 | 250.6 | RESET_B low clock 0 conditioned | 321.4 | -70.8 |
+| 0.5 | 666.0 | 490.5 | 666.2 | 495.0 | 666.2 | RESET_B low clock 0 conditioned | 833.3 | -167.1 |
+| 1.5 | 1248.4 | 915.1 | 1248.7 | 918.3 | 1248.7 | RESET_B low clock 0 conditioned | 2500.0 | -1251.3 |
+
+RESET_B low clock 1 at 0.02659 ns passed at 195.85 ps, below a failure at 212.80 ps; the width lies above the failure.
+
+RESET_B low clock 1 at 0.01631 ns passed at 200.14, 201.34 ps, below a failure at 206.32 ps; the width lies above the failure.
+
+RESET_B low clock 1 at 0.01277 ns passed at 197.11, 198.31 ps, below a failure at 204.32 ps; the width lies above the failure.
+
+RESET_B low clock 1 at 0.03396 ns passed at 208.31, 209.51 ps, below a failure at 217.97 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.02659 ns passed at 198.16 ps, below a failure at 214.77 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.01277 ns passed at 199.15, 200.35 ps, below a failure at 206.30 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.03396 ns passed at 210.50, 211.70 ps, below a failure at 219.91 ps; the width lies above the failure.
+
+RESET_B low clock 1 missed its fit with the measured axis full (a midpoint 17.6 ps off the fit at worst under this criterion) and is set aside: at each of its 20 searched transitions the written width lies above it by more than that, least by 48.0 ps at 0.01277 ns, so the table does not read its fit.
+
+RESET_B low clock 1 conditioned missed its fit with the measured axis full (a midpoint 17.3 ps off the fit at worst under this criterion) and is set aside: at each of its 21 searched transitions the written width lies above it by more than that, least by 46.1 ps at 0.01277 ns, so the table does not read its fit.
+
+Measured axes: RESET_B low clock 0 13 points; RESET_B low clock 1 14 points; RESET_B low clock 0 conditioned 13 points; RESET_B low clock 1 conditioned 14 points. Written axis: 20 points, linear reading within 0.53 ps of the largest state's fit: 0.01, 0.03, 0.0577, 0.1009, 0.1643, 0.2452, 0.325, 0.3764, 0.4278, 0.5, 0.5766, 0.6466, 0.7229, 0.8055, 0.8947, 0.9911, 1.095, 1.207, 1.326, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4291 | 1213.79 | 888.81 | 1214.15 | 892.28 | 1214.15 | 1213.64 | -0.51 |
+| 0.040753 | 271.31 | 202.96 | 271.68 | 205.36 | 271.68 | 271.91 | +0.23 |
+| 0.13861 | 353.14 | 268.53 | 353.40 | 271.66 | 353.40 | 353.74 | +0.34 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -282,7 +314,25 @@ Replay at unseen transitions, every state from the kit's own netlist, ps:
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 0: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1: a midpoint misses its prediction by 14.5 ps with the measured axis full; RESET_B low clock 0 conditioned: a midpoint misses its prediction by 0.8 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 14.3 ps with the measured axis full.
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 250.3 | 203.0 | 250.6 | 205.0 | 250.6 | RESET_B low clock 0 conditioned | 321.4 | -70.8 |
+| 0.5 | 674.4 | 615.2 | 674.5 | 623.8 | 674.5 | RESET_B low clock 0 conditioned | 833.3 | -158.8 |
+| 1.5 | 1284.2 | 1038.8 | 1284.5 | 1046.1 | 1284.5 | RESET_B low clock 0 conditioned | 2500.0 | -1215.5 |
+
+RESET_B low clock 1 missed its fit with the measured axis full (a midpoint 6.2 ps off the fit at worst under this criterion) and is set aside: at each of its 20 searched transitions the written width lies above it by more than that, least by 15.5 ps at 0.3066 ns, so the table does not read its fit.
+
+RESET_B low clock 1 conditioned missed its fit with the measured axis full (a midpoint 5.9 ps off the fit at worst under this criterion) and is set aside: at each of its 21 searched transitions the written width lies above it by more than that, least by 10.4 ps at 0.3066 ns, so the table does not read its fit.
+
+Measured axes: RESET_B low clock 0 13 points; RESET_B low clock 1 14 points; RESET_B low clock 0 conditioned 13 points; RESET_B low clock 1 conditioned 14 points. Written axis: 19 points, linear reading within 0.57 ps of the largest state's fit: 0.01, 0.03305, 0.06706, 0.1218, 0.2123, 0.2917, 0.3714, 0.4397, 0.5, 0.5736, 0.6438, 0.7225, 0.8068, 0.8966, 0.9932, 1.097, 1.208, 1.327, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4291 | 1248.19 | 1013.08 | 1248.55 | 1020.72 | 1248.55 | 1248.01 | -0.54 |
+| 0.040753 | 271.31 | 223.15 | 271.68 | 225.10 | 271.68 | 271.90 | +0.23 |
+| 0.13861 | 353.14 | 322.54 | 353.40 | 324.17 | 353.40 | 353.74 | +0.34 |
 
 ## hdll (sky130_fd_sc_hdll__dfrtp_4)
 
@@ -422,7 +472,39 @@ Replay at unseen transitions, every state from the kit's own netlist, ps:
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 6.7 ps with the measured axis full.
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 282.6 | 226.3 | 283.0 | 212.0 | 283.0 | RESET_B low clock 0 conditioned | 353.0 | -70.0 |
+| 0.5 | 614.1 | 455.4 | 614.4 | 460.1 | 614.4 | RESET_B low clock 0 conditioned | 706.1 | -91.7 |
+| 1.5 | 1177.7 | 845.0 | 1178.1 | 851.0 | 1178.1 | RESET_B low clock 0 conditioned | 1877.0 | -698.9 |
+
+RESET_B low clock 1 at 0.02659 ns passed at 223.50, 224.70 ps, below a failure at 233.12 ps; the width lies above the failure.
+
+RESET_B low clock 1 at 0.04336 ns passed at 232.27, 233.47 ps, below a failure at 241.81 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.02659 ns passed at 216.44, 217.64 ps, below a failure at 235.21 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.01631 ns passed at 224.01, 225.21 ps, below a failure at 230.65 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.04336 ns passed at 237.86, 239.06 ps, below a failure at 243.84 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.01277 ns passed at 222.43, 223.63 ps, below a failure at 229.29 ps; the width lies above the failure.
+
+RESET_B low clock 1 conditioned at 0.05537 ns passed at 240.66, 241.86 ps, below a failure at 250.84 ps; the width lies above the failure.
+
+RESET_B low clock 1 missed its fit with the measured axis full (a midpoint 12.7 ps off the fit at worst under this criterion) and is set aside: at each of its 18 searched transitions the written width lies above it by more than that, least by 56.8 ps at 0.01 ns, so the table does not read its fit.
+
+RESET_B low clock 1 conditioned missed its fit with the measured axis full (a midpoint 18.2 ps off the fit at worst under this criterion) and is set aside: at each of its 19 searched transitions the written width lies above it by more than that, least by 55.0 ps at 0.01277 ns, so the table does not read its fit.
+
+Measured axes: RESET_B low clock 0 12 points; RESET_B low clock 1 13 points; RESET_B low clock 0 conditioned 12 points; RESET_B low clock 1 conditioned 13 points. Written axis: 16 points, linear reading within 0.55 ps of the largest state's fit: 0.01, 0.03436, 0.07126, 0.1286, 0.219, 0.3175, 0.5, 0.5916, 0.6704, 0.7593, 0.8547, 0.9557, 1.066, 1.186, 1.315, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4241 | 1141.56 | 819.23 | 1141.90 | 825.26 | 1141.90 | 1141.37 | -0.53 |
+| 0.26948 | 448.77 | 338.44 | 449.08 | 342.25 | 449.08 | 449.26 | +0.17 |
+| 0.095521 | 330.73 | 245.30 | 331.08 | 248.47 | 331.08 | 331.43 | +0.35 |
 
 ### clock-to-Q pushout, fraction 0.10
 
@@ -560,7 +642,25 @@ Replay at unseen transitions, every state from the kit's own netlist, ps:
 
 RESET_B low pulse (fall_constraint):
 
-Left out of the library: RESET_B low clock 1: a midpoint misses its prediction by 9.0 ps with the measured axis full; RESET_B low clock 1 conditioned: a midpoint misses its prediction by 6.7 ps with the measured axis full.
+| RESET_B transition (ns) | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | written | binds | kit | written minus kit |
+|---|---|---|---|---|---|---|---|---|
+| 0.01 | 282.6 | 226.3 | 283.0 | 228.4 | 283.0 | RESET_B low clock 0 conditioned | 353.0 | -70.0 |
+| 0.5 | 614.1 | 581.3 | 614.4 | 588.1 | 614.4 | RESET_B low clock 0 conditioned | 706.1 | -91.7 |
+| 1.5 | 1194.4 | 987.1 | 1194.7 | 998.7 | 1194.7 | RESET_B low clock 0 conditioned | 1877.0 | -682.3 |
+
+RESET_B low clock 1 missed its fit with the measured axis full (a midpoint 8.6 ps off the fit at worst under this criterion) and is set aside: at each of its 18 searched transitions the written width lies above it by more than that, least by 27.3 ps at 0.3915 ns, so the table does not read its fit.
+
+RESET_B low clock 1 conditioned missed its fit with the measured axis full (a midpoint 9.3 ps off the fit at worst under this criterion) and is set aside: at each of its 19 searched transitions the written width lies above it by more than that, least by 22.4 ps at 0.3915 ns, so the table does not read its fit.
+
+Measured axes: RESET_B low clock 0 12 points; RESET_B low clock 1 13 points; RESET_B low clock 0 conditioned 12 points; RESET_B low clock 1 conditioned 13 points. Written axis: 16 points, linear reading within 0.59 ps of the largest state's fit: 0.01, 0.03394, 0.06994, 0.1257, 0.2129, 0.3113, 0.5, 0.5857, 0.7057, 0.7753, 0.8524, 0.9573, 1.07, 1.191, 1.318, 1.5.
+
+Replay at unseen transitions, every state from the kit's own netlist, ps:
+
+| RESET_B transition | RESET_B low clock 0 | RESET_B low clock 1 | RESET_B low clock 0 conditioned | RESET_B low clock 1 conditioned | direct (largest) | library | error |
+|---|---|---|---|---|---|---|---|
+| 1.4241 | 1157.27 | 960.97 | 1157.54 | 972.67 | 1157.54 | 1157.01 | -0.53 |
+| 0.26948 | 448.77 | 418.24 | 449.08 | 421.03 | 449.08 | 449.25 | +0.17 |
+| 0.095521 | 330.73 | 278.85 | 331.08 | 280.21 | 331.08 | 331.42 | +0.34 |
 
 ## Error budget
 

@@ -1,6 +1,6 @@
 # Own tables against the kit's
 
-Written by `make compare` at commit 329bc9c from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+Written by `make compare` at commit 08f98e6 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
 
 The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -24,8 +24,8 @@ The pulse widths (mpw) are read at the kit's index of the pin's transition: the 
 | mpw clock high | pushout10 | 18 | -662.6 | -2374.5 | -2380: 2, -2320: 3, -2260: 1, -700: 1, -680: 3, -660: 1, -620: 1, -140: 1, -100: 1, -80: 3, -60: 1 |
 | mpw clock low | passfail | 15 | -483.4 | -1842.4 | -1860: 2, -1840: 3, -500: 5, -140: 1, -100: 4 |
 | mpw clock low | pushout10 | 15 | -482.1 | -1842.3 | -1860: 2, -1840: 2, -1820: 1, -500: 4, -480: 1, -120: 1, -100: 2, -80: 2 |
-| mpw async | passfail | 15 | -339.3 | -1814.6 | -1820: 1, -1600: 3, -1540: 1, -480: 1, -340: 4, -140: 1, -100: 1, -40: 1, +0: 2 |
-| mpw async | pushout10 | 15 | -339.3 | -1814.6 | -1820: 1, -1600: 3, -1420: 1, -480: 1, -340: 3, -260: 1, -140: 1, -60: 1, -40: 1, +0: 2 |
+| mpw async | passfail | 18 | -339.3 | -1814.6 | -1820: 1, -1600: 3, -1540: 1, -1260: 1, -480: 1, -340: 4, -180: 1, -140: 1, -100: 1, -80: 1, -40: 1, +0: 2 |
+| mpw async | pushout10 | 18 | -339.3 | -1814.6 | -1820: 1, -1600: 3, -1420: 1, -1220: 1, -480: 1, -340: 3, -260: 1, -160: 1, -140: 1, -80: 1, -60: 1, -40: 1, +0: 2 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
 
@@ -200,8 +200,8 @@ How far the conditioned start moved each written table from the DC start alone, 
 | mpw clock high | pushout10 | 15 | -463.1 | -1718.2 | -1720: 1, -1700: 2, -1680: 1, -1640: 1, -780: 1, -500: 1, -480: 1, -460: 1, -420: 1, -60: 1, -40: 2, +40: 1, +100: 1 |
 | mpw clock low | passfail | 12 | -273.4 | -1207.0 | -1220: 1, -1200: 3, -300: 1, -280: 3, -140: 1, -120: 1, -100: 2 |
 | mpw clock low | pushout10 | 12 | -272.2 | -1206.2 | -1220: 1, -1200: 3, -280: 4, -120: 1, -100: 3 |
-| mpw async | passfail | 12 | -167.9 | -1188.9 | -1200: 1, -1040: 2, -980: 1, -500: 1, -180: 3, -120: 3, -40: 1 |
-| mpw async | pushout10 | 12 | -167.9 | -1188.9 | -1200: 1, -1040: 2, -860: 1, -500: 1, -180: 2, -120: 2, -100: 1, -80: 1, -40: 1 |
+| mpw async | passfail | 15 | -167.9 | -1188.9 | -1200: 1, -1040: 2, -980: 1, -700: 1, -500: 1, -180: 3, -120: 3, -100: 1, -80: 1, -40: 1 |
+| mpw async | pushout10 | 15 | -167.9 | -1188.9 | -1200: 1, -1040: 2, -860: 1, -700: 1, -500: 1, -180: 2, -120: 2, -100: 2, -80: 2, -40: 1 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
 

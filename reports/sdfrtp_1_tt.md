@@ -1,6 +1,6 @@
 # sdfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 329bc9c from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (replay of 2026-12-21 13:00 UTC, 2026-12-21 13:07 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 

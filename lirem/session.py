@@ -168,7 +168,9 @@ class Simulator:
         # ngspice writes through its own handle, so that reading never moves its offset
         self.errors = open(self.folder / "ngspice.err", "w")
         self.reader = open(self.folder / "ngspice.err")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # ngspice echoes each command through readline, which without TERM (or with TERM=dumb) scrolls a line longer
+        # than 80 columns sideways and prints it cut, behind a "<"; a CI run under env -i failed so (2026-12-22)
+        environment = dict(os.environ, OMP_NUM_THREADS="1", COLUMNS="100000")
         with gate or contextlib.nullcontext():
             self.process = subprocess.Popen([ngspice(), "-p", "deck.sp"], cwd=self.folder, env=environment, text=True,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.errors, bufsize=1)

@@ -120,6 +120,20 @@ def test_pipe_session_returns_each_command_output(tmp_path):
     simulator.close()
 
 
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_a_command_longer_than_a_terminal_line_reads_back_whole_without_a_terminal(term, tmp_path, monkeypatch):
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    monkeypatch.delenv("COLUMNS", raising=False)
+    simulator = session.Simulator("* pipe session\nv1 a 0 1\nr1 a 0 1k\n.end\n", tmp_path / "pipe")
+    long = " + ".join(["v(a)"] * 40)            # some 280 columns
+    output = simulator.command(["op", f"let lirem_a = ({long}) / 40", "echo lirem levels $&lirem_a 0"])
+    assert constraint.figures(output, "levels", 2) == [1.0, 0.0]
+    simulator.close()
+
+
 def test_pipe_session_error_fails(tmp_path):
     simulator = session.Simulator("* pipe session\nv1 a 0 1\nr1 a 0 1k\n.end\n", tmp_path / "pipe")
     with pytest.raises(session.SessionError, match="stderr"):

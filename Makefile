@@ -32,7 +32,7 @@ SAMPLE_STARTS := conditioned
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
 .PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
-        signoff signoff-report report compare phases built clean
+        signoff signoff-report report compare phases dependent built clean
 
 venv: $(VENV)/.installed
 
@@ -101,6 +101,12 @@ replay-one: venv
 
 omitted: venv
 	$(LIREM) omitted
+
+# reports/corner_case.md and .csv: every selected cell's recovery and removal met in one deck at the kit's grid
+# points, from the committed libraries and the kit's tables (the contour of dependent recovery and removal is not
+# built yet)
+dependent: kit
+	$(LIREM) dependent $(SELECT)
 
 report: venv
 	$(LIREM) report $(SELECT)

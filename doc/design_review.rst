@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
 second set of cases was later raised by reading the plan and the specification. Cases found while building are
 numbered on. The PR cases were found by a probe of the cell's state before the measured edge, and the RR cases come
-from the fourth round of the design review, on the two starts. This table keeps each case that held, what was done about it, and the test
+from the fourth round of the design review, on the two starts; the TR cases come from its third round, on the
+dependent measurement. This table keeps each case that held, what was done about it, and the test
 or run that covers it. A part that is not built yet names its row in
 signoff/pending.
 
@@ -473,6 +474,50 @@ signoff/pending.
      - tests/test_pulse.py (set aside in either order of the states, a margin 0.1 ps either side of the worst miss,
        every state missed, no midpoint searched, a round that names a transition with no row), ``make publish``
        (the full replay of the tables, every state searched at unseen transitions)
+   * - TR-1
+     - A rule that counts Q's crossing from the clock edge calls every release of a latch a failure: hd dlrtp_1's Q
+       follows a release 64 ps later while GATE is high, so a release well before the closing edge crosses half
+       before that edge, and the latch would get no corner case, contour or releasing-level width.
+     - serious
+     - For the latch the crossing counts from the release, Q must lie within 10% of the stored rail at or after the
+       closing edge with no fall back past half since its crossing, and the re-assertion never comes before the
+       closing edge (the deck refuses a negative lag).
+     - tests/test_dependent.py (a stand-in latch that crosses before the closing edge and holds after it, one pulled
+       back before the closing edge, a negative lag refused), the dlrtp_1 rows of reports/corner_case.md
+   * - TR-2
+     - At small windows the corner case's release pulse is narrower than its own ramps (hd dfstp_2 at 0.01 ns in the
+       review: a 15.2 ps SET_B pulse against a 16.7 ps ramp), and a deck that draws trapezoids refuses it; and where
+       no lead stores with the re-assertion at the removal, "the lead still missing" has no value.
+     - serious
+     - The dependent deck draws the release and the re-assertion as the pulse decks do, two ramps that meet where
+       they cross, and reports the pin's peak; a window too narrow to reach the input thresholds releases nothing and
+       runs no transient. A failing point's shortfall is the least lead that stores with the re-assertion at the
+       removal, or, where a lead 1 ns longer stores nothing there, the least extra lag that stores with that lead,
+       each by bisection to 0.1 ps between runs that hold and fail.
+     - tests/test_dependent.py (overlapping edges, a window short of the thresholds, a source that would reverse,
+       the shortfall on a stand-in as missing lead and as extra lag, ends out of order), ``make dependent``
+   * - TR-3
+     - The releasing-level width searched naively, a search on R with a search on L at every step, costs about 200
+       transients a value, past any budget of CI's one-point replay.
+     - serious
+     - Not built yet: the knee bisection with each value's placement (L, R) kept, and CI's two runs at that placement
+       (signoff/pending, release2:mpw:releasing).
+     - not built yet
+   * - TR-4
+     - Pass-fail contours at the removal plus 200 ps lie 0.41 to 2.98 ps from the independent recovery in a review
+       probe, because clock-to-Q near the pass-fail boundary grows without bound and the re-assertion pulls such
+       captures back, so a 0.5 ps approach test would fail correct decks.
+     - serious
+     - Not built yet: the approach within 0.5 ps holds on pushout contours, the pass-fail gap is printed and must
+       shrink as R grows (signoff/pending, release2:dependent:contour).
+     - not built yet
+   * - TR-5
+     - A releasing-level width written too large because the search on R stopped short of the optimum still passes
+       a testbench at the width +-2 ps at its own placement.
+     - serious
+     - Not built yet: the separately written testbench sweeps R in fixed 2 ps steps at the width - 2 ps and requires
+       that none stores (signoff/pending, release2:mpw:releasing).
+     - not built yet
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

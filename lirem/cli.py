@@ -177,6 +177,11 @@ def stage_phases(arguments):
     phases.write(arguments)
 
 
+def stage_dependent(arguments):
+    from .prove import corner
+    corner.write(arguments)
+
+
 def stage_signed(arguments):
     from .prove import signed
     signed.write(criteria_of(arguments))
@@ -189,7 +194,8 @@ def main(argv=None):
     for name, function in (("kit", stage_kit), ("measure", stage_measure), ("model", stage_model),
                            ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map),
                            ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report),
-                           ("compare", stage_compare), ("phases", stage_phases), ("signoff-report", stage_signed)):
+                           ("compare", stage_compare), ("phases", stage_phases), ("dependent", stage_dependent),
+                           ("signoff-report", stage_signed)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
         command.add_argument("--kits", nargs="+", default=list(kit.KITS), choices=kit.KITS)

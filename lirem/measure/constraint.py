@@ -88,16 +88,19 @@ class Bench:
         static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {{vdd}}" if level else f"v{pin.lower()} {decks.node(pin)} 0 0"
                            for pin, level in sorted(self.data.items()))
         load = lowest_load(cell, role) * header.load_unit
+        # what every deck of this cell and start holds, the dependent deck's too
+        self.fields = dict(
+            initial=condition.initial_lines(initial or {}, role.output.lower()),
+            models=str(kit.fet_models()), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
+            vdd=f"{vdd:g}", clock_node=decks.node(role.clock), release_node=decks.node(role.async_pin), clock_from=clock_from,
+            clock_to=clock_to, static_sources=static, instance=decks.instance(cell["name"], ports),
+            output_node=decks.node(role.output), load=decks.number(load))
         self.deck = decks.render(
             "constraint", title=title or (f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}"
                                           + (f", {variant}" if variant else "")),
-            initial=condition.initial_lines(initial or {}, role.output.lower()),
-            models=str(kit.fet_models()), section=header["model_section"], netlist=netlist_file, temp=f"{header.temperature:g}",
-            vdd=f"{vdd:g}", rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
+            rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
             clock_threshold=decks.number(self.clock_threshold), release_threshold=decks.number(self.release_threshold),
-            clock_node=decks.node(role.clock), release_node=decks.node(role.async_pin), clock_from=clock_from,
-            clock_to=clock_to, static_sources=static, instance=decks.instance(cell["name"], ports),
-            output_node=decks.node(role.output), load=decks.number(load), lead=decks.number(self.limits["lead_ps"]))
+            lead=decks.number(self.limits["lead_ps"]), **self.fields)
 
     def ramp(self, transition, edge):
         """Ramp length in ps, rounded as the deck receives it."""

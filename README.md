@@ -290,6 +290,38 @@ The libraries carry no setup or hold of D, SCD or SCE yet: `make omitted` compar
 kit's cell by pin, related pin, timing type, sense and table, and every kit arc not written stands in
 signoff/pending by name.
 
+## Recovery and removal met at once
+
+The kits measure recovery with removal relaxed and removal with recovery relaxed, so a cell released exactly at its
+recovery and asserted again exactly at its removal need not store. `make dependent` runs that corner case for every
+selected cell of lib/tt in both kits and writes reports/corner_case.md, with its rows in reports/corner_case.csv. At
+each of the kit's 3 x 3 grid points of the recovery table, and from each start that the library was measured from,
+one transient of the dependent deck (lirem/decks/dependent.sp) releases the asynchronous pin at the library's
+recovery before the active clock edge and asserts it again at the library's removal after it, read from the library
+of each criterion; a second set does the same at the kit's recovery and removal, each kit value first run alone on
+the same netlist (the kit's recovery with no re-assertion must store, and a release at the kit's removal lag must
+not; otherwise the point reads undecided, with the failing value's offset from the library's pass-fail value). Both
+of the pin's edges take the point's ramps and meet where they cross when they overlap, as a pulse's do. A run stores
+where Q crosses half after the clock edge and comes within 10% of the stored rail with no fall back past half
+before it; under pushout its delay must also stay within 1.10 of the independent recovery's reference, taken on the
+DC start. The latch counts its crossing from the release and needs the rail at or after its closing edge, and its
+re-assertion never comes before that edge, so a point whose removal lies before it is not run and reads undecided.
+Each failing own point gets its shortfall from a direct search at its slew pair, to 0.1 ps: the lead still missing
+with the re-assertion at the removal, or, where a lead 1 ns longer stores nothing there, the extra lag.
+
+In the run that reports/corner_case.md holds (make dependent at 428e533, 21.1 min on 8 cores, 2026-12-22), every cell
+fails its own pass-fail corner case at
+all or nearly all points in both kits (hd 124 of 126, hdll 106 of 108): releasing at the pass-fail boundary leaves
+clock-to-Q so long that the re-assertion at the removal pulls Q back before it rises. Under the 10% pushout the
+cells store at 27 of 126 hd points and 18 of 108 hdll points; dfrtp_4 stores at none in hd, because its clock-to-Q
+(222.7 ps at the smallest transitions) is longer than its removal (171.4 ps), so a re-assertion there comes before
+Q rises and only an extra lag stores. At slow release transitions the window leaves the pin a runt (0.50 to 0.76 of
+the supply) and the pushout grows past the criterion. The kit set is undecided at about half the points, all but one
+because the kit's recovery alone does not store on the plain netlists; it waits for the extracted netlists. A
+separately written testbench (tests/test_corner_bench.py, a plain deck with .meas) gives hd dfrtp_1's own pushout
+verdict at the smallest transitions again, with Q's peak, its delay and the reference's delay. The contour of
+dependent recovery and removal, on which the releasing-level pulse width stands, is not built yet.
+
 ## Proof
 
 `make check` runs these, and any failure fails it:

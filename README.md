@@ -312,15 +312,15 @@ with the re-assertion at the removal, or, where a lead 1 ns longer stores nothin
 In the run that reports/corner_case.md holds (make dependent at 428e533, 21.1 min on 8 cores, 2026-12-22), every
 cell fails its own pass-fail corner case at all or nearly all points in both kits (hd 124 of 126, hdll 106 of 108):
 releasing at the pass-fail boundary leaves clock-to-Q so long that the re-assertion at the removal pulls Q back
-before it rises. Under the 10% pushout the cells store at 27 of 126 hd points and 18 of 108 hdll points; dfrtp_4
-stores at none in hd, because its clock-to-Q (222.7 ps at the smallest transitions) is longer than its removal
-(171.4 ps), so a re-assertion there comes before Q rises and only an extra lag stores. At slow release transitions
-the window leaves the pin a runt (0.50 to 0.76 of the supply) and the pushout grows past the criterion. The kit set
-is undecided at about half the points, all but one because the kit's recovery alone does not store on the plain
-netlists; it waits for the extracted netlists. A separately written testbench (tests/test_corner_bench.py, a plain
-deck with .meas) gives hd dfrtp_1's own pushout verdict at the smallest transitions again, with Q's peak, its delay
-and the reference's delay. The contour of dependent recovery and removal, on which the releasing-level pulse width
-stands, is not built yet.
+before it reaches the rail (Q peaks at 0.57 of its swing at most). Under the 10% pushout the cells store at 27 of
+126 hd points and 18 of 108 hdll points; dfrtp_4 stores at none in hd, because its clock-to-Q (222.7 ps at the
+smallest transitions) is longer than its removal (171.4 ps), so a re-assertion there comes before Q rises and only
+an extra lag stores. At slow release transitions the window leaves the pin a runt (0.50 to 0.76 of the supply) and
+the pushout grows past the criterion. The kit set is undecided at about half the points, all but one because the
+kit's recovery alone does not store on the plain netlists; it waits for the extracted netlists. A separately written
+testbench (tests/test_corner_bench.py, a plain deck with .meas) gives hd dfrtp_1's own pushout verdict at the
+smallest transitions again, with Q's peak, its delay and the reference's delay. The contour of dependent recovery
+and removal, on which the releasing-level pulse width stands, is not built yet.
 
 ## Proof
 

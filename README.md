@@ -355,14 +355,14 @@ from it. signoff's [[rebuilt]] holds the committed libraries to both. CI does no
 searches the sample's at three transitions a table and checks every committed one at one transition, in every
 state, each from the start that binds there.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. CI took 55 min 10 s on 2 cores at commit 1c9d6b4 (taskset -c 0,1, a fresh
-clone, an empty HOME): make sample 666 s, remodel 37 s, pytest 496 s, map 18 s, omitted 13 s, replay-sample 279 s,
-replay-one 568 s and signoff 1233 s, the two criteria at once, each measuring hd dfrtp_1's removal table again for
-the planted netlist fault. `make publish` replays every table of the published libraries at four
-points, writes the figures beside each library and into reports/, and leaves out of the library any table that
-misses, with its worst error in the arc's record. The planted netlist fault measures hd dfrtp_1's pushout removal
-again from its committed grid (`START=committed`) and takes the cell's other arcs from the committed measurements
-(`FILL=committed`, which `make model` reports arc by arc).
+them before the libraries are committed. CI took 50 min 48 s on 2 cores at commit 8e6cc0a (taskset -c 0,1, a fresh
+clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 729 s, remodel 37 s,
+pytest 465 s, map 14 s, omitted 7 s, replay-sample 205 s, replay-one 482 s and signoff 1109 s, the two criteria at
+once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. `make publish` replays every
+table of the published libraries at four points, writes the figures beside each library and into reports/, and
+leaves out of the library any table that misses, with its worst error in the arc's record. The planted netlist fault
+measures hd dfrtp_1's pushout removal again from its committed grid (`START=committed`) and takes the cell's other
+arcs from the committed measurements (`FILL=committed`, which `make model` reports arc by arc).
 
 reports/CELL_tt.md puts each cell's measured tables beside the kit's and gives the grids, the replay and the error
 budget. reports/kit_comparison.md (`make compare`, which `make publish` runs) gives own minus kit at the kit's grid

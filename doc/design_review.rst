@@ -463,21 +463,24 @@ signoff/pending.
      - hd and hdll dfrtp_4 carried no min_pulse_width on RESET_B. The refinement of its state with CLK high missed
        with the measured axis full, because that state's width rises and falls with the transition (DR-26), and a
        state that missed left the whole table out; yet that state lies 46 ps or more below the state with CLK low
-       under pass-fail (10.5 ps or more under pushout, at 0.31 ns in hd), and the written width is the largest of
-       the states. hd's CLK-low state missed by 0.8 ps at 0.44 ns with 12 measured points, where its pushout width
-       bends as the pulse stops reaching the rail.
+       under pass-fail (10.4 ps or more under pushout, at 0.307 ns in hd), and the written width is the largest of
+       the states. hd's CLK-low state missed by 0.8 ps at 0.44 ns with 12 measured points; its pushout width bends
+       between 0.3 and 0.45 ns, where the pulse becomes shorter than its ramps and no longer reaches the rail (506 ps
+       against a 511 ps ramp at 0.307 ns).
      - serious
      - A state whose refinement misses with its axis full is set aside where the linear reading of the width
        written from the states that agree lies above its searched width by more than its worst midpoint miss under
        that criterion at every transition that it was searched at; otherwise the table stays out. The measured axis
        holds up to 14 points. No step locator is built: the largest state of dfrtp_4's RESET_B pulse has no step.
      - tests/test_pulse.py (set aside in either order of the states, a margin 0.1 ps either side of the worst miss,
-       every state missed, no midpoint searched, a round that names a transition with no row), ``make publish``
+       every state missed, no midpoint searched, a state searched outside the written axis, a round that names a
+       transition with no row), ``make publish``
        (the full replay of the tables, every state searched at unseen transitions)
    * - TR-1
      - A rule that counts Q's crossing from the clock edge calls every release of a latch a failure: hd dlrtp_1's Q
-       follows a release 64 ps later while GATE is high, so a release well before the closing edge crosses half
-       before that edge, and the latch would get no corner case, contour or releasing-level width.
+       follows a release 63.9 ps later while GATE is high (make dependent's reference at the smallest transitions),
+       so a release well before the closing edge crosses half before that edge, and the latch would get no corner
+       case, contour or releasing-level width.
      - serious
      - For the latch the crossing counts from the release, Q must lie within 10% of the stored rail at or after the
        closing edge with no fall back past half since its crossing, and the re-assertion never comes before the

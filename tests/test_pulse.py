@@ -6,6 +6,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lirem import decks, kit, plan, session
@@ -257,6 +258,36 @@ NARROW = [60.0, 75.0, 150.0, 330.0]
 def test_the_worst_miss_is_the_searched_midpoint_against_the_fit_through_its_round():
     assert writer.worst_miss(missing_state("two", NARROW, 7.5)) == pytest.approx(7.5, abs=1e-6)
     assert writer.worst_miss(agreeing_state("one", WIDE)) is None
+
+
+def two_misses(first, second, order, shift=0.0):
+    """missing_state with a second searched midpoint, in the last interval: first and second ps off the fit at the
+    first and the last midpoint, their rows in the given order, every width shift ps higher."""
+    curve = missing_state("two", NARROW, first, shift)
+    last = float(f"{math.sqrt(AXIS[-2] * AXIS[-1]):.9g}")
+    on_fit = float(axis.curve(AXIS, curve.values)([last])[0])
+    rows = {**curve.searched, last: (on_fit + second, on_fit + second - 0.05)}
+    return curve._replace(searched=dict(sorted(rows.items(), reverse=order == "reversed")))
+
+
+@pytest.mark.parametrize("order", ["sorted", "reversed"])
+@pytest.mark.parametrize("first, second", [(7.5, 3.0), (3.0, 7.5)])
+def test_the_worst_miss_is_the_largest_of_unequal_misses_in_either_order(first, second, order):
+    assert writer.worst_miss(two_misses(first, second, order)) == pytest.approx(max(first, second), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["sorted", "reversed"])
+@pytest.mark.parametrize("first, second, closest", [(3.0, 30.0, -1), (30.0, 3.0, 0)])
+def test_the_margin_is_the_least_of_unequal_margins_in_either_order(first, second, closest, order):
+    # 60 ps lower, so that every margin passes the worst miss; the larger miss makes its midpoint's margin the least
+    curve = two_misses(first, second, order, shift=-60.0)
+    _, record = writer.pulse_model([agreeing_state("one", WIDE), curve], 1e-9)
+    aside = record["set_aside"]["two"]
+    middles = [math.sqrt(AXIS[0] * AXIS[1]), math.sqrt(AXIS[-2] * AXIS[-1])]
+    assert aside["at_ns"] == pytest.approx(middles[closest], rel=1e-8)
+    written = record["written_axis"]
+    reading = float(np.interp(aside["at_ns"], written, axis.curve(AXIS, WIDE)(written)))
+    assert aside["least_margin_ps"] == pytest.approx(reading - curve.searched[aside["at_ns"]][0], abs=1e-6)
 
 
 def test_a_round_that_names_a_transition_with_no_row_fails():

@@ -31,7 +31,7 @@ SAMPLE_CELLS := dfrtp_1
 SAMPLE_STARTS := conditioned
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
-.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted test check \
+.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted contour test check \
         signoff signoff-report report compare phases dependent built clean
 
 venv: $(VENV)/.installed
@@ -55,8 +55,12 @@ model: venv
 merge: model
 	$(LIREM) merge $(MERGE_SELECT)
 
+# make lib ends with make dependent on the selected cells; CI's sample sets DEPENDENT=no, because the contour and the
+# corner case of every cell read the committed libraries and its hour on 2 cores holds them only as a replay
+DEPENDENT ?= yes
 lib: measure
 	$(MAKE) merge
+	$(if $(filter yes,$(DEPENDENT)),$(MAKE) dependent)
 
 # Model the committed libraries again from the measurements committed beside them
 remodel: kit
@@ -70,6 +74,7 @@ publish: venv
 	$(LIREM) report $(SELECT)
 	$(LIREM) compare $(SELECT)
 	$(LIREM) phases $(SELECT)
+	$(LIREM) contour-replay $(SELECT) --scope full
 
 # Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/ without a replay: the faults' builds
 copy: venv
@@ -82,7 +87,7 @@ copy: venv
 SAMPLE_ONLY := recovery removal delay capacitance
 sample:
 	$(MAKE) lib KITS="$(SAMPLE_KITS)" CRITERIA="$(SAMPLE_CRITERIA)" CELLS="$(SAMPLE_CELLS)" ONLY="$(SAMPLE_ONLY)" \
-	    STARTS="$(SAMPLE_STARTS)" FILL=committed
+	    STARTS="$(SAMPLE_STARTS)" FILL=committed DEPENDENT=no
 
 map: venv
 	$(LIREM) map $(SELECT)
@@ -102,11 +107,16 @@ replay-one: venv
 omitted: venv
 	$(LIREM) omitted
 
+# reports/dependent/: the contour of every selected cell and kit, at the kit's smallest transitions from both starts;
 # reports/corner_case.md and .csv: every selected cell's recovery and removal met in one deck at the kit's grid
-# points, from the committed libraries and the kit's tables (the contour of dependent recovery and removal is not
-# built yet)
+# points, from the committed libraries and the kit's tables. PARTS=contour or PARTS=corner runs one of the two.
 dependent: kit
-	$(LIREM) dependent $(SELECT)
+	@start=$$(date +%s); $(LIREM) dependent $(SELECT) $(if $(PARTS),--only $(PARTS)) && \
+	echo "dependent: took $$(( $$(date +%s) - start )) s"
+
+# CI's replay of the contour: one lag of every cell and kit, drawn from a fixed seed, its leads searched directly
+contour: kit
+	$(LIREM) contour-replay $(SELECT) --scope one
 
 report: venv
 	$(LIREM) report $(SELECT)
@@ -146,7 +156,7 @@ built:
 	@for library in $(SAMPLE); do test -f $$library || { echo "make check: $$library is missing: run make lib first"; exit 1; }; done
 
 # Each stage of make check prints its elapsed time; the first failure stops it
-CHECK_STAGES := remodel test map omitted replay-sample replay-one signoff
+CHECK_STAGES := remodel test map omitted replay-sample replay-one contour signoff
 check: built
 	@for stage in $(CHECK_STAGES); do \
 	    start=$$(date +%s); \

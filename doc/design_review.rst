@@ -114,19 +114,22 @@ signoff/pending.
      - The dependent corner case run with the kit's tables would release reset past Lirem's removal limit, because
        the kit's limits sit far from the plain netlist's, so it would fail even if the kit's tables were right.
      - serious
-     - Each kit value is to be run alone first with the other edge relaxed; a joint failure is reported only where
-       both pass alone, and the cell is otherwise listed as undecided until the extracted netlist is run.
-     - not built yet (release2:dependent:corner)
+     - Each kit value is run alone first with the other edge relaxed; a joint failure is reported only where both
+       hold alone, and the point otherwise reads undecided, with the failing value's offset, until the extracted
+       netlists are run.
+     - tests/test_dependent.py (the classifier with each kit value failing alone, in either order, and both
+       holding), ``make dependent`` (the kit set of reports/corner_case.md)
    * - SR-5
      - On the dependent contour a runt Q pulse that crosses half the swing and is pulled back would count as stored,
        and the releasing-level pulse width would pick exactly such points.
      - serious
-     - The contour, the corner case and the releasing-level pulse width are to require Q within 10% of the stored
-       rail before the re-assertion turns it back, as the independent criteria already do. The asserting pulse of
-       an open latch, after which Q follows D again, already passes only when Q comes within 10% of the forced rail
-       (DR-24).
-     - not built yet (release2:dependent:contour, release2:dependent:corner, release2:mpw:releasing);
-       tests/test_pulse.py for the open latch
+     - The contour and the corner case require Q within 10% of the stored rail before the re-assertion turns it
+       back, with no fall back past half before that, as the independent criteria do; the releasing-level pulse
+       width is to use the same verdict. The asserting pulse of an open latch, after which Q follows D again, passes
+       only when Q comes within 10% of the forced rail (DR-24).
+     - tests/test_dependent.py (a peak of 0.88 and 0.92 of the swing, a fall back to 0.48 and 0.52),
+       tests/test_contour_bench.py (the verdict computed apart from .meas lines), tests/test_pulse.py for the open
+       latch; the releasing-level width is not built yet (release2:mpw:releasing)
    * - DR-11
      - The monotone cubic (PCHIP) in plain log slew, as planned, does not settle within 9 points on an axis. In
        development runs (2026-12-20) the 5-point fits missed the 9-point grids by 7 to 11 ps. Read as log(slew +
@@ -511,9 +514,12 @@ signoff/pending.
        probe, because clock-to-Q near the pass-fail boundary grows without bound and the re-assertion pulls such
        captures back, so a 0.5 ps approach test would fail correct decks.
      - serious
-     - Not built yet: the approach within 0.5 ps holds on pushout contours, the pass-fail gap is printed and must
-       shrink as R grows (signoff/pending, release2:dependent:contour).
-     - not built yet
+     - Each pushout contour (5%, 10% and 20%) must end within 0.5 ps of its independent recovery, searched in the
+       same session at the same slews with the pin never asserted again, or the contour fails. The pass-fail
+       contour's gap to its independent recovery is printed at the largest lag and may not grow by more than the
+       search's 0.1 ps resolution from one lag to the next, or the contour fails.
+     - tests/test_contour.py (a behavioural flop whose contour is known: the approach met, a contour that stops short
+       of its recovery failing, a gap that grows by 0.09 and by 0.11 ps), ``make dependent`` (reports/dependent/)
    * - TR-5
      - A releasing-level width written too large because the search on R stopped short of the optimum still passes
        a testbench at the width +-2 ps at its own placement.

@@ -6,6 +6,7 @@ import sys
 
 from . import kit, netlist, plan
 from .measure import condition
+from .measure.search import SearchError
 
 
 def stage_kit(arguments):
@@ -178,8 +179,20 @@ def stage_phases(arguments):
 
 
 def stage_dependent(arguments):
-    from .prove import corner
-    corner.write(arguments)
+    from .prove import contour, corner
+    parts = arguments.only or ["contour", "corner"]
+    unknown = set(parts) - {"contour", "corner"}
+    if unknown:
+        raise plan.PlanError(f"make dependent runs contour and corner, not {', '.join(sorted(unknown))}")
+    if "contour" in parts:
+        contour.write(arguments)
+    if "corner" in parts:
+        corner.write(arguments)
+
+
+def stage_contour_replay(arguments):
+    from .prove import contour
+    contour.replay_stage(arguments)
 
 
 def stage_signed(arguments):
@@ -195,6 +208,7 @@ def main(argv=None):
                            ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map),
                            ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report),
                            ("compare", stage_compare), ("phases", stage_phases), ("dependent", stage_dependent),
+                           ("contour-replay", stage_contour_replay),
                            ("signoff-report", stage_signed)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
@@ -221,7 +235,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
-    except (kit.KitError, plan.PlanError, netlist.NetlistError) as error:
+    except (kit.KitError, plan.PlanError, netlist.NetlistError, SearchError) as error:
         print(f"lirem: {error}", file=sys.stderr)
         return 1
     return 0

@@ -94,6 +94,17 @@ def test_a_waveform_file_that_is_missing_or_garbled_fails(tmp_path):
     (tmp_path / "two.txt").write_text(" 0 0\n 1e-12 x\n")
     with pytest.raises(SearchError, match="cannot be read"):
         dependent.waveform(tmp_path / "two.txt")
+    (tmp_path / "back.txt").write_text(" 0 0\n 2e-12 0.5\n 1e-12 0.6\n")
+    with pytest.raises(SearchError, match="go back at row 3"):
+        dependent.waveform(tmp_path / "back.txt")
+
+
+def test_a_time_that_wrdata_prints_twice_keeps_its_first_sample(tmp_path):
+    # nine digits of 1.18949577e-09 s, three times, as a breakpoint of hd dlrtp_1's contour printed them
+    (tmp_path / "twice.txt").write_text(" 1.18932910e-09 0.998744367\n 1.18949577e-09 0.999637528\n"
+                                        " 1.18949577e-09 0.999637530\n 1.18949577e-09 0.999637534\n 1.2e-09 1.0\n")
+    time, level = dependent.waveform(tmp_path / "twice.txt")
+    assert list(level) == [0.998744367, 0.999637528, 1.0] and np.all(np.diff(time) > 0)
 
 
 # The deck's source

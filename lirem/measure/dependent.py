@@ -200,6 +200,11 @@ def waveform(path):
         raise SearchError(f"{path}: Q's waveform cannot be read: {error}") from None
     if found.shape[0] < 2 or found.shape[1] != 2:
         raise SearchError(f"{path}: expected two columns of Q's waveform, got {found.shape[1]} columns of {found.shape[0]} rows")
+    # wrdata keeps nine digits, so that the tiny steps at a breakpoint can print one time twice: the first is kept
+    steps = np.diff(found[:, 0])
+    if np.any(steps < 0):
+        raise SearchError(f"{path}: the times of Q's waveform go back at row {int(np.argmax(steps < 0)) + 2}")
+    found = found[np.concatenate(([True], steps > 0))]
     return found[:, 0] * 1e12, found[:, 1]
 
 

@@ -20,7 +20,7 @@ You need these tools on the machine:
 The Python packages (numpy, scipy, pandas, matplotlib, liberty-parser, pytest, and pytest-xdist, which runs the test
 files on every core) are installed into `.venv` by the Makefile, so the two commands below are all you run:
 
-    make lib      # characterise the default cells at tt and write the libraries into build/
+    make lib      # characterise the default cells at tt, write the libraries into build/, then run make dependent
     make check    # tests, Yosys mapping, the arc records, the replay and signoff for both criteria
 
 `make check` judges the libraries committed in lib/ against what `make lib` has just built, so it needs a build
@@ -211,8 +211,8 @@ written grids of every table are in the .grids.json file beside each library and
 Every cell's clock pin carries a min_pulse_width group with rise_constraint for the high pulse and fall_constraint for
 the low pulse (the latch's GATE only its open pulse, as the kit's, since a closed pulse stores nothing), and its
 asynchronous pin one with fall_constraint for its asserting pulse. Each table is indexed by the pin's own transition.
-The width that the asynchronous pin needs at its releasing level comes with the dependent contour and stands in
-signoff/pending.
+The width that the asynchronous pin needs at its releasing level, the least sum of lead and lag over the dependent
+contour (see Recovery and removal met at once), is not built yet and stands in signoff/pending.
 
 A pulse is measured in every state that can need a longer one, each in its own deck and ngspice session, and the
 library takes the largest at every transition:
@@ -319,8 +319,70 @@ an extra lag stores. At slow release transitions the window leaves the pin a run
 the pushout grows past the criterion. The kit set is undecided at about half the points, all but one because the
 kit's recovery alone does not store on the plain netlists; it waits for the extracted netlists. A separately written
 testbench (tests/test_corner_bench.py, a plain deck with .meas) gives hd dfrtp_1's own pushout verdict at the
-smallest transitions again, with Q's peak, its delay and the reference's delay. The contour of dependent recovery
-and removal, on which the releasing-level pulse width stands, is not built yet.
+smallest transitions again, with Q's peak, its delay and the reference's delay.
+
+### The contour
+
+`make dependent` also measures, for every cell of lib/tt in both kits, how the least release lead grows as the
+re-assertion comes closer to the clock edge: at the kit's smallest transitions of the clock and the asynchronous
+pin, from the DC start and the conditioned start (and for sdfrtp_1 at each SCE level), the least lead L that stores at
+each lag R of the re-assertion, under pass-fail and under pushouts of 20%, 10% and 5%, to 0.1 ps, on the dependent
+deck and with the verdict of the corner case. One ngspice session serves a start; every run is judged under every
+verdict, and each criterion's search starts from its lead at the next larger lag. The independent recoveries of all
+four criteria are searched in the same session with the pin never asserted again. R runs from the least lag at which
+a release 1 ns ahead of the independent recovery stores up to the pass-fail library's removal plus 200 ps (for the
+latch, whose removal can lie before its closing edge, from zero): 9 lags crowded toward the least lag, the midpoint
+of every interval, then, worst first, the midpoints of intervals whose midpoint lay more than 1 ps from the linear
+reading of their ends, up to 32 lags (lirem/measure/contour.py). Near the least lag the lead rises by hundreds of ps
+within a few ps of lag; an interval whose pass-fail lead falls by more than 20 ps a ps of lag, or that is narrower
+than 0.2 ps, is not halved, and each interval is marked in the CSV as held (its linear reading was shown) or open.
+Each pushout contour must end within 0.5 ps of its independent recovery, and the pass-fail contour's gap to its own
+may not grow by more than 0.1 ps from one lag to the next (design review TR-4); a contour that misses either fails
+the job.
+
+reports/dependent/CELL_KIT_tt.csv holds the rows (kit, cell, SCE level, start, criterion, fraction, point, the
+transitions, lag, lead, delay, Q's peak, the midpoint's miss and the interval's mark), with the independent
+recoveries, the least lags, the library's removal and the corner-case point; reports/dependent/CELL_KIT_tt.png plots
+lead against lag, one curve per criterion and start, with the independent recoveries dotted, the removal as a line
+and the corner-case point marked; reports/dependent/contour.md sums them up. `make publish` replays four lags of
+every cell and kit (`lirem contour-replay --scope full`, reports/dependent/contour_replay.csv) and `make check` one
+(`make contour`): each lag is drawn from a generator seeded by the cell's name, inside an interval marked held, and
+every criterion's least lead is searched there directly and must lie within 2 ps of the contour's linear reading. A
+separately written testbench (tests/test_contour_bench.py, a plain deck with .meas and its verdict computed apart)
+runs hd dfrtp_1's and hd dlrtp_1's DC pass-fail contour at the lag nearest the removal plus 100 ps, 2 ps short of
+the contour's lead and 2 ps beyond it, and needs a failure and a store in that order.
+
+In the run that reports/dependent/ holds (make dependent PARTS=contour on 2026-12-22, 21,142 transients in 45.9 min
+on 6 cores), every contour met both checks. The pass-fail gap at the largest lag is 0.19 to 0.69 ps for all cells but
+dfrtp_4 (hd 2.94 and 1.38 ps, hdll 4.69 and 2.19 ps from the DC and conditioned start) and hdll dfstp_2 (1.12 and
+1.25 ps). Each 10% pushout recovery searched here on the dependent deck, the larger of the two starts, lies within
+0.11 ps of the library's at the smallest transitions. hd and hdll dfrtp_4 and dfstp_2 store nothing at all with the
+re-assertion at their library removal: their least lag lies above it (hd dfrtp_4 218.9 ps against 171.4 ps), as the
+corner case's shortfalls say. hd and hdll dfrtp_1 at 0.01 ns (lead in ps, a negative lead releasing after the clock
+edge; the largest lag's row equals the independent recovery within the gap):
+
+| kit | start | lag (ps) | pass-fail | 20% | 10% | 5% |
+|---|---|---|---|---|---|---|
+| hd | DC | 153.5 (least) | 784.8 | 784.8 | 784.8 | 784.8 |
+| hd | DC | 164.0 | -85.1 | -85.1 | -85.1 | -81.7 |
+| hd | DC | 170.9 (removal 171.3) | -96.4 | -96.4 | -95.8 | -80.4 |
+| hd | DC | 272.4 | -165.7 | -115.3 | -94.7 | -80.2 |
+| hd | DC | 371.3 (largest) | -170.8 | -115.3 | -94.7 | -80.2 |
+| hd | DC | independent | -171.2 | -115.3 | -94.7 | -80.2 |
+| hd | conditioned | 164.0 | -53.3 | -53.3 | -53.3 | -42.8 |
+| hd | conditioned | 170.9 | -74.2 | -74.2 | -73.7 | -37.1 |
+| hd | conditioned | 371.3 | -116.8 | -91.8 | -72.3 | -36.3 |
+| hd | conditioned | independent | -117.1 | -91.8 | -72.3 | -36.3 |
+| hdll | DC | 168.5 (least) | 487.2 | 487.2 | 487.2 | 487.2 |
+| hdll | DC | 178.2 | -91.9 | -91.9 | -91.9 | -91.9 |
+| hdll | DC | 192.3 (removal 191.1) | -114.2 | -114.2 | -107.0 | -89.9 |
+| hdll | DC | 290.0 | -183.4 | -128.7 | -106.0 | -90.1 |
+| hdll | DC | 391.1 (largest) | -190.4 | -128.7 | -106.0 | -90.1 |
+| hdll | DC | independent | -191.0 | -128.7 | -106.0 | -90.1 |
+| hdll | conditioned | 178.5 | -46.6 | -46.6 | -46.6 | -46.6 |
+| hdll | conditioned | 192.3 | -90.9 | -90.9 | -83.0 | -33.1 |
+| hdll | conditioned | 391.1 | -131.2 | -103.5 | -81.7 | -34.8 |
+| hdll | conditioned | independent | -131.8 | -103.5 | -81.7 | -34.8 |
 
 ## Proof
 

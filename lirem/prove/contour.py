@@ -506,7 +506,7 @@ def replay(kits, corner_name, cells, scope, workers=1, fraction=plan.DEFAULT_FRA
 def write_replay(rows, path=REPLAY_PATH, commit=""):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        handle.write(f"# Written by make publish (lirem contour-replay --scope full, lirem/prove/contour.py) at commit {commit}\n")
+        handle.write(f"# Written by lirem contour-replay --scope full (lirem/prove/contour.py), which make publish runs, at commit {commit}\n")
         writer = csv.DictWriter(handle, fieldnames=REPLAY_COLUMNS, lineterminator="\n")
         writer.writeheader()
         for row in rows:

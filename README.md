@@ -358,7 +358,13 @@ dfrtp_4 (hd 2.94 and 1.38 ps, hdll 4.69 and 2.19 ps from the DC and conditioned 
 1.25 ps). Each 10% pushout recovery searched here on the dependent deck, the larger of the two starts, lies within
 0.11 ps of the library's at the smallest transitions. hd and hdll dfrtp_4 and dfstp_2 store nothing at all with the
 re-assertion at their library removal: their least lag lies above it (hd dfrtp_4 218.9 ps against 171.4 ps), as the
-corner case's shortfalls say. hd and hdll dfrtp_1 at 0.01 ns (lead in ps, a negative lead releasing after the clock
+corner case's shortfalls say. The pushout contours need not fall as the lag grows: hd dfrtp_1's 5% contour from the
+conditioned start needs -42.8 ps at a lag of 164.0 ps and -37.1 ps at 170.9 ps, because the re-assertion's edge
+moves Q's half crossing earlier (170.97 ps after the clock at a lead of -42.8 ps and a lag of 164 ps, 171.66 ps with
+no re-assertion, against a limit of 170.97 ps), and near the 5% limit the delay moves only about 0.1 ps per ps of
+lead (a direct probe of six leads at each of the two lags and with no re-assertion, 2026-12-22, each verdict
+monotone in the lead). The replay of `make publish` (171 leads at 44 lags, commit 4094818) lies within 0.58 ps of
+every contour; `make contour` took 2 min 15 s on 2 cores. hd and hdll dfrtp_1 at 0.01 ns (lead in ps, a negative lead releasing after the clock
 edge; the largest lag's row equals the independent recovery within the gap):
 
 | kit | start | lag (ps) | pass-fail | 20% | 10% | 5% |
@@ -390,10 +396,11 @@ edge; the largest lag's row equals the independent recovery within the gap):
 
 | check | what it does |
 |---|---|
-| `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping |
+| `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, and separately written testbenches of one corner-case verdict and of one contour point of hd dfrtp_1 and hd dlrtp_1 at the contour's lead +-2 ps |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending; and every timing arc of each written cell equals the kit's by pin, related pin, timing type, sense (a kit's arcs split by `when` taken together) and table, or the difference has its row there, and no such row stands where nothing differs |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist (hd: the cell's lines of the kit's SPICE file, copied by the replay and not by the extraction that the measurement uses; hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |
+| `make contour` | one lag of every cell and kit's contour in reports/dependent/, drawn from a generator seeded by the cell's name inside an interval whose linear reading held, from the start that the draw gives; every criterion's least lead searched there directly on the dependent deck must lie within 2 ps of the contour's linear reading. The contour is a model that neither OpenSTA nor Yosys reads, so a miss fails the check |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
@@ -415,7 +422,9 @@ transients, signoff's [[rebuilt]] found no entry that differs, development run o
 search still runs in CI, in the tests and in the planted netlist fault's build, which measures hd dfrtp_1's removal
 from it. signoff's [[rebuilt]] holds the committed libraries to both. CI does not measure pulse widths again: the replay
 searches the sample's at three transitions a table and checks every committed one at one transition, in every
-state, each from the start that binds there.
+state, each from the start that binds there. The sample's `make lib` runs with `DEPENDENT=no`: the contour and the
+corner case read the committed libraries, and CI holds the committed contours by `make contour`'s one lag a cell and
+kit; the corner case is not run again in CI.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
 them before the libraries are committed. CI took 50 min 48 s on 2 cores at commit 8e6cc0a (taskset -c 0,1, a fresh
 clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 729 s, remodel 37 s,

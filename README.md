@@ -335,7 +335,9 @@ latch, whose removal can lie before its closing edge, from zero): 9 lags crowded
 of every interval, then, worst first, the midpoints of intervals whose midpoint lay more than 1 ps from the linear
 reading of their ends, up to 32 lags (lirem/measure/contour.py). Near the least lag the lead rises by hundreds of ps
 within a few ps of lag; an interval whose pass-fail lead falls by more than 20 ps a ps of lag, or that is narrower
-than 0.2 ps, is not halved, and each interval is marked in the CSV as held (its linear reading was shown) or open.
+than 0.2 ps, is not halved, and each interval is marked in the CSV as held (its linear reading was shown) or open. In the committed run 200 of the
+776 intervals of the pass-fail curves, 15% of their lag span, are open, most of them next to the least lag, and the
+replay does not draw from them.
 Each pushout contour must end within 0.5 ps of its independent recovery, and the pass-fail contour's gap to its own
 may not grow by more than 0.1 ps from one lag to the next (design review TR-4); a contour that misses either fails
 the job.

@@ -258,7 +258,8 @@ transitions searches a set-aside state as it does the others.
 
 The pulse widths of the eleven cells of both kits took 15,313 transients together, at about 1.1 s of one core
 each, some 4.7 core-hours (development runs of 2026-12-21), so `make lib` now needs about two and a half hours on 4
-cores. The full replay of the pulse-width tables, 174 points in both criteria, took 9 min 45 s on 8 cores, its worst
+cores before its last step, `make dependent`, whose contour took 45.9 min on 6 cores and whose corner case 21.1 min
+on 8 (see Recovery and removal met at once). The full replay of the pulse-width tables, 174 points in both criteria, took 9 min 45 s on 8 cores, its worst
 error 0.82 ps. dfrtp_4's pulse widths were then measured again with up to 14 measured points (hd 3,147 and hdll
 2,924 transients, 23 min 53 s on 8 cores), and their full replay, 36 points over both kits and criteria, took 6 min
 15 s, its worst error 0.58 ps; the 12 points of its RESET_B tables, which that run brought into the libraries, lie
@@ -428,10 +429,10 @@ state, each from the start that binds there. The sample's `make lib` runs with `
 corner case read the committed libraries, and CI holds the committed contours by `make contour`'s one lag a cell and
 kit; the corner case is not run again in CI.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. CI took 50 min 48 s on 2 cores at commit 8e6cc0a (taskset -c 0,1, a fresh
-clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 729 s, remodel 37 s,
-pytest 465 s, map 14 s, omitted 7 s, replay-sample 205 s, replay-one 482 s and signoff 1109 s, the two criteria at
-once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. `make publish` replays every
+them before the libraries are committed. CI took 47 min 55 s on 2 cores at commit afb2861 (taskset -c 0,1, a fresh
+clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 598 s, remodel 27 s,
+pytest 401 s, map 10 s, omitted 6 s, replay-sample 176 s, replay-one 525 s, contour 108 s and signoff 1024 s, the two
+criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. `make publish` replays every
 table of the published libraries at four points, writes the figures beside each library and into reports/, and
 leaves out of the library any table that misses, with its worst error in the arc's record. The planted netlist fault
 measures hd dfrtp_1's pushout removal again from its committed grid (`START=committed`) and takes the cell's other

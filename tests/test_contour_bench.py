@@ -1,10 +1,11 @@
-"""A separately written testbench of one contour point of hd dfrtp_1 and one of hd dlrtp_1: from the DC point at the
-kit's smallest transitions, the asynchronous pin released 2 ps short of and 2 ps beyond the pass-fail contour's
-lead at the contour lag nearest its removal plus 100 ps, and asserted again at that lag, in a plain deck with .meas
-and no search loop. The verdict is computed here from the measures: Q must cross half after its origin (the clock
-edge; for the latch, the release), reach 90% of the supply after the clock edge (for the latch, lie there at the
-closing edge or reach it after), and not fall back through half before that. The shorter lead must fail and the
-longer store."""
+"""A separately written testbench of one contour point of hd dfrtp_1 and one of hd dlrtp_1, and of one point of hd
+dfrtp_1's 10% pushout contour: from the DC point at the kit's smallest transitions, the asynchronous pin released
+2 ps short of and 2 ps beyond the contour's lead at the contour lag nearest its removal plus 100 ps, and asserted
+again at that lag, in a plain deck with .meas and no search loop. The verdict is computed here from the measures: Q
+must cross half after its origin (the clock edge; for the latch, the release), reach 90% of the supply after the
+clock edge (for the latch, lie there at the closing edge or reach it after), and not fall back through half before
+that; under the pushout its delay must also lie within 1.10 of the reference's, a third instance released 5 ns
+ahead of the clock and never asserted again. The shorter lead must fail and the longer store."""
 
 import string
 import subprocess
@@ -19,6 +20,10 @@ from lirem.prove import contour
 
 CASES = Path(__file__).parent / "cases"
 BENCH = CASES / "contour_bench.sp"
+PUSHOUT_BENCH = CASES / "contour_pushout_bench.sp"
+FRACTION = 0.10
+FAR = 5000e-12              # the pushout reference's release ahead of the clock
+PUSHOUT_T50 = 5300e-12
 T50 = 1300e-12              # the clock edge crosses half here
 TAIL = 1500e-12
 STEP_PS = 2.0
@@ -29,18 +34,18 @@ OPTIONAL = ("tq_1", "tr_1", "tf_1", "tq_2", "tr_2", "tf_2")
 load_kit = partial(common.load_kit, kind=KitCell, role=Role)
 
 
-def committed_point(kit_name, short):
-    """(lag, lead) in ps of the DC start's pass-fail contour at the lag nearest the removal plus 100 ps."""
+def committed_point(kit_name, short, criterion="passfail"):
+    """(lag, lead) in ps of the DC start's contour of criterion at the lag nearest the removal plus 100 ps."""
     rows = contour.read_csv(contour.csv_path(kit_name, common.cell_name(kit_name, short)))
     removal = [row["lag_ps"] for row in rows if row["point"] == "removal"]
     points = [(row["lag_ps"], row["lead_ps"]) for row in rows
-              if (row["point"], row["start"], row["criterion"]) == ("contour", "dc", "passfail")]
+              if (row["point"], row["start"], row["criterion"]) == ("contour", "dc", criterion)]
     if len(removal) != 1 or not points:
-        raise BenchError(f"{kit_name} {short}: the contour CSV holds {len(removal)} removals and {len(points)} DC pass-fail points")
+        raise BenchError(f"{kit_name} {short}: the contour CSV holds {len(removal)} removals and {len(points)} DC {criterion} points")
     return min(points, key=lambda point: abs(point[0] - (max(removal[0], 0.0) + 100.0)))
 
 
-def run(text, folder):
+def run(text, folder, needed=("vc_1", "vc_2")):
     """{measure: value} of the deck, a measure of OPTIONAL absent where ngspice could not take it."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(common.SPICEINIT)
@@ -58,7 +63,7 @@ def run(text, folder):
         match = common.RESULT.match(line.strip())
         if match:
             found[match[1].lower()] = float(match[2])
-    missing = [name for name in ("vc_1", "vc_2") if name not in found]
+    missing = [name for name in needed if name not in found]
     if missing:
         raise BenchError(f"{folder}: ngspice gave no {', '.join(missing)}")
     return found
@@ -109,4 +114,45 @@ def test_a_contour_point_gives_opposite_verdicts_2_ps_either_side_in_a_separatel
     print(f"bench hd {short}: lag {lag_ps:.2f} ps, contour lead {lead_ps:.2f} ps: at {lead_ps - STEP_PS:.2f} ps "
           f"{'stores' if verdicts[0] else 'fails'}, at {lead_ps + STEP_PS:.2f} ps {'stores' if verdicts[1] else 'fails'} "
           f"({found})")
+    assert verdicts == [False, True]
+
+
+def test_a_pushout_contour_point_gives_opposite_verdicts_2_ps_either_side_in_a_separately_written_testbench(tmp_path):
+    lag_ps, lead_ps = committed_point("hd", "dfrtp_1", f"pushout{round(100 * FRACTION):02d}")
+    kit_cell = load_kit("hd", "dfrtp_1", tmp_path)
+    vdd, role = kit_cell.vdd, kit_cell.role
+    ramp = kit_cell.ramp(0.01, "rise")
+    clock, release, reassert = ramp, ramp, kit_cell.ramp(0.01, "fall")
+    up, down = kit_cell.crossing("rise"), kit_cell.crossing("fall")
+    lag = lag_ps * 1e-12
+    leads = [(lead_ps - STEP_PS) * 1e-12, (lead_ps + STEP_PS) * 1e-12]
+    pins = []
+    for lead in leads:
+        if lead + lag < up * release + down * reassert:
+            raise BenchError("the window is narrower than the two ramps' halves; this bench draws trapezoids only")
+        begin = PUSHOUT_T50 - lead - up * release
+        pins.append([(0.0, 0.0), (begin, 0.0), (begin + release, vdd), (PUSHOUT_T50 + lag - down * reassert, vdd),
+                     (PUSHOUT_T50 + lag - down * reassert + reassert, 0.0)])
+    ahead = PUSHOUT_T50 - FAR - up * release
+    edge = PUSHOUT_T50 - up * clock
+    instances = [f"x{n} {port_nodes(kit_cell, {'CLK': 'clk', 'D': 'd', 'RESET_B': f'rst{n}', 'Q': f'q{n}'})} "
+                 f"{kit_cell.cell['name']}\nc{n} q{n} 0 {kit_cell.load():.9g}" for n in (1, 2, 3)]
+    header = kit_cell.header
+    text = string.Template(PUSHOUT_BENCH.read_text()).substitute(
+        title="pushout contour testbench of hd dfrtp_1", models=model_lines(header["model_section"]),
+        netlist=str(kit_cell.netlist), temperature=f"{header['operating_conditions']['temperature']:g}", vdd=f"{vdd:g}",
+        t50=f"{PUSHOUT_T50:.12e}", lead1=f"{leads[0]:.12e}", lead2=f"{leads[1]:.12e}", lag=f"{lag:.12e}", far=f"{FAR:.12e}",
+        clock=pwl([(0.0, 0.0), (edge, 0.0), (edge + clock, vdd)]), pin1=pwl(pins[0]), pin2=pwl(pins[1]),
+        reference=pwl([(0.0, 0.0), (ahead, 0.0), (ahead + release, vdd)]), instances="\n".join(instances),
+        step="1e-12", stop=f"{PUSHOUT_T50 + lag + reassert + TAIL:.12e}", half=f"{vdd / 2:g}", rail=f"{0.9 * vdd:g}")
+    found = run(text, tmp_path / "bench", needed=("tq_3",))
+    reference = found["tq_3"] - PUSHOUT_T50
+    verdicts = []
+    for number in (1, 2):
+        crossing, rail, fell = (found.get(f"{name}_{number}") for name in ("tq", "tr", "tf"))
+        stored = crossing is not None and rail is not None and (fell is None or fell > rail)
+        verdicts.append(stored and crossing - PUSHOUT_T50 <= (1 + FRACTION) * reference)
+    print(f"bench hd dfrtp_1 pushout: lag {lag_ps:.2f} ps, contour lead {lead_ps:.2f} ps, reference {reference * 1e12:.2f} ps: "
+          f"at {lead_ps - STEP_PS:.2f} ps {'stores' if verdicts[0] else 'fails'}, at {lead_ps + STEP_PS:.2f} ps "
+          f"{'stores' if verdicts[1] else 'fails'} ({found})")
     assert verdicts == [False, True]

@@ -325,8 +325,8 @@ smallest transitions again, with Q's peak, its delay and the reference's delay.
 ### The contour
 
 `make dependent` also measures, for every cell of lib/tt in both kits, how the least release lead grows as the
-re-assertion comes closer to the clock edge: at the kit's smallest transitions of the clock and the asynchronous
-pin, from the DC start and the conditioned start (and for sdfrtp_1 at each SCE level), the least lead L that stores at
+re-assertion comes closer to the clock edge: at the kit's smallest transitions of the clock and the asynchronous pin,
+from the DC start and the conditioned start (and for sdfrtp_1 at each SCE level), the least lead L that stores at
 each lag R of the re-assertion, under pass-fail and under pushouts of 20%, 10% and 5%, to 0.1 ps, on the dependent
 deck and with the verdict of the corner case. One ngspice session serves a start; every run is judged under every
 verdict, and each criterion's search starts from its lead at the next larger lag. The independent recoveries of all
@@ -336,12 +336,11 @@ latch, whose removal can lie before its closing edge, from zero): 9 lags crowded
 of every interval, then, worst first, the midpoints of intervals whose midpoint lay more than 1 ps from the linear
 reading of their ends, up to 32 lags (lirem/measure/contour.py). Near the least lag the lead rises by hundreds of ps
 within a few ps of lag; an interval whose pass-fail lead falls by more than 20 ps a ps of lag, or that is narrower
-than 0.2 ps, is not halved, and each interval is marked in the CSV as held (its linear reading was shown) or open. In the committed run 200 of the
-776 intervals of the pass-fail curves, 15% of their lag span, are open, most of them next to the least lag, and the
-replay does not draw from them.
-Each pushout contour must end within 0.5 ps of its independent recovery, and the pass-fail contour's gap to its own
-may not grow by more than 0.1 ps from one lag to the next (design review TR-4); a contour that misses either fails
-the job.
+than 0.2 ps, is not halved, and each interval is marked in the CSV as held (its linear reading was shown) or open. In
+the committed run 200 of the 776 intervals of the pass-fail curves, 15% of their lag span, are open, most of them
+next to the least lag, and the replay does not draw from them. Each pushout contour must end within 0.5 ps of its
+independent recovery, and the pass-fail contour's gap to its own may not grow by more than 0.1 ps from one lag to the
+next (design review TR-4); a contour that misses either fails the job.
 
 reports/dependent/CELL_KIT_tt.csv holds the rows (kit, cell, SCE level, start, criterion, fraction, point, the
 transitions, lag, lead, delay, Q's peak, the midpoint's miss and the interval's mark), with the independent
@@ -353,23 +352,25 @@ every cell and kit (`lirem contour-replay --scope full`, reports/dependent/conto
 every criterion's least lead is searched there directly and must lie within 2 ps of the contour's linear reading. A
 separately written testbench (tests/test_contour_bench.py, a plain deck with .meas and its verdict computed apart)
 runs hd dfrtp_1's and hd dlrtp_1's DC pass-fail contour, and hd dfrtp_1's DC 10% pushout contour with a reference
-instance of its own, at the lag nearest the removal plus 100 ps, 2 ps short of the contour's lead and 2 ps beyond
-it, and needs a failure and a store in that order.
+instance of its own, at the lag nearest the removal plus 100 ps, 2 ps short of the contour's lead and 2 ps beyond it,
+and needs a failure and a store in that order.
 
-In the run that reports/dependent/ holds (make dependent PARTS=contour on 2026-12-22, 21,142 transients in 45.9 min
-on 6 cores), every contour met both checks. The pass-fail gap at the largest lag is 0.19 to 0.69 ps for all cells but
-dfrtp_4 (hd 2.94 and 1.38 ps, hdll 4.69 and 2.19 ps from the DC and conditioned start) and hdll dfstp_2 (1.12 and
-1.25 ps). Each 10% pushout recovery searched here on the dependent deck, the larger of the two starts, lies within
-0.11 ps of the library's at the smallest transitions. hd and hdll dfrtp_4 and dfstp_2 store nothing at all with the
-re-assertion at their library removal: their least lag lies above it (hd dfrtp_4 218.9 ps against 171.4 ps), as the
-corner case's shortfalls say. The pushout contours need not fall as the lag grows: hd dfrtp_1's 5% contour from the
-conditioned start needs -42.8 ps at a lag of 164.0 ps and -37.1 ps at 170.9 ps, because the re-assertion's edge
-moves Q's half crossing earlier (170.97 ps after the clock at a lead of -42.8 ps and a lag of 164 ps, 171.66 ps with
-no re-assertion, against a limit of 170.97 ps), and near the 5% limit the delay moves only about 0.1 ps per ps of
-lead (a direct probe of six leads at each of the two lags and with no re-assertion, 2026-12-22, each verdict
-monotone in the lead). The replay of `make publish` (171 leads at 44 lags, commit 4094818) lies within 0.58 ps of
-every contour; `make contour` took 2 min 15 s on 2 cores. hd and hdll dfrtp_1 at 0.01 ns (lead in ps, a negative lead releasing after the clock
-edge; the largest lag's row equals the independent recovery within the gap):
+In the run that measured the rows of reports/dependent/ (make dependent PARTS=contour on 2026-12-22, on c8acbe6 with
+the contour code that 4094818 commits, 21,142 transients in 45.9 min on 6 cores; 4094818 wrote the committed files
+from those rows, reused by their digest), every contour met both checks. The pass-fail gap at the largest lag is 0.19
+to 0.69 ps for all cells but dfrtp_4 (hd 2.94 and 1.38 ps, hdll 4.69 and 2.19 ps from the DC and conditioned start)
+and hdll dfstp_2 (1.12 and 1.25 ps). Each 10% pushout recovery searched here on the dependent deck, the larger of the
+two starts, lies within 0.11 ps of the library's at the smallest transitions. hd and hdll dfrtp_4 and dfstp_2 store
+nothing at all with the re-assertion at their library removal: their least lag lies above it (hd dfrtp_4 218.9 ps
+against 171.4 ps), as the corner case's shortfalls say. The pushout contours need not fall as the lag grows: hd
+dfrtp_1's 5% contour from the conditioned start needs -42.8 ps at a lag of 164.0 ps and -37.1 ps at 170.9 ps, because
+the re-assertion's edge moves Q's half crossing earlier (170.97 ps after the clock at a lead of -42.8 ps and a lag of
+164 ps, 171.66 ps with no re-assertion, against a limit of 170.97 ps), and near the 5% limit the delay moves only
+about 0.1 ps per ps of lead (a direct probe of six leads at each of the two lags and with no re-assertion,
+2026-12-22, each verdict monotone in the lead). The replay of `make publish` (171 leads at 44 lags, commit 4094818)
+lies within 0.58 ps of every contour; `make contour` took 108 s in CI at afb2861. hd and hdll dfrtp_1 at 0.01 ns
+(lead in ps, a negative lead releasing after the clock edge; the largest lag's row equals the independent recovery
+within the gap):
 
 | kit | start | lag (ps) | pass-fail | 20% | 10% | 5% |
 |---|---|---|---|---|---|---|
@@ -430,10 +431,11 @@ state, each from the start that binds there. The sample's `make lib` runs with `
 corner case read the committed libraries, and CI holds the committed contours by `make contour`'s one lag a cell and
 kit; the corner case is not run again in CI.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. CI took 47 min 55 s on 2 cores at commit afb2861 (taskset -c 0,1, a fresh
-clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 598 s, remodel 27 s,
-pytest 401 s, map 10 s, omitted 6 s, replay-sample 176 s, replay-one 525 s, contour 108 s and signoff 1024 s, the two
-criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. `make publish` replays every
+them before the libraries are committed. CI took 52 min 53 s on 2 cores at commit e4c0fb1 (taskset -c 0,1, a fresh
+clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 490 s, remodel 28 s,
+pytest 406 s, map 13 s, omitted 5 s, replay-sample 210 s, replay-one 653 s, contour 132 s and signoff 1236 s, the two
+criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. The same run at
+afb2861, an hour earlier on the same machine, took 47 min 55 s (replay-one 525 s, signoff 1024 s). `make publish` replays every
 table of the published libraries at four points, writes the figures beside each library and into reports/, and
 leaves out of the library any table that misses, with its worst error in the arc's record. The planted netlist fault
 measures hd dfrtp_1's pushout removal again from its committed grid (`START=committed`) and takes the cell's other

@@ -31,7 +31,7 @@ SAMPLE_CELLS := dfrtp_1
 SAMPLE_STARTS := conditioned
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
-.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted contour test check \
+.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted contour releasing test check \
         signoff signoff-report report compare phases dependent built clean
 
 venv: $(VENV)/.installed
@@ -75,6 +75,8 @@ publish: venv
 	$(LIREM) compare $(SELECT)
 	$(LIREM) phases $(SELECT)
 	$(LIREM) contour-replay $(SELECT) --scope full
+	$(LIREM) releasing-replay $(SELECT) --scope full
+	$(LIREM) releasing-report $(SELECT)
 
 # Copy the built (or, with SOURCE=remodel, the remodelled) libraries to lib/ without a replay: the faults' builds
 copy: venv
@@ -118,6 +120,11 @@ dependent: kit
 contour: kit
 	$(LIREM) contour-replay $(SELECT) --scope one
 
+# CI's check of every committed releasing-level min_pulse_width table: at one transition in its last interval, two
+# runs at the recorded placement, the library's width + 2 ps storing and - 2 ps not
+releasing: kit
+	$(LIREM) releasing-replay $(SELECT) --scope one
+
 report: venv
 	$(LIREM) report $(SELECT)
 
@@ -156,7 +163,7 @@ built:
 	@for library in $(SAMPLE); do test -f $$library || { echo "make check: $$library is missing: run make lib first"; exit 1; }; done
 
 # Each stage of make check prints its elapsed time; the first failure stops it
-CHECK_STAGES := remodel test map omitted replay-sample replay-one contour signoff
+CHECK_STAGES := remodel test map omitted replay-sample replay-one contour releasing signoff
 check: built
 	@for stage in $(CHECK_STAGES); do \
 	    start=$$(date +%s); \

@@ -125,7 +125,7 @@ signoff/pending.
      - serious
      - The contour and the corner case require Q within 10% of the stored rail before the re-assertion turns it
        back, with no fall back past half before that, as the independent criteria do; the releasing-level pulse
-       width is to use the same verdict. The asserting pulse of an open latch, after which Q follows D again, passes
+       width uses the same verdict. The asserting pulse of an open latch, after which Q follows D again, passes
        only when Q comes within 10% of the forced rail (DR-24).
      - tests/test_dependent.py (a peak of 0.88 and 0.92 of the swing, a fall back to 0.48 and 0.52),
        tests/test_contour_bench.py (the verdict computed apart from .meas lines), tests/test_pulse.py for the open
@@ -506,9 +506,15 @@ signoff/pending.
      - The releasing-level width searched naively, a search on R with a search on L at every step, costs about 200
        transients a value, past any budget of CI's one-point replay.
      - serious
-     - Not built yet: the knee bisection with each value's placement (L, R) kept, and CI's two runs at that placement
-       (signoff/pending, release2:mpw:releasing).
-     - not built yet
+     - Each value runs the knee bisection (the least lag at which a release at the independent recovery stores) and
+       two confirming runs 2 ps either side with a sum 0.2 ps narrower; where one of them stores, or no release at
+       the independent recovery stores up to the library's removal plus 200 ps (every pass-fail value, whose
+       contour never reaches its recovery), a golden-section search on the lag to 0.5 ps gives the least sum, the
+       least lead at each lag searched to 0.1 ps. Each value keeps its placement (L, R) in the table's record, and
+       CI checks each committed table at one transition of its last interval by two runs at that placement, the
+       library's width + 2 ps storing and - 2 ps not.
+     - tests/test_releasing.py (stand-ins with a known least sum: at the knee, left of it, at either end of the lag
+       range, on a smooth pass-fail contour; no lag that stores), tests/test_releasing_proof.py, ``make releasing``
    * - TR-4
      - Pass-fail contours at the removal plus 200 ps lie 0.41 to 2.98 ps from the independent recovery in a review
        probe, because clock-to-Q near the pass-fail boundary grows without bound and the re-assertion pulls such
@@ -524,9 +530,12 @@ signoff/pending.
      - A releasing-level width written too large because the search on R stopped short of the optimum still passes
        a testbench at the width +-2 ps at its own placement.
      - serious
-     - Not built yet: the separately written testbench sweeps R in fixed 2 ps steps at the width - 2 ps and requires
-       that none stores (signoff/pending, release2:mpw:releasing).
-     - not built yet
+     - A separately written testbench of hd dfrtp_1's pass-fail width at 0.01 ns, in its binding state with the
+       conditioning cycle simulated in the deck, sweeps R across the contour's range in fixed 2 ps steps at the
+       width - 2 ps, one instance a lag and no search loop, and requires that none stores, and that the recorded
+       placement stores at the width + 2 ps. The full replay of ``make publish`` searches unseen transitions with
+       the same minimisation, so it does not stand in for this.
+     - tests/test_releasing_bench.py
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

@@ -195,6 +195,16 @@ def stage_contour_replay(arguments):
     contour.replay_stage(arguments)
 
 
+def stage_releasing_replay(arguments):
+    from .prove import releasing
+    releasing.replay_stage(arguments)
+
+
+def stage_releasing_report(arguments):
+    from .prove import releasing
+    releasing.write_report(arguments)
+
+
 def stage_signed(arguments):
     from .prove import signed
     signed.write(criteria_of(arguments))
@@ -208,7 +218,8 @@ def main(argv=None):
                            ("merge", stage_merge), ("remodel", stage_remodel), ("publish", stage_publish), ("map", stage_map),
                            ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report),
                            ("compare", stage_compare), ("phases", stage_phases), ("dependent", stage_dependent),
-                           ("contour-replay", stage_contour_replay),
+                           ("contour-replay", stage_contour_replay), ("releasing-replay", stage_releasing_replay),
+                           ("releasing-report", stage_releasing_report),
                            ("signoff-report", stage_signed)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)

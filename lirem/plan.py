@@ -111,6 +111,7 @@ def role(cell):
 
 CONSTRAINT_ARCS = ("recovery", "removal")
 PULSE_ARC = "pulse"             # every min_pulse_width table of a cell, under one criterion
+RELEASING_ARC = "releasing"     # the asynchronous pin's releasing-level min_pulse_width, under one criterion
 SHARED_ARCS = ("delay", "capacitance")
 
 
@@ -227,6 +228,7 @@ def jobs(kits, corners, shorts, criteria, starts=STARTS):
                         found += [Job(kit_name, corner, cell, arc, chosen, variant) for variant in kinds
                                   if start_of(variant) in starts]
                     found.append(Job(kit_name, corner, cell, PULSE_ARC, chosen))
+                    found.append(Job(kit_name, corner, cell, RELEASING_ARC, chosen))
     return found
 
 
@@ -266,6 +268,11 @@ def grids_path(library):
 def measured_path(library):
     """The measurements that a library was modelled from, so that it can be modelled again without ngspice."""
     return Path(library).with_suffix(".measured.json")
+
+
+def releasing_replayed_path(library):
+    """The full replay of a library's releasing-level widths, which make publish writes beside it."""
+    return Path(library).with_suffix(".releasing.json")
 
 
 def replayed_path(library):

@@ -71,6 +71,15 @@ def test_what_the_record_leaves_out_is_not_a_difference():
         ("recovery_rising", None, None), ("min_pulse_width", "RESET_B", "fall_constraint")}
 
 
+def test_the_planned_releasing_level_pulse_width_is_not_a_difference_and_another_extra_table_is():
+    pulse = cell(arc("RESET_B", "RESET_B", "min_pulse_width", tables=("fall_constraint",)))
+    both = cell(arc("RESET_B", "RESET_B", "min_pulse_width", tables=("fall_constraint", "rise_constraint")))
+    planned = {("min_pulse_width", "RESET_B", "rise_constraint")}
+    assert kitarcs.compare(pulse, both, planned=planned) == []
+    extra = kitarcs.compare(pulse, both, planned={("min_pulse_width", "CLK", "rise_constraint")})
+    assert [(difference.kind, difference.table) for difference in extra] == [("tables", "rise_constraint")]
+
+
 def test_an_arc_without_a_table_fails():
     with pytest.raises(OmittedError, match="holds no table"):
         kitarcs.compare(cell(arc("Q", "CLK", "rising_edge", tables=())), cell(*WRITTEN))

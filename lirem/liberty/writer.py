@@ -101,6 +101,15 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
             raise plan.PlanError(f"{folder} holds no result, and the committed measurements of {cell_name} hold no pulse widths: "
                                  "run make measure")
         found["pulses"] = fill["pulses"]
+    folder = plan.Job(kit_name, corner, cell_name, plan.RELEASING_ARC, chosen).folder
+    if (folder / "summary.json").exists() and (folder / "result.csv").exists():
+        found["releasing"] = {"rows": measure.read_result(folder), "summary": json.loads((folder / "summary.json").read_text())}
+    elif fill is not None and "releasing" not in fill:
+        # a cell whose releasing-level width is not measured yet is written without it, and its record says so
+        print(f"model {kit_name} {corner} {cell_name} {chosen.name}: no releasing-level width measured yet")
+    else:
+        missing(plan.RELEASING_ARC)
+        found["releasing"] = fill["releasing"]
     return found
 
 
@@ -118,6 +127,14 @@ def fingerprint(data):
 def replayed_tables(kit_name, corner, chosen, cell_name):
     """{timing type: record} of the cell in the full replay committed beside the library, where there is one."""
     path = plan.replayed_path(plan.committed_path(kit_name, corner, chosen))
+    if not path.exists():
+        return {}
+    return json.loads(path.read_text())["cells"].get(cell_name, {}).get("tables", {})
+
+
+def releasing_replayed(kit_name, corner, chosen, cell_name):
+    """{record key: record} of the cell's releasing-level width in the full replay committed beside the library."""
+    path = plan.releasing_replayed_path(plan.committed_path(kit_name, corner, chosen))
     if not path.exists():
         return {}
     return json.loads(path.read_text())["cells"].get(cell_name, {}).get("tables", {})
@@ -148,6 +165,9 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
     tables, records = constraint_tables(kit_name, corner, measured, role, replayed_tables(kit_name, corner, chosen, cell_name))
     pulses, pulse_records = pulse_tables(kit_name, corner, measured, chosen, replayed_tables(kit_name, corner, chosen, cell_name))
     records.update(pulse_records)
+    key = (role.async_pin, True)
+    pulses[key], records[pulse_key(*key)] = releasing_table(kit_name, corner, measured, chosen, role,
+                                                            releasing_replayed(kit_name, corner, chosen, cell_name))
     measured = measured["shared"]
     capacitance = {row["pin"]: row for row in measured["capacitance"]}
     storage = cell["storage"]
@@ -412,6 +432,49 @@ def pulse_tables(kit_name, corner, measured, chosen, replayed=None):
             records[name]["left_out"] = f"the replay misses by {abs(worst['error_ps']):.1f} ps at {worst['point'][0]:.4g} ns"
             tables[key] = None
     return tables, records
+
+
+def releasing_curves(rows, summary, chosen):
+    """[Curve] of one criterion's releasing-level widths, one a state (start and clock transition), and
+    {state: {transition: [lead, lag, method]}} of their placements."""
+    curves, placements = [], {}
+    for table in summary["tables"]:
+        for state in table["states"]:
+            axis = [float(f"{x:.9g}") for x in state["axis"]]
+            mine = [row for row in rows if row["state"] == state["state"] and row["criterion"] == chosen.name]
+            searched = {float(row["index_1"]): (float(row["width_ps"]), None) for row in mine}
+            values = {float(row["index_1"]): float(row["width_ps"]) for row in mine if row["grid"] == "1"}
+            missing = [x for x in axis if x not in values]
+            if missing:
+                raise plan.PlanError(f"{state['state']}: no {chosen.name} releasing-level width at {missing[:3]} ns of its axis")
+            curves.append(Curve(state["state"], axis, [values[x] for x in axis], state["status"], state["kit_axis"],
+                                state["rounds"], searched))
+            placements[state["state"]] = {"variant": state["variant"], "clock_ns": state["clock_ns"], "kit_axis": state["kit_axis"],
+                                          "placements": [[float(row["index_1"]), float(row["lead_ps"]), float(row["lag_ps"]),
+                                                          row["method"]] for row in mine]}
+    if not curves:
+        raise plan.PlanError(f"the measured releasing-level widths hold no state under {chosen.name}")
+    return curves, placements
+
+
+def releasing_table(kit_name, corner, measured, chosen, role, replayed=None):
+    """(table or None, record) of the asynchronous pin's releasing-level width under one criterion: the largest of
+    its states at every transition, written as the other pulse widths, each state's placements kept in the record.
+    A cell whose width is not measured yet is left out, and its record says so."""
+    if "releasing" not in measured:
+        return None, {"left_out": "not measured yet: the releasing-level width of this cell has no measurement"}
+    header = kit.load_header(plan.header_path(kit_name, corner))
+    data = measured["releasing"]
+    curves, placements = releasing_curves(data["rows"], data["summary"], chosen)
+    found, record = pulse_model(curves, header.time_unit)
+    for name, entry in placements.items():
+        record["states"][name].update(entry)
+    judged = (replayed or {}).get(pulse_key(role.async_pin, True), {})
+    if found is not None and judged.get("fingerprint") == fingerprint(data) and not judged["pass"]:
+        worst = max(judged["points"], key=lambda point: abs(point["error_ps"]))
+        record["left_out"] = f"the replay misses by {abs(worst['error_ps']):.1f} ps at {worst['point'][0]:.4g} ns"
+        found = None
+    return found, record
 
 
 def pulse_group(pin, tables, chosen):

@@ -7,6 +7,7 @@ import json
 import os
 import shutil
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -176,12 +177,12 @@ def start_record(variant, limits, initial):
             "volts": initial}
 
 
-def constraint_start(job, context, limits):
+def constraint_start(job, context, limits, suffix=""):
     """The node voltages of a constraint variant's start (None for the DC start), its conditioning simulated once
-    and kept under its digest."""
+    and kept under its digest; suffix names a folder of its own for a job that may run beside the constraints'."""
     if plan.start_of(job.variant) == "dc":
         return None
-    folder = condition_folder(job)
+    folder = condition_folder(job).with_name(condition_folder(job).name + suffix)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(context.netlist)
     return constraint.start_state(context.header, context.cell, "cell.spice", context.netlist, context.ports, job.variant,
@@ -288,22 +289,103 @@ def run_pulses(jobs, workers=1, force=False, conditioning=None):
     say(f"{label}: pulse widths: {sum(table.transients for found in tables.values() for table in found)} transients")
 
 
+def releasing_seeds(kit_name, corner_name, cell_name, criteria, role):
+    """seeds(x, y) of a cell's releasing-level widths: ({criterion: recovery}, pass-fail removal) in ps, read from the
+    committed libraries, where the searches start; and their values, which the digest takes in."""
+    from ..prove import corner
+    values = {chosen.name: corner.library_values(kit_name, corner_name, chosen, cell_name, role)
+              for chosen in criteria + [plan.criterion("passfail")]}
+
+    def seeds(x, y):
+        return ({chosen.name: corner.read(values[chosen.name]["recovery"], x, y) for chosen in criteria},
+                corner.read(values["passfail"]["removal"], x, y))
+    return seeds, values
+
+
+def run_releasing(jobs, workers=1, force=False, conditioning=None):
+    """Measure the releasing-level pulse width of one cell's asynchronous pin under every criterion asked, from
+    shared runs, each state (start and clock transition) in its own session, unless every criterion has a result
+    with the group's digest. The conditioned starts are those of the constraint tables."""
+    from . import dependent, releasing
+    context = Context(jobs[0])
+    role = plan.role(context.cell)
+    limits = condition.checked_limits(conditioning)
+    criteria = [job.criterion for job in jobs]
+    initial = {variant: constraint_start(plan.Job(jobs[0].kit, jobs[0].corner, jobs[0].cell, "recovery", None, variant),
+                                         context, limits, "-releasing") for variant in plan.variants(role)}
+    seeds, values = releasing_seeds(jobs[0].kit, jobs[0].corner, jobs[0].cell, criteria, role)
+    kit_axis = pulse.kit_axis(context.cell, role, role.async_pin, False)
+
+    def make_bench(variant):
+        return dependent.Bench(context.header, context.cell, "../../cell.spice", context.ports, variant=variant,
+                               initial=initial[variant])
+
+    states = releasing.states(context.cell)
+    decks_text = "".join(make_bench(variant).deck for variant in plan.variants(role))
+    settings = {"criteria": sorted([chosen.name, chosen.fraction] for chosen in criteria), "limits": releasing.LIMITS,
+                "states": [state.name for state in states], "kit_axis": kit_axis, "seeds": values,
+                "conditioning": limits, "initial": initial}
+    from . import contour
+    key = digest(context.netlist, decks_text + method_source(dependent) + inspect.getsource(releasing)
+                 + inspect.getsource(contour), context.header, settings)
+    label = f"{jobs[0].kit} {jobs[0].corner} {jobs[0].short}"
+    if not force and all(reused(job.folder, key) for job in jobs):
+        say(f"{label} releasing-level widths: reused ({key[:12]})")
+        return
+    folder = plan.BUILD / "runs" / jobs[0].kit / jobs[0].corner / "releasing" / jobs[0].cell
+    fresh(folder)
+    (folder / "cell.spice").write_text(context.netlist)
+    say(f"{label}: releasing-level widths of {len(states)} states, each in its own session")
+    started = time.monotonic()
+    failures, results = [], {}
+
+    def one(number, state):
+        rows, summary = releasing.run_state(make_bench, state, criteria, kit_axis, seeds, folder / f"state{number}", Gate(),
+                                            say=say, where=f"{label} ")
+        say(f"{label} {state.name}: {summary['status']}, axis of {len(summary['axis'])}, {summary['transients']} transients")
+        return rows, summary
+
+    with ThreadPoolExecutor(max_workers=max(1, len(states))) as pool:
+        futures = {pool.submit(one, number, state): state for number, state in enumerate(states)}
+        for future in as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except Exception as error:
+                failures.append(f"{futures[future].name}: {error}")
+    if failures:
+        raise releasing.ReleasingError(f"{label}: {len(failures)} of {len(states)} states failed: " + "; ".join(failures))
+    for job in jobs:
+        rows = [row for state in states for row in results[state][0] if row[3] == job.criterion.name]
+        summary = {"tables": [{"pin": role.async_pin, "high": True, "states": [results[state][1] for state in states]}]}
+        fresh(job.folder)
+        write_csv(job.folder / "result.csv", releasing.COLUMNS, rows)
+        write_atomic(job.folder / "summary.json", json.dumps(summary, indent=1) + "\n")
+        write_atomic(job.folder / "digest", key + "\n")
+        (job.folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
+    say(f"{label}: releasing-level widths: {sum(results[state][1]['transients'] for state in states)} transients, "
+        f"{(time.monotonic() - started) / 60:.1f} min")
+
+
 def run_all(jobs, workers=None, verbose=False, start=None, conditioning=None):
     """Every job at once, with at most workers ngspice processes running a transient or a batch deck. The
     constraint tables of one cell (of a scan flop, of one SCE level) run as one group."""
     global SESSIONS
     workers = workers or cores()
     SESSIONS = threading.BoundedSemaphore(workers)
-    groups, pulses = {}, {}
+    groups, pulses, releases = {}, {}, {}
     for job in jobs:
         if job.arc in plan.CONSTRAINT_ARCS:
             groups.setdefault((job.kit, job.corner, job.cell, job.variant or ""), []).append(job)
         elif job.arc == plan.PULSE_ARC:
             pulses.setdefault((job.kit, job.corner, job.cell), []).append(job)
+        elif job.arc == plan.RELEASING_ARC:
+            releases.setdefault((job.kit, job.corner, job.cell), []).append(job)
     tasks = [(f"{job.label()}", run, (job, verbose)) for job in jobs if job.arc in plan.SHARED_ARCS]
     tasks += [(f"{' '.join(filter(None, name))} constraints", run_constraints, (group, workers, False, start, conditioning))
               for name, group in groups.items()]
     tasks += [(f"{' '.join(name)} pulse widths", run_pulses, (group, workers, False, conditioning)) for name, group in pulses.items()]
+    tasks += [(f"{' '.join(name)} releasing-level widths", run_releasing, (group, workers, False, conditioning))
+              for name, group in releases.items()]
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
         futures = {pool.submit(function, *arguments): label for label, function, arguments in tasks}

@@ -47,10 +47,18 @@ def arc_groups(cell):
     return found
 
 
-def compare(kit_cell, written_cell, left_out=()):
+def planned_extras(kit_cell):
+    """(timing type, pin, table) of what the plan writes beyond the kit's arcs: the asynchronous pin's releasing-level
+    min_pulse_width, which the kits do not give."""
+    from .. import plan
+    return {("min_pulse_width", plan.role(kit_cell).async_pin, "rise_constraint")}
+
+
+def compare(kit_cell, written_cell, left_out=(), planned=()):
     """Every difference between the arcs of the kit's cell and the written one, by pin, related pin, timing type,
     sense and table. left_out holds (timing type, pin, table) of what the written library's record leaves out, pin
-    and table None where it leaves out every one; those are not differences here, because their own rows list them."""
+    and table None where it leaves out every one; those are not differences here, because their own rows list them.
+    planned holds the tables of the same form that the plan writes beyond the kit's, which are not differences either."""
     kit_arcs, written = arc_groups(kit_cell), arc_groups(written_cell)
 
     def dropped(arc, table):
@@ -73,6 +81,8 @@ def compare(kit_cell, written_cell, left_out=()):
             if not dropped(arc, table):
                 found.append(Difference(arc, "tables", table, "the kit has it and the written cell does not"))
         for table in sorted(tables - kit_tables):
+            if (arc[2], arc[0], table) in set(planned):
+                continue
             found.append(Difference(arc, "tables", table, "the written cell has it and the kit does not"))
     return found
 
@@ -118,7 +128,7 @@ def differences(libraries=LIBRARIES):
             except kit.KitError as error:
                 raise OmittedError(f"{path}: the kit's {name} cannot be read: {error}") from None
             skipped = left_out_arcs(records.get(name, {}))
-            for difference in compare(kit_cell, written, skipped):
+            for difference in compare(kit_cell, written, skipped, planned_extras(kit_cell)):
                 found.setdefault(difference.key(corner, kit_name, name), []).append((path.name, difference))
     return found
 

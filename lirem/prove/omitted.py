@@ -28,10 +28,12 @@ def library_arcs(path):
 
 
 def planned_pulses(kit_name, corner, cell):
-    """The record keys of the pulse-width tables that the plan names for a cell: its states' pins and levels."""
+    """The record keys of the pulse-width tables that the plan names for a cell: its states' pins and levels, and
+    the asynchronous pin's releasing level."""
     from ..measure import pulse
     role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell)))
-    return {f"min_pulse_width:{pin}:{'rise' if high else 'fall'}_constraint" for pin, high in pulse.states(role)}
+    keys = set(pulse.states(role)) | {(role.async_pin, True)}
+    return {f"min_pulse_width:{pin}:{'rise' if high else 'fall'}_constraint" for pin, high in keys}
 
 
 def left_out(libraries=LIBRARIES):

@@ -210,9 +210,9 @@ written grids of every table are in the .grids.json file beside each library and
 
 Every cell's clock pin carries a min_pulse_width group with rise_constraint for the high pulse and fall_constraint for
 the low pulse (the latch's GATE only its open pulse, as the kit's, since a closed pulse stores nothing), and its
-asynchronous pin one with fall_constraint for its asserting pulse. Each table is indexed by the pin's own transition.
-The width that the asynchronous pin needs at its releasing level, the least sum of lead and lag over the dependent
-contour (see Recovery and removal met at once), is not built yet and stands in signoff/pending.
+asynchronous pin one with fall_constraint for its asserting pulse and rise_constraint for its releasing pulse (see
+The releasing level below; cells whose releasing level is not measured yet leave it out and stand in
+signoff/pending by name). Each table is indexed by the pin's own transition.
 
 A pulse is measured in every state that can need a longer one, each in its own deck and ngspice session, and the
 library takes the largest at every transition:
@@ -264,6 +264,79 @@ error 0.82 ps. dfrtp_4's pulse widths were then measured again with up to 14 mea
 2,924 transients, 23 min 53 s on 8 cores), and their full replay, 36 points over both kits and criteria, took 6 min
 15 s, its worst error 0.58 ps; the 12 points of its RESET_B tables, which that run brought into the libraries, lie
 within 0.54 ps (development runs of 2026-12-21).
+
+### The releasing level
+
+A release pulse of the asynchronous pin (a high pulse, the pins being active low) is a timing check only where an
+active clock edge falls inside it: the pin is released at lead L before the edge and asserted again at lag R after
+it, and the edge must still store the data under the library's criterion, by the verdict of the dependent deck (see
+Recovery and removal met at once: Q within 10% of the stored rail before the re-assertion turns it back, no fall
+past half before that, and under pushout the delay within (1 + f) of the independent recovery's reference). The
+releasing-level width is the least L + R at which the edge stores. `make measure` finds it at each transition of
+the pin's own axis with the clock at each of the kit's clock transitions (0.01, 0.5 and 1.5 ns) and from both
+starts: six states a cell (twelve for the scan flop, at both SCE levels), each in its own ngspice session, both
+criteria from shared runs. The library takes the largest state at every transition, as for the other pulse widths.
+At one point:
+
+1. The pushout reference (taken on the DC start, as everywhere) and each criterion's independent recovery there,
+   the pin never asserted again, searched from the committed library's recovery.
+2. The knee: the least lag from 0 to the pass-fail library's removal plus 200 ps at which a release at the
+   independent recovery stores, from the library's removal, by steps of 1 ps doubling and bisection to 0.1 ps.
+   Above the knee L stays at the independent recovery, so the sum only grows; where L rises faster than R falls
+   below it, the sum is least at the knee. Two runs confirm it: 2 ps either side of the knee's lag, with the sum
+   0.2 ps narrower than the knee's, neither may store.
+3. Otherwise (a confirming run stores, or no release at the independent recovery stores up to the top of the lag
+   range) a golden-section search on the lag, from the least lag at which a release 1 ns ahead of the independent
+   recovery stores (found to 2 ps) up to the top, until its bracket is narrower than 0.5 ps (at most 24 steps),
+   with the least lead at each lag searched to 0.1 ps from the line through the two nearest lags already searched.
+   The least sum seen, the knee's among them, is the value.
+
+Every pass-fail value takes the search: near its boundary clock-to-Q grows without bound and the re-assertion pulls
+such slow captures back, so no release at the pass-fail recovery stores below removal plus 200 ps. Each value keeps
+its placement (L, R) and how it was found in the run's result, in the table's record in the grids file and in
+reports/releasing_tt.md. The axis starts from the kit's index of the asserting pulse (0.01, 0.5 and 1.5 ns) with the
+geometric midpoints; each round searches every new midpoint in full and adds those whose width lies more than 0.6 ps
+from the fit, up to 14 points, and the written axis is placed as for the other pulse widths.
+
+`make publish` runs `lirem releasing-replay --scope full`: at two transitions of each written table that no
+measured axis holds (drawn from a seed, the first in the last interval), every state is searched in full under both
+criteria, and the largest must lie within 2 ps of the library's linear reading; a table that misses is left out of
+its library and needs its row in signoff/pending. `make releasing` (a stage of `make check`) checks each committed
+table at the greatest transition inside the last interval of the kit's index that every state searched: the binding
+state's placement, its lead moved so that the pulse is the library's width + 2 ps, must store, and at - 2 ps must
+not. A minimum over R cannot be shown by one run either side, so tests/test_releasing_bench.py, a separately written
+plain deck, takes hd dfrtp_1's pass-fail width at 0.01 ns in the state that binds there, simulates that state's
+conditioning cycle itself, sweeps R across the contour's range in fixed 2 ps steps with the pulse 2 ps narrower than
+the width (one instance a lag, no search loop) and requires that none stores, and that the recorded placement stores
+2 ps wider. signoff notes this table as not simulated (no input sequence of its own shows it), which signoff/pending
+lists as a tool row.
+
+hd and hdll dfrtp_1 are measured (`lirem measure --only releasing` on 2026-12-22 at the working tree that
+commits the method, 36,157 and 32,489 transients, 2,689 to 7,732 a state, about two hours on 7 cores). Every
+state's axis agreed within 0.6 ps after 5 to 14 points. At 0.01 ns (width = lead + lag in ps, the lead negative
+where the release follows the clock edge):
+
+| kit | criterion | written width | binding state | placement (L + R) | found by | asserting width (Lirem) | asserting width (kit) |
+|---|---|---|---|---|---|---|---|
+| hd | pass-fail | 98.3 | clock 1.5 ns, conditioned | -206.1 + 304.4 | search | 188.6 | 180.8 |
+| hd | 10% pushout | 98.9 | clock 1.5 ns, conditioned | -200.5 + 299.4 | knee | 188.6 | 180.8 |
+| hdll | pass-fail | 102.9 | clock 1.5 ns, conditioned | -214.3 + 317.2 | search | 210.9 | 329.9 |
+| hdll | 10% pushout | 103.8 | clock 0.01 ns, conditioned | -84.0 + 187.8 | search | 210.9 | 329.9 |
+
+The conditioned start binds at 0.01 ns, 23 to 26 ps above the DC start (at 1.5 ns the pushout widths of the two
+starts lie within 0.1 ps of each other), and at slow pin transitions the pushout
+width grows far past the pass-fail one (hd 1133 against 154 ps at 1.5 ns): a slow re-assertion ramp starts to pull
+Q back well before it crosses its threshold, so the lag must outlast clock-to-Q by most of the ramp, and the pushout
+limit leaves the release little room after the clock edge. reports/releasing_tt.md gives every state's width and
+placement at the kit's index. The full replay (`lirem releasing-replay --scope full` at 4cf794c, 8 unseen
+transitions over the four tables, 36.9 min on 8 cores) lies within 0.51 ps; its pass-fail points all read the
+library 0.37 to 0.51 ps narrower than the direct search. `make releasing` took 9 s for the four tables on 2 cores
+(development run of 2026-12-22), and tests/test_releasing_bench.py found hd dfrtp_1's pass-fail width of 98.3 ps
+(clock 1.5 ns, conditioned) stored at its placement 2 ps wider and at none of 109 lags from 153.5 to 369.5 ps 2 ps
+narrower. The other nine cells are not measured yet: each stands in signoff/pending by name, a
+row per criterion, and its libraries leave the table out with that reason in the record. The cost is far past the
+plan's budget of about 15 minutes of one core a table: a value takes 150 to 350 transients (the pass-fail
+golden-section search and, at slow transitions, the pushout's), and a cell about 34,000.
 
 ## What is written
 
@@ -350,10 +423,10 @@ and the corner-case point marked; reports/dependent/contour.md sums them up. `ma
 every cell and kit (`lirem contour-replay --scope full`, reports/dependent/contour_replay.csv) and `make check` one
 (`make contour`): each lag is drawn from a generator seeded by the cell's name, inside an interval marked held, and
 every criterion's least lead is searched there directly and must lie within 2 ps of the contour's linear reading. A
-separately written testbench (tests/test_contour_bench.py, a plain deck with .meas and its verdict computed apart)
-runs hd dfrtp_1's and hd dlrtp_1's DC pass-fail contour, and hd dfrtp_1's DC 10% pushout contour with a reference
-instance of its own, at the lag nearest the removal plus 100 ps, 2 ps short of the contour's lead and 2 ps beyond it,
-and needs a failure and a store in that order.
+separately written testbench (tests/test_contour_bench.py, one template of plain decks with .meas and the verdict
+computed apart) runs hd dfrtp_1's and hd dlrtp_1's DC pass-fail contour, and hd dfrtp_1's DC 10% pushout contour
+against the delay of a third instance of the deck released 5 ns ahead of the clock, at the lag nearest the removal
+plus 100 ps, 2 ps short of the contour's lead and 2 ps beyond it, and needs a failure and a store in that order.
 
 In the run that measured the rows of reports/dependent/ (make dependent PARTS=contour on 2026-12-22, on c8acbe6 with
 the contour code that 4094818 commits, 21,142 transients in 45.9 min on 6 cores; 4094818 wrote the committed files
@@ -367,8 +440,8 @@ dfrtp_1's 5% contour from the conditioned start needs -42.8 ps at a lag of 164.0
 the re-assertion's edge moves Q's half crossing earlier (170.97 ps after the clock at a lead of -42.8 ps and a lag of
 164 ps, 171.66 ps with no re-assertion, against a limit of 170.97 ps), and near the 5% limit the delay moves only
 about 0.1 ps per ps of lead (a direct probe of six leads at each of the two lags and with no re-assertion,
-2026-12-22, each verdict monotone in the lead). The replay of `make publish` (171 leads at 44 lags, commit 4094818)
-lies within 0.58 ps of every contour; `make contour` took 108 s in CI at afb2861. hd and hdll dfrtp_1 at 0.01 ns
+2026-12-22, each verdict monotone in the lead). The full replay that `make publish` runs (lirem contour-replay --scope
+full at 4094818, 171 leads at 44 lags) lies within 0.58 ps of every contour; `make contour` took 108 s in CI at afb2861. hd and hdll dfrtp_1 at 0.01 ns
 (lead in ps, a negative lead releasing after the clock edge; the largest lag's row equals the independent recovery
 within the gap):
 
@@ -401,11 +474,12 @@ within the gap):
 
 | check | what it does |
 |---|---|
-| `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, and separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout) and hd dlrtp_1 at the contour's lead +-2 ps |
+| `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout) and hd dlrtp_1 at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, and the separately written sweep of hd dfrtp_1's releasing-level width |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending; and every timing arc of each written cell equals the kit's by pin, related pin, timing type, sense (a kit's arcs split by `when` taken together) and table, or the difference has its row there, and no such row stands where nothing differs |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist (hd: the cell's lines of the kit's SPICE file, copied by the replay and not by the extraction that the measurement uses; hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |
 | `make contour` | one lag of every cell and kit's contour in reports/dependent/, drawn from a generator seeded by the cell's name inside an interval whose linear reading held, from the start that the draw gives; every criterion's least lead searched there directly on the dependent deck must lie within 2 ps of the contour's linear reading. The contour is a model that neither OpenSTA nor Yosys reads, so a miss fails the check |
+| `make releasing` | every committed releasing-level min_pulse_width table at the greatest transition inside the last interval of the kit's index that every state searched: two runs of the dependent deck at the binding state's recorded placement, the lead moved so that the pulse is the library's width + 2 ps (must store) and - 2 ps (must not), from the committed start of that state |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the

@@ -505,11 +505,12 @@ state, each from the start that binds there. The sample's `make lib` runs with `
 corner case read the committed libraries, and CI holds the committed contours by `make contour`'s one lag a cell and
 kit; the corner case is not run again in CI.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. CI took 52 min 53 s on 2 cores at commit e4c0fb1 (taskset -c 0,1, a fresh
-clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone): make sample 490 s, remodel 28 s,
-pytest 406 s, map 13 s, omitted 5 s, replay-sample 210 s, replay-one 653 s, contour 132 s and signoff 1236 s, the two
-criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. The same run at
-afb2861, an hour earlier on the same machine, took 47 min 55 s (replay-one 525 s, signoff 1024 s). `make publish` replays every
+them before the libraries are committed. CI took 32 min 16 s on 2 cores at commit 74b3039 (taskset -c 0,1, a fresh
+clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone, 2026-12-22 19:43 UTC): make sample
+371 s, remodel 13 s, pytest 399 s, map 6 s, omitted 3 s, replay-sample 119 s, replay-one 307 s, contour 70 s,
+releasing 9 s and signoff 639 s, the two criteria at once, each measuring hd dfrtp_1's removal table again for the
+planted netlist fault. The same machine took 52 min 53 s at e4c0fb1 earlier that day (replay-one 653 s, signoff
+1236 s), so its speed varies by more than the stages added since. `make publish` replays every
 table of the published libraries at four points, writes the figures beside each library and into reports/, and
 leaves out of the library any table that misses, with its worst error in the arc's record. The planted netlist fault
 measures hd dfrtp_1's pushout removal again from its committed grid (`START=committed`) and takes the cell's other

@@ -336,7 +336,9 @@ library 0.37 to 0.51 ps narrower than the direct search. `make releasing` took 9
 narrower. The other nine cells are not measured yet: each stands in signoff/pending by name, a
 row per criterion, and its libraries leave the table out with that reason in the record. The cost is far past the
 plan's budget of about 15 minutes of one core a table: a value takes 150 to 350 transients (the pass-fail
-golden-section search and, at slow transitions, the pushout's), and a cell about 34,000.
+golden-section search and, at slow transitions, the pushout's), and a cell about 34,000. A `make lib` of every
+cell measures the nine others too: at dfrtp_1's rate, about 6 core-hours a cell and SCE level, some 60 core-hours
+more than the build times given above (an estimate; no such build has run).
 
 ## What is written
 

@@ -508,8 +508,8 @@ signoff/pending.
      - serious
      - Each value runs the knee bisection (the least lag at which a release at the independent recovery stores) and
        two confirming runs 2 ps either side with a sum 0.2 ps narrower; where one of them stores, or no release at
-       the independent recovery stores up to the library's removal plus 200 ps (every pass-fail value, whose
-       contour never reaches its recovery), a golden-section search on the lag to 0.5 ps gives the least sum, the
+       the independent recovery stores up to the library's removal plus 200 ps (every pass-fail value of hd and
+       hdll dfrtp_1, whose contour does not reach its recovery in that range), a golden-section search on the lag to 0.5 ps gives the least sum, the
        least lead at each lag searched to 0.1 ps. Each value keeps its placement (L, R) in the table's record, and
        CI checks each committed table at one transition of its last interval by two runs at that placement, the
        library's width + 2 ps storing and - 2 ps not.

@@ -291,8 +291,9 @@ At one point:
    with the least lead at each lag searched to 0.1 ps from the line through the two nearest lags already searched.
    The least sum seen, the knee's among them, is the value.
 
-Every pass-fail value takes the search: near its boundary clock-to-Q grows without bound and the re-assertion pulls
-such slow captures back, so no release at the pass-fail recovery stores below removal plus 200 ps. Each value keeps
+Every pass-fail value of hd and hdll dfrtp_1 took the search: near its boundary clock-to-Q grows without bound and
+the re-assertion pulls such slow captures back, so no release at the pass-fail recovery stored below removal plus
+200 ps. Each value keeps
 its placement (L, R) and how it was found in the run's result, in the table's record in the grids file and in
 reports/releasing_tt.md. The axis starts from the kit's index of the asserting pulse (0.01, 0.5 and 1.5 ns) with the
 geometric midpoints; each round searches every new midpoint in full and adds those whose width lies more than 0.6 ps

@@ -31,7 +31,7 @@ SAMPLE_CELLS := dfrtp_1
 SAMPLE_STARTS := conditioned
 SAMPLE := build/lib/tt/lirem_hdll__tt__passfail.lib build/lib/tt/lirem_hdll__tt__pushout10.lib
 
-.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted contour releasing test check \
+.PHONY: venv kit measure model merge remodel lib publish copy sample map replay replay-sample replay-one omitted contour releasing paths test check \
         signoff signoff-report report compare phases dependent built clean
 
 venv: $(VENV)/.installed
@@ -125,6 +125,12 @@ contour: kit
 releasing: kit
 	$(LIREM) releasing-replay $(SELECT) --scope one
 
+# reports/paths_tt.md: the reset synchroniser of each kit, OpenSTA's recovery and removal slack at the capture flop
+# with the kit's library and with Lirem's of each criterion, against the slack that ngspice finds; a check whose
+# OpenSTA slack with Lirem's library lies more than 10% of the path delay from the simulated one fails
+paths: kit
+	$(LIREM) paths --kits $(KITS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
+
 report: venv
 	$(LIREM) report $(SELECT)
 
@@ -163,7 +169,7 @@ built:
 	@for library in $(SAMPLE); do test -f $$library || { echo "make check: $$library is missing: run make lib first"; exit 1; }; done
 
 # Each stage of make check prints its elapsed time; the first failure stops it
-CHECK_STAGES := remodel test map omitted replay-sample replay-one contour releasing signoff
+CHECK_STAGES := remodel test map omitted replay-sample replay-one contour releasing paths signoff
 check: built
 	@for stage in $(CHECK_STAGES); do \
 	    start=$$(date +%s); \

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 second set of cases was later raised by reading the plan and the specification. Cases found while building are
 numbered on. The PR cases were found by a probe of the cell's state before the measured edge, and the RR cases come
 from the fourth round of the design review, on the two starts; the TR cases come from its third round, on the
-dependent measurement. This table keeps each case that held, what was done about it, and the test
+dependent measurement. The PA cases were found while building the timed paths. This table keeps each case that held, what was done about it, and the test
 or run that covers it. A part that is not built yet names its row in
 signoff/pending.
 
@@ -61,7 +61,9 @@ signoff/pending.
      - The synchroniser's reset port drives RESET_B directly, so the path delay and its 10% bound are zero.
      - serious
      - Both timed paths start at a launching flop's clock, and a path miss fails CI.
-     - not built yet (release3:paths:synchroniser, release3:paths:tree)
+     - ``make paths`` in ``make check`` for the synchroniser (path delays 207 ps in hd and 221 ps in hdll, so bounds
+       of 20.7 and 22.1 ps), tests/test_paths.py (the bound 0.5 ps either side through a raised recovery table);
+       the tree is not built yet (release3:paths:tree)
    * - DR-8
      - abc stops on a library of flops alone.
      - serious
@@ -536,6 +538,17 @@ signoff/pending.
        placement stores at the width + 2 ps. The full replay of ``make publish`` searches unseen transitions with
        the same minimisation, so it does not stand in for this.
      - tests/test_releasing_bench.py
+   * - PA-1
+     - The synchroniser's deck runs its clock through reset, so the capture flop meets the release in the
+       conditioned start only, while the library's removal binds from the DC start. Gated against that deck alone,
+       OpenSTA's removal slack with Lirem's library lies 52 ps (hd) and 56 ps (hdll) below the simulation, against
+       bounds of 20.7 and 22.1 ps, for a table that is right by its own rule.
+     - serious
+     - The deck runs the capture flop from both starts, its clock either running with the others under reset or
+       resting low until the measured edge, and the simulated slack is the smaller of the two, which holds from
+       every state as the library does. The report gives the other start's slack beside it, so the pessimism of
+       the removal table for a path whose clock runs through reset stays in view.
+     - tests/test_paths.py (the binding start in either order), reports/paths_tt.md
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+import time
 
 from . import kit, netlist, plan
 from .measure import condition
@@ -205,6 +206,27 @@ def stage_releasing_report(arguments):
     releasing.write_report(arguments)
 
 
+def stage_paths(arguments):
+    from .paths import correlate, simulate, sta
+    started = time.time()
+    try:
+        rows, settings = correlate.run_all(arguments.kits, criteria_of(arguments), plan.BUILD / "paths" / "tt",
+                                           arguments.jobs or len(arguments.kits))
+    except (simulate.PathError, sta.PathError) as error:
+        raise plan.PlanError(f"paths: {error}") from None
+    correlate.write_report(rows, settings, took=time.time() - started)
+    for row in rows:
+        print(f"paths {row.kit} {row.criterion} {row.check}: OpenSTA {row.sta_lirem_ps:.2f} ps (kit {row.sta_kit_ps:.2f}), "
+              f"simulated {row.simulated_ps:.2f} ps from the {row.binding} start, path delay {row.path_delay_ps:.2f} ps: "
+              f"{row.difference_pct:+.1f}% {'within' if row.within else 'MISS'}")
+    misses = [row for row in rows if not row.within]
+    print(f"paths: took {time.time() - started:.0f} s")
+    if misses:
+        raise plan.PlanError(f"{len(misses)} path checks miss the bound of {correlate.BOUND:.0%} of the path delay: "
+                             + "; ".join(f"{row.kit} {row.criterion} {row.check} OpenSTA {row.sta_lirem_ps:.2f} ps against "
+                                         f"{row.simulated_ps:.2f} ps simulated" for row in misses))
+
+
 def stage_signed(arguments):
     from .prove import signed
     signed.write(criteria_of(arguments))
@@ -219,7 +241,7 @@ def main(argv=None):
                            ("replay", stage_replay), ("omitted", stage_omitted), ("report", stage_report),
                            ("compare", stage_compare), ("phases", stage_phases), ("dependent", stage_dependent),
                            ("contour-replay", stage_contour_replay), ("releasing-replay", stage_releasing_replay),
-                           ("releasing-report", stage_releasing_report),
+                           ("releasing-report", stage_releasing_report), ("paths", stage_paths),
                            ("signoff-report", stage_signed)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)

@@ -1,0 +1,1 @@
+"""The reset synchroniser as a timed path"""

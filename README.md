@@ -14,6 +14,7 @@ You need these tools on the machine:
 |---|---|
 | ngspice 45 | every measurement |
 | Yosys | mapping small designs onto the written flops |
+| OpenSTA (`sta`) | the slack of the timed paths in paths/ |
 | `signoff` | the sign-off, which also reads every committed library with OpenSTA (`sta`): its last line must read SIGNOFF PASS, and only that is signed off |
 | sky130A and sky130_fd_sc_hdll under `$PDK_ROOT` | netlists, Liberty headers and the combined device models |
 
@@ -21,7 +22,7 @@ The Python packages (numpy, scipy, pandas, matplotlib, liberty-parser, pytest, a
 files on every core) are installed into `.venv` by the Makefile, so the two commands below are all you run:
 
     make lib      # characterise the default cells at tt, write the libraries into build/, then run make dependent
-    make check    # tests, Yosys mapping, the arc records, the replay and signoff for both criteria
+    make check    # tests, Yosys mapping, the arc records, the replay, the timed paths and signoff for both criteria
 
 `make check` judges the libraries committed in lib/ against what `make lib` has just built, so it needs a build
 first. Run on a fresh clone, it stops at once with a line that names `make lib`. `make publish` copies the built
@@ -471,6 +472,60 @@ within the gap):
 | hdll | conditioned | 391.1 | -131.2 | -103.5 | -81.7 | -34.8 |
 | hdll | conditioned | independent | -131.8 | -103.5 | -81.7 | -34.8 |
 
+## Timed paths
+
+The reset synchroniser of paths/ is the first timed path of the correlation kit. Three dfrtp_1 of one kit share the
+clock: `first` takes D = 1 under the external reset `rst_n`, `second` takes its output under the same reset, and
+the Q of `second` releases RESET_B of `capture`, whose D is also tied high. The path runs from the clock pin of
+`second` through its Q to RESET_B of `capture`, so its delay is the clock-to-Q of `second` at the pin's load, and
+`capture` checks it for recovery against the next clock edge and for removal against the same one.
+
+| file | contents |
+|---|---|
+| paths/synchroniser_hd.v, paths/synchroniser_hdll.v | the netlist of each kit |
+| paths/synchroniser.sdc | clock `clk` of 4 ns with a 0.1 ns transition, `rst_n` with 3 ns input delay and a 0.1 ns transition, 2 fF on `q` |
+| paths/slack.tcl | reads the Liberty files, the netlist and the SDC into OpenSTA and reports both checks at `capture/RESET_B` |
+
+`make paths` runs OpenSTA three times for each kit, with the kit's shipped library of tt and with Lirem's library of
+each criterion, and reads the two checks strictly (a line of no known form, a missing check or any warning fails).
+It then simulates the same path in one ngspice session per kit. The three cells come from the netlists that the
+libraries were measured on, the loads and ramps are the SDC's, and `capture` has a clock source of its own, so
+that its edge can move against the launching edge of the others. The search moves that edge earlier than the next
+clock edge until recovery fails and later than the launching edge until removal fails, each judged by the library's
+criterion, to 0.1 ps. It is the constraint search of the characterisation with the capture edge in place of the
+skew: its brackets start at 32 ps either side of the launching edge, double at most 4 times and narrow in at most
+24 steps, and every run is judged under all four verdicts.
+
+The capture flop can meet its release from either start (see The two starts), and the two give different slacks.
+With the clock running through reset, as the SDC's clock does, it is in the conditioned start. With its clock
+stopped low long enough under reset, or gated off, it is in the DC start. The search runs both, and the simulated
+slack is the smaller one, because the library holds from every state and so must the path. For the reset flops the
+conditioned start binds recovery and the DC start binds removal, as they do in the libraries. The slack from the
+other start is reported beside it:
+
+| kit | criterion | check | OpenSTA, Lirem | OpenSTA, kit | simulated | binding start | other start | path delay |
+|---|---|---|---|---|---|---|---|---|
+| hd | passfail | recovery | 3943.40 | 3903.85 | 3943.19 | conditioned | 3994.12 | 207.10 |
+| hd | passfail | removal | 4.54 | 3.67 | 5.81 | dc | 56.75 | 207.02 |
+| hd | pushout10 | recovery | 3898.07 | 3903.85 | 3898.72 | conditioned | 3916.27 | 206.86 |
+| hd | pushout10 | removal | 4.54 | 3.67 | 5.81 | dc | 56.75 | 207.02 |
+| hdll | passfail | recovery | 3937.74 | 3901.01 | 3938.31 | conditioned | 3993.69 | 221.18 |
+| hdll | passfail | removal | 5.26 | -0.48 | 6.25 | dc | 61.62 | 221.00 |
+| hdll | pushout10 | recovery | 3884.93 | 3901.01 | 3886.10 | conditioned | 3904.65 | 220.95 |
+| hdll | pushout10 | removal | 5.26 | -0.48 | 6.25 | dc | 61.62 | 221.00 |
+
+Slacks and delays are in ps, from the `make paths` run that reports/paths_tt.md holds. OpenSTA's slack with Lirem's
+library must lie within 10% of the path's simulated delay (the launching clock edge to RESET_B of `capture`, each
+at its threshold) of the simulated slack, and a miss fails `make check` with both figures named. The kit's slack is
+printed beside it and not gated. Its recovery is 37 to 39 ps short of the simulation under pass-fail, because the
+kit's clock-to-Q (341 ps for hd) is longer than the plain netlist's and its recovery does not move by as much.
+
+Note that the library's removal is pessimistic for this path as it is clocked, by 52 ps in hd and 56 ps in hdll
+(OpenSTA's removal slack against the conditioned start's). With the clock running through reset the capture flop
+is always in the conditioned start at the launching edge, because the high phase after the first flop takes its
+data finds it still reset, so the DC start's removal, which the library must hold, never binds here. A state-free table cannot carry that difference, so the report gives the conditioned slack for each
+check, and the design review keeps the case.
+
 ## Proof
 
 `make check` runs these, and any failure fails it:
@@ -483,6 +538,7 @@ within the gap):
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist (hd: the cell's lines of the kit's SPICE file, copied by the replay and not by the extraction that the measurement uses; hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |
 | `make contour` | one lag of every cell and kit's contour in reports/dependent/, drawn from a generator seeded by the cell's name inside an interval whose linear reading held, from the start that the draw gives; every criterion's least lead searched there directly on the dependent deck must lie within 2 ps of the contour's linear reading. The contour is a model that neither OpenSTA nor Yosys reads, so a miss fails the check |
 | `make releasing` | every committed releasing-level min_pulse_width table at the greatest transition inside the last interval of the kit's index that every state searched: two runs of the dependent deck at the binding state's recorded placement, the lead moved so that the pulse is the library's width + 2 ps (must store) and - 2 ps (must not), from the committed start of that state |
+| `make paths` | the reset synchroniser of each kit: OpenSTA's recovery and removal slack at the capture flop with Lirem's library of each criterion and with the kit's, against the slack that ngspice finds by moving the capture flop's clock edge from both of its starts; OpenSTA's slack with Lirem's library must lie within 10% of the simulated path delay of the smaller simulated slack (see Timed paths) |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the

@@ -7,7 +7,9 @@ LIREM := $(PY) -m lirem.cli
 
 KITS ?= hd hdll
 CORNERS ?= tt
-ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1
+# The buffers get their delay and capacitance alone, and the stages that serve flops and latches pass over them
+BUFFERS := buf_2 buf_8
+ALL_CELLS := dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1 $(BUFFERS)
 CELLS ?= $(ALL_CELLS)
 CRITERIA ?= passfail pushout
 FRACTION ?= 0.10
@@ -125,11 +127,14 @@ contour: kit
 releasing: kit
 	$(LIREM) releasing-replay $(SELECT) --scope one
 
-# reports/paths_tt.md: the reset synchroniser of each kit, OpenSTA's recovery and removal slack at the capture flop
-# with the kit's library and with Lirem's of each criterion, against the slack that ngspice finds; a check whose
-# OpenSTA slack with Lirem's library lies more than 10% of the path delay from the simulated one fails
+# reports/paths_tt.md: the reset synchroniser of each kit and the reset tree of hdll buffers driving hd flops,
+# OpenSTA's recovery and removal slack at each capture flop with the kits' libraries and with Lirem's of each
+# criterion, against the slack that ngspice finds; a check whose OpenSTA slack with Lirem's libraries lies more than
+# 10% of the path delay from the simulated one fails. Each capture flop is searched in an ngspice session of its own,
+# as many at once as there are cores.
+PATHS ?= synchroniser tree
 paths: kit
-	$(LIREM) paths --kits $(KITS) --criteria $(CRITERIA) --fraction $(FRACTION) $(if $(JOBS),-j $(JOBS))
+	$(LIREM) paths --kits $(KITS) --criteria $(CRITERIA) --fraction $(FRACTION) --only $(PATHS) -j $(if $(JOBS),$(JOBS),$$(nproc))
 
 report: venv
 	$(LIREM) report $(SELECT)

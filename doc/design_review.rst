@@ -61,9 +61,9 @@ signoff/pending.
      - The synchroniser's reset port drives RESET_B directly, so the path delay and its 10% bound are zero.
      - serious
      - Both timed paths start at a launching flop's clock, and a path miss fails CI.
-     - ``make paths`` in ``make check`` for the synchroniser (path delays 207 ps in hd and 221 ps in hdll, so bounds
-       of 20.7 and 22.1 ps), tests/test_paths.py (the bound 0.5 ps either side through a raised recovery table);
-       the tree is not built yet (release3:paths:tree)
+     - ``make paths`` in ``make check`` (path delays 207 ps in hd's synchroniser, 221 ps in hdll's and 406 ps in the
+       reset tree, so bounds of 20.7, 22.1 and 40.6 ps), tests/test_paths.py (the bound 0.5 ps either side through a
+       raised recovery table)
    * - DR-8
      - abc stops on a library of flops alone.
      - serious
@@ -542,13 +542,25 @@ signoff/pending.
      - The synchroniser's deck runs its clock through reset, so the capture flop meets the release in the
        conditioned start only, while the library's removal binds from the DC start. Gated against that deck alone,
        OpenSTA's removal slack with Lirem's library lies 52 ps (hd) and 56 ps (hdll) below the simulation, against
-       bounds of 20.7 and 22.1 ps, for a table that is right by its own rule.
+       bounds of 20.7 and 22.1 ps, and 56 ps in the reset tree against 40.6 ps, for a table that is right by its own
+       rule.
      - serious
      - The deck runs the capture flop from both starts, its clock either running with the others under reset or
        resting low until the measured edge, and the simulated slack is the smaller of the two, which holds from
        every state as the library does. The report gives the other start's slack beside it, so the pessimism of
        the removal table for a path whose clock runs through reset stays in view.
      - tests/test_paths.py (the binding start in either order), reports/paths_tt.md
+   * - PA-2
+     - The reset tree needs hdll buf_2 and buf_8 in Lirem's libraries. Measured on the kit's 7 x 7 grid alone, hd
+       buf_8's cell_rise read 121.7 ps halfway between the kit's transitions of 1.77 and 5 ns (30.39 fF) against
+       143.6 ps in ngspice, 15.3% off, because the buffer's delay bends hard at slow inputs and turns negative at
+       5 ns with small loads.
+     - serious
+     - The buffers (both kits, so that each hdll cell keeps its hd twin) are a combinational cell kind measured by
+       the delay and capacitance jobs, and their transition axis takes two geometric points inside each interval of
+       the kit's (19 x 7).
+     - signoff's arcs check on and between grid points, tests/test_buffer.py, tests/test_buffer_bench.py (hdll
+       buf_8's cell_rise at one point within 1 ps, and 17 ps from its cell_fall)
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

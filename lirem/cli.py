@@ -210,21 +210,22 @@ def stage_paths(arguments):
     from .paths import correlate, simulate, sta
     started = time.time()
     try:
-        rows, settings = correlate.run_all(arguments.kits, criteria_of(arguments), plan.BUILD / "paths" / "tt",
-                                           arguments.jobs or len(arguments.kits))
+        paths = correlate.paths_of(arguments.only or list(correlate.PATHS), arguments.kits)
+        rows, settings = correlate.run_all(paths, criteria_of(arguments), plan.BUILD / "paths" / "tt", arguments.jobs or 1)
     except (simulate.PathError, sta.PathError) as error:
         raise plan.PlanError(f"paths: {error}") from None
     correlate.write_report(rows, settings, took=time.time() - started)
     for row in rows:
-        print(f"paths {row.kit} {row.criterion} {row.check}: OpenSTA {row.sta_lirem_ps:.2f} ps (kit {row.sta_kit_ps:.2f}), "
-              f"simulated {row.simulated_ps:.2f} ps from the {row.binding} start, path delay {row.path_delay_ps:.2f} ps: "
-              f"{row.difference_pct:+.1f}% {'within' if row.within else 'MISS'}")
+        print(f"paths {row.path} {row.kit} {row.flop} {row.criterion} {row.check}: OpenSTA {row.sta_lirem_ps:.2f} ps "
+              f"(kit {row.sta_kit_ps:.2f}), simulated {row.simulated_ps:.2f} ps from the {row.binding} start, path delay "
+              f"{row.path_delay_ps:.2f} ps: {row.difference_pct:+.1f}% {'within' if row.within else 'MISS'}")
     misses = [row for row in rows if not row.within]
     print(f"paths: took {time.time() - started:.0f} s")
     if misses:
         raise plan.PlanError(f"{len(misses)} path checks miss the bound of {correlate.BOUND:.0%} of the path delay: "
-                             + "; ".join(f"{row.kit} {row.criterion} {row.check} OpenSTA {row.sta_lirem_ps:.2f} ps against "
-                                         f"{row.simulated_ps:.2f} ps simulated" for row in misses))
+                             + "; ".join(f"{row.path} {row.kit} {row.flop} {row.criterion} {row.check} OpenSTA "
+                                         f"{row.sta_lirem_ps:.2f} ps against {row.simulated_ps:.2f} ps simulated"
+                                         for row in misses))
 
 
 def stage_signed(arguments):

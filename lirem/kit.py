@@ -26,6 +26,7 @@ CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v44", "ff": "ff_100C_1v95"}
 
 # The cells of the specification, by name after the library prefix
 CELLS = ("dfrtp_1", "dfrtp_4", "dfstp_2", "dfrtn_1", "dlrtp_1", "sdfrtp_1")
+BUFFERS = ("buf_2", "buf_8")
 
 HEADER_ATTRIBUTES = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -355,11 +356,14 @@ def read_cell(text, name):
         for found in group.get_groups(kind):
             cell["storage"] = {"kind": kind, "names": [unquote(arg) for arg in found.args],
                                "attributes": {attribute.name: unquote(attribute.value) for attribute in found.attributes}}
-    if cell["storage"] is None:
-        raise KitError(f"{where}: no ff or latch group")
     for pin in group.get_groups("pin"):
+        if len(pin.args) != 1 or not re.fullmatch(r"\w+", unquote(pin.args[0])):
+            raise KitError(f"{where}: a pin group names {len(pin.args)} pins {[str(arg) for arg in pin.args]}, where one was expected")
         pin_name = unquote(pin.args[0])
         attributes = {attribute.name: unquote(attribute.value) for attribute in pin.attributes}
+        if attributes.get("direction") not in ("input", "output"):
+            raise KitError(f"{where}: pin {pin_name} has the direction {attributes.get('direction')!r}, where input or output "
+                           "was expected")
         cell["pins"][pin_name] = {key: attributes[key] for key in ("direction", "function", "clock", "max_capacitance") if key in attributes}
         for timing in pin.get_groups("timing"):
             attributes = {attribute.name: unquote(attribute.value) for attribute in timing.attributes}
@@ -369,7 +373,31 @@ def read_cell(text, name):
                     tables[table_name] = read_table(table).__dict__
             cell["arcs"].append(Arc(pin_name, attributes.get("related_pin", ""), attributes.get("timing_type", "combinational"),
                                     attributes.get("timing_sense", ""), attributes.get("when", ""), tables).__dict__)
+    if cell["storage"] is None:
+        cell["combinational"] = buffer_pins(cell)
     return cell
+
+
+def bare(function):
+    """A function string without the outer parentheses that the kits put around it."""
+    function = function.strip()
+    while function.startswith("(") and function.endswith(")"):
+        function = function[1:-1].strip()
+    return function
+
+
+def buffer_pins(cell):
+    """The input, output and function of a cell with no ff or latch group, which Lirem writes only as a buffer."""
+    where = cell["name"]
+    inputs = sorted(name for name, pin in cell["pins"].items() if pin["direction"] == "input")
+    outputs = sorted(name for name, pin in cell["pins"].items() if pin["direction"] == "output")
+    if inputs != ["A"] or outputs != ["X"]:
+        raise KitError(f"{where}: no ff or latch group, and the inputs {inputs} and outputs {outputs} are not a buffer's "
+                       "(A in, X out)")
+    function = cell["pins"]["X"].get("function", "")
+    if bare(function) != "A":
+        raise KitError(f"{where}: no ff or latch group, and X has the function {function!r}, where a buffer has A")
+    return {"input": "A", "output": "X", "function": "A"}
 
 
 def find_arc(cell, pin, related, timing_type):
@@ -381,7 +409,7 @@ def find_arc(cell, pin, related, timing_type):
 
 # Twins
 
-def twins(hd_cells, hdll_cells, wanted=CELLS):
+def twins(hd_cells, hdll_cells, wanted=CELLS + BUFFERS):
     """(pairs, unpaired): pairs as {short: (hd name, hdll name)}, unpaired as {short: kit that has it}."""
     pairs, unpaired = {}, {}
     for short in wanted:

@@ -67,7 +67,26 @@ class Role:
         return "rising" if self.clock_edge == "rise" else "falling"
 
 
+@dataclass(frozen=True)
+class Buffer:
+    input: str
+    output: str
+    function: str
+    storage: str = "combinational"
+
+
+def combinational(cell):
+    """Whether a cell read by kit.read_cell is a buffer, with no ff or latch group."""
+    return cell["storage"] is None
+
+
 def role(cell):
+    """The Role of a flop or latch; a buffer's Buffer."""
+    if combinational(cell):
+        found = cell.get("combinational")
+        if not found:
+            raise PlanError(f"{cell['name']}: no ff or latch group and no buffer pins: run the kit stage again (make kit)")
+        return Buffer(found["input"], found["output"], found["function"])
     storage = cell["storage"]
     attributes = storage["attributes"]
     if storage["kind"] == "ff":
@@ -156,6 +175,19 @@ def cells_in(kit_name, shorts):
     return [short for short in shorts if unpaired.get(short, kit_name) == kit_name]
 
 
+def passed_over(kit_name, corner, cell_name, stage):
+    """Whether a stage that serves only flops and latches passes over the cell, a buffer, which it says."""
+    if not combinational(read_json(kit_cell_path(kit_name, corner, cell_name))):
+        return False
+    print(f"{stage} {kit_name} {corner} {cell_name.split('__', 1)[-1]}: a combinational cell, passed over", flush=True)
+    return True
+
+
+def sequential(kit_name, corner, shorts, stage):
+    """The cells of shorts that the kit has and that store, each buffer passed over with a line that says so."""
+    return [short for short in cells_in(kit_name, shorts) if not passed_over(kit_name, corner, full_name(kit_name, short), stage)]
+
+
 VARIANTS = {"sce0": 0, "sce1": 1}
 
 # The cell's state before the measured edge: the DC operating point, and the state that a clock cycle under the
@@ -220,9 +252,13 @@ def jobs(kits, corners, shorts, criteria, starts=STARTS):
         for corner in corners:
             for short in cells_in(kit_name, shorts):
                 cell = full_name(kit_name, short)
-                kinds = variants(role(read_json(kit_cell_path(kit_name, corner, cell))))
+                found_role = role(read_json(kit_cell_path(kit_name, corner, cell)))
                 for arc in SHARED_ARCS:
                     found.append(Job(kit_name, corner, cell, arc))
+                # a buffer has its delay and capacitance only
+                if found_role.storage == "combinational":
+                    continue
+                kinds = variants(found_role)
                 for chosen in criteria:
                     for arc in CONSTRAINT_ARCS:
                         found += [Job(kit_name, corner, cell, arc, chosen, variant) for variant in kinds

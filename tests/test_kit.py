@@ -134,7 +134,7 @@ def test_twins(kit_cells):
     pairs, unpaired = kit.twins(kit_cells["hd"], kit_cells["hdll"])
     print(f"paired {sorted(pairs)}, unpaired {unpaired}")
     assert unpaired == {"dfrtn_1": "hd"}
-    assert set(pairs) == set(kit.CELLS) - {"dfrtn_1"}
+    assert set(pairs) == set(kit.CELLS + kit.BUFFERS) - {"dfrtn_1"}
     for short, (hd_name, hdll_name) in pairs.items():
         assert hd_name == f"sky130_fd_sc_hd__{short}"
         assert hdll_name == f"sky130_fd_sc_hdll__{short}"

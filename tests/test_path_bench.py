@@ -43,7 +43,9 @@ RAIL = 0.9
 EDGE_FIELD = "passing_edge_ps"
 SETTINGS = {"period_ps": round(PERIOD * 1e12, 6), "high_ps": round(HIGH * 1e12, 6),
             "clock_transition_ns": TRANSITION_NS, "reset_delay_ps": round((RELEASE - FIRST_EDGE) * 1e12, 6),
-            "reset_transition_ns": TRANSITION_NS, "load_pf": round(LOAD * 1e12, 9)}
+            "reset_transition_ns": TRANSITION_NS}
+LOADS = {"q": round(LOAD * 1e12, 9)}
+PATH = "synchroniser"
 
 MEASURES = ("tedge", "qbefore", "tq", "tr", "tlast", "back", "tlaunch", "delay")
 
@@ -67,15 +69,19 @@ def recorded_edge(path=RECORD, kit_name=KIT, criterion=CRITERION, check=CHECK, s
 
     # refuse a record whose path was driven otherwise than this deck's
     settings = data.get("settings")
+    settings = settings.get(PATH) if isinstance(settings, dict) else None
     settings = settings if isinstance(settings, dict) else {}
     differing = [name for name, value in SETTINGS.items()
                  if isinstance(settings.get(name), bool) or not isinstance(settings.get(name), (int, float))
                  or not math.isclose(settings[name], value, abs_tol=1e-9)]
+    if settings.get("loads_pf") != LOADS:
+        differing.append("loads_pf")
     if differing:
-        raise BenchError(f"{path}: the settings {', '.join(differing)} differ from this testbench's {SETTINGS}")
+        raise BenchError(f"{path}: the {PATH}'s settings {', '.join(differing)} differ from this testbench's "
+                         f"{SETTINGS} and loads {LOADS}")
 
     rows = [row for row in data["rows"] if isinstance(row, dict)
-            and (row.get("kit"), row.get("criterion"), row.get("check")) == (kit_name, criterion, check)]
+            and (row.get("path"), row.get("kit"), row.get("criterion"), row.get("check")) == (PATH, kit_name, criterion, check)]
     if len(rows) != 1:
         raise BenchError(f"{path} holds {len(rows)} rows of {kit_name} {criterion} {check}, not one")
     edges = rows[0].get(EDGE_FIELD)
@@ -281,16 +287,18 @@ def test_the_record_gives_exactly_one_edge(tmp_path):
     path = tmp_path / "paths_tt.json"
     with pytest.raises(BenchError, match="is missing"):
         recorded_edge(path)
-    settings = {"period_ps": 4000.0, "high_ps": 2000.0, "clock_transition_ns": 0.1, "reset_delay_ps": 3000.0,
-                "reset_transition_ns": 0.1, "load_pf": 0.002}
-    row = {"kit": "hd", "criterion": "passfail", "check": "recovery", EDGE_FIELD: {"conditioned": 52.5, "dc": 40.0}}
+    settings = {"synchroniser": {"period_ps": 4000.0, "high_ps": 2000.0, "clock_transition_ns": 0.1,
+                                 "reset_delay_ps": 3000.0, "reset_transition_ns": 0.1, "loads_pf": {"q": 0.002}}}
+    row = {"path": "synchroniser", "kit": "hd", "criterion": "passfail", "check": "recovery", EDGE_FIELD: {"conditioned": 52.5, "dc": 40.0}}
     other = {**row, "check": "removal", EDGE_FIELD: {"conditioned": 2.0, "dc": 1.0}}
     cases = [
         ({"settings": settings, "rows": [row, other]}, None),
         ({"settings": settings, "rows": [row, row]}, "2 rows"),
         ({"settings": settings, "rows": [{**row, EDGE_FIELD: {"conditioned": None, "dc": 40.0}}]},
          "no conditioned edge"),
-        ({"settings": {**settings, "period_ps": 5000.0}, "rows": [row]}, "period_ps differ"),
+        ({"settings": {"synchroniser": {**settings["synchroniser"], "period_ps": 5000.0}}, "rows": [row]}, "period_ps differ"),
+        ({"settings": {"synchroniser": {**settings["synchroniser"], "loads_pf": {"q": 0.004}}}, "rows": [row]}, "loads_pf differ"),
+        ({"settings": settings, "rows": [{**row, "path": "tree"}]}, "0 rows"),
         ({"settings": settings}, "no list of rows"),
     ]
     for data, message in cases:

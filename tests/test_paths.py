@@ -23,7 +23,7 @@ class StandIn:
     def __init__(self, boundary):
         self.boundary = boundary
         self.limits = dict(simulate.LIMITS)
-        self.settings = simulate.Settings(PERIOD_PS, PERIOD_PS / 2, 0.1, 3000.0, 0.1, 0.002)
+        self.settings = simulate.Settings(PERIOD_PS, PERIOD_PS / 2, 0.1, 3000.0, 0.1, {"q": 0.002})
         self.edges = []
 
     def run(self, simulator, edge, start, gate=None):
@@ -87,8 +87,8 @@ def test_a_check_without_both_starts_fails():
         correlate.binding({"dc": found("dc", 5.0)})
 
 
-def row(difference_ps, delay_ps=200.0, check="removal", kit_name="hd"):
-    return correlate.Row(kit_name, "passfail", check, 10.0 + difference_ps, -20.0, 10.0, "dc", 60.0,
+def row(difference_ps, delay_ps=200.0, check="removal", kit_name="hd", path="synchroniser", flop="capture"):
+    return correlate.Row(path, flop, kit_name, "passfail", check, 10.0 + difference_ps, -20.0, 10.0, "dc", 60.0,
                          {"conditioned": 60.0, "dc": 10.0}, delay_ps, 200.0)
 
 
@@ -96,6 +96,13 @@ def row(difference_ps, delay_ps=200.0, check="removal", kit_name="hd"):
 def test_the_worst_row_is_the_farthest_from_its_simulation_in_either_order(differences, expected):
     rows = [row(differences[0], kit_name="hd"), row(differences[1], kit_name="hdll")]
     assert correlate.worst(rows) is rows[expected]
+
+
+@pytest.mark.parametrize("differences, expected", [((2.0, -7.5), 1), ((-7.5, 2.0), 0)])
+def test_the_worst_flop_of_the_tree_is_picked_in_either_order(differences, expected):
+    rows = [row(difference, path="tree", kit_name="hd+hdll", flop=f"capture_{number}", delay_ps=400.0)
+            for number, difference in enumerate(differences, 1)]
+    assert correlate.worst(rows).flop == f"capture_{expected + 1}"
 
 
 def test_the_worst_of_no_rows_fails():
@@ -113,15 +120,15 @@ def test_the_gate_holds_openstas_slack_within_10_percent_of_the_path_delay(diffe
 def test_the_committed_sdc_gives_the_simulated_waveforms():
     settings = simulate.read_sdc()
     print(settings)
-    assert settings == simulate.Settings(4000.0, 2000.0, 0.1, 3000.0, 0.1, 0.002)
+    assert settings == simulate.Settings(4000.0, 2000.0, 0.1, 3000.0, 0.1, {"q": 0.002})
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: None, "is missing"),
     (lambda text: text + "set_false_path -from [get_ports rst_n]\n", "not a command"),
-    (lambda text: text + "set_load 0.004 [get_ports q]\n", "a second load"),
+    (lambda text: text + "set_load 0.004 [get_ports q]\n", "a second load on port q"),
     (lambda text: "\n".join(line for line in text.splitlines() if "set_input_delay" not in line), "no input_delay"),
-    (lambda text: text.replace("set_load 0.002 [get_ports q]", "set_load 0.002 [get_ports stage2]"), "port q"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "set_load" not in line), "no load"),
 ])
 def test_an_sdc_that_the_simulation_cannot_follow_fails(tmp_path, change, message):
     changed = change(simulate.SDC.read_text())
@@ -130,6 +137,17 @@ def test_an_sdc_that_the_simulation_cannot_follow_fails(tmp_path, change, messag
         path.write_text(changed)
     with pytest.raises(simulate.PathError, match=message):
         simulate.read_sdc(path)
+
+
+def test_a_path_whose_loads_are_not_on_its_outputs_fails():
+    settings = simulate.Settings(4000.0, 2000.0, 0.1, 3000.0, 0.1, {"stage2": 0.002})
+    with pytest.raises(simulate.PathError, match="loads on"):
+        simulate.Bench(simulate.synchroniser("hd"), settings=settings)
+
+
+def test_a_synchroniser_of_a_kit_not_on_this_machine_fails():
+    with pytest.raises(simulate.PathError, match="nokit"):
+        simulate.synchroniser("nokit")
 
 
 # The committed record
@@ -143,7 +161,7 @@ def committed_rows():
 @pytest.mark.parametrize("kit_name", ["hd", "hdll"])
 def test_the_simulated_path_delay_agrees_with_the_library_clock_to_q_within_5_percent(kit_name):
     # OpenSTA's arrival is the library's CLK to Q at the RESET_B load, held to the table by hand in test_path_sta.py
-    for found in (row for row in committed_rows() if row.kit == kit_name):
+    for found in (row for row in committed_rows() if (row.path, row.kit) == ("synchroniser", kit_name)):
         print(f"{kit_name} {found.criterion} {found.check}: the deck's path delay {found.path_delay_ps:.2f} ps, "
               f"the library's clock-to-Q {found.sta_arrival_ps:.2f} ps")
         assert abs(found.path_delay_ps - found.sta_arrival_ps) <= 0.05 * found.sta_arrival_ps
@@ -154,7 +172,8 @@ def test_a_recovery_table_raised_just_past_the_bound_misses_and_just_inside_it_h
     from lirem import kit
     from lirem.paths import sta
 
-    (found,) = [row for row in committed_rows() if (row.kit, row.criterion, row.check) == ("hd", "passfail", "recovery")]
+    (found,) = [row for row in committed_rows()
+                if (row.path, row.kit, row.criterion, row.check) == ("synchroniser", "hd", "passfail", "recovery")]
     library = sta.libraries_of("hd", "passfail")[0]
     # raising the table lowers OpenSTA's slack one for one, so this much more reaches the bound below the simulation
     reach = correlate.BOUND * found.path_delay_ps + found.difference_ps

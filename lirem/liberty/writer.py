@@ -71,7 +71,7 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
               + " taken from the committed measurements")
 
     found = {"shared": {}, "constraints": {}}
-    kinds = plan.variants(plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))))
+    role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name)))
     for arc in plan.SHARED_ARCS:
         folder = plan.Job(kit_name, corner, cell_name, arc).folder
         if (folder / "result.csv").exists():
@@ -79,6 +79,9 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
         else:
             missing(arc)
             found["shared"][arc] = fill["shared"][arc]
+    if role.storage == "combinational":
+        return {"shared": found["shared"]}
+    kinds = plan.variants(role)
     for arc in plan.CONSTRAINT_ARCS:
         parts = {}
         for variant in kinds:
@@ -162,6 +165,8 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
     """(the cell group of one cell and criterion as lines, the records of its constraint arcs)."""
     cell = plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name))
     role = plan.role(cell)
+    if role.storage == "combinational":
+        return buffer_group(cell_name, cell, role, measured), {}
     tables, records = constraint_tables(kit_name, corner, measured, role, replayed_tables(kit_name, corner, chosen, cell_name))
     pulses, pulse_records = pulse_tables(kit_name, corner, measured, chosen, replayed_tables(kit_name, corner, chosen, cell_name))
     records.update(pulse_records)
@@ -179,6 +184,38 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
     for key, value in storage["attributes"].items():
         lines.append(f'{INDENT * 3}{key} : "{value}";')
     lines.append(f"{INDENT * 2}}}")
+    lines += pg_pins()
+
+    for pin in sorted(cell["pins"]):
+        details = cell["pins"][pin]
+        lines.append(f'{INDENT * 2}pin ("{pin}") {{')
+        if details["direction"] == "input":
+            lines += input_lines(cell_name, pin, capacitance, delay_rows, clock=pin == role.clock)
+            if pin == role.async_pin:
+                lines += constraint_groups(role, tables, chosen)
+            lines += pulse_group(pin, pulses, chosen)
+        else:
+            lines += output_lines(details["function"], role, delay_rows)
+        lines.append(f"{INDENT * 2}}}")
+    lines.append(f"{INDENT}}}")
+    return lines, records
+
+
+def buffer_group(cell_name, cell, role, measured):
+    """The cell group of a buffer: its input's capacitance and the output's one combinational arc."""
+    capacitance = {row["pin"]: row for row in measured["shared"]["capacitance"]}
+    delay_rows = measured["shared"]["delay"]
+    lines = [f'{INDENT}cell ("{cell_name}") {{', f"{INDENT * 2}area : {format_number(cell['area'])};"] + pg_pins()
+    lines.append(f'{INDENT * 2}pin ("{role.input}") {{')
+    lines += input_lines(cell_name, role.input, capacitance, delay_rows)
+    lines += [f"{INDENT * 2}}}", f'{INDENT * 2}pin ("{role.output}") {{']
+    lines += output_lines(role.function, role, delay_rows)
+    lines += [f"{INDENT * 2}}}", f"{INDENT}}}"]
+    return lines
+
+
+def pg_pins():
+    lines = []
     for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
         lines.append(f'{INDENT * 2}pg_pin ("{pin}") {{')
         lines.append(f'{INDENT * 3}pg_type : "{kind}";')
@@ -188,36 +225,30 @@ def cell_group(kit_name, corner, cell_name, chosen, measured):
             lines.append(f'{INDENT * 3}physical_connection : "device_layer";')
         lines.append(f'{INDENT * 3}voltage_name : "{pin}";')
         lines.append(f"{INDENT * 2}}}")
+    return lines
 
-    for pin in sorted(cell["pins"]):
-        details = cell["pins"][pin]
-        lines.append(f'{INDENT * 2}pin ("{pin}") {{')
-        if details["direction"] == "input":
-            if pin not in capacitance:
-                raise plan.PlanError(f"{cell_name}: no capacitance measured on {pin}")
-            row = capacitance[pin]
-            lines.append(f"{INDENT * 3}capacitance : {format_number(float(row['capacitance']))};")
-            if pin == role.clock:
-                lines.append(f'{INDENT * 3}clock : "true";')
-            lines.append(f'{INDENT * 3}direction : "input";')
-            lines.append(f"{INDENT * 3}fall_capacitance : {format_number(float(row['fall_capacitance']))};")
-            lines.append(f"{INDENT * 3}max_transition : {format_number(max(float(row['index_1']) for row in delay_rows))};")
-            lines.append(f'{INDENT * 3}related_ground_pin : "VGND";')
-            lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
-            lines.append(f"{INDENT * 3}rise_capacitance : {format_number(float(row['rise_capacitance']))};")
-            if pin == role.async_pin:
-                lines += constraint_groups(role, tables, chosen)
-            lines += pulse_group(pin, pulses, chosen)
-        else:
-            lines.append(f'{INDENT * 3}direction : "output";')
-            lines.append(f'{INDENT * 3}function : "{details["function"]}";')
-            lines.append(f"{INDENT * 3}max_capacitance : {format_number(max(float(row['index_2']) for row in delay_rows))};")
-            lines.append(f'{INDENT * 3}related_ground_pin : "VGND";')
-            lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
-            lines += delay_groups(role, delay_rows)
-        lines.append(f"{INDENT * 2}}}")
-    lines.append(f"{INDENT}}}")
-    return lines, records
+
+def input_lines(cell_name, pin, capacitance, delay_rows, clock=False):
+    """An input pin's attributes, up to its timing groups."""
+    if pin not in capacitance:
+        raise plan.PlanError(f"{cell_name}: no capacitance measured on {pin}")
+    row = capacitance[pin]
+    lines = [f"{INDENT * 3}capacitance : {format_number(float(row['capacitance']))};"]
+    if clock:
+        lines.append(f'{INDENT * 3}clock : "true";')
+    lines.append(f'{INDENT * 3}direction : "input";')
+    lines.append(f"{INDENT * 3}fall_capacitance : {format_number(float(row['fall_capacitance']))};")
+    lines.append(f"{INDENT * 3}max_transition : {format_number(max(float(row['index_1']) for row in delay_rows))};")
+    lines.append(f'{INDENT * 3}related_ground_pin : "VGND";')
+    lines.append(f'{INDENT * 3}related_power_pin : "VPWR";')
+    lines.append(f"{INDENT * 3}rise_capacitance : {format_number(float(row['rise_capacitance']))};")
+    return lines
+
+
+def output_lines(function, role, delay_rows):
+    return [f'{INDENT * 3}direction : "output";', f'{INDENT * 3}function : "{function}";',
+            f"{INDENT * 3}max_capacitance : {format_number(max(float(row['index_2']) for row in delay_rows))};",
+            f'{INDENT * 3}related_ground_pin : "VGND";', f'{INDENT * 3}related_power_pin : "VPWR";'] + delay_groups(role, delay_rows)
 
 
 def delay_groups(role, rows):
@@ -520,7 +551,7 @@ def measured_starts(measured):
     measurement that does not state its start fails."""
     found = {"constraints": set(), "pulses": set()}
     for cell in measured.values():
-        for data in cell["constraints"].values():
+        for data in cell.get("constraints", {}).values():
             for part in variant_parts(data).values():
                 start = part["summary"].get("start")
                 if start is None:

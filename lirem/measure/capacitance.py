@@ -11,7 +11,9 @@ MEASURES = r"q\d+"
 
 def schedule(role):
     """(pin, level) edges that leave the output at its forced level throughout. A latch's data moves while it is
-    closed, so that the output stays quiet."""
+    closed, so that the output stays quiet. A buffer's input rises and falls, and its output follows."""
+    if role.storage == "combinational":
+        return {role.input: 0}, [(role.input, 1), (role.input, 0)]
     forced = role.forced
     active = 1 if role.clock_edge == "rise" else 0
     data = {pin: (forced if pin == "D" else level) for pin, level in role.data.items()}

@@ -1,4 +1,4 @@
-"""Delay and output transition tables of the clock and asynchronous arcs"""
+"""Delay and output transition tables of the clock and asynchronous arcs, and of a buffer"""
 
 import math
 from dataclasses import dataclass
@@ -46,6 +46,9 @@ def edges(role):
 
 
 def arcs(role):
+    if role.storage == "combinational":
+        return [Timing(role.input, "combinational", "positive_unate", {"cell_rise": "rise_delay", "rise_transition": "rise_transition",
+                                                                       "cell_fall": "fall_delay", "fall_transition": "fall_transition"})]
     stored, forced = edges(role)
     sense = "positive_unate" if role.action == "clear" else "negative_unate"
     asynchronous = Timing(role.async_pin, role.action, sense, {f"cell_{forced}": "async_delay", f"{forced}_transition": "async_transition"})
@@ -86,6 +89,8 @@ def schedule(role):
     """The edges of one transient from the asynchronous pin asserted and the clock inactive, and the start levels."""
     if role.storage == "latch":
         return latch_schedule(role)
+    if role.storage == "combinational":
+        return buffer_schedule(role)
     stored, forced = 1 - role.forced, role.forced
     data = dict(role.data)
     now = {"active": 0, "asserted": 1, "Q": forced, **data}
@@ -224,8 +229,21 @@ def latch_schedule(role):
     return events, data
 
 
+def buffer_schedule(role):
+    """A buffer's input rising and then falling, the output following each edge."""
+    return [Event(role.input, 1, "rise", 1), Event(role.input, 0, "fall", 0)], {}
+
+
+def start_output(role):
+    """The output level before the first edge."""
+    return 0 if role.storage == "combinational" else role.forced
+
+
 def levels(role, data):
-    """Pin levels at the start: the asynchronous pin asserted, the clock inactive (a latch closed)."""
+    """Pin levels at the start: the asynchronous pin asserted, the clock inactive (a latch closed); a buffer's input
+    low."""
+    if role.storage == "combinational":
+        return {role.input: 0, **data}
     if role.storage == "latch":
         closed = 0 if role.clock_edge == "fall" else 1
         start = {role.clock: closed, role.async_pin: 0}
@@ -257,11 +275,43 @@ MEASURES = r"[smlh]\d+"
 
 
 def grid(cell, role):
-    """The kit's index of the output's delay tables against the clock."""
+    """The kit's index of the output's delay tables against the clock; a buffer's four tables must share theirs."""
     first = arcs(role)[0]
+    if role.storage == "combinational":
+        found = kit.find_arc(cell, role.output, first.related, first.timing_type)
+        indexes = {name: (table["index_1"], table["index_2"]) for arc in found for name, table in arc["tables"].items()}
+        if set(indexes) != set(first.tables):
+            raise plan.PlanError(f"{cell['name']}: the kit's arc of {role.output} against {first.related} holds "
+                                 f"{sorted(indexes)}, where {sorted(first.tables)} were expected")
+        if len({json_key(index) for index in indexes.values()}) != 1 or len(found) != 1:
+            raise plan.PlanError(f"{cell['name']}: the kit's tables of {role.output} against {first.related} do not share one grid")
+        slews, loads = indexes["cell_rise"]
+        return split(slews, SLEW_SPLITS), loads
     found = kit.find_arc(cell, role.output, first.related, first.timing_type)
     table = found[0]["tables"].get("cell_rise") or found[0]["tables"].get("cell_fall")
     return table["index_1"], table["index_2"]
+
+
+# A buffer's transition axis takes two geometric points inside each interval of the kit's, because its delay bends
+# hard at slow inputs: hd buf_8's cell_rise at 30 fF rises to 385 ps at 1.77 ns and falls to 289 ps at 5 ns, and on
+# the kit's grid alone it read 121.7 ps halfway between against 143.6 ps simulated (signoff, 2026-12-22)
+SLEW_SPLITS = 3
+
+
+def split(axis, parts):
+    """The axis with each interval cut into parts by geometric points, rounded to six significant digits; the axis's
+    own points are kept as they are."""
+    if parts < 1 or any(not 0 < low < high for low, high in zip(axis, axis[1:])):
+        raise plan.PlanError(f"cannot split the axis {axis} into {parts} parts an interval")
+    found = [axis[0]]
+    for low, high in zip(axis, axis[1:]):
+        ratio = (high / low) ** (1.0 / parts)
+        found += [float(f"{low * ratio ** step:.6g}") for step in range(1, parts)] + [high]
+    return found
+
+
+def json_key(index):
+    return tuple(tuple(axis) for axis in index)
 
 
 def settings(job):
@@ -376,7 +426,7 @@ def rows(job, header, output, points, cell=None):
         starts, stop, _ = timeline(role, events, data, ramps, load * header.load_unit / 1e-12)
         found, position = {}, 0
         level = levels(role, data)
-        output_level = role.forced
+        output_level = start_output(role)
         for index, (event, start, ramp) in enumerate(zip(events, starts, ramps)):
             settled = values[position] / header.vdd
             position += 1

@@ -1,4 +1,4 @@
-"""OpenSTA's slack against the simulated synchroniser"""
+"""OpenSTA's slack against the simulated paths"""
 
 import json
 import subprocess
@@ -20,8 +20,10 @@ RECORD = REPORTS / "paths_tt.json"
 
 @dataclass(frozen=True)
 class Row:
-    """One check of one kit and criterion, slacks and delay in ps."""
-    kit: str
+    """One check of one capture flop under one criterion, slacks and delay in ps."""
+    path: str
+    flop: str
+    kit: str                     # the synchroniser's kit, or the kits of the tree
     criterion: str
     check: str
     sta_lirem_ps: float
@@ -65,60 +67,106 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row.difference_pct))
 
 
-def rows_of(kit_name, criteria, slacks, found):
-    """Rows from OpenSTA's slacks {library set: {check: sta.Check}} and the simulation's [Found]."""
+def rows_of(path, kit_label, criteria, slacks, found):
+    """Rows from OpenSTA's slacks {library set: {flop: {check: sta.Check}}} and the simulation's {flop: [Found]}."""
     rows = []
-    for chosen in criteria:
-        for check in CHECKS:
-            by_start = {item.start: item for item in found if (item.criterion, item.check) == (chosen.name, check)}
-            start, binds = binding(by_start)
-            other = next(item for name, item in by_start.items() if name != start)
-            rows.append(Row(kit_name, chosen.name, check, slacks[chosen.name][check].slack_ps, slacks["kit"][check].slack_ps,
-                            binds.slack_ps, start, other.slack_ps,
-                            {name: item.passing_edge_ps for name, item in sorted(by_start.items())}, binds.path_delay_ps,
-                            slacks[chosen.name][check].arrival_ps))
+    for capture in path.captures:
+        for chosen in criteria:
+            for check in CHECKS:
+                by_start = {item.start: item for item in found[capture.name] if (item.criterion, item.check) == (chosen.name, check)}
+                start, binds = binding(by_start)
+                other = next(item for name, item in by_start.items() if name != start)
+                lirem, shipped = slacks[chosen.name][capture.name][check], slacks["kit"][capture.name][check]
+                rows.append(Row(path.name, capture.name, kit_label, chosen.name, check, lirem.slack_ps, shipped.slack_ps,
+                                binds.slack_ps, start, other.slack_ps,
+                                {name: item.passing_edge_ps for name, item in sorted(by_start.items())},
+                                binds.path_delay_ps, lirem.arrival_ps))
     return rows
 
 
-def run_kit(kit_name, criteria, folder, say, gate=None):
-    """Rows of one kit: OpenSTA with the kit's library and with Lirem's of each criterion, then one ngspice session
-    that searches both starts for every check and criterion."""
-    started = time.time()
-    verilog = ROOT / "paths" / f"synchroniser_{kit_name}.v"
+def opensta(path, criteria, folder, say):
+    """{library set: {flop: {check: sta.Check}}} of a path: the kit's shipped libraries and Lirem's of each
+    criterion."""
     slacks = {}
     for which in ["kit"] + [chosen.name for chosen in criteria]:
-        slacks[which] = sta.run(sta.libraries_of(kit_name, which), verilog, simulate.SDC, folder / f"sta-{which}")
-        say(f"{kit_name} {which}: OpenSTA slack recovery {slacks[which]['recovery'].slack_ps:.2f} ps, "
-            f"removal {slacks[which]['removal'].slack_ps:.2f} ps")
+        run_folder = folder / f"sta-{which}"
+        if path.name == "synchroniser":
+            found = {"capture": sta.run(sta.libraries_of(path.kit, which), sta.verilog_of(path.kit), path.sdc, run_folder)}
+        else:
+            found = sta.run_tree(sta.tree_libraries_of(which), ROOT / "paths" / "tree.v", path.sdc, run_folder)
+        missing = [capture.name for capture in path.captures if capture.name not in found]
+        if missing:
+            raise simulate.PathError(f"{path.name}: OpenSTA reported no checks at {', '.join(missing)}")
+        slacks[which] = found
+        for flop, checks in found.items():
+            say(f"{label(path)} {which}: OpenSTA slack at {flop} recovery {checks['recovery'].slack_ps:.2f} ps, "
+                f"removal {checks['removal'].slack_ps:.2f} ps")
+    return slacks
 
-    bench = simulate.Bench(kit_name)
-    simulator = bench.start(folder / "session", gate)
-    found, references = [], {}
+
+def label(path):
+    return path.kit if path.name == "synchroniser" else path.name
+
+
+def search_capture(bench, name, criteria, folder, say, gate=None):
+    """[Found] of one capture flop from both starts, in one ngspice session."""
+    started = time.time()
+    capture = bench.capture(name)
+    simulator = bench.start(folder / f"session-{name}", gate)
+    found = []
     try:
         for start in simulate.STARTS:
-            items, references[start] = simulate.search_start(bench, simulator, start, criteria, gate, say)
+            items, _ = simulate.search_start(capture, simulator, start, criteria, gate, say)
             found += items
         simulator.close()
     except Exception:
         simulator.kill()
         raise
-    say(f"{kit_name}: searched in {time.time() - started:.0f} s")
-    return rows_of(kit_name, criteria, slacks, found), bench.settings
+    say(f"{capture.kit_name}: searched in {time.time() - started:.0f} s")
+    return found
 
 
-def run_all(kits, criteria, folder, workers=1, say=print):
-    """Rows of every kit, each kit in a thread of its own with its own ngspice session."""
+PATHS = ("synchroniser", "tree")
+
+
+def paths_of(names, kits):
+    """The timed paths: a synchroniser of each kit, and the tree, which takes both kits."""
+    unknown = set(names) - set(PATHS)
+    if unknown:
+        raise simulate.PathError(f"unknown paths {sorted(unknown)}: choose from {', '.join(PATHS)}")
+    found = []
+    if "synchroniser" in names:
+        found += [simulate.synchroniser(kit_name) for kit_name in kits]
+    if "tree" in names:
+        if set(kits) != {"hd", "hdll"}:
+            raise simulate.PathError("the tree takes both kits")
+        found.append(simulate.tree())
+    return found
+
+
+def run_all(paths, criteria, folder, workers=1, say=print):
+    """Rows of every path. OpenSTA runs first; then every capture flop is searched in a session of its own, as many
+    at once as there are workers."""
     lock = threading.Lock()
 
     def locked(text):
         with lock:
             say(text)
 
+    folder = Path(folder)
+    slacks = {path: opensta(path, criteria, folder / path.name / label(path), locked) for path in paths}
+    benches = {path: simulate.Bench(path) for path in paths}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {kit_name: pool.submit(run_kit, kit_name, criteria, Path(folder) / kit_name, locked) for kit_name in kits}
-        results = {kit_name: future.result() for kit_name, future in futures.items()}
-    rows = [row for kit_name in kits for row in results[kit_name][0]]
-    return rows, results[kits[0]][1]
+        futures = {(path, capture.name): pool.submit(search_capture, benches[path], capture.name, criteria,
+                                                     folder / path.name / label(path), locked)
+                   for path in paths for capture in path.captures}
+        found = {key: future.result() for key, future in futures.items()}
+    rows = []
+    for path in paths:
+        kit_label = path.kit if path.name == "synchroniser" else "hd+hdll"
+        rows += rows_of(path, kit_label, criteria, slacks[path],
+                        {capture.name: found[path, capture.name] for capture in path.captures})
+    return rows, {path.name: benches[path].settings for path in paths}
 
 
 # Report
@@ -144,36 +192,39 @@ def rounded(value):
 
 
 def write_report(rows, settings, corner="tt", root=REPORTS, took=None):
-    """reports/paths_CORNER.md and its record .json."""
+    """reports/paths_CORNER.md and its record .json; settings by path name."""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     made = f"`lirem paths` at commit {commit()}" + (f", {took / 60:.1f} min" if took else "")
     record = {"generator": "lirem paths (lirem/paths/correlate.py); do not edit", "made": made, "bound": BOUND,
-              "settings": asdict(settings),
+              "settings": {name: asdict(found) for name, found in settings.items()},
               "rows": [rounded(dict(asdict(row), difference_ps=row.difference_ps, difference_pct=row.difference_pct,
                                     within=row.within, kit_difference_ps=row.kit_difference_ps)) for row in rows]}
     (root / f"paths_{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    lines = [f"# The reset synchroniser at {corner}", "",
-             f"Generated by {made}; do not edit.", "",
-             "OpenSTA's recovery and removal slack at the capture flop's RESET_B, with the kit's shipped library and with "
-             "Lirem's of each criterion, against the slack that ngspice finds by moving the capture flop's clock edge. "
-             f"The simulated slack is the smaller of the capture flop's two starts, and OpenSTA's slack with Lirem's "
-             f"library must lie within {BOUND:.0%} of the path's simulated delay (launching clock edge to RESET_B at "
-             "its threshold) of it. The kit's slack is printed beside it, not gated. Slacks and delays in ps.", "",
-             "| kit | criterion | check | OpenSTA, Lirem | OpenSTA, kit | simulated | binding start | other start "
-             "| path delay | difference | kit difference | verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        lines.append(f"| {row.kit} | {row.criterion} | {row.check} | {row.sta_lirem_ps:.2f} | {row.sta_kit_ps:.2f} "
-                     f"| {row.simulated_ps:.2f} | {row.binding} | {row.other_ps:.2f} | {row.path_delay_ps:.2f} "
-                     f"| {row.difference_ps:+.2f} ({row.difference_pct:+.1f}%) | {row.kit_difference_ps:+.2f} "
-                     f"| {'within' if row.within else 'miss'} |")
-    for check in CHECKS:
-        chosen = [row for row in rows if row.check == check]
-        if chosen:
-            found = worst(chosen)
-            lines += ["", f"Worst {check}: {found.kit} {found.criterion}, {found.difference_pct:+.1f}% of its path delay."]
+    lines = [f"# Timed paths at {corner}", "", f"Generated by {made}; do not edit.", "",
+             "OpenSTA's recovery and removal slack at each capture flop's RESET_B, with the kit's shipped libraries and "
+             "with Lirem's of each criterion, against the slack that ngspice finds by moving that flop's clock edge. "
+             "The simulated slack is the smaller of the flop's two starts, and OpenSTA's slack with Lirem's libraries "
+             f"must lie within {BOUND:.0%} of the simulated path delay (launching clock edge to the flop's RESET_B at its "
+             "threshold) of it. The kit's slack is printed beside it, not gated. Slacks and delays in ps."]
+    for name in dict.fromkeys(row.path for row in rows):
+        chosen = [row for row in rows if row.path == name]
+        lines += ["", f"## {name}", "",
+                  "| kit | flop | criterion | check | OpenSTA, Lirem | OpenSTA, kit | simulated | binding start "
+                  "| other start | path delay | difference | kit difference | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in chosen:
+            lines.append(f"| {row.kit} | {row.flop} | {row.criterion} | {row.check} | {row.sta_lirem_ps:.2f} "
+                         f"| {row.sta_kit_ps:.2f} | {row.simulated_ps:.2f} | {row.binding} | {row.other_ps:.2f} "
+                         f"| {row.path_delay_ps:.2f} | {row.difference_ps:+.2f} ({row.difference_pct:+.1f}%) "
+                         f"| {row.kit_difference_ps:+.2f} | {'within' if row.within else 'miss'} |")
+        for check in CHECKS:
+            checked = [row for row in chosen if row.check == check]
+            if checked:
+                found = worst(checked)
+                lines += ["", f"Worst {check}: {found.kit} {found.flop} {found.criterion}, "
+                              f"{found.difference_pct:+.1f}% of its path delay."]
     (root / f"paths_{corner}.md").write_text("\n".join(lines) + "\n")
 
 
@@ -188,5 +239,6 @@ def read_record(path=RECORD):
     for row in rows:
         numbers = [getattr(row, field.name) for field in fields(Row) if field.name.endswith("_ps") and field.name != "passing_edge_ps"]
         if not all(isinstance(number, (int, float)) for number in numbers) or row.path_delay_ps <= 0:
-            raise simulate.PathError(f"{path}: a row of {row.kit} {row.criterion} {row.check} holds a figure that is not a number")
+            raise simulate.PathError(f"{path}: a row of {row.path} {row.flop} {row.criterion} {row.check} holds a figure "
+                                     "that is not a number")
     return rows

@@ -8,20 +8,22 @@ from pathlib import Path
 from .. import decks, kit, plan, session
 from ..measure import search
 
-CELL = "dfrtp_1"
 SDC = Path(__file__).resolve().parents[2] / "paths" / "synchroniser.sdc"
+TREE_SDC = SDC.with_name("tree.sdc")
 
 FIRST_EDGE_PS = 1500.0      # the conditioning edge, under reset
 LAUNCH = 2                  # the launching edge: the first flop takes the data at edge 1, the second at edge 2
 TAIL_PS = 1500.0            # after the later of the capture edge and the release
-RELEASE_BY_PS = 400.0       # the release must reach the capture flop this soon after the launching edge
+RELEASE_BY_PS = 600.0       # the release must reach the capture flop this soon after the launching edge
 REFERENCE_AHEAD_PS = 5000.0
-STEP_PS = 1.0
-RELTOL = 1e-6
+# A 5 ps step at reltol 1e-4 moved hd's synchroniser boundaries by 0.13 ps and its path delay by 0.34 ps from a
+# 1 ps step at reltol 1e-6 (reltol alone moved them by 0.03 ps), against a bound of 20 ps, in a quarter of the time
+STEP_PS = 5.0
+RELTOL = 1e-4
 STARTS = {"conditioned": 1, "dc": 0}
 LIMITS = {"resolution_ps": search.RESOLUTION_PS, "max_steps": search.MAX_STEPS, "max_grow": 4, "half_ps": 32.0}
 
-# the SDC commands that set the simulated waveforms, and those that the simulation does not read
+# the SDC commands that set the simulated waveforms and loads; no other command may stand in the file
 SDC_LINES = {
     "clock": re.compile(r"create_clock -name (\w+) -period ([\d.]+) -waveform \{0 ([\d.]+)\} \[get_ports (\w+)\]"),
     "clock_transition": re.compile(r"set_clock_transition ([\d.]+) \[get_clocks (\w+)\]"),
@@ -37,21 +39,21 @@ class PathError(Exception):
 
 @dataclass(frozen=True)
 class Settings:
-    """The SDC's figures in ps and pF."""
+    """The SDC's figures in ps, ns and pF; loads by output port."""
     period_ps: float
     high_ps: float
     clock_transition_ns: float
     reset_delay_ps: float
     reset_transition_ns: float
-    load_pf: float
+    loads_pf: dict
 
 
 def read_sdc(path=SDC):
-    """The waveforms and load that the SDC states; a line that is neither a comment nor one of SDC_LINES fails."""
+    """The waveforms and loads that the SDC states; a line that is neither a comment nor one of SDC_LINES fails."""
     path = Path(path)
     if not path.exists():
         raise PathError(f"{path} is missing")
-    found = {}
+    found, loads = {}, {}
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = " ".join(raw.split())
         if not line or line.startswith("#"):
@@ -60,10 +62,15 @@ def read_sdc(path=SDC):
         if not matched:
             raise PathError(f"{path}:{number}: not a command that the simulation reads: {line}")
         name, fields = matched[0]
+        if name == "load":
+            if fields[2] in loads:
+                raise PathError(f"{path}:{number}: a second load on port {fields[2]}")
+            loads[fields[2]] = float(fields[1])
+            continue
         if name in found:
             raise PathError(f"{path}:{number}: a second {name} command")
         found[name] = fields
-    missing = [name for name in SDC_LINES if name not in found]
+    missing = [name for name in SDC_LINES if name not in found and not (name == "load" and loads)]
     if missing:
         raise PathError(f"{path}: no {', '.join(missing)} command")
     clock = found["clock"]
@@ -71,59 +78,138 @@ def read_sdc(path=SDC):
         raise PathError(f"{path}: the clock must be clk on port clk")
     if found["input_delay"].group(2, 3) != ("clk", "rst_n") or found["input_transition"][2] != "rst_n":
         raise PathError(f"{path}: the input delay and transition must be those of rst_n against clk")
-    if found["load"][2] != "q":
-        raise PathError(f"{path}: the load must be on port q")
     return Settings(float(clock[2]) * 1e3, float(clock[3]) * 1e3, float(found["clock_transition"][1]),
-                    float(found["input_delay"][1]) * 1e3, float(found["input_transition"][1]), float(found["load"][1]))
+                    float(found["input_delay"][1]) * 1e3, float(found["input_transition"][1]), dict(sorted(loads.items())))
+
+
+# Paths
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    kit: str
+    short: str
+    pins: tuple             # (pin, node) pairs
+
+    @property
+    def cell(self):
+        return f"{kit.LIBRARY[self.kit]}__{self.short}"
+
+
+@dataclass(frozen=True)
+class Capture:
+    """A constrained flop: its instance, the node that releases its RESET_B and its output."""
+    name: str
+    release: str
+    output: str
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    name: str
+    kit: str                # the kit of the clocked flops, whose header gives the clock's and reset's ramps
+    instances: tuple
+    captures: tuple
+    sdc: object
+
+
+def flop(name, kit_name, clock, data, reset, output):
+    return Instance(name, kit_name, "dfrtp_1", (("CLK", clock), ("D", data), ("RESET_B", reset), ("Q", output)))
+
+
+def synchroniser(kit_name):
+    """Two flops in series release the third, which has a clock source of its own."""
+    if kit_name not in kit.KITS:
+        raise PathError(f"unknown kit {kit_name!r}: the synchroniser is built for {', '.join(kit.KITS)}")
+    instances = (flop("first", kit_name, "clk", "vpwr", "rst_n", "stage1"),
+                 flop("second", kit_name, "clk", "stage1", "rst_n", "stage2"),
+                 flop("capture", kit_name, "clk_capture", "vpwr", "stage2", "q"))
+    return TimedPath("synchroniser", kit_name, instances, (Capture("capture", "stage2", "q"),), SDC)
+
+
+def tree():
+    """The synchroniser's second flop through an hdll buf_2 and two buf_8 to four hd flops, two on each buf_8."""
+    instances = [flop("first", "hd", "clk", "vpwr", "rst_n", "stage1"),
+                 flop("second", "hd", "clk", "stage1", "rst_n", "stage2"),
+                 Instance("trunk", "hdll", "buf_2", (("A", "stage2"), ("X", "trunk_out"))),
+                 Instance("branch_a", "hdll", "buf_8", (("A", "trunk_out"), ("X", "reset_a"))),
+                 Instance("branch_b", "hdll", "buf_8", (("A", "trunk_out"), ("X", "reset_b")))]
+    captures = []
+    for number in range(1, 5):
+        release = "reset_a" if number <= 2 else "reset_b"
+        instances.append(flop(f"capture_{number}", "hd", f"clk_capture_{number}", "vpwr", release, f"q{number}"))
+        captures.append(Capture(f"capture_{number}", release, f"q{number}"))
+    return TimedPath("tree", "hd", tuple(instances), tuple(captures), TREE_SDC)
 
 
 class Bench:
-    """The synchroniser deck of one kit: every verdict of every criterion reads its runs. The capture flop's clock
-    is a source of its own, so that its edge moves against the launching edge of the others."""
+    """The deck of one path: every verdict of every criterion reads its runs. Each capture flop's clock is a source
+    of its own, so that its edge moves against the launching edge of the others while theirs stay with the clock."""
 
-    def __init__(self, kit_name, corner="tt", settings=None, limits=None):
-        self.kit_name, self.corner = kit_name, corner
-        self.settings = settings or read_sdc()
+    def __init__(self, path, corner="tt", settings=None, limits=None):
+        self.path, self.corner = path, corner
+        self.kit_name = path.kit
+        self.settings = settings or read_sdc(path.sdc)
         self.limits = dict(LIMITS, **(limits or {}))
-        self.header = header = kit.load_header(plan.header_path(kit_name, corner))
-        self.cell = f"{kit.LIBRARY[kit_name]}__{CELL}"
-        netlist_file = plan.netlist_path(kit_name, self.cell)
-        if not netlist_file.exists():
-            raise PathError(f"{netlist_file} is missing: run the kit stage first (make kit)")
-        from ..netlist import ports, subckt_lines
-        self.ports = ports(subckt_lines(netlist_file.read_text(), self.cell))
+        self.header = header = kit.load_header(plan.header_path(path.kit, corner))
         self.vdd = header.vdd
         self.thresholds = header.threshold("input", "rise"), header.threshold("input", "fall")
-        clock = self.ramps(self.settings.clock_transition_ns)
-        self.clock_ramps = clock
+        self.clock_ramps = self.ramps(self.settings.clock_transition_ns)
         self.launch_ps = FIRST_EDGE_PS + LAUNCH * self.settings.period_ps
-        self.lowest_edge_ps = -(FIRST_EDGE_PS - clock[0] * self.thresholds[0]) + 1.0
+        self.lowest_edge_ps = -(FIRST_EDGE_PS - self.clock_ramps[0] * self.thresholds[0]) + 1.0
         reset_ramp = self.ramps(self.settings.reset_transition_ns)[0]
         reset_start = FIRST_EDGE_PS + self.settings.reset_delay_ps - reset_ramp * self.thresholds[0]
         if not FIRST_EDGE_PS + self.settings.high_ps < reset_start < FIRST_EDGE_PS + self.settings.period_ps - reset_ramp:
             raise PathError("the reset must be released in the low phase after the conditioning edge")
+        outputs = {capture.output for capture in path.captures}
+        if set(self.settings.loads_pf) != outputs:
+            raise PathError(f"{path.sdc}: loads on {sorted(self.settings.loads_pf)}, the path's outputs are {sorted(outputs)}")
+        self.numbers = {capture.name: number for number, capture in enumerate(path.captures, 1)}
+
+        netlists, lines = {}, []
+        for instance in path.instances:
+            netlist_file = plan.netlist_path(instance.kit, instance.cell)
+            if not netlist_file.exists():
+                raise PathError(f"{netlist_file} is missing: run the kit stage first (make kit)")
+            netlists[netlist_file] = instance.cell
+            lines.append(f"x{instance.name} {self.nodes(instance, netlist_file)} {instance.cell}")
+        models = {header["model_section"]} | {kit.load_header(plan.header_path(instance.kit, corner))["model_section"]
+                                              for instance in path.instances}
+        if len(models) != 1:
+            raise PathError(f"the path's kits name different model sections: {sorted(models)}")
         self.deck = decks.render(
-            "path", title=f"{kit_name} synchroniser of {self.cell}, capture edge against launch",
-            models=str(kit.fet_models()), section=header["model_section"], netlist=str(netlist_file.resolve()),
+            "path", title=f"{path.name} of {path.kit} dfrtp_1, capture edges against launch",
+            models=str(kit.fet_models()), section=header["model_section"],
+            netlists="\n".join(f'.include "{netlist_file.resolve()}"' for netlist_file in netlists),
             temp=f"{header.temperature:g}", reltol=f"{RELTOL:g}", vdd=f"{self.vdd:g}",
-            clock=self.clock_source(), capture=self.capture_source(),
+            parameters="\n".join(f".param edge_{number}=0 conditioned_{number}=1" for number in self.numbers.values()),
+            clock=self.clock_source(),
             reset=decks.pwl([(0.0, 0.0), (reset_start * 1e-12, 0.0), ((reset_start + reset_ramp) * 1e-12, self.vdd)]),
-            first=self.instance(CLK="clk", D="vpwr", RESET_B="rst_n", Q="stage1"),
-            second=self.instance(CLK="clk", D="stage1", RESET_B="rst_n", Q="stage2"),
-            capture_flop=self.instance(CLK="clk_capture", D="vpwr", RESET_B="stage2", Q="q"),
-            load=decks.number(self.settings.load_pf * 1e-12))
+            capture_clocks="\n".join(f"vcapture_{number} clk_{name} 0 {self.capture_source(number)}"
+                                     for name, number in self.numbers.items()),
+            instances="\n".join(lines),
+            loads="\n".join(f"cload_{node} {node} 0 {decks.number(load * 1e-12)}"
+                            for node, load in self.settings.loads_pf.items()),
+            nodesets=".nodeset " + " ".join(f"v({node})=0" for node in self.signal_nodes()))
+
+    def signal_nodes(self):
+        """The nodes that the instances drive, all low while the reset is asserted."""
+        return sorted({node for instance in self.path.instances for pin, node in instance.pins if pin in ("Q", "X")})
 
     def ramps(self, transition_ns):
         """(rise, fall) ramp lengths in ps of a transition in ns."""
         return tuple(float(decks.number(self.header.ramp(transition_ns * 1e-9 / self.header.time_unit, edge) / 1e-12))
                      for edge in ("rise", "fall"))
 
-    def instance(self, **pins):
-        nodes = {**decks.SUPPLY_NODES, **pins}
-        missing = [pin for pin in self.ports if pin not in nodes]
+    @staticmethod
+    def nodes(instance, netlist_file):
+        from ..netlist import ports, subckt_lines
+        nodes = {**decks.SUPPLY_NODES, **dict(instance.pins)}
+        found = ports(subckt_lines(netlist_file.read_text(), instance.cell))
+        missing = [pin for pin in found if pin not in nodes]
         if missing:
-            raise PathError(f"{self.cell}: no node for {', '.join(missing)}")
-        return " ".join(nodes[pin] for pin in self.ports) + f" {self.cell}"
+            raise PathError(f"{instance.name}: no node for {', '.join(missing)}")
+        return " ".join(nodes[pin] for pin in found)
 
     def edge_points(self, centre, level="{vdd}", shift=""):
         """PWL points (text) of one clock pulse whose rising edge crosses its threshold at centre ps."""
@@ -142,37 +228,49 @@ class Bench:
             points += self.edge_points(FIRST_EDGE_PS + number * self.settings.period_ps)
         return "pwl(" + " ".join(points) + ")"
 
-    def capture_source(self):
+    def capture_source(self, number):
         """Edges before the launching one swing only where the capture clock runs under reset."""
         points = ["0 0"]
-        for number in range(LAUNCH + 1):
-            level = "{vdd*conditioned}" if number < LAUNCH else "{vdd}"
-            points += self.edge_points(FIRST_EDGE_PS + number * self.settings.period_ps, level, "+edge")
+        for edge in range(LAUNCH + 1):
+            level = f"{{vdd*conditioned_{number}}}" if edge < LAUNCH else "{vdd}"
+            points += self.edge_points(FIRST_EDGE_PS + edge * self.settings.period_ps, level, f"+edge_{number}")
         return "pwl(" + " ".join(points) + ")"
 
     def start(self, folder, gate=None):
         return session.Simulator(self.deck, folder, gate)
 
-    def run(self, simulator, edge, start, gate=None):
-        """(search.Run, path delay in ps) of one transient, the capture edge at edge ps after the launching edge."""
+    def capture(self, name):
+        return CaptureBench(self, name)
+
+    def run(self, simulator, capture, edge, start, gate=None):
+        """(search.Run, path delay in ps) of one transient, capture's edge at edge ps after the launching edge and
+        every other capture flop's with the clock."""
         if start not in STARTS:
             raise PathError(f"no start {start}")
+        if capture not in self.numbers:
+            raise PathError(f"{self.path.name} has no capture flop {capture}")
         edge = float(decks.number(edge))
         if edge < self.lowest_edge_ps:
             raise PathError(f"a capture edge {edge:g} ps from the launching edge puts its first pulse before the run")
         if gate is None:
-            return self.transient(simulator, edge, start)
+            return self.transient(simulator, capture, edge, start)
         with gate:
-            return self.transient(simulator, edge, start)
+            return self.transient(simulator, capture, edge, start)
 
-    def transient(self, simulator, edge, start):
-        capture = self.launch_ps + edge
+    def transient(self, simulator, name, edge, start):
+        captured = next(capture for capture in self.path.captures if capture.name == name)
+        capture_time = self.launch_ps + edge
         need = self.launch_ps + max(edge, RELEASE_BY_PS) + TAIL_PS
         stop = math.ceil(need + 10)
         step = STEP_PS * 1e-12
+        settings = []
+        for other, number in self.numbers.items():
+            moved = other == name
+            settings += [f"alterparam edge_{number}={decks.number(edge) if moved else 0}",
+                         f"alterparam conditioned_{number}={STARTS[start] if moved else 1}"]
         ending = ["let lirem_last = time[length(time)-1]", "echo lirem end $&lirem_last"]
-        output = simulator.command([f"alterparam edge={decks.number(edge)}", f"alterparam conditioned={STARTS[start]}",
-                                    "reset", f"tran {decks.number(step)} {stop}e-12 0 {decks.number(step)}"] + ending)
+        output = simulator.command(settings + ["reset", f"tran {decks.number(step)} {stop}e-12 0 {decks.number(step)}"]
+                                   + ending)
 
         # rerun at 0.9 of the step where ngspice stops on a ramp corner, as the constraint search does
         if ended(output) < need * 1e-12:
@@ -183,26 +281,26 @@ class Bench:
 
         # levels of the synchroniser before the launching edge and of the capture flop before its own
         launch_start = (self.launch_ps - self.clock_ramps[0] * self.thresholds[0]) * 1e-12
-        capture_start = (capture - self.clock_ramps[0] * self.thresholds[0]) * 1e-12
+        capture_start = (capture_time - self.clock_ramps[0] * self.thresholds[0]) * 1e-12
         output = simulator.command([
-            f"let qn = v(q)/{self.vdd:g}", "let lirem_final = qn[length(qn)-1]", "let lirem_peak = vecmax(qn)",
+            f"let qn = v({captured.output})/{self.vdd:g}", "let lirem_final = qn[length(qn)-1]", "let lirem_peak = vecmax(qn)",
             f"let lirem_before = vecmax(qn * (time le {decks.number(capture_start)}))",
-            f"let lirem_held = vecmax(v(stage2) * (time le {decks.number(launch_start)}))/{self.vdd:g}",
+            f"let lirem_held = vecmax(v({captured.release}) * (time le {decks.number(launch_start)}))/{self.vdd:g}",
             f"let lirem_ready = vecmin(v(stage1) * (time ge {decks.number(launch_start)}) + "
             f"{self.vdd:g} * (time lt {decks.number(launch_start)}))/{self.vdd:g}",
-            "meas tran trelease when v(stage2)={:g} rise=1".format(self.vdd * self.thresholds[0]),
+            f"meas tran trelease when v({captured.release})={self.vdd * self.thresholds[0]:g} rise=1",
             "echo lirem levels $&lirem_final $&lirem_peak $&lirem_before $&lirem_held $&lirem_ready"],
             measures="trelease")
         final, peak, before, held, ready = figures(output, "levels", 5)
         if held > search.FORCED_LEVEL or ready < search.STORED_LEVEL:
-            raise search.SearchError(f"the synchroniser is not ready at the launching edge in the run at {edge:.6g} ps: "
-                                     f"stage2 {held:.3f} before it, stage1 {ready:.3f} after it")
+            raise search.SearchError(f"the path is not ready at the launching edge in the run at {edge:.6g} ps: "
+                                     f"{captured.release} {held:.3f} before it, stage1 {ready:.3f} after it")
         if before > search.FORCED_LEVEL:
-            raise search.SearchError(f"the capture flop's Q is at {before:.3f} of the supply before its edge at "
+            raise search.SearchError(f"{name}'s Q is at {before:.3f} of the supply before its edge at "
                                      f"{edge:.6g} ps, where the {start} start must leave it reset")
-        released = [value for name, value in output.measures if name == "trelease"]
+        released = [value for found, value in output.measures if found == "trelease"]
         if len(released) != 1:
-            raise search.SearchError(f"stage2 never released the capture flop in the run at {edge:.6g} ps")
+            raise search.SearchError(f"{captured.release} never released {name} in the run at {edge:.6g} ps")
         path_delay = released[0] * 1e12 - self.launch_ps
         if not 0 < path_delay < RELEASE_BY_PS:
             raise search.SearchError(f"the path delay {path_delay:.6g} ps lies outside 0 to {RELEASE_BY_PS:g} ps")
@@ -214,13 +312,25 @@ class Bench:
                                         "let tail = qn + 2*(time lt tq*(1 + 1e-6))",
                                         "let lirem_low = vecmin(tail)", "echo lirem crossing $&lirem_low"], measures="tq")
             (low,) = figures(output, "crossing", 1)
-            found = [value for name, value in output.measures if name == "tq"]
+            found = [value for measure, value in output.measures if measure == "tq"]
             if len(found) != 1:
                 raise search.SearchError(f"the run at {edge:.6g} ps stored the data but gave no crossing time")
             if low >= search.HALF_SWING:
-                delay = found[0] * 1e12 - capture
+                delay = found[0] * 1e12 - capture_time
         simulator.command(["destroy all"])
         return search.Run(-edge, final, peak, delay), path_delay
+
+
+class CaptureBench:
+    """One capture flop of a bench, as the search sees it."""
+
+    def __init__(self, bench, name):
+        self.bench, self.name = bench, name
+        self.kit_name = f"{bench.path.name} {name}" if len(bench.path.captures) > 1 else bench.kit_name
+        self.limits, self.settings = bench.limits, bench.settings
+
+    def run(self, simulator, edge, start, gate=None):
+        return self.bench.run(simulator, self.name, edge, start, gate)
 
 
 def ended(output):

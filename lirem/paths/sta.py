@@ -1,4 +1,4 @@
-"""The synchroniser in OpenSTA"""
+"""The synchroniser and the reset tree in OpenSTA"""
 
 import os
 import re
@@ -13,6 +13,10 @@ from .. import kit
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "paths" / "slack.tcl"
 SDC = ROOT / "paths" / "synchroniser.sdc"
+TREE_SCRIPT = ROOT / "paths" / "tree.tcl"
+TREE_VERILOG = ROOT / "paths" / "tree.v"
+TREE_SDC = ROOT / "paths" / "tree.sdc"
+TREE_KITS = ("hd", "hdll")
 LIBRARIES = ROOT / "lib" / "tt"
 CRITERIA = ("passfail", "pushout10")
 TIMEOUT_S = 300
@@ -22,6 +26,12 @@ ENDPOINT = "capture/RESET_B"
 CAPTURE_CLOCK = "capture/CLK"
 DATA_PINS = ("second/CLK", "second/Q", ENDPOINT)
 CHECKS = {"max": "recovery", "min": "removal"}
+
+# Data pins from the launching clock to each capture flop's reset pin
+SYNCHRONISER_ROUTES = {"capture": DATA_PINS}
+BRANCHES = {"capture_1": "branch_a", "capture_2": "branch_a", "capture_3": "branch_b", "capture_4": "branch_b"}
+TREE_ROUTES = {capture: ("second/CLK", "second/Q", "trunk/A", "trunk/X", f"{branch}/A", f"{branch}/X", f"{capture}/RESET_B")
+               for capture, branch in BRANCHES.items()}
 
 # Warnings that a run lets pass, as (pattern, reason). OpenSTA 3.1.0 reads both kits' tt Liberty and Lirem's tt
 # libraries without a single warning, so none is accepted and any warning fails the run.
@@ -36,7 +46,7 @@ class PathError(Exception):
 
 @dataclass(frozen=True)
 class Check:
-    """One check at capture/RESET_B in ps, as OpenSTA prints it.
+    """One check at a capture flop's RESET_B in ps, as OpenSTA prints it.
 
     constraint_ps is the "library recovery time" or "library removal time" line, which OpenSTA prints as the step
     from the capture edge to the required time. Recovery is a late check, so that step is the Liberty table's value
@@ -66,32 +76,37 @@ def verilog_of(kit_name):
     return ROOT / "paths" / f"synchroniser_{kit_name}.v"
 
 
+def tree_libraries_of(which):
+    """[hd library, hdll library] of the reset tree, the kits' own or Lirem's of one criterion."""
+    return [libraries_of(kit_name, which)[0] for kit_name in TREE_KITS]
+
+
 # Run
 
-def command():
+def command(script=SCRIPT):
     program = shutil.which("sta")
     if program is None:
         raise PathError("sta (OpenSTA) is not on PATH")
-    return [program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
+    return [program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
 
 
 def accepted(line):
     return any(re.search(pattern, line) for pattern, _ in ACCEPTED_WARNINGS)
 
 
-def run(libraries, verilog, sdc, folder):
-    """{"recovery": Check, "removal": Check} of the synchroniser, with sta's output in folder/sta.log."""
+def execute(script, libraries, verilog, sdc, folder):
+    """(lines, log) of sta running script, with every message judged and the output kept in log (folder/sta.log)."""
     libraries = [Path(path).resolve() for path in libraries]
     verilog, sdc = Path(verilog).resolve(), Path(sdc).resolve()
     if not libraries:
         raise PathError("no Liberty file given")
-    inputs = [("Liberty file", path) for path in libraries] + [("Verilog", verilog), ("SDC", sdc), ("script", SCRIPT)]
+    inputs = [("Liberty file", path) for path in libraries] + [("Verilog", verilog), ("SDC", sdc), ("script", script)]
     for kind, path in inputs:
         if not path.is_file():
             raise PathError(f"{kind} {path} is missing")
         if "\n" in str(path):
             raise PathError(f"{kind} {path!r}: a path must not hold a line break")
-    arguments = command()
+    arguments = command(script)
 
     # Run sta in its own folder
     folder = Path(folder)
@@ -115,8 +130,24 @@ def run(libraries, verilog, sdc, folder):
         raise PathError(f"sta exited with {done.returncode} (log {log})" + "".join(f"\n  {line}" for line in notices))
     if notices:
         raise PathError(f"sta reported problems (log {log})" + "".join(f"\n  {line}" for line in notices))
+    return [line for line in lines if not accepted(line)], log
+
+
+def run(libraries, verilog, sdc, folder):
+    """{"recovery": Check, "removal": Check} of the synchroniser, with sta's output in folder/sta.log."""
+    lines, log = execute(SCRIPT, libraries, verilog, sdc, folder)
     try:
-        return parse("\n".join(line for line in lines if not accepted(line)))
+        return parse("\n".join(lines))
+    except PathError as error:
+        raise PathError(f"{log}: {error}") from None
+
+
+def run_tree(libraries, verilog, sdc, folder):
+    """{capture flop: {"recovery": Check, "removal": Check}} of the reset tree, with sta's output in folder/sta.log.
+    libraries must hold both kits' cells, the hd flops and the hdll buffers."""
+    lines, log = execute(TREE_SCRIPT, libraries, verilog, sdc, folder)
+    try:
+        return parse_tree("\n".join(lines))
     except PathError as error:
         raise PathError(f"{log}: {error}") from None
 
@@ -165,7 +196,7 @@ def read_line(line):
     raise PathError(f"line not understood: {line!r}")
 
 
-def split_reports(text):
+def split_reports(text, endpoints=(ENDPOINT,)):
     reports, current = [], None
     for line in text.splitlines():
         line = line.rstrip()
@@ -175,7 +206,7 @@ def split_reports(text):
         if not line:
             continue
         if line == "No paths found.":
-            raise PathError(f"sta found no path to {ENDPOINT}")
+            raise PathError(f"sta found no path to {' or '.join(endpoints)}")
         if current is None:
             raise PathError(f"line not understood: {line!r}")
         current.append(line)
@@ -187,7 +218,13 @@ def ps(value):
 
 
 def read_report(lines):
-    """(check name, Check) of one report."""
+    """(check name, Check) of one synchroniser report."""
+    _, name, check = read_path(lines, SYNCHRONISER_ROUTES)
+    return name, check
+
+
+def read_path(lines, routes):
+    """(capture flop, check name, Check) of one report, whose data path must be that of routes[capture flop]."""
     rows = [read_line(line) for line in lines]
     kinds = " ".join(kind for kind, _, _ in rows)
     if not LAYOUT.fullmatch(kinds):
@@ -207,13 +244,15 @@ def read_report(lines):
         raise PathError(f"{name}: path group {found['group'][0][0][0]!r}, not asynchronous")
     if check_type != name or found["library2"][0][0][0] != name:
         raise PathError(f"the {path_type} report holds a {check_type} check, not {name}")
-    if endpoint != ENDPOINT.split("/")[0] or startpoint != STARTPOINT:
-        raise PathError(f"{name}: path from {startpoint} to {endpoint}, not from {STARTPOINT} to {ENDPOINT}")
+    if endpoint not in routes or startpoint != STARTPOINT:
+        targets = " or ".join(route[-1] for route in routes.values())
+        raise PathError(f"{name}: path from {startpoint} to {endpoint}, not from {STARTPOINT} to {targets}")
+    route = routes[endpoint]
     pins = tuple(fields[1] for fields, _ in found["pin2"])
-    if pins != DATA_PINS:
-        raise PathError(f"{name}: data path through {', '.join(pins)}, not {', '.join(DATA_PINS)}")
-    if found["pin1"][0][0][1] != CAPTURE_CLOCK:
-        raise PathError(f"{name}: checked against {found['pin1'][0][0][1]}, not {CAPTURE_CLOCK}")
+    if pins != route:
+        raise PathError(f"{name}: data path through {', '.join(pins)}, not {', '.join(route)}")
+    if found["pin1"][0][0][1] != f"{endpoint}/CLK":
+        raise PathError(f"{name}: checked against {found['pin1'][0][0][1]}, not {endpoint}/CLK")
 
     # Check the figures against each other
     arrival, summary_arrival = (numbers[0] for _, numbers in found["arrival1"])
@@ -223,23 +262,38 @@ def read_report(lines):
     if summary_arrival != -arrival or summary_required != required:
         raise PathError(f"{name}: the summary's arrival and required times differ from the path's")
     if arrival != found["pin2"][-1][1][1]:
-        raise PathError(f"{name}: data arrival time {arrival} is not the time at {ENDPOINT}")
+        raise PathError(f"{name}: data arrival time {arrival} is not the time at {route[-1]}")
     expected = required - arrival if name == "recovery" else arrival - required
     unit = Decimal(1).scaleb(slack.as_tuple().exponent)
     if abs(expected - slack) > unit:
         raise PathError(f"{name}: slack {slack} is not {expected} to the printed digits")
-    return name, Check(ps(slack), ps(arrival), ps(required), ps(constraint))
+    return endpoint, name, Check(ps(slack), ps(arrival), ps(required), ps(constraint))
+
+
+def parse_routes(text, routes):
+    """{capture flop: {"recovery": Check, "removal": Check}} of sta's output for every flop of routes; an unknown line,
+    a missing or second check fails."""
+    checks = {capture: {} for capture in routes}
+    for lines in split_reports(text, [route[-1] for route in routes.values()]):
+        capture, name, check = read_path(lines, routes)
+        if name in checks[capture]:
+            raise PathError(f"a second {name} check at {routes[capture][-1]}")
+        checks[capture][name] = check
+    missing = []
+    for capture, found in checks.items():
+        names = [name for name in CHECKS.values() if name not in found]
+        if names:
+            missing.append(f"no {' or '.join(names)} check at {routes[capture][-1]}")
+    if missing:
+        raise PathError(f"{', '.join(missing)} in the report")
+    return checks
 
 
 def parse(text):
-    """{"recovery": Check, "removal": Check} of sta's output; an unknown line, a missing or second check fails."""
-    checks = {}
-    for lines in split_reports(text):
-        name, check = read_report(lines)
-        if name in checks:
-            raise PathError(f"a second {name} check")
-        checks[name] = check
-    missing = [name for name in CHECKS.values() if name not in checks]
-    if missing:
-        raise PathError(f"no {' or '.join(missing)} check at {ENDPOINT} in the report")
-    return checks
+    """{"recovery": Check, "removal": Check} of the synchroniser's report."""
+    return parse_routes(text, SYNCHRONISER_ROUTES)["capture"]
+
+
+def parse_tree(text):
+    """{capture flop: {"recovery": Check, "removal": Check}} of the reset tree's report."""
+    return parse_routes(text, TREE_ROUTES)

@@ -15,9 +15,14 @@ BIN_PS = 20.0
 COLUMNS = ["kit", "cell", "criterion", "arc", "index_1", "index_2", "own_ps", "kit_ps", "offset_ps"]
 
 
+BUFFER_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def arcs_of(role):
     """(name, pin, related pin, timing type, table) of every arc compared: the constraints, clock-to-Q towards the
-    stored level, and the clear or preset arc."""
+    stored level, and the clear or preset arc; a buffer's four tables of A to X."""
+    if role.storage == "combinational":
+        return [(f"buffer_{table}", role.output, role.input, "combinational", table) for table in BUFFER_TABLES]
     stored_edge, forced_edge = ("rise", "fall") if role.forced == 0 else ("fall", "rise")
     found = [(arc, role.async_pin, role.clock, f"{arc}_{role.timing_suffix}", "rise_constraint") for arc in plan.CONSTRAINT_ARCS]
     # clock to Q, for a latch GATE opening to Q
@@ -56,11 +61,13 @@ def rows_of(kit_name, corner, cell_name, chosen, delays=True):
                 own = bilinear(*tables[key], first, second) * unit
                 other = bilinear(theirs["index_1"], theirs["index_2"], theirs["values"], first, second) * unit
                 found.append([kit_name, cell_name, chosen.name, name, first, second, own, other, own - other])
+    if role.storage == "combinational":
+        return found
     return found + pulse_rows(kit_name, cell_name, cell, role, chosen, tables, unit)
 
 
 PULSES = ("mpw_clock_high", "mpw_clock_low", "mpw_async")
-NAMES = ("recovery", "removal", "clock_to_q", "clear", "preset", "clear_release") + PULSES
+NAMES = ("recovery", "removal", "clock_to_q", "clear", "preset", "clear_release") + PULSES + tuple(f"buffer_{table}" for table in BUFFER_TABLES)
 
 
 def pulse_rows(kit_name, cell_name, cell, role, chosen, tables, unit):
@@ -219,7 +226,9 @@ def write(arguments):
              "The pulse widths (mpw) are read at the kit's index of the pin's transition: the clock pin's high and low "
              "pulses and the asynchronous pin's asserting pulse. The kit's entries at 0.5 and 1.5 ns equal the transition "
              "divided by 0.6, the full length of one ramp, while Lirem's short pulses are two ramps that meet where they "
-             "cross, with the width taken between the input thresholds, so the slow entries differ by design.", ""]
+             "cross, with the width taken between the input thresholds, so the slow entries differ by design.", "",
+             "The buffers (buffer) have one arc, A to X, whose delay and transition tables are read at every point of the "
+             "kit's 7 x 7 grid.", ""]
     for kit_name in arguments.kits:
         mine = [row for row in rows if row[0] == kit_name]
         if not mine:
@@ -258,7 +267,7 @@ def write(arguments):
                                       + ("follows the clock-to-Q offset, so the plain netlist is the first cause" if follows(pairs[arc])
                                          else "does not follow the clock-to-Q offset at every point"))
         lines += ["", *[f"- {cause}" for cause in causes], ""]
-        lines += start_section(kit_name, corner, sorted({row[1] for row in mine}), criteria)
+        lines += start_section(kit_name, corner, sorted({row[1] for row in mine if not row[3].startswith("buffer_")}), criteria)
     path = REPORTS / "kit_comparison.md"
     path.write_text("\n".join(lines))
     print(f"compare: {path}, {CSV}, {len(rows)} rows")

@@ -193,7 +193,7 @@ def tasks_of(kits, corner_name, cells):
     for kit_name in kits:
         for short in cells:
             name = plan.full_name(kit_name, short)
-            if plan.kit_cell_path(kit_name, corner_name, name).exists():
+            if plan.kit_cell_path(kit_name, corner_name, name).exists() and not plan.passed_over(kit_name, corner_name, name, "contour"):
                 tasks += [(kit_name, name, level) for level in levels_of(kit_name, corner_name, name)]
     return tasks
 

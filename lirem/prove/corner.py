@@ -235,7 +235,7 @@ def run(kits, corner, cells, criteria, workers=1, say=print):
     for kit_name in kits:
         for short in cells:
             name = plan.full_name(kit_name, short)
-            if not plan.kit_cell_path(kit_name, corner, name).exists():
+            if not plan.kit_cell_path(kit_name, corner, name).exists() or plan.passed_over(kit_name, corner, name, "corner"):
                 continue
             role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, name)))
             levels = sorted({plan.level_of(variant) for variant in plan.variants(role)}, key=str)

@@ -49,8 +49,10 @@ def arc_groups(cell):
 
 def planned_extras(kit_cell):
     """(timing type, pin, table) of what the plan writes beyond the kit's arcs: the asynchronous pin's releasing-level
-    min_pulse_width, which the kits do not give."""
+    min_pulse_width, which the kits do not give. A buffer has none."""
     from .. import plan
+    if plan.combinational(kit_cell):
+        return set()
     return {("min_pulse_width", plan.role(kit_cell).async_pin, "rise_constraint")}
 
 

@@ -60,7 +60,15 @@ def check_mapping(counts, library_cells, flops):
 
 
 def library_cells(library_path):
-    return set(kit.cell_names(Path(library_path).read_text()))
+    """The flops and latches of a written library; its buffers are left to abc, which maps gates onto the kit's."""
+    text = Path(library_path).read_text()
+    found = set()
+    for name in kit.cell_names(text):
+        if kit.read_cell(text, name)["storage"] is None:
+            print(f"map: {name} of {Path(library_path).name} is a buffer, passed over in the count of written flops")
+            continue
+        found.add(name)
+    return found
 
 
 def map_design(name, library, kit_name, corner, folder):

@@ -56,6 +56,13 @@ def left_out(libraries=LIBRARIES):
         if set(written) != set(records):
             problems.append(f"{liberty} holds cells {sorted(written)} and its grids {sorted(records)}")
         for cell, arcs in sorted(records.items()):
+            if plan.combinational(plan.read_json(plan.kit_cell_path(parts[1], parts[2], cell))):
+                if arcs or written.get(cell):
+                    problems.append(f"{path}: {cell} is a buffer, and its library holds {sorted(written.get(cell, ()))} "
+                                    f"and its record {sorted(arcs)}, where the plan names no constraint or pulse width")
+                else:
+                    print(f"omitted: {cell} of {liberty.name} is a buffer, with no constraint or pulse width planned")
+                continue
             for arc in plan.CONSTRAINT_ARCS:
                 named = [timing_type for timing_type in arcs if timing_type.startswith(arc + "_")]
                 if len(named) != 1:

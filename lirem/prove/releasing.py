@@ -73,7 +73,7 @@ class Table:
 def tables_of(kits, corner_name, criteria, cells):
     found = []
     for kit_name in kits:
-        for short in plan.cells_in(kit_name, cells):
+        for short in plan.sequential(kit_name, corner_name, cells, "releasing"):
             for chosen in criteria:
                 found.append(Table(kit_name, corner_name, chosen, plan.full_name(kit_name, short)))
     return found

@@ -742,6 +742,8 @@ def run(kits, corners, cells, criteria, only=None, workers=None, scope="full", r
                 if (kit_name, short) in skipped:
                     print(f"replay passed over: {kit_name} {corner} {cell_name}, which another replay of this run covers in full")
                     continue
+                if plan.passed_over(kit_name, corner, cell_name, "replay"):
+                    continue
                 if "pulse" in only:
                     from ..measure import pulse
                     role = plan.role(plan.read_json(plan.kit_cell_path(kit_name, corner, cell_name)))

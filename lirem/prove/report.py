@@ -251,6 +251,9 @@ def write(arguments):
     criteria = [plan.criterion(name, arguments.fraction) for name in arguments.criteria]
     for corner in arguments.corners:
         for short in arguments.cells:
+            kits = [name for name in arguments.kits if plan.cells_in(name, [short])]
+            if kits and all(plan.passed_over(name, corner, plan.full_name(name, short), "report") for name in kits):
+                continue
             replays = sorted({stamp(plan.replayed_path(plan.committed_path(kit_name, corner, chosen)))
                               for kit_name in arguments.kits for chosen in criteria
                               if plan.replayed_path(plan.committed_path(kit_name, corner, chosen)).exists()})

@@ -4,7 +4,8 @@ Lirem measures the recovery and removal of the asynchronous pins of sky130_fd_sc
 flip-flops with ngspice, and writes them, with the cells' delay, transition and capacitance tables, as Liberty that
 OpenSTA and Yosys read. Every number in the written libraries comes from Lirem's own ngspice runs on the kits'
 netlists. The kits' Liberty supplies only the header (thresholds, slew derate, units, operating conditions), the
-index grids, the function strings and, for the reports, the tables that Lirem's are compared with.
+index grids, the function strings and, for the reports, the tables that Lirem's are compared with. Each library
+also holds two buffers of its kit (buf_2 and buf_8), with their delay, transition and input capacitance.
 
 ## Setting up
 
@@ -47,7 +48,7 @@ A run passes through five stages, and each reads what the one before it wrote, s
 build/remodel/, without ngspice. `make copy` copies built or (with `SOURCE=remodel`) remodelled libraries to lib/
 without a replay, which only the planted faults' builds use.
 
-You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1), `CRITERIA`
+You choose what is built with make variables: `KITS` (hd hdll), `CORNERS` (tt), `CELLS` (dfrtp_1 dfrtp_4 dfstp_2 dfrtn_1 dlrtp_1 sdfrtp_1 buf_2 buf_8), `CRITERIA`
 (passfail pushout), `FRACTION` (0.10), `JOBS` (the core count) and, for `make measure` and `make replay`, `ONLY`
 (recovery, removal, delay, capacitance; for the replay recovery, removal, step). `START=committed` makes
 `make measure` begin each constraint table's refinement from the grid of the committed library instead of the
@@ -56,8 +57,12 @@ kit's, which saves the early rounds after a netlist change and ends on the same 
 
 The kit stage reads each kit's Liberty header and stops with a message naming any attribute that is missing or
 does not parse. It also pairs each hdll cell with its hd twin and prints the cells that have none (dfrtp_1,
-dfrtp_4, dfstp_2, dlrtp_1 and sdfrtp_1 are paired; dfrtn_1 is hd only). A cell that a kit lacks is passed over in
-that kit by every later stage.
+dfrtp_4, dfstp_2, dlrtp_1, sdfrtp_1, buf_2 and buf_8 are paired; dfrtn_1 is hd only). A cell that a kit lacks is
+passed over in that kit by every later stage. A cell with no ff or latch group is read only as a buffer, with one
+input A and one output X whose function is A (the kits write it "(A)"), and any other such cell stops the kit stage,
+as does a pin group that names more than one pin or gives no direction of input or output. The buffers are measured
+by the delay and capacitance jobs alone, and every stage that serves flops and latches only (the replay, the
+contour, the corner case, the releasing level and the cell reports) passes over them with a line that says so.
 
 The delay and capacitance tables are measured by one ngspice process each, which loads the models once and loops
 over the points in a `.control` block, with `alterparam`, `reset` and `tran`. The four recovery and removal tables
@@ -66,7 +71,9 @@ models once and take each transient from lirem/measure/constraint.py. The deck, 
 session's log are kept in the run folder. A result is reused only when the digest of its netlist, deck, header
 values, settings and measurement code matches; for the constraint tables the settings include the tables measured
 together, because they share their runs. Note that `make model` reads whatever build/runs holds, so run
-`make measure` for every arc you merge.
+`make measure` for every arc you merge. A buffer's delay deck raises A and then lowers it at every point of the
+kit's grid, X following each edge, and its capacitance deck takes the charge of the same two edges at the kit's
+smallest load.
 
 ## Netlists
 
@@ -364,6 +371,32 @@ is the slower of storing through D and through SCD. The asynchronous arc's table
 the clock and the data inputs (for the latch, of GATE open and closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
 edge at its closing, so its pushout delay runs from the release to Q, and its reference is that delay with the
 release 5 ns before GATE closes, taken with the point's own release ramp, because a slow release lengthens it.
+| buf_2, buf_8 | hd, hdll | A to X (combinational, positive_unate) delay and transition on the kit's load index and a refined transition index (19 x 7); capacitance of A; function A |
+
+The buffers' tables take the kit's load index and the kit's transition index with two geometric points added inside
+each of its intervals (19 transitions by 7 loads), with the kit's thresholds and slew derate. On the kit's grid
+alone, hd buf_8's cell_rise missed signoff's check between grid points: at 3.387 ns and 30.39 fF the table read
+121.7 ps against 143.6 ps in ngspice (-15.3%, 7.18 ps allowed), because its delay bends hard at slow inputs (385 ps
+at 1.77 ns and 289 ps at 5 ns, at 50 fF). The buffers were measured by `make lib CELLS="buf_2 buf_8" FILL=committed
+DEPENDENT=no JOBS=4` on 2026-12-22 (development run at d5d9760 with the buffer code in the working tree, 532
+transients, 3 min 51 s on 4 cores with the model and merge stages), the flops taken from their committed
+measurements, and copied to lib/ by `make copy`, which left every flop's table unchanged. At the kit's first grid
+point (0.01 ns, 0.5 fF), in ps, and for A in fF:
+
+| kit | cell | cell_rise (Lirem, kit) | cell_fall | rise_transition | fall_transition | A capacitance |
+|---|---|---|---|---|---|---|
+| hd | buf_2 | 50.31, 66.89 | 78.48, 89.38 | 13.07, 17.34 | 14.95, 17.83 | 1.329, 1.727 |
+| hd | buf_8 | 43.25, 61.22 | 68.64, 89.88 | 10.23, 17.30 | 12.13, 17.62 | 6.161, 7.007 |
+| hdll | buf_2 | 54.62, 73.84 | 94.41, 104.21 | 18.52, 27.84 | 22.45, 28.43 | 1.423, 1.752 |
+| hdll | buf_8 | 46.81, 66.70 | 78.51, 102.45 | 14.48, 26.95 | 17.30, 27.10 | 6.659, 6.870 |
+
+Over the 196 entries of its four tables at the kit's grid points, the median error against the kit is 8.6% for hd
+buf_2, 16.5% for hd buf_8, 6.0% for hdll buf_2 and 19.0% for hdll buf_8, the plain netlists being faster, as for the
+flops. With the added points, signoff (`--only liberty,arcs,reference` under pass-fail) passed all 282 arcs items,
+the buffers' capacitances and their delays and slews on and between grid points among them.
+tests/test_buffer_bench.py, a separately written plain deck, gives hdll buf_8's
+cell_rise at 0.122 ns and 60.5 fF within 0.12 ps of the library and 17.0 ps from its cell_fall.
+
 The libraries carry no setup or hold of D, SCD or SCE yet: `make omitted` compares each written cell's arcs with the
 kit's cell by pin, related pin, timing type, sense and table, and every kit arc not written stands in
 signoff/pending by name.
@@ -476,57 +509,79 @@ within the gap):
 
 ## Timed paths
 
-The reset synchroniser of paths/ is the first timed path of the correlation kit. Three dfrtp_1 of one kit share the
-clock: `first` takes D = 1 under the external reset `rst_n`, `second` takes its output under the same reset, and
-the Q of `second` releases RESET_B of `capture`, whose D is also tied high. The path runs from the clock pin of
-`second` through its Q to RESET_B of `capture`, so its delay is the clock-to-Q of `second` at the pin's load, and
-`capture` checks it for recovery against the next clock edge and for removal against the same one.
+The correlation kit times two small paths built from the same cells and checks OpenSTA's recovery and removal slack
+against ngspice. Both start at a launching flop's clock pin, so each has a real delay that both see.
+
+| path | cells | checked |
+|---|---|---|
+| reset synchroniser, one of each kit | three dfrtp_1: `first` takes D = 1 under the external reset `rst_n`, `second` takes its output under the same reset, and the Q of `second` releases RESET_B of `capture` (D tied high) | recovery and removal at `capture` |
+| reset tree | the synchroniser's two hd dfrtp_1, then an hdll buf_2 (`trunk`) driving two hdll buf_8 (`branch_a`, `branch_b`), each releasing two hd dfrtp_1 (`capture_1` to `capture_4`, D tied high) | recovery and removal at each of the four |
+
+All flops share the clock. Each path runs from the clock pin of `second` to RESET_B of a capture flop, which checks
+it for recovery against the next clock edge and for removal against the same one. The files are in paths/:
 
 | file | contents |
 |---|---|
-| paths/synchroniser_hd.v, paths/synchroniser_hdll.v | the netlist of each kit |
-| paths/synchroniser.sdc | clock `clk` of 4 ns with a 0.1 ns transition, `rst_n` with 3 ns input delay and a 0.1 ns transition, 2 fF on `q` |
-| paths/slack.tcl | reads the Liberty files, the netlist and the SDC into OpenSTA and reports both checks at `capture/RESET_B` |
+| synchroniser_hd.v, synchroniser_hdll.v, tree.v | the netlists |
+| synchroniser.sdc, tree.sdc | clock `clk` of 4 ns with a 0.1 ns transition, `rst_n` with 3 ns input delay and a 0.1 ns transition; 2 fF on the synchroniser's `q`, and 0.5, 2, 5 and 10 fF on the tree's `q1` to `q4` |
+| slack.tcl, tree.tcl | read the Liberty files, the netlist and the SDC into OpenSTA and report both checks at each capture flop's RESET_B |
 
-`make paths` runs OpenSTA three times for each kit, with the kit's shipped library of tt and with Lirem's library of
-each criterion, and reads the two checks strictly (a line of no known form, a missing check or any warning fails).
-It then simulates the same path in one ngspice session per kit. The three cells come from the netlists that the
-libraries were measured on, the loads and ramps are the SDC's, and `capture` has a clock source of its own, so
-that its edge can move against the launching edge of the others. The search moves that edge earlier than the next
-clock edge until recovery fails and later than the launching edge until removal fails, each judged by the library's
-criterion, to 0.1 ps. It is the constraint search of the characterisation with the capture edge in place of the
-skew: its brackets start at 32 ps either side of the launching edge, double at most 4 times and narrow in at most
-24 steps, and every run is judged under all four verdicts.
+`make paths` runs OpenSTA on each path with the kits' shipped libraries of tt and with Lirem's libraries of each
+criterion (the tree reads the hd and the hdll library together), and reads the checks strictly: a line of no known
+form, a missing check, a data path through other pins, or any warning fails. It then simulates each path in
+ngspice. The cells come from the netlists that the libraries were measured on, the loads and ramps are the SDC's,
+and every capture flop has a clock source of its own, so that its edge can move against the launching edge of the
+others. For one capture flop at a time, the search moves that edge earlier than the next clock edge until recovery
+fails and later than the launching edge until removal fails, each judged by the library's criterion, to 0.1 ps. It
+is the constraint search of the characterisation with the capture edge in place of the skew: its brackets start at
+32 ps either side of the launching edge, double at most 4 times and narrow in at most 24 steps, and every run is
+judged under all four verdicts. Each capture flop is searched in an ngspice session of its own, as many at once as
+there are cores. The transients take a 5 ps step at reltol 1e-4, which moved hd's synchroniser boundaries by 0.13 ps
+and its path delay by 0.34 ps from a 1 ps step at reltol 1e-6 (a probe of 2026-12-22), in a quarter of the time.
 
-The capture flop can meet its release from either start (see The two starts), and the two give different slacks.
+A capture flop can meet its release from either start (see The two starts), and the two give different slacks.
 With the clock running through reset, as the SDC's clock does, it is in the conditioned start. With its clock
 stopped low long enough under reset, or gated off, it is in the DC start. The search runs both, and the simulated
 slack is the smaller one, because the library holds from every state and so must the path. For the reset flops the
-conditioned start binds recovery and the DC start binds removal, as they do in the libraries. The slack from the
-other start is reported beside it:
+conditioned start binds recovery and the DC start binds removal, as they do in the libraries. OpenSTA's slack with
+Lirem's libraries must lie within 10% of the simulated path delay (the launching clock edge to the flop's RESET_B,
+each at its threshold) of the simulated slack, and a miss fails `make check` with both figures named. The kit's
+slack is printed beside it and not gated. In the `make paths` run that reports/paths_tt.md holds (slacks and delays
+in ps, the slack from the other start beside the binding one):
 
-| kit | criterion | check | OpenSTA, Lirem | OpenSTA, kit | simulated | binding start | other start | path delay |
-|---|---|---|---|---|---|---|---|---|
-| hd | passfail | recovery | 3943.40 | 3903.85 | 3943.19 | conditioned | 3994.12 | 207.10 |
-| hd | passfail | removal | 4.54 | 3.67 | 5.81 | dc | 56.75 | 207.02 |
-| hd | pushout10 | recovery | 3898.07 | 3903.85 | 3898.72 | conditioned | 3916.27 | 206.86 |
-| hd | pushout10 | removal | 4.54 | 3.67 | 5.81 | dc | 56.75 | 207.02 |
-| hdll | passfail | recovery | 3937.74 | 3901.01 | 3938.31 | conditioned | 3993.69 | 221.18 |
-| hdll | passfail | removal | 5.26 | -0.48 | 6.25 | dc | 61.62 | 221.00 |
-| hdll | pushout10 | recovery | 3884.93 | 3901.01 | 3886.10 | conditioned | 3904.65 | 220.95 |
-| hdll | pushout10 | removal | 5.26 | -0.48 | 6.25 | dc | 61.62 | 221.00 |
+| path | kit | flop | criterion | check | OpenSTA, Lirem | OpenSTA, kit | simulated | binding start | other start | path delay |
+|---|---|---|---|---|---|---|---|---|---|---|
+| synchroniser | hd | capture | passfail | recovery | 3943.40 | 3903.85 | 3943.31 | conditioned | 3994.06 | 207.44 |
+| synchroniser | hd | capture | passfail | removal | 4.54 | 3.67 | 5.88 | dc | 56.62 | 207.45 |
+| synchroniser | hd | capture | pushout10 | recovery | 3898.07 | 3903.85 | 3898.91 | conditioned | 3916.06 | 207.18 |
+| synchroniser | hd | capture | pushout10 | removal | 4.54 | 3.67 | 5.88 | dc | 56.62 | 207.45 |
+| synchroniser | hdll | capture | passfail | recovery | 3937.74 | 3901.01 | 3938.38 | conditioned | 3993.81 | 221.41 |
+| synchroniser | hdll | capture | passfail | removal | 5.26 | -0.48 | 6.12 | dc | 61.56 | 221.23 |
+| synchroniser | hdll | capture | pushout10 | recovery | 3884.93 | 3901.01 | 3886.08 | conditioned | 3904.63 | 221.37 |
+| synchroniser | hdll | capture | pushout10 | removal | 5.26 | -0.48 | 6.12 | dc | 61.56 | 221.23 |
+| tree | hd+hdll | capture_1 | passfail | recovery | 3744.25 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
+| tree | hd+hdll | capture_1 | passfail | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_1 | pushout10 | recovery | 3703.91 | 3671.28 | 3700.27 | conditioned | 3719.53 | 405.92 |
+| tree | hd+hdll | capture_1 | pushout10 | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_4 | passfail | recovery | 3744.25 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
+| tree | hd+hdll | capture_4 | passfail | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_4 | pushout10 | recovery | 3703.91 | 3671.28 | 3709.62 | conditioned | 3729.64 | 405.97 |
+| tree | hd+hdll | capture_4 | pushout10 | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
 
-Slacks and delays are in ps, from the `make paths` run that reports/paths_tt.md holds. OpenSTA's slack with Lirem's
-library must lie within 10% of the path's simulated delay (the launching clock edge to RESET_B of `capture`, each
-at its threshold) of the simulated slack, and a miss fails `make check` with both figures named. The kit's slack is
-printed beside it and not gated. Its recovery is 37 to 39 ps short of the simulation under pass-fail, because the
-kit's clock-to-Q (341 ps for hd) is longer than the plain netlist's and its recovery does not move by as much.
+The tree's capture_2 and capture_3 are in the report.
 
-Note that the library's removal is pessimistic for this path as it is clocked, by 52 ps in hd and 56 ps in hdll
-(OpenSTA's removal slack against the conditioned start's). With the clock running through reset the capture flop
-is always in the conditioned start at the launching edge, because the high phase after the first flop takes its
-data finds it still reset, so the DC start's removal, which the library must hold, never binds here. A state-free table cannot carry that difference, so the report gives the conditioned slack for each
-check, and the design review keeps the case.
+The tree's four flops see the same release, so their pass-fail slacks agree, while their pushout recoveries differ
+with the clock-to-Q reference that each flop's load sets. OpenSTA gives the four the same slack, because a Liberty
+constraint does not depend on the flop's own load. The kit's recovery is 37 to 39 ps short of the simulation in the
+synchroniser under pass-fail, because the kit's clock-to-Q (341 ps for hd) is longer than the plain netlist's and its
+recovery does not move by as much.
+
+Note that the library's removal is pessimistic for a path clocked as the SDC says, by 52 ps in hd's synchroniser and
+56 ps in hdll's and in the tree (OpenSTA's removal slack against the conditioned start's). With the clock running through reset the capture
+flop is always in the conditioned start at the launching edge, because the high phase after the first flop takes its
+data finds it still reset, so the DC start's removal, which the library must hold, never binds there. A state-free
+table cannot carry that difference, so the report gives the conditioned slack for each check, and the design review
+keeps the case.
 
 ## Proof
 
@@ -534,13 +589,13 @@ check, and the design review keeps the case.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest, the test files spread over every core: kit reading, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout), hd dlrtp_1 and hdll dfrtp_1 from the conditioned start at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, the separately written sweep of hd dfrtp_1's releasing-level width, the synchroniser's slack search on a behavioural flop, the strict reading of OpenSTA's report, and a separately written testbench of hd's simulated recovery slack 1 ps either side |
+| `make test` | pytest, the test files spread over every core: kit reading (a buffer read, and cells of two outputs, another function or a garbled pin refused), the buffer's delay schedule and the reading of its rows, a separately written testbench of hdll buf_8's cell_rise at one grid point within 1 ps of the library and more than 1 ps from its cell_fall, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout), hd dlrtp_1 and hdll dfrtp_1 from the conditioned start at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, the separately written sweep of hd dfrtp_1's releasing-level width, the synchroniser's slack search on a behavioural flop, the strict reading of OpenSTA's reports of the synchroniser and the tree, and a separately written testbench of hd's simulated recovery slack 1 ps either side |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending; and every timing arc of each written cell equals the kit's by pin, related pin, timing type, sense (a kit's arcs split by `when` taken together) and table, or the difference has its row there, and no such row stands where nothing differs |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist (hd: the cell's lines of the kit's SPICE file, copied by the replay and not by the extraction that the measurement uses; hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |
 | `make contour` | one lag of every cell and kit's contour in reports/dependent/, drawn from a generator seeded by the cell's name inside an interval whose linear reading held, from the start that the draw gives; every criterion's least lead searched there directly on the dependent deck must lie within 2 ps of the contour's linear reading. The contour is a model that neither OpenSTA nor Yosys reads, so a miss fails the check |
 | `make releasing` | every committed releasing-level min_pulse_width table at the greatest transition inside the last interval of the kit's index that every state searched: two runs of the dependent deck at the binding state's recorded placement, the lead moved so that the pulse is the library's width + 2 ps (must store) and - 2 ps (must not), from the committed start of that state |
-| `make paths` | the reset synchroniser of each kit: OpenSTA's recovery and removal slack at the capture flop with Lirem's library of each criterion and with the kit's, against the slack that ngspice finds by moving the capture flop's clock edge from both of its starts; OpenSTA's slack with Lirem's library must lie within 10% of the simulated path delay of the smaller simulated slack (see Timed paths) |
+| `make paths` | the reset synchroniser of each kit and the reset tree: OpenSTA's recovery and removal slack at each capture flop with Lirem's libraries of each criterion and with the kits', against the slack that ngspice finds by moving that flop's clock edge from both of its starts; OpenSTA's slack with Lirem's libraries must lie within 10% of the simulated path delay of the smaller simulated slack (see Timed paths) |
 | `make signoff` | `signoff run signoff/lirem.toml` once per criterion, on the committed libraries, the two runs at once; each run's output is printed whole when both have ended, and its last line must read SIGNOFF PASS |
 
 signoff reads every committed library with OpenSTA and Yosys, simulates the hd cells from the kit's SPICE and the
@@ -579,8 +634,8 @@ arcs from the committed measurements (`FILL=committed`, which `make model` repor
 
 reports/CELL_tt.md puts each cell's measured tables beside the kit's and gives the grids, the replay and the error
 budget. reports/kit_comparison.md (`make compare`, which `make publish` runs) gives own minus kit at the kit's grid
-points for recovery, removal, clock-to-Q and the clear or preset arc of every cell, with histograms for hd and
-hdll, and each cell's constraint offsets beside its clock-to-Q offset. reports/signoff_tt.md
+points for recovery, removal, clock-to-Q and the clear or preset arc of every cell and for the buffers' four
+tables, with histograms for hd and hdll, and each cell's constraint offsets beside its clock-to-Q offset. reports/signoff_tt.md
 (`make signoff-report`) keeps the verdicts of the last whole signoff run of the committed libraries. Note
 that the plain netlists have no wiring parasitics and are much faster than the kit's tables, so a constraint offset
 that follows the clock-to-Q offset says more about the netlist than about the kit.

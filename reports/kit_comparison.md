@@ -1,10 +1,12 @@
 # Own tables against the kit's
 
-Written by `make compare` at commit 08f98e6 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+Written by `make compare` at commit d5d9760 from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1, buf_2, buf_8 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
 
 The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
 The pulse widths (mpw) are read at the kit's index of the pin's transition: the clock pin's high and low pulses and the asynchronous pin's asserting pulse. The kit's entries at 0.5 and 1.5 ns equal the transition divided by 0.6, the full length of one ramp, while Lirem's short pulses are two ramps that meet where they cross, with the width taken between the input thresholds, so the slow entries differ by design.
+
+The buffers (buffer) have one arc, A to X, whose delay and transition tables are read at every point of the kit's 7 x 7 grid.
 
 ## hd
 
@@ -26,6 +28,10 @@ The pulse widths (mpw) are read at the kit's index of the pin's transition: the 
 | mpw clock low | pushout10 | 15 | -482.1 | -1842.3 | -1860: 2, -1840: 2, -1820: 1, -500: 4, -480: 1, -120: 1, -100: 2, -80: 2 |
 | mpw async | passfail | 18 | -339.3 | -1814.6 | -1820: 1, -1600: 3, -1540: 1, -1260: 1, -480: 1, -340: 4, -180: 1, -140: 1, -100: 1, -80: 1, -40: 1, +0: 2 |
 | mpw async | pushout10 | 18 | -339.3 | -1814.6 | -1820: 1, -1600: 3, -1420: 1, -1220: 1, -480: 1, -340: 3, -260: 1, -160: 1, -140: 1, -80: 1, -60: 1, -40: 1, +0: 2 |
+| buffer cell rise | any | 98 | -27.1 | -774.5 | -780: 2, -760: 5, -200: 5, -180: 2, -80: 8, -60: 12, -40: 23, -20: 29, +0: 1, +20: 4, +40: 1, +80: 3, +100: 3 |
+| buffer cell fall | any | 98 | -17.4 | -359.2 | -360: 1, -340: 2, -320: 4, -140: 1, -120: 2, -100: 5, -80: 5, -60: 6, -40: 23, -20: 48, +0: 1 |
+| buffer rise transition | any | 98 | -5.9 | -1089.6 | -1100: 4, -1080: 3, -260: 5, -240: 2, -60: 7, -20: 51, +0: 12, +40: 7, +140: 6, +160: 1 |
+| buffer fall transition | any | 98 | -6.9 | -554.1 | -560: 4, -540: 3, -140: 1, -120: 6, -40: 11, -20: 73 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
 
@@ -202,6 +208,10 @@ How far the conditioned start moved each written table from the DC start alone, 
 | mpw clock low | pushout10 | 12 | -272.2 | -1206.2 | -1220: 1, -1200: 3, -280: 4, -120: 1, -100: 3 |
 | mpw async | passfail | 15 | -167.9 | -1188.9 | -1200: 1, -1040: 2, -980: 1, -700: 1, -500: 1, -180: 3, -120: 3, -100: 1, -80: 1, -40: 1 |
 | mpw async | pushout10 | 15 | -167.9 | -1188.9 | -1200: 1, -1040: 2, -860: 1, -700: 1, -500: 1, -180: 2, -120: 2, -100: 2, -80: 2, -40: 1 |
+| buffer cell rise | any | 98 | -22.1 | -139.3 | -140: 7, -80: 2, -60: 11, -40: 36, -20: 31, +0: 5, +20: 2, +40: 4 |
+| buffer cell fall | any | 98 | -15.2 | -75.9 | -80: 7, -60: 3, -40: 39, -20: 35, +0: 7, +20: 7 |
+| buffer rise transition | any | 98 | -11.7 | -259.0 | -260: 7, -100: 7, -40: 7, -20: 57, +0: 10, +20: 3, +60: 7 |
+| buffer fall transition | any | 98 | -10.0 | -105.8 | -120: 7, -40: 7, -20: 84 |
 
 Each constraint offset beside the clock-to-Q offset of the same cell at the same clock transition and the kit's smallest load, in ps:
 

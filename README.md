@@ -559,14 +559,14 @@ in ps, the slack from the other start beside the binding one):
 | synchroniser | hdll | capture | passfail | removal | 5.26 | -0.48 | 6.12 | dc | 61.56 | 221.23 |
 | synchroniser | hdll | capture | pushout10 | recovery | 3884.93 | 3901.01 | 3886.08 | conditioned | 3904.63 | 221.37 |
 | synchroniser | hdll | capture | pushout10 | removal | 5.26 | -0.48 | 6.12 | dc | 61.56 | 221.23 |
-| tree | hd+hdll | capture_1 | passfail | recovery | 3744.25 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
-| tree | hd+hdll | capture_1 | passfail | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
-| tree | hd+hdll | capture_1 | pushout10 | recovery | 3703.91 | 3671.28 | 3700.27 | conditioned | 3719.53 | 405.92 |
-| tree | hd+hdll | capture_1 | pushout10 | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
-| tree | hd+hdll | capture_4 | passfail | recovery | 3744.25 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
-| tree | hd+hdll | capture_4 | passfail | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
-| tree | hd+hdll | capture_4 | pushout10 | recovery | 3703.91 | 3671.28 | 3709.62 | conditioned | 3729.64 | 405.97 |
-| tree | hd+hdll | capture_4 | pushout10 | removal | 202.82 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_1 | passfail | recovery | 3744.10 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
+| tree | hd+hdll | capture_1 | passfail | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_1 | pushout10 | recovery | 3703.78 | 3671.28 | 3700.27 | conditioned | 3719.53 | 405.92 |
+| tree | hd+hdll | capture_1 | pushout10 | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_4 | passfail | recovery | 3744.10 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
+| tree | hd+hdll | capture_4 | passfail | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
+| tree | hd+hdll | capture_4 | pushout10 | recovery | 3703.78 | 3671.28 | 3709.62 | conditioned | 3729.64 | 405.97 |
+| tree | hd+hdll | capture_4 | pushout10 | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
 
 The tree's capture_2 and capture_3 are in the report.
 

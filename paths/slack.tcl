@@ -1,24 +1,7 @@
 # Recovery and removal slack of the reset synchroniser
 
-# Take the inputs from LIREM_LIBERTY (one path a line), LIREM_VERILOG and LIREM_SDC
-foreach name {LIREM_LIBERTY LIREM_VERILOG LIREM_SDC} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "$name is not set"
-    }
-}
-set sta_recovery_removal_checks_enabled 1
-
-# Read the libraries and the netlist
-foreach library [split [string trim $::env(LIREM_LIBERTY)] "\n"] {
-    read_liberty $library
-}
-read_verilog $::env(LIREM_VERILOG)
-
-# Link without black boxes, so that a cell missing from the libraries stops the run
-if {![link_design -no_black_boxes synchroniser]} {
-    error "link_design synchroniser failed"
-}
-read_sdc $::env(LIREM_SDC)
+source [file join [file dirname [info script]] read.tcl]
+link_path synchroniser
 
 # Report both checks at the capture flop's reset pin
 report_checks -path_delay max -to capture/RESET_B -format full -digits 6 -no_line_splits

@@ -280,22 +280,28 @@ def troubles(output):
             if TROUBLE.search(line) and not line.startswith("Circuit: ") and not BENIGN.match(line.strip())]
 
 
-def simulate(text, folder):
-    """{name: value} of every .meas result of one deck, run by ngspice -b in a folder of its own."""
+def simulate(text, folder, optional=(), needed=(), result=RESULT):
+    """{name: value} of every .meas result of one deck, run by ngspice -b in a folder of its own. A measure named in
+    optional may be absent where ngspice could not take it (a crossing that never comes), and every name in needed
+    must be there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "bench.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "bench.log").write_text(done.stdout + done.stderr)
-    trouble = troubles(done.stdout + "\n" + done.stderr)
+    trouble = [line for line in troubles(done.stdout + "\n" + done.stderr)
+               if not any(f" {name} " in f" {line} " or f"measure  {name}  " in line for name in optional)]
     if done.returncode != 0 or trouble:
         raise BenchError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(trouble[:5]) or done.stderr.strip()[-500:]}")
     measured = {}
     for line in done.stdout.splitlines():
-        found = RESULT.match(line.strip())
+        found = result.match(line.strip())
         if found:
             measured[found[1].lower()] = float(found[2])
+    missing = [name for name in needed if name not in measured]
+    if missing:
+        raise BenchError(f"{folder}: ngspice gave no {', '.join(missing[:8])}")
     return measured
 
 

@@ -2,7 +2,6 @@
 
 import re
 import string
-import subprocess
 import time
 from functools import partial
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import bench_common as common
-from bench_common import BenchError, KitCell, Role, committed, model_lines, port_nodes, pwl, troubles
+from bench_common import BenchError, KitCell, Role, committed, model_lines, port_nodes, pwl
 from lirem.prove import contour
 from test_bench import LEAD_NS, cycle, read_phases
 
@@ -57,26 +56,7 @@ def committed_point(kit_name, short, criterion="passfail", start="dc"):
 
 def run(text, folder, needed=NEEDED):
     """{measure: value} of the deck, a measure of OPTIONAL absent where ngspice could not take it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(common.SPICEINIT)
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + "\n" + done.stderr
-    (folder / "bench.log").write_text(output)
-    allowed = [line for line in troubles(output)
-               if any(f" {name} " in f" {line} " or f"measure  {name}  " in line for name in OPTIONAL)]
-    trouble = [line for line in troubles(output) if line not in allowed]
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(trouble[:5])}")
-    found = {}
-    for line in done.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            found[match[1].lower()] = float(match[2])
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise BenchError(f"{folder}: ngspice gave no {', '.join(missing)}")
-    return found
+    return common.simulate(text, folder, OPTIONAL, needed, RESULT)
 
 
 def stores(found, number, vdd):

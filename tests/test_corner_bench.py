@@ -6,14 +6,12 @@ its delay within 1.10 of the reference's. The testbench must give the committed 
 swing and the delay within 0.5 ps."""
 
 import string
-import subprocess
 from functools import partial
 from pathlib import Path
 
-import pytest
 
 import bench_common as common
-from bench_common import BenchError, KitCell, Role, model_lines, port_nodes, pwl, troubles
+from bench_common import BenchError, KitCell, Role, model_lines, port_nodes, pwl
 from lirem.prove import corner
 
 CASES = Path(__file__).parent / "cases"
@@ -38,26 +36,7 @@ def committed_row():
 
 def run(text, folder):
     """{measure: value} of the deck, a measure of OPTIONAL absent where ngspice could not take it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(common.SPICEINIT)
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + "\n" + done.stderr
-    (folder / "bench.log").write_text(output)
-    allowed = [line for line in troubles(output)
-               if any(f" {name} " in f" {line} " or f"measure  {name}  " in line for name in OPTIONAL)]
-    trouble = [line for line in troubles(output) if line not in allowed]
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(trouble[:5])}")
-    found = {}
-    for line in done.stdout.splitlines():
-        match = common.RESULT.match(line.strip())
-        if match:
-            found[match[1].lower()] = float(match[2])
-    missing = [name for name in ("tq_1", "pk_1", "tq_2") if name not in found]
-    if missing:
-        raise BenchError(f"{folder}: ngspice gave no {', '.join(missing)}")
-    return found
+    return common.simulate(text, folder, OPTIONAL, ("tq_1", "pk_1", "tq_2"))
 
 
 def test_the_corner_case_verdict_of_hd_dfrtp_1_holds_in_a_separately_written_testbench(tmp_path):

@@ -13,14 +13,12 @@ reads."""
 import json
 import math
 import string
-import subprocess
 from functools import partial
 from pathlib import Path
 
-import pytest
 
 import bench_common as common
-from bench_common import BenchError, KitCell, Role, model_lines, port_nodes, pwl, troubles
+from bench_common import BenchError, KitCell, Role, model_lines, port_nodes, pwl
 from lirem.prove import contour
 from test_bench import read_phases
 
@@ -72,25 +70,8 @@ def contour_range(kit_name, short, start):
 
 def run(text, folder, count):
     """[{measure: value}] of instances 1 to count; the crossing measures of a run that never crosses are absent."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(common.SPICEINIT)
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + "\n" + done.stderr
-    (folder / "bench.log").write_text(output)
     optional = [f"{name}_{number}" for number in range(1, count + 1) for name in ("tq", "tr", "tf", "back")]
-    trouble = [line for line in troubles(output)
-               if not any(f" {name} " in f" {line} " or f"measure  {name}  " in line for name in optional)]
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(trouble[:5])}")
-    found = {}
-    for line in done.stdout.splitlines():
-        match = common.RESULT.match(line.strip())
-        if match:
-            found[match[1].lower()] = float(match[2])
-    missing = [f"peak_{number}" for number in range(1, count + 1) if f"peak_{number}" not in found]
-    if missing:
-        raise BenchError(f"{folder}: ngspice gave no {', '.join(missing[:5])}")
+    found = common.simulate(text, folder, optional, [f"peak_{number}" for number in range(1, count + 1)])
     return [{name: found.get(f"{name}_{number}") for name in ("tq", "tr", "tf", "back", "peak")}
             for number in range(1, count + 1)]
 

@@ -57,3 +57,20 @@ def test_a_cell_with_no_measurement_is_left_out_and_says_so():
     role = plan.role(plan.read_json(plan.kit_cell_path("hd", "tt", "sky130_fd_sc_hd__dfrtp_1")))
     table, record = writer.releasing_table("hd", "tt", {}, PASSFAIL, role)
     assert table is None and record["left_out"].startswith("not measured yet")
+
+
+def judged(data, passes, fingerprint=None):
+    key = writer.pulse_key("RESET_B", True)
+    return {key: {"fingerprint": fingerprint or writer.fingerprint(data["releasing"]), "pass": passes,
+                  "points": [{"point": [0.7], "error_ps": -0.4}, {"point": [1.2], "error_ps": 2.1}]}}
+
+
+def test_a_table_that_its_own_replay_missed_is_left_out_and_one_replayed_from_another_measurement_is_kept():
+    role = plan.role(plan.read_json(plan.kit_cell_path("hd", "tt", "sky130_fd_sc_hd__dfrtp_1")))
+    data = measurement(WIDTHS)
+    table, record = writer.releasing_table("hd", "tt", data, PASSFAIL, role, judged(data, False))
+    print(record["left_out"])
+    assert table is None and record["left_out"] == "the replay misses by 2.1 ps at 1.2 ns"
+    for replayed in (judged(data, True), judged(data, False, fingerprint="0" * 16)):
+        table, record = writer.releasing_table("hd", "tt", data, PASSFAIL, role, replayed)
+        assert table is not None and "left_out" not in record

@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
-from .. import plan
 from . import simulate, sta
 
 BOUND = 0.10                # of the path's simulated delay

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import decks, kit, plan, session
 from ..measure import search
+from ..measure.constraint import ended, figures
 
 SDC = Path(__file__).resolve().parents[2] / "paths" / "synchroniser.sdc"
 TREE_SDC = SDC.with_name("tree.sdc")
@@ -331,21 +332,6 @@ class CaptureBench:
 
     def run(self, simulator, edge, start, gate=None):
         return self.bench.run(simulator, self.name, edge, start, gate)
-
-
-def ended(output):
-    (last,) = figures(output, "end", 1)
-    return last
-
-
-def figures(output, kind, count):
-    found = output.of(kind)
-    if len(found) != 1 or len(found[0]) != count:
-        raise search.SearchError(f"expected one '{kind}' line of {count} figures from ngspice, got {found}")
-    try:
-        return [float(value) for value in found[0]]
-    except ValueError:
-        raise search.SearchError(f"garbled '{kind}' line: {' '.join(found[0])}") from None
 
 
 # The search

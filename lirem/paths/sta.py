@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "paths" / "slack.tcl"
 SDC = ROOT / "paths" / "synchroniser.sdc"
 TREE_SCRIPT = ROOT / "paths" / "tree.tcl"
+READ_SCRIPT = ROOT / "paths" / "read.tcl"      # sourced by both
 TREE_VERILOG = ROOT / "paths" / "tree.v"
 TREE_SDC = ROOT / "paths" / "tree.sdc"
 TREE_KITS = ("hd", "hdll")
@@ -100,7 +101,8 @@ def execute(script, libraries, verilog, sdc, folder):
     verilog, sdc = Path(verilog).resolve(), Path(sdc).resolve()
     if not libraries:
         raise PathError("no Liberty file given")
-    inputs = [("Liberty file", path) for path in libraries] + [("Verilog", verilog), ("SDC", sdc), ("script", script)]
+    inputs = [("Liberty file", path) for path in libraries] + [("Verilog", verilog), ("SDC", sdc), ("script", script),
+                                                                       ("script", READ_SCRIPT)]
     for kind, path in inputs:
         if not path.is_file():
             raise PathError(f"{kind} {path} is missing")

@@ -22,7 +22,8 @@ PERIOD = 4e-9
 HIGH = 2e-9
 EDGES = 4
 RELEASE = 4e-9
-LAUNCH = FIRST_EDGE + 2 * PERIOD
+LAUNCH_EDGE = 2
+LAUNCH = FIRST_EDGE + LAUNCH_EDGE * PERIOD
 TRANSITION_NS = 0.1
 
 # window, load and run
@@ -47,7 +48,7 @@ SETTINGS = {"period_ps": round(PERIOD * 1e12, 6), "high_ps": round(HIGH * 1e12, 
 LOADS = {"q": round(LOAD * 1e12, 9)}
 PATH = "synchroniser"
 
-MEASURES = ("tedge", "qbefore", "tq", "tr", "tlast", "back", "tlaunch", "delay")
+MEASURES = ("tedge", "qbefore", "tq", "tr", "tlast", "back", "tlaunch", "delay", "qend")
 
 load_kit = partial(common.load_kit, kind=KitCell, role=Role)
 
@@ -102,10 +103,13 @@ def ramp(kit_cell, crossing, edge):
     return [(begin, levels[0]), (begin + length, levels[1])]
 
 
-def clock_points(kit_cell, shift=0.0):
-    """The clock's PWL points, every edge shift s later than the reference clock's."""
+def clock_points(kit_cell, shift=0.0, single=False):
+    """The clock's PWL points, every edge shift s later than the reference clock's; single keeps only the pulse of
+    the launching edge, as a capture clock that rests low under reset until its measured edge (the DC start)."""
     points = [(0.0, 0.0)]
     for number in range(EDGES):
+        if single and number != LAUNCH_EDGE:
+            continue
         rising = FIRST_EDGE + number * PERIOD + shift
         points += ramp(kit_cell, rising, "rise") + ramp(kit_cell, rising + HIGH, "fall")
 
@@ -131,8 +135,8 @@ def window_of(shift):
 
 # Deck
 
-def copy_text(kit_cell, number, shift):
-    """(netlist, measures) of one copy of the path, its capture clock shift s late."""
+def copy_text(kit_cell, number, shift, single=False):
+    """(netlist, measures) of one copy of the path, its capture clock shift s late (single: its one edge)."""
     vdd, name = kit_cell.vdd, kit_cell.cell["name"]
     edge, window = LAUNCH + shift, window_of(shift)
     stage1, stage2, clock, q = f"stage1_{number}", f"stage2_{number}", f"clk_capture_{number}", f"q_{number}"
@@ -142,14 +146,15 @@ def copy_text(kit_cell, number, shift):
         "capture": {"D": "vpwr", "RESET_B": stage2, "CLK": clock, "Q": q},
     }
     lines = [f"* copy {number}: capture clock {shift * 1e12:.3f} ps late, window closes at {window:.6e} s",
-             f"v{clock} {clock} 0 pwl({pwl(clock_points(kit_cell, shift))})",
+             f"v{clock} {clock} 0 pwl({pwl(clock_points(kit_cell, shift, single))})",
              f"vhalf_{number} half_{number} 0 pwl({pwl(threshold_points(vdd / 2, window, vdd))})",
              f"vrail_{number} rail_{number} 0 pwl({pwl(threshold_points(RAIL * vdd, window, vdd))})"]
     lines += [f"x{role}_{number} {port_nodes(kit_cell, nodes)} {name}" for role, nodes in flops.items()]
     lines.append(f"cq_{number} {q} 0 {LOAD:g}")
 
     measures = [
-        f".meas tran tedge_{number} when v({clock})={vdd / 2:g} rise=3",
+        f".meas tran tedge_{number} when v({clock})={vdd / 2:g} rise={1 if single else LAUNCH_EDGE + 1}",
+        f".meas tran qend_{number} find v({q}) at={window:.12e}",
         f".meas tran qbefore_{number} max v({q}) from=0 to={edge:.12e}",
         f".meas tran tq_{number} when v({q})=v(half_{number}) rise=1 from={edge:.12e}",
         f".meas tran tr_{number} when v({q})=v(rail_{number}) rise=1 from={edge:.12e}",
@@ -161,8 +166,8 @@ def copy_text(kit_cell, number, shift):
     return "\n".join(lines), "\n".join(measures)
 
 
-def deck(kit_cell, shifts):
-    copies = [copy_text(kit_cell, number, shift) for number, shift in enumerate(shifts, 1)]
+def deck(kit_cell, shifts, single=False):
+    copies = [copy_text(kit_cell, number, shift, single) for number, shift in enumerate(shifts, 1)]
     shown = ", ".join(f"{shift * 1e12:.3f}" for shift in shifts)
     return deck_text(BENCH, kit_cell, f"reset synchroniser path of {KIT} {SHORT}, capture clocks {shown} ps late",
                      [f"\n{netlist}" for netlist, _ in copies], max(window_of(shift) for shift in shifts), RELTOL,
@@ -187,9 +192,15 @@ def stores(measured, shift, vdd):
     return measured["tq"] < window and measured["tq"] <= measured["tr"] < window and measured["back"] <= 0.0
 
 
-def judge(kit_cell, shifts, folder):
+def held(measured, shift, vdd):
+    """Pass-fail removal of one copy: Q never crossed half before the window closed and ends within 10% of ground."""
+    stores(measured, shift, vdd)
+    return measured["tq"] >= window_of(shift) and measured["qend"] < RESET_LEVEL * vdd
+
+
+def judge(kit_cell, shifts, folder, single=False):
     """[(stores, measures)] of copies of the path, one for each capture clock shift in s."""
-    text = deck(kit_cell, shifts)
+    text = deck(kit_cell, shifts, single)
     started = time.monotonic()
     measured = split(simulate(text, folder), len(shifts), folder, MEASURES)
     print(f"ngspice ran {len(shifts)} copies in {time.monotonic() - started:.1f} s ({folder / 'bench.sp'})")
@@ -258,7 +269,7 @@ def test_a_shift_before_the_start_is_refused(tmp_path):
 
 
 STORED = {"tedge": LAUNCH + 50e-12, "qbefore": 0.002, "tq": LAUNCH + 400e-12, "tr": LAUNCH + 430e-12,
-          "tlast": LAUNCH + 400e-12, "back": 0.0, "tlaunch": LAUNCH + 180e-12, "delay": 180e-12}
+          "tlast": LAUNCH + 400e-12, "back": 0.0, "tlaunch": LAUNCH + 180e-12, "delay": 180e-12, "qend": 1.8}
 VERDICTS = [
     ("stores", {}, True),
     ("never crosses", {"tq": window_of(50e-12) + 0.5e-12, "tr": window_of(50e-12) + 0.5e-12,
@@ -323,3 +334,30 @@ def test_the_recorded_conditioned_recovery_edge_fails_1_ps_early_and_stores_1_ps
     for number, (shift, (verdict, values)) in enumerate(zip(shifts, found), 1):
         print(f"copy {number}, {describe(shift, verdict, values)}")
     assert [verdict for verdict, _ in found] == [False, True]
+
+
+def test_the_recorded_dc_removal_edge_holds_1_ps_early_and_stores_1_ps_late(tmp_path):
+    edge_ps = recorded_edge(check="removal", start="dc")
+    print(f"{RECORD}: {KIT} {CRITERION} removal, dc passing edge {edge_ps:.4f} ps; running a capture clock with that "
+          f"one edge {MARGIN_PS:g} ps early and {MARGIN_PS:g} ps late")
+    kit_cell = load_kit(KIT, SHORT, tmp_path)
+    shifts = [(edge_ps - MARGIN_PS) * 1e-12, (edge_ps + MARGIN_PS) * 1e-12]
+    found = judge(kit_cell, shifts, tmp_path / "bench", single=True)
+    for number, (shift, (verdict, values)) in enumerate(zip(shifts, found), 1):
+        print(f"copy {number}, {describe(shift, verdict, values)}, Q at {values['qend']:.4f} V as the window closes")
+    assert [held(values, shift, kit_cell.vdd) for shift, (_, values) in zip(shifts, found)] == [True, False]
+    assert found[1][0] is True
+
+
+@pytest.mark.parametrize("change, expected", [({}, False), ({"tq": window_of(50e-12) + 0.5e-12, "qend": 0.17}, True),
+                                              ({"tq": window_of(50e-12) + 0.5e-12, "qend": 0.19}, False)])
+def test_removal_holds_only_where_q_never_crosses_half_and_ends_within_10_percent(change, expected):
+    assert held({**STORED, **change}, 50e-12, 1.8) is expected
+
+
+def test_a_single_edge_clock_has_the_launching_pulse_alone(tmp_path):
+    kit_cell = load_kit(KIT, SHORT, tmp_path)
+    points = clock_points(kit_cell, 5e-12, single=True)
+    assert len(points) == 5
+    assert level_at(points, LAUNCH + 5e-12) == pytest.approx(kit_cell.vdd / 2, abs=1e-9)
+    assert level_at(points, FIRST_EDGE + PERIOD + 1e-9) == 0.0

@@ -536,8 +536,10 @@ fails and later than the launching edge until removal fails, each judged by the 
 is the constraint search of the characterisation with the capture edge in place of the skew: its brackets start at
 32 ps either side of the launching edge, double at most 4 times and narrow in at most 24 steps, and every run is
 judged under all four verdicts. Each capture flop is searched in an ngspice session of its own, as many at once as
-there are cores. The transients take a 5 ps step at reltol 1e-4, which moved hd's synchroniser boundaries by 0.13 ps
-and its path delay by 0.34 ps from a 1 ps step at reltol 1e-6 (a probe of 2026-12-22), in a quarter of the time.
+there are cores. The transients take a 5 ps step at reltol 1e-4. Against a 1 ps step at reltol 1e-6 this moved
+the boundaries by 0.13 ps and the path delay by 0.34 ps in hd's synchroniser, by 0.13 and 0.24 ps in hdll's, and by
+0.34 and 0.69 ps at the tree's capture_4 (probes of 2026-12-22 and 23, both starts, both criteria), in a quarter
+of the time.
 
 A capture flop can meet its release from either start (see The two starts), and the two give different slacks.
 With the clock running through reset, as the SDC's clock does, it is in the conditioned start. With its clock
@@ -621,12 +623,12 @@ state, each from the start that binds there. The sample's `make lib` runs with `
 corner case read the committed libraries, and CI holds the committed contours by `make contour`'s one lag a cell and
 kit; the corner case is not run again in CI.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. CI took 32 min 16 s on 2 cores at commit 74b3039 (taskset -c 0,1, a fresh
-clone, an empty HOME, under env -i with HOME, PATH, LANG and PYTHON_EXE alone, 2026-12-22 19:43 UTC): make sample
-371 s, remodel 13 s, pytest 399 s, map 6 s, omitted 3 s, replay-sample 119 s, replay-one 307 s, contour 70 s,
-releasing 9 s and signoff 639 s, the two criteria at once, each measuring hd dfrtp_1's removal table again for the
-planted netlist fault. The same machine took 52 min 53 s at e4c0fb1 earlier that day (replay-one 653 s, signoff
-1236 s), so its speed varies by more than the stages added since. `make publish` replays every
+them before the libraries are committed. CI took 41 min 52 s on 2 cores at commit d6f070d (taskset -c 0,1, a fresh clone, an empty HOME, the other
+cores idle, 2026-12-23 00:20 UTC): make sample 345 s, remodel 18 s, pytest 409 s, map 9 s, omitted 5 s,
+replay-sample 137 s, replay-one 319 s, contour 99 s, releasing 19 s, paths 411 s and signoff 741 s, the two
+criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. At 74b3039, before
+the timed paths and the buffers, it took 32 min 16 s, and the same machine has taken 52 min 53 s at e4c0fb1, so
+its speed varies by more than the stages added since. `make publish` replays every
 table of the published libraries at four points, writes the figures beside each library and into reports/, and
 leaves out of the library any table that misses, with its worst error in the arc's record. The planted netlist fault
 measures hd dfrtp_1's pushout removal again from its committed grid (`START=committed`) and takes the cell's other

@@ -559,8 +559,8 @@ signoff/pending.
      - The buffers (both kits, so that each hdll cell keeps its hd twin) are a combinational cell kind measured by
        the delay and capacitance jobs, and their transition axis takes two geometric points inside each interval of
        the kit's (19 x 7).
-     - signoff's arcs check on and between grid points, tests/test_buffer.py, tests/test_buffer_bench.py (hdll
-       buf_8's cell_rise at one point within 1 ps, and 17 ps from its cell_fall)
+     - signoff's arcs check on and between grid points, tests/test_buffer.py (the split axis, the buffer's
+       schedule and rows)
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

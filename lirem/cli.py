@@ -207,12 +207,12 @@ def stage_releasing_report(arguments):
 
 
 def stage_paths(arguments):
-    from .paths import correlate, simulate, sta
+    from .paths import correlate, sta
     started = time.time()
     try:
         paths = correlate.paths_of(arguments.only or list(correlate.PATHS), arguments.kits)
         rows, settings = correlate.run_all(paths, criteria_of(arguments), plan.BUILD / "paths" / "tt", arguments.jobs or 1)
-    except (simulate.PathError, sta.PathError) as error:
+    except sta.PathError as error:
         raise plan.PlanError(f"paths: {error}") from None
     correlate.write_report(rows, settings, took=time.time() - started)
     for row in rows:

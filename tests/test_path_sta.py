@@ -13,7 +13,7 @@ from lirem.paths import sta
 
 CASES = Path(__file__).parent / "cases" / "paths"
 FIXTURES = Path(__file__).parent / "fixtures" / "paths"
-CAPTURED = FIXTURES / "hd_passfail_sta.log"
+CAPTURED = FIXTURES / "hd_passfail_sta.rpt"
 
 # Figures of the captured report in ps: slack, arrival, required, constraint
 CAPTURED_FIGURES = {"recovery": (3943.396, 206.296, 4149.692, 149.691), "removal": (4.542, 206.296, 201.753, 201.753)}
@@ -68,12 +68,12 @@ def test_captured_report():
 
 def test_missing_removal_fails():
     with pytest.raises(sta.PathError, match="no removal check") as error:
-        sta.parse((CASES / "removal_deleted.log").read_text())
+        sta.parse((CASES / "removal_deleted.rpt").read_text())
     print(error.value)
 
 
 def test_second_recovery_fails():
-    text = (CASES / "removal_deleted.log").read_text()
+    text = (CASES / "removal_deleted.rpt").read_text()
     with pytest.raises(sta.PathError, match="a second recovery check") as error:
         sta.parse(text + text)
     print(error.value)
@@ -81,7 +81,7 @@ def test_second_recovery_fails():
 
 def test_garbled_report_fails():
     with pytest.raises(sta.PathError, match="not understood") as error:
-        sta.parse((CASES / "garbled.log").read_text())
+        sta.parse((CASES / "garbled.rpt").read_text())
     print(error.value)
 
 

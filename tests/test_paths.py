@@ -202,3 +202,63 @@ def test_a_missing_or_garbled_record_fails(tmp_path, change):
         correlate.read_record(path)
     with pytest.raises(simulate.PathError, match="not a record"):
         correlate.read_record(tmp_path / "absent.json")
+
+
+# The transient's own checks, on a made-up ngspice
+
+class Simulator:
+    """Answers the path bench's commands as ngspice would for a run whose release reaches the capture flop
+    release_ps after the launching edge and whose Q is at before (of the supply) ahead of the capture edge."""
+
+    def __init__(self, bench, release_ps, before=0.0, stop_short=False):
+        self.bench, self.release_ps, self.before, self.stop_short = bench, release_ps, before, stop_short
+
+    def command(self, lines, gate=None, measures="$^"):
+        from lirem.session import Output
+        text = " ".join(lines)
+        runs = [line for line in lines if line.startswith("tran ")]
+        if runs:
+            stop = float(runs[0].split()[2].replace("e-12", "")) * 1e-12
+            return Output(lines=[("end", [f"{stop / 2 if self.stop_short else stop:.9e}"])])
+        if "lirem levels" in text:
+            released = (self.bench.launch_ps + self.release_ps) * 1e-12
+            return Output(lines=[("levels", ["0", "0.01", f"{self.before}", "0", "1"])], measures=[("trelease", released)])
+        return Output()
+
+
+@pytest.fixture(scope="module")
+def synchroniser_bench():
+    return simulate.Bench(simulate.synchroniser("hd"))
+
+
+@pytest.mark.parametrize("release_ps, fails", [(599.9, False), (600.1, True), (0.1, False), (-0.1, True)])
+def test_a_path_delay_outside_0_to_600_ps_fails_the_run(synchroniser_bench, release_ps, fails):
+    simulator = Simulator(synchroniser_bench, release_ps)
+    if fails:
+        with pytest.raises(search.SearchError, match="path delay"):
+            synchroniser_bench.run(simulator, "capture", 50.0, "dc")
+    else:
+        run, delay = synchroniser_bench.run(simulator, "capture", 50.0, "dc")
+        assert delay == pytest.approx(release_ps) and run.skew == -50.0 and run.delay == -1.0
+
+
+@pytest.mark.parametrize("before, fails", [(0.099, False), (0.101, True)])
+def test_a_capture_flop_above_10_percent_before_its_edge_fails_the_run(synchroniser_bench, before, fails):
+    simulator = Simulator(synchroniser_bench, 200.0, before)
+    if fails:
+        with pytest.raises(search.SearchError, match="before its edge"):
+            synchroniser_bench.run(simulator, "capture", 50.0, "conditioned")
+    else:
+        synchroniser_bench.run(simulator, "capture", 50.0, "conditioned")
+
+
+def test_a_capture_edge_just_before_the_run_can_hold_it_is_refused(synchroniser_bench):
+    lowest = synchroniser_bench.lowest_edge_ps
+    synchroniser_bench.run(Simulator(synchroniser_bench, 200.0), "capture", lowest + 0.01, "dc")
+    with pytest.raises(simulate.PathError, match="before the run"):
+        synchroniser_bench.run(Simulator(synchroniser_bench, 200.0), "capture", lowest - 0.01, "dc")
+
+
+def test_a_transient_that_stops_short_twice_fails(synchroniser_bench):
+    with pytest.raises(search.SearchError, match="stopped at"):
+        synchroniser_bench.run(Simulator(synchroniser_bench, 200.0, stop_short=True), "capture", 50.0, "dc")

@@ -11,7 +11,7 @@ from lirem.paths import sta
 
 CASES = Path(__file__).parent / "cases" / "paths"
 FIXTURES = Path(__file__).parent / "fixtures" / "paths"
-CAPTURED = FIXTURES / "tree_kit_sta.log"
+CAPTURED = FIXTURES / "tree_kit_sta.rpt"
 CAPTURES = ("capture_1", "capture_2", "capture_3", "capture_4")
 
 # Figures of the captured report in ps, the same at every capture flop: slack, arrival, required, constraint
@@ -74,7 +74,7 @@ def test_captured_report():
 
 def test_missing_check_fails():
     with pytest.raises(sta.PathError, match=r"^no removal check at capture_3/RESET_B in the report$") as error:
-        sta.parse_tree((CASES / "tree_removal_deleted.log").read_text())
+        sta.parse_tree((CASES / "tree_removal_deleted.rpt").read_text())
     print(error.value)
 
 
@@ -88,14 +88,14 @@ def test_second_check_fails():
 
 def test_garbled_report_fails():
     with pytest.raises(sta.PathError, match="not understood") as error:
-        sta.parse_tree((CASES / "tree_garbled.log").read_text())
+        sta.parse_tree((CASES / "tree_garbled.rpt").read_text())
     print(error.value)
 
 
 def test_synchroniser_report_fails():
     """The synchroniser's report reaches none of the tree's capture flops."""
     with pytest.raises(sta.PathError, match="path from second to capture, not from second to capture_1/RESET_B") as error:
-        sta.parse_tree((FIXTURES / "hd_passfail_sta.log").read_text())
+        sta.parse_tree((FIXTURES / "hd_passfail_sta.rpt").read_text())
     print(error.value)
 
 

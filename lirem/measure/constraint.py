@@ -136,20 +136,9 @@ class Bench:
     def transient(self, simulator, clock_ramp, release_ramp, skew):
         skew = float(decks.number(skew))
         t50, need, stop = self.window(clock_ramp, release_ramp, skew)
-        step = self.limits["step_ps"] * 1e-12
-        ending = ["let lirem_last = time[length(time)-1]", "echo lirem end $&lirem_last"]
-        output = simulator.command([f"alterparam rclk={decks.number(clock_ramp)}", f"alterparam rrel={decks.number(release_ramp)}",
-                                    f"alterparam skew={decks.number(skew)}", "reset",
-                                    f"tran {decks.number(step)} {stop}e-12 0 {decks.number(step)}"] + ending)
-
-        # ngspice can stop with "timestep too small" where a step lands a hair before a ramp corner, so run that
-        # skew once more at 0.9 of the step (DR-10 holds 1 and 0.7 ps to 0.2 ps); a second stop fails
-        if ended(output) < need * 1e-12:
-            retry = decks.number(0.9 * step)
-            output = simulator.command(["destroy all", f"tran {retry} {stop}e-12 0 {retry}"] + ending)
-            if ended(output) < need * 1e-12:
-                raise search.SearchError(f"the transient at skew {skew:.6g} ps stopped at {ended(output):g} s, "
-                                         f"short of {need * 1e-12:g} s")
+        settings = [f"alterparam rclk={decks.number(clock_ramp)}", f"alterparam rrel={decks.number(release_ramp)}",
+                    f"alterparam skew={decks.number(skew)}"]
+        run_transient(simulator, settings, self.limits["step_ps"], stop, need, f"at skew {skew:.6g} ps")
 
         # levels on the normalised output: 0 forced, 1 stored
         first_edge = decks.number(self.limits["lead_ps"] * 1e-12)
@@ -162,19 +151,12 @@ class Bench:
                                      f"{skew:.6g} ps, where the {self.start_name} start must leave it forced")
         delay = -1.0
         if final >= search.STORED_LEVEL:
-            # meas keeps tq to 7 digits, so a sample between the rounded and the true crossing would read as a fall
-            # back below half; samples within a millionth of tq are counted as before the crossing
-            output = simulator.command(["meas tran tq when qn=0.5 rise=1", "let tail = qn + 2*(time lt tq*(1 + 1e-6))",
-                                        "let lirem_low = vecmin(tail)", "echo lirem crossing $&lirem_low"], measures="tq")
-            (low,) = figures(output, "crossing", 1)
-            found = [value for name, value in output.measures if name == "tq"]
-            if len(found) != 1:
-                raise search.SearchError(f"the run at skew {skew:.6g} ps stored the data but gave no crossing time")
-            if low >= search.HALF_SWING:
+            crossing = stored_crossing(simulator, f"at skew {skew:.6g} ps")
+            if crossing is not None:
                 # a latch's output follows the release while it is open and has no edge at its closing, so its delay
                 # runs from the release
                 origin = t50 + skew if self.role.storage == "latch" else t50
-                delay = found[0] * 1e12 - origin
+                delay = crossing - origin
         simulator.command(["destroy all"])
         return search.Run(skew, final, peak, delay)
 
@@ -205,6 +187,35 @@ class Bench:
 def ended(output):
     (last,) = figures(output, "end", 1)
     return last
+
+
+def run_transient(simulator, settings, step_ps, stop_ps, need_ps, where):
+    """One transient of a pipe-mode session after its alterparam lines. ngspice can stop with "timestep too small"
+    where a step lands a hair before a ramp corner, so the run is taken once more at 0.9 of the step (DR-10 holds 1
+    and 0.7 ps to 0.2 ps); a second stop short of need_ps fails."""
+    step = step_ps * 1e-12
+    ending = ["let lirem_last = time[length(time)-1]", "echo lirem end $&lirem_last"]
+    output = simulator.command(settings + ["reset", f"tran {decks.number(step)} {stop_ps}e-12 0 {decks.number(step)}"] + ending)
+    if ended(output) < need_ps * 1e-12:
+        retry = decks.number(0.9 * step)
+        output = simulator.command(["destroy all", f"tran {retry} {stop_ps}e-12 0 {retry}"] + ending)
+        if ended(output) < need_ps * 1e-12:
+            raise search.SearchError(f"the transient {where} stopped at {ended(output):g} s, short of {need_ps * 1e-12:g} s")
+
+
+def stored_crossing(simulator, where, after=None):
+    """The time in ps at which the normalised output qn of the last transient first crosses half (after the time in
+    s, where given), or None where it falls back through half after that. meas keeps tq to 7 digits, so a sample
+    between the rounded and the true crossing would read as a fall back; samples within a millionth of tq count as
+    before the crossing."""
+    start = f" td={decks.number(after)}" if after is not None else ""
+    output = simulator.command([f"meas tran tq when qn=0.5 rise=1{start}", "let tail = qn + 2*(time lt tq*(1 + 1e-6))",
+                                "let lirem_low = vecmin(tail)", "echo lirem crossing $&lirem_low"], measures="tq")
+    (low,) = figures(output, "crossing", 1)
+    found = [value for name, value in output.measures if name == "tq"]
+    if len(found) != 1:
+        raise search.SearchError(f"the run {where} stored the data but gave no crossing time")
+    return found[0] * 1e12 if low >= search.HALF_SWING else None
 
 
 def figures(output, kind, count):

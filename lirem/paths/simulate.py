@@ -7,7 +7,8 @@ from pathlib import Path
 
 from .. import decks, kit, plan, session
 from ..measure import search
-from ..measure.constraint import ended, figures
+from ..measure.constraint import figures, run_transient, stored_crossing
+from .sta import PathError
 
 SDC = Path(__file__).resolve().parents[2] / "paths" / "synchroniser.sdc"
 TREE_SDC = SDC.with_name("tree.sdc")
@@ -32,10 +33,6 @@ SDC_LINES = {
     "input_transition": re.compile(r"set_input_transition ([\d.]+) \[get_ports (\w+)\]"),
     "load": re.compile(r"set_load ([\d.]+) \[get_ports (\w+)\]"),
 }
-
-
-class PathError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -94,7 +91,7 @@ class Instance:
 
     @property
     def cell(self):
-        return f"{kit.LIBRARY[self.kit]}__{self.short}"
+        return plan.full_name(self.kit, self.short)
 
 
 @dataclass(frozen=True)
@@ -263,22 +260,12 @@ class Bench:
         capture_time = self.launch_ps + edge
         need = self.launch_ps + max(edge, RELEASE_BY_PS) + TAIL_PS
         stop = math.ceil(need + 10)
-        step = STEP_PS * 1e-12
         settings = []
         for other, number in self.numbers.items():
             moved = other == name
             settings += [f"alterparam edge_{number}={decks.number(edge) if moved else 0}",
                          f"alterparam conditioned_{number}={STARTS[start] if moved else 1}"]
-        ending = ["let lirem_last = time[length(time)-1]", "echo lirem end $&lirem_last"]
-        output = simulator.command(settings + ["reset", f"tran {decks.number(step)} {stop}e-12 0 {decks.number(step)}"]
-                                   + ending)
-
-        # rerun at 0.9 of the step where ngspice stops on a ramp corner, as the constraint search does
-        if ended(output) < need * 1e-12:
-            retry = decks.number(0.9 * step)
-            output = simulator.command(["destroy all", f"tran {retry} {stop}e-12 0 {retry}"] + ending)
-            if ended(output) < need * 1e-12:
-                raise search.SearchError(f"the transient at capture edge {edge:.6g} ps stopped at {ended(output):g} s")
+        run_transient(simulator, settings, STEP_PS, stop, need, f"at capture edge {edge:.6g} ps")
 
         # levels of the synchroniser before the launching edge and of the capture flop before its own
         launch_start = (self.launch_ps - self.clock_ramps[0] * self.thresholds[0]) * 1e-12
@@ -308,16 +295,9 @@ class Bench:
 
         delay = -1.0
         if final >= search.STORED_LEVEL:
-            # samples within a millionth of tq count as before it, as in the constraint search
-            output = simulator.command([f"meas tran tq when qn=0.5 rise=1 td={decks.number(capture_start)}",
-                                        "let tail = qn + 2*(time lt tq*(1 + 1e-6))",
-                                        "let lirem_low = vecmin(tail)", "echo lirem crossing $&lirem_low"], measures="tq")
-            (low,) = figures(output, "crossing", 1)
-            found = [value for measure, value in output.measures if measure == "tq"]
-            if len(found) != 1:
-                raise search.SearchError(f"the run at {edge:.6g} ps stored the data but gave no crossing time")
-            if low >= search.HALF_SWING:
-                delay = found[0] * 1e12 - capture_time
+            crossing = stored_crossing(simulator, f"at capture edge {edge:.6g} ps", capture_start)
+            if crossing is not None:
+                delay = crossing - capture_time
         simulator.command(["destroy all"])
         return search.Run(-edge, final, peak, delay), path_delay
 

@@ -394,8 +394,9 @@ Over the 196 entries of its four tables at the kit's grid points, the median err
 buf_2, 16.5% for hd buf_8, 6.0% for hdll buf_2 and 19.0% for hdll buf_8, the plain netlists being faster, as for the
 flops. With the added points, signoff (`--only liberty,arcs,reference` under pass-fail) passed all 282 arcs items,
 the buffers' capacitances and their delays and slews on and between grid points among them.
-tests/test_buffer_bench.py, a separately written plain deck, gives hdll buf_8's
-cell_rise at 0.122 ns and 60.5 fF within 0.12 ps of the library and 17.0 ps from its cell_fall.
+Lirem writes no own check of the buffers' delays and slews against ngspice, because signoff's arcs check
+simulates them; with cell_rise and cell_fall exchanged, hdll buf_8 would miss it by about 17 ps at 0.122 ns and
+60.5 fF, where the two differ.
 
 The libraries carry no setup or hold of D, SCD or SCE yet: `make omitted` compares each written cell's arcs with the
 kit's cell by pin, related pin, timing type, sense and table, and every kit arc not written stands in
@@ -591,7 +592,7 @@ keeps the case.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest, the test files spread over every core: kit reading (a buffer read, and cells of two outputs, another function or a garbled pin refused), the buffer's delay schedule and the reading of its rows, a separately written testbench of hdll buf_8's cell_rise at one grid point within 1 ps of the library and more than 1 ps from its cell_fall, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout), hd dlrtp_1 and hdll dfrtp_1 from the conditioned start at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, the separately written sweep of hd dfrtp_1's releasing-level width, the synchroniser's slack search on a behavioural flop, the strict reading of OpenSTA's reports of the synchroniser and the tree, and a separately written testbench of hd's simulated recovery (conditioned start) and removal (DC start) 1 ps either side of the recorded capture edge |
+| `make test` | pytest, the test files spread over every core: kit reading (a buffer read, and cells of two outputs, another function or a garbled pin refused), the buffer's delay schedule and the reading of its rows, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout), hd dlrtp_1 and hdll dfrtp_1 from the conditioned start at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, the separately written sweep of hd dfrtp_1's releasing-level width, the synchroniser's slack search on a behavioural flop, the strict reading of OpenSTA's reports of the synchroniser and the tree, and a separately written testbench of hd's simulated recovery (conditioned start) and removal (DC start) 1 ps either side of the recorded capture edge |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending; and every timing arc of each written cell equals the kit's by pin, related pin, timing type, sense (a kit's arcs split by `when` taken together) and table, or the difference has its row there, and no such row stands where nothing differs |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist (hd: the cell's lines of the kit's SPICE file, copied by the replay and not by the extraction that the measurement uses; hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |

@@ -624,10 +624,11 @@ state, each from the start that binds there. The sample's `make lib` runs with `
 corner case read the committed libraries, and CI holds the committed contours by `make contour`'s one lag a cell and
 kit; the corner case is not run again in CI.
 The refined tables of all four libraries do not fit CI's hour on 2 cores, so `make lib` and `make publish` rebuild
-them before the libraries are committed. CI took 41 min 52 s on 2 cores at commit d6f070d (taskset -c 0,1, a fresh clone, an empty HOME, the other
-cores idle, 2026-12-23 00:20 UTC): make sample 345 s, remodel 18 s, pytest 409 s, map 9 s, omitted 5 s,
-replay-sample 137 s, replay-one 319 s, contour 99 s, releasing 19 s, paths 411 s and signoff 741 s, the two
-criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. At 74b3039, before
+them before the libraries are committed. CI took 46 min 18 s on 2 cores at commit 850b3d1 (taskset -c 0,1, a fresh clone, an empty HOME, the other
+cores idle, 2026-12-23 01:35 UTC): make sample 454 s, remodel 21 s, pytest 525 s, map 9 s, omitted 6 s,
+replay-sample 149 s, replay-one 401 s, contour 90 s, releasing 22 s, paths 421 s and signoff 680 s, the two
+criteria at once, each measuring hd dfrtp_1's removal table again for the planted netlist fault. The same
+machine took 41 min 52 s at d6f070d an hour earlier. At 74b3039, before
 the timed paths and the buffers, it took 32 min 16 s, and the same machine has taken 52 min 53 s at e4c0fb1, so
 its speed varies by more than the stages added since. `make publish` replays every
 table of the published libraries at four points, writes the figures beside each library and into reports/, and

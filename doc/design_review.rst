@@ -558,9 +558,15 @@ signoff/pending.
      - serious
      - The buffers (both kits, so that each hdll cell keeps its hd twin) are a combinational cell kind measured by
        the delay and capacitance jobs, and their transition axis takes two geometric points inside each interval of
-       the kit's (19 x 7).
+       the kit's, the grid that PA-3's refinement starts from.
      - signoff's arcs check on and between grid points, tests/test_buffer.py (the split axis, the buffer's
        schedule and rows)
+   * - PA-3
+     - hd buf_8's cell_rise read 82.6 against 91.5 ps simulated at 4.2 ns, 23.2 fF: the kit's loads are too coarse
+       at slow inputs.
+     - serious
+     - Intervals whose midpoints miss half the bound against direct runs are split.
+     - tests/test_between.py, tests/test_buffer_between.py
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

@@ -201,3 +201,30 @@ def test_a_text_field_that_would_break_its_csv_row_fails(tmp_path):
         measure.write_csv(tmp_path / "result.csv", ["state", "value"], [["CLK high, D=1", 1.0]])
     measure.write_csv(tmp_path / "result.csv", ["state", "value"], [["CLK high D=1", 1.0]])
     assert measure.read_result(tmp_path)[0]["state"] == "CLK high D=1"
+
+
+def test_model_reads_a_buffers_checks_between_grid_points_or_takes_the_committed_ones(monkeypatch, tmp_path):
+    from lirem.liberty import writer
+    name = plan.full_name("hd", "buf_2")
+    cell = plan.read_json(plan.kit_cell_path("hd", "tt", name))
+    monkeypatch.setattr(plan, "BUILD", tmp_path / "build")
+    plan.kit_cell_path("hd", "tt", name).parent.mkdir(parents=True)
+    plan.kit_cell_path("hd", "tt", name).write_text(json.dumps(cell))
+    chosen = plan.criterion("passfail")
+    summary = [{"figure": "rise_delay", "checks": "1"}]
+    committed = {"shared": {"delay": [{"index_1": "0.01"}], "capacitance": [{"pin": "A"}], "between": summary}}
+    assert writer.measured_runs("hd", "tt", name, chosen, fill=committed)["shared"]["between"] is summary
+    del committed["shared"]["between"]
+    with pytest.raises(plan.PlanError, match="hold no checks between its grid points"):
+        writer.measured_runs("hd", "tt", name, chosen, fill=committed)
+
+    # a fresh delay job's own checks win, and a fresh job without them fails
+    folder = plan.Job("hd", "tt", name, "delay").folder
+    folder.mkdir(parents=True)
+    (folder / "result.csv").write_text("index_1,index_2,rise_delay_delay\n0.01,0.0005,0.05\n")
+    with pytest.raises(plan.PlanError, match="between.csv is missing"):
+        writer.measured_runs("hd", "tt", name, chosen, fill=committed)
+    (folder / "between.csv").write_text("kind,i,j,index_1,index_2,figure,direct,read,error,bound\n"
+                                        "c,0,0,0.02,0.001,rise_delay,0.05,0.051,0.001,0.002\n")
+    found = writer.measured_runs("hd", "tt", name, chosen, fill=committed)["shared"]["between"]
+    assert found[0]["figure"] == "rise_delay" and float(found[0]["error"]) == pytest.approx(0.001)

@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .. import kit, measure, plan
-from ..measure import delay
+from ..measure import between, delay
 from ..measure import grid as grids
 from . import axis
 
@@ -80,6 +80,14 @@ def measured_runs(kit_name, corner, cell_name, chosen, fill=None):
             missing(arc)
             found["shared"][arc] = fill["shared"][arc]
     if role.storage == "combinational":
+        # the worst of the checks between the buffer's grid points, written beside its delay rows, for each figure
+        folder = plan.Job(kit_name, corner, cell_name, "delay").folder
+        if (folder / "result.csv").exists():
+            found["shared"]["between"] = between.summary(measure.read_result(folder, "between.csv"))
+        elif "between" in fill["shared"]:
+            found["shared"]["between"] = fill["shared"]["between"]
+        else:
+            raise plan.PlanError(f"the committed measurements of {cell_name} hold no checks between its grid points: run make measure")
         return {"shared": found["shared"]}
     kinds = plan.variants(role)
     for arc in plan.CONSTRAINT_ARCS:

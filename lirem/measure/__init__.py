@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import kit, plan, session
-from . import capacitance, condition, constraint, delay, pulse
+from . import between, capacitance, condition, constraint, delay, pulse
 
 KINDS = {"delay": delay, "capacitance": capacitance}
 
@@ -71,8 +71,8 @@ def write_csv(path, columns, rows):
     write_atomic(path, "\n".join(lines) + "\n")
 
 
-def read_result(folder):
-    path = Path(folder) / "result.csv"
+def read_result(folder, name="result.csv"):
+    path = Path(folder) / name
     if not path.exists():
         raise plan.PlanError(f"{path} is missing: the measurement has not run")
     with open(path) as stream:
@@ -82,7 +82,7 @@ def read_result(folder):
 def method_source(module):
     """The code that turns a job's sessions into its result, so that a changed method measures again."""
     from . import grid, search
-    parts = (module, grid, session) + ((search, condition) if module in (constraint, pulse) else ())
+    parts = (module, grid, session) + ((search, condition) if module in (constraint, pulse) else ()) + ((between,) if module is delay else ())
     return "".join(inspect.getsource(part) for part in parts)
 
 
@@ -151,14 +151,52 @@ def run(job, verbose=False, force=False):
         if kind in ("point", "fail") or verbose:
             say(f"{job.label()}: {kind} {' '.join(fields)}")
 
-    say(f"{job.label()}: {len(points)} points")
-    output = guarded(deck, folder, module.MEASURES, progress)
-    rows = module.rows(job, context.header, output, points)
     columns = module.columns_for(context.cell) if hasattr(module, "columns_for") else module.COLUMNS
+    if module is delay and plan.combinational(context.cell):
+        rows = refined_buffer(job, context, folder, progress)
+    else:
+        say(f"{job.label()}: {len(points)} points")
+        output = guarded(deck, folder, module.MEASURES, progress)
+        rows = module.rows(job, context.header, output, points)
     write_csv(folder / "result.csv", columns, rows)
     write_atomic(folder / "digest", key + "\n")
     (folder / "settings.json").write_text(json.dumps(settings, indent=1, sort_keys=True) + "\n")
     return folder
+
+
+# A refinement round's runs of a buffer go to ngspice in parts of at most this many points, the parts in parallel
+BUFFER_PART = 40
+
+
+def refined_buffer(job, context, folder, progress):
+    """A buffer's delay rows on the grid that between.refine settles, its checks written to between.csv."""
+    role = plan.role(context.cell)
+    figures = delay.columns(role)[2:]
+    rounds = []
+
+    def simulate(wanted):
+        rounds.append(len(wanted))
+        parts = [wanted[start:start + BUFFER_PART] for start in range(0, len(wanted), BUFFER_PART)]
+
+        def part(number, points):
+            numbered = [(index, 0, x, y) for index, (x, y) in enumerate(points)]
+            deck, numbered, _ = delay.render(job, context.header, context.cell, "../../cell.spice", context.ports, points=numbered)
+            output = guarded(deck, folder / f"round{len(rounds)}" / f"part{number}", delay.MEASURES, progress)
+            return delay.rows(job, context.header, output, numbered, context.cell)
+
+        found = {}
+        with ThreadPoolExecutor(max_workers=len(parts) or 1) as pool:
+            for rows in pool.map(lambda pair: part(*pair), enumerate(parts)):
+                for row in rows:
+                    found[row[0], row[1]] = dict(zip(figures, row[2:]))
+        return found
+
+    xs, ys = delay.grid(context.cell, role)
+    unit_ps = context.header.time_unit / 1e-12
+    xs, ys, known, checks = between.refine(xs, ys, simulate, figures, unit_ps, say=lambda text: say(f"{job.label()}: {text}"))
+    write_csv(folder / "between.csv", between.COLUMNS, between.rows(checks))
+    say(f"{job.label()}: {len(xs)} x {len(ys)} points after {len(rounds)} rounds, {sum(rounds)} runs")
+    return [[x, y] + [known[x, y][figure] for figure in figures] for x in xs for y in ys]
 
 
 def group_folder(job):

@@ -275,7 +275,8 @@ MEASURES = r"[smlh]\d+"
 
 
 def grid(cell, role):
-    """The kit's index of the output's delay tables against the clock; a buffer's four tables must share theirs."""
+    """The kit's index of the output's delay tables against the clock; a buffer's four tables must share theirs,
+    and its grid is the one that between.refine starts from."""
     first = arcs(role)[0]
     if role.storage == "combinational":
         found = kit.find_arc(cell, role.output, first.related, first.timing_type)
@@ -292,9 +293,9 @@ def grid(cell, role):
     return table["index_1"], table["index_2"]
 
 
-# A buffer's transition axis takes two geometric points inside each interval of the kit's, because its delay bends
-# hard at slow inputs: hd buf_8's cell_rise at 30 fF rises to 385 ps at 1.77 ns and falls to 289 ps at 5 ns, and on
-# the kit's grid alone it read 121.7 ps halfway between against 143.6 ps simulated (signoff, 2026-12-22)
+# A buffer's grid starts from the kit's load index and its transition index with two geometric points inside each
+# interval, because its delay bends hard at slow inputs (hd buf_8's cell_rise at 50 fF: 385 ps at 1.77 ns, 289 ps at
+# 5 ns); between.refine then splits the intervals whose midpoints read bilinearly miss
 SLEW_SPLITS = 3
 
 

@@ -71,9 +71,9 @@ models once and take each transient from lirem/measure/constraint.py. The deck, 
 session's log are kept in the run folder. A result is reused only when the digest of its netlist, deck, header
 values, settings and measurement code matches; for the constraint tables the settings include the tables measured
 together, because they share their runs. Note that `make model` reads whatever build/runs holds, so run
-`make measure` for every arc you merge. A buffer's delay deck raises A and then lowers it at every point of the
-kit's grid, X following each edge, and its capacitance deck takes the charge of the same two edges at the kit's
-smallest load.
+`make measure` for every arc you merge. A buffer's delay deck raises A and then lowers it at every point of its
+grid and of the grid's checks (below), X following each edge, in parts of at most 40 points run side by side, and its
+capacitance deck takes the charge of the same two edges at the kit's smallest load.
 
 ## Netlists
 
@@ -371,16 +371,34 @@ is the slower of storing through D and through SCD. The asynchronous arc's table
 the clock and the data inputs (for the latch, of GATE open and closed), and its transition the longest. The latch's output follows the release while GATE is open and has no
 edge at its closing, so its pushout delay runs from the release to Q, and its reference is that delay with the
 release 5 ns before GATE closes, taken with the point's own release ramp, because a slow release lengthens it.
-| buf_2, buf_8 | hd, hdll | A to X (combinational, positive_unate) delay and transition on the kit's load index and a refined transition index (19 x 7); capacitance of A; function A |
+| buf_2, buf_8 | hd, hdll | A to X (combinational, positive_unate) delay and transition on a grid refined from the kit's until bilinear reading holds between its points (19 x 7, hd buf_8 21 x 15); capacitance of A; function A |
 
-The buffers' tables take the kit's load index and the kit's transition index with two geometric points added inside
-each of its intervals (19 transitions by 7 loads), with the kit's thresholds and slew derate. On the kit's grid
-alone, hd buf_8's cell_rise missed signoff's check between grid points: at 3.387 ns and 30.39 fF the table read
-121.7 ps against 143.6 ps in ngspice (-15.3%, 7.18 ps allowed), because its delay bends hard at slow inputs (385 ps
-at 1.77 ns and 289 ps at 5 ns, at 50 fF). The buffers were measured by `make lib CELLS="buf_2 buf_8" FILL=committed
-DEPENDENT=no JOBS=4` on 2026-12-22 (development run at d5d9760 with the buffer code in the working tree, 532
-transients, 3 min 51 s on 4 cores with the model and merge stages), the flops taken from their committed
-measurements, and copied to lib/ by `make copy`, which left every flop's table unchanged. At the kit's first grid
+The buffers' grid starts from the kit's load index and the kit's transition index with two geometric points added
+inside each of its intervals (19 transitions by 7 loads), with the kit's thresholds and slew derate, because the
+delay bends hard at slow inputs (hd buf_8's cell_rise at 50 fF: 385 ps at 1.77 ns, 289 ps at 5 ns). The delay job
+then checks the grid between its points against direct runs (lirem/measure/between.py): every interval of each axis
+at its geometric midpoint at every point of the other axis, and every cell at its centre, for all four tables. A
+table read there bilinearly, as OpenSTA reads it, must lie within half the specification's bound of the run (the
+bound is 5% or 2 ps, whichever is larger), because it may err more between the checked points than at them. Each
+interval whose midpoint misses is split there through the whole table and the new grid is checked again, for at most
+4 rounds, and a check past the whole bound after the last round fails the job. The worst check of each table is kept
+in the measurements beside each library (`between` of the buffer). The buffers were measured by
+`make lib CELLS="buf_2 buf_8" FILL=committed DEPENDENT=no JOBS=6` on 2026-12-23 (development run at 7580390 with the
+refinement in the working tree, 2,632 delay transients, 4 min 7 s on 6 cores with the model and merge stages), the
+flops taken from their committed measurements, and copied to lib/ by `make copy`, which left every flop's table
+unchanged. hd buf_8 took three rounds (1,189 runs) and ends on 21 transitions by 15 loads, with the load axis split
+in eight of its intervals and the last transition interval (3.54 to 5 ns) in three; hd buf_2 and both hdll buffers
+held on 19 x 7 in the first round (481 runs each). The worst check of each buffer over its four tables, as a share of
+its bound, in that run:
+
+| kit | cell | grid | checks a table | worst check | at (ns, fF) | read, direct (ps) | error, bound (ps) |
+|---|---|---|---|---|---|---|---|
+| hd | buf_2 | 19 x 7 | 348 | rise_transition, 0.44 of the bound | (1.5, 21.51) | 135.18, 132.30 | +2.88, 6.62 |
+| hd | buf_8 | 21 x 15 | 874 | cell_rise, 0.38 of the bound | (2.979, 1.077) | 84.82, 86.48 | -1.66, 4.32 |
+| hdll | buf_2 | 19 x 7 | 348 | rise_transition, 0.33 of the bound | (1.5, 16.89) | 152.10, 149.65 | +2.45, 7.48 |
+| hdll | buf_8 | 19 x 7 | 348 | fall_transition, 0.49 of the bound | (0.3729, 33.24) | 46.97, 48.16 | -1.19, 2.41 |
+
+At the kit's first grid
 point (0.01 ns, 0.5 fF), in ps, and for A in fF:
 
 | kit | cell | cell_rise (Lirem, kit) | cell_fall | rise_transition | fall_transition | A capacitance |
@@ -392,11 +410,12 @@ point (0.01 ns, 0.5 fF), in ps, and for A in fF:
 
 Over the 196 entries of its four tables at the kit's grid points, the median error against the kit is 8.6% for hd
 buf_2, 16.5% for hd buf_8, 6.0% for hdll buf_2 and 19.0% for hdll buf_8, the plain netlists being faster, as for the
-flops. With the added points, signoff (`--only liberty,arcs,reference` under pass-fail) passed all 282 arcs items,
-the buffers' capacitances and their delays and slews on and between grid points among them.
-Lirem writes no own check of the buffers' delays and slews against ngspice, because signoff's arcs check
-simulates them; with cell_rise and cell_fall exchanged, hdll buf_8 would miss it by about 17 ps at 0.122 ns and
-60.5 fF, where the two differ.
+flops. On the refined grid, `signoff run signoff/lirem.toml --only liberty,arcs` (2026-12-23, pass-fail) passed 49
+of 49 liberty items and 282 of 282 arcs items, the buffers' capacitances and their delays and slews on and between
+grid points among them. tests/test_buffer_between.py runs a separately written deck at seven points of hd buf_8's
+cell_rise that no grid holds, inside the kit's last transition interval, and holds the committed library read
+bilinearly to the bound there (at 4.2 ns and 23.2 fF: 91.42 ps read, 91.46 ps simulated); tests/test_between.py
+tests the refinement on figures with a known bend.
 
 The libraries carry no setup or hold of D, SCD or SCE yet: `make omitted` compares each written cell's arcs with the
 kit's cell by pin, related pin, timing type, sense and table, and every kit arc not written stands in
@@ -592,7 +611,7 @@ keeps the case.
 
 | check | what it does |
 |---|---|
-| `make test` | pytest, the test files spread over every core: kit reading (a buffer read, and cells of two outputs, another function or a garbled pin refused), the buffer's delay schedule and the reading of its rows, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout), hd dlrtp_1 and hdll dfrtp_1 from the conditioned start at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, the separately written sweep of hd dfrtp_1's releasing-level width, the synchroniser's slack search on a behavioural flop, the strict reading of OpenSTA's reports of the synchroniser and the tree, and a separately written testbench of hd's simulated recovery (conditioned start) and removal (DC start) 1 ps either side of the recorded capture edge |
+| `make test` | pytest, the test files spread over every core: kit reading (a buffer read, and cells of two outputs, another function or a garbled pin refused), the buffer's delay schedule and the reading of its rows, the refinement of its grid between points on figures with a known bend, a separately written deck of hd buf_8 between grid points against the library read bilinearly, the converter against the hd SPICE, strict session parsing, the verdicts either side of each limit, the shared search, the search and the refinement on behavioural flops and on the transistor netlists, the `.ic` start of one cell of each kind against its conditioning cycle simulated in every transient, separately written testbenches at the library's constraint values and pulse widths +-2 ps for one cell of each kind and kit, from both starts with the cycle simulated in their own plain decks, the pulse's shape and states, table lookup, the replay's arithmetic, the arc records, Yosys mapping, the dependent verdict, the corner case's classifier and files, the contour's search on a behavioural flop with a known contour, separately written testbenches of one corner-case verdict and of contour points of hd dfrtp_1 (pass-fail and 10% pushout), hd dlrtp_1 and hdll dfrtp_1 from the conditioned start at the contour's lead +-2 ps, the releasing-level width's knee and golden-section search on behavioural cells with a known least sum, its model and its check point, the separately written sweep of hd dfrtp_1's releasing-level width, the synchroniser's slack search on a behavioural flop, the strict reading of OpenSTA's reports of the synchroniser and the tree, and a separately written testbench of hd's simulated recovery (conditioned start) and removal (DC start) 1 ps either side of the recorded capture edge |
 | `make map` | Yosys maps a reset synchroniser and a 4-bit counter with asynchronous reset: flops by `dfflibmap` on each committed library, gates by `abc` on the kit's Liberty |
 | `make omitted` | every constraint arc and pulse-width table that the plan names is in each committed library, or left out with its reason in the library's record and a row with its figure in signoff/pending; and every timing arc of each written cell equals the kit's by pin, related pin, timing type, sense (a kit's arcs split by `when` taken together) and table, or the difference has its row there, and no such row stands where nothing differs |
 | `make replay-sample`, `make replay-one` | the sample's constraint tables at four slew pairs each and its pulse-width tables at three transitions each, searched, and every other committed table at one point in the last interval of both axes, checked: 3% in slew clear of every written and measured grid line and every midpoint that the refinement checked (a third of the interval where the written axis holds a narrower one), run directly from the kit's own netlist (hd: the cell's lines of the kit's SPICE file, copied by the replay and not by the extraction that the measurement uses; hdll: its CDL through the converter) in every state, and read from the committed library by bilinear (pulse widths: linear) interpolation; each must agree within 2 ps. Each point is run from the start whose committed fit binds there (`--binding`); `make publish` searches both starts at every point. The one-point check is the search's verdict without its figure: a constraint must pass 2 ps more relaxed than the library and fail 2 ps tighter (two runs where the boundary lies within 1 ps, at most four), and a pulse width must pass 2 ps wider in every state and fail 2 ps narrower in some state, the narrower pulse run in the states of widest fit first until one fails it. `make check` passes over the sample's cell in the one-point replay, because replay-sample searches it |

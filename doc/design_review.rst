@@ -147,8 +147,8 @@ signoff/pending.
        0.01 and 1.5 ns (hd dfrtp_1, clock 1.5 ns). There clock-to-Q grows only 0.12 ps per ps of skew, so the
        recovery moved by 3.5 ps.
      - serious
-     - The reference is always taken with the kit's shortest release transition, so it depends on the clock ramp
-       alone and is the same in every session and in the replay.
+     - The reference is always taken with the kit's slowest release transition, after which the flop has settled
+       (PA-4), so it depends on the clock ramp alone and is the same in every session and in the replay.
      - tests/test_method.py (window and reference), ``make replay``
    * - DR-13
      - Checking each midpoint by a full search costs about 8 transients, and a 9 x 9 grid has 208 midpoints and cell
@@ -230,8 +230,8 @@ signoff/pending.
        job.
      - ``make lib`` (every cell's delay tables), tests/test_delay.py
    * - DR-21
-     - The pushout reference of the flops is taken with the kit's shortest release ramp, because their delay runs
-       from the clock. The latch's delay runs from the release, and a slow release ramp lengthens it (hd dlrtp_1 at a
+     - The pushout reference of the flops is taken with one release ramp whatever the point's, because their delay
+       runs from the clock. The latch's delay runs from the release, and a slow release ramp lengthens it (hd dlrtp_1 at a
        GATE transition of 0.01 ns: 63.9 ps at a release transition of 0.01 ns, 130.8 ps at 0.5 ns), so with the
        shortest ramp as its reference every point of a slow release would fail.
      - serious
@@ -567,6 +567,12 @@ signoff/pending.
      - serious
      - Intervals whose midpoints miss half the bound against direct runs are split.
      - tests/test_between.py, tests/test_buffer_between.py
+   * - PA-4
+     - 5 ns after the kit's fastest release a flop is unsettled: hd dfrtp_1's reference was 0.27 ps short, and its
+       pushout recovery 2.4 ps high.
+     - serious
+     - The reference follows the kit's slowest release.
+     - tests/test_reference.py
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

@@ -183,6 +183,15 @@ class KitCell:
         """Lowest load index of Q's delay tables, in farads."""
         return min(min(table["index_2"]) for table in self.delay_tables()) * self.header["capacitive_load_unit_si"]
 
+    def slowest_release(self):
+        """The largest transition (ns) of the asynchronous pin in the kit's recovery tables, which a flop's pushout
+        reference takes, because after it the flop has settled when the clock comes."""
+        found = [value for arc in self.cell["arcs"] if arc["pin"] == self.role.pin and arc["related_pin"] == self.role.clock
+                 and arc["timing_type"].startswith("recovery") for value in arc["tables"]["rise_constraint"]["index_2"]]
+        if not found:
+            raise BenchError(f"{self.cell['name']}: the kit has no recovery table of {self.role.pin}")
+        return max(found) * self.header["time_unit_si"] / 1e-9
+
 
 @lru_cache(maxsize=None)
 def kit_text(kit_name):

@@ -146,6 +146,10 @@ class KitCell(common.KitCell):
         """Smallest kit transition of the clock (0) or the release (1), in ns."""
         return self.seconds(min(self.grid()[axis])) / 1e-9
 
+    def longest(self, axis):
+        """Largest kit transition of the clock (0) or the release (1), in ns."""
+        return self.seconds(max(self.grid()[axis])) / 1e-9
+
 
 load_kit = partial(common.load_kit, kind=KitCell, role=Role)
 
@@ -320,8 +324,9 @@ def plan_runs(kit_cell, stated, release_ns):
                     for side, skew in sides.items():
                         runs.append(Run(criterion, arc, side, Stimulus(level, start, round(skew, 6), release_ns)))
     if any(FRACTIONS[criterion] is not None and values.get("recovery") is not None for criterion, values in stated.items()):
-        # a latch's delay runs from its release, so its reference keeps the point's release ramp
-        reference_ns = release_ns if role.latch else kit_cell.shortest(1)
+        # a latch's delay runs from its release, so its reference keeps the point's release ramp; a flop's is the
+        # settled clock-to-Q, which the kit's slowest release ramp leaves 5 ns ahead of the clock
+        reference_ns = release_ns if role.latch else kit_cell.longest(1)
         runs += [Run("reference", "recovery", "ahead", Stimulus(level, "dc", REFERENCE_SKEW_NS * 1000, reference_ns))
                  for level in role.levels]
     return runs

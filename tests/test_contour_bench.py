@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases"
 BENCH = CASES / "contour_bench.sp"
 FRACTION = 0.10
 FAR = 5000e-12              # the pushout reference's release ahead of the clock
-T50 = 5300e-12              # the DC start's clock edge crosses half here
+T50 = 6500e-12              # the DC start's clock edge crosses half here, after the reference's slowest release ramp
 TAIL = 1500e-12
 STEP_PS = 2.0
 FORCED_BAND = 0.1
@@ -125,8 +125,10 @@ def test_a_contour_point_gives_opposite_verdicts_2_ps_either_side_in_a_separatel
 
     # draw the pin and the reference's release
     pins = [release_pulse(kit_cell, lead, lag, release, reassert, t50) for lead in leads]
-    ahead = t50 - FAR - kit_cell.crossing("rise") * release
-    reference = [(0.0, 0.0), (ahead, 0.0), (ahead + release, vdd)]
+    # a flop's reference release takes the kit's slowest ramp, after which it has settled; a latch's its own
+    settled = release if role.latch else kit_cell.ramp(kit_cell.slowest_release(), "rise")
+    ahead = t50 - FAR - kit_cell.crossing("rise") * settled
+    reference = [(0.0, 0.0), (ahead, 0.0), (ahead + settled, vdd)]
     first = min(edge, *(pin[1][0] for pin in pins))
 
     # write the deck

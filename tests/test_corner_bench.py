@@ -18,7 +18,7 @@ CASES = Path(__file__).parent / "cases"
 BENCH = CASES / "corner_bench.sp"
 FRACTION = 0.10
 FAR = 5000e-12              # the reference's release ahead of the clock
-T50 = 5300e-12              # both clocks cross half here
+T50 = 6500e-12              # both clocks cross half here, after the reference's slowest release ramp
 TAIL = 1500e-12
 # measures that a run may lack: no rail where Q stays short of it, no fall back where Q is never pulled back
 OPTIONAL = ("tr_1", "tf_1")
@@ -51,8 +51,10 @@ def test_the_corner_case_verdict_of_hd_dfrtp_1_holds_in_a_separately_written_tes
     begin = T50 - lead - up * release
     joint = [(0.0, 0.0), (begin, 0.0), (begin + release, vdd), (T50 + lag - down * reassert, vdd),
              (T50 + lag - down * reassert + reassert, 0.0)]
-    ahead = T50 - FAR - up * release
-    reference = [(0.0, 0.0), (ahead, 0.0), (ahead + release, vdd)]
+    # the reference release takes the kit's slowest ramp, after which the flop has settled
+    settled = kit_cell.ramp(kit_cell.slowest_release(), "rise")
+    ahead = T50 - FAR - up * settled
+    reference = [(0.0, 0.0), (ahead, 0.0), (ahead + settled, vdd)]
     edge = T50 - up * clock
     instances = [f"x{n} {port_nodes(kit_cell, {'CLK': f'clk{n}', 'D': 'd', 'RESET_B': f'rst{n}', 'Q': f'q{n}'})} "
                  f"{kit_cell.cell['name']}\nc{n} q{n} 0 {kit_cell.load():.9g}" for n in (1, 2)]

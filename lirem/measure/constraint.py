@@ -84,7 +84,11 @@ class Bench:
             clock_from, clock_to, self.clock_threshold = "{vdd}", "0", 1 - header.threshold("input", "fall")
         self.release_threshold = header.threshold("input", "rise")
         self.stored = f"v({role.output.lower()})/{vdd:g}" if role.forced == 0 else f"1 - v({role.output.lower()})/{vdd:g}"
-        self.reference_ramp = self.ramp(min(table["index_2"]), "rise")
+        self.shortest_ramp = self.ramp(min(table["index_2"]), "rise")
+        # A fast release edge leaves a flop unsettled for over 100 ns, and the kit's slowest release does not: hd
+        # dfrtp_1 at a 1.5 ns clock, Q at 0.5 fF, took 280.50, 280.67 and 280.77 ps from clock to Q 5, 20 and 100 ns
+        # after a 0.01 ns release, and 280.91, 280.91 and 280.90 ps after a 1.5 ns one (probe of 2026-12-23)
+        self.settled_ramp = self.ramp(max(table["index_2"]), "rise")
         static = "\n".join(f"v{pin.lower()} {decks.node(pin)} 0 {{vdd}}" if level else f"v{pin.lower()} {decks.node(pin)} 0 0"
                            for pin, level in sorted(self.data.items()))
         load = lowest_load(cell, role) * header.load_unit
@@ -98,7 +102,7 @@ class Bench:
         self.deck = decks.render(
             "constraint", title=title or (f"{cell['name']} recovery and removal of {role.async_pin} against {role.clock}"
                                           + (f", {variant}" if variant else "")),
-            rclk0=decks.number(self.reference_ramp), rrel0=decks.number(self.reference_ramp),
+            rclk0=decks.number(self.shortest_ramp), rrel0=decks.number(self.shortest_ramp),
             clock_threshold=decks.number(self.clock_threshold), release_threshold=decks.number(self.release_threshold),
             lead=decks.number(self.limits["lead_ps"]), **self.fields)
 
@@ -161,10 +165,11 @@ class Bench:
         return search.Run(skew, final, peak, delay)
 
     def reference_ramps(self, clock_ramp, release_ramp):
-        """The ramps of a point's pushout reference, which also key it. A flop's delay runs from the clock, so its
-        reference takes the shortest release ramp whatever the point's. A latch's runs from the release, whose ramp
-        lengthens it, so the latch takes the point's own."""
-        return clock_ramp, release_ramp if self.role.storage == "latch" else self.reference_ramp
+        """The ramps of a point's pushout reference, which also key it. A flop's delay runs from the clock, and its
+        reference is the settled clock-to-Q with the release far ahead, so it takes the kit's slowest release ramp
+        whatever the point's, after which the flop has settled when the clock comes. A latch's runs from the
+        release, whose ramp lengthens it, so the latch takes the point's own."""
+        return clock_ramp, release_ramp if self.role.storage == "latch" else self.settled_ramp
 
     def reference_bench(self):
         """The bench that the pushout reference is taken on: this one from the DC start, else its DC twin, because a

@@ -95,7 +95,7 @@ class Bench(constraint.Bench):
         self.limits = limits
         self.latch = self.role.storage == "latch"
         self.reassert_threshold = header.threshold("input", "fall")
-        ramp = self.reference_ramp
+        ramp = self.shortest_ramp
         shape = self.layout((ramp, ramp, ramp), 100.0, 100.0)
         self.deck = decks.render(
             "dependent", title=title or (f"{cell['name']} dependent recovery and removal of {self.role.async_pin} "
@@ -181,11 +181,11 @@ class Bench(constraint.Bench):
 
     def dependent_reference(self, simulator, ramps, gate=None):
         """The independent pushout recovery's reference delay at the point's ramps: the release far ahead of the
-        clock and never asserted again, with the shortest release ramp for a flop and the point's own for a latch.
-        The simulator must run a DC start's bench."""
+        clock and never asserted again, with the kit's slowest release ramp for a flop, as the constraint deck takes
+        it, and the point's own for a latch. The simulator must run a DC start's bench."""
         if self.initial:
             raise SearchError("the pushout reference is taken on the DC start")
-        chosen = (ramps[0], ramps[1] if self.latch else self.reference_ramp, ramps[2])
+        chosen = (ramps[0], ramps[1] if self.latch else self.settled_ramp, ramps[2])
         run = self.run(simulator, chosen, -constraint.REFERENCE_SKEW_PS, None, gate)
         if not run.stored:
             raise SearchError(f"the reference run at ramps {chosen[0]:g} and {chosen[1]:g} ps did not store the data")

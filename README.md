@@ -90,7 +90,7 @@ lirem/netlist.py converts it for ngspice, by the rule that turns the hd CDL into
 
 Every device of both kits' CDL carries the same stress values (sa=0.265 sb=0.265 sd=0.28), and the kit's hd SPICE,
 its own simulation netlist, carries none. The hd CDL of dfrtp_1 converted without them reproduces the hd SPICE
-exactly (pass-fail recovery -171.204 ps and 10% pushout recovery -94.718 ps at 0.01 ns), while keeping them moves
+exactly (pass-fail recovery -171.204 ps and 10% pushout recovery -94.418 ps at 0.01 ns), while keeping them moves
 the pass-fail boundary to -161.498 ps, so they are dropped. tests/test_netlist.py holds the converted hd CDL to the
 hd SPICE within 0.2 ps on both recoveries of dfrtp_1 and within 0.5% on clock-to-Q at the largest load of dfrtp_1,
 dfrtp_4 (m=4 on its output devices in the CDL) and dfstp_2. signoff simulates the hdll cells from the converted
@@ -116,7 +116,8 @@ edge still stores the data, and removal the smallest lag at which it does not.
 | passfail | Q ends within 10% of the stored level, with no fall back past half | Q stays within 10% of the forced level, with no glitch past half |
 | pushout | as pass-fail, and clock-to-Q is at most (1 + f) times its reference | as pass-fail, and no glitch passes f of the swing |
 
-The reference clock-to-Q is measured in the same session with the release 5 ns ahead of the clock. The fraction f
+The reference clock-to-Q is measured in the same session with the release 5 ns ahead of the clock, on the kit's
+slowest release ramp (see below). The fraction f
 is a setting (0.10 by default). It is part of every path (pushout10), is printed at the top of every library and
 report, and is written as `violation_delay_degrade_pct` on each constraint arc. tests/test_verdicts.py runs
 behavioural stand-ins just short of and just past each of these limits through the deck.
@@ -181,7 +182,12 @@ widened on the side that lacks the other, to 3, 7, 15 and so on times the half w
 narrowed to 0.1 ps in at most 24 steps. Pass-fail bisects; pushout uses an Illinois secant on the delay margin and
 bisects where a step does not store. The reported value is the passing end. Each transient starts 200 ps before
 the first edge and ends 1.5 ns after the later one, with a maximum step of 1 ps, and ngspice solves it with KLU.
-The pushout reference is taken with the kit's shortest release ramp whatever the point's, once for each clock ramp.
+A flop's pushout reference is taken with the kit's slowest release ramp whatever the point's, once for each clock
+ramp, because a fast release edge leaves the flop unsettled for over 100 ns: hd dfrtp_1 at a 1.5 ns clock took
+280.50, 280.67 and 280.77 ps from clock to Q 5, 20 and 100 ns after a 0.01 ns release, and 280.91, 280.91 and
+280.90 ps after a 1.5 ns one (probe of 2026-12-23). tests/test_reference.py holds the reference that the search
+takes at a 1.14 ns clock within 0.05 ps of clock-to-Q with the point's own release 200 ns ahead (276.876 against
+276.867 ps), where the fast release 5 ns ahead gives 276.598 ps.
 Where ngspice stops a transient with "timestep too small" at a ramp corner, it is run once more at 0.9 of the step.
 A second stop, an unexpected output line or any ngspice error fails the job.
 
@@ -190,6 +196,18 @@ refining, and the points of the running stage with the transients so far. Measur
 tables of all eleven cells of both kits, 104 tables in 26 groups, took 40,232 transients together, 2 h 27 min on 6
 cores that the pulse-width measurement shared (`make lib ONLY="recovery removal" FILL=committed`, development run of
 2026-12-21). hdll dfrtp_1, CI's sample, took 1,607 transients from the DC start and 1,539 from the conditioned one.
+After the pushout reference moved to the slowest release ramp, the 10% pushout recovery tables alone were measured
+again from their committed grids (`lirem measure --criteria pushout --only recovery --start committed -j 6`,
+2026-12-23): 24 of the 26 groups took 19,901 transients in 24 min 34 s on 6 cores. hd dfrtn_1 failed there from both
+starts, with no bracket after 6 doublings at (0.866, 1.5) and (1.5, 1.14) ns: the seed from the first row and
+column lay 154 and 139 ps from the boundary there, past the 127 ps that the doublings reach, and no pass-fail run at
+the same point gave the failing end, as it does when the tables are measured together. It was measured with its
+other three tables (2,397 transients from the conditioned start on its committed grid; 1,530 from the DC start on
+the kit's grid, because on the committed grids the DC pass-fail tables lack (1.5, 1.14)), and those three came out
+within 0.08 ps of the committed ones, which the library keeps. The pass-fail tables and pushout removal of the other
+cells were not measured again, because they do not use the reference. The full replay of the new tables (`lirem
+replay --criteria pushout --only recovery --scope full --record`, 44 points from both starts, 2026-12-23) lies within
+0.59 ps of the libraries.
 Before the second start, `make lib CELLS=dfrtp_1` took 8 min 46 s on 4 cores in a fresh clone of commit 0e4ecae, and
 the eight constraint tables of dfrtp_1 3,399 transients, against 8,569 with each table searched alone
 (reports/search_cost_before.json). The delay and capacitance tables of the scan flop, with their sixteen states of
@@ -321,25 +339,28 @@ the width (one instance a lag, no search loop) and requires that none stores, an
 lists as a tool row.
 
 hd and hdll dfrtp_1 are measured (`lirem measure --only releasing` on 2026-12-22 at the working tree that
-commits the method, 36,157 and 32,489 transients, 2,689 to 7,732 a state, about two hours on 7 cores). Every
+commits the method, 36,157 and 32,489 transients, 2,689 to 7,732 a state, about two hours on 7 cores), and their 10%
+pushout widths again after the pushout reference moved to the slowest release ramp (`--criteria pushout`,
+2026-12-23, 16,988 and 15,083 transients, 74.1 and 71.0 min on 6 cores that other measurements shared). Every
 state's axis agreed within 0.6 ps after 5 to 14 points. At 0.01 ns (width = lead + lag in ps, the lead negative
 where the release follows the clock edge):
 
 | kit | criterion | written width | binding state | placement (L + R) | found by | asserting width (Lirem) | asserting width (kit) |
 |---|---|---|---|---|---|---|---|
 | hd | pass-fail | 98.3 | clock 1.5 ns, conditioned | -206.1 + 304.4 | search | 188.6 | 180.8 |
-| hd | 10% pushout | 98.9 | clock 1.5 ns, conditioned | -200.5 + 299.4 | knee | 188.6 | 180.8 |
+| hd | 10% pushout | 98.8 | clock 1.5 ns, conditioned | -201.0 + 299.8 | knee | 188.6 | 180.8 |
 | hdll | pass-fail | 102.9 | clock 1.5 ns, conditioned | -214.3 + 317.2 | search | 210.9 | 329.9 |
-| hdll | 10% pushout | 103.8 | clock 0.01 ns, conditioned | -84.0 + 187.8 | search | 210.9 | 329.9 |
+| hdll | 10% pushout | 104.0 | clock 0.01 ns, conditioned | -83.7 + 187.6 | search | 210.9 | 329.9 |
 
-The conditioned start binds at 0.01 ns, 23 to 26 ps above the DC start (at 1.5 ns the pushout widths of the two
-starts lie within 0.1 ps of each other), and at slow pin transitions the pushout
-width grows far past the pass-fail one (hd 1133 against 154 ps at 1.5 ns): a slow re-assertion ramp starts to pull
+The conditioned start binds at 0.01 ns, 22 to 27 ps above the DC start (at 1.5 ns the pushout widths of the two
+starts lie within 0.2 ps of each other), and at slow pin transitions the pushout
+width grows far past the pass-fail one (hd 1138 against 154 ps at 1.5 ns): a slow re-assertion ramp starts to pull
 Q back well before it crosses its threshold, so the lag must outlast clock-to-Q by most of the ramp, and the pushout
 limit leaves the release little room after the clock edge. reports/releasing_tt.md gives every state's width and
-placement at the kit's index. The full replay (`lirem releasing-replay --scope full` at 4cf794c, 8 unseen
-transitions over the four tables, 36.9 min on 8 cores) lies within 0.51 ps; its pass-fail points all read the
-library 0.37 to 0.51 ps narrower than the direct search. `make releasing` took 9 s for the four tables on 2 cores
+placement at the kit's index. The full replay (`lirem releasing-replay --scope full`, two unseen transitions a
+table) lies within 0.51 ps: the pass-fail tables at 4cf794c (36.9 min on 8 cores for all four tables then), whose
+points all read the library 0.37 to 0.51 ps narrower than the direct search, and the pushout tables again on
+2026-12-23 (8.6 min on 4 cores), within 0.16 ps. `make releasing` took 9 s for the four tables on 2 cores
 (development run of 2026-12-22), and tests/test_releasing_bench.py found hd dfrtp_1's pass-fail width of 98.3 ps
 (clock 1.5 ns, conditioned) stored at its placement 2 ps wider and at none of 109 lags from 153.5 to 369.5 ps 2 ps
 narrower. The other nine cells are not measured yet: each stands in signoff/pending by name, a
@@ -440,11 +461,13 @@ re-assertion never comes before that edge, so a point whose removal lies before 
 Each failing own point gets its shortfall from a direct search at its slew pair, to 0.1 ps: the lead still missing
 with the re-assertion at the removal, or, where a lead 1 ns longer stores nothing there, the extra lag.
 
-In the run that reports/corner_case.md holds (make dependent at 428e533, 21.1 min on 8 cores, 2026-12-22), every
+In the run that reports/corner_case.md holds (`lirem dependent --only corner` on 2026-12-23 with the pushout
+reference on the slowest release ramp, 20.0 min on 6 cores that other measurements shared, then 4.7 min for hd
+dfrtn_1 again after its tables were measured, every other level reused by its key), every
 cell fails its own pass-fail corner case at all or nearly all points in both kits (hd 124 of 126, hdll 106 of 108):
 releasing at the pass-fail boundary leaves clock-to-Q so long that the re-assertion at the removal pulls Q back
 before it reaches the rail (Q peaks at 0.57 of its swing at most). Under the 10% pushout the cells store at 27 of
-126 hd points and 18 of 108 hdll points; dfrtp_4 stores at none in hd, because its clock-to-Q (222.7 ps at the
+126 hd points and 18 of 108 hdll points; dfrtp_4 stores at none in hd, because its clock-to-Q (222.5 ps at the
 smallest transitions) is longer than its removal (171.4 ps), so a re-assertion there comes before Q rises and only
 an extra lag stores. At slow release transitions the window leaves the pin a runt (0.50 to 0.76 of the supply) and
 the pushout grows past the criterion. The kit set is undecided at about half the points, all but one because the
@@ -487,45 +510,46 @@ plus 100 ps, 2 ps short of the contour's lead and 2 ps beyond it, and needs a fa
 It runs hdll dfrtp_1's conditioned pass-fail contour the same way, with the 1 us conditioning cycle simulated in its
 own deck at reltol 1e-7 (lag 290.0 ps, lead -128.7 ps: -130.7 ps fails with Q at 11% of the supply, -126.7 ps stores).
 
-In the run that measured the rows of reports/dependent/ (make dependent PARTS=contour on 2026-12-22, on c8acbe6 with
-the contour code that 4094818 commits, 21,142 transients in 45.9 min on 6 cores; 4094818 wrote the committed files
-from those rows, reused by their digest), every contour met both checks. The pass-fail gap at the largest lag is 0.19
+In the run that measured the rows of reports/dependent/ (`lirem dependent --only contour -j 6` on 2026-12-23 with the
+pushout reference on the slowest release ramp, 21,269 transients in 73.1 min at a low priority on 6 cores that the
+other measurements shared), every contour met both checks. The pass-fail gap at the largest lag is 0.19
 to 0.69 ps for all cells but dfrtp_4 (hd 2.94 and 1.38 ps, hdll 4.69 and 2.19 ps from the DC and conditioned start)
 and hdll dfstp_2 (1.12 and 1.25 ps). Each 10% pushout recovery searched here on the dependent deck, the larger of the
-two starts, lies within 0.11 ps of the library's at the smallest transitions. hd and hdll dfrtp_4 and dfstp_2 store
+two starts, lies within 0.04 ps of the library's at the smallest transitions. hd and hdll dfrtp_4 and dfstp_2 store
 nothing at all with the re-assertion at their library removal: their least lag lies above it (hd dfrtp_4 218.9 ps
 against 171.4 ps), as the corner case's shortfalls say. The pushout contours need not fall as the lag grows: hd
-dfrtp_1's 5% contour from the conditioned start needs -42.8 ps at a lag of 164.0 ps and -37.1 ps at 170.9 ps, because
-the re-assertion's edge moves Q's half crossing earlier (170.97 ps after the clock at a lead of -42.8 ps and a lag of
-164 ps, 171.66 ps with no re-assertion, against a limit of 170.97 ps), and near the 5% limit the delay moves only
-about 0.1 ps per ps of lead (a direct probe of six leads at each of the two lags and with no re-assertion,
-2026-12-22, each verdict monotone in the lead). The full replay that `make publish` runs (lirem contour-replay --scope
-full at 4094818, 171 leads at 44 lags) lies within 0.58 ps of every contour; `make contour` took 108 s in CI at afb2861. hd and hdll dfrtp_1 at 0.01 ns
+dfrtp_1's 5% contour from the conditioned start needs -41.2 ps at a lag of 164.0 ps and -34.6 ps at 170.9 ps, because
+the re-assertion's edge moves Q's half crossing earlier, and near the 5% limit the delay moves only about 0.1 ps per
+ps of lead (a direct probe of six leads at each of the two lags and with no re-assertion, 2026-12-22, with the
+earlier reference of 162.83 ps: each verdict monotone in the lead, Q's half crossing 170.97 ps after the clock at a
+lead of -42.8 ps and a lag of 164 ps and 171.66 ps with no re-assertion). The full replay that `make publish` runs
+(`lirem contour-replay --scope full`, 2026-12-23, 171 leads at 44 lags, 1.9 min on 4 cores) lies within 0.81 ps of
+every contour; `make contour` took 108 s in CI at afb2861. hd and hdll dfrtp_1 at 0.01 ns
 (lead in ps, a negative lead releasing after the clock edge; the largest lag's row equals the independent recovery
 within the gap):
 
 | kit | start | lag (ps) | pass-fail | 20% | 10% | 5% |
 |---|---|---|---|---|---|---|
 | hd | DC | 153.5 (least) | 784.8 | 784.8 | 784.8 | 784.8 |
-| hd | DC | 164.0 | -85.1 | -85.1 | -85.1 | -81.7 |
-| hd | DC | 170.9 (removal 171.3) | -96.4 | -96.4 | -95.8 | -80.4 |
-| hd | DC | 272.4 | -165.7 | -115.3 | -94.7 | -80.2 |
-| hd | DC | 371.3 (largest) | -170.8 | -115.3 | -94.7 | -80.2 |
-| hd | DC | independent | -171.2 | -115.3 | -94.7 | -80.2 |
-| hd | conditioned | 164.0 | -53.3 | -53.3 | -53.3 | -42.8 |
-| hd | conditioned | 170.9 | -74.2 | -74.2 | -73.7 | -37.1 |
-| hd | conditioned | 371.3 | -116.8 | -91.8 | -72.3 | -36.3 |
-| hd | conditioned | independent | -117.1 | -91.8 | -72.3 | -36.3 |
+| hd | DC | 165.0 | -87.0 | -87.0 | -87.0 | -81.1 |
+| hd | DC | 170.9 (removal 171.3) | -96.4 | -96.4 | -95.5 | -79.9 |
+| hd | DC | 272.4 | -165.7 | -115.0 | -94.4 | -79.8 |
+| hd | DC | 371.3 (largest) | -170.8 | -115.0 | -94.4 | -79.8 |
+| hd | DC | independent | -171.2 | -115.0 | -94.4 | -79.8 |
+| hd | conditioned | 164.0 | -53.3 | -53.3 | -53.3 | -41.2 |
+| hd | conditioned | 170.9 | -74.2 | -74.2 | -73.3 | -34.6 |
+| hd | conditioned | 371.3 | -116.8 | -91.6 | -71.9 | -33.8 |
+| hd | conditioned | independent | -117.1 | -91.6 | -71.9 | -33.8 |
 | hdll | DC | 168.5 (least) | 487.2 | 487.2 | 487.2 | 487.2 |
 | hdll | DC | 178.2 | -91.9 | -91.9 | -91.9 | -91.9 |
-| hdll | DC | 192.3 (removal 191.1) | -114.2 | -114.2 | -107.0 | -89.9 |
-| hdll | DC | 290.0 | -183.4 | -128.7 | -106.0 | -90.1 |
-| hdll | DC | 391.1 (largest) | -190.4 | -128.7 | -106.0 | -90.1 |
-| hdll | DC | independent | -191.0 | -128.7 | -106.0 | -90.1 |
-| hdll | conditioned | 178.5 | -46.6 | -46.6 | -46.6 | -46.6 |
-| hdll | conditioned | 192.3 | -90.9 | -90.9 | -83.0 | -33.1 |
-| hdll | conditioned | 391.1 | -131.2 | -103.5 | -81.7 | -34.8 |
-| hdll | conditioned | independent | -131.8 | -103.5 | -81.7 | -34.8 |
+| hdll | DC | 192.3 (removal 191.1) | -114.2 | -114.2 | -106.6 | -89.4 |
+| hdll | DC | 290.0 | -183.4 | -128.4 | -105.7 | -89.6 |
+| hdll | DC | 391.1 (largest) | -190.4 | -128.4 | -105.7 | -89.6 |
+| hdll | DC | independent | -191.0 | -128.4 | -105.7 | -89.6 |
+| hdll | conditioned | 178.2 | -44.3 | -44.3 | -44.3 | -44.3 |
+| hdll | conditioned | 192.3 | -90.9 | -90.9 | -82.4 | -28.0 |
+| hdll | conditioned | 391.1 | -131.2 | -103.3 | -81.3 | -30.8 |
+| hdll | conditioned | independent | -131.8 | -103.3 | -81.3 | -30.8 |
 
 ## Timed paths
 
@@ -559,7 +583,10 @@ judged under all four verdicts. Each capture flop is searched in an ngspice sess
 there are cores. The transients take a 5 ps step at reltol 1e-4. Against a 1 ps step at reltol 1e-6 this moved
 the boundaries by 0.13 ps and the path delay by 0.34 ps in hd's synchroniser, by 0.13 and 0.24 ps in hdll's, and by
 0.34 and 0.69 ps at the tree's capture_4 (probes of 2026-12-22 and 23, both starts, both criteria), in a quarter
-of the time.
+of the time. The simulated pushout reference is the capture flop's clock-to-Q with its edge 5 ns after the release
+has come through the path; with the edge 20 and 100 ns after it, it moved by -0.04 and -0.07 ps in hd's synchroniser
+and by -0.06 and -0.15 ps in hdll's (probe of 2026-12-23, DC start), because the path's own release edge, like the
+kit's fast one, leaves the flop not quite settled.
 
 A capture flop can meet its release from either start (see The two starts), and the two give different slacks.
 With the clock running through reset, as the SDC's clock does, it is in the conditioned start. With its clock
@@ -568,26 +595,26 @@ slack is the smaller one, because the library holds from every state and so must
 conditioned start binds recovery and the DC start binds removal, as they do in the libraries. OpenSTA's slack with
 Lirem's libraries must lie within 10% of the simulated path delay (the launching clock edge to the flop's RESET_B,
 each at its threshold) of the simulated slack, and a miss fails `make check` with both figures named. The kit's
-slack is printed beside it and not gated. In the `make paths` run that reports/paths_tt.md holds (slacks and delays
-in ps, the slack from the other start beside the binding one):
+slack is printed beside it and not gated. In the `make paths` run that reports/paths_tt.md holds (2026-12-23, 6.1 min on 4 cores; slacks and
+delays in ps, the slack from the other start beside the binding one):
 
 | path | kit | flop | criterion | check | OpenSTA, Lirem | OpenSTA, kit | simulated | binding start | other start | path delay |
 |---|---|---|---|---|---|---|---|---|---|---|
 | synchroniser | hd | capture | passfail | recovery | 3943.40 | 3903.85 | 3943.31 | conditioned | 3994.06 | 207.44 |
 | synchroniser | hd | capture | passfail | removal | 4.54 | 3.67 | 5.88 | dc | 56.62 | 207.45 |
-| synchroniser | hd | capture | pushout10 | recovery | 3898.07 | 3903.85 | 3898.91 | conditioned | 3916.06 | 207.18 |
+| synchroniser | hd | capture | pushout10 | recovery | 3897.76 | 3903.85 | 3898.91 | conditioned | 3916.06 | 207.18 |
 | synchroniser | hd | capture | pushout10 | removal | 4.54 | 3.67 | 5.88 | dc | 56.62 | 207.45 |
 | synchroniser | hdll | capture | passfail | recovery | 3937.74 | 3901.01 | 3938.38 | conditioned | 3993.81 | 221.41 |
 | synchroniser | hdll | capture | passfail | removal | 5.26 | -0.48 | 6.12 | dc | 61.56 | 221.23 |
-| synchroniser | hdll | capture | pushout10 | recovery | 3884.93 | 3901.01 | 3886.08 | conditioned | 3904.63 | 221.37 |
+| synchroniser | hdll | capture | pushout10 | recovery | 3884.53 | 3901.01 | 3886.08 | conditioned | 3904.63 | 221.37 |
 | synchroniser | hdll | capture | pushout10 | removal | 5.26 | -0.48 | 6.12 | dc | 61.56 | 221.23 |
 | tree | hd+hdll | capture_1 | passfail | recovery | 3744.10 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
 | tree | hd+hdll | capture_1 | passfail | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
-| tree | hd+hdll | capture_1 | pushout10 | recovery | 3703.78 | 3671.28 | 3700.27 | conditioned | 3719.53 | 405.92 |
+| tree | hd+hdll | capture_1 | pushout10 | recovery | 3703.46 | 3671.28 | 3700.27 | conditioned | 3719.53 | 405.92 |
 | tree | hd+hdll | capture_1 | pushout10 | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
 | tree | hd+hdll | capture_4 | passfail | recovery | 3744.10 | 3671.28 | 3741.31 | conditioned | 3793.12 | 405.97 |
 | tree | hd+hdll | capture_4 | passfail | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
-| tree | hd+hdll | capture_4 | pushout10 | recovery | 3703.78 | 3671.28 | 3709.62 | conditioned | 3729.64 | 405.97 |
+| tree | hd+hdll | capture_4 | pushout10 | recovery | 3703.46 | 3671.28 | 3709.62 | conditioned | 3729.64 | 405.97 |
 | tree | hd+hdll | capture_4 | pushout10 | removal | 202.97 | 247.82 | 206.81 | dc | 258.62 | 405.99 |
 
 The tree's capture_2 and capture_3 are in the report.

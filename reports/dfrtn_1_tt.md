@@ -1,6 +1,6 @@
 # dfrtn_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit a6a78ed from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-23 07:54 UTC, 2026-12-23 09:10 UTC, 2026-12-23 09:25 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -168,39 +168,39 @@ Own / kit / own minus kit in ps, rows by CLK_N transition and columns by RESET_B
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -122.7 / -305.6 / +182.9 | 15.0 / -180.5 / +195.5 | 345.2 / 68.9 / +276.3 |
-| 0.5 | -324.8 / -527.2 / +202.4 | -212.0 / -410.6 / +198.6 | 29.9 / -197.8 / +227.7 |
-| 1.5 | -544.1 / -796.1 / +252.0 | -448.4 / -689.3 / +241.0 | -249.6 / -510.7 / +261.1 |
+| 0.01 | -122.3 / -305.6 / +183.3 | 15.9 / -180.5 / +196.4 | 347.8 / 68.9 / +278.8 |
+| 0.5 | -324.6 / -527.2 / +202.6 | -211.6 / -410.6 / +199.0 | 30.8 / -197.8 / +228.6 |
+| 1.5 | -544.1 / -796.1 / +252.1 | -448.3 / -689.3 / +241.0 | -249.5 / -510.7 / +261.2 |
 
 Measured grid (agrees, 3 rounds of midpoint checks): 8 by 11; CLK_N 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 17 by 17, bilinear reading within 0.57 ps of the fit; CLK_N 0.01, 0.04246, 0.09878, 0.1466, 0.1897, 0.2397, 0.2951, 0.3558, 0.4207, 0.5, 0.5883, 0.6913, 0.8109, 0.9492, 1.108, 1.289, 1.5; RESET_B 0.01, 0.02467, 0.058, 0.09244, 0.1599, 0.2206, 0.2961, 0.3855, 0.5, 0.6274, 0.7417, 0.876, 1.023, 1.179, 1.291, 1.393, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.59 ps of the fit; CLK_N 0.01, 0.045, 0.1093, 0.1486, 0.1912, 0.2404, 0.2962, 0.3573, 0.4221, 0.5, 0.5883, 0.6912, 0.8108, 0.9491, 1.108, 1.289, 1.5; RESET_B 0.01, 0.02748, 0.06763, 0.1221, 0.1944, 0.2757, 0.3697, 0.5, 0.6475, 0.7818, 0.9239, 1.089, 1.258, 1.38, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK_N transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -122.67 | -132.81 | -122.67 | conditioned start |
-| 0.01 | 0.5 | 14.98 | 12.76 | 14.98 | conditioned start |
-| 0.01 | 1.5 | 345.23 | 345.23 | 345.23 | conditioned start |
-| 0.5 | 0.01 | -324.78 | -330.99 | -324.78 | conditioned start |
-| 0.5 | 0.5 | -212.01 | -215.43 | -212.01 | conditioned start |
-| 0.5 | 1.5 | 29.89 | 29.55 | 29.89 | conditioned start |
-| 1.5 | 0.01 | -544.10 | -550.05 | -544.10 | conditioned start |
-| 1.5 | 0.5 | -448.37 | -451.22 | -448.37 | conditioned start |
-| 1.5 | 1.5 | -249.63 | -261.56 | -249.63 | conditioned start |
+| 0.01 | 0.01 | -122.28 | -132.51 | -122.28 | conditioned start |
+| 0.01 | 0.5 | 15.87 | 13.68 | 15.87 | conditioned start |
+| 0.01 | 1.5 | 347.76 | 347.75 | 347.76 | conditioned start |
+| 0.5 | 0.01 | -324.60 | -330.81 | -324.60 | conditioned start |
+| 0.5 | 0.5 | -211.63 | -215.10 | -211.63 | conditioned start |
+| 0.5 | 1.5 | 30.84 | 30.50 | 30.84 | conditioned start |
+| 1.5 | 0.01 | -544.08 | -550.01 | -544.08 | conditioned start |
+| 1.5 | 0.5 | -448.32 | -451.16 | -448.32 | conditioned start |
+| 1.5 | 1.5 | -249.50 | -261.44 | -249.50 | conditioned start |
 
-Measurement from the conditioned start (8 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 88 points searched in 339 transients (3.9 a point), and 987 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (7 by 9, agrees): 63 points searched in 270 transients (4.3 a point), and 751 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (8 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 88 points searched in 614 transients (7.0 a point), and 1088 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the DC start (7 by 9, agrees): 63 points searched in 266 transients (4.2 a point), and 747 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
 
 Replay at unseen slews (CLK_N, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK_N transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.407 | 0.025767 | -523.60 | -528.83 | -523.60 | -523.42 | +0.18 |
-| 0.029581 | 1.4411 | 308.91 | 308.94 | 308.94 | 308.64 | -0.29 |
-| 0.34089 | 0.046733 | -265.00 | -270.86 | -265.00 | -264.96 | +0.04 |
-| 0.16563 | 0.1307 | -175.45 | -179.95 | -175.45 | -175.28 | +0.17 |
+| 1.407 | 0.025767 | -523.56 | -528.79 | -523.56 | -523.39 | +0.17 |
+| 0.029581 | 1.4338 | 308.81 | 308.81 | 308.81 | 308.49 | -0.32 |
+| 0.34089 | 0.046733 | -264.78 | -270.64 | -264.78 | -264.73 | +0.05 |
+| 0.16563 | 0.1307 | -175.15 | -179.69 | -175.15 | -174.98 | +0.17 |
 
 #### removal_falling of RESET_B against CLK_N
 
@@ -246,15 +246,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK_N transition
 
 | CLK_N transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +182.9 | -179.1 | -151.8 |
-| 0.01 | 0.5 | +195.5 | -156.9 | -151.8 |
-| 0.01 | 1.5 | +276.3 | -168.0 | -151.8 |
-| 0.5 | 0.01 | +202.4 | -203.9 | -175.6 |
-| 0.5 | 0.5 | +198.6 | -182.4 | -175.6 |
-| 0.5 | 1.5 | +227.7 | -195.4 | -175.6 |
-| 1.5 | 0.01 | +252.0 | -248.2 | -227.5 |
+| 0.01 | 0.01 | +183.3 | -179.1 | -151.8 |
+| 0.01 | 0.5 | +196.4 | -156.9 | -151.8 |
+| 0.01 | 1.5 | +278.8 | -168.0 | -151.8 |
+| 0.5 | 0.01 | +202.6 | -203.9 | -175.6 |
+| 0.5 | 0.5 | +199.0 | -182.4 | -175.6 |
+| 0.5 | 1.5 | +228.6 | -195.4 | -175.6 |
+| 1.5 | 0.01 | +252.1 | -248.2 | -227.5 |
 | 1.5 | 0.5 | +241.0 | -227.4 | -227.5 |
-| 1.5 | 1.5 | +261.1 | -238.8 | -227.5 |
+| 1.5 | 1.5 | +261.2 | -238.8 | -227.5 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -319,9 +319,9 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | part | allowed | measured |
 |---|---|---|
 | fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |
-| written grid against the fit | 0.6 ps | 0.57 ps |
+| written grid against the fit | 0.6 ps | 0.59 ps |
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 
-Worst replay error of the written constraint tables: 0.31 ps.
+Worst replay error of the written constraint tables: 0.32 ps.
 Worst replay error of the written pulse-width tables: 0.81 ps.

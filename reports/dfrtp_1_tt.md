@@ -1,6 +1,6 @@
 # dfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit a6a78ed from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-23 07:54 UTC, 2026-12-23 09:10 UTC, 2026-12-23 09:25 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -168,39 +168,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -72.3 / -228.7 / +156.4 | 61.5 / -101.2 / +162.7 | 423.8 / 169.0 / +254.8 |
-| 0.5 | -168.9 / -378.2 / +209.3 | -56.2 / -260.5 / +204.2 | 241.5 / -24.4 / +265.9 |
-| 1.5 | -200.5 / -503.2 / +302.7 | -94.5 / -392.7 / +298.2 | 180.4 / -176.2 / +356.6 |
+| 0.01 | -71.9 / -228.7 / +156.8 | 62.5 / -101.2 / +163.7 | 426.7 / 169.0 / +257.6 |
+| 0.5 | -168.9 / -378.2 / +209.3 | -56.2 / -260.5 / +204.3 | 241.7 / -24.4 / +266.1 |
+| 1.5 | -201.0 / -503.2 / +302.1 | -95.8 / -392.7 / +296.9 | 176.9 / -176.2 / +353.1 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 9 by 12; CLK 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 17 by 15, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.04856, 0.07486, 0.103, 0.1352, 0.1722, 0.2155, 0.2684, 0.3342, 0.4115, 0.5, 0.6108, 0.7385, 0.8785, 1.05, 1.253, 1.5; RESET_B 0.01, 0.03156, 0.06732, 0.09474, 0.1246, 0.1708, 0.2235, 0.3059, 0.4064, 0.5, 0.5976, 0.7213, 0.8742, 1.134, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 9 by 12; CLK 0.01, 0.02659, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.04223, 0.07041, 0.09878, 0.1314, 0.1689, 0.2126, 0.2657, 0.3319, 0.4091, 0.5, 0.6106, 0.7391, 0.8796, 1.052, 1.254, 1.5; RESET_B 0.01, 0.03174, 0.06721, 0.09463, 0.1246, 0.1708, 0.2236, 0.3061, 0.4061, 0.5, 0.598, 0.723, 0.8782, 1.119, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -72.29 | -94.70 | -72.29 | conditioned start |
-| 0.01 | 0.5 | 61.52 | 60.94 | 61.52 | conditioned start |
-| 0.01 | 1.5 | 423.77 | 423.82 | 423.82 | DC start |
-| 0.5 | 0.01 | -168.93 | -191.22 | -168.93 | conditioned start |
-| 0.5 | 0.5 | -56.22 | -59.53 | -56.22 | conditioned start |
-| 0.5 | 1.5 | 241.48 | 241.50 | 241.50 | DC start |
-| 1.5 | 0.01 | -200.48 | -224.77 | -200.48 | conditioned start |
-| 1.5 | 0.5 | -94.46 | -101.05 | -94.46 | conditioned start |
-| 1.5 | 1.5 | 180.39 | 180.31 | 180.39 | conditioned start |
+| 0.01 | 0.01 | -71.90 | -94.42 | -71.90 | conditioned start |
+| 0.01 | 0.5 | 62.51 | 61.96 | 62.51 | conditioned start |
+| 0.01 | 1.5 | 426.65 | 426.65 | 426.65 | conditioned start |
+| 0.5 | 0.01 | -168.94 | -191.20 | -168.94 | conditioned start |
+| 0.5 | 0.5 | -56.19 | -59.51 | -56.19 | conditioned start |
+| 0.5 | 1.5 | 241.60 | 241.65 | 241.65 | DC start |
+| 1.5 | 0.01 | -201.05 | -225.36 | -201.05 | conditioned start |
+| 1.5 | 0.5 | -95.81 | -102.36 | -95.81 | conditioned start |
+| 1.5 | 1.5 | 176.87 | 176.80 | 176.87 | conditioned start |
 
-Measurement from the conditioned start (8 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 96 points searched in 402 transients (4.2 a point), and 1121 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (9 by 10, agrees): 90 points searched in 340 transients (3.8 a point), and 999 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (8 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 96 points searched in 746 transients (7.8 a point), and 1267 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (9 by 10, agrees): 90 points searched in 677 transients (7.5 a point), and 1170 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.3724 | 0.012272 | -199.64 | -223.44 | -199.64 | -199.40 | +0.24 |
-| 0.08731 | 1.2006 | 260.31 | 260.33 | 260.33 | 260.92 | +0.59 |
-| 0.51924 | 1.0349 | 98.71 | 98.65 | 98.71 | 98.97 | +0.26 |
-| 0.019591 | 0.010314 | -76.31 | -98.53 | -76.31 | -76.33 | -0.02 |
+| 1.3728 | 0.012272 | -200.15 | -223.96 | -200.15 | -199.90 | +0.25 |
+| 0.08731 | 1.2619 | 283.50 | 283.53 | 283.53 | 284.12 | +0.59 |
+| 0.027943 | 0.51924 | 59.59 | 59.15 | 59.59 | 59.68 | +0.09 |
+| 0.019591 | 0.010314 | -75.92 | -98.23 | -75.92 | -75.96 | -0.03 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -246,15 +246,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +156.4 | -129.8 | -117.7 |
-| 0.01 | 0.5 | +162.7 | -108.9 | -117.7 |
-| 0.01 | 1.5 | +254.8 | -122.2 | -117.7 |
+| 0.01 | 0.01 | +156.8 | -129.8 | -117.7 |
+| 0.01 | 0.5 | +163.7 | -108.9 | -117.7 |
+| 0.01 | 1.5 | +257.6 | -122.2 | -117.7 |
 | 0.5 | 0.01 | +209.3 | -179.4 | -167.8 |
-| 0.5 | 0.5 | +204.2 | -162.0 | -167.8 |
-| 0.5 | 1.5 | +265.9 | -178.5 | -167.8 |
-| 1.5 | 0.01 | +302.7 | -262.9 | -254.2 |
-| 1.5 | 0.5 | +298.2 | -247.1 | -254.2 |
-| 1.5 | 1.5 | +356.6 | -263.4 | -254.2 |
+| 0.5 | 0.5 | +204.3 | -162.0 | -167.8 |
+| 0.5 | 1.5 | +266.1 | -178.5 | -167.8 |
+| 1.5 | 0.01 | +302.1 | -262.9 | -254.2 |
+| 1.5 | 0.5 | +296.9 | -247.1 | -254.2 |
+| 1.5 | 1.5 | +353.1 | -263.4 | -254.2 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -474,39 +474,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -81.7 / -245.8 / +164.1 | 10.7 / -150.4 / +161.1 | 273.1 / 41.2 / +231.9 |
-| 0.5 | -169.9 / -368.0 / +198.1 | -88.6 / -277.5 / +189.0 | 133.2 / -101.8 / +235.0 |
-| 1.5 | -210.6 / -481.5 / +271.0 | -133.3 / -395.9 / +262.7 | 71.7 / -232.4 / +304.0 |
+| 0.01 | -81.3 / -245.8 / +164.5 | 11.4 / -150.4 / +161.9 | 275.3 / 41.2 / +234.1 |
+| 0.5 | -169.7 / -368.0 / +198.3 | -88.1 / -277.5 / +189.4 | 134.2 / -101.8 / +236.0 |
+| 1.5 | -210.9 / -481.5 / +270.7 | -133.8 / -395.9 / +262.1 | 70.5 / -232.4 / +302.9 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 16 by 16, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.05296, 0.08896, 0.1306, 0.1743, 0.2136, 0.2675, 0.3345, 0.4087, 0.5, 0.6155, 0.7469, 0.8949, 1.065, 1.265, 1.5; RESET_B 0.01, 0.02868, 0.07053, 0.1081, 0.1443, 0.1846, 0.2412, 0.3047, 0.3912, 0.5, 0.6174, 0.7224, 0.8795, 1.012, 1.241, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 16 by 16, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.04886, 0.08158, 0.1233, 0.1674, 0.2089, 0.2633, 0.3321, 0.4087, 0.5, 0.6148, 0.7456, 0.8937, 1.062, 1.262, 1.5; RESET_B 0.01, 0.02846, 0.06947, 0.1069, 0.1432, 0.1839, 0.2399, 0.3038, 0.3901, 0.5, 0.6131, 0.7137, 0.8622, 0.9977, 1.222, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -81.72 | -106.06 | -81.72 | conditioned start |
-| 0.01 | 0.5 | 10.66 | 3.74 | 10.66 | conditioned start |
-| 0.01 | 1.5 | 273.08 | 273.10 | 273.10 | DC start |
-| 0.5 | 0.01 | -169.89 | -193.12 | -169.89 | conditioned start |
-| 0.5 | 0.5 | -88.55 | -96.32 | -88.55 | conditioned start |
-| 0.5 | 1.5 | 133.20 | 133.16 | 133.20 | conditioned start |
-| 1.5 | 0.01 | -210.58 | -234.62 | -210.58 | conditioned start |
-| 1.5 | 0.5 | -133.29 | -142.61 | -133.29 | conditioned start |
-| 1.5 | 1.5 | 71.67 | 71.55 | 71.67 | conditioned start |
+| 0.01 | 0.01 | -81.27 | -105.72 | -81.27 | conditioned start |
+| 0.01 | 0.5 | 11.43 | 4.55 | 11.43 | conditioned start |
+| 0.01 | 1.5 | 275.24 | 275.30 | 275.30 | DC start |
+| 0.5 | 0.01 | -169.70 | -192.92 | -169.70 | conditioned start |
+| 0.5 | 0.5 | -88.14 | -95.94 | -88.14 | conditioned start |
+| 0.5 | 1.5 | 134.23 | 134.21 | 134.23 | conditioned start |
+| 1.5 | 0.01 | -210.85 | -234.83 | -210.85 | conditioned start |
+| 1.5 | 0.5 | -133.82 | -143.06 | -133.82 | conditioned start |
+| 1.5 | 1.5 | 70.49 | 70.42 | 70.49 | conditioned start |
 
-Measurement from the conditioned start (6 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 72 points searched in 356 transients (4.9 a point), and 908 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (8 by 8, agrees): 64 points searched in 286 transients (4.5 a point), and 776 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (6 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 72 points searched in 536 transients (7.4 a point), and 918 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (8 by 8, agrees): 64 points searched in 461 transients (7.2 a point), and 812 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.3077 | 0.057923 | -202.91 | -221.90 | -202.91 | -202.73 | +0.18 |
-| 0.18021 | 1.4014 | 172.60 | 172.65 | 172.65 | 172.85 | +0.20 |
-| 0.63568 | 0.030085 | -177.67 | -199.20 | -177.67 | -177.56 | +0.11 |
-| 0.10326 | 0.51923 | -17.68 | -24.14 | -17.68 | -17.15 | +0.53 |
+| 1.3048 | 0.057923 | -203.03 | -222.01 | -203.03 | -202.85 | +0.19 |
+| 0.18021 | 1.2665 | 140.79 | 140.80 | 140.80 | 141.15 | +0.36 |
+| 0.075114 | 0.24776 | -66.51 | -80.32 | -66.51 | -66.57 | -0.05 |
+| 0.63568 | 0.030085 | -177.54 | -199.07 | -177.54 | -177.43 | +0.11 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -552,15 +552,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +164.1 | -130.7 | -120.9 |
-| 0.01 | 0.5 | +161.1 | -108.5 | -120.9 |
-| 0.01 | 1.5 | +231.9 | -113.1 | -120.9 |
-| 0.5 | 0.01 | +198.1 | -165.9 | -155.7 |
-| 0.5 | 0.5 | +189.0 | -145.4 | -155.7 |
-| 0.5 | 1.5 | +235.0 | -153.0 | -155.7 |
-| 1.5 | 0.01 | +271.0 | -230.3 | -223.4 |
-| 1.5 | 0.5 | +262.7 | -211.7 | -223.4 |
-| 1.5 | 1.5 | +304.0 | -220.3 | -223.4 |
+| 0.01 | 0.01 | +164.5 | -130.7 | -120.9 |
+| 0.01 | 0.5 | +161.9 | -108.5 | -120.9 |
+| 0.01 | 1.5 | +234.1 | -113.1 | -120.9 |
+| 0.5 | 0.01 | +198.3 | -165.9 | -155.7 |
+| 0.5 | 0.5 | +189.4 | -145.4 | -155.7 |
+| 0.5 | 1.5 | +236.0 | -153.0 | -155.7 |
+| 1.5 | 0.01 | +270.7 | -230.3 | -223.4 |
+| 1.5 | 0.5 | +262.1 | -211.7 | -223.4 |
+| 1.5 | 1.5 | +302.9 | -220.3 | -223.4 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 

@@ -1,6 +1,6 @@
 # dfrtp_4 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit a6a78ed from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-23 07:54 UTC, 2026-12-23 09:10 UTC, 2026-12-23 09:25 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -186,39 +186,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -78.4 / -217.7 / +139.3 | 83.2 / -58.4 / +141.6 | 549.9 / 364.3 / +185.5 |
-| 0.5 | -172.4 / -368.5 / +196.1 | -30.6 / -220.2 / +189.6 | 385.0 / 163.5 / +221.5 |
-| 1.5 | -204.7 / -494.6 / +289.9 | -68.9 / -354.9 / +286.0 | 329.3 / 2.0 / +327.3 |
+| 0.01 | -78.1 / -217.7 / +139.6 | 84.1 / -58.4 / +142.5 | 552.4 / 364.3 / +188.0 |
+| 0.5 | -172.3 / -368.5 / +196.2 | -30.5 / -220.2 / +189.6 | 385.3 / 163.5 / +221.8 |
+| 1.5 | -205.1 / -494.6 / +289.6 | -70.1 / -354.9 / +284.8 | 326.1 / 2.0 / +324.1 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 7 by 12; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 17 by 15, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.04859, 0.07883, 0.112, 0.1511, 0.1973, 0.2527, 0.3196, 0.4009, 0.5, 0.5964, 0.7042, 0.8255, 0.9629, 1.119, 1.297, 1.5; RESET_B 0.01, 0.03065, 0.06986, 0.09862, 0.1272, 0.1599, 0.1935, 0.2368, 0.3182, 0.4054, 0.5, 0.6029, 0.7364, 1.023, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 7 by 12; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.57 ps of the fit; CLK 0.01, 0.05212, 0.08253, 0.1162, 0.1556, 0.2016, 0.2565, 0.3227, 0.4028, 0.5, 0.5965, 0.7041, 0.8243, 0.9599, 1.114, 1.292, 1.5; RESET_B 0.01, 0.03088, 0.07052, 0.09924, 0.1275, 0.1603, 0.1941, 0.2375, 0.3171, 0.4045, 0.5, 0.6059, 0.7457, 1.023, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -78.43 | -100.46 | -78.43 | conditioned start |
-| 0.01 | 0.5 | 83.21 | 83.11 | 83.21 | conditioned start |
-| 0.01 | 1.5 | 549.83 | 549.87 | 549.87 | DC start |
-| 0.5 | 0.01 | -172.36 | -196.04 | -172.36 | conditioned start |
-| 0.5 | 0.5 | -30.61 | -31.70 | -30.61 | conditioned start |
-| 0.5 | 1.5 | 385.01 | 385.04 | 385.04 | DC start |
-| 1.5 | 0.01 | -204.66 | -230.09 | -204.66 | conditioned start |
-| 1.5 | 0.5 | -68.87 | -72.15 | -68.87 | conditioned start |
-| 1.5 | 1.5 | 329.27 | 329.24 | 329.27 | conditioned start |
+| 0.01 | 0.01 | -78.14 | -100.16 | -78.14 | conditioned start |
+| 0.01 | 0.5 | 84.09 | 83.99 | 84.09 | conditioned start |
+| 0.01 | 1.5 | 552.28 | 552.36 | 552.36 | DC start |
+| 0.5 | 0.01 | -172.32 | -196.00 | -172.32 | conditioned start |
+| 0.5 | 0.5 | -30.52 | -31.61 | -30.52 | conditioned start |
+| 0.5 | 1.5 | 385.24 | 385.30 | 385.30 | DC start |
+| 1.5 | 0.01 | -205.06 | -230.59 | -205.06 | conditioned start |
+| 1.5 | 0.5 | -70.05 | -73.36 | -70.05 | conditioned start |
+| 1.5 | 1.5 | 326.10 | 326.10 | 326.10 | DC start |
 
-Measurement from the conditioned start (7 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 90 points searched in 389 transients (4.3 a point), and 1031 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (7 by 9, agrees): 63 points searched in 312 transients (5.0 a point), and 770 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (7 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 84 points searched in 624 transients (7.4 a point), and 1079 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (7 by 9, agrees): 63 points searched in 467 transients (7.4 a point), and 802 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.3871 | 0.14143 | -190.08 | -199.22 | -190.08 | -189.57 | +0.50 |
-| 0.011097 | 1.4342 | 518.12 | 518.16 | 518.16 | 518.20 | +0.04 |
-| 0.014001 | 0.83084 | 234.03 | 234.01 | 234.03 | 234.16 | +0.12 |
-| 0.16918 | 0.28048 | -64.72 | -70.68 | -64.72 | -64.43 | +0.30 |
+| 1.3837 | 0.14143 | -190.59 | -199.67 | -190.59 | -190.06 | +0.54 |
+| 0.011097 | 1.4342 | 520.48 | 520.52 | 520.52 | 520.60 | +0.08 |
+| 0.014001 | 0.83084 | 235.41 | 235.46 | 235.46 | 235.54 | +0.09 |
+| 0.16918 | 0.28048 | -64.24 | -70.22 | -64.24 | -63.96 | +0.28 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -264,15 +264,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +139.3 | -129.7 | -134.3 |
-| 0.01 | 0.5 | +141.6 | -108.9 | -134.3 |
-| 0.01 | 1.5 | +185.5 | -122.1 | -134.3 |
-| 0.5 | 0.01 | +196.1 | -180.5 | -184.6 |
+| 0.01 | 0.01 | +139.6 | -129.7 | -134.3 |
+| 0.01 | 0.5 | +142.5 | -108.9 | -134.3 |
+| 0.01 | 1.5 | +188.0 | -122.1 | -134.3 |
+| 0.5 | 0.01 | +196.2 | -180.5 | -184.6 |
 | 0.5 | 0.5 | +189.6 | -161.9 | -184.6 |
-| 0.5 | 1.5 | +221.5 | -178.5 | -184.6 |
-| 1.5 | 0.01 | +289.9 | -262.7 | -270.9 |
-| 1.5 | 0.5 | +286.0 | -247.0 | -270.9 |
-| 1.5 | 1.5 | +327.3 | -263.3 | -270.9 |
+| 0.5 | 1.5 | +221.8 | -178.5 | -184.6 |
+| 1.5 | 0.01 | +289.6 | -262.7 | -270.9 |
+| 1.5 | 0.5 | +284.8 | -247.0 | -270.9 |
+| 1.5 | 1.5 | +324.1 | -263.3 | -270.9 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -514,39 +514,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -88.3 / -237.3 / +149.0 | 14.8 / -130.9 / +145.7 | 355.4 / 170.6 / +184.8 |
-| 0.5 | -173.6 / -361.9 / +188.3 | -80.2 / -259.2 / +179.0 | 227.0 / 19.1 / +207.9 |
-| 1.5 | -214.4 / -476.7 / +262.3 | -124.2 / -378.9 / +254.7 | 168.9 / -117.6 / +286.5 |
+| 0.01 | -88.0 / -237.3 / +149.3 | 15.5 / -130.9 / +146.4 | 357.3 / 170.6 / +186.7 |
+| 0.5 | -173.5 / -361.9 / +188.5 | -79.8 / -259.2 / +179.4 | 228.0 / 19.1 / +209.0 |
+| 1.5 | -214.6 / -476.7 / +262.1 | -124.5 / -378.9 / +254.3 | 167.8 / -117.6 / +285.5 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.2401, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 16 by 15, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.04591, 0.08296, 0.1254, 0.1692, 0.2085, 0.2655, 0.3335, 0.4128, 0.5, 0.6151, 0.746, 0.8951, 1.066, 1.264, 1.5; RESET_B 0.01, 0.02983, 0.07935, 0.1241, 0.165, 0.2075, 0.2504, 0.3006, 0.3759, 0.5, 0.6172, 0.7377, 0.8863, 1.097, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.188, 0.2401, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 16 by 15, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.0469, 0.07929, 0.1207, 0.1654, 0.2065, 0.2609, 0.33, 0.4097, 0.5, 0.6143, 0.7451, 0.8942, 1.066, 1.264, 1.5; RESET_B 0.01, 0.03071, 0.08252, 0.1265, 0.1673, 0.2098, 0.2529, 0.3034, 0.3797, 0.5, 0.612, 0.73, 0.8872, 1.111, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -88.30 | -112.28 | -88.30 | conditioned start |
-| 0.01 | 0.5 | 14.79 | 10.83 | 14.79 | conditioned start |
-| 0.01 | 1.5 | 355.41 | 355.42 | 355.42 | DC start |
-| 0.5 | 0.01 | -173.64 | -198.43 | -173.64 | conditioned start |
-| 0.5 | 0.5 | -80.22 | -85.30 | -80.22 | conditioned start |
-| 0.5 | 1.5 | 227.01 | 226.98 | 227.01 | conditioned start |
-| 1.5 | 0.01 | -214.40 | -240.07 | -214.40 | conditioned start |
-| 1.5 | 0.5 | -124.15 | -130.67 | -124.15 | conditioned start |
-| 1.5 | 1.5 | 168.85 | 168.72 | 168.85 | conditioned start |
+| 0.01 | 0.01 | -87.98 | -111.99 | -87.98 | conditioned start |
+| 0.01 | 0.5 | 15.46 | 11.53 | 15.46 | conditioned start |
+| 0.01 | 1.5 | 357.29 | 357.31 | 357.31 | DC start |
+| 0.5 | 0.01 | -173.47 | -198.20 | -173.47 | conditioned start |
+| 0.5 | 0.5 | -79.82 | -84.91 | -79.82 | conditioned start |
+| 0.5 | 1.5 | 228.04 | 228.05 | 228.05 | DC start |
+| 1.5 | 0.01 | -214.55 | -240.28 | -214.55 | conditioned start |
+| 1.5 | 0.5 | -124.51 | -131.03 | -124.51 | conditioned start |
+| 1.5 | 1.5 | 167.83 | 167.75 | 167.83 | conditioned start |
 
-Measurement from the conditioned start (6 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 72 points searched in 330 transients (4.6 a point), and 882 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (8 by 10, agrees): 80 points searched in 329 transients (4.1 a point), and 942 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (6 by 12, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 72 points searched in 515 transients (7.2 a point), and 895 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (8 by 10, agrees): 80 points searched in 526 transients (6.6 a point), and 960 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.3615 | 0.1729 | -199.88 | -210.21 | -199.88 | -199.40 | +0.48 |
-| 0.28057 | 1.4459 | 244.57 | 244.58 | 244.58 | 244.87 | +0.29 |
-| 0.24729 | 0.036097 | -141.74 | -163.39 | -141.74 | -141.78 | -0.04 |
-| 0.14111 | 0.057464 | -121.17 | -139.85 | -121.17 | -120.87 | +0.29 |
+| 1.3612 | 0.1729 | -200.05 | -210.36 | -200.05 | -199.61 | +0.44 |
+| 0.28057 | 1.448 | 246.80 | 246.82 | 246.82 | 247.15 | +0.33 |
+| 0.24729 | 0.036097 | -141.46 | -163.07 | -141.46 | -141.54 | -0.09 |
+| 0.14111 | 0.057464 | -120.83 | -139.50 | -120.83 | -120.51 | +0.32 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -592,15 +592,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +149.0 | -133.0 | -141.2 |
-| 0.01 | 0.5 | +145.7 | -110.9 | -141.2 |
-| 0.01 | 1.5 | +184.8 | -116.6 | -141.2 |
-| 0.5 | 0.01 | +188.3 | -169.4 | -177.0 |
-| 0.5 | 0.5 | +179.0 | -147.8 | -177.0 |
-| 0.5 | 1.5 | +207.9 | -156.6 | -177.0 |
-| 1.5 | 0.01 | +262.3 | -236.3 | -245.9 |
-| 1.5 | 0.5 | +254.7 | -216.5 | -245.9 |
-| 1.5 | 1.5 | +286.5 | -226.4 | -245.9 |
+| 0.01 | 0.01 | +149.3 | -133.0 | -141.2 |
+| 0.01 | 0.5 | +146.4 | -110.9 | -141.2 |
+| 0.01 | 1.5 | +186.7 | -116.6 | -141.2 |
+| 0.5 | 0.01 | +188.5 | -169.4 | -177.0 |
+| 0.5 | 0.5 | +179.4 | -147.8 | -177.0 |
+| 0.5 | 1.5 | +209.0 | -156.6 | -177.0 |
+| 1.5 | 0.01 | +262.1 | -236.3 | -245.9 |
+| 1.5 | 0.5 | +254.3 | -216.5 | -245.9 |
+| 1.5 | 1.5 | +285.5 | -226.4 | -245.9 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -669,7 +669,7 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | part | allowed | measured |
 |---|---|---|
 | fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |
-| written grid against the fit | 0.6 ps | 0.60 ps |
+| written grid against the fit | 0.6 ps | 0.59 ps |
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 

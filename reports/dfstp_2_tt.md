@@ -1,6 +1,6 @@
 # dfstp_2 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit a6a78ed from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-23 07:54 UTC, 2026-12-23 09:10 UTC, 2026-12-23 09:25 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -168,12 +168,12 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -44.5 / -129.8 / +85.3 | -15.4 / -81.6 / +66.2 | -53.2 / -100.8 / +47.6 |
+| 0.01 | -44.5 / -129.8 / +85.3 | -15.3 / -81.6 / +66.3 | -53.2 / -100.8 / +47.6 |
 | 0.5 | -133.3 / -268.4 / +135.1 | -102.6 / -217.7 / +115.2 | -141.3 / -236.9 / +95.6 |
-| 1.5 | -158.1 / -376.2 / +218.1 | -126.7 / -326.8 / +200.1 | -165.3 / -342.2 / +177.0 |
+| 1.5 | -158.1 / -376.2 / +218.1 | -126.7 / -326.8 / +200.1 | -165.3 / -342.2 / +176.9 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; CLK 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.5; SET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 12 by 11, bilinear reading within 0.53 ps of the fit; CLK 0.01, 0.06448, 0.1125, 0.1745, 0.2552, 0.3608, 0.5, 0.6421, 0.8052, 0.9959, 1.222, 1.5; SET_B 0.01, 0.04382, 0.09027, 0.1555, 0.2448, 0.3569, 0.5, 0.6688, 0.8747, 1.138, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 6 by 6; CLK 0.01, 0.02659, 0.07071, 0.5, 0.866, 1.5; SET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Written grid: 12 by 11, bilinear reading within 0.53 ps of the fit; CLK 0.01, 0.06422, 0.1122, 0.1741, 0.2548, 0.3605, 0.5, 0.642, 0.8051, 0.9958, 1.222, 1.5; SET_B 0.01, 0.04363, 0.08998, 0.1553, 0.2449, 0.3571, 0.5, 0.6683, 0.874, 1.137, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
@@ -181,26 +181,26 @@ Each variant at the kit's grid points, ps, and the one that binds:
 | CLK transition | SET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
 | 0.01 | 0.01 | -44.53 | -49.69 | -44.53 | conditioned start |
-| 0.01 | 0.5 | -15.38 | -21.83 | -15.38 | conditioned start |
+| 0.01 | 0.5 | -15.32 | -21.80 | -15.32 | conditioned start |
 | 0.01 | 1.5 | -53.18 | -62.49 | -53.18 | conditioned start |
-| 0.5 | 0.01 | -133.28 | -137.00 | -133.28 | conditioned start |
-| 0.5 | 0.5 | -102.56 | -108.07 | -102.56 | conditioned start |
-| 0.5 | 1.5 | -141.28 | -149.38 | -141.28 | conditioned start |
-| 1.5 | 0.01 | -158.08 | -161.17 | -158.08 | conditioned start |
-| 1.5 | 0.5 | -126.67 | -131.59 | -126.67 | conditioned start |
-| 1.5 | 1.5 | -165.28 | -172.76 | -165.28 | conditioned start |
+| 0.5 | 0.01 | -133.31 | -137.04 | -133.31 | conditioned start |
+| 0.5 | 0.5 | -102.57 | -108.07 | -102.57 | conditioned start |
+| 0.5 | 1.5 | -141.27 | -149.43 | -141.27 | conditioned start |
+| 1.5 | 0.01 | -158.10 | -161.18 | -158.10 | conditioned start |
+| 1.5 | 0.5 | -126.69 | -131.61 | -126.69 | conditioned start |
+| 1.5 | 1.5 | -165.31 | -172.78 | -165.31 | conditioned start |
 
-Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 162 transients (4.5 a point), and 389 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (6 by 6, agrees): 36 points searched in 157 transients (4.4 a point), and 383 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 235 transients (6.5 a point), and 416 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 228 transients (6.3 a point), and 409 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.2661 | 0.01391 | -156.90 | -160.05 | -156.90 | -156.87 | +0.03 |
-| 0.019706 | 1.2024 | -41.46 | -49.99 | -41.46 | -41.81 | -0.35 |
-| 0.057659 | 0.10775 | -46.90 | -51.71 | -46.90 | -47.01 | -0.11 |
-| 0.15334 | 0.095659 | -74.74 | -79.15 | -74.74 | -74.44 | +0.29 |
+| 1.266 | 0.01391 | -156.92 | -160.07 | -156.92 | -156.88 | +0.04 |
+| 0.019706 | 1.2019 | -41.44 | -49.96 | -41.44 | -41.80 | -0.36 |
+| 0.057659 | 0.10775 | -46.90 | -51.71 | -46.90 | -47.04 | -0.13 |
+| 0.15334 | 0.095659 | -74.74 | -79.15 | -74.74 | -74.48 | +0.26 |
 
 #### removal_rising of SET_B against CLK
 
@@ -247,14 +247,14 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 | CLK transition | SET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
 | 0.01 | 0.01 | +85.3 | -84.8 | -127.8 |
-| 0.01 | 0.5 | +66.2 | -66.3 | -127.8 |
+| 0.01 | 0.5 | +66.3 | -66.3 | -127.8 |
 | 0.01 | 1.5 | +47.6 | -47.3 | -127.8 |
 | 0.5 | 0.01 | +135.1 | -137.1 | -178.7 |
 | 0.5 | 0.5 | +115.2 | -116.5 | -178.7 |
 | 0.5 | 1.5 | +95.6 | -96.2 | -178.7 |
 | 1.5 | 0.01 | +218.1 | -220.2 | -264.4 |
 | 1.5 | 0.5 | +200.1 | -200.0 | -264.4 |
-| 1.5 | 1.5 | +177.0 | -176.3 | -264.4 |
+| 1.5 | 1.5 | +176.9 | -176.3 | -264.4 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -474,39 +474,39 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by SET_B tra
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -57.2 / -143.3 / +86.1 | -26.8 / -96.7 / +69.9 | -46.7 / -98.0 / +51.2 |
-| 0.5 | -139.2 / -259.4 / +120.2 | -107.5 / -210.4 / +102.9 | -127.7 / -212.8 / +85.1 |
+| 0.01 | -57.2 / -143.3 / +86.1 | -26.9 / -96.7 / +69.9 | -46.7 / -98.0 / +51.2 |
+| 0.5 | -139.2 / -259.4 / +120.2 | -107.5 / -210.4 / +102.9 | -127.8 / -212.8 / +85.1 |
 | 1.5 | -176.6 / -361.9 / +185.3 | -144.4 / -312.9 / +168.5 | -164.3 / -311.7 / +147.4 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 10 by 10, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.09535, 0.1661, 0.2469, 0.3546, 0.5, 0.6832, 0.9012, 1.166, 1.5; SET_B 0.01, 0.04812, 0.1117, 0.2084, 0.3361, 0.5, 0.6765, 0.8883, 1.152, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 7 by 7; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; SET_B 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Written grid: 10 by 10, bilinear reading within 0.54 ps of the fit; CLK 0.01, 0.09674, 0.1671, 0.2478, 0.3553, 0.5, 0.6829, 0.9007, 1.166, 1.5; SET_B 0.01, 0.04874, 0.1123, 0.2091, 0.3366, 0.5, 0.6766, 0.8882, 1.152, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | SET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -57.19 | -61.95 | -57.19 | conditioned start |
-| 0.01 | 0.5 | -26.84 | -32.52 | -26.84 | conditioned start |
-| 0.01 | 1.5 | -46.72 | -54.59 | -46.72 | conditioned start |
-| 0.5 | 0.01 | -139.19 | -142.87 | -139.19 | conditioned start |
-| 0.5 | 0.5 | -107.50 | -112.48 | -107.50 | conditioned start |
-| 0.5 | 1.5 | -127.72 | -134.79 | -127.72 | conditioned start |
-| 1.5 | 0.01 | -176.58 | -179.61 | -176.58 | conditioned start |
-| 1.5 | 0.5 | -144.42 | -148.69 | -144.42 | conditioned start |
-| 1.5 | 1.5 | -164.30 | -170.77 | -164.30 | conditioned start |
+| 0.01 | 0.01 | -57.19 | -62.01 | -57.19 | conditioned start |
+| 0.01 | 0.5 | -26.87 | -32.53 | -26.87 | conditioned start |
+| 0.01 | 1.5 | -46.73 | -54.60 | -46.73 | conditioned start |
+| 0.5 | 0.01 | -139.19 | -142.85 | -139.19 | conditioned start |
+| 0.5 | 0.5 | -107.51 | -112.48 | -107.51 | conditioned start |
+| 0.5 | 1.5 | -127.76 | -134.77 | -127.76 | conditioned start |
+| 1.5 | 0.01 | -176.59 | -179.61 | -176.59 | conditioned start |
+| 1.5 | 0.5 | -144.43 | -148.71 | -144.43 | conditioned start |
+| 1.5 | 1.5 | -164.32 | -170.79 | -164.32 | conditioned start |
 
-Measurement from the conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 196 transients (4.0 a point), and 531 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (6 by 6, agrees): 36 points searched in 162 transients (4.5 a point), and 399 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (7 by 7, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 49 points searched in 298 transients (6.1 a point), and 561 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 223 transients (6.2 a point), and 406 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, SET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | SET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.3677 | 0.019417 | -172.69 | -175.74 | -172.69 | -172.48 | +0.20 |
-| 0.58157 | 1.4247 | -131.14 | -137.98 | -131.14 | -130.85 | +0.29 |
-| 1.4016 | 0.70741 | -143.09 | -148.04 | -143.09 | -142.73 | +0.36 |
-| 0.021843 | 0.019893 | -58.45 | -63.18 | -58.45 | -58.79 | -0.34 |
+| 1.3675 | 0.019417 | -172.69 | -175.75 | -172.69 | -172.49 | +0.20 |
+| 0.58157 | 1.4246 | -131.14 | -137.98 | -131.14 | -130.89 | +0.26 |
+| 1.4016 | 0.70741 | -143.10 | -148.05 | -143.10 | -142.74 | +0.36 |
+| 0.021843 | 0.019893 | -58.46 | -63.18 | -58.46 | -58.80 | -0.34 |
 
 #### removal_rising of SET_B against CLK
 

@@ -1,6 +1,6 @@
 # dlrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit a6a78ed from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-23 07:54 UTC, 2026-12-23 09:10 UTC, 2026-12-23 09:25 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -150,12 +150,12 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -17.5 / -38.3 / +20.7 | 23.2 / 14.8 / +8.3 | 4.1 / 4.2 / -0.1 |
-| 0.5 | -162.7 / -203.7 / +40.9 | -133.4 / -154.3 / +20.8 | -153.9 / -164.8 / +11.0 |
-| 1.5 | -318.1 / -372.5 / +54.5 | -304.0 / -328.0 / +24.0 | -327.1 / -343.5 / +16.4 |
+| 0.01 | -17.5 / -38.3 / +20.7 | 23.2 / 14.8 / +8.4 | 4.1 / 4.2 / -0.1 |
+| 0.5 | -162.7 / -203.7 / +41.0 | -133.4 / -154.3 / +20.8 | -153.9 / -164.8 / +11.0 |
+| 1.5 | -318.1 / -372.5 / +54.4 | -304.0 / -328.0 / +24.0 | -327.1 / -343.5 / +16.4 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 7 by 6; GATE 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
-Written grid: 15 by 13, bilinear reading within 0.58 ps of the fit; GATE 0.01, 0.04391, 0.1003, 0.1471, 0.1958, 0.2522, 0.3207, 0.4028, 0.5, 0.6114, 0.7436, 0.8978, 1.074, 1.273, 1.5; RESET_B 0.01, 0.03649, 0.07504, 0.1251, 0.187, 0.2654, 0.3673, 0.5, 0.6328, 0.7891, 0.9763, 1.205, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 7 by 6; GATE 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.07071, 0.188, 0.5, 0.866, 1.5.
+Written grid: 15 by 13, bilinear reading within 0.57 ps of the fit; GATE 0.01, 0.04387, 0.1001, 0.147, 0.1955, 0.2518, 0.3204, 0.4026, 0.5, 0.6117, 0.7442, 0.8984, 1.075, 1.274, 1.5; RESET_B 0.01, 0.03625, 0.07448, 0.1246, 0.1865, 0.2649, 0.3669, 0.5, 0.633, 0.7894, 0.9764, 1.205, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
@@ -163,26 +163,26 @@ Each variant at the kit's grid points, ps, and the one that binds:
 | GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
 | 0.01 | 0.01 | -17.55 | -17.65 | -17.55 | conditioned start |
-| 0.01 | 0.5 | 23.15 | 21.86 | 23.15 | conditioned start |
+| 0.01 | 0.5 | 23.16 | 21.87 | 23.16 | conditioned start |
 | 0.01 | 1.5 | 4.12 | -0.05 | 4.12 | conditioned start |
-| 0.5 | 0.01 | -162.74 | -162.79 | -162.74 | conditioned start |
-| 0.5 | 0.5 | -133.41 | -134.22 | -133.41 | conditioned start |
+| 0.5 | 0.01 | -162.72 | -162.77 | -162.72 | conditioned start |
+| 0.5 | 0.5 | -133.44 | -134.22 | -133.44 | conditioned start |
 | 0.5 | 1.5 | -153.86 | -156.82 | -153.86 | conditioned start |
-| 1.5 | 0.01 | -318.25 | -318.09 | -318.09 | DC start |
-| 1.5 | 0.5 | -303.98 | -304.36 | -303.98 | conditioned start |
-| 1.5 | 1.5 | -327.06 | -329.32 | -327.06 | conditioned start |
+| 1.5 | 0.01 | -318.21 | -318.13 | -318.13 | DC start |
+| 1.5 | 0.5 | -303.97 | -304.37 | -303.97 | conditioned start |
+| 1.5 | 1.5 | -327.05 | -329.35 | -327.05 | conditioned start |
 
-Measurement from the conditioned start (7 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 208 transients (5.0 a point), and 622 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (7 by 6, agrees): 42 points searched in 214 transients (5.1 a point), and 628 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (7 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 42 points searched in 344 transients (8.2 a point), and 698 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (7 by 6, agrees): 42 points searched in 346 transients (8.2 a point), and 701 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.363 | 1.0375 | -292.27 | -293.75 | -292.27 | -292.33 | -0.05 |
-| 0.16029 | 1.2556 | -51.58 | -54.74 | -51.58 | -51.43 | +0.15 |
-| 0.28948 | 0.059699 | -105.01 | -105.12 | -105.01 | -105.14 | -0.14 |
-| 0.17543 | 0.21666 | -55.01 | -55.38 | -55.01 | -54.84 | +0.17 |
+| 1.3632 | 1.0375 | -292.31 | -293.79 | -292.31 | -292.31 | -0.00 |
+| 0.16029 | 1.2556 | -51.59 | -54.74 | -51.59 | -51.39 | +0.20 |
+| 0.28948 | 0.059699 | -105.01 | -105.12 | -105.01 | -105.11 | -0.10 |
+| 0.17543 | 0.21666 | -55.01 | -55.38 | -55.01 | -54.87 | +0.14 |
 
 #### removal_falling of RESET_B against GATE
 
@@ -229,12 +229,12 @@ Each constraint offset beside the clock-to-Q offset at the same GATE transition 
 | GATE transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
 | 0.01 | 0.01 | +20.7 | -24.5 | -78.6 |
-| 0.01 | 0.5 | +8.3 | -11.9 | -78.6 |
+| 0.01 | 0.5 | +8.4 | -11.9 | -78.6 |
 | 0.01 | 1.5 | -0.1 | +1.6 | -78.6 |
-| 0.5 | 0.01 | +40.9 | -38.8 | -123.2 |
+| 0.5 | 0.01 | +41.0 | -38.8 | -123.2 |
 | 0.5 | 0.5 | +20.8 | -23.8 | -123.2 |
 | 0.5 | 1.5 | +11.0 | -10.6 | -123.2 |
-| 1.5 | 0.01 | +54.5 | -45.4 | -192.1 |
+| 1.5 | 0.01 | +54.4 | -45.4 | -192.1 |
 | 1.5 | 0.5 | +24.0 | -29.3 | -192.1 |
 | 1.5 | 1.5 | +16.4 | -15.9 | -192.1 |
 
@@ -420,39 +420,39 @@ Own / kit / own minus kit in ps, rows by GATE transition and columns by RESET_B 
 
 | | 0.01 | 0.75 | 1.5 |
 |---|---|---|---|
-| 0.01 | -27.7 / -55.4 / +27.6 | 15.1 / -1.3 / +16.5 | 5.4 / -5.4 / +10.8 |
-| 0.75 | -225.1 / -273.0 / +47.9 | -193.4 / -221.4 / +28.0 | -204.1 / -226.7 / +22.6 |
-| 1.5 | -350.6 / -395.9 / +45.2 | -328.4 / -349.1 / +20.7 | -340.7 / -354.3 / +13.5 |
+| 0.01 | -27.7 / -55.4 / +27.6 | 15.2 / -1.3 / +16.5 | 5.4 / -5.4 / +10.8 |
+| 0.75 | -225.1 / -273.0 / +47.9 | -193.4 / -221.4 / +28.0 | -204.2 / -226.7 / +22.5 |
+| 1.5 | -350.7 / -395.9 / +45.2 | -328.4 / -349.1 / +20.7 | -340.7 / -354.3 / +13.5 |
 
-Measured grid (agrees, 2 rounds of midpoint checks): 6 by 6; GATE 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5; RESET_B 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5.
-Written grid: 14 by 12, bilinear reading within 0.60 ps of the fit; GATE 0.01, 0.03608, 0.09887, 0.1744, 0.2414, 0.3148, 0.402, 0.5034, 0.6192, 0.75, 0.9005, 1.075, 1.272, 1.5; RESET_B 0.01, 0.04094, 0.08588, 0.1456, 0.2198, 0.3125, 0.4272, 0.5699, 0.75, 0.9586, 1.203, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 6 by 6; GATE 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5; RESET_B 0.01, 0.0866, 0.2549, 0.75, 1.061, 1.5.
+Written grid: 14 by 12, bilinear reading within 0.59 ps of the fit; GATE 0.01, 0.03631, 0.1008, 0.1754, 0.2425, 0.3159, 0.4031, 0.5043, 0.6198, 0.75, 0.9016, 1.076, 1.273, 1.5; RESET_B 0.01, 0.04113, 0.08624, 0.146, 0.2202, 0.3128, 0.4273, 0.57, 0.75, 0.9589, 1.203, 1.5.
 The written table is the largest of the conditioned start, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | GATE transition | RESET_B transition | conditioned start | DC start | written | binds |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -27.75 | -27.86 | -27.75 | conditioned start |
-| 0.01 | 0.75 | 15.13 | 13.84 | 15.13 | conditioned start |
-| 0.01 | 1.5 | 5.39 | 2.54 | 5.39 | conditioned start |
-| 0.75 | 0.01 | -225.12 | -225.14 | -225.12 | conditioned start |
-| 0.75 | 0.75 | -193.36 | -194.10 | -193.36 | conditioned start |
-| 0.75 | 1.5 | -204.14 | -205.98 | -204.14 | conditioned start |
-| 1.5 | 0.01 | -350.78 | -350.64 | -350.64 | DC start |
-| 1.5 | 0.75 | -328.39 | -328.97 | -328.39 | conditioned start |
-| 1.5 | 1.5 | -340.73 | -342.19 | -340.73 | conditioned start |
+| 0.01 | 0.01 | -27.74 | -27.85 | -27.74 | conditioned start |
+| 0.01 | 0.75 | 15.15 | 13.88 | 15.15 | conditioned start |
+| 0.01 | 1.5 | 5.39 | 2.53 | 5.39 | conditioned start |
+| 0.75 | 0.01 | -225.14 | -225.15 | -225.14 | conditioned start |
+| 0.75 | 0.75 | -193.37 | -194.11 | -193.37 | conditioned start |
+| 0.75 | 1.5 | -204.16 | -206.00 | -204.16 | conditioned start |
+| 1.5 | 0.01 | -350.79 | -350.66 | -350.66 | DC start |
+| 1.5 | 0.75 | -328.41 | -329.00 | -328.41 | conditioned start |
+| 1.5 | 1.5 | -340.72 | -342.20 | -340.72 | conditioned start |
 
-Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 212 transients (5.9 a point), and 566 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the DC start (6 by 6, agrees): 36 points searched in 210 transients (5.8 a point), and 563 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the conditioned start (6 by 6, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 36 points searched in 311 transients (8.6 a point), and 613 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the DC start (6 by 6, agrees): 36 points searched in 307 transients (8.5 a point), and 608 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (GATE, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | GATE transition | RESET_B transition | conditioned start | DC start | direct | library | error |
 |---|---|---|---|---|---|---|
-| 1.3599 | 0.12503 | -316.39 | -316.36 | -316.36 | -316.42 | -0.05 |
-| 0.051769 | 1.3507 | -5.06 | -7.58 | -5.06 | -5.17 | -0.12 |
+| 1.3603 | 0.12503 | -316.45 | -316.43 | -316.43 | -316.47 | -0.04 |
+| 0.051769 | 1.3508 | -5.06 | -7.59 | -5.06 | -5.20 | -0.14 |
 | 0.010797 | 0.12971 | -8.32 | -8.50 | -8.32 | -8.57 | -0.25 |
-| 0.031741 | 0.021733 | -31.81 | -31.92 | -31.81 | -31.82 | -0.00 |
+| 0.031741 | 0.021733 | -31.81 | -31.92 | -31.81 | -31.84 | -0.02 |
 
 #### removal_falling of RESET_B against GATE
 
@@ -503,7 +503,7 @@ Each constraint offset beside the clock-to-Q offset at the same GATE transition 
 | 0.01 | 1.5 | +10.8 | -9.7 | -69.7 |
 | 0.75 | 0.01 | +47.9 | -45.1 | -125.6 |
 | 0.75 | 0.75 | +28.0 | -31.3 | -125.6 |
-| 0.75 | 1.5 | +22.6 | -24.3 | -125.6 |
+| 0.75 | 1.5 | +22.5 | -24.3 | -125.6 |
 | 1.5 | 0.01 | +45.2 | -39.7 | -166.6 |
 | 1.5 | 0.75 | +20.7 | -24.1 | -166.6 |
 | 1.5 | 1.5 | +13.5 | -16.2 | -166.6 |
@@ -553,7 +553,7 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | part | allowed | measured |
 |---|---|---|
 | fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |
-| written grid against the fit | 0.6 ps | 0.60 ps |
+| written grid against the fit | 0.6 ps | 0.59 ps |
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 

@@ -1,6 +1,6 @@
 # Own tables against the kit's
 
-Written by `make compare` at commit bf02e4a from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1, buf_2, buf_8 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
+Written by `make compare` at commit a6a78ed from the committed libraries in lib/tt/ and the kits' Liberty, for dfrtp_1, dfrtp_4, dfstp_2, dfrtn_1, dlrtp_1, sdfrtp_1, buf_2, buf_8 at tt. `make lib` measured the libraries with ngspice on the kits' plain netlists. Every figure is own minus kit in ps, read at the kit's own grid points, which are points of every written table. The criteria are pass-fail and clock-to-Q pushout, fraction 0.10, with a pushout fraction of 0.10; delays do not depend on the criterion and are counted once. The rows are in kit_comparison.csv.
 
 The plain netlists carry no wiring parasitics, so their clock-to-Q lies well below the kit's. Where a cell's recovery or removal offsets have the sign of its clock-to-Q offset at every kit grid point, the lists below name the plain netlist as the first cause, and a verdict on the kit's own method waits for the extracted-netlist run.
 
@@ -15,7 +15,7 @@ The buffers (buffer) have one arc, A to X, whose delay and transition tables are
 | arc | criterion | points | median | worst | bins of 20 ps (start: count) |
 |---|---|---|---|---|---|
 | recovery | passfail | 54 | +3.8 | -836.1 | -840: 1, -700: 1, -680: 2, -660: 1, -580: 2, -560: 1, -520: 1, -480: 1, -460: 1, -380: 1, -220: 1, -200: 1, -180: 1, -160: 1, -140: 1, -120: 2, -80: 1, -60: 1, -40: 1, -20: 4, +0: 5, +20: 3, +40: 1, +60: 2, +80: 2, +100: 3, +120: 1, +140: 3, +160: 2, +180: 1, +200: 3, +240: 1, +260: 1 |
-| recovery | pushout10 | 54 | +192.5 | +356.6 | -20: 1, +0: 3, +20: 3, +40: 3, +60: 1, +80: 2, +100: 1, +120: 2, +140: 4, +160: 3, +180: 7, +200: 5, +220: 4, +240: 5, +260: 3, +280: 3, +300: 2, +320: 1, +340: 1 |
+| recovery | pushout10 | 54 | +192.9 | +353.1 | -20: 1, +0: 3, +20: 3, +40: 3, +60: 1, +80: 2, +100: 1, +120: 2, +140: 4, +160: 3, +180: 7, +200: 5, +220: 4, +240: 5, +260: 3, +280: 4, +300: 1, +320: 1, +340: 1 |
 | removal | passfail | 54 | -152.6 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 3, -200: 5, -180: 8, -160: 3, -140: 6, -120: 5, -100: 3, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
 | removal | pushout10 | 54 | -152.6 | -263.4 | -280: 4, -260: 3, -240: 3, -220: 3, -200: 5, -180: 8, -160: 3, -140: 6, -120: 5, -100: 3, -80: 1, -60: 2, -40: 4, -20: 3, +0: 1 |
 | clock to q | any | 294 | -130.7 | -301.7 | -320: 1, -300: 1, -280: 12, -260: 4, -240: 5, -220: 9, -200: 21, -180: 15, -160: 48, -140: 56, -120: 28, -100: 26, -80: 25, -60: 3, -40: 8, -20: 3, +0: 6, +20: 2, +40: 2, +60: 2, +80: 5, +100: 2, +120: 4, +140: 1, +180: 2, +200: 3 |
@@ -46,15 +46,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfrtn_1 | passfail | 1.5 | 0.01 | +217.5 | -248.2 | -227.5 |
 | dfrtn_1 | passfail | 1.5 | 0.5 | -42.4 | -227.4 | -227.5 |
 | dfrtn_1 | passfail | 1.5 | 1.5 | -465.5 | -238.8 | -227.5 |
-| dfrtn_1 | pushout10 | 0.01 | 0.01 | +182.9 | -179.1 | -151.8 |
-| dfrtn_1 | pushout10 | 0.01 | 0.5 | +195.5 | -156.9 | -151.8 |
-| dfrtn_1 | pushout10 | 0.01 | 1.5 | +276.3 | -168.0 | -151.8 |
-| dfrtn_1 | pushout10 | 0.5 | 0.01 | +202.4 | -203.9 | -175.6 |
-| dfrtn_1 | pushout10 | 0.5 | 0.5 | +198.6 | -182.4 | -175.6 |
-| dfrtn_1 | pushout10 | 0.5 | 1.5 | +227.7 | -195.4 | -175.6 |
-| dfrtn_1 | pushout10 | 1.5 | 0.01 | +252.0 | -248.2 | -227.5 |
+| dfrtn_1 | pushout10 | 0.01 | 0.01 | +183.3 | -179.1 | -151.8 |
+| dfrtn_1 | pushout10 | 0.01 | 0.5 | +196.4 | -156.9 | -151.8 |
+| dfrtn_1 | pushout10 | 0.01 | 1.5 | +278.8 | -168.0 | -151.8 |
+| dfrtn_1 | pushout10 | 0.5 | 0.01 | +202.6 | -203.9 | -175.6 |
+| dfrtn_1 | pushout10 | 0.5 | 0.5 | +199.0 | -182.4 | -175.6 |
+| dfrtn_1 | pushout10 | 0.5 | 1.5 | +228.6 | -195.4 | -175.6 |
+| dfrtn_1 | pushout10 | 1.5 | 0.01 | +252.1 | -248.2 | -227.5 |
 | dfrtn_1 | pushout10 | 1.5 | 0.5 | +241.0 | -227.4 | -227.5 |
-| dfrtn_1 | pushout10 | 1.5 | 1.5 | +261.1 | -238.8 | -227.5 |
+| dfrtn_1 | pushout10 | 1.5 | 1.5 | +261.2 | -238.8 | -227.5 |
 | dfrtp_1 | passfail | 0.01 | 0.01 | +111.6 | -129.8 | -117.7 |
 | dfrtp_1 | passfail | 0.01 | 0.5 | -158.2 | -108.9 | -117.7 |
 | dfrtp_1 | passfail | 0.01 | 1.5 | -640.7 | -122.2 | -117.7 |
@@ -64,15 +64,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfrtp_1 | passfail | 1.5 | 0.01 | +266.8 | -262.9 | -254.2 |
 | dfrtp_1 | passfail | 1.5 | 0.5 | +36.3 | -247.1 | -254.2 |
 | dfrtp_1 | passfail | 1.5 | 1.5 | -374.8 | -263.4 | -254.2 |
-| dfrtp_1 | pushout10 | 0.01 | 0.01 | +156.4 | -129.8 | -117.7 |
-| dfrtp_1 | pushout10 | 0.01 | 0.5 | +162.7 | -108.9 | -117.7 |
-| dfrtp_1 | pushout10 | 0.01 | 1.5 | +254.8 | -122.2 | -117.7 |
+| dfrtp_1 | pushout10 | 0.01 | 0.01 | +156.8 | -129.8 | -117.7 |
+| dfrtp_1 | pushout10 | 0.01 | 0.5 | +163.7 | -108.9 | -117.7 |
+| dfrtp_1 | pushout10 | 0.01 | 1.5 | +257.6 | -122.2 | -117.7 |
 | dfrtp_1 | pushout10 | 0.5 | 0.01 | +209.3 | -179.4 | -167.8 |
-| dfrtp_1 | pushout10 | 0.5 | 0.5 | +204.2 | -162.0 | -167.8 |
-| dfrtp_1 | pushout10 | 0.5 | 1.5 | +265.9 | -178.5 | -167.8 |
-| dfrtp_1 | pushout10 | 1.5 | 0.01 | +302.7 | -262.9 | -254.2 |
-| dfrtp_1 | pushout10 | 1.5 | 0.5 | +298.2 | -247.1 | -254.2 |
-| dfrtp_1 | pushout10 | 1.5 | 1.5 | +356.6 | -263.4 | -254.2 |
+| dfrtp_1 | pushout10 | 0.5 | 0.5 | +204.3 | -162.0 | -167.8 |
+| dfrtp_1 | pushout10 | 0.5 | 1.5 | +266.1 | -178.5 | -167.8 |
+| dfrtp_1 | pushout10 | 1.5 | 0.01 | +302.1 | -262.9 | -254.2 |
+| dfrtp_1 | pushout10 | 1.5 | 0.5 | +296.9 | -247.1 | -254.2 |
+| dfrtp_1 | pushout10 | 1.5 | 1.5 | +353.1 | -263.4 | -254.2 |
 | dfrtp_4 | passfail | 0.01 | 0.01 | +100.5 | -129.7 | -134.3 |
 | dfrtp_4 | passfail | 0.01 | 0.5 | -200.9 | -108.9 | -134.3 |
 | dfrtp_4 | passfail | 0.01 | 1.5 | -836.1 | -122.1 | -134.3 |
@@ -82,15 +82,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfrtp_4 | passfail | 1.5 | 0.01 | +258.1 | -262.7 | -270.9 |
 | dfrtp_4 | passfail | 1.5 | 0.5 | -1.7 | -247.0 | -270.9 |
 | dfrtp_4 | passfail | 1.5 | 1.5 | -553.2 | -263.3 | -270.9 |
-| dfrtp_4 | pushout10 | 0.01 | 0.01 | +139.3 | -129.7 | -134.3 |
-| dfrtp_4 | pushout10 | 0.01 | 0.5 | +141.6 | -108.9 | -134.3 |
-| dfrtp_4 | pushout10 | 0.01 | 1.5 | +185.5 | -122.1 | -134.3 |
-| dfrtp_4 | pushout10 | 0.5 | 0.01 | +196.1 | -180.5 | -184.6 |
+| dfrtp_4 | pushout10 | 0.01 | 0.01 | +139.6 | -129.7 | -134.3 |
+| dfrtp_4 | pushout10 | 0.01 | 0.5 | +142.5 | -108.9 | -134.3 |
+| dfrtp_4 | pushout10 | 0.01 | 1.5 | +188.0 | -122.1 | -134.3 |
+| dfrtp_4 | pushout10 | 0.5 | 0.01 | +196.2 | -180.5 | -184.6 |
 | dfrtp_4 | pushout10 | 0.5 | 0.5 | +189.6 | -161.9 | -184.6 |
-| dfrtp_4 | pushout10 | 0.5 | 1.5 | +221.5 | -178.5 | -184.6 |
-| dfrtp_4 | pushout10 | 1.5 | 0.01 | +289.9 | -262.7 | -270.9 |
-| dfrtp_4 | pushout10 | 1.5 | 0.5 | +286.0 | -247.0 | -270.9 |
-| dfrtp_4 | pushout10 | 1.5 | 1.5 | +327.3 | -263.3 | -270.9 |
+| dfrtp_4 | pushout10 | 0.5 | 1.5 | +221.8 | -178.5 | -184.6 |
+| dfrtp_4 | pushout10 | 1.5 | 0.01 | +289.6 | -262.7 | -270.9 |
+| dfrtp_4 | pushout10 | 1.5 | 0.5 | +284.8 | -247.0 | -270.9 |
+| dfrtp_4 | pushout10 | 1.5 | 1.5 | +324.1 | -263.3 | -270.9 |
 | dfstp_2 | passfail | 0.01 | 0.01 | +67.9 | -84.8 | -127.8 |
 | dfstp_2 | passfail | 0.01 | 0.5 | +46.1 | -66.3 | -127.8 |
 | dfstp_2 | passfail | 0.01 | 1.5 | +23.0 | -47.3 | -127.8 |
@@ -101,14 +101,14 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfstp_2 | passfail | 1.5 | 0.5 | +185.5 | -200.0 | -264.4 |
 | dfstp_2 | passfail | 1.5 | 1.5 | +159.2 | -176.3 | -264.4 |
 | dfstp_2 | pushout10 | 0.01 | 0.01 | +85.3 | -84.8 | -127.8 |
-| dfstp_2 | pushout10 | 0.01 | 0.5 | +66.2 | -66.3 | -127.8 |
+| dfstp_2 | pushout10 | 0.01 | 0.5 | +66.3 | -66.3 | -127.8 |
 | dfstp_2 | pushout10 | 0.01 | 1.5 | +47.6 | -47.3 | -127.8 |
 | dfstp_2 | pushout10 | 0.5 | 0.01 | +135.1 | -137.1 | -178.7 |
 | dfstp_2 | pushout10 | 0.5 | 0.5 | +115.2 | -116.5 | -178.7 |
 | dfstp_2 | pushout10 | 0.5 | 1.5 | +95.6 | -96.2 | -178.7 |
 | dfstp_2 | pushout10 | 1.5 | 0.01 | +218.1 | -220.2 | -264.4 |
 | dfstp_2 | pushout10 | 1.5 | 0.5 | +200.1 | -200.0 | -264.4 |
-| dfstp_2 | pushout10 | 1.5 | 1.5 | +177.0 | -176.3 | -264.4 |
+| dfstp_2 | pushout10 | 1.5 | 1.5 | +176.9 | -176.3 | -264.4 |
 | dlrtp_1 | passfail | 0.01 | 0.01 | +11.5 | -24.8 | -78.6 |
 | dlrtp_1 | passfail | 0.01 | 0.5 | -1.2 | -12.4 | -78.6 |
 | dlrtp_1 | passfail | 0.01 | 1.5 | -11.1 | +0.6 | -78.6 |
@@ -119,12 +119,12 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dlrtp_1 | passfail | 1.5 | 0.5 | +7.1 | -30.1 | -192.1 |
 | dlrtp_1 | passfail | 1.5 | 1.5 | +0.4 | -17.2 | -192.1 |
 | dlrtp_1 | pushout10 | 0.01 | 0.01 | +20.7 | -24.5 | -78.6 |
-| dlrtp_1 | pushout10 | 0.01 | 0.5 | +8.3 | -11.9 | -78.6 |
+| dlrtp_1 | pushout10 | 0.01 | 0.5 | +8.4 | -11.9 | -78.6 |
 | dlrtp_1 | pushout10 | 0.01 | 1.5 | -0.1 | +1.6 | -78.6 |
-| dlrtp_1 | pushout10 | 0.5 | 0.01 | +40.9 | -38.8 | -123.2 |
+| dlrtp_1 | pushout10 | 0.5 | 0.01 | +41.0 | -38.8 | -123.2 |
 | dlrtp_1 | pushout10 | 0.5 | 0.5 | +20.8 | -23.8 | -123.2 |
 | dlrtp_1 | pushout10 | 0.5 | 1.5 | +11.0 | -10.6 | -123.2 |
-| dlrtp_1 | pushout10 | 1.5 | 0.01 | +54.5 | -45.4 | -192.1 |
+| dlrtp_1 | pushout10 | 1.5 | 0.01 | +54.4 | -45.4 | -192.1 |
 | dlrtp_1 | pushout10 | 1.5 | 0.5 | +24.0 | -29.3 | -192.1 |
 | dlrtp_1 | pushout10 | 1.5 | 1.5 | +16.4 | -15.9 | -192.1 |
 | sdfrtp_1 | passfail | 0.01 | 0.01 | +92.4 | -110.4 | -100.7 |
@@ -136,15 +136,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | sdfrtp_1 | passfail | 1.5 | 0.01 | +211.6 | -208.2 | -203.0 |
 | sdfrtp_1 | passfail | 1.5 | 0.5 | -27.0 | -193.4 | -203.0 |
 | sdfrtp_1 | passfail | 1.5 | 1.5 | -458.0 | -209.4 | -203.0 |
-| sdfrtp_1 | pushout10 | 0.01 | 0.01 | +142.5 | -110.4 | -100.7 |
-| sdfrtp_1 | pushout10 | 0.01 | 0.5 | +144.6 | -91.0 | -100.7 |
-| sdfrtp_1 | pushout10 | 0.01 | 1.5 | +233.5 | -104.2 | -100.7 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.01 | +142.9 | -110.4 | -100.7 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.5 | +145.5 | -91.0 | -100.7 |
+| sdfrtp_1 | pushout10 | 0.01 | 1.5 | +236.2 | -104.2 | -100.7 |
 | sdfrtp_1 | pushout10 | 0.5 | 0.01 | +181.2 | -148.3 | -139.3 |
-| sdfrtp_1 | pushout10 | 0.5 | 0.5 | +172.8 | -132.1 | -139.3 |
-| sdfrtp_1 | pushout10 | 0.5 | 1.5 | +229.1 | -147.6 | -139.3 |
-| sdfrtp_1 | pushout10 | 1.5 | 0.01 | +252.8 | -208.2 | -203.0 |
-| sdfrtp_1 | pushout10 | 1.5 | 0.5 | +244.3 | -193.4 | -203.0 |
-| sdfrtp_1 | pushout10 | 1.5 | 1.5 | +302.5 | -209.4 | -203.0 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.5 | +173.0 | -132.1 | -139.3 |
+| sdfrtp_1 | pushout10 | 0.5 | 1.5 | +229.6 | -147.6 | -139.3 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.01 | +252.3 | -208.2 | -203.0 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.5 | +243.3 | -193.4 | -203.0 |
+| sdfrtp_1 | pushout10 | 1.5 | 1.5 | +299.8 | -209.4 | -203.0 |
 
 - dfrtn_1 passfail recovery: does not follow the clock-to-Q offset at every point
 - dfrtn_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
@@ -176,17 +176,17 @@ How far the conditioned start moved each written table from the DC start alone, 
 | cell | criterion | recovery moved | removal moved | window |
 |---|---|---|---|---|
 | dfrtn_1 | passfail | +29.5 (+17.1 to +57.8) | +0.0 (+0.0 to +0.0) | 29.6 (17.2 to 57.9) |
-| dfrtn_1 | pushout10 | +3.4 (+0.0 to +11.9) | +0.0 (+0.0 to +0.0) | 348.6 (51.8 to 999.7) |
+| dfrtn_1 | pushout10 | +3.5 (+0.0 to +11.9) | +0.0 (+0.0 to +0.0) | 349.0 (51.8 to 1002.3) |
 | dfrtp_1 | passfail | +73.4 (+52.8 to +122.6) | +0.0 (+0.0 to +0.0) | 73.5 (52.9 to 122.7) |
-| dfrtp_1 | pushout10 | +3.3 (-0.0 to +24.3) | +0.0 (+0.0 to +0.0) | 350.2 (86.4 to 1004.5) |
+| dfrtp_1 | pushout10 | +3.3 (+0.0 to +24.3) | +0.0 (+0.0 to +0.0) | 350.3 (86.3 to 1007.3) |
 | dfrtp_4 | passfail | +73.4 (+52.9 to +122.5) | +0.0 (-0.0 to +0.0) | 73.5 (53.0 to 122.6) |
-| dfrtp_4 | pushout10 | +1.1 (+0.0 to +25.4) | +0.0 (-0.0 to +0.0) | 375.9 (83.0 to 1130.7) |
+| dfrtp_4 | pushout10 | +1.1 (+0.0 to +25.5) | +0.0 (-0.0 to +0.0) | 376.0 (83.1 to 1133.2) |
 | dfstp_2 | passfail | +4.4 (+2.5 to +6.5) | +0.0 (-0.0 to +0.0) | 4.5 (2.6 to 6.6) |
 | dfstp_2 | pushout10 | +5.5 (+3.1 to +9.3) | +0.0 (-0.0 to +0.0) | 20.3 (12.9 to 31.2) |
 | dlrtp_1 | passfail | +1.3 (+0.4 to +3.2) | +0.0 (-0.0 to +0.0) | 1.4 (0.5 to 3.3) |
 | dlrtp_1 | pushout10 | +0.8 (-0.0 to +4.2) | +0.0 (-0.0 to +0.0) | 16.6 (10.0 to 38.7) |
 | sdfrtp_1 | passfail | +73.0 (+55.2 to +122.1) | +0.0 (+0.0 to +0.0) | 74.6 (55.6 to 124.0) |
-| sdfrtp_1 | pushout10 | +2.8 (+0.0 to +28.6) | +0.0 (+0.0 to +0.0) | 358.4 (93.0 to 1018.4) |
+| sdfrtp_1 | pushout10 | +2.8 (-0.0 to +28.5) | +0.0 (+0.0 to +0.0) | 358.6 (93.1 to 1021.1) |
 
 ## hdll
 
@@ -195,7 +195,7 @@ How far the conditioned start moved each written table from the DC start alone, 
 | arc | criterion | points | median | worst | bins of 20 ps (start: count) |
 |---|---|---|---|---|---|
 | recovery | passfail | 45 | +12.7 | -609.9 | -620: 1, -520: 2, -500: 1, -440: 1, -420: 1, -400: 1, -360: 1, -300: 1, -120: 2, -100: 1, -80: 1, -60: 1, -40: 1, -20: 3, +0: 6, +20: 3, +40: 2, +60: 2, +80: 2, +100: 3, +120: 2, +140: 3, +160: 1, +180: 1, +220: 2 |
-| recovery | pushout10 | 45 | +165.1 | +304.0 | +0: 3, +20: 4, +40: 3, +60: 1, +80: 2, +100: 1, +120: 1, +140: 5, +160: 6, +180: 5, +200: 4, +220: 3, +240: 2, +260: 3, +280: 1, +300: 1 |
+| recovery | pushout10 | 45 | +165.5 | +302.9 | +0: 3, +20: 4, +40: 3, +60: 1, +80: 2, +100: 1, +120: 1, +140: 5, +160: 6, +180: 5, +200: 4, +220: 3, +240: 2, +260: 3, +280: 1, +300: 1 |
 | removal | passfail | 45 | -122.5 | -236.3 | -240: 4, -220: 2, -200: 2, -180: 5, -160: 5, -140: 5, -120: 7, -100: 4, -80: 1, -60: 2, -40: 5, -20: 3 |
 | removal | pushout10 | 45 | -122.5 | -236.3 | -240: 4, -220: 2, -200: 2, -180: 5, -160: 5, -140: 5, -120: 7, -100: 4, -80: 1, -60: 2, -40: 5, -20: 3 |
 | clock to q | any | 245 | -129.9 | -269.8 | -280: 1, -260: 6, -240: 9, -220: 3, -200: 10, -180: 22, -160: 42, -140: 42, -120: 33, -100: 19, -80: 22, -60: 8, -40: 10, -20: 1, +0: 4, +20: 2, +40: 1, +60: 5, +80: 3, +100: 2 |
@@ -226,15 +226,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfrtp_1 | passfail | 1.5 | 0.01 | +233.3 | -230.3 | -223.4 |
 | dfrtp_1 | passfail | 1.5 | 0.5 | +46.3 | -211.7 | -223.4 |
 | dfrtp_1 | passfail | 1.5 | 1.5 | -292.2 | -220.3 | -223.4 |
-| dfrtp_1 | pushout10 | 0.01 | 0.01 | +164.1 | -130.7 | -120.9 |
-| dfrtp_1 | pushout10 | 0.01 | 0.5 | +161.1 | -108.5 | -120.9 |
-| dfrtp_1 | pushout10 | 0.01 | 1.5 | +231.9 | -113.1 | -120.9 |
-| dfrtp_1 | pushout10 | 0.5 | 0.01 | +198.1 | -165.9 | -155.7 |
-| dfrtp_1 | pushout10 | 0.5 | 0.5 | +189.0 | -145.4 | -155.7 |
-| dfrtp_1 | pushout10 | 0.5 | 1.5 | +235.0 | -153.0 | -155.7 |
-| dfrtp_1 | pushout10 | 1.5 | 0.01 | +271.0 | -230.3 | -223.4 |
-| dfrtp_1 | pushout10 | 1.5 | 0.5 | +262.7 | -211.7 | -223.4 |
-| dfrtp_1 | pushout10 | 1.5 | 1.5 | +304.0 | -220.3 | -223.4 |
+| dfrtp_1 | pushout10 | 0.01 | 0.01 | +164.5 | -130.7 | -120.9 |
+| dfrtp_1 | pushout10 | 0.01 | 0.5 | +161.9 | -108.5 | -120.9 |
+| dfrtp_1 | pushout10 | 0.01 | 1.5 | +234.1 | -113.1 | -120.9 |
+| dfrtp_1 | pushout10 | 0.5 | 0.01 | +198.3 | -165.9 | -155.7 |
+| dfrtp_1 | pushout10 | 0.5 | 0.5 | +189.4 | -145.4 | -155.7 |
+| dfrtp_1 | pushout10 | 0.5 | 1.5 | +236.0 | -153.0 | -155.7 |
+| dfrtp_1 | pushout10 | 1.5 | 0.01 | +270.7 | -230.3 | -223.4 |
+| dfrtp_1 | pushout10 | 1.5 | 0.5 | +262.1 | -211.7 | -223.4 |
+| dfrtp_1 | pushout10 | 1.5 | 1.5 | +302.9 | -220.3 | -223.4 |
 | dfrtp_4 | passfail | 0.01 | 0.01 | +105.4 | -133.0 | -141.2 |
 | dfrtp_4 | passfail | 0.01 | 0.5 | -115.2 | -110.9 | -141.2 |
 | dfrtp_4 | passfail | 0.01 | 1.5 | -609.9 | -116.6 | -141.2 |
@@ -244,15 +244,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dfrtp_4 | passfail | 1.5 | 0.01 | +228.3 | -236.3 | -245.9 |
 | dfrtp_4 | passfail | 1.5 | 0.5 | +29.1 | -216.5 | -245.9 |
 | dfrtp_4 | passfail | 1.5 | 1.5 | -407.1 | -226.4 | -245.9 |
-| dfrtp_4 | pushout10 | 0.01 | 0.01 | +149.0 | -133.0 | -141.2 |
-| dfrtp_4 | pushout10 | 0.01 | 0.5 | +145.7 | -110.9 | -141.2 |
-| dfrtp_4 | pushout10 | 0.01 | 1.5 | +184.8 | -116.6 | -141.2 |
-| dfrtp_4 | pushout10 | 0.5 | 0.01 | +188.3 | -169.4 | -177.0 |
-| dfrtp_4 | pushout10 | 0.5 | 0.5 | +179.0 | -147.8 | -177.0 |
-| dfrtp_4 | pushout10 | 0.5 | 1.5 | +207.9 | -156.6 | -177.0 |
-| dfrtp_4 | pushout10 | 1.5 | 0.01 | +262.3 | -236.3 | -245.9 |
-| dfrtp_4 | pushout10 | 1.5 | 0.5 | +254.7 | -216.5 | -245.9 |
-| dfrtp_4 | pushout10 | 1.5 | 1.5 | +286.5 | -226.4 | -245.9 |
+| dfrtp_4 | pushout10 | 0.01 | 0.01 | +149.3 | -133.0 | -141.2 |
+| dfrtp_4 | pushout10 | 0.01 | 0.5 | +146.4 | -110.9 | -141.2 |
+| dfrtp_4 | pushout10 | 0.01 | 1.5 | +186.7 | -116.6 | -141.2 |
+| dfrtp_4 | pushout10 | 0.5 | 0.01 | +188.5 | -169.4 | -177.0 |
+| dfrtp_4 | pushout10 | 0.5 | 0.5 | +179.4 | -147.8 | -177.0 |
+| dfrtp_4 | pushout10 | 0.5 | 1.5 | +209.0 | -156.6 | -177.0 |
+| dfrtp_4 | pushout10 | 1.5 | 0.01 | +262.1 | -236.3 | -245.9 |
+| dfrtp_4 | pushout10 | 1.5 | 0.5 | +254.3 | -216.5 | -245.9 |
+| dfrtp_4 | pushout10 | 1.5 | 1.5 | +285.5 | -226.4 | -245.9 |
 | dfstp_2 | passfail | 0.01 | 0.01 | +68.3 | -86.6 | -130.2 |
 | dfstp_2 | passfail | 0.01 | 0.5 | +50.0 | -70.7 | -130.2 |
 | dfstp_2 | passfail | 0.01 | 1.5 | +27.1 | -53.5 | -130.2 |
@@ -285,7 +285,7 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | dlrtp_1 | pushout10 | 0.01 | 1.5 | +10.8 | -9.7 | -69.7 |
 | dlrtp_1 | pushout10 | 0.75 | 0.01 | +47.9 | -45.1 | -125.6 |
 | dlrtp_1 | pushout10 | 0.75 | 0.75 | +28.0 | -31.3 | -125.6 |
-| dlrtp_1 | pushout10 | 0.75 | 1.5 | +22.6 | -24.3 | -125.6 |
+| dlrtp_1 | pushout10 | 0.75 | 1.5 | +22.5 | -24.3 | -125.6 |
 | dlrtp_1 | pushout10 | 1.5 | 0.01 | +45.2 | -39.7 | -166.6 |
 | dlrtp_1 | pushout10 | 1.5 | 0.75 | +20.7 | -24.1 | -166.6 |
 | dlrtp_1 | pushout10 | 1.5 | 1.5 | +13.5 | -16.2 | -166.6 |
@@ -298,15 +298,15 @@ Each constraint offset beside the clock-to-Q offset of the same cell at the same
 | sdfrtp_1 | passfail | 1.5 | 0.01 | +189.4 | -183.3 | -182.2 |
 | sdfrtp_1 | passfail | 1.5 | 0.5 | -2.5 | -166.1 | -182.2 |
 | sdfrtp_1 | passfail | 1.5 | 1.5 | -355.3 | -174.3 | -182.2 |
-| sdfrtp_1 | pushout10 | 0.01 | 0.01 | +154.8 | -112.6 | -108.3 |
-| sdfrtp_1 | pushout10 | 0.01 | 0.5 | +144.9 | -91.1 | -108.3 |
-| sdfrtp_1 | pushout10 | 0.01 | 1.5 | +213.7 | -97.2 | -108.3 |
-| sdfrtp_1 | pushout10 | 0.5 | 0.01 | +179.2 | -139.8 | -134.4 |
-| sdfrtp_1 | pushout10 | 0.5 | 0.5 | +165.1 | -119.9 | -134.4 |
-| sdfrtp_1 | pushout10 | 0.5 | 1.5 | +209.2 | -127.8 | -134.4 |
-| sdfrtp_1 | pushout10 | 1.5 | 0.01 | +231.4 | -183.3 | -182.2 |
-| sdfrtp_1 | pushout10 | 1.5 | 0.5 | +218.7 | -166.1 | -182.2 |
-| sdfrtp_1 | pushout10 | 1.5 | 1.5 | +258.3 | -174.3 | -182.2 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.01 | +155.3 | -112.6 | -108.3 |
+| sdfrtp_1 | pushout10 | 0.01 | 0.5 | +145.5 | -91.1 | -108.3 |
+| sdfrtp_1 | pushout10 | 0.01 | 1.5 | +215.7 | -97.2 | -108.3 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.01 | +179.4 | -139.8 | -134.4 |
+| sdfrtp_1 | pushout10 | 0.5 | 0.5 | +165.5 | -119.9 | -134.4 |
+| sdfrtp_1 | pushout10 | 0.5 | 1.5 | +210.2 | -127.8 | -134.4 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.01 | +231.3 | -183.3 | -182.2 |
+| sdfrtp_1 | pushout10 | 1.5 | 0.5 | +218.4 | -166.1 | -182.2 |
+| sdfrtp_1 | pushout10 | 1.5 | 1.5 | +257.5 | -174.3 | -182.2 |
 
 - dfrtp_1 passfail recovery: does not follow the clock-to-Q offset at every point
 - dfrtp_1 passfail removal: follows the clock-to-Q offset, so the plain netlist is the first cause
@@ -334,12 +334,12 @@ How far the conditioned start moved each written table from the DC start alone, 
 | cell | criterion | recovery moved | removal moved | window |
 |---|---|---|---|---|
 | dfrtp_1 | passfail | +65.6 (+57.7 to +107.8) | +0.0 (-0.0 to +0.0) | 65.7 (57.8 to 107.9) |
-| dfrtp_1 | pushout10 | +7.8 (+0.0 to +24.3) | +0.0 (-0.0 to +0.0) | 293.0 (95.9 to 807.6) |
+| dfrtp_1 | pushout10 | +7.8 (+0.0 to +24.4) | +0.0 (-0.0 to +0.0) | 293.4 (95.6 to 809.8) |
 | dfrtp_4 | passfail | +65.6 (+57.8 to +107.7) | +0.0 (+0.0 to +0.0) | 65.7 (57.9 to 107.8) |
-| dfrtp_4 | pushout10 | +5.1 (+0.0 to +25.7) | +0.0 (+0.0 to +0.0) | 301.4 (92.2 to 890.0) |
+| dfrtp_4 | pushout10 | +5.1 (+0.0 to +25.7) | +0.0 (+0.0 to +0.0) | 301.8 (92.0 to 891.9) |
 | dfstp_2 | passfail | +3.9 (+2.5 to +5.6) | +0.0 (+0.0 to +0.0) | 3.9 (2.6 to 5.7) |
 | dfstp_2 | pushout10 | +5.0 (+3.0 to +7.9) | +0.0 (+0.0 to +0.0) | 20.6 (13.0 to 29.8) |
 | dlrtp_1 | passfail | +1.0 (+0.3 to +1.8) | +0.0 (-0.0 to +0.0) | 1.1 (0.4 to 1.9) |
-| dlrtp_1 | pushout10 | +0.7 (+0.0 to +2.8) | +0.0 (-0.0 to +0.0) | 16.9 (11.4 to 33.9) |
+| dlrtp_1 | pushout10 | +0.7 (+0.0 to +2.9) | +0.0 (-0.0 to +0.0) | 16.9 (11.4 to 33.9) |
 | sdfrtp_1 | passfail | +65.5 (+60.1 to +107.2) | +0.0 (-0.0 to +0.0) | 67.2 (60.5 to 109.1) |
-| sdfrtp_1 | pushout10 | +7.3 (+0.0 to +29.5) | +0.0 (-0.0 to +0.0) | 299.4 (104.5 to 818.7) |
+| sdfrtp_1 | pushout10 | +7.3 (+0.0 to +29.7) | +0.0 (-0.0 to +0.0) | 299.8 (104.5 to 820.7) |

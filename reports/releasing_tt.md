@@ -1,6 +1,6 @@
 # The releasing-level min_pulse_width of the asynchronous pins
 
-Written by `lirem releasing-report` (make publish) at commit 4cf794c from the measurements committed in lib/ beside each library. Each cell's asynchronous pin is released at lead L before an active clock edge and asserted again at lag R after it, in one dependent deck, and the width is the least L + R at which that edge still stores under the library's criterion: the knee (the least R at which a release at the independent recovery stores) where runs 2 ps either side, with a sum 0.2 ps narrower, do not store (method knee), and otherwise a golden-section search on R to 0.5 ps with the least L searched at each R to 0.1 ps (method search). Each cell of the table gives the width in ps as lead + lag. The states are each start at each of the kit's clock transitions (ns); the library writes the largest at every transition on the written axis. The kit gives the asserting level only, beside it here.
+Written by `lirem releasing-report` (make publish) at commit a6a78ed from the measurements committed in lib/ beside each library. Each cell's asynchronous pin is released at lead L before an active clock edge and asserted again at lag R after it, in one dependent deck, and the width is the least L + R at which that edge still stores under the library's criterion: the knee (the least R at which a release at the independent recovery stores) where runs 2 ps either side, with a sum 0.2 ps narrower, do not store (method knee), and otherwise a golden-section search on R to 0.5 ps with the least L searched at each R to 0.1 ps (method search). Each cell of the table gives the width in ps as lead + lag. The states are each start at each of the kit's clock transitions (ns); the library writes the largest at every transition on the written axis. The kit gives the asserting level only, beside it here.
 
 ### hd dfrtp_1, pass-fail
 
@@ -16,11 +16,11 @@ Full replay: 2 unseen transitions, worst error 0.46 ps (library minus direct): 1
 
 | pin transition (ns) | RESET_B high clock 0.01 conditioned | RESET_B high clock 0.5 conditioned | RESET_B high clock 1.5 conditioned | RESET_B high clock 0.01 | RESET_B high clock 0.5 | RESET_B high clock 1.5 | largest | written | kit asserting-level |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 97.6 (-72.3 + 169.9, knee) | 95.8 (-168.9 + 264.7, knee) | 98.9 (-200.5 + 299.4, knee) | 75.1 (-94.7 + 169.8, knee) | 73.3 (-191.2 + 264.5, knee) | 74.5 (-224.7 + 299.2, knee) | 98.9 (RESET_B high clock 1.5 conditioned) | 98.9 | 180.8 |
-| 0.5 | 405.7 (76.9 + 328.8, search) | 351.9 (-35.9 + 387.9, search) | 342.9 (-74.0 + 416.9, search) | 405.2 (76.0 + 329.2, search) | 347.8 (-41.7 + 389.5, search) | 332.2 (-83.0 + 415.2, search) | 405.7 (RESET_B high clock 0.01 conditioned) | 405.7 | 833.3 |
-| 1.5 | 1132.9 (439.7 + 693.1, search) | 951.9 (260.6 + 691.3, search) | 897.3 (200.7 + 696.6, search) | 1132.9 (439.7 + 693.2, search) | 951.9 (261.1 + 690.8, search) | 897.1 (200.1 + 697.0, search) | 1132.9 (RESET_B high clock 0.01) | 1132.9 | 2500.0 |
+| 0.01 | 97.8 (-71.9 + 169.6, knee) | 95.8 (-168.9 + 264.7, knee) | 98.8 (-201.0 + 299.8, knee) | 75.2 (-94.4 + 169.6, knee) | 73.4 (-191.2 + 264.5, knee) | 74.4 (-225.4 + 299.7, knee) | 98.8 (RESET_B high clock 1.5 conditioned) | 98.8 | 180.8 |
+| 0.5 | 407.4 (77.6 + 329.8, search) | 352.0 (-37.9 + 389.9, search) | 340.9 (-75.4 + 416.3, search) | 407.0 (77.4 + 329.6, search) | 347.9 (-41.4 + 389.3, search) | 330.1 (-83.1 + 413.2, search) | 407.4 (RESET_B high clock 0.01 conditioned) | 407.4 | 833.3 |
+| 1.5 | 1138.3 (442.1 + 696.2, search) | 952.1 (260.0 + 692.1, search) | 890.7 (196.9 + 693.9, search) | 1138.4 (443.4 + 695.0, search) | 952.2 (261.4 + 690.8, search) | 890.6 (196.4 + 694.2, search) | 1138.4 (RESET_B high clock 0.01) | 1138.4 | 2500.0 |
 
-Full replay: 2 unseen transitions, worst error 0.09 ps (library minus direct): 1.416 ns -0.00 ps; 0.2005 ns -0.09 ps
+Full replay: 2 unseen transitions, worst error 0.16 ps (library minus direct): 1.369 ns +0.03 ps; 0.2005 ns -0.16 ps
 
 ### hdll dfrtp_1, pass-fail
 
@@ -36,11 +36,11 @@ Full replay: 2 unseen transitions, worst error 0.51 ps (library minus direct): 1
 
 | pin transition (ns) | RESET_B high clock 0.01 conditioned | RESET_B high clock 0.5 conditioned | RESET_B high clock 1.5 conditioned | RESET_B high clock 0.01 | RESET_B high clock 0.5 | RESET_B high clock 1.5 | largest | written | kit asserting-level |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 103.8 (-84.0 + 187.8, search) | 102.0 (-169.9 + 271.9, knee) | 103.3 (-210.6 + 313.9, knee) | 80.4 (-106.1 + 186.5, knee) | 78.6 (-193.1 + 271.7, knee) | 79.1 (-234.6 + 313.7, knee) | 103.8 (RESET_B high clock 0.01 conditioned) | 103.8 | 329.9 |
-| 0.5 | 326.7 (29.8 + 296.9, search) | 295.8 (-68.2 + 364.0, search) | 290.0 (-111.0 + 401.0, search) | 318.5 (21.0 + 297.5, search) | 283.2 (-76.5 + 359.7, search) | 272.7 (-122.9 + 395.6, search) | 326.7 (RESET_B high clock 0.01 conditioned) | 326.7 | 627.0 |
-| 1.5 | 860.5 (290.1 + 570.4, search) | 746.0 (153.1 + 592.9, search) | 704.6 (93.0 + 611.6, search) | 860.6 (290.9 + 569.7, search) | 746.0 (152.0 + 594.0, search) | 704.4 (92.6 + 611.8, search) | 860.6 (RESET_B high clock 0.01) | 860.6 | 1877.0 |
+| 0.01 | 104.0 (-83.7 + 187.6, search) | 102.1 (-169.6 + 271.8, knee) | 103.3 (-210.8 + 314.1, knee) | 80.5 (-105.7 + 186.2, knee) | 78.7 (-192.9 + 271.6, knee) | 79.1 (-234.8 + 313.9, knee) | 104.0 (RESET_B high clock 0.01 conditioned) | 104.0 | 329.9 |
+| 0.5 | 327.9 (30.8 + 297.1, search) | 296.4 (-67.4 + 363.8, search) | 289.3 (-112.2 + 401.5, search) | 319.8 (20.8 + 299.0, search) | 283.8 (-75.7 + 359.5, search) | 272.1 (-123.4 + 395.5, search) | 327.9 (RESET_B high clock 0.01 conditioned) | 327.9 | 627.0 |
+| 1.5 | 864.6 (293.1 + 571.5, search) | 747.8 (154.9 + 592.9, search) | 702.5 (92.0 + 610.6, search) | 864.7 (292.4 + 572.3, search) | 747.8 (154.6 + 593.2, search) | 702.3 (91.4 + 610.9, search) | 864.7 (RESET_B high clock 0.01) | 864.7 | 1877.0 |
 
-Full replay: 2 unseen transitions, worst error 0.05 ps (library minus direct): 1.359 ns +0.05 ps; 1.434 ns +0.03 ps
+Full replay: 2 unseen transitions, worst error 0.09 ps (library minus direct): 1.448 ns +0.03 ps; 0.1629 ns -0.09 ps
 
 ## Not written
 

@@ -1,6 +1,6 @@
 # sdfrtp_1 at tt: recovery, removal and pulse widths against the kit
 
-Written by `make report` at commit 08f98e6 from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-21 23:57 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
+Written by `make report` at commit a6a78ed from the committed libraries in lib/tt/ with the measurements and the full replay committed beside them (the replay files last written 2026-12-23 07:54 UTC, 2026-12-23 09:10 UTC, 2026-12-23 09:25 UTC), and the kit stage's tables in build/kit/. `make lib` measured them with ngspice on the kits' plain netlists. The pushout fraction is a setting; this run used 0.10.
 
 Every table is measured from two starts: the DC operating point with the asynchronous pin asserted, and the state that one clock cycle under the asserted pin leaves, whose floating stack nodes hold charge. The library takes the worse of the two at every point. Under pass-fail each start has one boundary seen from its two sides, so the window between the written recovery and removal is the distance between the starts' boundaries. Under pushout, recovery is where clock-to-Q (for a latch, release-to-Q) reaches (1 + f) times its reference, taken from the DC start, and removal is where the forced output first glitches by f of the swing.
 
@@ -172,41 +172,41 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -61.8 / -204.3 / +142.5 | 70.3 / -74.3 / +144.6 | 438.0 / 204.4 / +233.5 |
-| 0.5 | -145.8 / -327.0 / +181.2 | -32.7 / -205.5 / +172.8 | 275.5 / 46.4 / +229.1 |
-| 1.5 | -155.2 / -407.9 / +252.8 | -48.3 / -292.6 / +244.3 | 244.7 / -57.8 / +302.5 |
+| 0.01 | -61.4 / -204.3 / +142.9 | 71.2 / -74.3 / +145.5 | 440.7 / 204.4 / +236.2 |
+| 0.5 | -145.7 / -327.0 / +181.2 | -32.6 / -205.5 / +173.0 | 276.0 / 46.4 / +229.6 |
+| 1.5 | -155.7 / -407.9 / +252.3 | -49.3 / -292.6 / +243.3 | 242.0 / -57.8 / +299.8 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 11; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 17 by 15, bilinear reading within 0.59 ps of the fit; CLK 0.01, 0.0369, 0.06226, 0.08823, 0.1192, 0.1569, 0.2032, 0.2588, 0.3249, 0.405, 0.5, 0.612, 0.7425, 0.8862, 1.055, 1.256, 1.5; RESET_B 0.01, 0.02921, 0.06344, 0.09012, 0.1217, 0.1675, 0.2272, 0.317, 0.404, 0.5, 0.5945, 0.7042, 0.8519, 1.103, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 8 by 11; CLK 0.01, 0.02659, 0.07071, 0.188, 0.5, 0.866, 1.14, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 15, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.03947, 0.06547, 0.09162, 0.1229, 0.1608, 0.207, 0.2619, 0.3277, 0.4066, 0.5, 0.6153, 0.7482, 0.8869, 1.051, 1.254, 1.5; RESET_B 0.01, 0.02932, 0.06347, 0.0902, 0.1218, 0.1676, 0.2274, 0.3157, 0.4017, 0.5, 0.6031, 0.7196, 0.8806, 1.146, 1.5.
 The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | -61.77 | -87.70 | -61.87 | -87.72 | -61.77 | SCE = 0, conditioned start |
-| 0.01 | 0.5 | 70.23 | 69.85 | 70.28 | 69.89 | 70.28 | SCE = 1, conditioned start |
-| 0.01 | 1.5 | 437.87 | 437.87 | 437.94 | 437.96 | 437.96 | SCE = 1, DC start |
-| 0.5 | 0.01 | -145.79 | -170.67 | -146.29 | -170.72 | -145.79 | SCE = 0, conditioned start |
-| 0.5 | 0.5 | -32.92 | -35.77 | -32.73 | -35.52 | -32.73 | SCE = 1, conditioned start |
-| 0.5 | 1.5 | 275.02 | 275.01 | 275.46 | 275.49 | 275.49 | SCE = 1, DC start |
-| 1.5 | 0.01 | -155.16 | -183.72 | -155.59 | -183.81 | -155.16 | SCE = 0, conditioned start |
-| 1.5 | 0.5 | -48.30 | -54.44 | -48.27 | -54.38 | -48.27 | SCE = 1, conditioned start |
-| 1.5 | 1.5 | 244.57 | 244.55 | 244.66 | 244.61 | 244.66 | SCE = 1, conditioned start |
+| 0.01 | 0.01 | -61.35 | -87.42 | -61.46 | -87.45 | -61.35 | SCE = 0, conditioned start |
+| 0.01 | 0.5 | 71.19 | 70.82 | 71.24 | 70.86 | 71.24 | SCE = 1, conditioned start |
+| 0.01 | 1.5 | 440.55 | 440.58 | 440.63 | 440.66 | 440.66 | SCE = 1, DC start |
+| 0.5 | 0.01 | -145.72 | -170.61 | -146.26 | -170.65 | -145.72 | SCE = 0, conditioned start |
+| 0.5 | 0.5 | -32.75 | -35.60 | -32.56 | -35.36 | -32.56 | SCE = 1, conditioned start |
+| 0.5 | 1.5 | 275.47 | 275.49 | 275.97 | 275.99 | 275.99 | SCE = 1, DC start |
+| 1.5 | 0.01 | -155.66 | -184.15 | -156.08 | -184.22 | -155.66 | SCE = 0, conditioned start |
+| 1.5 | 0.5 | -49.36 | -55.53 | -49.29 | -55.43 | -49.29 | SCE = 1, conditioned start |
+| 1.5 | 1.5 | 241.76 | 241.74 | 241.96 | 241.94 | 241.96 | SCE = 1, conditioned start |
 
-Measurement from the SCE = 0, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 335 transients (4.4 a point), and 891 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the SCE = 0, DC start (8 by 10, agrees): 80 points searched in 304 transients (3.8 a point), and 881 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the SCE = 1, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 343 transients (4.5 a point), and 899 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the SCE = 1, DC start (8 by 10, agrees): 80 points searched in 310 transients (3.9 a point), and 887 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 0, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 582 transients (7.6 a point), and 992 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the SCE = 0, DC start (8 by 10, agrees): 80 points searched in 596 transients (7.5 a point), and 1024 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the SCE = 1, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 581 transients (7.5 a point), and 991 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the SCE = 1, DC start (8 by 10, agrees): 80 points searched in 592 transients (7.4 a point), and 1020 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
 |---|---|---|---|---|---|---|---|---|
-| 1.4159 | 0.2935 | -104.17 | -115.26 | -104.18 | -115.19 | -104.17 | -103.65 | +0.51 |
-| 0.015312 | 1.2073 | 325.70 | 325.76 | 325.78 | 325.81 | 325.81 | 325.91 | +0.10 |
-| 0.018122 | 0.13786 | -45.90 | -59.41 | -45.94 | -59.40 | -45.90 | -45.68 | +0.21 |
-| 0.081445 | 0.62141 | 76.93 | 76.84 | 77.23 | 77.12 | 77.23 | 77.49 | +0.26 |
+| 1.4152 | 0.2935 | -104.98 | -115.91 | -104.97 | -115.82 | -104.97 | -104.45 | +0.52 |
+| 0.015312 | 1.202 | 325.91 | 325.93 | 326.01 | 326.03 | 326.03 | 326.12 | +0.09 |
+| 0.14316 | 0.011061 | -105.16 | -129.13 | -105.67 | -129.17 | -105.16 | -105.08 | +0.08 |
+| 0.14367 | 0.018122 | -104.23 | -127.07 | -104.70 | -127.10 | -104.23 | -104.41 | -0.18 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -254,15 +254,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +142.5 | -110.4 | -100.7 |
-| 0.01 | 0.5 | +144.6 | -91.0 | -100.7 |
-| 0.01 | 1.5 | +233.5 | -104.2 | -100.7 |
+| 0.01 | 0.01 | +142.9 | -110.4 | -100.7 |
+| 0.01 | 0.5 | +145.5 | -91.0 | -100.7 |
+| 0.01 | 1.5 | +236.2 | -104.2 | -100.7 |
 | 0.5 | 0.01 | +181.2 | -148.3 | -139.3 |
-| 0.5 | 0.5 | +172.8 | -132.1 | -139.3 |
-| 0.5 | 1.5 | +229.1 | -147.6 | -139.3 |
-| 1.5 | 0.01 | +252.8 | -208.2 | -203.0 |
-| 1.5 | 0.5 | +244.3 | -193.4 | -203.0 |
-| 1.5 | 1.5 | +302.5 | -209.4 | -203.0 |
+| 0.5 | 0.5 | +173.0 | -132.1 | -139.3 |
+| 0.5 | 1.5 | +229.6 | -147.6 | -139.3 |
+| 1.5 | 0.01 | +252.3 | -208.2 | -203.0 |
+| 1.5 | 0.5 | +243.3 | -193.4 | -203.0 |
+| 1.5 | 1.5 | +299.8 | -209.4 | -203.0 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -486,41 +486,41 @@ Own / kit / own minus kit in ps, rows by CLK transition and columns by RESET_B t
 
 | | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -69.0 / -223.8 / +154.8 | 17.6 / -127.2 / +144.9 | 285.4 / 71.7 / +213.7 |
-| 0.5 | -148.5 / -327.7 / +179.2 | -69.7 / -234.8 / +165.1 | 158.7 / -50.5 / +209.2 |
-| 1.5 | -173.2 / -404.6 / +231.4 | -97.9 / -316.6 / +218.7 | 116.2 / -142.0 / +258.3 |
+| 0.01 | -68.5 / -223.8 / +155.3 | 18.3 / -127.2 / +145.5 | 287.4 / 71.7 / +215.7 |
+| 0.5 | -148.3 / -327.7 / +179.4 | -69.3 / -234.8 / +165.5 | 159.7 / -50.5 / +210.2 |
+| 1.5 | -173.4 / -404.6 / +231.3 | -98.2 / -316.6 / +218.4 | 115.5 / -142.0 / +257.5 |
 
-Measured grid (agrees, 4 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
-Written grid: 17 by 15, bilinear reading within 0.56 ps of the fit; CLK 0.01, 0.02158, 0.05019, 0.07392, 0.1135, 0.1575, 0.1998, 0.256, 0.3277, 0.4035, 0.5, 0.612, 0.7429, 0.8926, 1.065, 1.261, 1.5; RESET_B 0.01, 0.02762, 0.06749, 0.1055, 0.1443, 0.1929, 0.2625, 0.3522, 0.5, 0.6033, 0.7027, 0.8405, 0.9845, 1.234, 1.5.
+Measured grid (agrees, 1 rounds of midpoint checks): 8 by 12; CLK 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.5, 0.866, 1.5; RESET_B 0.01, 0.02659, 0.07071, 0.1153, 0.188, 0.2401, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5.
+Written grid: 17 by 14, bilinear reading within 0.60 ps of the fit; CLK 0.01, 0.02564, 0.05354, 0.078, 0.1182, 0.1618, 0.2023, 0.259, 0.3294, 0.4083, 0.5, 0.6148, 0.7459, 0.8956, 1.068, 1.268, 1.5; RESET_B 0.01, 0.02798, 0.06884, 0.1069, 0.1465, 0.1965, 0.2687, 0.3745, 0.5, 0.6228, 0.7496, 0.9265, 1.15, 1.5.
 The written table is the largest of the SCE = 0, conditioned start, SCE = 0, DC start, SCE = 1, conditioned start, SCE = 1, DC start fits at every point; each was measured and refined on its own.
 
 Each variant at the kit's grid points, ps, and the one that binds:
 
 | CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | written | binds |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | -68.99 | -98.46 | -69.11 | -98.48 | -68.99 | SCE = 0, conditioned start |
-| 0.01 | 0.5 | 17.60 | 12.30 | 17.53 | 12.34 | 17.60 | SCE = 0, conditioned start |
-| 0.01 | 1.5 | 285.21 | 285.26 | 285.39 | 285.31 | 285.39 | SCE = 1, conditioned start |
-| 0.5 | 0.01 | -148.51 | -175.49 | -149.14 | -175.52 | -148.51 | SCE = 0, conditioned start |
-| 0.5 | 0.5 | -69.94 | -77.32 | -69.74 | -77.02 | -69.74 | SCE = 1, conditioned start |
-| 0.5 | 1.5 | 158.08 | 158.06 | 158.61 | 158.67 | 158.67 | SCE = 1, DC start |
-| 1.5 | 0.01 | -173.23 | -201.93 | -173.75 | -201.99 | -173.23 | SCE = 0, conditioned start |
-| 1.5 | 0.5 | -98.02 | -107.71 | -97.92 | -107.56 | -97.92 | SCE = 1, conditioned start |
-| 1.5 | 1.5 | 115.86 | 115.83 | 116.22 | 116.07 | 116.22 | SCE = 1, conditioned start |
+| 0.01 | 0.01 | -68.49 | -98.16 | -68.62 | -98.19 | -68.49 | SCE = 0, conditioned start |
+| 0.01 | 0.5 | 18.26 | 13.02 | 18.25 | 13.05 | 18.26 | SCE = 0, conditioned start |
+| 0.01 | 1.5 | 287.32 | 287.30 | 287.39 | 287.42 | 287.42 | SCE = 1, DC start |
+| 0.5 | 0.01 | -148.31 | -175.28 | -148.94 | -175.32 | -148.31 | SCE = 0, conditioned start |
+| 0.5 | 0.5 | -69.51 | -76.91 | -69.31 | -76.63 | -69.31 | SCE = 1, conditioned start |
+| 0.5 | 1.5 | 159.21 | 159.20 | 159.70 | 159.70 | 159.70 | SCE = 1, DC start |
+| 1.5 | 0.01 | -173.36 | -202.07 | -173.90 | -202.13 | -173.36 | SCE = 0, conditioned start |
+| 1.5 | 0.5 | -98.32 | -107.98 | -98.22 | -107.82 | -98.22 | SCE = 1, conditioned start |
+| 1.5 | 1.5 | 115.20 | 115.11 | 115.50 | 115.39 | 115.50 | SCE = 1, conditioned start |
 
-Measurement from the SCE = 0, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 350 transients (4.5 a point), and 931 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the SCE = 0, DC start (8 by 9, agrees): 72 points searched in 300 transients (4.2 a point), and 827 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the SCE = 1, conditioned start (6 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 66 points searched in 318 transients (4.8 a point), and 814 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
-Measurement from the SCE = 1, DC start (8 by 9, agrees): 72 points searched in 294 transients (4.1 a point), and 833 transients chosen for this table in all, midpoint checks and references included. Its runs also served passfail recovery, passfail removal, pushout10 removal, and theirs served it.
+Measurement from the SCE = 0, conditioned start (7 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 77 points searched in 517 transients (6.7 a point), and 938 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the SCE = 0, DC start (8 by 9, agrees): 72 points searched in 522 transients (7.2 a point), and 915 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the SCE = 1, conditioned start (6 by 11, agrees), conditioned by 1000 ns of the clock's active phase and 5 ns of its rest: 66 points searched in 457 transients (6.9 a point), and 818 transients chosen for this table in all, midpoint checks and references included.
+Measurement from the SCE = 1, DC start (8 by 9, agrees): 72 points searched in 496 transients (6.9 a point), and 888 transients chosen for this table in all, midpoint checks and references included.
 
 Replay at unseen slews (CLK, RESET_B), ps, every variant searched directly and the largest taken as the direct value:
 
 | CLK transition | RESET_B transition | SCE = 0, conditioned start | SCE = 0, DC start | SCE = 1, conditioned start | SCE = 1, DC start | direct | library | error |
 |---|---|---|---|---|---|---|---|---|
-| 1.3806 | 0.052833 | -169.41 | -193.06 | -169.84 | -193.09 | -169.41 | -169.19 | +0.22 |
-| 0.040802 | 1.4314 | 250.38 | 250.43 | 250.54 | 250.55 | 250.55 | 250.67 | +0.12 |
-| 0.013795 | 0.173 | -54.91 | -69.85 | -54.95 | -69.85 | -54.91 | -54.50 | +0.41 |
-| 0.031122 | 0.011472 | -75.75 | -104.48 | -75.93 | -104.51 | -75.75 | -75.86 | -0.12 |
+| 1.3842 | 0.052833 | -169.53 | -193.18 | -169.95 | -193.21 | -169.53 | -169.34 | +0.19 |
+| 0.040802 | 1.196 | 188.54 | 188.55 | 188.66 | 188.65 | 188.66 | 188.73 | +0.08 |
+| 0.029257 | 0.45192 | 0.47 | -6.61 | 0.45 | -6.57 | 0.47 | 0.85 | +0.38 |
+| 0.013795 | 0.173 | -54.39 | -69.54 | -54.44 | -69.54 | -54.39 | -53.96 | +0.43 |
 
 #### removal_rising of RESET_B against CLK
 
@@ -568,15 +568,15 @@ Each constraint offset beside the clock-to-Q offset at the same CLK transition a
 
 | CLK transition | RESET_B transition | recovery | removal | clock-to-Q |
 |---|---|---|---|---|
-| 0.01 | 0.01 | +154.8 | -112.6 | -108.3 |
-| 0.01 | 0.5 | +144.9 | -91.1 | -108.3 |
-| 0.01 | 1.5 | +213.7 | -97.2 | -108.3 |
-| 0.5 | 0.01 | +179.2 | -139.8 | -134.4 |
-| 0.5 | 0.5 | +165.1 | -119.9 | -134.4 |
-| 0.5 | 1.5 | +209.2 | -127.8 | -134.4 |
-| 1.5 | 0.01 | +231.4 | -183.3 | -182.2 |
-| 1.5 | 0.5 | +218.7 | -166.1 | -182.2 |
-| 1.5 | 1.5 | +258.3 | -174.3 | -182.2 |
+| 0.01 | 0.01 | +155.3 | -112.6 | -108.3 |
+| 0.01 | 0.5 | +145.5 | -91.1 | -108.3 |
+| 0.01 | 1.5 | +215.7 | -97.2 | -108.3 |
+| 0.5 | 0.01 | +179.4 | -139.8 | -134.4 |
+| 0.5 | 0.5 | +165.5 | -119.9 | -134.4 |
+| 0.5 | 1.5 | +210.2 | -127.8 | -134.4 |
+| 1.5 | 0.01 | +231.3 | -183.3 | -182.2 |
+| 1.5 | 0.5 | +218.4 | -166.1 | -182.2 |
+| 1.5 | 1.5 | +257.5 | -174.3 | -182.2 |
 
 #### min_pulse_width (clock-to-Q pushout, fraction 0.10)
 
@@ -641,7 +641,7 @@ The 2 ps bound of the replay is spent on four parts. Each is stated as measured 
 | part | allowed | measured |
 |---|---|---|
 | fit between measured points | 0.6 ps | every midpoint of the last grid agreed with the fit within 0.6 ps, checked by a run on each side |
-| written grid against the fit | 0.6 ps | 0.59 ps |
+| written grid against the fit | 0.6 ps | 0.60 ps |
 | search resolution | 0.1 ps | 0.10 ps (widest final bracket) |
 | time step, 1 ps against 0.7 ps | 0.2 ps | below the 0.1 ps search resolution: both searches ended on the same bracket |
 

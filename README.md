@@ -3,7 +3,9 @@
 Lirem measures the recovery and removal of the asynchronous pins of sky130_fd_sc_hd and sky130_fd_sc_hdll
 flip-flops with ngspice, and writes them, with the cells' delay, transition and capacitance tables, as Liberty that
 OpenSTA and Yosys read. Every number in the written libraries comes from Lirem's own ngspice runs on the kits'
-netlists. The kits' Liberty supplies only the header (thresholds, slew derate, units, operating conditions), the
+netlists. These netlists carry no wiring parasitics, so the libraries describe the cells as drawn in the schematic and
+not as laid out. They are no sign-off view of a chip's cells until the extracted netlists, which signoff/pending
+lists, are measured. The kits' Liberty supplies only the header (thresholds, slew derate, units, operating conditions), the
 index grids, the function strings and, for the reports, the tables that Lirem's are compared with. Each library
 also holds two buffers of its kit (buf_2 and buf_8), with their delay, transition and input capacitance.
 

@@ -208,8 +208,10 @@ other three tables (2,397 transients from the conditioned start on its committed
 the kit's grid, because on the committed grids the DC pass-fail tables lack (1.5, 1.14)), and those three came out
 within 0.08 ps of the committed ones, which the library keeps. The pass-fail tables and pushout removal of the other
 cells were not measured again, because they do not use the reference. The full replay of the new tables (`lirem
-replay --criteria pushout --only recovery --scope full --record`, 44 points from both starts, 2026-12-23) lies within
-0.59 ps of the libraries.
+replay --criteria pushout --only recovery --scope full --record`, 44 points from both starts, 2026-12-23) lay within
+0.59 ps of the libraries. hdll dfrtp_1's conditioned tables were then taken from CI's sample build (`make sample` in
+a fresh clone on 2 cores), because signoff's rebuilt check compares the committed library with that build and the
+pushout recovery measured alone had come out on another grid; its full replay lies within 0.56 ps.
 Before the second start, `make lib CELLS=dfrtp_1` took 8 min 46 s on 4 cores in a fresh clone of commit 0e4ecae, and
 the eight constraint tables of dfrtp_1 3,399 transients, against 8,569 with each table searched alone
 (reports/search_cost_before.json). The delay and capacitance tables of the scan flop, with their sixteen states of

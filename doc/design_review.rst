@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
-second set of cases was later raised by reading the plan and the specification. Cases found while building are
-numbered on. The PR cases were found by a probe of the cell's state before the measured edge, and the RR cases come
-from the fourth round of the design review, on the two starts; the TR cases come from its third round, on the
-dependent measurement. The PA cases were found while building the timed paths. This table keeps each case that held, what was done about it, and the test
-or run that covers it. A part that is not built yet names its row in
-signoff/pending.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a second
+set of cases was later raised by reading the plan and the specification. Cases found while building are numbered on.
+The PR cases were found by a probe of the cell's state before the measured edge, and the RR cases come from the
+fourth round of the design review, on the two starts; the TR cases come from its third round, on the dependent
+measurement. The PA cases were found while building the timed paths and in the issues raised since. This table keeps
+each case that held, what was done about it, and the test or run that covers it. A part that is not built yet names
+its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -573,6 +573,11 @@ signoff/pending.
      - serious
      - The reference follows the kit's slowest release.
      - tests/test_reference.py
+   * - PA-5
+     - The README named no Q load, yet the pushout tables hold at the decks' load alone.
+     - moderate
+     - The README's Criteria section names it: the kit's smallest, 0.5 fF.
+     - README
 
 The probe behind PR-1 (hd, tt, both ramps at 0.01 ns, 0.5 fF, pass-fail; the last release that still stores, in ps
 after the active edge):

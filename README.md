@@ -119,10 +119,13 @@ edge still stores the data, and removal the smallest lag at which it does not.
 | pushout | as pass-fail, and clock-to-Q is at most (1 + f) times its reference | as pass-fail, and no glitch passes f of the swing |
 
 The reference clock-to-Q is measured in the same session with the release 5 ns ahead of the clock, on the kit's
-slowest release ramp (see below). The fraction f
-is a setting (0.10 by default). It is part of every path (pushout10), is printed at the top of every library and
-report, and is written as `violation_delay_degrade_pct` on each constraint arc. tests/test_verdicts.py runs
-behavioural stand-ins just short of and just past each of these limits through the deck.
+slowest release ramp (see below). Every constraint and pulse-width deck loads Q with the smallest load of the kit's
+index for Q (0.5 fF). The pass-fail figures do not depend on that load. The pushout figures hold at that load alone,
+because the reference clock-to-Q and its pushout change with the load, so at another Q load the pushout recovery can
+lie on either side of the table. The fraction f is a setting (0.10 by default). It is part of every path (pushout10),
+is printed at the top of every library and report, and is written as `violation_delay_degrade_pct` on each constraint
+arc. tests/test_verdicts.py runs behavioural stand-ins just short of and just past each of these limits through the
+deck.
 
 ### The two starts
 
